@@ -1,0 +1,55 @@
+* vco_core: current-reuse LC core, varactors, 6-bit bank and tracking bank
+.subckt vco_core tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 vbn vdd vss
+
+* current-reuse pair
+XRs1 vdd src_p vss rppd w=30u l=1u ; about 10 ohm, gm1*Rs1 = gm2*Rs2 with Rs2
+XMp tank_a gate_p src_p vdd sg13_lv_pmos w=150u l=0.13u ng=30 ; 5 mA at Vsg about 0.65 V, leaves the NMOS 0.35 V
+XCcp tank_b gate_p cap_cmim w=14u l=14u ; 290 fF, 3x the PMOS gate
+XRbp gate_p tank_a vss rppd w=0.5u l=19u ; 10 kohm, PMOS diode in DC only
+XRs2 src_n vss vss rppd w=30u l=1u ; about 10 ohm
+XMn tank_b gate_n src_n vss sg13_lv_nmos w=40u l=0.13u ng=10 ; 5 mA from the vbn replica
+XCcn tank_a gate_n cap_cmim w=11u l=11u ; 180 fF, 3x the NMOS gate
+XRbn gate_n vbn vss rppd w=0.5u l=19u ; 10 kohm from the replica bias
+
+* fixed tank capacitance
+XCfix tank_a tank_b cap_cmim w=10u l=20u ; centres code 32 on 6.4 GHz
+
+* varactors, gates AC-coupled and biased from vdd
+XCva tank_a var_a cap_cmim w=10u l=10u ; 150 fF, 4x the varactor
+XCvb tank_b var_b cap_cmim w=10u l=10u
+XRva var_a vdd vss rppd w=0.5u l=40u ; 20 kohm gate bias
+XRvb var_b vdd vss rppd w=0.5u l=40u
+XMva vtune var_a vtune vss sg13_lv_nmos w=5u l=0.5u ng=2 rfmode=1 ; about 100 MHz/V over 0.35 to 0.85 V
+XMvb vtune var_b vtune vss sg13_lv_nmos w=5u l=0.5u ng=2 rfmode=1
+
+* binary bank, one slice a bit
+Xbit5 tank_a tank_b code5 vdd vss vco_slice wcap=80u wsw=160u fingers=32 wdrv=8u
+Xbit4 tank_a tank_b code4 vdd vss vco_slice wcap=40u wsw=80u fingers=16 wdrv=4u
+Xbit3 tank_a tank_b code3 vdd vss vco_slice wcap=20u wsw=40u fingers=8 wdrv=2u
+Xbit2 tank_a tank_b code2 vdd vss vco_slice wcap=10u wsw=20u fingers=4 wdrv=1u
+Xbit1 tank_a tank_b code1 vdd vss vco_slice wcap=5u wsw=10u fingers=2 wdrv=0.5u
+Xbit0 tank_a tank_b code0 vdd vss vco_slice wcap=2.5u wsw=5u fingers=1 wdrv=0.5u
+
+* tracking bank, four quarter-LSB units
+Xtrack3 tank_a tank_b track3 vdd vss vco_slice wcap=0.625u wsw=1.25u fingers=1 wdrv=0.5u
+Xtrack2 tank_a tank_b track2 vdd vss vco_slice wcap=0.625u wsw=1.25u fingers=1 wdrv=0.5u
+Xtrack1 tank_a tank_b track1 vdd vss vco_slice wcap=0.625u wsw=1.25u fingers=1 wdrv=0.5u
+Xtrack0 tank_a tank_b track0 vdd vss vco_slice wcap=0.625u wsw=1.25u fingers=1 wdrv=0.5u
+
+* wire loads
+Cwa tank_a vss 8f ; wire, est. 80 um to buffer and detector
+Cwb tank_b vss 8f
+.ends vco_core
+
+* switched MIM pair with its driver; bit k scales width by 2^k
+.subckt vco_slice tank_a tank_b control vdd vss wcap=2.5u wsw=5u fingers=1 wdrv=0.5u
+XCa tank_a plate_a cap_cmim w={wcap} l=2.5u ; 9.4 fF a unit
+XCb tank_b plate_b cap_cmim w={wcap} l=2.5u
+XMsw plate_a gate plate_b vss sg13_lv_nmos w={wsw} l=0.13u ng={fingers} ; Q above 40 against the unit cap
+XRa plate_a control_b vss rppd w=0.5u l=20u ; 10 kohm, reverse-biases the plates when off
+XRb plate_b control_b vss rppd w=0.5u l=20u
+XMi1n control_b control vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMi1p control_b control vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMi2n gate control_b vss vss sg13_lv_nmos w={wdrv} l=0.13u ; scaled with the switch gate
+XMi2p gate control_b vdd vdd sg13_lv_pmos w={2*wdrv} l=0.13u
+.ends vco_slice

@@ -1,0 +1,107 @@
+* clock path development bench: vcobuf, div2, divtspc and outbuf in a chain
+.include corner.spice
+.include cells.spice
+.option method=trap
+.param amp=0.30 fin=6.4e9 tstop=64n
+
+* supplies, one a cell
+vdd vdd 0 {vdd}
+vbuf vdd_buf 0 {vdd}
+vdiv vdd_div 0 {vdd}
+vtspc vdd_tspc 0 {vdd}
+vout vdd_out 0 {vdd}
+Ibias_buf vdd ibias_buf 50u
+Ibias_div vdd ibias_div 50u
+Ibias_out vdd ibias_out 50u
+
+* tank stimulus, anti-phase through 100 ohm
+Va source_a 0 dc 0.6 sin(0.6 {amp} {fin} 0 0 0)
+Vb source_b 0 dc 0.6 sin(0.6 {amp} {fin} 0 0 180)
+Rsource_a source_a tank_a 100
+Rsource_b source_b tank_b 100
+
+* chain
+Xbuffer tank_a tank_b ibias_buf cml_p cml_n vdd_buf 0 vcobuf
+Xdivider cml_p cml_n ibias_div clk_div2 vdd_div 0 div2
+Xtspc clk_div2 div32 div128 vdd_tspc 0 divtspc
+Xout cml_p cml_n ibias_out clk_out_p clk_out_n vdd_out 0 outbuf
+
+* next-stage loads
+Cout_p clk_out_p 0 50f
+Cout_n clk_out_n 0 50f
+C32 div32 0 10f
+C128 div128 0 10f
+
+.control
+let fin = 6.4e9
+let tstop = 104n
+tran 3p $&tstop 0 3p
+let period = 1 / fin
+let vsup = v(vdd)[0]
+let mid = vsup / 2
+let start = tstop - 64n
+
+* supply currents
+meas tran i_vcobuf avg i(vbuf) from=$&start to=$&tstop
+meas tran i_div2 avg i(vdiv) from=$&start to=$&tstop
+meas tran i_divtspc avg i(vtspc) from=$&start to=$&tstop
+meas tran i_outbuf avg i(vout) from=$&start to=$&tstop
+
+* divided frequencies against the input
+meas tran t32_first when v(div32)=$&mid rise=1 from=$&start
+meas tran t32_last when v(div32)=$&mid rise=last
+meas tran t128_first when v(div128)=$&mid rise=1 from=$&start
+meas tran t128_last when v(div128)=$&mid rise=last
+let n32 = floor((t32_last - t32_first) * fin / 32 + 0.5)
+let n128 = floor((t128_last - t128_first) * fin / 128 + 0.5)
+let ratio32 = (t32_last - t32_first) * fin / n32
+let ratio128 = (t128_last - t128_first) * fin / n128
+print n32 ratio32 n128 ratio128
+
+* clk_div2 duty
+meas tran duty_rise2 when v(clk_div2)=$&mid rise=last
+meas tran duty_fall when v(clk_div2)=$&mid fall=last to=$&duty_rise2
+meas tran duty_rise1 when v(clk_div2)=$&mid rise=last to=$&duty_fall
+let duty = (duty_fall - duty_rise1) / (duty_rise2 - duty_rise1)
+print duty
+
+* delay from tank_a to div32, walked back one stage at a time
+meas tran walk32 when v(div32)=$&mid rise=last
+meas tran walk16 when v(xtspc.div16)=$&mid rise=last to=$&walk32
+meas tran walk8 when v(xtspc.div8)=$&mid rise=last to=$&walk16
+meas tran walk4 when v(xtspc.div4)=$&mid rise=last to=$&walk8
+meas tran walk2 when v(clk_div2)=$&mid rise=last to=$&walk4
+meas tran walk_slave when v(xdivider.slave_p,xdivider.slave_n)=0 fall=last to=$&walk2
+meas tran walk_cml when v(cml_n,cml_p)=0 rise=last to=$&walk_slave
+meas tran buffer_tank when v(tank_a,tank_b)=0 fall=1 from=$&start
+meas tran buffer_cml when v(cml_n,cml_p)=0 rise=1 from=$&buffer_tank
+let buffer_delay = buffer_cml - buffer_tank
+let walk_limit = walk_cml - buffer_delay
+meas tran walk_tank when v(tank_a,tank_b)=0 rise=last to=$&walk_limit
+let delay32 = walk32 - walk_tank
+print buffer_delay delay32
+
+* outbuf levels, cycle by cycle
+let worst_low_p = 0
+let worst_high_p = vsup
+let worst_low_n = 0
+let worst_high_n = vsup
+let cycle = 0
+while cycle < 40
+  let from = tstop - (cycle + 1) * period
+  let to = tstop - cycle * period
+  meas tran low_p min v(clk_out_p) from=$&from to=$&to
+  meas tran high_p max v(clk_out_p) from=$&from to=$&to
+  meas tran low_n min v(clk_out_n) from=$&from to=$&to
+  meas tran high_n max v(clk_out_n) from=$&from to=$&to
+  let worst_low_p = max(worst_low_p, low_p)
+  let worst_high_p = min(worst_high_p, high_p)
+  let worst_low_n = max(worst_low_n, low_n)
+  let worst_high_n = min(worst_high_n, high_n)
+  let cycle = cycle + 1
+end
+let low_pct = 100 * max(worst_low_p, worst_low_n) / vsup
+let high_pct = 100 * min(worst_high_p, worst_high_n) / vsup
+print worst_low_p worst_high_p worst_low_n worst_high_n low_pct high_pct
+.endc
+.end
