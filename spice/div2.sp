@@ -5,36 +5,36 @@
 Xdiode ibias ibias vss vss sg13_lv_nmos w=1u l=0.13u ; 50 uA reference for the clock switches
 Xrbias_p ibias clock_p vss rppd w=0.5u l=20u ; 10 kohm
 Xrbias_n ibias clock_n vss rppd w=0.5u l=20u
-Xcclock_p cml_p clock_p cap_cmim w=8u l=8u ; 96 fF
-Xcclock_n cml_n clock_n cap_cmim w=8u l=8u
+Xcclock_p cml_p clock_p cap_cmim w=7.3u l=7.3u ; 80 fF
+Xcclock_n cml_n clock_n cap_cmim w=7.3u l=7.3u
 
 * master latch
-Xmaster_clock_t master_track clock_p vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; mirrors 400 uA at rest
-Xmaster_clock_h master_hold clock_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-Xmaster_in_p master_n slave_n master_track vss sg13_lv_nmos w=6u l=0.13u ng=2
-Xmaster_in_n master_p slave_p master_track vss sg13_lv_nmos w=6u l=0.13u ng=2
-Xmaster_hold_p master_n master_p master_hold vss sg13_lv_nmos w=6u l=0.13u ng=2
-Xmaster_hold_n master_p master_n master_hold vss sg13_lv_nmos w=6u l=0.13u ng=2
-Xrmaster_p vdd master_p vss rppd w=2u l=1.8u ; 270 ohm
-Xrmaster_n vdd master_n vss rppd w=2u l=1.8u
+Xmaster_clock_t master_track clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ; 0.6 mA at rest
+Xmaster_clock_h master_hold clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+Xmaster_in_p master_n slave_n master_track vss sg13_lv_nmos w=10u l=0.13u ng=4
+Xmaster_in_n master_p slave_p master_track vss sg13_lv_nmos w=10u l=0.13u ng=4
+Xmaster_hold_p master_n master_p master_hold vss sg13_lv_nmos w=10u l=0.13u ng=4
+Xmaster_hold_n master_p master_n master_hold vss sg13_lv_nmos w=10u l=0.13u ng=4
+Xrmaster_p vdd master_p vss rppd w=2u l=4.4u ; 610 ohm, latch gain near 2
+Xrmaster_n vdd master_n vss rppd w=2u l=4.6u ; 5 % high on purpose, see below
 
 * slave latch
-Xslave_clock_t slave_track clock_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-Xslave_clock_h slave_hold clock_p vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-Xslave_in_p slave_n master_p slave_track vss sg13_lv_nmos w=6u l=0.13u ng=2
-Xslave_in_n slave_p master_n slave_track vss sg13_lv_nmos w=6u l=0.13u ng=2
-Xslave_hold_p slave_n slave_p slave_hold vss sg13_lv_nmos w=6u l=0.13u ng=2
-Xslave_hold_n slave_p slave_n slave_hold vss sg13_lv_nmos w=6u l=0.13u ng=2
-Xrslave_p vdd slave_p vss rppd w=2u l=1.8u
-Xrslave_n vdd slave_n vss rppd w=2u l=1.8u
+Xslave_clock_t slave_track clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+Xslave_clock_h slave_hold clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+Xslave_in_p slave_n master_p slave_track vss sg13_lv_nmos w=10u l=0.13u ng=4
+Xslave_in_n slave_p master_n slave_track vss sg13_lv_nmos w=10u l=0.13u ng=4
+Xslave_hold_p slave_n slave_p slave_hold vss sg13_lv_nmos w=10u l=0.13u ng=4
+Xslave_hold_n slave_p slave_n slave_hold vss sg13_lv_nmos w=10u l=0.13u ng=4
+Xrslave_p vdd slave_p vss rppd w=2u l=4.4u
+Xrslave_n vdd slave_n vss rppd w=2u l=4.4u
 
 * CML to CMOS
 Xcsquare slave_p square_in cap_cmim w=4.5u l=4.5u ; 30 fF
 Xrsquare square_out square_in vss rppd w=0.5u l=40u ; 20 kohm self-bias
-Xsquare_n square_out square_in vss vss sg13_lv_nmos w=1u l=0.13u
-Xsquare_p square_out square_in vdd vdd sg13_lv_pmos w=2.5u l=0.13u ; 2.5x for a mid-rail trip point
-Xdrive1_n drive square_out vss vss sg13_lv_nmos w=1u l=0.13u
-Xdrive1_p drive square_out vdd vdd sg13_lv_pmos w=2.5u l=0.13u
+Xsquare_n square_out square_in vss vss sg13_lv_nmos w=2u l=0.13u
+Xsquare_p square_out square_in vdd vdd sg13_lv_pmos w=5u l=0.13u ; 2.5x for a mid-rail trip point
+Xdrive1_n drive square_out vss vss sg13_lv_nmos w=2u l=0.13u
+Xdrive1_p drive square_out vdd vdd sg13_lv_pmos w=5u l=0.13u
 Xdrive2_n clk_div2 drive vss vss sg13_lv_nmos w=2u l=0.13u
 Xdrive2_p clk_div2 drive vdd vdd sg13_lv_pmos w=5u l=0.13u
 Cwclk clk_div2 vss 5f ; wire to divtspc, est. 50 um

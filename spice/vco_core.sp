@@ -19,13 +19,13 @@ XCva tank_a var_a cap_cmim w=10u l=10u ; 150 fF, 4x the varactor
 XCvb tank_b var_b cap_cmim w=10u l=10u
 XRva var_a vdd vss rppd w=0.5u l=40u ; 20 kohm gate bias
 XRvb var_b vdd vss rppd w=0.5u l=40u
-XMva vtune var_a vtune vss sg13_lv_nmos w=5u l=0.5u ng=2 rfmode=1 ; about 100 MHz/V over 0.35 to 0.85 V
-XMvb vtune var_b vtune vss sg13_lv_nmos w=5u l=0.5u ng=2 rfmode=1
+XMva vtune var_a vtune vss sg13_lv_nmos w=7.5u l=0.5u ng=3 rfmode=1 ; about 100 MHz/V over 0.35 to 0.85 V
+XMvb vtune var_b vtune vss sg13_lv_nmos w=7.5u l=0.5u ng=3 rfmode=1
 
 * binary bank, one slice a bit
-Xbit5 tank_a tank_b code5 vdd vss vco_slice wcap=80u wsw=160u fingers=32 wdrv=8u
-Xbit4 tank_a tank_b code4 vdd vss vco_slice wcap=40u wsw=80u fingers=16 wdrv=4u
-Xbit3 tank_a tank_b code3 vdd vss vco_slice wcap=20u wsw=40u fingers=8 wdrv=2u
+Xbit5 tank_a tank_b code5 vdd vss vco_slice wcap=80u wsw=160u fingers=32 wdrv=8u rpull=5u
+Xbit4 tank_a tank_b code4 vdd vss vco_slice wcap=40u wsw=80u fingers=16 wdrv=4u rpull=5u
+Xbit3 tank_a tank_b code3 vdd vss vco_slice wcap=20u wsw=40u fingers=8 wdrv=2u rpull=10u
 Xbit2 tank_a tank_b code2 vdd vss vco_slice wcap=10u wsw=20u fingers=4 wdrv=1u
 Xbit1 tank_a tank_b code1 vdd vss vco_slice wcap=5u wsw=10u fingers=2 wdrv=0.5u
 Xbit0 tank_a tank_b code0 vdd vss vco_slice wcap=2.5u wsw=5u fingers=1 wdrv=0.5u
@@ -42,14 +42,14 @@ Cwb tank_b vss 8f
 .ends vco_core
 
 * switched MIM pair with its driver; bit k scales width by 2^k
-.subckt vco_slice tank_a tank_b control vdd vss wcap=2.5u wsw=5u fingers=1 wdrv=0.5u
+.subckt vco_slice tank_a tank_b control vdd vss wcap=2.5u wsw=5u fingers=1 wdrv=0.5u rpull=20u
 XCa tank_a plate_a cap_cmim w={wcap} l=2.5u ; 9.4 fF a unit
 XCb tank_b plate_b cap_cmim w={wcap} l=2.5u
 XMsw plate_a gate plate_b vss sg13_lv_nmos w={wsw} l=0.13u ng={fingers} ; Q above 40 against the unit cap
-XRa plate_a control_b vss rppd w=0.5u l=20u ; 10 kohm, reverse-biases the plates when off
-XRb plate_b control_b vss rppd w=0.5u l=20u
-XMi1n control_b control vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMi1p control_b control vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XRa plate_a control_b vss rppd w=0.5u l={rpull} ; 10 kohm, 2.5 kohm on the two MSBs to settle within 2 ns
+XRb plate_b control_b vss rppd w=0.5u l={rpull}
+XMi1n control_b control vss vss sg13_lv_nmos w={wdrv} l=0.13u ; drives the plate pulls
+XMi1p control_b control vdd vdd sg13_lv_pmos w={2*wdrv} l=0.13u
 XMi2n gate control_b vss vss sg13_lv_nmos w={wdrv} l=0.13u ; scaled with the switch gate
 XMi2p gate control_b vdd vdd sg13_lv_pmos w={2*wdrv} l=0.13u
 .ends vco_slice

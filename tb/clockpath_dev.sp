@@ -40,6 +40,9 @@ let period = 1 / fin
 let vsup = v(vdd)[0]
 let mid = vsup / 2
 let start = tstop - 64n
+let tank_diff = v(tank_a) - v(tank_b)
+let cml_diff = v(cml_n) - v(cml_p)
+let slave_diff = v(xdivider.slave_p) - v(xdivider.slave_n)
 
 * supply currents
 meas tran i_vcobuf avg i(vbuf) from=$&start to=$&tstop
@@ -71,13 +74,13 @@ meas tran walk16 when v(xtspc.div16)=$&mid rise=last to=$&walk32
 meas tran walk8 when v(xtspc.div8)=$&mid rise=last to=$&walk16
 meas tran walk4 when v(xtspc.div4)=$&mid rise=last to=$&walk8
 meas tran walk2 when v(clk_div2)=$&mid rise=last to=$&walk4
-meas tran walk_slave when v(xdivider.slave_p,xdivider.slave_n)=0 fall=last to=$&walk2
-meas tran walk_cml when v(cml_n,cml_p)=0 rise=last to=$&walk_slave
-meas tran buffer_tank when v(tank_a,tank_b)=0 fall=1 from=$&start
-meas tran buffer_cml when v(cml_n,cml_p)=0 rise=1 from=$&buffer_tank
+meas tran walk_slave when slave_diff=0 fall=last to=$&walk2
+meas tran walk_cml when cml_diff=0 rise=last to=$&walk_slave
+meas tran buffer_tank when tank_diff=0 fall=1 from=$&start
+meas tran buffer_cml when cml_diff=0 rise=1 from=$&buffer_tank
 let buffer_delay = buffer_cml - buffer_tank
 let walk_limit = walk_cml - buffer_delay
-meas tran walk_tank when v(tank_a,tank_b)=0 rise=last to=$&walk_limit
+meas tran walk_tank when tank_diff=0 rise=last to=$&walk_limit
 let delay32 = walk32 - walk_tank
 print buffer_delay delay32
 

@@ -1,31 +1,35 @@
-* vcobuf development bench: bias, tank load and swing
+* vcobuf development bench: tank loading, bias and output swing
 .include corner.spice
 .include cells.spice
 .option method=trap
-.param famp=0.30 ffreq=6.4e9
 
 vdd vdd 0 {vdd}
 Ibias vdd ibias 50u
-Va source_a 0 dc 0.6 ac 0.5 sin(0.6 {famp} {ffreq} 0 0 0)
-Vb source_b 0 dc 0.6 ac -0.5 sin(0.6 {famp} {ffreq} 0 0 180)
+Va source_a 0 dc 0.6 ac 0.5 sin(0.6 0.3 6.4e9 0 0 0)
+Vb source_b 0 dc 0.6 ac 0.5 180 sin(0.6 0.3 6.4e9 0 0 180)
 Rsource_a source_a tank_a 100
 Rsource_b source_b tank_b 100
 Xbuffer tank_a tank_b ibias cml_p cml_n vdd 0 vcobuf
 
-* stand-in for div2 and outbuf inputs
-Cload_p cml_p 0 40f
-Cload_n cml_n 0 40f
+* div2 and outbuf inputs, as seen from cml_p and cml_n
+Cload_p cml_p 0 45f
+Cload_n cml_n 0 45f
 
 .control
 op
-print v(gate_bias) v(xbuffer.tail) v(cml_p) v(cml_n) -i(vdd)
+print v(ibias) v(xbuffer.gate_a) v(cml_p) -i(vdd)
+
+* tank load, both nodes
 ac lin 3 5.8e9 7.0e9
-let ya = i(va) / (v(source_a) - v(tank_a)) * 0 + (v(source_a) - v(tank_a)) / 100 / v(tank_a)
-let ca = imag(ya) / (2 * pi * frequency)
-print frequency ca
-tran 1p 3n 1n
-meas tran cml_max max v(cml_p) from=2n to=3n
-meas tran cml_min min v(cml_p) from=2n to=3n
-meas tran supply avg i(vdd) from=2n to=3n
+let load_a = imag((v(source_a) - v(tank_a)) / 100 / v(tank_a)) / (2 * pi * frequency)
+let load_b = imag((v(source_b) - v(tank_b)) / 100 / v(tank_b)) / (2 * pi * frequency)
+let loss_a = real((v(source_a) - v(tank_a)) / 100 / v(tank_a))
+print frequency load_a load_b loss_a
+
+* swing at 6.4 GHz
+tran 2p 4n 0 2p
+meas tran cml_high max v(cml_p) from=2n to=4n
+meas tran cml_low min v(cml_p) from=2n to=4n
+meas tran supply avg i(vdd) from=2n to=4n
 .endc
 .end

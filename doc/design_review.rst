@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, by reviewers who saw only the requirement and the plan. Each finding below was shown with a worked case, and the plan was changed before design started. A second reading of the plan added findings S1 to S3. No limit of the specification was eased for any of them.
+
+The last column names the bench, run or part that covers the finding. Where that part is not built yet, the finding is on the pending list (``signoff/pending``) under the part's key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In lock at tt, vtune reaches 0.85 V and the bank steps one LSB, a 17 MHz step. The proportional path corrects about 8 MHz at once and the lock-in range is about 12 MHz, so every drift step of the ramp slips cycles.
+     - blocks ramp_slips
+     - A separate tracking bank of four quarter-LSB units (about 4.4 MHz each) is stepped by the window comparator. On overflow four units swap for one binary LSB on the same edge, and carry DNL within 0.35 LSB keeps the swap under 6 MHz.
+     - vco_core carries the tracking bank (vco bench). The model ramp at every corner, with one tracking step and one overflow swap at code 31 to 32, is not built yet (``model`` on the pending list).
+   * - R2
+     - After a cold search div32 sits at a random phase. At a 1.0 ns divided-phase error the helper's 100 fC a period is below the detector's 150 fC, so both pumps fight at a 37 to 42 degree standing error with about -35 dBc of ripple.
+     - blocks ref_spur and bandwidth
+     - Close in order (helper first, detector after fll_active has been low for 32 cycles), helper pump off in lock with its detector still watching, and more helper charge than the detector's largest outside the zone.
+     - The fll cell delivers more than 200 fC a period at 1.0 ns (its development deck). The model cold start over all 32 divider states and the logic bench's check of the pd_en and fll_en order are not built yet (``model``, ``logic``).
+   * - R3
+     - Lock declared after four count windows comes 10 us after the loop settles, against 2 us for a preset lock, and a coarse search of 3 LSB a count can take 38 to 49 us against 40 us.
+     - blocks lock_preset and lock_cold
+     - Lock from fll_active low for 64 cycles with both pumps on, both lock rows ending at the later of phase settled and STATUS.locked, and proportional jumps in the fine search.
+     - model lock_preset_us and lock_cold_us, and a logic case with the target between two codes; not built yet (``model``, ``logic``).
+   * - R4
+     - With tracking stalled at its limit the VCO drifts 40 MHz off, yet a count of 128 against one count of 50 MHz still reads lock.
+     - blocks loss-of-lock detection
+     - Loss of lock from fll_active high for 8 cycles, or a running count error past 4 over eight windows.
+     - A logic bench case with the model VCO held 40 MHz off after lock; not built yet (``logic``).
+   * - R5
+     - A diode-connected stack needs 1.20 V at ss and 125 C and 1.34 V at ss and -40 C for 5 mA, which a 1.14 V supply cannot give. The core starves to 0.5 to 1.7 mA when slow and cold and runs past 15 mA when fast and hot.
+     - blocks bandwidth at a required crossing
+     - Gates AC-coupled through cap_cmim and biased through rppd. The NMOS gate bias comes from a 1/40 replica in the bias block, and the PMOS gate is tied to its own drain in DC.
+     - The vco bench prints the stack current (stack_ma) and the tank_b amplitude (tank_b_amp_v) at the centre code at every corner. The crossings at ss, -40 C, 1.14 V and ff, 125 C, 1.26 V run outside CI (``make corners``).
+   * - R6
+     - The planned filter gave 11.6 to 12.4 MHz, and the stated spreads stacked to 6.4 to 24 MHz against 8 to 16 MHz. An RC pulser moved 21 % at ss.
+     - blocks bandwidth
+     - Pump on while ref_clk is high (duty within 5 %), gm 0.2 mS from a constant-gm bias, filter re-centred on 11.0 MHz (2.6 kohm, 62 pF, 1.2 pF), spreads budgeted at 22 % RSS, and a two-bit pump setting as the remedy.
+     - model bw_mhz and peaking_db at every corner; not built yet (``model``).
+   * - R7
+     - The ramp spans -40 to 125 C, but no bench measured frequency, Kvco or divider delay at the ends, so drift in the model would be invented.
+     - makes the ramp rows meaningless
+     - The model bench measures bit weights, tracking unit, Kvco and the divider path at -40 C, the corner's temperature and 125 C, and the ramp interpolates.
+     - The model's fitted drift in MHz per degree against one direct VCO run at 125 C; not built yet (``model``).
+   * - R8
+     - A restart while the divided clock is stopped leaves the div128-domain counter holding its old count, so the logic closes the loop on a stale count and never fails.
+     - blocks the failed-calibration case
+     - The count is cleared asynchronously before each window with a synchronised release, and a div128-alive toggle with a 1 us time-out sets search_fail.
+     - A logic bench case where the model VCO stops after a good search, then a restart; not built yet (``logic``).
+   * - R9
+     - 128 separate oscillator runs cover too little time for a Q-10 tank to settle, and the plan's budget added to 165 CPU-minutes where about 300 is realistic.
+     - degrades the 30-minute aim
+     - One transient a corner steps code and vtune through the real drivers at 5 ns a setting, and sign-off is budgeted at about 250 CPU-minutes.
+     - Both benches print their CPU time (cpu_min) at every corner.
+   * - S1
+     - The loop can lock at points one VCO period (156 ps) apart, several of them inside the helper's 0.4 ns zone. Locked at the outermost one, a 40 ps drift of divider or zone delay with temperature holds fll_active high for 8 cycles, and the logic drops a lock that was sound.
+     - blocks ramp_lock_drops
+     - Judge loss of lock against a wider zone than acquisition, fit divider and zone delays over temperature, and ramp both ways from the outermost lock points.
+     - Not built yet: the logic, the model's delay fit and the ramp (``loss_of_lock_zone`` on the pending list).
+   * - S2
+     - No figure read the 6.4 GHz outputs, so an output buffer that stuck or swung 0.3 V passed every row.
+     - the IP's own product unobserved
+     - The loop bench measures freq_error_ppm on clk_out_p and clk_out_n with their 50 fF loads, and fails when either output misses 20 % or 80 % of vdd in any cycle of the measured window.
+     - loop bench at every corner.
+   * - S3
+     - A preset stored cold and reloaded hot can be 5 LSB off, out of the tuning range. Close has no time-out and the search is skipped, so the sequencer waits in Close for ever with no failure flag.
+     - hangs start-up with no report
+     - A common time-out on Close and Lock just above the preset lock limit, then open the loop, precharge vtune and run the band search, which reports search_fail.
+     - Not built yet: the logic and its bench (``preset_timeout`` on the pending list).

@@ -1,0 +1,32 @@
+* embrix_pll: the leaf cells connected, with estimated wires between blocks
+.subckt embrix_pll ref_in clk_out_p clk_out_n clk_logic div128 fll_active win_lo win_hi
++ code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 en loop_en pd_en fll_en vdd vss
+
+* reference and bias
+Xrefbuf ref_in ref_clk clk_logic vdd vss refbuf
+Xbias en ibias_sspd ibias_vcobuf ibias_div2 ibias_fll ibias_outbuf ibias_wincmp vbn vmid vlo vhi vdd vss bias
+
+* phase path
+Xsspd tank_b ref_clk pd_en ibias_sspd cp_out vdd vss sspd
+Xfll ref_clk div32 fll_en ibias_fll cp_out fll_active vdd vss fll
+Xlpf cp_out vtune vmid loop_en vdd vss lpf
+Xwincmp vtune vlo vhi ibias_wincmp win_lo win_hi vdd vss wincmp
+
+* oscillator
+Xcore tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 vbn vdd vss vco_core
+Xcoil tank_a tank_b vss coil
+
+* clock path
+Xvcobuf tank_a tank_b ibias_vcobuf cml_p cml_n vdd vss vcobuf
+Xdiv2 cml_p cml_n ibias_div2 clk_div2 vdd vss div2
+Xdivtspc clk_div2 div32 div128 vdd vss divtspc
+Xoutbuf cml_p cml_n ibias_outbuf clk_out_p clk_out_n vdd vss outbuf
+
+* wires between blocks
+Cwref ref_clk vss 15f ; wire, est. 150 um to detector and helper
+Cwcp cp_out vss 10f ; wire, est. 100 um, both pumps to the filter
+Cwtune vtune vss 10f ; wire, est. 100 um to varactors and comparators
+Cwdiv32 div32 vss 8f ; wire, est. 80 um to the helper
+Cwcml_p cml_p vss 5f ; wire, est. 50 um to divider and output buffer
+Cwcml_n cml_n vss 5f
+.ends embrix_pll

@@ -1,0 +1,49 @@
+* sspd: sub-sampling phase detector with gm pump
+.subckt sspd tank_b ref_clk pd_en ibias cp_out vdd vss
+
+* bias
+XMb ibias ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 ; 12.5 uA a unit
+XMs fo ibias vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; 600 uA, short to keep the follower load small
+
+* tank follower
+XCc tank_b fg cap_cmim w=8.2u l=8.2u ; 100 fF, tank load 13 fF with the follower input
+XRb fg vdd vss rppd w=0.5u l=40u ; 20 kohm gate bias, corner far below 200 MHz
+XMf vdd fg fo vss sg13_lv_nmos w=16u l=0.13u ng=8 ; wider only loads the tank more
+
+* follower mean
+XRm fo fm vss rppd w=0.5u l=40u ; 20 kohm
+XCm fm vss cap_cmim w=18u l=18u ; 0.5 pF, 10 ns
+
+* enables
+XMa1 en_b ref_clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMa2 en_b pd_en vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMa3 en_b ref_clk na vss sg13_lv_nmos w=2u l=0.13u
+XMa4 na pd_en vss vss sg13_lv_nmos w=2u l=0.13u
+XMe1 en en_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMe2 en en_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* samplers, signal and mean
+XMsn fo en_b hold vss sg13_lv_nmos w=4u l=0.13u ; tracks while ref_clk is low
+XMsp fo ref_clk hold vdd sg13_lv_pmos w=8u l=0.13u
+XMrn fm en_b hold_ref vss sg13_lv_nmos w=4u l=0.13u ; replica so that injection cancels
+XMrp fm ref_clk hold_ref vdd sg13_lv_pmos w=8u l=0.13u
+
+* degenerated pair
+XMt1 s1 ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=2
+XMt2 s2 ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=2
+XRs s1 s2 vss rppd w=0.5u l=16u ; 8.4 kohm sets gm against corners
+XM1 d1 hold s1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ; weak inversion for tail headroom
+XM2 d2 hold_ref s2 vss sg13_lv_nmos w=2u l=0.13u ng=2
+XMl1 d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMl2 d2 d2 vdd vdd sg13_lv_pmos w=4u l=0.5u
+
+* output mirrors
+XMm1 nd d1 vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMnd nd nd vss vss sg13_lv_nmos w=2u l=0.5u
+XMop cp_out d2 sp vdd sg13_lv_pmos w=4u l=0.5u m=2 ; sources on the mean side
+XMon cp_out nd sn vss sg13_lv_nmos w=2u l=0.5u m=2 ; sinks on the sample side
+
+* output switches at the sources to keep injection off cp_out
+XMwp sp en_b vdd vdd sg13_lv_pmos w=8u l=0.13u
+XMwn sn en vss vss sg13_lv_nmos w=4u l=0.13u
+.ends sspd
