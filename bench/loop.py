@@ -9,6 +9,7 @@ from bench import ngspice, vco  # noqa: E402
 from pllmeas import measure, raw  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / 'spice' / 'embrix_pll.sp'
 F_REF = 200e6
 N = 32
 F_VCO = N * F_REF
@@ -79,7 +80,7 @@ def reference(first_edge, stop, shift_at=None, shift=0.0):
     return points
 
 
-def loop_deck(env, code, vtune, ref_points, fll_on, stop, name, vectors):
+def loop_deck(env, code, vtune, ref_points, fll_on, stop, name, vectors, top=TOP):
     vdd = env["vdd"]
     code_lines = "\n".join(f"Vcode{bit} code{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6))
     ref = vco.pwl([(t, vdd * level) for t, level in ref_points])
@@ -88,7 +89,7 @@ def loop_deck(env, code, vtune, ref_points, fll_on, stop, name, vectors):
 .include {env['header']}
 .include {env['stdcells']}
 .include {env['netlist']}
-.include {ROOT / 'spice' / 'embrix_pll.sp'}
+.include {top}
 
 Xpll ref_in clk_out_p clk_out_n clk_logic div128 fll_active win_lo win_hi
 + code5 code4 code3 code2 code1 code0 0 0 vdd vdd en loop_en pd_en fll_en vdd 0 embrix_pll
@@ -125,12 +126,12 @@ write {name}.raw {' '.join(vectors)}
 """
 
 
-def align(env, code, vtune):
-    """First reference edge at ref_in that samples START_PHASE_DEG after a tank_b rising crossing next to a div32 edge."""
+def align(env, code, vtune, top=TOP):
+    """Start of the first reference edge (its PWL corner) that samples START_PHASE_DEG after a tank_b rising crossing next to a div32 edge."""
     vdd = env["vdd"]
     points = reference(PREFIX_REF, PREFIX_STOP)
     vectors = ["v(xpll.tank_b)", "v(xpll.div32)", "v(xpll.ref_clk)", "v(ref_in)"]
-    text = loop_deck(env, code, vtune, points, None, PREFIX_STOP, "prefix", vectors)
+    text = loop_deck(env, code, vtune, points, None, PREFIX_STOP, "prefix", vectors, top)
     ngspice.run(text, env["dir"], "prefix", timeout_s=10 * 60)
     data = raw.read(env["dir"] / "prefix.raw")
     t = raw.vector(data, "time")
@@ -139,7 +140,7 @@ def align(env, code, vtune):
     ref_clk = measure.crossings(t, raw.vector(data, "v(xpll.ref_clk)"), vdd / 2, "rise")
     if ref_in.size == 0 or ref_clk.size == 0:
         raise ngspice.BenchError("prefix run: the reference buffer gave no edge")
-    delay = ref_clk[ref_clk > ref_in[0]][0] - ref_in[0]
+    delay = ref_clk[ref_clk > ref_in[0]][0] - PREFIX_REF
 
     div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
     div32 = div32[(div32 > ALIGN_FROM) & (div32 < PREFIX_REF - 2e-9)]
@@ -155,18 +156,20 @@ def align(env, code, vtune):
     return sample - delay, sample - div32[0], delay
 
 
-def body():
-    env = ngspice.environment()
-    vdd = env["vdd"]
-    code, vtune = preset(env)
-    first_edge, div32_offset, ref_delay = align(env, code, vtune)
-
-    points = reference(first_edge, STOP, STEP_AT, T_VCO / 8)
+def closed_loop(env, code, vtune, top=TOP, stop=STOP):
+    """Align the reference, run the locking transient and read it back."""
+    first_edge, div32_offset, ref_delay = align(env, code, vtune, top)
+    points = reference(first_edge, stop, STEP_AT, T_VCO / 8)
     vectors = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.vtune)", "v(clk_out_p)", "v(clk_out_n)",
                "v(xpll.div32)", "v(fll_active)", "i(vdd)"]
-    text = loop_deck(env, code, vtune, points, first_edge + ref_delay + 2e-9, STOP, "loop", vectors)
+    text = loop_deck(env, code, vtune, points, first_edge + ref_delay + 2e-9, stop, "loop", vectors, top)
     ngspice.run(text, env["dir"], "loop", timeout_s=25 * 60)
-    data = raw.read(env["dir"] / "loop.raw")
+    return raw.read(env["dir"] / "loop.raw"), div32_offset
+
+
+def figures(env, data):
+    """The loop bench's figures from one run."""
+    vdd = env["vdd"]
     t = raw.vector(data, "time")
 
     # sampled phase, one value a reference cycle
@@ -174,8 +177,7 @@ def body():
     level = measure.mean(t, tank_b, *SETTLED)
     edges, phase = measure.phase_per_reference(t, raw.vector(data, "v(xpll.ref_clk)"), vdd / 2, tank_b, level)
     final = measure.circular_mean_deg(phase[(edges >= SETTLED[0]) & (edges <= SETTLED[1])])
-    start = edges[0]
-    acquire = measure.acquire_time(edges, phase, start, SETTLED[1], SETTLED, TOL_DEG)
+    acquire = measure.acquire_time(edges, phase, edges[0], SETTLED[1], SETTLED, TOL_DEG)
     initial = measure.wrap_deg(phase[0] - final)
     after = edges >= STEP_AT
     step_peak = np.max(np.abs(measure.wrap_deg(phase[after] - final)))
@@ -190,21 +192,26 @@ def body():
 
     power = measure.supply_power(t, -raw.vector(data, "i(vdd)"), vdd, *POWER_WINDOW)
     vtune_end = measure.mean(t, raw.vector(data, "v(xpll.vtune)"), *END_WINDOW)
-
     np.savetxt(env["dir"] / "loop_phase.csv", np.column_stack([edges, phase]), delimiter=",",
                header="reference_edge_s,sampled_phase_deg", comments="")
-    ngspice.report({
+    return {
         "acquire_ns": acquire * 1e9,
         "freq_error_ppm": freq_error,
         "power_mw": power * 1e3,
-        "preset_code": code,
-        "start_vtune_v": vtune,
         "end_vtune_v": vtune_end,
         "start_phase_error_deg": abs(initial),
-        "div32_start_offset_ns": div32_offset * 1e9,
         "step_peak_deg": step_peak,
-        "cpu_min": ngspice.cpu_minutes(),
-    })
+    }
+
+
+def body():
+    env = ngspice.environment()
+    code, vtune = preset(env)
+    data, div32_offset = closed_loop(env, code, vtune)
+    result = figures(env, data)
+    result.update({"preset_code": code, "start_vtune_v": vtune, "div32_start_offset_ns": div32_offset * 1e9,
+                   "cpu_min": ngspice.cpu_minutes()})
+    ngspice.report(result)
 
 
 if __name__ == "__main__":

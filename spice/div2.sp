@@ -32,11 +32,11 @@ Xrslave_n vdd slave_n vss rppd w=2u l=4.4u
 Xcsquare slave_p square_in cap_cmim w=4.5u l=4.5u ; 30 fF
 Xrsquare square_out square_in vss rppd w=0.5u l=40u ; 20 kohm self-bias
 Xsquare_n square_out square_in vss vss sg13_lv_nmos w=2u l=0.13u
-Xsquare_p square_out square_in vdd vdd sg13_lv_pmos w=5u l=0.13u ; 2.5x for a mid-rail trip point
+Xsquare_p square_out square_in vdd vdd sg13_lv_pmos w=4u l=0.13u ; 2x balances rise and fall at ss
 Xdrive1_n drive square_out vss vss sg13_lv_nmos w=2u l=0.13u
-Xdrive1_p drive square_out vdd vdd sg13_lv_pmos w=5u l=0.13u
+Xdrive1_p drive square_out vdd vdd sg13_lv_pmos w=4u l=0.13u
 Xdrive2_n clk_div2 drive vss vss sg13_lv_nmos w=2u l=0.13u
-Xdrive2_p clk_div2 drive vdd vdd sg13_lv_pmos w=5u l=0.13u
+Xdrive2_p clk_div2 drive vdd vdd sg13_lv_pmos w=4u l=0.13u
 Cwclk clk_div2 vss 5f ; wire to divtspc, est. 50 um
 
 .ends div2

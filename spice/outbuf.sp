@@ -1,59 +1,37 @@
 * outbuf: CML to CMOS clock driver
 .subckt outbuf cml_p cml_n ibias clk_out_p clk_out_n vdd vss
 
-* preamplifier bias
-Xdiode ibias ibias vss vss sg13_lv_nmos w=1u l=0.13u ; 50 uA, same length as the pair
-Xrgate_p ibias gate_p vss rppd w=0.5u l=20u ; 10 kohm
-Xrgate_n ibias gate_n vss rppd w=0.5u l=20u
-Xcgate_p cml_p gate_p cap_cmim w=4.5u l=4.5u ; 30 fF
-Xcgate_n cml_n gate_n cap_cmim w=4.5u l=4.5u
-
-* preamplifier, no tail
-Xpre_p pre_n gate_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; 0.8 mA at rest
-Xpre_n pre_p gate_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-Xrpre_p vdd pre_p vss rppd w=2u l=3u ; 480 ohm
-Xrpre_n vdd pre_n vss rppd w=2u l=3u
-
-* second preamplifier
+* bias
+Xdiode ibias ibias vss vss sg13_lv_nmos w=1u l=0.13u ; 50 uA, same length as the amplifiers
+Xrgate1_p ibias gate1_p vss rppd w=0.5u l=20u ; 10 kohm
+Xrgate1_n ibias gate1_n vss rppd w=0.5u l=20u
 Xrgate2_p ibias gate2_p vss rppd w=0.5u l=20u
 Xrgate2_n ibias gate2_n vss rppd w=0.5u l=20u
-Xcgate2_p pre_p gate2_p cap_cmim w=6.3u l=6.3u ; 60 fF
-Xcgate2_n pre_n gate2_n cap_cmim w=6.3u l=6.3u
-Xpre2_p pre2_n gate2_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-Xpre2_n pre2_p gate2_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8
-Xrpre2_p vdd pre2_p vss rppd w=2u l=3.5u ; 500 ohm
-Xrpre2_n vdd pre2_n vss rppd w=2u l=3.5u
 
-* self-biased first inverters
-Xcin_p pre2_p in_p cap_cmim w=6.3u l=6.3u ; 60 fF
-Xcin_n pre2_n in_n cap_cmim w=6.3u l=6.3u
-Xrfb_p stage1_p in_p vss rppd w=0.5u l=40u ; 20 kohm
-Xrfb_n stage1_n in_n vss rppd w=0.5u l=40u
-Xstage1_pn stage1_p in_p vss vss sg13_lv_nmos w=3u l=0.13u
-Xstage1_pp stage1_p in_p vdd vdd sg13_lv_pmos w=7.5u l=0.13u ; 2.5x for a mid-rail trip point
-Xstage1_nn stage1_n in_n vss vss sg13_lv_nmos w=3u l=0.13u
-Xstage1_np stage1_n in_n vdd vdd sg13_lv_pmos w=7.5u l=0.13u
+* first amplifier
+Xcgate1_p cml_p gate1_p cap_cmim w=6.3u l=6.3u ; 60 fF
+Xcgate1_n cml_n gate1_n cap_cmim w=6.3u l=6.3u
+Xamp1_p amp1_n gate1_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; 0.8 mA at rest
+Xamp1_n amp1_p gate1_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+Xrload1_p vdd amp1_p vss rppd w=2u l=6u ; 820 ohm
+Xrload1_n vdd amp1_n vss rppd w=2u l=6u
 
-* predriver
-Xstage2_pn stage2_p stage1_p vss vss sg13_lv_nmos w=5u l=0.13u
-Xstage2_pp stage2_p stage1_p vdd vdd sg13_lv_pmos w=12.5u l=0.13u
-Xstage2_nn stage2_n stage1_n vss vss sg13_lv_nmos w=5u l=0.13u
-Xstage2_np stage2_n stage1_n vdd vdd sg13_lv_pmos w=12.5u l=0.13u
+* second amplifier
+Xcgate2_p amp1_p gate2_p cap_cmim w=10u l=10u ; 150 fF
+Xcgate2_n amp1_n gate2_n cap_cmim w=10u l=10u
+Xamp2_p amp2_n gate2_p vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+Xamp2_n amp2_p gate2_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+Xrload2_p vdd amp2_p vss rppd w=2u l=4.2u ; 580 ohm
+Xrload2_n vdd amp2_n vss rppd w=2u l=4.2u
 
-* cross-coupled keepers
-Xkeep1_pn stage1_p stage1_n vss vss sg13_lv_nmos w=1.5u l=0.13u
-Xkeep1_pp stage1_p stage1_n vdd vdd sg13_lv_pmos w=3.75u l=0.13u
-Xkeep1_nn stage1_n stage1_p vss vss sg13_lv_nmos w=1.5u l=0.13u
-Xkeep1_np stage1_n stage1_p vdd vdd sg13_lv_pmos w=3.75u l=0.13u
-Xkeep2_pn stage2_p stage2_n vss vss sg13_lv_nmos w=2.5u l=0.13u
-Xkeep2_pp stage2_p stage2_n vdd vdd sg13_lv_pmos w=6.25u l=0.13u
-Xkeep2_nn stage2_n stage2_p vss vss sg13_lv_nmos w=2.5u l=0.13u
-Xkeep2_np stage2_n stage2_p vdd vdd sg13_lv_pmos w=6.25u l=0.13u
-
-* output stage
-Xout_pn clk_out_n stage2_p vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-Xout_pp clk_out_n stage2_p vdd vdd sg13_lv_pmos w=30u l=0.13u ng=8
-Xout_nn clk_out_p stage2_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
-Xout_np clk_out_p stage2_n vdd vdd sg13_lv_pmos w=30u l=0.13u ng=8
+* self-biased output inverters
+Xcout_p amp2_p drive_p cap_cmim w=16u l=16u ; 380 fF, about 4x the inverter input
+Xcout_n amp2_n drive_n cap_cmim w=16u l=16u
+Xrfeedback_p clk_out_n drive_p vss rppd w=0.5u l=40u ; 20 kohm
+Xrfeedback_n clk_out_p drive_n vss rppd w=0.5u l=40u
+Xout_pn clk_out_n drive_p vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ; 50 fF at 6.56 GHz, ss
+Xout_pp clk_out_n drive_p vdd vdd sg13_lv_pmos w=26.4u l=0.13u ng=8 ; 2.2x balances rise and fall at ss
+Xout_nn clk_out_p drive_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
+Xout_np clk_out_p drive_n vdd vdd sg13_lv_pmos w=26.4u l=0.13u ng=8
 
 .ends outbuf

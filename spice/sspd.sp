@@ -28,20 +28,22 @@ XMsp fo ref_clk hold vdd sg13_lv_pmos w=8u l=0.13u
 XMrn fm en_b hold_ref vss sg13_lv_nmos w=4u l=0.13u ; replica so that injection cancels
 XMrp fm ref_clk hold_ref vdd sg13_lv_pmos w=8u l=0.13u
 
-* degenerated pair
-XMt1 s1 ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=2
-XMt2 s2 ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=2
+* degenerated PMOS pair, the follower level is too low for an NMOS tail
+XMx pbias ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=4
+XMpb pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u m=2
+XMt1 s1 pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ; 25 uA
+XMt2 s2 pbias vdd vdd sg13_lv_pmos w=4u l=0.5u
 XRs s1 s2 vss rppd w=0.5u l=16u ; 8.4 kohm sets gm against corners
-XM1 d1 hold s1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ; weak inversion for tail headroom
-XM2 d2 hold_ref s2 vss sg13_lv_nmos w=2u l=0.13u ng=2
-XMl1 d1 d1 vdd vdd sg13_lv_pmos w=4u l=0.5u
-XMl2 d2 d2 vdd vdd sg13_lv_pmos w=4u l=0.5u
+XM1 d1 hold s1 s1 sg13_lv_pmos w=4u l=0.13u ng=2 ; own well, weak inversion
+XM2 d2 hold_ref s2 s2 sg13_lv_pmos w=4u l=0.13u ng=2
+XMl1 d1 d1 vss vss sg13_lv_nmos w=1u l=0.5u
+XMl2 d2 d2 vss vss sg13_lv_nmos w=1u l=0.5u
 
 * output mirrors
-XMm1 nd d1 vdd vdd sg13_lv_pmos w=4u l=0.5u
-XMnd nd nd vss vss sg13_lv_nmos w=2u l=0.5u
-XMop cp_out d2 sp vdd sg13_lv_pmos w=4u l=0.5u m=2 ; sources on the mean side
-XMon cp_out nd sn vss sg13_lv_nmos w=2u l=0.5u m=2 ; sinks on the sample side
+XMm1 p3 d1 vss vss sg13_lv_nmos w=1u l=0.5u
+XMp3 p3 p3 vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMop cp_out p3 sp vdd sg13_lv_pmos w=4u l=0.5u m=2 ; sources on the sample side
+XMon cp_out d2 sn vss sg13_lv_nmos w=1u l=0.5u m=2 ; sinks on the mean side
 
 * output switches at the sources to keep injection off cp_out
 XMwp sp en_b vdd vdd sg13_lv_pmos w=8u l=0.13u

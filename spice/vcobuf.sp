@@ -7,8 +7,8 @@ Xrgate_a ibias gate_a vss rppd w=0.5u l=20u ; 10 kohm, high-pass corner near 500
 Xrgate_b ibias gate_b vss rppd w=0.5u l=20u
 
 * input coupling
-Xcin_a tank_a gate_a cap_cmim w=4.5u l=4.5u ; 30 fF, tank load under 15 fF
-Xcin_b tank_b gate_b cap_cmim w=4.5u l=4.5u
+Xcin_a tank_a gate_a cap_cmim w=4.1u l=4.1u ; 25 fF, tank load under 15 fF
+Xcin_b tank_b gate_b cap_cmim w=4.1u l=4.1u
 
 * pair, no tail
 Xpair_a cml_n gate_a vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; 0.8 mA at rest

@@ -20,9 +20,13 @@ op
 let idd = -i(vdd)*1e6
 echo "row supply_ua_at_0v6=$&idd"
 
-ac lin 1 1meg 1meg
-let cin = -imag(i(vtune))/(2*pi*1e6)*1e15
-echo "row cin_ff_at_0v6=$&cin"
+foreach level 0.33 0.37 0.6 0.83 0.87
+  alter @vtune[dc] = $level
+  ac lin 1 1meg 1meg
+  let cin = -imag(i(vtune))/(2*pi*1e6)*1e15
+  echo "row cin_ff_at_$level=$&cin"
+end
+alter @vtune[dc] = 0.6
 
 tran 2n 92u 0 10n
 let half = vdd/2
