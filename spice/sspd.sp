@@ -27,13 +27,17 @@ XMsn fo en_b hold vss sg13_lv_nmos w=4u l=0.13u ; tracks while ref_clk is low
 XMsp fo ref_clk hold vdd sg13_lv_pmos w=8u l=0.13u
 XMrn fm en_b hold_ref vss sg13_lv_nmos w=4u l=0.13u ; replica so that injection cancels
 XMrp fm ref_clk hold_ref vdd sg13_lv_pmos w=8u l=0.13u
+XMdn hold en hold vss sg13_lv_nmos w=2u l=0.13u ; half-size dummies take back the channel charge
+XMdp hold en_b hold vdd sg13_lv_pmos w=4u l=0.13u
+XMqn hold_ref en hold_ref vss sg13_lv_nmos w=2u l=0.13u
+XMqp hold_ref en_b hold_ref vdd sg13_lv_pmos w=4u l=0.13u
 
 * degenerated PMOS pair, the follower level is too low for an NMOS tail
 XMx pbias ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=4
 XMpb pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u m=2
 XMt1 s1 pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ; 25 uA
 XMt2 s2 pbias vdd vdd sg13_lv_pmos w=4u l=0.5u
-XRs s1 s2 vss rppd w=0.5u l=16u ; 8.4 kohm sets gm against corners
+XRs s1 s2 vss rppd w=0.5u l=11u ; 5.7 kohm, degeneration holds gm over corners
 XM1 d1 hold s1 s1 sg13_lv_pmos w=4u l=0.13u ng=2 ; own well, weak inversion
 XM2 d2 hold_ref s2 s2 sg13_lv_pmos w=4u l=0.13u ng=2
 XMl1 d1 d1 vss vss sg13_lv_nmos w=1u l=0.5u
@@ -42,10 +46,10 @@ XMl2 d2 d2 vss vss sg13_lv_nmos w=1u l=0.5u
 * output mirrors
 XMm1 p3 d1 vss vss sg13_lv_nmos w=1u l=0.5u
 XMp3 p3 p3 vdd vdd sg13_lv_pmos w=4u l=0.5u
-XMop cp_out p3 sp vdd sg13_lv_pmos w=4u l=0.5u m=2 ; sources on the sample side
-XMon cp_out d2 sn vss sg13_lv_nmos w=1u l=0.5u m=2 ; sinks on the mean side
+XMop cp_out p3 sp vdd sg13_lv_pmos w=4u l=0.5u m=3 ; sources on the sample side
+XMon cp_out d2 sn vss sg13_lv_nmos w=1u l=0.5u m=3 ; sinks on the mean side
 
 * output switches at the sources to keep injection off cp_out
-XMwp sp en_b vdd vdd sg13_lv_pmos w=8u l=0.13u
-XMwn sn en vss vss sg13_lv_nmos w=4u l=0.13u
+XMwp sp en_b vdd vdd sg13_lv_pmos w=12u l=0.13u
+XMwn sn en vss vss sg13_lv_nmos w=6u l=0.13u
 .ends sspd

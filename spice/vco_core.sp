@@ -12,7 +12,7 @@ XCcn tank_a gate_n cap_cmim w=11u l=11u ; 180 fF, 3x the NMOS gate
 XRbn gate_n vbn vss rppd w=0.5u l=19u ; 10 kohm from the replica bias
 
 * fixed tank capacitance
-XCfix tank_a tank_b cap_cmim w=10u l=20u ; centres code 32 on 6.4 GHz
+XCfix tank_a tank_b cap_cmim w=9.4u l=20u ; centres code 32 on 6.4 GHz
 
 * varactors, gates AC-coupled and biased from vdd
 XCva tank_a var_a cap_cmim w=10u l=10u ; 150 fF, 4x the varactor
@@ -23,18 +23,18 @@ XMva vtune var_a vtune vss sg13_lv_nmos w=7.5u l=0.5u ng=3 rfmode=1 ; about 100 
 XMvb vtune var_b vtune vss sg13_lv_nmos w=7.5u l=0.5u ng=3 rfmode=1
 
 * binary bank, one slice a bit
-Xbit5 tank_a tank_b code5 vdd vss vco_slice wcap=80u wsw=160u fingers=32 wdrv=8u rpull=5u
-Xbit4 tank_a tank_b code4 vdd vss vco_slice wcap=40u wsw=80u fingers=16 wdrv=4u rpull=5u
-Xbit3 tank_a tank_b code3 vdd vss vco_slice wcap=20u wsw=40u fingers=8 wdrv=2u rpull=10u
-Xbit2 tank_a tank_b code2 vdd vss vco_slice wcap=10u wsw=20u fingers=4 wdrv=1u
-Xbit1 tank_a tank_b code1 vdd vss vco_slice wcap=5u wsw=10u fingers=2 wdrv=0.5u
-Xbit0 tank_a tank_b code0 vdd vss vco_slice wcap=2.5u wsw=5u fingers=1 wdrv=0.5u
+Xbit5 tank_a tank_b code5 vdd vss vco_slice wcap=81.62u units=32 wdrv=8u
+Xbit4 tank_a tank_b code4 vdd vss vco_slice wcap=40.78u units=16 wdrv=4u
+Xbit3 tank_a tank_b code3 vdd vss vco_slice wcap=20.37u units=8 wdrv=2u
+Xbit2 tank_a tank_b code2 vdd vss vco_slice wcap=10.16u units=4 wdrv=1u
+Xbit1 tank_a tank_b code1 vdd vss vco_slice wcap=5.05u units=2 wdrv=0.5u
+Xbit0 tank_a tank_b code0 vdd vss vco_slice wcap=2.5u units=1 wdrv=0.5u
 
-* tracking bank, four quarter-LSB units
-Xtrack3 tank_a tank_b track3 vdd vss vco_slice wcap=0.625u wsw=1.25u fingers=1 wdrv=0.5u
-Xtrack2 tank_a tank_b track2 vdd vss vco_slice wcap=0.625u wsw=1.25u fingers=1 wdrv=0.5u
-Xtrack1 tank_a tank_b track1 vdd vss vco_slice wcap=0.625u wsw=1.25u fingers=1 wdrv=0.5u
-Xtrack0 tank_a tank_b track0 vdd vss vco_slice wcap=0.625u wsw=1.25u fingers=1 wdrv=0.5u
+* tracking bank, four quarter-LSB units (unit switch, smaller plates)
+Xtrack3 tank_a tank_b track3 vdd vss vco_slice wcap=1.55u lcap=1.55u units=1 wdrv=0.5u
+Xtrack2 tank_a tank_b track2 vdd vss vco_slice wcap=1.55u lcap=1.55u units=1 wdrv=0.5u
+Xtrack1 tank_a tank_b track1 vdd vss vco_slice wcap=1.55u lcap=1.55u units=1 wdrv=0.5u
+Xtrack0 tank_a tank_b track0 vdd vss vco_slice wcap=1.55u lcap=1.55u units=1 wdrv=0.5u
 
 * wire loads
 Cwa tank_a vss 8f ; wire, est. 80 um to buffer and detector
@@ -42,12 +42,12 @@ Cwb tank_b vss 8f
 .ends vco_core
 
 * switched MIM pair with its driver; bit k scales width by 2^k
-.subckt vco_slice tank_a tank_b control vdd vss wcap=2.5u wsw=5u fingers=1 wdrv=0.5u rpull=20u
-XCa tank_a plate_a cap_cmim w={wcap} l=2.5u ; 9.4 fF a unit
-XCb tank_b plate_b cap_cmim w={wcap} l=2.5u
-XMsw plate_a gate plate_b vss sg13_lv_nmos w={wsw} l=0.13u ng={fingers} ; Q above 40 against the unit cap
-XRa plate_a control_b vss rppd w=0.5u l={rpull} ; 10 kohm, 2.5 kohm on the two MSBs to settle within 2 ns
-XRb plate_b control_b vss rppd w=0.5u l={rpull}
+.subckt vco_slice tank_a tank_b control vdd vss wcap=2.5u lcap=2.5u units=1 wsw=5u fingers=2 wdrv=0.5u
+XCa tank_a plate_a cap_cmim w={wcap} l={lcap} ; 9.78 fF a unit, widths corrected for the edge term
+XCb tank_b plate_b cap_cmim w={wcap} l={lcap}
+XMsw plate_a gate plate_b vss sg13_lv_nmos w={wsw} l=0.13u ng={fingers} m={units} ; whole unit switches, so junction cap scales exactly with weight
+XRa plate_a control_b vss rppd w=0.5u l=30.5u m={units} ; 16 kohm a unit, m keeps its edge capacitance in step with the weight
+XRb plate_b control_b vss rppd w=0.5u l=30.5u m={units}
 XMi1n control_b control vss vss sg13_lv_nmos w={wdrv} l=0.13u ; drives the plate pulls
 XMi1p control_b control vdd vdd sg13_lv_pmos w={2*wdrv} l=0.13u
 XMi2n gate control_b vss vss sg13_lv_nmos w={wdrv} l=0.13u ; scaled with the switch gate

@@ -19,7 +19,7 @@ def setup(corner, ideal, folder):
     folder.mkdir(parents=True, exist_ok=True)
     corner_text = (ROOT / "tb" / "corners" / f"{corner}.spice").read_text().replace("$PDK_ROOT", os.environ["PDK_ROOT"])
     (folder / "header.spice").write_text(corner_text)
-    cells = "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS if cell not in ideal)
+    cells = "".join((ROOT / "spice" / f"{cell}.sp").read_text() for cell in CELLS if (ROOT / "spice" / f"{cell}.sp").exists())
     (folder / "cells.spice").write_text(MODELS + cells + (ROOT / "tb" / "standins.sp").read_text())
     top = (ROOT / "spice" / "embrix_pll.sp").read_text()
     for cell in ideal:

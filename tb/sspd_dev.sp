@@ -49,7 +49,7 @@ let ipd_ua = -1e6*ipd
 print famp ipd_ua phase0
 
 * phase sweep, positive phase samples after the rising zero crossing
-foreach target -180 -90 -30 -10 0 10 30 90
+foreach target -180 -90 -40 -20 -10 0 10 20 40 90
   let shift = ($target - $phase0)/360
   let shift = shift - floor(shift)
   let newdel = shift*$tvco
@@ -65,5 +65,30 @@ foreach target -180 -90 -30 -10 0 10 30 90
   let icp_ua = 1e6*icp
   echo "point $target $&phase $&icp_ua"
 end
+
+* balanced offset and edge charge with the tank at its DC level
+alterparam atank = 0
+alterparam tdel = 0
+reset
+run
+meas tran ibal avg i(vcp) from=60n to=80n
+meas tran ton when v(ref_clk)=$half rise=1 td=70n
+meas tran toff when v(ref_clk)=$half fall=1 td=70n
+let t1 = ton - 20p
+let t2 = ton + 230p
+let t3 = ton + 2n
+let t4 = toff - 20p
+let t5 = toff + 230p
+let t6 = toff + 2n
+meas tran qon integ i(vcp) from=$&t1 to=$&t2
+meas tran qoff integ i(vcp) from=$&t4 to=$&t5
+meas tran qoff_tail integ i(vcp) from=$&t5 to=$&t6
+meas tran qcycle integ i(vcp) from=70n to=75n
+let ibal_ua = 1e6*ibal
+let qon_fc = 1e15*qon
+let qoff_fc = 1e15*qoff
+let qtail_fc = 1e15*qoff_tail
+let qcycle_fc = 1e15*qcycle
+print ibal_ua qon_fc qoff_fc qtail_fc qcycle_fc
 .endc
 .end
