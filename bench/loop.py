@@ -118,6 +118,7 @@ Cwin_hi win_hi 0 10f
 .ic v(xpll.vtune)={vtune:.4f}
 .option method=trap
 .control
+save {' '.join(vectors)}
 tran {STEP} {stop:.6g} 0 {STEP}
 set filetype=binary
 write {name}.raw {' '.join(vectors)}

@@ -9,7 +9,7 @@ from bench import ngspice  # noqa: E402
 from pllmeas import measure, raw  # noqa: E402
 
 SLOT = 5e-9
-START = 12e-9
+START = 20e-9
 SETTLE = 3e-9
 VTUNE = (0.35, 0.85)
 CODES = 64
@@ -59,7 +59,7 @@ def deck(env, table, stop):
 * supplies and bias
 Vdd vdd 0 {vdd}
 Vddvco vdd_vco 0 {vdd}
-Ven en 0 {vdd}
+Ven en 0 pwl(0 0 0.5n 0 0.55n {vdd})
 Xbias en ib_sspd ib_vcobuf ib_div2 ib_fll ib_outbuf ib_wincmp vbn vmid vlo vhi vdd 0 bias
 Rdiv2 ib_div2 0 10k
 Rfll ib_fll 0 10k
@@ -82,10 +82,10 @@ Vtune vtune_src 0 {vtune}
 Rtune vtune_src vtune 200
 {code_sources}
 
-.ic v(tank_a)=0.6 v(tank_b)=0.4
 .option method=trap
 .control
-tran {STEP} {stop:.6g} 0 {STEP} uic
+save v(tank_a) v(tank_b) i(vddvco)
+tran {STEP} {stop:.6g} 0 {STEP}
 set filetype=binary
 write vco.raw v(tank_a) v(tank_b) i(vddvco)
 .endc

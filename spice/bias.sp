@@ -9,9 +9,9 @@ XMp1 gate_n gate_p vdd vdd sg13_lv_pmos w=8u l=1u
 XMp2 gate_p gate_p vdd vdd sg13_lv_pmos w=8u l=1u
 
 * start-up, pulls gate_p low while the core carries no current
-XMs1 gate_p kick vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMs1 gate_p kick vss vss sg13_lv_nmos w=2u l=0.13u
 XMs2 kick gate_n vss vss sg13_lv_nmos w=2u l=0.13u
-XMs3 kick en_b vdd vdd sg13_lv_pmos w=0.3u l=4u ; weak pull-up, loses to Ms2 once running
+XMs3 kick en_b vdd vdd sg13_lv_pmos w=0.5u l=1u ; weak pull-up, loses to Ms2 once running
 
 * enable
 XMe1 en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -29,9 +29,9 @@ XMo5 ibias_outbuf gate_p vdd vdd sg13_lv_pmos w=8u l=1u
 XMo6 ibias_wincmp gate_p vdd vdd sg13_lv_pmos w=8u l=1u
 
 * VCO gate bias from a 1/40 replica of the core NMOS and its Rs2
-XMo7 vbn gate_p vdd vdd sg13_lv_pmos w=25u l=1u ; 155 uA, the core runs at 32x the replica at its lower drain voltage
+XMo7 vbn gate_p vdd vdd sg13_lv_pmos w=31u l=1u ; 190 uA, the core runs at about 25x the replica at its lower drain voltage
 XMrep vbn vbn rep_src vss sg13_lv_nmos w=1u l=0.13u ; core NMOS 40 um / 40
-XRrep rep_src vss vss rppd w=0.75u l=1u ; Rs2 x 40
+XRrep rep_src vss vss rppd w=1.25u l=1u ; Rs2 x 40
 
 * tuning levels
 XRl1 vdd vhi vss rppd w=0.5u l=68u ; 35 kohm, vhi = 0.71 vdd

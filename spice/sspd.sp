@@ -11,10 +11,14 @@ XRb fg vdd vss rppd w=0.5u l=40u ; 20 kohm gate bias, corner far below 200 MHz
 XMf vdd fg fo vss sg13_lv_nmos w=16u l=0.13u ng=8 ; wider only loads the tank more
 
 * follower mean
-XRm fo fm vss rppd w=0.5u l=40u ; 20 kohm
-XCm fm vss cap_cmim w=18u l=18u ; 0.5 pF, 10 ns
+XRm fo fm vss rppd w=0.5u l=10u ; 5 kohm
+XCm fm vss cap_cmim w=36.5u l=36.5u ; 2 pF, so the replica switch barely kicks the mean
 
-* enables
+* sampling clock and pump enable
+XMi1 clk_b ref_clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; fast fall sets the sampling instant
+XMi2 clk_b ref_clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XMi3 clk_d clk_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMi4 clk_d clk_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMa1 en_b ref_clk vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMa2 en_b pd_en vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMa3 en_b ref_clk na vss sg13_lv_nmos w=2u l=0.13u
@@ -23,30 +27,26 @@ XMe1 en en_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMe2 en en_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * samplers, signal and mean
-XMsn fo en_b hold vss sg13_lv_nmos w=4u l=0.13u ; tracks while ref_clk is low
-XMsp fo ref_clk hold vdd sg13_lv_pmos w=8u l=0.13u
-XMrn fm en_b hold_ref vss sg13_lv_nmos w=4u l=0.13u ; replica so that injection cancels
-XMrp fm ref_clk hold_ref vdd sg13_lv_pmos w=8u l=0.13u
-XMdn hold en hold vss sg13_lv_nmos w=2u l=0.13u ; half-size dummies take back the channel charge
-XMdp hold en_b hold vdd sg13_lv_pmos w=4u l=0.13u
-XMqn hold_ref en hold_ref vss sg13_lv_nmos w=2u l=0.13u
-XMqp hold_ref en_b hold_ref vdd sg13_lv_pmos w=4u l=0.13u
+XMsn fo clk_b hold vss sg13_lv_nmos w=6u l=0.13u ng=2 ; tracks while ref_clk is low, PMOS side would barely conduct at the follower level
+XMrn fm clk_b hold_ref vss sg13_lv_nmos w=6u l=0.13u ng=2 ; replica so that injection cancels
+XMdn hold clk_d hold vss sg13_lv_nmos w=3u l=0.13u ; half-size dummies, clocked after the switch opens
+XMqn hold_ref clk_d hold_ref vss sg13_lv_nmos w=3u l=0.13u
 
 * degenerated PMOS pair, the follower level is too low for an NMOS tail
 XMx pbias ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=4
-XMpb pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u m=2
-XMt1 s1 pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ; 25 uA
-XMt2 s2 pbias vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMpb pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=2
+XMt1 s1 pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ; 25 uA, wide for headroom under the pair
+XMt2 s2 pbias vdd vdd sg13_lv_pmos w=8u l=0.5u
 XRs s1 s2 vss rppd w=0.5u l=11u ; 5.7 kohm, degeneration holds gm over corners
-XM1 d1 hold s1 s1 sg13_lv_pmos w=4u l=0.13u ng=2 ; own well, weak inversion
-XM2 d2 hold_ref s2 s2 sg13_lv_pmos w=4u l=0.13u ng=2
+XM1 d1 hold s1 s1 sg13_lv_pmos w=8u l=0.13u ng=4 ; own well, weak inversion
+XM2 d2 hold_ref s2 s2 sg13_lv_pmos w=8u l=0.13u ng=4
 XMl1 d1 d1 vss vss sg13_lv_nmos w=1u l=0.5u
 XMl2 d2 d2 vss vss sg13_lv_nmos w=1u l=0.5u
 
 * output mirrors
 XMm1 p3 d1 vss vss sg13_lv_nmos w=1u l=0.5u
-XMp3 p3 p3 vdd vdd sg13_lv_pmos w=4u l=0.5u
-XMop cp_out p3 sp vdd sg13_lv_pmos w=4u l=0.5u m=3 ; sources on the sample side
+XMp3 p3 p3 vdd vdd sg13_lv_pmos w=3u l=0.35u
+XMop cp_out p3 sp vdd sg13_lv_pmos w=3u l=0.35u m=3 ; sources on the sample side
 XMon cp_out d2 sn vss sg13_lv_nmos w=1u l=0.5u m=3 ; sinks on the mean side
 
 * output switches at the sources to keep injection off cp_out

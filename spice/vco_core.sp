@@ -2,11 +2,11 @@
 .subckt vco_core tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 vbn vdd vss
 
 * current-reuse pair
-XRs1 vdd src_p vss rppd w=30u l=1u ; about 10 ohm, gm1*Rs1 = gm2*Rs2 with Rs2
+XRs1 vdd src_p vss rppd w=50u l=1u ; about 6 ohm, gm1*Rs1 = gm2*Rs2 with Rs2
 XMp tank_a gate_p src_p vdd sg13_lv_pmos w=150u l=0.13u ng=30 ; 5 mA at Vsg about 0.65 V, leaves the NMOS 0.35 V
-XCcp tank_b gate_p cap_cmim w=14u l=14u ; 290 fF, 3x the PMOS gate
+XCcp tank_b gate_p cap_cmim w=20u l=20u ; 600 fF, 3x the PMOS gate
 XRbp gate_p tank_a vss rppd w=0.5u l=19u ; 10 kohm, PMOS diode in DC only
-XRs2 src_n vss vss rppd w=30u l=1u ; about 10 ohm
+XRs2 src_n vss vss rppd w=50u l=1u ; about 6 ohm
 XMn tank_b gate_n src_n vss sg13_lv_nmos w=40u l=0.13u ng=10 ; 5 mA from the vbn replica
 XCcn tank_a gate_n cap_cmim w=11u l=11u ; 180 fF, 3x the NMOS gate
 XRbn gate_n vbn vss rppd w=0.5u l=19u ; 10 kohm from the replica bias

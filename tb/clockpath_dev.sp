@@ -2,7 +2,7 @@
 .include corner.spice
 .include cells.spice
 .option method=trap
-.param amp=0.30 fin=6.4e9 tstop=64n
+.param amp=0.30 fin=6.4e9
 
 * supplies, one a cell
 vdd vdd 0 {vdd}
@@ -33,78 +33,95 @@ C32 div32 0 10f
 C128 div128 0 10f
 
 .control
-let fin = 6.4e9
-let tstop = 104n
-tran 3p $&tstop 0 3p
-let period = 1 / fin
-let vsup = v(vdd)[0]
-let mid = vsup / 2
-let start = tstop - 64n
-let tank_diff = v(tank_a) - v(tank_b)
-let cml_diff = v(cml_n) - v(cml_p)
-let slave_diff = v(xdivider.slave_p) - v(xdivider.slave_n)
+set amps = ( 0.30 0.30 0.22 0.45 0.30 0.30 )
+set freqs = ( 6.4e9 6.56e9 6.4e9 6.4e9 5.8e9 7.0e9 )
+let tstop = 84n
+let start = 24n
+let case = 1
+while case <= 6
+  set amp = $amps[$&case]
+  set fin = $freqs[$&case]
+  alterparam amp = $amp
+  alterparam fin = $fin
+  reset
+  tran 3p $&tstop 0 3p
+  let fin = $fin
+  let period = 1 / fin
+  let vsup = v(vdd)[0]
+  let mid = vsup / 2
+  let tank_diff = v(tank_a) - v(tank_b)
+  let cml_diff = v(cml_n) - v(cml_p)
+  let slave_diff = v(xdivider.slave_p) - v(xdivider.slave_n)
 
 * supply currents
-meas tran i_vcobuf avg i(vbuf) from=$&start to=$&tstop
-meas tran i_div2 avg i(vdiv) from=$&start to=$&tstop
-meas tran i_divtspc avg i(vtspc) from=$&start to=$&tstop
-meas tran i_outbuf avg i(vout) from=$&start to=$&tstop
+  meas tran i_vcobuf avg i(vbuf) from=$&start to=$&tstop
+  meas tran i_div2 avg i(vdiv) from=$&start to=$&tstop
+  meas tran i_divtspc avg i(vtspc) from=$&start to=$&tstop
+  meas tran i_outbuf avg i(vout) from=$&start to=$&tstop
 
-* divided frequencies against the input
-meas tran t32_first when v(div32)=$&mid rise=1 from=$&start
-meas tran t32_last when v(div32)=$&mid rise=last
-meas tran t128_first when v(div128)=$&mid rise=1 from=$&start
-meas tran t128_last when v(div128)=$&mid rise=last
-let n32 = floor((t32_last - t32_first) * fin / 32 + 0.5)
-let n128 = floor((t128_last - t128_first) * fin / 128 + 0.5)
-let ratio32 = (t32_last - t32_first) * fin / n32
-let ratio128 = (t128_last - t128_first) * fin / n128
-print n32 ratio32 n128 ratio128
+* divided clocks against the input
+  meas tran t32_first when v(div32)=$&mid rise=1 from=$&start
+  meas tran t32_last when v(div32)=$&mid rise=last
+  meas tran t128_first when v(div128)=$&mid rise=1 from=$&start
+  meas tran t128_last when v(div128)=$&mid rise=last
+  let n32 = floor((t32_last - t32_first) * fin / 32 + 0.5)
+  let n128 = floor((t128_last - t128_first) * fin / 128 + 0.5)
+  let ratio32 = (t32_last - t32_first) * fin / n32
+  let ratio128 = (t128_last - t128_first) * fin / n128
 
 * clk_div2 duty
-meas tran duty_rise2 when v(clk_div2)=$&mid rise=last
-meas tran duty_fall when v(clk_div2)=$&mid fall=last to=$&duty_rise2
-meas tran duty_rise1 when v(clk_div2)=$&mid rise=last to=$&duty_fall
-let duty = (duty_fall - duty_rise1) / (duty_rise2 - duty_rise1)
-print duty
+  meas tran duty_rise2 when v(clk_div2)=$&mid rise=last
+  meas tran duty_fall when v(clk_div2)=$&mid fall=last to=$&duty_rise2
+  meas tran duty_rise1 when v(clk_div2)=$&mid rise=last to=$&duty_fall
+  let duty = (duty_fall - duty_rise1) / (duty_rise2 - duty_rise1)
 
-* delay from tank_a to div32, walked back one stage at a time
-meas tran walk32 when v(div32)=$&mid rise=last
-meas tran walk16 when v(xtspc.div16)=$&mid rise=last to=$&walk32
-meas tran walk8 when v(xtspc.div8)=$&mid rise=last to=$&walk16
-meas tran walk4 when v(xtspc.div4)=$&mid rise=last to=$&walk8
-meas tran walk2 when v(clk_div2)=$&mid rise=last to=$&walk4
-meas tran walk_slave when slave_diff=0 fall=last to=$&walk2
-meas tran walk_cml when cml_diff=0 rise=last to=$&walk_slave
-meas tran buffer_tank when tank_diff=0 fall=1 from=$&start
-meas tran buffer_cml when cml_diff=0 rise=1 from=$&buffer_tank
-let buffer_delay = buffer_cml - buffer_tank
-let walk_limit = walk_cml - buffer_delay
-meas tran walk_tank when tank_diff=0 rise=last to=$&walk_limit
-let delay32 = walk32 - walk_tank
-print buffer_delay delay32
+* tank_a to div32, walked back one stage at a time
+  meas tran walk32 when v(div32)=$&mid rise=last
+  meas tran walk16 when v(xtspc.div16)=$&mid rise=last to=$&walk32
+  meas tran walk8 when v(xtspc.div8)=$&mid rise=last to=$&walk16
+  meas tran walk4 when v(xtspc.div4)=$&mid rise=last to=$&walk8
+  meas tran walk2 when v(clk_div2)=$&mid rise=last to=$&walk4
+  meas tran walk_slave when slave_diff=0 fall=last to=$&walk2
+  meas tran walk_cml when cml_diff=0 rise=last to=$&walk_slave
+  meas tran buffer_tank when tank_diff=0 fall=1 from=$&start
+  meas tran buffer_cml when cml_diff=0 rise=1 from=$&buffer_tank
+  let walk_limit = walk_cml - (buffer_cml - buffer_tank)
+  meas tran walk_tank when tank_diff=0 rise=last to=$&walk_limit
+  let delay32 = walk32 - walk_tank
 
-* outbuf levels, cycle by cycle
-let worst_low_p = 0
-let worst_high_p = vsup
-let worst_low_n = 0
-let worst_high_n = vsup
-let cycle = 0
-while cycle < 40
-  let from = tstop - (cycle + 1) * period
-  let to = tstop - cycle * period
-  meas tran low_p min v(clk_out_p) from=$&from to=$&to
-  meas tran high_p max v(clk_out_p) from=$&from to=$&to
-  meas tran low_n min v(clk_out_n) from=$&from to=$&to
-  meas tran high_n max v(clk_out_n) from=$&from to=$&to
-  let worst_low_p = max(worst_low_p, low_p)
-  let worst_high_p = min(worst_high_p, high_p)
-  let worst_low_n = max(worst_low_n, low_n)
-  let worst_high_n = min(worst_high_n, high_n)
-  let cycle = cycle + 1
+* outbuf levels over the last 40 cycles
+  let low_p = 0
+  let high_p = vsup
+  let low_n = 0
+  let high_n = vsup
+  let cycle = 0
+  while cycle < 40
+    let from = tstop - (cycle + 1) * period
+    let to = tstop - cycle * period
+    meas tran cycle_low_p min v(clk_out_p) from=$&from to=$&to
+    meas tran cycle_high_p max v(clk_out_p) from=$&from to=$&to
+    meas tran cycle_low_n min v(clk_out_n) from=$&from to=$&to
+    meas tran cycle_high_n max v(clk_out_n) from=$&from to=$&to
+    let low_p = max(low_p, cycle_low_p)
+    let high_p = min(high_p, cycle_high_p)
+    let low_n = max(low_n, cycle_low_n)
+    let high_n = min(high_n, cycle_high_n)
+    let cycle = cycle + 1
+  end
+  let low_pct = 100 * max(low_p, low_n) / vsup
+  let high_pct = 100 * min(high_p, high_n) / vsup
+
+  let ma_vcobuf = -1000 * i_vcobuf
+  let ma_div2 = -1000 * i_div2
+  let ma_divtspc = -1000 * i_divtspc
+  let ma_outbuf = -1000 * i_outbuf
+  let duty_pct = 100 * duty
+  let delay_ps = 1e12 * delay32
+  echo "RESULT amp $amp fin $fin"
+  print ma_vcobuf ma_div2 ma_divtspc ma_outbuf
+  print n32 ratio32 n128 ratio128 duty_pct delay_ps
+  print low_p high_p low_n high_n low_pct high_pct
+  let case = case + 1
 end
-let low_pct = 100 * max(worst_low_p, worst_low_n) / vsup
-let high_pct = 100 * min(worst_high_p, worst_high_n) / vsup
-print worst_low_p worst_high_p worst_low_n worst_high_n low_pct high_pct
 .endc
 .end

@@ -49,7 +49,7 @@ let ipd_ua = -1e6*ipd
 print famp ipd_ua phase0
 
 * phase sweep, positive phase samples after the rising zero crossing
-foreach target -180 -90 -40 -20 -10 0 10 20 40 90
+foreach target -180 -90 -20 -10 0 10 20 90
   let shift = ($target - $phase0)/360
   let shift = shift - floor(shift)
   let newdel = shift*$tvco
