@@ -7,20 +7,20 @@
 Xdiode ibias ibias vss vss sg13_lv_nmos w=1u l=0.13u ; reference, same length as the clock switches
 Xrbias_p ibias clock_p vss rppd w=0.5u l=20u ; 10 kohm
 Xrbias_n ibias clock_n vss rppd w=0.5u l=20u
-Xcclock_p cml_p clock_p cap_cmim w=7.3u l=7.3u ; 80 fF, twice the switch gates
-Xcclock_n cml_n clock_n cap_cmim w=7.3u l=7.3u
+Xcclock_p cml_p clock_p cap_cmim w=10u l=10u ; 150 fF, about 4x the switch gates
+Xcclock_n cml_n clock_n cap_cmim w=10u l=10u
 
 * master latch
 Xmaster_clock_t master_track clock_p vss vss sg13_lv_nmos w=12u l=0.13u ng=4 ; 0.6 mA at rest
 Xmaster_clock_h master_hold clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
 Xmaster_in_p master_n slave_n master_track vss sg13_lv_nmos w=10u l=0.13u ng=4
 Xmaster_in_n master_p slave_p master_track vss sg13_lv_nmos w=10u l=0.13u ng=4
-Xmaster_hold_p master_n master_p master_hold vss sg13_lv_nmos w=10u l=0.13u ng=4 ; loop gain near 2 with 610 ohm
+Xmaster_hold_p master_n master_p master_hold vss sg13_lv_nmos w=10u l=0.13u ng=4 ; loop gain near 2 with 680 ohm
 Xmaster_hold_n master_p master_n master_hold vss sg13_lv_nmos w=10u l=0.13u ng=4
-Xrmaster_p vdd master_p vss rppd w=2u l=4.4u ; 610 ohm
+Xrmaster_p vdd master_p vss rppd w=2u l=5u ; 680 ohm
 * Xrmaster_n is 5 % longer on purpose. A perfectly symmetric divider sits at its
 * metastable point in simulation and never starts.
-Xrmaster_n vdd master_n vss rppd w=2u l=4.6u
+Xrmaster_n vdd master_n vss rppd w=2u l=5.25u
 
 * slave latch
 Xslave_clock_t slave_track clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
@@ -29,8 +29,8 @@ Xslave_in_p slave_n master_p slave_track vss sg13_lv_nmos w=10u l=0.13u ng=4
 Xslave_in_n slave_p master_n slave_track vss sg13_lv_nmos w=10u l=0.13u ng=4
 Xslave_hold_p slave_n slave_p slave_hold vss sg13_lv_nmos w=10u l=0.13u ng=4
 Xslave_hold_n slave_p slave_n slave_hold vss sg13_lv_nmos w=10u l=0.13u ng=4
-Xrslave_p vdd slave_p vss rppd w=2u l=4.4u
-Xrslave_n vdd slave_n vss rppd w=2u l=4.4u
+Xrslave_p vdd slave_p vss rppd w=2u l=5u
+Xrslave_n vdd slave_n vss rppd w=2u l=5u
 
 * CML to CMOS
 Xcsquare slave_p square_in cap_cmim w=6.3u l=6.3u ; 60 fF

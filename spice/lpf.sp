@@ -2,17 +2,17 @@
 .subckt lpf cp_out vtune vmid loop_en vdd vss
 
 * filter
-XR1 vtune zero vss rppd w=2u l=19.85u ; 2.6 kohm
+XR1 vtune zero vss rppd w=2u l=19.85u ; 2.6 kohm, 2 um wide for matching and noise
 XC1 zero vss cap_cmim w=50u l=51.67u m=16 ; 62 pF
 XC2 vtune vss cap_cmim w=28.3u l=28.3u ; 1.2 pF
 
 * switch drive
-XMi1 loop_en_b loop_en vss vss sg13_lv_nmos w=4u l=0.13u
+XMi1 loop_en_b loop_en vss vss sg13_lv_nmos w=4u l=0.13u ; drives the 80 um loop PMOS within a few 100 ps
 XMi2 loop_en_b loop_en vdd vdd sg13_lv_pmos w=8u l=0.13u
 
 * loop switch, closed while loop_en is high
 XMln cp_out loop_en vtune vss sg13_lv_nmos w=40u l=0.13u ng=10 ; under 200 ohm from 0.3 to 0.9 V at ss
-XMlp cp_out loop_en_b vtune vdd sg13_lv_pmos w=80u l=0.13u ng=20
+XMlp cp_out loop_en_b vtune vdd sg13_lv_pmos w=80u l=0.13u ng=20 ; carries the upper half of the range
 
 * precharge, closed while loop_en is low
 XMpn vtune loop_en_b vmid vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 62 pF settles through R within 1 us

@@ -37,7 +37,7 @@ XMx pbias ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=4
 XMpb pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=2
 XMt1 s1 pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ; 25 uA, wide for headroom under the pair
 XMt2 s2 pbias vdd vdd sg13_lv_pmos w=8u l=0.5u
-XRs s1 s2 vss rppd w=0.5u l=11u ; 5.7 kohm, degeneration holds gm over corners
+XRs s1 s2 vss rppd w=0.5u l=8u ; 4.2 kohm, degeneration steadies gm over corners
 XM1 d1 hold s1 s1 sg13_lv_pmos w=8u l=0.13u ng=4 ; own well, weak inversion
 XM2 d2 hold_ref s2 s2 sg13_lv_pmos w=8u l=0.13u ng=4
 XMl1 d1 d1 vss vss sg13_lv_nmos w=1u l=0.5u
@@ -46,10 +46,10 @@ XMl2 d2 d2 vss vss sg13_lv_nmos w=1u l=0.5u
 * output mirrors
 XMm1 p3 d1 vss vss sg13_lv_nmos w=1u l=0.5u
 XMp3 p3 p3 vdd vdd sg13_lv_pmos w=3u l=0.35u
-XMop cp_out p3 sp vdd sg13_lv_pmos w=3u l=0.35u m=3 ; sources on the sample side
-XMon cp_out d2 sn vss sg13_lv_nmos w=1u l=0.5u m=3 ; sinks on the mean side
+XMop cp_out p3 sp vdd sg13_lv_pmos w=3u l=0.35u m=4 ; sources on the sample side, 4x sets Kpd
+XMon cp_out d2 sn vss sg13_lv_nmos w=1u l=0.5u m=4 ; sinks on the mean side
 
 * output switches at the sources to keep injection off cp_out
-XMwp sp en_b vdd vdd sg13_lv_pmos w=12u l=0.13u
-XMwn sn en vss vss sg13_lv_nmos w=6u l=0.13u
+XMwp sp en_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2
+XMwn sn en vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 .ends sspd

@@ -3,7 +3,7 @@
 .include cells.spice
 .param fref=200e6 tvco={1/(32*fref)} tdel=0
 * lock phase in degrees after the rising zero crossing, from sspd_dev at each corner
-.param phlock={vdd < 1.17 ? -20 : (vdd > 1.23 ? -20 : -20)}
+.param phlock={vdd < 1.17 ? -20 : (vdd > 1.23 ? -3 : -3)}
 
 vdd vdd 0 {vdd}
 
@@ -24,7 +24,7 @@ xopen cp_b vtune_b vmid_b loop_off vdd 0 lpf
 vddpd vddpd 0 {vdd}
 Ibias vdd ibias 50u
 vpd pd_en 0 {vdd}
-vref square 0 pulse(0 {vdd} {tdel} 100p 100p {0.5/fref-100p} {1/fref})
+vref square 0 pulse(0 {vdd} {tdel+5*tvco} 100p 100p {0.5/fref-100p} {1/fref})
 rsrc square ref_in 50
 xbuf ref_in ref_clk clk_logic vdd 0 refbuf
 cclk ref_clk 0 30f
@@ -38,7 +38,8 @@ cvar vtune 0 100f
 vphase phase_target 0 {phlock}
 .ic v(vtune)=0.6 v(xlpf.zero)=0.6 v(cp_out)=0.6
 
-.option method=trap
+* 1 Tohm shunts let the ff_m40C_1v26 transient find its operating point
+.option method=trap rshunt=1e12
 .tran 3p 70n
 
 .control
@@ -58,16 +59,16 @@ let target = v(phase_target)
 set target = "$&target"
 let tvco = 1/6.4e9
 set tvco = "$&tvco"
-tran 3p 40n 30n
+tran 3p 70n 60n
 let half = 0.5*v(vdd)[length(v(vdd))-1]
 set half = "$&half"
-meas tran tedge when v(ref_clk)=$half rise=1 td=34n
-let tz = tedge - tvco
+meas tran tedge when v(ref_clk)=$half rise=1 td=64n
+let tz = tedge - $tvco
 meas tran tzc when v(tank_b)=0.6 rise=1 td=$&tz
-let phase0 = 360*(tedge - tzc)/tvco
+let phase0 = 360*(tedge - tzc)/$tvco
 let shift = ($target - phase0)/360
 let shift = shift - floor(shift)
-let newdel = shift*tvco
+let newdel = shift*$tvco
 alterparam tdel = $&newdel
 reset
 tran 3p 70n 40n
@@ -78,6 +79,7 @@ let tz = tedge - $tvco
 meas tran tzc when v(tank_b)=0.6 rise=1 td=$&tz
 let phase = 360*(tedge - tzc)/$tvco
 let phase = phase - 360*floor((phase + 180)/360)
+meas tran vstart find v(vtune) at=1n
 meas tran vt1 avg v(vtune) from=50n to=55n
 meas tran vt2 avg v(vtune) from=60n to=65n
 let drift = (vt2 - vt1)/10n
@@ -86,7 +88,7 @@ meas tran dmax max detr from=65n to=70n
 meas tran dmin min detr from=65n to=70n
 let ripple_pp_mv = 1e3*(dmax - dmin)
 let drift_mv_us = drift*1e-3
-print phase vt2 drift_mv_us ripple_pp_mv
+print phase vstart vt2 drift_mv_us ripple_pp_mv
 fourier 200e6 detr
 .endc
 .end

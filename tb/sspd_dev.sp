@@ -11,7 +11,7 @@ vpd pd_en 0 {vdd}
 vcp cp_out 0 {vcp}
 
 * reference path
-vref square 0 pulse(0 {vdd} {tdel} 100p 100p {0.5/fref-100p} {1/fref})
+vref square 0 pulse(0 {vdd} {tdel+5*tvco} 100p 100p {0.5/fref-100p} {1/fref})
 rsrc square ref_in 50
 xbuf ref_in ref_clk clk_logic vdd 0 refbuf
 cclk ref_clk 0 30f
@@ -23,7 +23,8 @@ rtank tank_src tank_b 100
 
 xpd tank_b ref_clk pd_en ibias cp_out vddpd 0 sspd
 
-.option method=trap
+* 1 Tohm shunts let the ff_m40C_1v26 transient find its operating point
+.option method=trap rshunt=1e12
 .tran 3p 80n
 
 .control

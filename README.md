@@ -1,0 +1,61 @@
+# Embrix
+
+Embrix is a 6.4 GHz integer-N sub-sampling PLL on IHP SG13G2, the transmit clock of a 12.8 Gb/s serial link. It runs from one 1.2 V supply (1.14 to 1.26 V) over a junction range of -40 to 125 °C and multiplies a 200 MHz reference by 32. The oscillator is a current-reuse LC VCO: a stacked PMOS and NMOS with AC-coupled gates replace the cross-coupled pair, and the source resistors are sized so that gm1·Rs1 equals gm2·Rs2. In lock the phase detector samples the tank directly through a source follower, so no divider sits in the phase path. A frequency helper with a ±0.4 ns dead zone pulls the loop onto the right harmonic and stays silent inside its zone.
+
+Every block is a hand-written SPICE subcircuit on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and kit standard cells), one file a cell under `spice/`. The logic, the SystemVerilog model, the phase-noise budget and the layout are not built yet; `signoff/pending` lists them.
+
+## Block diagram
+
+```
+ ref_in ─► refbuf ─┬─ ref_clk 200 MHz ──────────────────┬──────────────────┐
+                   └─ clk_logic 100 MHz                 │                  │
+                                                        ▼                  ▼
+        ┌── sspd (follower, sampler, gm pump while ref_clk is high) ─► lpf ◄── fll (PFD, dead zone, pump)
+        │  tank_b                                         │ vtune           ▲ div32     │ fll_active
+        │                                                 ▼                 │
+   coil (pi model) ═ vco_core (current reuse, varactors, 6-bit bank, tracking bank) ◄── code, track
+        │  tank_a, tank_b                                 │ vtune ─► wincmp ─► win_lo, win_hi
+        ▼
+      vcobuf (CML) ─┬─► outbuf (CML to CMOS) ─► clk_out_p, clk_out_n 6.4 GHz
+                    └─► div2 (CML, 3.2 GHz) ─► divtspc (/16 ─► div32 200 MHz, /4 ─► div128 50 MHz)
+   bias: constant-gm branch currents, VCO gate bias vbn from a replica, vmid, vlo and vhi
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The project needs these tools, all present on the machine kind it is developed on:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off command; its last line is the verdict, and only SIGNOFF PASS is signed off |
+| ngspice 45 with OSDI | every simulation |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models, compiled PSP and resistor models, standard cells |
+| Python 3.11, numpy, pytest | benches, measurement code and its tests |
+| GNU make | entry points |
+
+Two commands set up a working copy:
+
+```
+python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
+export PATH=$PWD/build/venv/bin:$PATH
+```
+
+`make` runs the loop bench at the typical corner and prints its figures. `make vco` does the same for the VCO bench, `make corners` runs both benches at the slow and fast corners, and `make test` is what CI runs: the pytest suite, then `signoff run signoff/embrix.toml` whole. `.ci/run` installs what it uses and calls `make test`.
+
+Only SIGNOFF PASS is signed off. While any row of the specification stands on `signoff/pending`, the run ends SIGNOFF OPEN, which CI accepts; SIGNOFF FAIL or ERROR stops it.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | one leaf cell a file, and `embrix_pll.sp`, which connects them |
+| `bench/` | the command benches `vco` and `loop` that signoff runs |
+| `pllmeas/` | measurement code: raw files, crossings, phase, lock time, bands, power |
+| `tests/` | pytest suite; `tests/cases/` holds its inputs |
+| `tb/` | development decks, behavioural stand-ins and the development loop |
+| `signoff/` | configuration, the copied limits and the pending list |
+| `doc/` | design review table and the record of design failures |
