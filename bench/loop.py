@@ -18,11 +18,11 @@ T_VCO = 1 / F_VCO
 SEARCH_CODES = (0, 16, 32, 48, 63)
 START_PHASE_DEG = 60.0
 PREFIX_STOP = 60e-9
-PREFIX_REF = 40e-9
-ALIGN_FROM = 25e-9
+PREFIX_REF = 45e-9
+ALIGN_FROM = 30e-9
 STEP_AT = 350e-9
 STOP = 700e-9
-STEP = 3e-12
+STEP = 4e-12
 EDGE = 100e-12
 SOURCE_OHM = 50
 TOL_DEG = 5.0
@@ -38,7 +38,7 @@ def vco_frequencies(env, codes, vtunes, name):
         for vtune in vtunes:
             table.append((code, vtune, vco.START + len(table) * vco.SLOT))
     stop = table[-1][2] + vco.SLOT
-    text = vco.deck(env, table, stop).replace("write vco.raw", f"write {name}.raw")
+    text = vco.deck(env, table, stop, STEP).replace("write vco.raw", f"write {name}.raw")
     ngspice.run(text, env["dir"], name, timeout_s=10 * 60)
     data = raw.read(env["dir"] / f"{name}.raw")
     t = raw.vector(data, "time")
@@ -164,7 +164,7 @@ def closed_loop(env, code, vtune, top=TOP, stop=STOP):
     vectors = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.vtune)", "v(clk_out_p)", "v(clk_out_n)",
                "v(xpll.div32)", "v(fll_active)", "i(vdd)"]
     text = loop_deck(env, code, vtune, points, first_edge + ref_delay + 2e-9, stop, "loop", vectors, top)
-    ngspice.run(text, env["dir"], "loop", timeout_s=25 * 60)
+    ngspice.run(text, env["dir"], "loop", timeout_s=40 * 60)
     return raw.read(env["dir"] / "loop.raw"), div32_offset
 
 

@@ -41,7 +41,7 @@ def steps(levels, times):
     return pwl(points)
 
 
-def deck(env, table, stop):
+def deck(env, table, stop, step=STEP):
     vdd = env["vdd"]
     times = [start for _, _, start in table]
     times[0] = 0.0
@@ -85,7 +85,7 @@ Rtune vtune_src vtune 200
 .option method=trap
 .control
 save v(tank_a) v(tank_b) i(vddvco)
-tran {STEP} {stop:.6g} 0 {STEP}
+tran {step} {stop:.6g} 0 {step}
 set filetype=binary
 write vco.raw v(tank_a) v(tank_b) i(vddvco)
 .endc

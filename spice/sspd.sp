@@ -17,9 +17,9 @@ XCm fm vss cap_cmim w=36.5u l=36.5u ; 2 pF, so the replica switch barely kicks t
 * sampling clock and pump enable
 XMi1 clk_b ref_clk vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; fast fall sets the sampling instant
 XMi2 clk_b ref_clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-XMi3 clk_d clk_b vss vss sg13_lv_nmos w=1u l=0.13u
+XMi3 clk_d clk_b vss vss sg13_lv_nmos w=1u l=0.13u ; only the dummies, one delay late
 XMi4 clk_d clk_b vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMa1 en_b ref_clk vdd vdd sg13_lv_pmos w=2u l=0.13u
+XMa1 en_b ref_clk vdd vdd sg13_lv_pmos w=2u l=0.13u ; NAND drives the PMOS output switch
 XMa2 en_b pd_en vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMa3 en_b ref_clk na vss sg13_lv_nmos w=2u l=0.13u
 XMa4 na pd_en vss vss sg13_lv_nmos w=2u l=0.13u
@@ -27,25 +27,25 @@ XMe1 en en_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 XMe2 en en_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * samplers, signal and mean
-XMsn fo clk_b hold vss sg13_lv_nmos w=6u l=0.13u ng=2 ; tracks while ref_clk is low, PMOS side would barely conduct at the follower level
+XMsn fo clk_b hold vss sg13_lv_nmos w=6u l=0.13u ng=2 ; NMOS only, a PMOS barely conducts at the 0.47 V follower level
 XMrn fm clk_b hold_ref vss sg13_lv_nmos w=6u l=0.13u ng=2 ; replica so that injection cancels
 XMdn hold clk_d hold vss sg13_lv_nmos w=3u l=0.13u ; half-size dummies, clocked after the switch opens
 XMqn hold_ref clk_d hold_ref vss sg13_lv_nmos w=3u l=0.13u
 
 * degenerated PMOS pair, the follower level is too low for an NMOS tail
-XMx pbias ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=4
+XMx pbias ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 ; 50 uA into the PMOS bias diode
 XMpb pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=2
 XMt1 s1 pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ; 25 uA, wide for headroom under the pair
 XMt2 s2 pbias vdd vdd sg13_lv_pmos w=8u l=0.5u
 XRs s1 s2 vss rppd w=0.5u l=8u ; 4.2 kohm, degeneration steadies gm over corners
 XM1 d1 hold s1 s1 sg13_lv_pmos w=8u l=0.13u ng=4 ; own well, weak inversion
 XM2 d2 hold_ref s2 s2 sg13_lv_pmos w=8u l=0.13u ng=4
-XMl1 d1 d1 vss vss sg13_lv_nmos w=1u l=0.5u
+XMl1 d1 d1 vss vss sg13_lv_nmos w=1u l=0.5u ; long for mirror accuracy
 XMl2 d2 d2 vss vss sg13_lv_nmos w=1u l=0.5u
 
 * output mirrors
 XMm1 p3 d1 vss vss sg13_lv_nmos w=1u l=0.5u
-XMp3 p3 p3 vdd vdd sg13_lv_pmos w=3u l=0.35u
+XMp3 p3 p3 vdd vdd sg13_lv_pmos w=3u l=0.35u ; shorter than the NMOS side to settle within the pump window
 XMop cp_out p3 sp vdd sg13_lv_pmos w=3u l=0.35u m=4 ; sources on the sample side, 4x sets Kpd
 XMon cp_out d2 sn vss sg13_lv_nmos w=1u l=0.5u m=4 ; sinks on the mean side
 

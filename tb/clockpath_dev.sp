@@ -60,6 +60,8 @@ while case <= 6
   meas tran i_outbuf avg i(vout) from=$&start to=$&tstop
 
 * divided clocks against the input
+* The ratios carry a few ps of drift from AC couplings still settling after 24 ns.
+* A missed input cycle would show as 32 + 1/n32 or more.
   meas tran t32_first when v(div32)=$&mid rise=1 from=$&start
   meas tran t32_last when v(div32)=$&mid rise=last
   meas tran t128_first when v(div128)=$&mid rise=1 from=$&start

@@ -3,7 +3,7 @@
 .include cells.spice
 .param fref=200e6 tvco={1/(32*fref)} tdel=0
 * lock phase in degrees after the rising zero crossing, from sspd_dev at each corner
-.param phlock={vdd < 1.17 ? -20 : (vdd > 1.23 ? -3 : -3)}
+.param phlock={vdd < 1.17 ? -22 : (vdd > 1.23 ? 10 : -3)}
 
 vdd vdd 0 {vdd}
 
@@ -71,7 +71,7 @@ let shift = shift - floor(shift)
 let newdel = shift*$tvco
 alterparam tdel = $&newdel
 reset
-tran 3p 70n 40n
+tran 3p 70n
 
 * ripple with the slow drift taken out
 meas tran tedge when v(ref_clk)=$half rise=1 td=60n
