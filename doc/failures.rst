@@ -16,7 +16,7 @@ Slow plate bias after a carry
    The first vco bench run read a band 590 MHz wide at code 32. After the 31 to 32 carry the MSB plates settled through 10 kohm against 300 fF (3 ns), so the first 5 ns slot was measured on a moving bank. The pull resistors now scale as 16 kohm divided by the bit weight, which gives every bit the same RC, and the bench measures each slot after 3 ns.
 
 Odd codes short of an LSB
-   band_overlap came out at 26 % because every even-to-odd step was about 14 MHz and every odd-to-even step about 30 MHz. The LSB slice carried relatively more switch junction (one finger has two outer diffusions), more plate-resistor edge capacitance and more MIM edge capacitance than the larger bits, so its on-to-off change was 20 % short. Each bit is now built from whole unit switches (``m`` on the transistor and the pull resistors) and its plate width is corrected for the kit's 40 aF/um MIM edge term. The measured slice weights are 2.92, 5.83 and 93.3 fF for bits 0, 1 and 5.
+   Band_overlap came out at 26 % because every even-to-odd step was about 14 MHz and every odd-to-even step about 30 MHz. The LSB slice carried relatively more switch junction (one finger has two outer diffusions), more plate-resistor edge capacitance and more MIM edge capacitance than the larger bits, so its on-to-off change was 20 % short. Each bit is now built from whole unit switches (``m`` on the transistor and the pull resistors) and its plate width is corrected for the kit's 40 aF/um MIM edge term. The measured slice weights are 2.92, 5.83 and 93.3 fF for bits 0, 1 and 5.
 
 Development loop
 ----------------
@@ -26,3 +26,92 @@ Reference placed 115 degrees late
 
 Wrong preset for the behavioural VCO
    The behavioural loop slipped for 300 ns from a 10 MHz error. The preset ignored the two tracking units that the loop deck switches on (half an LSB). Presets now come from a VCO run with the same tracking code as the loop deck.
+
+Clock path
+----------
+
+Vcobuf with a tail
+   At ss, 125 C and 1.14 V the 16 um pair needs about 0.75 V of Vgs for 1.25 mA, so with the gates biased at 0.75 V the tail sat at 55 mV in triode and the buffer carried under 1 mA. The tail was dropped and each side of the pair now mirrors the bias diode through its gate resistor (pseudo-differential). Everything behind it is AC-coupled, so its output common mode does not matter.
+
+Div2 with tailed latches on a DC-coupled clock
+   The clock pair, data pair and tail do not fit under 1.14 V with Vgs of 0.7 V or more. The clock switches were made tail-less, AC-coupled and biased as mirrors of the reference.
+
+Div2 latches at 370 ohm and about 0.4 mA a branch never divided
+   The hold pair gain was near 1 and the latch outputs moved only in common mode. Raising the loads to 610 ohm gave a latch gain near 2 and the divider then worked from 5.8 to 7.0 GHz at 0.30 V of tank swing.
+
+Divider that never started
+   A perfectly symmetric CML divider started at its symmetric operating point and stayed there in simulation. One master load is now 5 % longer than its partner to break the symmetry.
+
+Outbuf as a chain of inverters
+   A chain of self-biased inverters (also with extra stages) stayed stuck high or low at ss. In this process an inverter biased near its trip point has a gain of about 1 at 6.5 GHz with a fanout of 2, and its slew at ss limits a 0.5 V input to about 0.5 V of output. Stage outputs also drifted below the next trip point, because the 2.5x PMOS was too weak at ss. Two CML amplifiers (tail-less, AC-coupled) now bring the swing to about 0.8 V, and a single self-biased output inverter with a 2.2x PMOS drives the 50 fF load.
+
+Outbuf with cross-coupled keepers between the two inverter paths
+   Small keepers did not help and keepers above about a quarter of the driver latched at ss and froze both outputs. They were removed.
+
+Outbuf with a resistor-loaded NMOS output stage (no PMOS)
+   The output swung only 0.2 to 0.4 V into 50 fF because the AC-coupled gate swing was too small. Dropped.
+
+Clock chain operating point
+   The chain operating point at tt and ff did not converge (gmin and source stepping both failed) once div2 drove divtspc with a clk_div2 that rests at mid-rail, because all six TSPC stages then sit in their high-gain analog state. The second inverter of the div2 output chain now has a slightly narrower NMOS, so clk_div2 rests low at DC and the operating point converges at all three corners. The duty cost is about 2 % at ss.
+
+Div2 at ss with 0.22 V of tank swing
+   Div2 at ss with 0.22 V of tank swing miscounted at 5.8, 6.4 and 7.0 GHz (div32 came out near input/32.75 and clk_div2 duty near 30 %). The clock coupling caps (80 fF against about 40 fF of switch gates) lost a third of the clock, and with 500 ohm loads the latch did not regenerate at all at ss. The caps went to 150 fF and the loads to 680 ohm, and the divider then counted exactly at all three frequencies.
+
+
+Detector, reference buffer and filter
+-------------------------------------
+
+Sspd NMOS pair without headroom
+   An NMOS input pair on the held voltage had no tail headroom. The follower sits at vdd minus one Vgs (0.47 V at tt with a 16 um follower), which left 15 mV across the tails, and the pump gave almost no current. Fixed with a degenerated PMOS pair, whose sources sit near 0.85 V.
+
+Sspd follower amplitude
+   The follower amplitude stays near 0.19 V peak for a 0.35 V peak tank, not 0.30 V. The source follower loses about 0.82 to body effect and output conductance at L = 0.13 um and about 0.8 more at 6.4 GHz, and a wider follower or a bigger coupling cap pushes the tank load past 15 fF (40 um follower gave 31 fF). A PMOS follower with its own well did no better because its drain junction loads the output. The pump gm was raised (mirror ratio 3, 5.7 kohm degeneration) to keep Kpd near 30 uA/rad.
+
+Sspd transmission-gate sampler
+   A CMOS transmission gate sampler gave 29 mV between the held and the replica voltage with no tank signal (about 9 uA of pump offset). The PMOS half hardly conducts at the 0.47 V follower level, its gate and the late NAND-driven NMOS gate kicked the follower output while the switch was still closing, and the held node took the kicked level. Fixed with NMOS-only switches on a dedicated inverter and half-size dummies clocked one inverter later, which brought the difference to 6 mV.
+
+Sspd replica kicking the mean
+   With the replica fed from the 0.5 pF mean node the replica switch kicked the mean by 14 mV. The mean cap was raised to 2 pF with 5 kohm.
+
+Refbuf edges
+   Four inverter stages (fanout 3 to 4) gave 38 ps edges at ss_125C_1v14 into 40 fF plus wire. Six stages with a fanout near 2 at the end give 27 ps.
+
+Lpf loop switch
+   A 10/20 um loop transmission gate was 456 ohm at 0.6 V (tt), because both devices are weak at mid-rail on 1.2 V. It is 40/80 um now.
+
+Sspd pump gain
+   With an 8 kohm degeneration and a mirror ratio of 2 the pump gave 17 uA/rad at tt and 11 uA/rad at ss_125C_1v14. The 4 um PMOS pair was not in weak inversion and its 4 um tails sat in triode (0.21 V across them, 0.25 to 0.29 V needed). Pair and tails were widened to 8 um, the degeneration cut to 4.2 kohm and the output mirror set to 4, which gives 29 uA/rad at tt. Kpd still moves from 20 (ss_125C_1v14) to 38 uA/rad (ff_m40C_1v26).
+
+Sspd and lpf development decks at ff
+   At ff_m40C_1v26 the transient operating point failed ("trouble with node ibias") although a plain op converged. A 1 Tohm rshunt option fixes it and adds about 1 pA a node.
+
+Lpf development deck
+   The lock-phase search first measured the reference edge at 34 ns, before the refbuf input coupling had settled, and landed 22 degrees off. The reference run now runs as long as the measured run.
+
+
+Frequency helper and window comparator
+--------------------------------------
+
+Fll, dead-zone ramp through a stacked switch
+   The ramp PMOS sat below two series switch PMOS of 2 um, whose drop took about 80 mV off its Vsg, so the ramp ran at half the mirrored current and the zone came out near 1 ns. Fix: 6 um switches and a shorter ramp source (4/0.25 um).
+
+Fll, 4-input kit NAND on the pump switch
+   Sg13g2_nand4_1 took 0.3 ns to pull a 6 um PMOS switch gate, and the ramp input on the stacked NMOS tripped near 0.8 V. Fix: a skewed inverter as the ramp threshold and custom gates sized for the switch.
+
+Fll, pump switch too small
+   A 6 um PMOS switch dropped 0.47 V at 670 uA and pushed the 800 uA source into triode at cp_out 0.6 V. Fix: 16 um switch.
+
+Fll, activity flag read from the held ramp
+   The ramp kept charging for about 0.15 ns after div32 rose (slow FF edge on the switch gate plus charge from the internal stack node), so the flag tripped at 0.2 ns while the pump started at 0.5 ns. A flag narrower than the pump zone can hold fll_active high with no pump drive. Fix: the flag is set from the same NAND (ramp above threshold and the other output still low) that drives the pump, and the ramp is cleared hard by the other output.
+
+Fll, pump stopped through the ramp
+   With the ramp cleared by the other output and no direct term in the switch gate, the turn-off path (clear, skewed inverter rising, gate) lagged by 0.35 ns and every pump pulse had a 0.2 ns minimum width. Fix: the other output (dnb, upb) gates the pump directly.
+
+Wincmp, no hysteresis on the NMOS comparator
+   With 1 um PMOS loads the load nodes sat at 0.6 V and the NMOS pair at 0.85 V input was out of saturation, so the cross-coupled loads never regenerated (0.2 mV hysteresis). Fix: 4 um loads for a lower Vsg and a wider input pair.
+
+Fll, one-sided dead zone
+   The DN decision NAND was an sg13g2_nand2_2 on upb while the UP one was a nand2_1 on dnb. The extra load slowed upb, which started the UP ramp late and stopped the DN pump late, so the UP edge sat 0.05 ns beyond the DN edge at ss (0.57 against 0.52 ns). Fix: the same nand2_1 on both sides.
+
+Fll, dead zone set mostly by logic delay
+   Ramp start, two threshold inverters and the decision gate make up about 0.3 ns of the 0.44 ns zone at tt, so the edges move from 0.34 ns (ff, -40 C) to 0.55 ns (ss, 125 C), and more ramp current hardly moves them. Not fixed. A matched delay in the stop path with a longer ramp would make the zone mostly C/I.
