@@ -22,7 +22,7 @@ PREFIX_REF = 45e-9
 ALIGN_FROM = 30e-9
 STEP_AT = 350e-9
 STOP = 700e-9
-STEP = 4e-12
+STEP = 6e-12
 EDGE = 100e-12
 SOURCE_OHM = 50
 TOL_DEG = 5.0
@@ -116,7 +116,10 @@ Cwin_lo win_lo 0 10f
 Cwin_hi win_hi 0 10f
 
 .ic v(xpll.vtune)={vtune:.4f}
-.option method=trap
+* 1 Tohm node shunts let the operating point converge with the TSPC stages at mid-rail.
+* Steps of 6 ps (26 a VCO cycle) and looser tolerances keep the 700 ns run near 30 CPU-minutes;
+* the presets come from VCO runs at the same step, so the numerical frequency shift cancels.
+.option method=trap rshunt=1e12 reltol=2e-3 abstol=1e-9 vntol=1e-5
 .control
 save {' '.join(vectors)}
 tran {STEP} {stop:.6g} 0 {STEP}
@@ -164,7 +167,7 @@ def closed_loop(env, code, vtune, top=TOP, stop=STOP):
     vectors = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.vtune)", "v(clk_out_p)", "v(clk_out_n)",
                "v(xpll.div32)", "v(fll_active)", "i(vdd)"]
     text = loop_deck(env, code, vtune, points, first_edge + ref_delay + 2e-9, stop, "loop", vectors, top)
-    ngspice.run(text, env["dir"], "loop", timeout_s=40 * 60)
+    ngspice.run(text, env["dir"], "loop", timeout_s=45 * 60)
     return raw.read(env["dir"] / "loop.raw"), div32_offset
 
 
