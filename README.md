@@ -23,7 +23,27 @@ Every block is a hand-written SPICE subcircuit on the kit's devices (sg13_lv_nmo
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is extracted yet) through `signoff sim signoff/embrix.toml BENCH --corner CORNER`, as run for this revision. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (ss, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (ff, -40 °C, 1.26 V, bcs).
+
+| Row | Limit | tt | ss_125C_1v14 | ff_m40C_1v26 | Run |
+|---|---|---|---|---|---|
+| band_low, vco.fmin_ghz | at most 6.24 GHz | 5.78 | 5.58 | 5.99 | vco bench, schematic |
+| band_high, vco.fmax_ghz | at least 6.56 GHz | 6.84 | 6.67 | 7.00 | vco bench, schematic |
+| band_overlap, vco.overlap_pct | at least 30 % | 125 | 131 | 107 | vco bench, schematic |
+LOOP_ROWS
+
+The vco bench also reports, beside its rows, the figures that cover the core's headroom:
+
+| Figure | tt | ss_125C_1v14 | ff_m40C_1v26 |
+|---|---|---|---|
+| stack current at code 32, mA | 3.42 | 3.33 | 4.65 |
+| tank_b amplitude at code 32, V peak | 0.42 | 0.29 | 0.48 |
+| Kvco at code 32, MHz/V | 76.5 | 80.6 | 67.6 |
+| mean LSB, MHz | 16.2 | 16.6 | 15.5 |
+| CPU time of the bench, min | 13.2 | 13.0 | 13.5 |
+
+The tuning curves are in `doc/img/tuning.png` (made by `doc/plots.py` from the bench tables). Rows of the model, the detector bench, the logic and the flow are not built yet and stand on `signoff/pending` with their reasons.
+
 
 ## Set-up
 
