@@ -21,6 +21,18 @@ Odd codes short of an LSB
 Development loop
 ----------------
 
+Start-up too slow at ss
+   At ss, 125 C the first vco bench slots read no oscillation. The bias start-up pulled its core through a 0.3/4 um PMOS and took 9 ns, and with 10 ohm of degeneration and 290 fF of PMOS coupling the core had little start-up margin hot. The start-up device is now 0.5/1 um (3 ns), the degeneration about 6 ohm and the PMOS coupling 600 fF, and the bench starts every run from the bias enable.
+
+Detector into an ideal source
+   The loop bench's own VCO runs stopped at 43 ns with "timestep too small" on the source that held the detector output. The pump's switched mirrors into a zero-impedance node made the step collapse. The detector now drives a filter-like load (2.6 kohm and 1.2 pF to 0.6 V), as it does in the loop.
+
+Operating point of the whole deck
+   With the behavioural stand-ins and at some corners the operating point failed (gmin and source stepping both failed), and ngspice started the transient with vtune at 0.45 V instead of the preset, far outside the detector's pull-in range. Shunts of 1 Tohm on every node let the operating point converge at all three corners.
+
+Loop run over its CPU budget
+   At 4 ps steps the whole deck took 3.2 Newton iterations a step at about 5 ms each, so 700 ns would have cost about 54 CPU-minutes and the first tt run timed out at 40 minutes. The run now uses 6 ps steps with reltol 2e-3 and the presets from VCO runs at the same step, and takes 34 to 38 minutes. It is still over the 25-minute budget.
+
 Reference placed 115 degrees late
    The first behavioural loop run started 174 degrees from its lock point instead of 60. The bench measured the reference buffer's delay from the 50 % point of ref_in but placed the start of the source's 100 ps edge, so every start was 50 ps (115 degrees) late. The delay is now taken from the start of the source edge.
 

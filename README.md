@@ -30,7 +30,14 @@ Every figure below comes from the schematic (no layout is extracted yet) through
 | band_low, vco.fmin_ghz | at most 6.24 GHz | 5.78 | 5.58 | 5.99 | vco bench, schematic |
 | band_high, vco.fmax_ghz | at least 6.56 GHz | 6.84 | 6.67 | 7.00 | vco bench, schematic |
 | band_overlap, vco.overlap_pct | at least 30 % | 125 | 131 | 107 | vco bench, schematic |
-LOOP_ROWS
+| lock_acquire_typical and lock_acquire_corners, loop.acquire_ns | at most 300 ns | 215 | 250 | 245 | loop bench, schematic |
+| lock_frequency_typical and lock_frequency_corners, loop.freq_error_ppm | at most 20 ppm | 7.6 | 15.6 | 8.4 | loop bench, schematic |
+| power, loop.power_mw | at most 35 mW (tt) | 19.4 | 15.6 | 26.6 | loop bench, schematic |
+| model_agreement, loop.step_error_pct | at most 20 % | pending | pending | pending | needs the model |
+
+The loop bench runs the whole transistor deck (`spice/embrix_pll.sp`) from a preset code and filter voltage that its own short VCO runs find, with div32 started inside the helper's dead zone (within 0.05 ns of the sampling edge) and the reference 68 to 105 degrees from the final lock point. It steps the reference by one eighth of a VCO period at 350 ns and ends at 700 ns. acquire_ns counts from the first reference edge to the edge after which the sampled phase stays within 5 degrees of its value over 300 to 345 ns. freq_error_ppm is the worse of clk_out_p and clk_out_n over 500 to 700 ns, measured only once both outputs have crossed 20 % and 80 % of vdd in every cycle of that window. At ss_125C_1v14 the start came out 105 degrees from lock, outside the intended 30 to 90 degrees, because the detector's lock point sits about 22 degrees early there. The run takes 34 to 38 CPU-minutes a corner at 6 ps steps, over the 25-minute budget.
+
+![lock transient](doc/img/lock_tt.png)
 
 The vco bench also reports, beside its rows, the figures that cover the core's headroom:
 
