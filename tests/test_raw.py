@@ -1,3 +1,5 @@
+import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -6,8 +8,18 @@ import pytest
 from pllmeas import measure, raw
 
 CASES = Path(__file__).parent / "cases"
-BINARY = CASES / "sine_binary.raw"
-ASCII = CASES / "sine_ascii.raw"
+
+
+def written_by_ngspice():
+    """sine.cir run through ngspice into a fresh folder; waveforms are never committed."""
+    folder = Path(tempfile.mkdtemp(prefix="embrix-raw-"))
+    done = subprocess.run(["bash", str(CASES / "make_raw.sh"), str(folder)], capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"make_raw.sh failed:\n{done.stdout}{done.stderr}")
+    return folder / "sine_binary.raw", folder / "sine_ascii.raw"
+
+
+BINARY, ASCII = written_by_ngspice()
 
 # sine.cir sources
 F_TANK = 6.4e9

@@ -1,4 +1,4 @@
-* raw reader case, generated into sine_binary.raw and sine_ascii.raw by make_raw.sh
+* raw reader case, run by make_raw.sh into sine_binary.raw and sine_ascii.raw
 vtank tank_b 0 sin(0.6 0.35 6.4e9)
 rtank tank_b 0 1k
 vdd vdd 0 dc 1.2
