@@ -144,6 +144,8 @@ def align(env, code, vtune, top=TOP):
     ref_clk = measure.crossings(t, raw.vector(data, "v(xpll.ref_clk)"), vdd / 2, "rise")
     if ref_in.size == 0 or ref_clk.size == 0:
         raise ngspice.BenchError("prefix run: the reference buffer gave no edge")
+    # The buffer can swallow the first edge while its input coupling settles, so the delay may span a
+    # whole reference period; the main run swallows its first edge the same way and samples on time.
     delay = ref_clk[ref_clk > ref_in[0]][0] - PREFIX_REF
 
     div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
