@@ -58,7 +58,7 @@ The last column names the bench, run or part that covers the finding. Where that
      - 128 separate oscillator runs cover too little time for a Q-10 tank to settle, and the plan's budget added to 165 CPU-minutes where about 300 is realistic.
      - degrades the 30-minute aim
      - One transient a corner steps code and vtune through the real drivers at 5 ns a setting, and sign-off is budgeted at about 250 CPU-minutes.
-     - Both benches print their CPU time (cpu_min) at every corner. The vco bench takes 13 CPU-minutes a corner. The loop bench takes 34 to 38 at 6 ps steps, over its 25-minute budget, and stands on the pending list (``loop_cpu_budget``).
+     - Both benches print their CPU time (cpu_min) at every corner. The vco bench takes 13 to 15 CPU-minutes a corner. The loop bench takes 36 to 39 at 6 ps steps (clean-clone CI run), over its 25-minute budget, and stands on the pending list (``loop_cpu_budget``).
    * - S1
      - The loop can lock at points one VCO period (156 ps) apart, several of them inside the helper's 0.4 ns zone. Locked at the outermost one, a 40 ps drift of divider or zone delay with temperature holds fll_active high for 8 cycles, and the logic drops a lock that was sound.
      - blocks ramp_lock_drops

@@ -31,7 +31,7 @@ Operating point of the whole deck
    With the behavioural stand-ins and at some corners the operating point failed (gmin and source stepping both failed), and ngspice started the transient with vtune at 0.45 V instead of the preset, far outside the detector's pull-in range. Shunts of 1 Tohm on every node let the operating point converge at all three corners.
 
 Loop run over its CPU budget
-   At 4 ps steps the whole deck took 3.2 Newton iterations a step at about 5 ms each, so 700 ns would have cost about 54 CPU-minutes and the first tt run timed out at 40 minutes. The run now uses 6 ps steps with reltol 2e-3 and the presets from VCO runs at the same step, and takes 34 to 38 minutes. It is still over the 25-minute budget.
+   At 4 ps steps the whole deck took 3.2 Newton iterations a step at about 5 ms each, so 700 ns would have cost about 54 CPU-minutes and the first tt run timed out at 40 minutes. The run now uses 6 ps steps with reltol 2e-3 and the presets from VCO runs at the same step, and takes 36 to 39 minutes in CI. It is still over the 25-minute budget.
 
 Reference placed 115 degrees late
    The first behavioural loop run started 174 degrees from its lock point instead of 60. The bench measured the reference buffer's delay from the 50 % point of ref_in but placed the start of the source's 100 ps edge, so every start was 50 ps (115 degrees) late. The delay is now taken from the start of the source edge.
