@@ -37,14 +37,7 @@ def vco_frequencies(env, codes, vtunes, name):
     for code in codes:
         for vtune in vtunes:
             table.append((code, vtune, vco.START + len(table) * vco.SLOT))
-    stop = table[-1][2] + vco.SLOT
-    text = vco.deck(env, table, stop, STEP).replace("write vco.raw", f"write {name}.raw")
-    ngspice.run(text, env["dir"], name, timeout_s=10 * 60)
-    data = raw.read(env["dir"] / f"{name}.raw")
-    t = raw.vector(data, "time")
-    diff = raw.vector(data, "v(tank_a)") - raw.vector(data, "v(tank_b)")
-    return {(code, vtune): measure.frequency(t, diff, 0.0, start + vco.SETTLE, start + vco.SLOT)
-            for code, vtune, start in table}
+    return vco.run_slots(env, table, name, STEP, timeout_s=10 * 60)[1]
 
 
 def preset(env):

@@ -41,7 +41,7 @@ def steps(levels, times):
     return pwl(points)
 
 
-def deck(env, table, stop, step=STEP):
+def deck(env, table, stop, step=STEP, name="vco"):
     vdd = env["vdd"]
     times = [start for _, _, start in table]
     times[0] = 0.0
@@ -89,26 +89,32 @@ Rtune vtune_src vtune 200
 save v(tank_a) v(tank_b) i(vddvco)
 tran {step} {stop:.6g} 0 {step}
 set filetype=binary
-write vco.raw v(tank_a) v(tank_b) i(vddvco)
+write {name}.raw v(tank_a) v(tank_b) i(vddvco)
 .endc
 .end
 """
 
 
+def run_slots(env, table, name="vco", step=STEP, timeout_s=25 * 60):
+    """Run the stepped transient and measure every setting: (waveforms, {(code, vtune): Hz})."""
+    stop = table[-1][2] + SLOT
+    ngspice.run(deck(env, table, stop, step, name), env["dir"], name, timeout_s)
+    data = raw.read(env["dir"] / f"{name}.raw")
+    t = raw.vector(data, "time")
+    diff = raw.vector(data, "v(tank_a)") - raw.vector(data, "v(tank_b)")
+    freq = {(code, vtune): measure.frequency(t, diff, 0.0, start + SETTLE, start + SLOT)
+            for code, vtune, start in table}
+    return data, freq
+
+
 def body():
     env = ngspice.environment()
     table = slots()
-    stop = table[-1][2] + SLOT
-    ngspice.run(deck(env, table, stop), env["dir"], "vco", timeout_s=25 * 60)
-    data = raw.read(env["dir"] / "vco.raw")
+    data, freq = run_slots(env, table)
     t = raw.vector(data, "time")
-    diff = raw.vector(data, "v(tank_a)") - raw.vector(data, "v(tank_b)")
     tank_b = raw.vector(data, "v(tank_b)")
     current = -raw.vector(data, "i(vddvco)")
 
-    freq = {}
-    for code, vtune, start in table:
-        freq[(code, vtune)] = measure.frequency(t, diff, 0.0, start + SETTLE, start + SLOT)
     f_low = np.array([freq[(code, VTUNE[0])] for code in range(CODES)])
     f_high = np.array([freq[(code, VTUNE[1])] for code in range(CODES)])
     fmin, fmax = measure.band_edges(f_low, f_high)
