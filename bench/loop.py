@@ -76,15 +76,15 @@ def reference(first_edge, stop, shift_at=None, shift=0.0):
 def loop_deck(env, code, vtune, ref_points, fll_on, stop, name, vectors, top=TOP):
     vdd = env["vdd"]
     code_lines = "\n".join(f"Vcode{bit} code{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6))
-    ref = vco.pwl([(t, vdd * level) for t, level in ref_points])
-    fll_en = vco.pwl([(0.0, 0.0), (fll_on, 0.0), (fll_on + EDGE, vdd)]) if fll_on else "0"
+    ref = ngspice.pwl([(t, vdd * level) for t, level in ref_points])
+    fll_en = ngspice.pwl([(0.0, 0.0), (fll_on, 0.0), (fll_on + EDGE, vdd)]) if fll_on else "0"
     return f"""* loop bench at {env['corner']}
 .include {env['header']}
 .include {env['stdcells']}
 .include {env['netlist']}
 .include {top}
 
-Xpll ref_in clk_out_p clk_out_n clk_logic div128 fll_active win_lo win_hi
+Xpll ref_in clk_out_p clk_out_n clk_logic div128 fll_active fll_far win_lo win_hi
 + code5 code4 code3 code2 code1 code0 0 0 vdd vdd en loop_en pd_en fll_en vdd 0 embrix_pll
 
 * supply and controls
@@ -105,6 +105,7 @@ Cout_n clk_out_n 0 50f
 Clogic clk_logic 0 20f
 Cdiv128 div128 0 10f
 Cactive fll_active 0 10f
+Cfar fll_far 0 10f
 Cwin_lo win_lo 0 10f
 Cwin_hi win_hi 0 10f
 

@@ -67,6 +67,19 @@ def run(deck_text, folder, name, timeout_s):
     return text
 
 
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def steps(levels, times, edge):
+    """Piecewise-linear source holding each level from its time, with edges of the given length."""
+    points = [(0.0, levels[0])]
+    for level, time in zip(levels[1:], times[1:]):
+        if level != points[-1][1]:
+            points += [(time, points[-1][1]), (time + edge, level)]
+    return pwl(points)
+
+
 def cpu_minutes():
     """CPU time of this process and its finished children, in minutes."""
     own = resource.getrusage(resource.RUSAGE_SELF)

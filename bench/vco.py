@@ -28,28 +28,15 @@ def slots():
     return table
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
-
-
-def steps(levels, times):
-    """Piecewise-linear source holding each level from its time, with real edges."""
-    points = [(0.0, levels[0])]
-    for level, time in zip(levels[1:], times[1:]):
-        if level != points[-1][1]:
-            points += [(time, points[-1][1]), (time + EDGE, level)]
-    return pwl(points)
-
-
 def deck(env, table, stop, step=STEP, name="vco"):
     vdd = env["vdd"]
     times = [start for _, _, start in table]
     times[0] = 0.0
-    vtune = steps([v for _, v, _ in table], times)
+    vtune = ngspice.steps([v for _, v, _ in table], times, EDGE)
     bits = []
     for bit in range(5, -1, -1):
         levels = [vdd * ((code >> bit) & 1) for code, _, _ in table]
-        bits.append(f"Vcode{bit} code{bit} 0 {steps(levels, times)}")
+        bits.append(f"Vcode{bit} code{bit} 0 {ngspice.steps(levels, times, EDGE)}")
     code_sources = "\n".join(bits)
     return f"""* vco bench at {env['corner']}
 .include {env['header']}

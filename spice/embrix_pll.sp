@@ -1,5 +1,5 @@
 * embrix_pll: the leaf cells connected, with estimated wires between blocks
-.subckt embrix_pll ref_in clk_out_p clk_out_n clk_logic div128 fll_active win_lo win_hi
+.subckt embrix_pll ref_in clk_out_p clk_out_n clk_logic div128 fll_active fll_far win_lo win_hi
 + code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 en loop_en pd_en fll_en vdd vss
 
 * reference and bias
@@ -8,7 +8,7 @@ Xbias en ibias_sspd ibias_vcobuf ibias_div2 ibias_fll ibias_outbuf ibias_wincmp 
 
 * phase path
 Xsspd tank_b ref_clk pd_en ibias_sspd cp_out vdd vss sspd
-Xfll ref_clk div32 fll_en ibias_fll cp_out fll_active vdd vss fll
+Xfll ref_clk div32 fll_en ibias_fll cp_out fll_active fll_far vdd vss fll
 Xlpf cp_out vtune vmid loop_en vdd vss lpf
 Xwincmp vtune vlo vhi ibias_wincmp win_lo win_hi vdd vss wincmp
 

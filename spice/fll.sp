@@ -1,5 +1,5 @@
 * fll: helper PFD with dead zone and gated pump
-.subckt fll ref_clk div32 fll_en ibias cp_out fll_active vdd vss
+.subckt fll ref_clk div32 fll_en ibias cp_out fll_active fll_far vdd vss
 
 * bias
 XMbias ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ; 50 uA diode, long L for mirror match
@@ -82,4 +82,5 @@ XMkn store fll_active vss vss sg13_lv_nmos w=0.15u l=1u ; weak keeper
 XGout fll_active store vdd vss sg13g2_inv_1
 Cwact fll_active vss 5f ; wire to logic, est. 50 um
 
+Rfar_interim fll_far vss 1meg
 .ends fll
