@@ -38,7 +38,7 @@ The last column names the bench, run or part that covers the finding. Where that
      - A diode-connected stack needs 1.20 V at ss and 125 C and 1.34 V at ss and -40 C for 5 mA, which a 1.14 V supply cannot give. The core starves to 0.5 to 1.7 mA when slow and cold and runs past 15 mA when fast and hot.
      - blocks bandwidth at a required crossing
      - Gates AC-coupled through cap_cmim and biased through rppd. The NMOS gate bias comes from a 1/40 replica in the bias block, and the PMOS gate is tied to its own drain in DC.
-     - The vco bench prints the stack current (stack_ma) and the tank_b amplitude (tank_b_amp_v) at the centre code at every corner. The crossings at ss, -40 C, 1.14 V and ff, 125 C, 1.26 V run outside CI (``make corners``).
+     - The vco bench prints the stack current (stack_ma) and the tank_b amplitude (tank_b_amp_v) at the centre code at every corner. The crossings at ss, -40 C, 1.14 V and ff, 125 C, 1.26 V run outside CI (``make crossings``).
    * - R6
      - The planned filter gave 11.6 to 12.4 MHz, and the stated spreads stacked to 6.4 to 24 MHz against 8 to 16 MHz. An RC pulser moved 21 % at ss.
      - blocks bandwidth

@@ -7,7 +7,7 @@ Oscillator and bank
 -------------------
 
 Bank slices sized with m on a subcircuit
-   The first core oscillated at 14 GHz instead of 6.4 GHz. Each bank bit was one slice subcircuit instanced with ``m=2^k``, and ngspice did not carry ``m`` through the kit's ``cap_cmim`` subcircuit, so every slice had the capacitance of one unit (an AC drive on one slice read 5.3 fF at m=1 and at m=64). Each bit is now sized by its own plate width, and ``m`` appears only on kit transistors and resistors, whose subcircuits pass it to the device.
+   The first core oscillated at 14 GHz instead of 6.4 GHz. Each bank bit was one slice subcircuit instanced with ``m=2^k``, and an AC drive on one slice then read 5.3 fF at m=1 and at m=64. Each bit is now sized by its own plate width, with ``m`` only on the slice's switches and pull resistors, so the switch junctions and resistor edges scale with the weight. A later AC check of 10 by 10 um ``cap_cmim`` at tt did not repeat the failure: ``m=16`` on the kit instance, on a wrapper subcircuit and on a slice nested two levels deep each gave exactly 16 times 151.6 fF. The filter's C1 uses ``m=16`` on its ``cap_cmim`` instance. The cause of the first reading was not found.
 
 Core starved at 2 mA
    With the NMOS gate at 0.75 V the stack ran 2 mA and did not start. The lv NMOS needs about 0.85 V of gate bias for 5 mA with 10 ohm of degeneration, and a 96 um PMOS took 0.67 V of the supply. The PMOS was widened to 150 um, Rs1 and Rs2 were cut to about 10 ohm, and vbn now comes from a replica running 155 uA.

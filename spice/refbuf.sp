@@ -2,7 +2,7 @@
 .subckt refbuf ref_in ref_clk clk_logic vdd vss
 
 * input coupling and self-biased first stage
-XCin ref_in in cap_cmim w=26u l=26u ; 1 pF, corner near 30 MHz with the Miller-reduced bias resistor
+XCin ref_in in cap_cmim w=26u l=26u ; 1 pF, restores its DC level with Rfb in about 50 ns
 XRfb in sq1 vss rppd w=0.5u l=100u ; 50 kohm, holds the input at the inverter trip point
 XMn1 sq1 in vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; gain for a 0.4 Vpp sine
 XMp1 sq1 in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ; same P/N ratio as stage 2 so both trip points track

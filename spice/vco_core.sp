@@ -2,7 +2,7 @@
 .subckt vco_core tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 vbn vdd vss
 
 * current-reuse pair
-XRs1 vdd src_p vss rppd w=50u l=1u ; about 6 ohm, gm1*Rs1 = gm2*Rs2 with Rs2
+XRs1 vdd src_p vss rppd w=50u l=1u ; about 6 ohm, equal to Rs2, so gm1*Rs1 exceeds gm2*Rs2 while gm1 is the larger
 XMp tank_a gate_p src_p vdd sg13_lv_pmos w=150u l=0.13u ng=30 ; 5 mA at Vsg about 0.65 V, leaves the NMOS 0.35 V
 XCcp tank_b gate_p cap_cmim w=20u l=20u ; 600 fF, 3x the PMOS gate
 XRbp gate_p tank_a vss rppd w=0.5u l=19u ; 10 kohm, PMOS diode in DC only
@@ -12,7 +12,7 @@ XCcn tank_a gate_n cap_cmim w=11u l=11u ; 180 fF, 3x the NMOS gate
 XRbn gate_n vbn vss rppd w=0.5u l=19u ; 10 kohm from the replica bias
 
 * fixed tank capacitance
-XCfix tank_a tank_b cap_cmim w=9.4u l=20u ; centres code 32 on 6.4 GHz
+XCfix tank_a tank_b cap_cmim w=9.4u l=20u ; 6.4 GHz falls at code 21 at tt
 
 * varactors, gates AC-coupled and biased from vdd
 XCva tank_a var_a cap_cmim w=10u l=10u ; 150 fF, 4x the varactor
