@@ -74,3 +74,78 @@ The last column names the bench, run or part that covers the finding. Where that
      - hangs start-up with no report
      - A common time-out on Close and Lock just above the preset lock limit, then open the loop, precharge vtune and run the band search, which reports search_fail.
      - Not built yet: the logic and its bench (``preset_timeout`` on the pending list).
+
+Review of the first transistor loop
+-----------------------------------
+
+The first loop, locked on transistors at three corners from a preset, was read again as at a design review: its netlists, benches, and the waveforms and tables of a whole sign-off run on a clean clone. Short single-block runs and a sampled-loop fit to the loop bench's phase record confirmed the findings below, and one block simulation of the helper and bias over offset, corner and temperature confirmed R17. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The band top at ss_125C_1v14 is 6.67 GHz, so only 19 fF of layout capacitance across the tank (17.5 fF at ss, -40 C, 1.14 V) fits before it falls under 6.56 GHz. 6.4 GHz falls at code 21 at tt, 11 to 13 at ss and 33 to 35 at ff.
+     - blocks band_high after extraction
+     - Cfix cut by about 35 fF and the tank-bus wiring of the floor plan estimated on the schematic, so that 6.4 GHz falls near code 32 at tt.
+     - Not built yet: the VCO repair and its extracted core (``layout_vco_core`` on the pending list).
+   * - R11
+     - gm1·Rs1 is 0.181 against gm2·Rs2 0.144 at tt, and tank_a swings 1.25 to 1.46 times tank_b. tank_b carries about 63 fF more single-ended load, and the detector samples the smaller node.
+     - misses the specification's named condition
+     - Equal single-ended loads first (a dummy follower input on tank_a), then Rs2 set for equal products within 5 % at tt.
+     - Not built yet (``layout_vco_core``, whose repair comes first).
+   * - R12
+     - The loop bench's "final" phase was still drifting 0.016 to 0.033 degrees/ns, because the filter zero's tail and the reference buffer's input coupling were still settling, so lock was measured against a moving value.
+     - the transistor lock rows not shown met
+     - The reference buffer starts in steady state, and the final value is taken over a stretch that drifts under 1 degree, which the bench prints.
+     - loop bench at every corner (settling run, final_drift_deg).
+   * - R13
+     - The development deck's Kpd of 20 to 38 uA/rad gives 6 to 8 MHz of bandwidth, yet the loop's own step implies about twice that gain, because the in-loop amplitude and the Kvco at the lock code differ from the deck's.
+     - blocks bandwidth at one end
+     - Kpd and Kvco are fitted at the lock point with the core loaded as in the loop, and the model is compared with the transistor step.
+     - model bench bw_mhz and peaking_db, loop bench step_error_pct, at every corner.
+   * - R14
+     - The detector's offset under mismatch is 4.4 ps at 3 sigma, dominated by its 1/0.5 um mirrors.
+     - misses the phase_offset stretch row
+     - Mirror devices enlarged to about 2/1 um within the pump's settling time.
+     - Not built yet: the pd bench (``pd_bench`` on the pending list).
+   * - R15
+     - Trapezoidal steps detune the oscillator: 6.4252, 6.4226, 6.4183 and 6.3955 GHz at 1, 2, 3 and 6 ps on one deck, so the 6 ps loop runs 31 MHz low.
+     - model comparison off by the Kvco slope
+     - One step size through any comparison. The loop bench's fit, preset and model all run at its own 6 ps.
+     - loop bench step_error_pct.
+   * - R16
+     - The loop bench drove fll_en, pd_en and the codes from ideal sources, so the logic's own sequence never ran on transistors.
+     - the lock run incomplete
+     - The RTL runs in the settling run through d_cosim with bridges of real edge rates, starting warm from the preset.
+     - loop bench settling run at every corner, which prints locked.
+   * - R17
+     - The helper's charge grows from zero at its zone edge, so the detector can hold div32 just outside the zone with both pumps pushing 125 to 145 fC each way, and lock never comes.
+     - blocks lock_cold and lock_preset
+     - A minimum helper pulse from the zone's edge on, larger than the detector's in-loop maximum, and the model's helper fitted from its charge against offset.
+     - fll development deck at three corners; model lock_cold_us with a lock point 20 to 80 ps outside the edge.
+   * - R18
+     - The whole transistor loop took 36 to 41 CPU-minutes for 0.7 us, and a settled run with the logic would take 50 to 80, over the 30 minutes a corner.
+     - risks every landing
+     - Two runs in CI: a settling run with the oscillator and dividers behavioural, and a transistor run started in lock. The whole deck from a preset stays a make target.
+     - loop bench CPU time at every corner; ``make loop-full``.
+   * - R19
+     - After a loss, reloading a preset stored cold leaves vtune beyond the pumps' range, so the time-out and a full search follow.
+     - cuts margin on relock
+     - A relock keeps CODE and vtune and loads nothing.
+     - logic bench case with five tracking steps, a loss and a relock.
+   * - R20
+     - vmid is a 30 kohm ladder tap, so precharging 63 pF takes about 2 us and a cold search opens its first window with vtune near 0.15 V.
+     - cuts margin on both lock rows
+     - vmid buffered and both filter capacitors precharged directly, within 10 mV in under 0.3 us. The model gives vmid its source resistance.
+     - lpf and bias development decks at every corner; model lock_preset_us and lock_cold_us.
+   * - R21
+     - vlo and vhi are fixed fractions of vdd, 0.33 to 0.81 V at 1.14 V and 0.365 to 0.895 V at 1.26 V.
+     - cosmetic
+     - vlo and vhi at 0.35 and 0.85 V within 20 mV at every corner and crossing.
+     - bias development deck; the model's fitted thresholds.

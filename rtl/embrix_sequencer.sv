@@ -1,0 +1,297 @@
+// Start-up and lock sequencer. A start runs the precharge and the band search (coarse
+// windows with jumps of three codes a count, then fine windows with jumps of one and a
+// half), closes the loop with the helper first and the detector pump after fll_active has
+// been quiet, and declares lock after 64 more quiet reference cycles. Close and Lock share
+// one 2.5 us time-out that falls back to a fresh search, and a loss of lock goes back to
+// Close with the code, tracking bank and vtune kept.
+module embrix_sequencer #(
+    parameter int CLOSE_WAIT = 16
+) (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               launch,
+    input  logic               launch_preset,
+    input  logic               launch_warm,
+    input  logic        [ 5:0] preset,
+    input  logic        [ 5:0] code,
+    input  logic               fll_active,
+    input  logic               window_done,
+    input  logic               window_dead,
+    input  logic signed [10:0] window_error,
+    input  logic               loss,
+    output logic               load,
+    output logic        [ 5:0] load_code,
+    output logic               window_run,
+    output logic               window_fine,
+    output logic               loop_en,
+    output logic               pd_en,
+    output logic               fll_en,
+    output logic               locked,
+    output logic               search_done,
+    output logic               search_fail,
+    output logic               lost_event,
+    output logic        [ 5:0] found
+);
+
+  // Waits in logic cycles
+  localparam int CLOSE_CYCLES = (CLOSE_WAIT + 1) / 2;
+  localparam int LOCK_CYCLES = 32;
+  localparam int QUIET_MAX = CLOSE_CYCLES > LOCK_CYCLES ? CLOSE_CYCLES : LOCK_CYCLES;
+  localparam int QUIET_BITS = $clog2(QUIET_MAX) > 0 ? $clog2(QUIET_MAX) : 1;
+  localparam int PRECHARGE_CYCLES = 30;
+  localparam int TIMEOUT_CYCLES = 250;
+  localparam int COARSE_WINDOWS = 3;
+  localparam int FINE_WINDOWS = 4;
+  localparam logic [5:0] FIRST_CODE = 6'd32;
+
+  if (CLOSE_WAIT < 1 || CLOSE_WAIT > 128) begin : g_close_wait_check
+    $error("CLOSE_WAIT must lie in 1..128");
+  end
+
+  typedef enum logic [2:0] {
+    IDLE,
+    PRECHARGE,
+    SEARCH,
+    CLOSE,
+    LOCKING,
+    LOCKED
+  } state_t;
+
+  state_t                  state;
+  state_t                  state_next;
+  logic   [           7:0] timer;
+  logic   [           7:0] timer_next;
+  logic   [QUIET_BITS-1:0] quiet;
+  logic   [QUIET_BITS-1:0] quiet_next;
+  logic                    fine_phase;
+  logic                    fine_phase_next;
+  logic   [           1:0] windows;
+  logic   [           1:0] windows_next;
+  logic   [           5:0] best_code;
+  logic   [           5:0] best_code_next;
+  logic   [           5:0] best_error;
+  logic   [           5:0] best_error_next;
+  logic                    last_positive;
+  logic                    last_positive_next;
+  logic                    single_step;
+  logic                    single_step_next;
+  logic                    preset_mode;
+  logic                    preset_mode_next;
+  logic                    retried;
+  logic                    retried_next;
+  logic                    search_done_next;
+  logic                    search_fail_next;
+  logic   [           5:0] found_next;
+
+  // Search arithmetic
+  logic                    positive;
+  logic                    negative;
+  logic   [          10:0] error_abs;
+  logic   [           5:0] magnitude;
+  logic   [           7:0] coarse_product;
+  logic   [           5:0] coarse_step;
+  logic   [           5:0] fine_step;
+  logic   [           5:0] jump;
+  logic   [           5:0] target;
+  logic                    one_code;
+  logic                    at_edge;
+  logic                    better;
+  logic                    fine_finish;
+
+  function automatic logic [5:0] move(input logic [5:0] from, input logic up,
+                                      input logic [5:0] distance);
+    logic [6:0] sum;
+    sum = {1'b0, from} + {1'b0, distance};
+    if (up) move = sum[6] ? 6'd63 : sum[5:0];
+    else move = from < distance ? 6'd0 : from - distance;
+  endfunction
+
+  // A positive error means the VCO is fast and the code must go up (more capacitance).
+  // Errors are clipped at 42 counts, which already gives the largest jump of 63 codes.
+  assign positive       = window_error > 0;
+  assign negative       = window_error < 0;
+  assign error_abs      = negative ? 11'(-window_error) : 11'(window_error);
+  assign magnitude      = error_abs > 11'd42 ? 6'd42 : error_abs[5:0];
+  assign coarse_product = 8'(magnitude) * 8'd3;
+  assign coarse_step    = coarse_product > 8'd63 ? 6'd63 : coarse_product[5:0];
+  assign fine_step      = magnitude + (magnitude >> 1);
+  assign jump           = fine_phase ? fine_step : coarse_step;
+  assign target         = move(code, positive, jump);
+  assign one_code       = fine_step == 6'd1 || (positive && code == 6'd62) || (negative && code == 6'd1);
+  assign at_edge        = (code == 6'd0 && negative) || (code == 6'd63 && positive);
+
+  // Fine search ends at a zero error, at a sign change across one code, or after four
+  // windows, and keeps the code of the smallest error (the later one on a tie).
+  assign better         = windows == '0 || magnitude <= best_error;
+  assign fine_finish    = (!positive && !negative)
+                       || (windows != '0 && single_step && positive != last_positive)
+                       || windows == 2'(FINE_WINDOWS - 1);
+
+  always_comb begin
+    state_next         = state;
+    timer_next         = timer;
+    quiet_next         = quiet;
+    fine_phase_next    = fine_phase;
+    windows_next       = windows;
+    best_code_next     = best_code;
+    best_error_next    = best_error;
+    last_positive_next = last_positive;
+    single_step_next   = single_step;
+    preset_mode_next   = preset_mode;
+    retried_next       = retried;
+    search_done_next   = search_done;
+    search_fail_next   = search_fail;
+    found_next         = found;
+    load               = 1'b0;
+    load_code          = code;
+    lost_event         = 1'b0;
+
+    if (launch) begin
+      if (launch_preset && launch_warm) state_next = CLOSE;
+      else state_next = PRECHARGE;
+      timer_next       = '0;
+      quiet_next       = '0;
+      fine_phase_next  = 1'b0;
+      windows_next     = '0;
+      preset_mode_next = launch_preset;
+      retried_next     = 1'b0;
+      search_done_next = 1'b0;
+      search_fail_next = 1'b0;
+      load             = 1'b1;
+      load_code        = launch_preset ? preset : FIRST_CODE;
+    end else begin
+      case (state)
+        PRECHARGE:
+        if (timer == 8'(PRECHARGE_CYCLES - 1)) begin
+          if (preset_mode) state_next = CLOSE;
+          else state_next = SEARCH;
+          timer_next = '0;
+          quiet_next = '0;
+        end else begin
+          timer_next = timer + 1'b1;
+        end
+
+        SEARCH:
+        if (window_dead || (window_done && at_edge)) begin
+          state_next       = IDLE;
+          search_fail_next = 1'b1;
+        end else if (window_done && !fine_phase) begin
+          load      = 1'b1;
+          load_code = target;
+          if (magnitude <= 6'd1 || windows == 2'(COARSE_WINDOWS - 1)) begin
+            fine_phase_next = 1'b1;
+            windows_next    = '0;
+          end else begin
+            windows_next = windows + 1'b1;
+          end
+        end else if (window_done) begin
+          if (better) begin
+            best_code_next  = code;
+            best_error_next = magnitude;
+          end
+          load = 1'b1;
+          if (fine_finish) begin
+            load_code        = better ? code : best_code;
+            found_next       = load_code;
+            search_done_next = 1'b1;
+            state_next       = CLOSE;
+            timer_next       = '0;
+            quiet_next       = '0;
+          end else begin
+            load_code          = target;
+            single_step_next   = one_code;
+            last_positive_next = positive;
+            windows_next       = windows + 1'b1;
+          end
+        end
+
+        CLOSE, LOCKING:
+        if (state == LOCKING && !fll_active && quiet == QUIET_BITS'(LOCK_CYCLES - 1)) begin
+          state_next   = LOCKED;
+          retried_next = 1'b0;
+        end else if (timer == 8'(TIMEOUT_CYCLES - 1)) begin
+          if (retried) begin
+            state_next       = IDLE;
+            search_fail_next = 1'b1;
+          end else begin
+            state_next       = PRECHARGE;
+            timer_next       = '0;
+            fine_phase_next  = 1'b0;
+            windows_next     = '0;
+            preset_mode_next = 1'b0;
+            retried_next     = 1'b1;
+            search_done_next = 1'b0;
+            load             = 1'b1;
+            load_code        = FIRST_CODE;
+          end
+        end else begin
+          timer_next = timer + 1'b1;
+          if (fll_active) quiet_next = '0;
+          else if (state == CLOSE && quiet == QUIET_BITS'(CLOSE_CYCLES - 1)) begin
+            state_next = LOCKING;
+            quiet_next = '0;
+          end else quiet_next = quiet + 1'b1;
+        end
+
+        LOCKED:
+        if (loss || window_dead) begin
+          state_next = CLOSE;
+          timer_next = '0;
+          quiet_next = '0;
+          lost_event = 1'b1;
+        end
+
+        default: ;
+      endcase
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= IDLE;
+      timer         <= '0;
+      quiet         <= '0;
+      fine_phase    <= 1'b0;
+      windows       <= '0;
+      best_code     <= '0;
+      best_error    <= '0;
+      last_positive <= 1'b0;
+      single_step   <= 1'b0;
+      preset_mode   <= 1'b0;
+      retried       <= 1'b0;
+      search_done   <= 1'b0;
+      search_fail   <= 1'b0;
+      found         <= '0;
+      window_run    <= 1'b0;
+      window_fine   <= 1'b0;
+      loop_en       <= 1'b0;
+      pd_en         <= 1'b0;
+      fll_en        <= 1'b0;
+      locked        <= 1'b0;
+    end else begin
+      state         <= state_next;
+      timer         <= timer_next;
+      quiet         <= quiet_next;
+      fine_phase    <= fine_phase_next;
+      windows       <= windows_next;
+      best_code     <= best_code_next;
+      best_error    <= best_error_next;
+      last_positive <= last_positive_next;
+      single_step   <= single_step_next;
+      preset_mode   <= preset_mode_next;
+      retried       <= retried_next;
+      search_done   <= search_done_next;
+      search_fail   <= search_fail_next;
+      found         <= found_next;
+
+      // The enables are decoded into flops to keep glitches off the analog blocks.
+      window_run    <= state_next == SEARCH || state_next == LOCKED;
+      window_fine   <= state_next == LOCKED || fine_phase_next;
+      loop_en       <= state_next == CLOSE || state_next == LOCKING || state_next == LOCKED;
+      pd_en         <= state_next == LOCKING || state_next == LOCKED;
+      fll_en        <= state_next == CLOSE || state_next == LOCKING;
+      locked        <= state_next == LOCKED;
+    end
+  end
+
+endmodule
