@@ -1,11 +1,11 @@
-* fll: helper PFD with dead zone and gated pump
+* fll: helper PFD with acquisition and far zones, pump gated by fll_en
 .subckt fll ref_clk div32 fll_en ibias cp_out fll_active fll_far vdd vss
 
 * bias
 XMbias ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ; 50 uA diode, long L for mirror match
 XMpref pbias ibias vss vss sg13_lv_nmos w=4u l=0.5u ; 50 uA into the PMOS diode
 XMpdio pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u
-XCpb vdd pbias cap_cmim w=8u l=8u ; holds pbias against switch kicks
+XCpb vdd pbias cap_cmim w=25u l=25u ; holds the ramp current while the ramp sources switch
 XCnb ibias vss cap_cmim w=8u l=8u ; holds ibias against switch kicks
 
 * phase-frequency detector
@@ -15,72 +15,94 @@ XGboth nboth up dn vdd vss sg13g2_nand2_1
 XGbuf both nboth vdd vss sg13g2_inv_1
 
 * reset delay
-XMrp rstb both vdd vdd sg13_lv_pmos w=0.5u l=0.4u ; long L sets the reset pulse
-XMrn rstb both vss vss sg13_lv_nmos w=0.3u l=0.4u ; long L sets the reset pulse
-XCrst rstb vss cap_cmim w=2u l=2u ; with the long-L inverter, widens the reset pulse
+XMrp rstb both vdd vdd sg13_lv_pmos w=0.5u l=0.2u ; L sets the reset pulse and the minimum pump pulse
+XMrn rstb both vss vss sg13_lv_nmos w=0.3u l=0.2u ; L sets the reset pulse and the minimum pump pulse
 
-* dead-zone ramps
-* Each ramp charges only while its own output is high and the other is low.
-* It is cleared hard by the other output, and the pump is stopped directly by that output.
-XMua xua dn vdd vdd sg13_lv_pmos w=6u l=0.13u ; wide, keeps the ramp source in saturation
-XMub xub upb xua vdd sg13_lv_pmos w=6u l=0.13u ; wide, keeps the ramp source in saturation
-XMuc xup pbias xub vdd sg13_lv_pmos w=4u l=0.25u m=6 ; 300 uA ramp current
-XMur xup dn vss vss sg13_lv_nmos w=1u l=0.13u ; fast clear when div32 arrives
-XMuk xup upb vss vss sg13_lv_nmos w=0.3u l=0.5u ; weak clear between comparisons
-XCup xup vss cap_cmim w=1.2u l=1.2u ; trims the dead zone
-XMda xda up vdd vdd sg13_lv_pmos w=6u l=0.13u ; wide, keeps the ramp source in saturation
-XMdb xdb dnb xda vdd sg13_lv_pmos w=6u l=0.13u ; wide, keeps the ramp source in saturation
-XMdc xdn pbias xdb vdd sg13_lv_pmos w=4u l=0.25u m=6 ; 300 uA ramp current
-XMdr xdn up vss vss sg13_lv_nmos w=1u l=0.13u ; fast clear when ref_clk arrives
-XMdk xdn dnb vss vss sg13_lv_nmos w=0.3u l=0.5u ; weak clear between comparisons
-XCdn xdn vss cap_cmim w=1.2u l=1.2u ; trims the dead zone
+* ramp supplies
+* xub is high only while up leads. It is pulled low at the later edge so that the sources stop at once,
+* and between comparisons so that every ramp starts from the same state.
+XMua xua dn vdd vdd sg13_lv_pmos w=5u l=0.13u ; the sources run at low overdrive, so this width sets the ramp rate
+XMub xub upb xua vdd sg13_lv_pmos w=5u l=0.13u ; the sources run at low overdrive, so this width sets the ramp rate
+XMuh xub dn vss vss sg13_lv_nmos w=1u l=0.13u
+XMug xub upb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMda xda up vdd vdd sg13_lv_pmos w=5u l=0.13u ; the sources run at low overdrive, so this width sets the ramp rate
+XMdb xdb dnb xda vdd sg13_lv_pmos w=5u l=0.13u ; the sources run at low overdrive, so this width sets the ramp rate
+XMdh xdb up vss vss sg13_lv_nmos w=1u l=0.13u
+XMdg xdb dnb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* ramp thresholds
-XMut1 xupn xup vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; skewed low, trips near 0.5 V
-XMut2 xupn xup vss vss sg13_lv_nmos w=1.5u l=0.13u ; skewed low, trips near 0.5 V
+* acquisition ramps
+* A ramp holds its level from the later edge until rstb rises again. Once over the threshold it keeps
+* the pump on for that whole time, which gives the minimum pulse at the zone edge.
+XMuc xup pbias xub vdd sg13_lv_pmos w=4u l=0.25u m=6
+XMuf xup xupn vdd vdd sg13_lv_pmos w=2u l=0.13u ; settles a ramp held near the threshold within the reset pulse
+XMuk xup rstb xuk vss sg13_lv_nmos w=3u l=0.13u ; must overcome the 2 um feedback
+XMuq xuk upb vss vss sg13_lv_nmos w=3u l=0.13u ; must overcome the 2 um feedback
+XCup xup vss cap_cmim w=1.2u l=1.2u ; trims the zone
+XMdc xdn pbias xdb vdd sg13_lv_pmos w=4u l=0.25u m=6
+XMdf xdn xdnn vdd vdd sg13_lv_pmos w=2u l=0.13u ; settles a ramp held near the threshold within the reset pulse
+XMdk xdn rstb xdk vss sg13_lv_nmos w=3u l=0.13u ; must overcome the 2 um feedback
+XMdq xdk dnb vss vss sg13_lv_nmos w=3u l=0.13u ; must overcome the 2 um feedback
+XCdn xdn vss cap_cmim w=1.2u l=1.2u ; trims the zone
+
+* far ramp
+XMfu xfar pbias xub vdd sg13_lv_pmos w=4u l=0.25u m=2
+XMfd xfar pbias xdb vdd sg13_lv_pmos w=4u l=0.25u m=2
+XMfk1 xfar rstb xfa vss sg13_lv_nmos w=1u l=0.13u
+XMfk2 xfa upb xfb vss sg13_lv_nmos w=1u l=0.13u
+XMfk3 xfb dnb vss vss sg13_lv_nmos w=1u l=0.13u
+XCfar xfar vss cap_cmim w=3.2u l=3.2u ; sets the far zone at about twice the acquisition zone
+
+* thresholds
+XMut1 xupn xup vdd vdd sg13_lv_pmos w=1u l=0.5u ; long L for gain at a held ramp level
+XMut2 xupn xup vss vss sg13_lv_nmos w=1u l=0.5u ; long L for gain at a held ramp level
 XGut xupt xupn vdd vss sg13g2_inv_1
-XMdt1 xdnn xdn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; skewed low, trips near 0.5 V
-XMdt2 xdnn xdn vss vss sg13_lv_nmos w=1.5u l=0.13u ; skewed low, trips near 0.5 V
+XMdt1 xdnn xdn vdd vdd sg13_lv_pmos w=1u l=0.5u ; long L for gain at a held ramp level
+XMdt2 xdnn xdn vss vss sg13_lv_nmos w=1u l=0.5u ; long L for gain at a held ramp level
 XGdt xdnt xdnn vdd vss sg13g2_inv_1
-
-* beyond the zone
-XGeu eub xupt dnb vdd vss sg13g2_nand2_1
-XGed edb xdnt upb vdd vss sg13g2_nand2_1
+XMft1 xfarn xfar vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMft2 xfarn xfar vss vss sg13_lv_nmos w=1u l=0.13u
+XGft xfart xfarn vdd vss sg13g2_inv_1
+XMfl xfarn xfart vss vss sg13_lv_nmos w=0.3u l=0.13u ; weak latch, the clear must still win
 
 * pump gating
-XGen enb fll_en vdd vss sg13g2_inv_1
-XMei1 eu eub vdd vdd sg13_lv_pmos w=2u l=0.13u
-XMei2 eu eub vss vss sg13_lv_nmos w=1u l=0.13u
-XMgu1 gup eu vdd vdd sg13_lv_pmos w=3u l=0.13u
-XMgu2 gup fll_en vdd vdd sg13_lv_pmos w=3u l=0.13u
-XMgu3 gup eu gua vss sg13_lv_nmos w=4u l=0.13u ; drives the 16 um switch gate
-XMgu4 gua fll_en vss vss sg13_lv_nmos w=4u l=0.13u ; drives the 16 um switch gate
-XMgd1 gda enb vdd vdd sg13_lv_pmos w=4u l=0.13u ; drives the 6 um switch gate
-XMgd2 gdn edb gda vdd sg13_lv_pmos w=4u l=0.13u ; drives the 6 um switch gate
-XMgd3 gdn edb vss vss sg13_lv_nmos w=1.5u l=0.13u
-XMgd4 gdn enb vss vss sg13_lv_nmos w=1u l=0.13u
+XMgu1 gup xupt vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; small, xupt also feeds the flag
+XMgu2 gup fll_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XMgu3 gup xupt gua vss sg13_lv_nmos w=2u l=0.13u ; small, xupt also feeds the flag
+XMgu4 gua fll_en vss vss sg13_lv_nmos w=2u l=0.13u
 
 * pump
-XMsrc psrc pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=16 ; 800 uA, 16 times the reference
+* The mirror gates are filtered so that the current sources' turn-on kick stays off pbias and ibias.
+* Unfiltered, the kick slowed the next comparison's ramp and the zone edge moved with the last result.
+XRpg pbias pgate vss rppd w=0.5u l=38u
+XCpg vdd pgate cap_cmim w=20u l=20u
+XRng ibias ngate vss rppd w=0.5u l=38u
+XCng ngate vss cap_cmim w=20u l=20u
+XMsrc psrc pgate vdd vdd sg13_lv_pmos w=8u l=0.5u m=16 ; 800 uA, 16 times the reference
 XMswp cp_out gup psrc vdd sg13_lv_pmos w=16u l=0.13u ; wide, the source needs the headroom at 0.9 V
-XMswn cp_out gdn nsnk vss sg13_lv_nmos w=6u l=0.13u
-XMsnk nsnk ibias vss vss sg13_lv_nmos w=4u l=0.5u m=16 ; 800 uA, 16 times the reference
+XMen cp_out fll_en nen vss sg13_lv_nmos w=12u l=0.13u ; wide for the headroom at 0.35 V
+XMswn nen xdnt nsnk vss sg13_lv_nmos w=6u l=0.13u
+XMsnk nsnk ngate vss vss sg13_lv_nmos w=4u l=0.5u m=18 ; 900 uA, 18 times the reference, so its charge comes close to the source's
 Cwcp cp_out vss 10f ; wire to lpf, est. 100 um
 
-* activity flag
-* The flag is set by the same decision that drives the pump and cleared once both outputs are low.
-* It is copied to fll_active while both outputs are high, before that clear.
-XGbusy busy upb dnb vdd vss sg13g2_nand2_1
-XGhit hit eub edb hitb vdd vss sg13g2_nand3_1
-XGhitb hitb hit busy vdd vss sg13g2_nand2_1
-XMlp1 lpa nboth vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMlp2 store hit lpa vdd sg13_lv_pmos w=1u l=0.13u
-XMln2 store hit lna vss sg13_lv_nmos w=0.5u l=0.13u
-XMln1 lna both vss vss sg13_lv_nmos w=0.5u l=0.13u
+* acquisition flag
+* A trip sets the flag whenever it happens. The flag is cleared only while both outputs are high and
+* neither ramp has tripped, so it always agrees with the pump.
+XMap1 apa nboth vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMap2 apb xupt apa vdd sg13_lv_pmos w=1u l=0.13u
+XMap3 store xdnt apb vdd sg13_lv_pmos w=1u l=0.13u
+XMan1 store xupt vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMan2 store xdnt vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMkp store fll_active vdd vdd sg13_lv_pmos w=0.15u l=1u ; weak keeper
 XMkn store fll_active vss vss sg13_lv_nmos w=0.15u l=1u ; weak keeper
 XGout fll_active store vdd vss sg13g2_inv_1
 Cwact fll_active vss 5f ; wire to logic, est. 50 um
 
-Rfar_interim fll_far vss 1meg
+* far flag
+XMfp1 fpa nboth vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMfp2 fstore xfart fpa vdd sg13_lv_pmos w=1u l=0.13u
+XMfn fstore xfart vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMfkp fstore fll_far vdd vdd sg13_lv_pmos w=0.15u l=1u ; weak keeper
+XMfkn fstore fll_far vss vss sg13_lv_nmos w=0.15u l=1u ; weak keeper
+XGfar fll_far fstore vdd vss sg13g2_inv_1
+Cwfar fll_far vss 5f ; wire to logic, est. 50 um
 .ends fll

@@ -1,83 +1,211 @@
-* fll_dev: helper charge per period, dead zone and activity flag
+* fll_dev: helper charge and flags against divided-phase offset
 .include corner.spice
 .include cells.spice
 
-.param dly=0 en=1 vcp=0.6 seq=0
-
+* supplies, with the drivers and the bias current kept off the cell's own
 vdd vdd 0 {vdd}
-Ibias vdd ibias 50u
-Vref ref_clk 0 pulse(0 {vdd} 3n 30p 30p 2.47n 5n)
-Vdiv divpulse 0 pulse(0 {vdd} {3n+dly} 30p 30p 2.47n 5n)
-Bdiv div32 0 v={seq}*v(divseq)+(1-{seq})*v(divpulse)
+vdrv vdrv 0 {vdd}
+Ibias vdrv ibias 50u
 
-* error sequence for the activity flag, one comparison each 5 ns:
-* 0, 1.0, 0.2, -1.0, -0.2, 0.6, 0, -0.6, 0.3, -2.0, 0 ns
-Vseq divseq 0 pwl(0 0 3.000n 0 3.030n {vdd} 5.500n {vdd} 5.530n 0 9.000n 0 9.030n {vdd}
-+ 11.500n {vdd} 11.530n 0 13.200n 0 13.230n {vdd} 15.700n {vdd} 15.730n 0 17.000n 0 17.030n {vdd}
-+ 19.500n {vdd} 19.530n 0 22.800n 0 22.830n {vdd} 25.300n {vdd} 25.330n 0 28.600n 0 28.630n {vdd}
-+ 31.100n {vdd} 31.130n 0 33.000n 0 33.030n {vdd} 35.500n {vdd} 35.530n 0 37.400n 0 37.430n {vdd}
-+ 39.900n {vdd} 39.930n 0 43.300n 0 43.330n {vdd} 45.800n {vdd} 45.830n 0 46.000n 0 46.030n {vdd}
-+ 48.500n {vdd} 48.530n 0 53.000n 0 53.030n {vdd} 55.500n {vdd} 55.530n 0)
-Ven fll_en 0 {en*vdd}
-Vcp cp_out 0 {vcp}
-Xdut ref_clk div32 fll_en ibias cp_out fll_active vdd 0 fll
+* clock and enable sources, written in .control and buffered by kit inverters
+Vref refsrc 0 pulse(0 1 1n 30p 30p 1n 5n)
+Vdiv divsrc 0 pwl(0 0 1n 0)
+Ven ensrc 0 pwl(0 0 1n 0)
+XDref ref_clk refsrc vdrv 0 sg13g2_inv_1
+XDdiv div32 divsrc vdrv 0 sg13g2_inv_1
+XDen fll_en ensrc vdrv 0 sg13g2_inv_1
+
+Vcp cp_out 0 pwl(0 0.6 1n 0.6)
+Xdut ref_clk div32 fll_en ibias cp_out fll_active fll_far vdd 0 fll
+Cact fll_active 0 10f ; logic input
+Cfar fll_far 0 10f ; logic input
 
 .option method=trap
 .control
-* charge per period against phase error
-* The third comparison (ref edge at 13 ns) is measured, so the first two settle the ramps and the latch.
-* Cases are cp_out at 0.6, 0.35 and 0.85 V with fll_en high, then 0.6 V with fll_en low.
-foreach case 1 2 3 4
-  set list = ( -2 -1 -0.5 -0.3 0 0.3 0.5 1 2 )
-  if $case = 1
-    set list = ( -2 -1.5 -1 -0.8 -0.6 -0.55 -0.5 -0.475 -0.45 -0.425 -0.4 -0.375 -0.35 -0.325 -0.3 -0.25 -0.2 -0.1 0 0.1 0.2 0.25 0.3 0.325 0.35 0.375 0.4 0.425 0.45 0.475 0.5 0.55 0.6 0.8 1 1.5 2 )
-    alterparam vcp = 0.6
-    alterparam en = 1
+let supply = @vdd[dc]
+let half = supply/2
+let period = 5e-9
+let width = 1.5e-9
+let edge = 30e-12
+let start = 4e-9
+
+* comparison list
+* One comparison per reference period, each with its offset (ns), group (0 settles, 1 sweep,
+* 2 cp_out level, 3 fll_en low), cp_out level and fll_en.
+let offset = vector(200)
+let group = vector(200)*0
+let level = vector(200)*0 + 0.6
+let enable = vector(200)*0 + 1
+let n = 0
+foreach d -2 -2 -2 -1.75 -1.5 -1.3 -1.2 -1.1
+  let offset[n] = $d
+  let group[n] = 1
+  let n = n + 1
+end
+let group[0] = 0
+let group[1] = 0
+
+* 20 ps steps over the spread of the acquisition and far edges
+let steps = vector(40)
+let m = 0
+let i = 0
+while i < 36
+  let a = 0.3 + 0.02*i
+  if a < 0.57 or a > 0.65
+    let steps[m] = a
+    let m = m + 1
   end
-  if $case = 2
-    alterparam vcp = 0.35
+  if i = 15
+    let steps[m] = 0.6
+    let m = m + 1
   end
-  if $case = 3
-    alterparam vcp = 0.85
-  end
-  if $case = 4
-    alterparam vcp = 0.6
-    alterparam en = 0
-  end
-  foreach d $list
-    alterparam dly = {$d*1e-9}
-    reset
-    tran 10p 16n 0 50p
-    meas tran q integ i(vcp) from=10.5n to=15.5n
-    meas tran isup avg i(vdd) from=10.5n to=15.5n
-    meas tran act find v(fll_active) at=15.4n
-    let qfc = q*1e15
-    let iua = -isup*1e6
-    let actv = act
-    let vcpv = v(cp_out)[0]
-    let env = v(fll_en)[0]
-    echo "row case=$case vcp=$&vcpv en=$&env dly_ns=$d q_fc=$&qfc idd_ua=$&iua fll_active=$&actv"
-    destroy all
+  let i = i + 1
+end
+let i = m - 1
+while i >= 0
+  let offset[n] = -steps[i]
+  let group[n] = 1
+  let n = n + 1
+  let i = i - 1
+end
+foreach d -0.2 0 0.2
+  let offset[n] = $d
+  let group[n] = 1
+  let n = n + 1
+end
+let i = 0
+while i < m
+  let offset[n] = steps[i]
+  let group[n] = 1
+  let n = n + 1
+  let i = i + 1
+end
+foreach d 1.1 1.2 1.3 1.5 1.75 2
+  let offset[n] = $d
+  let group[n] = 1
+  let n = n + 1
+end
+
+* cp_out low and high, each level set during a comparison at zero offset
+foreach v 0.35 0.85
+  foreach d 0 1 0 -1
+    let offset[n] = $d
+    let group[n] = 2
+    let level[n] = $v
+    let n = n + 1
   end
 end
 
-* activity flag through the error sequence
-alterparam seq = 1
-alterparam dly = 0
-alterparam vcp = 0.6
-alterparam en = 1
-reset
-tran 10p 58n 0 50p
+* pump gated, the flags still follow every comparison
+foreach d 0 1.0 0.2 -1.0 -0.2 0.6 0 -0.6 0.3 -2.0 0
+  let offset[n] = $d
+  let group[n] = 3
+  let enable[n] = 0
+  let n = n + 1
+end
+let group[n] = 0
+let offset[n] = 0
+let offset = offset[0,n]
+let group = group[0,n]
+let level = level[0,n]
+let enable = enable[0,n]
+
+* source waveforms
+* Each comparison owns the window from just before its earlier edge to just before the next one's.
+* The offset never falls by more than 3 ns from one comparison to the next, so every pump pulse
+* ends inside its own window.
+let refedge = start + period*vector(n+1)
+let divedge = refedge + offset*1e-9
+let window = refedge + (offset*(offset lt 0))*1e-9 - 0.3e-9
+let stop = window[n] + 0.5e-9
+let divwave = vector(8*n+4)
+let cpwave = vector(4*n)
+let enwave = vector(4*n)
 let k = 0
-while k < 11
-  let tq = 0.5n + 5n*k
-  let ts = 5.4n + 5n*k
-  meas tran q integ i(vcp) from=$&tq to=$&ts
-  meas tran act find v(fll_active) at=$&ts
-  let qfc = q*1e15
-  let actv = act
-  echo "seq comparison=$&k q_fc=$&qfc fll_active=$&actv"
+while k < n
+  let t = divedge[k]
+  let divwave[8*k+0] = t - edge/2
+  let divwave[8*k+1] = supply
+  let divwave[8*k+2] = t + edge/2
+  let divwave[8*k+3] = 0
+  let divwave[8*k+4] = t + width - edge/2
+  let divwave[8*k+5] = 0
+  let divwave[8*k+6] = t + width + edge/2
+  let divwave[8*k+7] = supply
+  let t = window[k]
+  let cpwave[4*k+0] = t
+  let cpwave[4*k+1] = level[k]
+  let cpwave[4*k+2] = t + 0.1e-9
+  let cpwave[4*k+3] = level[k]
+  let enwave[4*k+0] = t
+  let enwave[4*k+1] = supply*(1 - enable[k])
+  let enwave[4*k+2] = t + 0.1e-9
+  let enwave[4*k+3] = supply*(1 - enable[k])
   let k = k + 1
 end
+let divwave[8*n] = stop
+let divwave[8*n+1] = supply
+let divwave[8*n+2] = stop + 1e-9
+let divwave[8*n+3] = supply
+let cpwave[0] = 0
+let enwave[0] = 0
+alter @vdiv[pwl] = divwave
+alter @vcp[pwl] = cpwave
+alter @ven[pwl] = enwave
+let refwave = vector(7)
+let refwave[0] = supply
+let refwave[1] = 0
+let refwave[2] = start - edge/2
+let refwave[3] = edge
+let refwave[4] = edge
+let refwave[5] = width - edge
+let refwave[6] = period
+alter @vref[pulse] = refwave
+
+tran 10p $&stop 0 50p
+
+* one line per comparison
+* A failed meas keeps its old value, so every result starts from a marker that stops the run.
+let k = 0
+while k < n
+  if group[k] > 0
+    let from = window[k]
+    let to = window[k+1]
+    let refsearch = refedge[k] - 1e-9
+    let divsearch = divedge[k] - 1e-9
+    let charge = 1e30
+    let current = 1e30
+    let active = 1e30
+    let far = 1e30
+    let refcross = 1e30
+    let divcross = 1e30
+    meas tran charge integ i(vcp) from=$&from to=$&to
+    meas tran current avg i(vdd) from=$&from to=$&to
+    meas tran active find v(fll_active) at=$&to
+    meas tran far find v(fll_far) at=$&to
+    meas tran refcross when v(ref_clk)=$&half rise=1 td=$&refsearch
+    meas tran divcross when v(div32)=$&half rise=1 td=$&divsearch
+    if charge > 1e29 or current > 1e29 or active > 1e29 or far > 1e29 or refcross > 1e29 or divcross > 1e29
+      echo "error: measurement failed at comparison $&k"
+      quit 1
+    end
+    let nanoseconds = (divcross - refcross)*1e9
+    let femtocoulombs = charge*1e15
+    let microamperes = -current*1e6
+    if group[k] = 1
+      echo "row dly_ns=$&nanoseconds q_fc=$&femtocoulombs fll_active=$&active fll_far=$&far"
+      echo "idd dly_ns=$&nanoseconds idd_ua=$&microamperes"
+    end
+    if group[k] = 2
+      let v = level[k]
+      echo "cp vcp=$&v dly_ns=$&nanoseconds q_fc=$&femtocoulombs fll_active=$&active fll_far=$&far"
+    end
+    if group[k] = 3
+      echo "off dly_ns=$&nanoseconds q_fc=$&femtocoulombs fll_active=$&active fll_far=$&far"
+    end
+  end
+  let k = k + 1
+end
+rusage cputime
 .endc
 .end
