@@ -14,8 +14,16 @@ SETTLE = 3e-9
 VTUNE = (0.35, 0.85)
 CODES = 64
 CENTRE = 32
+TRACK = 2
 STEP = 3e-12
 EDGE = 50e-12
+
+# From an enable step the bias needs about 10 ns to start the core and 20 ns to settle it. The quick start
+# has the bias on in the operating point, which converges only with node shunts and the loop bench's looser
+# tolerances, and a 0.2 pC kick starts the tank at full swing within a few ns.
+QUICK_START = 10e-9
+QUICK_OPTIONS = "rshunt=1e12 reltol=2e-3 abstol=1e-9 vntol=1e-5"
+KICK = "Ikick 0 tank_a pulse(0 2m 0.1n 20p 20p 100p 1)"
 
 
 def slots():
@@ -28,25 +36,47 @@ def slots():
     return table
 
 
-def deck(env, table, stop, step=STEP, name="vco"):
+def deck(env, table, stop, step=STEP, name="vco", temp=None, quick_start=False):
+    """Deck for a table of (code, vtune, start) slots, or (code, vtune, start, units) to step the tracking bank too.
+
+    Without units the tracking bank keeps TRACK units on. A temp replaces the header's temperature. A quick
+    start has the bias on in the operating point and kicks the tank, so the first slot can start at QUICK_START.
+    """
     vdd = env["vdd"]
-    times = [start for _, _, start in table]
+    times = [slot[2] for slot in table]
     times[0] = 0.0
-    vtune = ngspice.steps([v for _, v, _ in table], times, EDGE)
+    vtune = ngspice.steps([slot[1] for slot in table], times, EDGE)
     bits = []
     for bit in range(5, -1, -1):
-        levels = [vdd * ((code >> bit) & 1) for code, _, _ in table]
+        levels = [vdd * ((slot[0] >> bit) & 1) for slot in table]
         bits.append(f"Vcode{bit} code{bit} 0 {ngspice.steps(levels, times, EDGE)}")
+    track_nodes = "0 0 vdd vdd"
+    if any(len(slot) > 3 for slot in table):
+        units = [slot[3] if len(slot) > 3 else TRACK for slot in table]
+        if not all(0 <= count <= 4 for count in units):
+            raise ngspice.BenchError(f"tracking units out of 0..4: {sorted(set(units))}")
+        track_nodes = "track3 track2 track1 track0"
+        for unit in range(3, -1, -1):
+            levels = [vdd * (count > unit) for count in units]
+            bits.append(f"Vtrack{unit} track{unit} 0 {ngspice.steps(levels, times, EDGE)}")
     code_sources = "\n".join(bits)
+    temp_line = "" if temp is None else f"\n.temp {temp:g}"
+    enable = f"pwl(0 0 0.5n 0 0.55n {vdd})"
+    options = "method=trap"
+    kick = ""
+    if quick_start:
+        enable = f"{vdd}"
+        options += f" {QUICK_OPTIONS}"
+        kick = f"\n{KICK}"
     return f"""* vco bench at {env['corner']}
-.include {env['header']}
+.include {env['header']}{temp_line}
 .include {env['stdcells']}
 .include {env['netlist']}
 
 * supplies and bias
 Vdd vdd 0 {vdd}
 Vddvco vdd_vco 0 {vdd}
-Ven en 0 pwl(0 0 0.5n 0 0.55n {vdd})
+Ven en 0 {enable}
 Xbias en ib_sspd ib_vcobuf ib_div2 ib_fll ib_outbuf ib_wincmp vbn vmid vlo vhi vdd 0 bias
 Rdiv2 ib_div2 0 10k
 Rfll ib_fll 0 10k
@@ -54,8 +84,8 @@ Routbuf ib_outbuf 0 10k
 Rwincmp ib_wincmp 0 10k
 
 * oscillator and its loads
-Xcore tank_a tank_b vtune code5 code4 code3 code2 code1 code0 0 0 vdd vdd vbn vdd_vco 0 vco_core
-Xcoil tank_a tank_b 0 coil
+Xcore tank_a tank_b vtune code5 code4 code3 code2 code1 code0 {track_nodes} vbn vdd_vco 0 vco_core
+Xcoil tank_a tank_b 0 coil{kick}
 Xbuf tank_a tank_b ib_vcobuf cml_p cml_n vdd 0 vcobuf
 Cnext_p cml_p 0 30f
 Cnext_n cml_n 0 30f
@@ -71,7 +101,7 @@ Vtune vtune_src 0 {vtune}
 Rtune vtune_src vtune 200
 {code_sources}
 
-.option method=trap
+.option {options}
 .control
 save v(tank_a) v(tank_b) i(vddvco)
 tran {step} {stop:.6g} 0 {step}
@@ -82,15 +112,18 @@ write {name}.raw v(tank_a) v(tank_b) i(vddvco)
 """
 
 
-def run_slots(env, table, name="vco", step=STEP, timeout_s=25 * 60):
-    """Run the stepped transient and measure every setting: (waveforms, {(code, vtune): Hz})."""
+def run_slots(env, table, name="vco", step=STEP, timeout_s=25 * 60, folder=None, temp=None, quick_start=False):
+    """Run the stepped transient and measure every setting: (waveforms, {(code, vtune): Hz}).
+
+    Slots that step the tracking bank are keyed (code, vtune, units).
+    """
+    folder = Path(folder or env["dir"])
     stop = table[-1][2] + SLOT
-    ngspice.run(deck(env, table, stop, step, name), env["dir"], name, timeout_s)
-    data = raw.read(env["dir"] / f"{name}.raw")
+    ngspice.run(deck(env, table, stop, step, name, temp, quick_start), folder, name, timeout_s)
+    data = raw.read(folder / f"{name}.raw")
     t = raw.vector(data, "time")
     diff = raw.vector(data, "v(tank_a)") - raw.vector(data, "v(tank_b)")
-    freq = {(code, vtune): measure.frequency(t, diff, 0.0, start + SETTLE, start + SLOT)
-            for code, vtune, start in table}
+    freq = {slot[:2] + slot[3:]: measure.frequency(t, diff, 0.0, slot[2] + SETTLE, slot[2] + SLOT) for slot in table}
     return data, freq
 
 

@@ -1,0 +1,933 @@
+"""Block fits for the real-number model, from short runs through the sign-off header and netlist."""
+import concurrent.futures
+import math
+import multiprocessing
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from bench import ngspice, vco  # noqa: E402
+from pllmeas import measure, raw  # noqa: E402
+
+F_REF = 200e6
+N = 32
+F_VCO = N * F_REF
+T_REF = 1 / F_REF
+SEARCH_CODES = (0, 16, 32, 48, 63)
+SEARCH_VTUNE = 0.6
+VTUNE_POINTS = (0.35, 0.475, 0.6, 0.725, 0.85)
+TRACK_REF = vco.TRACK
+TRACK_UNITS = (0, 1, 2, 3, 4)
+CHECK_OFFSETS = (-5, 5, -10, 10)
+CURVE_GAP = 0.02
+
+# lock-point run
+# The sampled phase moves 30 degrees a reference cycle. Sweeps at 16, 24 and 30 degrees a cycle, rising
+# or falling, gave the same lock phase within 0.3 degrees and the same Kpd within 1 % at tt.
+REF_EDGE = 100e-12
+REF_OHM = 50
+REF_FROM = 2e-9
+SWEEP_FROM = 12e-9
+SWEEP_TURN = 12
+SWEEP_CYCLES = 13
+PD_POINTS = 36
+PD_MAX_GAP = 40.0
+FOURIER_ORDER = 4
+FILTER_R = 2.6e3
+FILTER_C2 = 1.2e-12
+
+# divider run
+DIVIDER_STOP = 32e-9
+DIVIDER_FROM = 8e-9
+
+# helper run
+FLL_SIDE_NS = (0.3, 0.325, 0.35, 0.375, 0.4, 0.425, 0.45, 0.475, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9,
+               1.0, 1.5, 2.0)
+FLL_OFFSETS_NS = tuple(-offset for offset in FLL_SIDE_NS[::-1]) + (0.0,) + FLL_SIDE_NS
+FLL_FROM = 10e-9
+FLL_EDGE = 30e-12
+FLL_LEAD = 0.3e-9
+FLL_VTUNE = 0.6
+
+# window comparator ramp, V and s
+RAMP = ((0.0, 0.6), (1e-6, 0.5), (7e-6, 0.2), (13e-6, 0.5), (14e-6, 0.7), (20e-6, 1.0), (26e-6, 0.7),
+        (27e-6, 0.6))
+RAMP_LOW = (1e-6, 13e-6)
+RAMP_HIGH = (14e-6, 26e-6)
+
+NAME = re.compile(r"[a-z0-9_]+")
+TIMEOUT_S = 20 * 60
+WORKERS = 4
+
+
+# parameter file
+
+def write_params(path, params):
+    """Write {name: number or sequence} as 'name index value' lines."""
+    lines = []
+    for name, value in params.items():
+        if not NAME.fullmatch(name):
+            raise ngspice.BenchError(f"parameter name {name!r} is not made of a-z, 0-9 and _")
+        values = list(np.atleast_1d(np.asarray(value, dtype=float)))
+        if not values:
+            raise ngspice.BenchError(f"parameter {name} has no values")
+        for index, number in enumerate(values):
+            if not math.isfinite(number):
+                raise ngspice.BenchError(f"parameter {name}[{index}] is {number}")
+            lines.append(f"{name} {index} {float(number)!r}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def read_params(path):
+    """Read a parameter file: {name: float} for a single entry, {name: [floats]} for a table."""
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.BenchError(f"parameter file {path} is missing")
+    tables = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 3 or line != line.strip():
+            raise ngspice.BenchError(f"{path}:{number}: expected 'name index value', got {line!r}")
+        name, index, value = fields
+        if not NAME.fullmatch(name) or not index.isdigit():
+            raise ngspice.BenchError(f"{path}:{number}: bad name or index in {line!r}")
+        try:
+            value = float(value)
+        except ValueError:
+            raise ngspice.BenchError(f"{path}:{number}: {value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ngspice.BenchError(f"{path}:{number}: {name} is {value}")
+        entries = tables.setdefault(name, {})
+        if int(index) in entries:
+            raise ngspice.BenchError(f"{path}:{number}: {name} {index} given twice")
+        entries[int(index)] = value
+    if not tables:
+        raise ngspice.BenchError(f"parameter file {path} is empty")
+    params = {}
+    for name, entries in tables.items():
+        if sorted(entries) != list(range(len(entries))):
+            raise ngspice.BenchError(f"{path}: {name} has indices {sorted(entries)}, not 0 to {len(entries) - 1}")
+        values = [entries[index] for index in range(len(entries))]
+        params[name] = values[0] if len(values) == 1 else values
+    return params
+
+
+# pure fits
+
+def unwrap_delays(delays, periods, anchor):
+    """Delays taken in [0, period) made continuous across temperature, the anchor's kept in [0, period)."""
+    delays = [float(d) for d in delays]
+    periods = [float(p) for p in periods]
+    if len(delays) != len(periods) or not 0 <= anchor < len(delays):
+        raise ngspice.BenchError("unwrap_delays: delays, periods and anchor do not match")
+    for delay, period in zip(delays, periods):
+        if not (period > 0 and 0 <= delay < period):
+            raise ngspice.BenchError(f"unwrap_delays: delay {delay:.4g} s is not in [0, {period:.4g} s)")
+    out = list(delays)
+    for order in (range(anchor + 1, len(out)), range(anchor - 1, -1, -1)):
+        for index in order:
+            near = out[index - 1] if index > anchor else out[index + 1]
+            turns = round((near - out[index]) / periods[index])
+            out[index] += turns * periods[index]
+    return out
+
+
+def interp_invf2(vtune, points, invf2):
+    """1/f^2 at vtune, linear between the fitted points and held beyond them."""
+    return float(np.interp(vtune, points, invf2))
+
+
+def compose_invf2(code, units, vtune, fit):
+    """1/f^2 of the model's oscillator at one setting, from one temperature's fit."""
+    value = interp_invf2(vtune, fit["vtune"], fit["invf2"])
+    for bit, weight in enumerate(fit["bit"]):
+        value += (((code >> bit) & 1) - ((fit["code"] >> bit) & 1)) * weight
+    return value + (units - fit["units"]) * fit["track"]
+
+
+def lock_vtune(points, invf2, frequency=F_VCO):
+    """vtune at which the interpolated curve gives the frequency, clipped to the fitted range."""
+    points = np.asarray(points, dtype=float)
+    invf2 = np.asarray(invf2, dtype=float)
+    target = 1 / frequency ** 2
+    if np.any(np.diff(points) <= 0) or np.any(np.diff(invf2) >= 0):
+        raise ngspice.BenchError("the oscillator does not rise monotonically with vtune over the fitted points")
+    if target >= invf2[0]:
+        return float(points[0]), False
+    if target <= invf2[-1]:
+        return float(points[-1]), False
+    return float(np.interp(target, invf2[::-1], points[::-1])), True
+
+
+def kvco(vtune, points, invf2):
+    """df/dvtune of the interpolated curve at vtune (Hz/V)."""
+    index = int(np.clip(np.searchsorted(points, vtune, side="right") - 1, 0, len(points) - 2))
+    slope = (invf2[index + 1] - invf2[index]) / (points[index + 1] - points[index])
+    return -0.5 * interp_invf2(vtune, points, invf2) ** -1.5 * slope
+
+
+def fourier_fit(phase_deg, charge, order=FOURIER_ORDER):
+    """Least-squares coefficients of charge over harmonics 0..order of the phase."""
+    radians = np.deg2rad(np.asarray(phase_deg, dtype=float))
+    charge = np.asarray(charge, dtype=float)
+    if radians.shape != charge.shape or not (np.all(np.isfinite(radians)) and np.all(np.isfinite(charge))):
+        raise ngspice.BenchError("fourier_fit: phase and charge must be finite and of one length")
+    if radians.size < 2 * order + 3:
+        raise ngspice.BenchError(f"fourier_fit: {radians.size} points are too few for order {order}")
+    columns = [np.ones_like(radians)]
+    for k in range(1, order + 1):
+        columns += [np.cos(k * radians), np.sin(k * radians)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), charge, rcond=None)
+    return coefficients
+
+
+def fourier_value(coefficients, radians, derivative=False):
+    order = (len(coefficients) - 1) // 2
+    value = 0.0 if derivative else coefficients[0]
+    for k in range(1, order + 1):
+        a, b = coefficients[2 * k - 1], coefficients[2 * k]
+        if derivative:
+            value = value + k * (b * np.cos(k * radians) - a * np.sin(k * radians))
+        else:
+            value = value + a * np.cos(k * radians) + b * np.sin(k * radians)
+    return value
+
+
+def lock_point(phase_deg, charge):
+    """(lock phase in degrees, Kpd in C/rad, peak charge in C) from charge against phase over a turn.
+
+    The lock point is the zero crossing where the charge falls with phase (a later sample means an early
+    oscillator, which must lower vtune). Kpd is minus the slope there, so it is positive for a working
+    detector. A detector with no such crossing, or with more than one, fails.
+    """
+    coefficients = fourier_fit(phase_deg, charge)
+    grid = np.deg2rad(np.arange(0.0, 360.0, 0.25))
+    values = fourier_value(coefficients, grid)
+    after = np.roll(values, -1)
+    falling = np.flatnonzero((values > 0) & (after <= 0))
+    if falling.size != 1:
+        raise ngspice.BenchError(f"the detector's charge falls through zero {falling.size} times over a turn, not once")
+    k = falling[0]
+    x0, x1 = grid[k], grid[k] + np.deg2rad(0.25)
+    lock = x0 + (x1 - x0) * values[k] / (values[k] - after[k])
+    slope = fourier_value(coefficients, lock, derivative=True)
+    if slope >= 0:
+        raise ngspice.BenchError("the detector's slope at its lock point is not negative")
+    peak = float(np.max(np.abs(charge)))
+    return float(np.rad2deg(lock) % 360.0), float(-slope), peak
+
+
+def fll_table(rows, vdd):
+    """Helper rows (offset s, charge C, active V, far V) sorted by offset, flags to 0 or 1 at vdd/2."""
+    if len(rows) < 3:
+        raise ngspice.BenchError(f"the helper run gave {len(rows)} comparisons, too few for a table")
+    rows = sorted(rows)
+    offsets = np.array([row[0] for row in rows])
+    if np.any(np.diff(offsets) <= 0):
+        raise ngspice.BenchError("the helper's offsets repeat")
+    charge = np.array([row[1] for row in rows])
+    active = np.array([1.0 if row[2] > vdd / 2 else 0.0 for row in rows])
+    far = np.array([1.0 if row[3] > vdd / 2 else 0.0 for row in rows])
+    if not (charge[0] < 0 < charge[-1]):
+        raise ngspice.BenchError(f"the helper pumps {charge[0] * 1e15:.3g} fC at the earliest div32 and "
+                                 f"{charge[-1] * 1e15:.3g} fC at the latest, not down then up")
+    return offsets, charge, active, far
+
+
+def zone_edges(offsets, flag, name):
+    """Offsets halfway between the last set and first clear entries on each side of zero."""
+    offsets = np.asarray(offsets)
+    flag = np.asarray(flag)
+    inside = np.flatnonzero(flag < 0.5)
+    if inside.size == 0:
+        raise ngspice.BenchError(f"{name} never clears")
+    first, last = inside[0], inside[-1]
+    if first == 0 or last == offsets.size - 1:
+        raise ngspice.BenchError(f"{name} stays low at a div32 offset of {offsets[0 if first == 0 else -1] * 1e9:g} ns")
+    if np.any(flag[first:last + 1] > 0.5) or not offsets[first] < 0 < offsets[last]:
+        raise ngspice.BenchError(f"{name} does not clear in one stretch around zero offset")
+    return (offsets[first - 1] + offsets[first]) / 2, (offsets[last] + offsets[last + 1]) / 2
+
+
+def window_thresholds(times, vtune, win_lo, win_hi, vdd, low, high):
+    """(lo_on, lo_off, hi_on, hi_off) in volts from a ramp down and up through vlo and up and down through vhi."""
+    def crossing(wave, edge, window):
+        found = measure.crossings(times, wave, vdd / 2, edge)
+        found = found[(found > window[0]) & (found < window[1])]
+        if found.size != 1:
+            raise ngspice.BenchError(f"the window comparator crossed vdd/2 {found.size} times on one {edge} "
+                                     f"between {window[0] * 1e6:g} and {window[1] * 1e6:g} us, not once")
+        return float(np.interp(found[0], times, vtune))
+    return (crossing(win_lo, "rise", low), crossing(win_lo, "fall", low),
+            crossing(win_hi, "rise", high), crossing(win_hi, "fall", high))
+
+
+# run folders
+
+def _corner_files(env, folder, temp):
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(env["header"]).read_text()
+    (folder / "corner.spice").write_text(f"{header.rstrip()}\n.temp {temp:g}\n")
+    (folder / "cells.spice").write_text(f".include {env['stdcells']}\n.include {env['netlist']}\n")
+
+
+def _includes(env, temp):
+    return f""".include {env['header']}
+.temp {temp:g}
+.include {env['stdcells']}
+.include {env['netlist']}"""
+
+
+def _cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def _timed(job):
+    """Run one (label, function, args) job: (result, CPU minutes of the simulations it started)."""
+    label, function, args = job
+    before = _cpu_s()
+    try:
+        result = function(*args)
+    except (ngspice.BenchError, measure.MeasureError, raw.RawError) as error:
+        raise ngspice.BenchError(f"{label}: {error}") from None
+    return result, (_cpu_s() - before) / 60
+
+
+# oscillator runs
+
+def _slot_table(settings, start=vco.QUICK_START):
+    return [(code, vtune, start + index * vco.SLOT, units) for index, (code, vtune, units) in enumerate(settings)]
+
+
+def _slot_run(env, settings, step, folder, temp, name):
+    """Frequency (Hz) and tank_b amplitude (V) of every (code, vtune, units) setting in one stepped run."""
+    table = _slot_table(settings)
+    data, _ = vco.run_slots(env, table, name, step, TIMEOUT_S, folder, temp, quick_start=True)
+    t = raw.vector(data, "time")
+    diff = raw.vector(data, "v(tank_a)") - raw.vector(data, "v(tank_b)")
+    tank_b = raw.vector(data, "v(tank_b)")
+    results = []
+    for _, _, start, _ in table:
+        window = (start + vco.SETTLE, start + vco.SLOT)
+        results.append((measure.frequency(t, diff, 0.0, *window), measure.amplitude(t, tank_b, *window)))
+    return results
+
+
+def find_code(env, step, folder):
+    """Band code and vtune for 32 x 200 MHz at the corner temperature, found as the loop bench's preset was."""
+    temp = env["temp"]
+    coarse = _slot_run(env, [(code, SEARCH_VTUNE, TRACK_REF) for code in SEARCH_CODES], step,
+                       Path(folder) / "code_coarse", temp, "code_coarse")
+    inverse_square = [1 / f ** 2 for f, _ in coarse]
+    if np.any(np.diff(inverse_square) <= 0):
+        raise ngspice.BenchError("the coarse codes do not lower the frequency in order")
+    guess = int(round(np.interp(1 / F_VCO ** 2, inverse_square, SEARCH_CODES)))
+    candidates = sorted({min(63, max(0, guess + step_code)) for step_code in (-1, 0, 1)})
+    settings = [(code, vtune, TRACK_REF) for code in candidates for vtune in vco.VTUNE]
+    fine = _slot_run(env, settings, step, Path(folder) / "code_fine", temp, "code_fine")
+
+    best = None
+    for index, code in enumerate(candidates):
+        low, high = fine[2 * index][0], fine[2 * index + 1][0]
+        share = (F_VCO - low) / (high - low)
+        if best is None or abs(share - 0.5) < abs(best[1] - 0.5):
+            best = (code, share)
+    code, share = best
+    if not 0.0 <= share <= 1.0:
+        raise ngspice.BenchError(f"no band of codes {candidates} holds {F_VCO / 1e9:g} GHz inside the tuning window")
+    return code, vco.VTUNE[0] + share * (vco.VTUNE[1] - vco.VTUNE[0])
+
+
+def _check_codes(code):
+    codes = [code + offset for offset in CHECK_OFFSETS if 0 <= code + offset <= 63]
+    if len(codes) < 2:
+        raise ngspice.BenchError(f"no check codes near {code}")
+    return codes[:2]
+
+
+def curve_points(vtune):
+    """vtune points of the fitted curve: the grid, with the search's vtune added where it is clear of them."""
+    if all(abs(point - vtune) >= CURVE_GAP for point in VTUNE_POINTS):
+        return sorted(VTUNE_POINTS + (vtune,))
+    return list(VTUNE_POINTS)
+
+
+def vco_settings(code, vtune, checks=True):
+    """(code, vtune, units) of every slot of the fit run, in run order: curve, tracking units, bits, check codes."""
+    settings = [(code, point, TRACK_REF) for point in curve_points(vtune)]
+    if (code, vtune, TRACK_REF) not in settings:
+        settings.append((code, vtune, TRACK_REF))
+    settings += [(code, vtune, units) for units in TRACK_UNITS[::-1] if units != TRACK_REF]
+    settings += [(code ^ (1 << bit), vtune, TRACK_REF) for bit in range(6)]
+    if checks:
+        settings += [(check, vtune, TRACK_REF) for check in _check_codes(code)]
+    return settings
+
+
+def vco_fit(code, vtune, settings, results):
+    """One temperature's oscillator fit from the measured slots of vco_settings(code, vtune)."""
+    invf2 = {}
+    for setting, (frequency, _) in zip(settings, results, strict=True):
+        invf2.setdefault(setting, []).append(1 / frequency ** 2)
+    reference = invf2[(code, vtune, TRACK_REF)][0]
+    points = curve_points(vtune)
+    curve = [invf2[(code, point, TRACK_REF)][0] for point in points]
+
+    bits = []
+    for bit in range(6):
+        toggled = invf2[(code ^ (1 << bit), vtune, TRACK_REF)][0]
+        weight = reference - toggled if (code >> bit) & 1 else toggled - reference
+        if weight <= 0:
+            raise ngspice.BenchError(f"bit {bit} of the bank does not lower the frequency ({weight:.3g} s^2)")
+        bits.append(weight)
+    levels = [invf2[(code, vtune, units)][0] for units in TRACK_UNITS]
+    track = float(np.polyfit(TRACK_UNITS, levels, 1)[0])
+    if track <= 0:
+        raise ngspice.BenchError(f"the tracking bank does not lower the frequency ({track:.3g} s^2 a unit)")
+
+    fit = {"code": code, "units": TRACK_REF, "vtune": points, "invf2": curve, "bit": bits, "track": track,
+           "amp": results[settings.index((code, vtune, TRACK_REF))][1]}
+
+    # check codes are predicted from the reference slot, so that only the bank's own linearity shows
+    checks = []
+    for check in _check_codes(code):
+        if (check, vtune, TRACK_REF) in invf2:
+            bank = compose_invf2(check, TRACK_REF, vtune, fit) - interp_invf2(vtune, points, curve)
+            measured = 1 / math.sqrt(invf2[(check, vtune, TRACK_REF)][0])
+            checks.append(1 / math.sqrt(reference + bank) - measured)
+    fit["check_hz"] = checks
+    return fit
+
+
+# lock-point and divider runs
+
+def _supplies(env, idle):
+    """Supply, the bias block enabled from the start, and 10 kohm on the branch currents of absent blocks."""
+    vdd = env["vdd"]
+    loads = "\n".join(f"R{name} ib_{name} 0 10k" for name in idle)
+    return f"""Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Xbias en ib_sspd ib_vcobuf ib_div2 ib_fll ib_outbuf ib_wincmp vbn vmid vlo vhi vdd 0 bias
+{loads}"""
+
+
+def _oscillator(env, code, vtune):
+    vdd = env["vdd"]
+    codes = "\n".join(f"Vcode{bit} code{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5, -1, -1))
+    return f"""Xcore tank_a tank_b vtune code5 code4 code3 code2 code1 code0 0 0 vdd vdd vbn vdd 0 vco_core
+Xcoil tank_a tank_b 0 coil
+{vco.KICK}
+Xbuf tank_a tank_b ib_vcobuf cml_p cml_n vdd 0 vcobuf
+Vtune vtune_src 0 {vtune:.6g}
+Rtune vtune_src vtune 200
+{codes}"""
+
+
+def _reference(vdd, period, start, stop):
+    """Square reference from vdd/2, so the buffer's input coupling starts at its own mean."""
+    points = [(0.0, vdd / 2), (start, vdd / 2), (start + REF_EDGE / 2, vdd)]
+    edge = start + REF_EDGE / 2
+    while edge < stop:
+        points += [(edge + period / 2 - REF_EDGE, vdd), (edge + period / 2, 0.0),
+                   (edge + period - REF_EDGE, 0.0), (edge + period, vdd)]
+        edge += period
+    return ngspice.pwl(points)
+
+
+def _control(step, stop, name, vectors):
+    return f""".option method=trap {vco.QUICK_OPTIONS}
+.control
+save {' '.join(vectors)}
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+set filetype=binary
+write {name}.raw {' '.join(vectors)}
+.endc
+.end
+"""
+
+
+LOCK_VECTORS = ("v(tank_b)", "v(ref_clk)", "i(vcharge)")
+
+
+def lock_deck(env, temp, code, vtune, period, stop, step, name="lock"):
+    vdd = env["vdd"]
+    return f"""* detector at the lock point, {env['corner']} at {temp:g} degC
+{_includes(env, temp)}
+
+* supplies and bias
+{_supplies(env, ("div2", "fll", "outbuf", "wincmp"))}
+
+* oscillator, its buffer loaded as on the vco bench
+{_oscillator(env, code, vtune)}
+Cnext_p cml_p 0 30f
+Cnext_n cml_n 0 30f
+
+* reference through 50 ohm and its buffer
+Vref ref_src 0 {_reference(vdd, period, REF_FROM, stop)}
+Rref ref_src ref_in {REF_OHM}
+Xrefbuf ref_in ref_clk clk_logic vdd 0 refbuf
+Cref ref_clk 0 30f ; helper's clock pin and wire
+Clogic clk_logic 0 20f
+
+* detector into the filter's R and C2, held at vtune
+Xpd tank_b ref_clk vdd ib_sspd cp_out vdd 0 sspd
+Vcharge cp_out cp_load 0
+Cfilter cp_load 0 {FILTER_C2:.6g}
+Rfilter cp_load zero {FILTER_R:.6g}
+Vzero zero 0 {vtune:.6g}
+
+{_control(step, stop, name, LOCK_VECTORS)}"""
+
+
+DIVIDER_VECTORS = ("v(tank_b)", "v(div32)", "v(div128)")
+
+
+def divider_deck(env, temp, code, vtune, stop, step, name="dividers"):
+    vdd = env["vdd"]
+    return f"""* clock path driven by the oscillator, {env['corner']} at {temp:g} degC
+{_includes(env, temp)}
+
+* supplies and bias
+{_supplies(env, ("sspd", "fll", "outbuf", "wincmp"))}
+
+* oscillator
+{_oscillator(env, code, vtune)}
+Cpd tank_b 0 13f ; detector's follower input
+
+* clock path
+Cnext_p cml_p 0 25f ; output buffer's input and wire
+Cnext_n cml_n 0 25f
+Xdiv2 cml_p cml_n ib_div2 clk_div2 vdd 0 div2
+Xdivtspc clk_div2 div32 div128 vdd 0 divtspc
+Cdiv32 div32 0 10f ; helper's flip-flop and wire
+Cdiv128 div128 0 10f ; logic input and wire
+
+{_control(step, stop, name, DIVIDER_VECTORS)}"""
+
+
+def sampled_charge(t, tank_b, ref_clk, current, vdd, start):
+    """(phase in degrees, charge in C) for each reference cycle from start on.
+
+    A cycle's charge is counted between the middles of the low halves of ref_clk around its rising edge, where
+    the pump is off, so every switching step falls inside one cycle.
+    """
+    level = measure.mean(t, tank_b, start, t[-1])
+    edges, phase = measure.phase_per_reference(t, ref_clk, vdd / 2, tank_b, level)
+    falls = measure.crossings(t, ref_clk, vdd / 2, "fall")
+    phases, charges = [], []
+    for edge, value in zip(edges, phase):
+        before, after = falls[falls < edge], falls[falls > edge]
+        if edge < start or before.size == 0 or after.size == 0:
+            continue
+        quarter = (after[0] - before[-1]) / 4
+        a, b = before[-1] + quarter, after[0] + quarter
+        if b > t[-1]:
+            continue
+        phases.append(value)
+        charges.append(measure.mean(t, current, a, b) * (b - a))
+    if len(phases) < 2 * FOURIER_ORDER + 3:
+        raise ngspice.BenchError(f"the lock run gave {len(phases)} reference cycles after {start * 1e9:g} ns")
+    return np.array(phases), np.array(charges)
+
+
+def charge_table(phase_deg, charge, points=PD_POINTS, max_gap_deg=PD_MAX_GAP):
+    """Smoothed charge at equally spaced phases over [0, 360), from samples covering a whole turn."""
+    phase = np.sort(np.mod(np.asarray(phase_deg, dtype=float), 360.0))
+    gaps = np.diff(np.concatenate([phase, [phase[0] + 360.0]]))
+    if gaps.max() > max_gap_deg:
+        raise ngspice.BenchError(f"the sampled phase leaves a gap of {gaps.max():.1f} degrees (at most {max_gap_deg:g})")
+    coefficients = fourier_fit(phase_deg, charge)
+    grid = np.arange(points) * 360.0 / points
+    return grid, fourier_value(coefficients, np.deg2rad(grid))
+
+
+def divider_delays(t, tank_b, divided, vdd, start):
+    """Circular mean of the divided clock's rising edges after tank_b's last rising crossing: (delay, period)."""
+    level = measure.mean(t, tank_b, start, t[-1])
+    tank = measure.crossings(t, tank_b, level, "rise")
+    tank = tank[tank >= start]
+    edges = measure.crossings(t, divided, vdd / 2, "rise")
+    edges = edges[(edges > tank[0]) & (edges < tank[-1])] if tank.size > 1 else edges[:0]
+    if tank.size < 10 or edges.size == 0:
+        raise ngspice.BenchError(f"the divider run has {edges.size} divided edges after {start * 1e9:g} ns")
+    period = float(np.median(np.diff(tank)))
+    last = tank[np.searchsorted(tank, edges, side="right") - 1]
+    angle = measure.circular_mean_deg(360.0 * (edges - last) / period)
+    return angle / 360.0 * period, period
+
+
+# helper run
+
+def fll_schedule(offsets_ns=FLL_OFFSETS_NS):
+    """(reference edge time, div32 offset, measured) of every comparison, two in step first.
+
+    One comparison an offset is enough because the ramps are cleared at every comparison. With the offsets
+    in ascending order, a second comparison at the same offset moved the charge by under 1.5 % at tt, and
+    by 14 % right at the zone's edge.
+    """
+    schedule = [(0.0, False), (0.0, False)] + [(offset * 1e-9, True) for offset in offsets_ns]
+    return [(FLL_FROM + index * T_REF, offset, measured) for index, (offset, measured) in enumerate(schedule)]
+
+
+def _pulses(vdd, rises):
+    points = [(0.0, 0.0)]
+    for rise in rises:
+        points += [(rise - FLL_EDGE / 2, 0.0), (rise + FLL_EDGE / 2, vdd),
+                   (rise + T_REF / 2 - FLL_EDGE / 2, vdd), (rise + T_REF / 2 + FLL_EDGE / 2, 0.0)]
+    return ngspice.pwl(points)
+
+
+FLL_VECTORS = ("v(ref_clk)", "v(div32)", "i(vcp)", "v(fll_active)", "v(fll_far)")
+
+
+def fll_deck(env, temp, vtune, schedule, name="fll"):
+    vdd = env["vdd"]
+    stop = schedule[-1][0] + min(schedule[-1][1], 0.0) + T_REF
+    ref = _pulses(vdd, [edge for edge, _, _ in schedule])
+    div = _pulses(vdd, [edge + offset for edge, offset, _ in schedule])
+    return f"""* helper charge and flags against div32 offset, {env['corner']} at {temp:g} degC
+{_includes(env, temp)}
+
+* supplies and bias
+{_supplies(env, ("sspd", "vcobuf", "div2", "outbuf", "wincmp"))}
+
+* clocks through their drivers' resistance, div32 a step later or earlier at every comparison
+Vref ref_src 0 {ref}
+Rref ref_src ref_clk 100
+Cref ref_clk 0 30f ; detector's clock input and wire
+Vdiv div_src 0 {div}
+Rdiv div_src div32 100
+Cdiv div32 0 8f ; wire
+
+* helper into a held cp_out
+Vfll fll_en 0 {vdd}
+Vcp cp_out 0 {vtune:.6g}
+Xfll ref_clk div32 fll_en ib_fll cp_out fll_active fll_far vdd 0 fll
+Cactive fll_active 0 10f ; logic input and wire
+Cfar fll_far 0 10f
+
+.option method=trap
+.control
+save {' '.join(FLL_VECTORS)}
+tran 10p {stop:.6g} 0 50p
+set filetype=binary
+write {name}.raw {' '.join(FLL_VECTORS)}
+.endc
+.end
+"""
+
+
+def fll_rows(t, ref_clk, div32, current, active, far, vdd, schedule):
+    """(offset s, charge C, fll_active V, fll_far V) of each measured comparison, offsets read at the pins.
+
+    A comparison owns the time from just before its earlier edge to just before the next comparison's, since
+    beyond about 1 ns of offset the pump runs on well past the later edge. The flags are read at its end.
+    """
+    ref_edges = measure.crossings(t, ref_clk, vdd / 2, "rise")
+    div_edges = measure.crossings(t, div32, vdd / 2, "rise")
+    starts = [edge + min(offset, 0.0) - FLL_LEAD for edge, offset, _ in schedule]
+    starts.append(starts[-1] + T_REF)
+    rows = []
+    for (edge, offset, measured), a, b in zip(schedule, starts, starts[1:]):
+        if not measured:
+            continue
+        ref = ref_edges[np.argmin(np.abs(ref_edges - edge))] if ref_edges.size else np.inf
+        div = div_edges[np.argmin(np.abs(div_edges - edge - offset))] if div_edges.size else np.inf
+        if abs(ref - edge) > 0.1e-9 or abs(div - edge - offset) > 0.1e-9:
+            raise ngspice.BenchError(f"the helper run lost the clock edges near {edge * 1e9:.1f} ns")
+        charge = measure.mean(t, current, a, b) * (b - a)
+        rows.append((div - ref, charge, float(np.interp(b, t, active)), float(np.interp(b, t, far))))
+    return rows
+
+
+# window comparator run
+
+WINDOW_VECTORS = ("v(vtune)", "v(win_lo)", "v(win_hi)")
+
+
+def window_deck(env, temp, name="window"):
+    vdd = env["vdd"]
+    return f"""* window comparator on the bias block's levels, {env['corner']} at {temp:g} degC
+{_includes(env, temp)}
+
+* supplies and bias
+{_supplies(env, ("sspd", "vcobuf", "div2", "fll", "outbuf"))}
+
+* slow ramps of vtune down and up through vlo, then up and down through vhi
+Vtune vtune_src 0 {ngspice.pwl(RAMP)}
+Rtune vtune_src vtune 200
+Xwin vtune vlo vhi ib_wincmp win_lo win_hi vdd 0 wincmp
+Cwin_lo win_lo 0 10f ; logic input and wire
+Cwin_hi win_hi 0 10f
+
+.option method=gear rshunt=1e12
+.control
+tran 10n {RAMP[-1][0]:g} 0 10n
+set filetype=binary
+write {name}.raw {' '.join(WINDOW_VECTORS)}
+.endc
+.end
+"""
+
+
+def parse_figures(text, names):
+    """{name: value} from 'fig NAME VALUE' lines; every name asked for must be there once, as a number."""
+    figures = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] != ["fig"]:
+            continue
+        if len(fields) != 3:
+            raise ngspice.BenchError(f"unreadable figure line {line!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise ngspice.BenchError(f"unreadable figure line {line!r}") from None
+        if fields[1] in figures:
+            raise ngspice.BenchError(f"figure {fields[1]} printed twice")
+        figures[fields[1]] = value
+    missing = [name for name in names if not math.isfinite(figures.get(name, math.nan))]
+    if missing:
+        raise ngspice.BenchError(f"no figure {', '.join(missing)}")
+    return {name: figures[name] for name in names}
+
+
+# jobs, each run in its own folder
+
+def _simulate(text, folder, name):
+    before = _cpu_s()
+    log = ngspice.run(text, folder, name, TIMEOUT_S)
+    return log, raw.read(Path(folder) / f"{name}.raw", plot="tran"), (_cpu_s() - before) / 60
+
+
+def _vectors(data, names):
+    return [raw.vector(data, "time")] + [raw.vector(data, name) for name in names]
+
+
+def _oscillator_job(env, temp, code, vtune, step, folder):
+    """Fit run at one temperature, then the detector at that temperature's lock point.
+
+    The check codes are run at the corner's own temperature only.
+    """
+    before = _cpu_s()
+    settings = vco_settings(code, vtune, checks=temp == float(env["temp"]))
+    results = _slot_run(env, settings, step, folder / "vco", temp, "vco_fit")
+    cpu_vco = (_cpu_s() - before) / 60
+    fitted = vco_fit(code, vtune, settings, results)
+    lock_v, inside = lock_vtune(fitted["vtune"], fitted["invf2"])
+    frequency = 1 / math.sqrt(interp_invf2(lock_v, fitted["vtune"], fitted["invf2"]))
+
+    period = (N + 1 / SWEEP_TURN) / frequency
+    stop = SWEEP_FROM + (SWEEP_CYCLES + 1) * period
+    _, data, cpu_lock = _simulate(lock_deck(env, temp, code, lock_v, period, stop, step), folder / "lock", "lock")
+    t, tank_b, ref_clk, current = _vectors(data, LOCK_VECTORS)
+    phases, charges = sampled_charge(t, tank_b, ref_clk, current, env["vdd"], SWEEP_FROM)
+    measured = measure.frequency(t, tank_b, measure.mean(t, tank_b, SWEEP_FROM, t[-1]), SWEEP_FROM, t[-1])
+    grid, table = charge_table(phases, charges)
+    lock_phase, kpd, peak = lock_point(phases, charges)
+    residual = charges - fourier_value(fourier_fit(phases, charges), np.deg2rad(phases))
+    return {"fit": fitted, "lock_vtune": lock_v, "inside": inside, "frequency": frequency,
+            "pd_phase": grid, "pd_charge": table, "lock_phase": lock_phase, "kpd": kpd, "peak": peak,
+            "pd_rms": float(np.sqrt(np.mean(residual ** 2))), "lock_offset_hz": measured - frequency,
+            "cpu_vco": cpu_vco, "cpu_lock": cpu_lock}
+
+
+def _divider_job(env, temp, code, vtune, step, folder):
+    _, data, cpu = _simulate(divider_deck(env, temp, code, vtune, DIVIDER_STOP, step), folder, "dividers")
+    t, tank_b, div32, div128 = _vectors(data, DIVIDER_VECTORS)
+    div32_delay, period = divider_delays(t, tank_b, div32, env["vdd"], DIVIDER_FROM)
+    div128_delay, _ = divider_delays(t, tank_b, div128, env["vdd"], DIVIDER_FROM)
+    return {"div32": div32_delay, "div128": div128_delay, "period": period, "cpu": cpu}
+
+
+def _fll_job(env, temp, vtune, folder):
+    schedule = fll_schedule()
+    _, data, cpu = _simulate(fll_deck(env, temp, vtune, schedule), folder, "fll")
+    rows = fll_rows(*_vectors(data, FLL_VECTORS), env["vdd"], schedule)
+    offsets, charge, active, far = fll_table(rows, env["vdd"])
+    return {"offset": offsets, "charge": charge, "active": active, "far": far,
+            "active_edges": zone_edges(offsets, active, "fll_active"), "far_edges": zone_edges(offsets, far, "fll_far"),
+            "cpu": cpu}
+
+
+def _window_job(env, temp, folder):
+    _, data, cpu = _simulate(window_deck(env, temp), folder, "window")
+    t, vtune, win_lo, win_hi = _vectors(data, WINDOW_VECTORS)
+    return {"thresholds": window_thresholds(t, vtune, win_lo, win_hi, env["vdd"], RAMP_LOW, RAMP_HIGH), "cpu": cpu}
+
+
+def _development_job(env, temp, deck, names, folder):
+    """A development deck run on the corner's files, read by its fig lines."""
+    folder = Path(folder)
+    _corner_files(env, folder, temp)
+    before = _cpu_s()
+    log = ngspice.run((ROOT / "tb" / f"{deck}.sp").read_text(), folder, deck, TIMEOUT_S)
+    return {"figures": parse_figures(log, names), "cpu": (_cpu_s() - before) / 60}
+
+
+# the corner's fit
+
+FILTER_FIGURES = ("lpf_r", "lpf_c1", "lpf_c2", "vmid_r", "vmid_r_zero")
+BIAS_FIGURES = ("vmid", "vlo", "vhi")
+
+
+def fit_corner(env, temps, step, folder, workers=WORKERS):
+    """Fit every block at the three temperatures and write the model's parameter file: (path, notes)."""
+    temps = [float(temp) for temp in temps]
+    if len(temps) != 3 or temps != sorted(temps):
+        raise ngspice.BenchError(f"fit temperatures {temps} must be three, ascending")
+    corner = float(env["temp"])
+    if corner not in temps:
+        raise ngspice.BenchError(f"the corner's temperature {corner:g} degC is not among {temps}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers), mp_context=context) as pool:
+        try:
+            runs = _fit_runs(pool, env, sorted(set(temps)), step, folder)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+
+    oscillator, divider = runs["oscillator"], runs["divider"]
+    if not oscillator[corner]["inside"]:
+        raise ngspice.BenchError(f"code {runs['code']} does not reach {F_VCO / 1e9:g} GHz inside the fitted vtune points")
+    periods = [divider[temp]["period"] for temp in temps]
+    anchor = temps.index(corner)
+    delays = {name: unwrap_delays([divider[temp][name] for temp in temps], periods, anchor)
+              for name in ("div32", "div128")}
+
+    filter_figures = runs["filter"]["figures"]
+    params = {"vdd": env["vdd"], "temp": temps, "code_ref": runs["code"], "track_ref": TRACK_REF,
+              "vtune_ref": oscillator[corner]["lock_vtune"], "lpf_r": filter_figures["lpf_r"],
+              "lpf_c1": filter_figures["lpf_c1"], "lpf_c2": filter_figures["lpf_c2"],
+              "vmid": runs["bias"]["figures"]["vmid"], "vmid_r": filter_figures["vmid_r"]}
+    for index, temp in enumerate(temps):
+        fitted = oscillator[temp]["fit"]
+        helper = runs["helper"][temp]
+        lo_on, lo_off, hi_on, hi_off = runs["window"][temp]["thresholds"]
+        params.update({
+            f"vco_vtune_t{index}": fitted["vtune"], f"vco_invf2_t{index}": fitted["invf2"],
+            f"vco_bit_t{index}": fitted["bit"], f"vco_track_t{index}": fitted["track"],
+            f"vco_amp_t{index}": fitted["amp"],
+            f"pd_phase_t{index}": oscillator[temp]["pd_phase"], f"pd_charge_t{index}": oscillator[temp]["pd_charge"],
+            f"fll_offset_t{index}": helper["offset"], f"fll_charge_t{index}": helper["charge"],
+            f"fll_active_t{index}": helper["active"], f"fll_far_t{index}": helper["far"],
+            f"div32_delay_t{index}": delays["div32"][index], f"div128_delay_t{index}": delays["div128"][index],
+            f"win_lo_on_t{index}": lo_on, f"win_lo_off_t{index}": lo_off,
+            f"win_hi_on_t{index}": hi_on, f"win_hi_off_t{index}": hi_off,
+        })
+    path = write_params(folder / "model_params.txt", params)
+    return path, _notes(temps, corner, runs, delays)
+
+
+def _fit_runs(pool, env, distinct, step, folder):
+    """Every run of the fit: the band search first, the rest as soon as what it needs is known."""
+    def submit(label, function, *args):
+        return pool.submit(_timed, (label, function, args))
+
+    def place(temp, run):
+        return folder / f"t{temp:+g}".replace("+", "p").replace("-", "m") / run
+
+    corner = float(env["temp"])
+    search = submit("band search", find_code, env, step, folder / "search")
+    pending = {
+        "helper": {temp: submit(f"helper run at {temp:g} degC", _fll_job, env, temp, FLL_VTUNE, place(temp, "fll"))
+                   for temp in distinct},
+        "window": {temp: submit(f"window comparator run at {temp:g} degC", _window_job, env, temp,
+                                place(temp, "window"))
+                   for temp in distinct},
+        "filter": submit("tb/lpf_dev.sp", _development_job, env, corner, "lpf_dev", FILTER_FIGURES,
+                         place(corner, "lpf_dev")),
+        "bias": submit("tb/bias_dev.sp", _development_job, env, corner, "bias_dev", BIAS_FIGURES,
+                       place(corner, "bias_dev")),
+    }
+    (code, vtune), cpu_search = search.result()
+    pending["oscillator"] = {temp: submit(f"oscillator and detector runs at {temp:g} degC", _oscillator_job, env, temp,
+                                          code, vtune, step, place(temp, ""))
+                             for temp in distinct}
+    pending["divider"] = {temp: submit(f"divider run at {temp:g} degC", _divider_job, env, temp, code, vtune, step,
+                                       place(temp, "dividers"))
+                          for temp in distinct}
+
+    runs = {"code": code, "search_vtune": vtune, "cpu_search": cpu_search}
+    for name, futures in pending.items():
+        if isinstance(futures, dict):
+            runs[name] = {temp: future.result()[0] for temp, future in futures.items()}
+        else:
+            runs[name] = futures.result()[0]
+    return runs
+
+
+def _notes(temps, corner, runs, delays):
+    """Figures for the bench's log, one float each."""
+    oscillator = runs["oscillator"]
+    reference = oscillator[corner]["lock_vtune"]
+    notes = {"code_ref": runs["code"], "search_vtune_v": runs["search_vtune"], "vtune_ref_v": reference,
+             "check_error_mhz": max(oscillator[corner]["fit"]["check_hz"], key=abs) / 1e6}
+
+    # drift at the corner's lock point
+    distinct = sorted(set(temps))
+    at_reference = {temp: 1 / math.sqrt(interp_invf2(reference, oscillator[temp]["fit"]["vtune"],
+                                                     oscillator[temp]["fit"]["invf2"]))
+                    for temp in distinct}
+    if len(distinct) > 1:
+        notes["vco_drift_mhz_per_c"] = float(np.polyfit(distinct, [at_reference[t] / 1e6 for t in distinct], 1)[0])
+        for low, high in zip(distinct, distinct[1:]):
+            label = f"{low:+g}_{high:+g}".replace("+", "p").replace("-", "m")
+            notes[f"vco_drift_mhz_per_c_{label}"] = (at_reference[high] - at_reference[low]) / 1e6 / (high - low)
+
+    for index, temp in enumerate(temps):
+        result = oscillator[temp]
+        fitted = result["fit"]
+        helper = runs["helper"][temp]
+        to_mhz = 0.5 * result["frequency"] ** 3 / 1e6
+        notes.update({
+            f"vco_mhz_at_vtune_ref_t{index}": at_reference[temp] / 1e6,
+            f"lock_vtune_v_t{index}": result["lock_vtune"],
+            f"lock_in_range_t{index}": result["inside"],
+            f"kvco_mhz_per_v_t{index}": kvco(result["lock_vtune"], fitted["vtune"], fitted["invf2"]) / 1e6,
+            f"lsb_mhz_t{index}": fitted["bit"][0] * to_mhz,
+            f"track_unit_mhz_t{index}": fitted["track"] * to_mhz,
+            f"vco_amp_v_t{index}": fitted["amp"],
+            f"pd_lock_deg_t{index}": result["lock_phase"],
+            f"kpd_fc_per_rad_t{index}": result["kpd"] * 1e15,
+            f"kpd_ua_per_rad_t{index}": result["kpd"] * F_REF * 1e6,
+            f"pd_peak_fc_t{index}": result["peak"] * 1e15,
+            f"pd_fit_rms_fc_t{index}": result["pd_rms"] * 1e15,
+            f"lock_run_offset_mhz_t{index}": result["lock_offset_hz"] / 1e6,
+            f"div32_delay_ps_t{index}": delays["div32"][index] * 1e12,
+            f"div128_delay_ps_t{index}": delays["div128"][index] * 1e12,
+            f"fll_zone_low_ns_t{index}": helper["active_edges"][0] * 1e9,
+            f"fll_zone_high_ns_t{index}": helper["active_edges"][1] * 1e9,
+            f"fll_far_low_ns_t{index}": helper["far_edges"][0] * 1e9,
+            f"fll_far_high_ns_t{index}": helper["far_edges"][1] * 1e9,
+            f"fll_least_charge_fc_t{index}": np.min(np.abs(helper["charge"][helper["active"] > 0.5])) * 1e15,
+        })
+        for name, value in zip(("win_lo_on", "win_lo_off", "win_hi_on", "win_hi_off"),
+                               runs["window"][temp]["thresholds"]):
+            notes[f"{name}_v_t{index}"] = value
+
+    filter_figures = runs["filter"]["figures"]
+    notes.update({"lpf_r_ohm": filter_figures["lpf_r"], "lpf_c1_pf": filter_figures["lpf_c1"] * 1e12,
+                  "lpf_c2_pf": filter_figures["lpf_c2"] * 1e12, "vmid_r_ohm": filter_figures["vmid_r"],
+                  "vmid_r_zero_ohm": filter_figures["vmid_r_zero"]})
+    notes.update({f"{name}_v": value for name, value in runs["bias"]["figures"].items()})
+
+    cpu = {"search": runs["cpu_search"],
+           "vco": sum(oscillator[temp]["cpu_vco"] for temp in distinct),
+           "lock": sum(oscillator[temp]["cpu_lock"] for temp in distinct)}
+    for name in ("divider", "helper", "window"):
+        cpu[name] = sum(runs[name][temp]["cpu"] for temp in distinct)
+    cpu["filter_bias"] = runs["filter"]["cpu"] + runs["bias"]["cpu"]
+    notes.update({f"cpu_min_{name}": value for name, value in cpu.items()})
+    notes["cpu_min_fit"] = sum(cpu.values())
+    return {name: float(value) for name, value in notes.items()}
