@@ -24,6 +24,7 @@ module embrix_logic #(
 );
 
   logic               reset_n;
+  logic               fll_active_fall;
   logic               fll_active_sync;
   logic               fll_far_sync;
   logic               win_lo_sync;
@@ -67,13 +68,21 @@ module embrix_logic #(
       .q    (reset_n)
   );
 
+  // The helper updates fll_active once a reference cycle, twice a logic cycle, so a flag that is
+  // high for one comparison can fall between two rising edges. It is also sampled on the falling
+  // edge, and either sample counts as high.
+  always_ff @(negedge clk or negedge reset_n) begin
+    if (!reset_n) fll_active_fall <= 1'b0;
+    else fll_active_fall <= fll_active;
+  end
+
   // Analog status inputs
   embrix_synchroniser #(
       .WIDTH(4)
   ) input_synchroniser (
       .clk  (clk),
       .rst_n(reset_n),
-      .d    ({fll_active, fll_far, win_lo, win_hi}),
+      .d    ({fll_active | fll_active_fall, fll_far, win_lo, win_hi}),
       .q    ({fll_active_sync, fll_far_sync, win_lo_sync, win_hi_sync})
   );
 
