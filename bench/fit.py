@@ -20,7 +20,7 @@ F_VCO = N * F_REF
 T_REF = 1 / F_REF
 SEARCH_CODES = (0, 16, 32, 48, 63)
 SEARCH_VTUNE = 0.6
-VTUNE_POINTS = (0.35, 0.475, 0.6, 0.725, 0.85)
+VTUNE_POINTS = (0.2, 0.35, 0.475, 0.6, 0.725, 0.85, 1.0)
 TRACK_REF = vco.TRACK
 TRACK_UNITS = (0, 1, 2, 3, 4)
 CHECK_OFFSETS = (-5, 5, -10, 10)
@@ -809,7 +809,8 @@ def fit_corner(env, temps, step, folder, workers=WORKERS):
     params = {"vdd": env["vdd"], "temp": temps, "code_ref": runs["code"], "track_ref": TRACK_REF,
               "vtune_ref": oscillator[corner]["lock_vtune"], "lpf_r": filter_figures["lpf_r"],
               "lpf_c1": filter_figures["lpf_c1"], "lpf_c2": filter_figures["lpf_c2"],
-              "vmid": runs["bias"]["figures"]["vmid"], "vmid_r": filter_figures["vmid_r"]}
+              "vmid": runs["bias"]["figures"]["vmid"], "vmid_r": filter_figures["vmid_r"],
+              "vmid_r_zero": filter_figures["vmid_r_zero"]}
     for index, temp in enumerate(temps):
         fitted = oscillator[temp]["fit"]
         helper = runs["helper"][temp]

@@ -191,10 +191,8 @@ def blend(params, name, temp, function=lambda values: values[0]):
 
 
 def _curve(vtunes, values, vtune):
-    k = 0
-    while k < len(vtunes) - 2 and vtune > vtunes[k + 1]:
-        k += 1
-    return values[k] + (values[k + 1] - values[k]) * (vtune - vtunes[k]) / (vtunes[k + 1] - vtunes[k])
+    """Linear between the fitted points and held beyond them, as the model does."""
+    return float(np.interp(vtune, vtunes, values))
 
 
 def vco_frequency(params, vtune, code, units, temp):

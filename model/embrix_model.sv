@@ -49,13 +49,15 @@ module embrix_model #(
   logic bias_up;
   real  vmid;
   real  vmid_r;
+  real  vmid_r_zero;
   real  vtune;
   real  vzero;
 
   model_bias bias (
       .up    (bias_up),
       .vmid  (vmid),
-      .vmid_r(vmid_r)
+      .vmid_r(vmid_r),
+      .vmid_r_zero(vmid_r_zero)
   );
 
   model_vco vco ();
@@ -154,7 +156,7 @@ module embrix_model #(
     stop_now = div_stop;
     bias.set_enable(en);
     vco.set_controls(code, track, bias.up, vco_offset_hz);
-    lpf.set_controls(loop_en, en && (pd_en || fll_en), bias.up, vdd, bias.vmid, bias.vmid_r);
+    lpf.set_controls(loop_en, en && (pd_en || fll_en), bias.up, vdd, bias.vmid, bias.vmid_r, bias.vmid_r_zero);
     sspd.set_enable(pd_en && en);
     fll.set_enables(fll_en && en, loop_en);
     dividers.set_controls(div_stop, div_extra_delay);

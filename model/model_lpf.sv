@@ -1,7 +1,7 @@
 // Loop filter: series R with C1 from vtune to ground, C2 on vtune, the loop switch and the precharge.
 // Both node voltages are advanced exactly for a constant pump current over a step, from the
 // matrix exponential of the two-node network. With loop_en low the pump is cut off and both
-// capacitors charge toward vmid, each through vmid's source resistance.
+// capacitors charge toward vmid, each through its own switch and the buffer.
 module model_lpf (
     output real vtune,
     output real vzero
@@ -14,6 +14,7 @@ module model_lpf (
   real  vdd;
   real  vmid;
   real  vmid_r;
+  real  vmid_r_zero;
 
   real r;
   real c1;
@@ -35,13 +36,15 @@ module model_lpf (
     bias_up = 1'b0;
   endfunction
 
-  function automatic void set_controls(logic loop, logic pump, logic up, real supply, real mid, real mid_r);
+  function automatic void set_controls(logic loop, logic pump, logic up, real supply, real mid, real mid_r,
+                                       real mid_r_zero);
     loop_en = loop;
     pump_en = pump;
     bias_up = up;
     vdd     = supply;
     vmid    = mid;
     vmid_r  = mid_r;
+    vmid_r_zero = mid_r_zero;
   endfunction
 
   // h0 = exp(l t), h1 = its integral over [0, t], h2 = the integral of h1
@@ -67,9 +70,9 @@ module model_lpf (
   function automatic void compute(real dt, real current);
     real a = 1.0 / (r * c1);
     real b = 1.0 / (r * c2);
-    real g = (!loop_en && bias_up) ? 1.0 / vmid_r : 0.0;
-    real p = g / c1;
-    real q = g / c2;
+    real precharge = (!loop_en && bias_up) ? 1.0 : 0.0;
+    real p = precharge / (vmid_r_zero * c1);
+    real q = precharge / (vmid_r * c2);
     real i_in = loop_en ? current : 0.0;
     real a11 = -(a + p), a12 = a, a21 = b, a22 = -(b + q);
     real u1 = p * vmid;

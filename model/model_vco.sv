@@ -62,11 +62,15 @@ module model_vco;
     return int'(bank[0]) + int'(bank[1]) + int'(bank[2]) + int'(bank[3]);
   endfunction
 
+  // Held flat beyond the fitted points, as the fit's own interpolation does
   function automatic real curve(int point, real vtune);
     int k = 0;
-    while (k < points[point] - 2 && vtune > vtune_points[point][k+1]) k++;
+    real v;
+    v = vtune < vtune_points[point][0] ? vtune_points[point][0] : vtune;
+    v = v > vtune_points[point][points[point]-1] ? vtune_points[point][points[point]-1] : v;
+    while (k < points[point] - 2 && v > vtune_points[point][k+1]) k++;
     return invf2_points[point][k] + (invf2_points[point][k+1] - invf2_points[point][k])
-        * (vtune - vtune_points[point][k]) / (vtune_points[point][k+1] - vtune_points[point][k]);
+        * (v - vtune_points[point][k]) / (vtune_points[point][k+1] - vtune_points[point][k]);
   endfunction
 
   function automatic real inverse_square(real vtune, real temp);

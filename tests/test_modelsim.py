@@ -74,8 +74,9 @@ def test_filter_conserves_the_pump_charge(binary, params, tmp_path):
 
 def test_precharge_matches_the_two_node_solution(binary, params, tmp_path):
     record, _ = run(binary, tmp_path, mode="levels", loop_en=0, pd_en=0, fll_en=0, vtune=0.2, vzero=1.0, cycles=30)
-    r, c1, c2, g = params["lpf_r"], params["lpf_c1"], params["lpf_c2"], 1 / params["vmid_r"]
-    a = np.array([[-(1 / r + g) / c1, 1 / (r * c1)], [1 / (r * c2), -(1 / r + g) / c2]])
+    r, c1, c2 = params["lpf_r"], params["lpf_c1"], params["lpf_c2"]
+    g_zero, g_tune = 1 / params["vmid_r_zero"], 1 / params["vmid_r"]
+    a = np.array([[-(1 / r + g_zero) / c1, 1 / (r * c1)], [1 / (r * c2), -(1 / r + g_tune) / c2]])
     values, vectors = np.linalg.eig(a)
     start = np.linalg.solve(vectors, np.array([1.0, 0.2]) - params["vmid"])
     for k in (1, 5, 29):
