@@ -46,8 +46,9 @@ DIVIDER_STOP = 32e-9
 DIVIDER_FROM = 8e-9
 
 # helper run
-FLL_SIDE_NS = (0.3, 0.325, 0.35, 0.375, 0.4, 0.425, 0.45, 0.475, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9,
-               1.0, 1.5, 2.0)
+# The zone edges run from about 0.25 ns (ff, cold, where the bias branches carry up to 84 uA) to 0.55 ns.
+FLL_SIDE_NS = (0.1, 0.2, 0.25, 0.275, 0.3, 0.325, 0.35, 0.375, 0.4, 0.425, 0.45, 0.475, 0.5, 0.525, 0.55, 0.6,
+               0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.1, 1.5, 2.0)
 FLL_OFFSETS_NS = tuple(-offset for offset in FLL_SIDE_NS[::-1]) + (0.0,) + FLL_SIDE_NS
 FLL_FROM = 10e-9
 FLL_EDGE = 30e-12
@@ -613,7 +614,8 @@ Xfll ref_clk div32 fll_en ib_fll cp_out fll_active fll_far vdd 0 fll
 Cactive fll_active 0 10f ; logic input and wire
 Cfar fll_far 0 10f
 
-.option method=trap
+* 1 Tohm node shunts let the operating point converge with the bias block at ss and -40 degC
+.option method=trap rshunt=1e12
 .control
 save {' '.join(FLL_VECTORS)}
 tran 10p {stop:.6g} 0 50p

@@ -1,6 +1,6 @@
 // Start-up and lock sequencer. A start runs the precharge and the band search (coarse
 // windows with jumps of three codes a count, then fine windows with jumps of one and a
-// half), closes the loop with the helper first and the detector pump after fll_active has
+// half, ending on the middle of the codes that read fast and slow), closes the loop with the helper first and the detector pump after fll_active has
 // been quiet, and declares lock after 64 more quiet reference cycles. Close and Lock share
 // one 2.5 us time-out that falls back to a fresh search, and a loss of lock goes back to
 // Close with the code, tracking bank and vtune kept.
@@ -71,6 +71,14 @@ module embrix_sequencer #(
   logic   [           5:0] best_code_next;
   logic   [           5:0] best_error;
   logic   [           5:0] best_error_next;
+  logic   [           5:0] fast_code;
+  logic   [           5:0] fast_code_next;
+  logic                    fast_seen;
+  logic                    fast_seen_next;
+  logic   [           5:0] slow_code;
+  logic   [           5:0] slow_code_next;
+  logic                    slow_seen;
+  logic                    slow_seen_next;
   logic                    last_positive;
   logic                    last_positive_next;
   logic                    single_step;
@@ -97,6 +105,10 @@ module embrix_sequencer #(
   logic                    at_edge;
   logic                    better;
   logic                    fine_finish;
+  logic   [           5:0] fast_now;
+  logic   [           5:0] slow_now;
+  logic                    bracketed;
+  logic   [           5:0] middle;
 
   function automatic logic [5:0] move(input logic [5:0] from, input logic up,
                                       input logic [5:0] distance);
@@ -123,6 +135,15 @@ module embrix_sequencer #(
   // Fine search ends at a zero error, at a sign change across one code, or after four
   // windows, and keeps the code of the smallest error (the later one on a tie).
   assign better         = windows == '0 || magnitude <= best_error;
+
+  // A single count reads up to one count off, which is 1.2 to 1.6 codes, so the smallest error
+  // alone can end two codes from the target. Once a code has read fast and a higher code slow,
+  // the target lies between them and the search ends on the middle, rounded toward the slower
+  // code because the varactor reaches further above vmid than below it.
+  assign fast_now       = positive && (!fast_seen || code > fast_code) ? code : fast_code;
+  assign slow_now       = negative && (!slow_seen || code < slow_code) ? code : slow_code;
+  assign bracketed      = (fast_seen || positive) && (slow_seen || negative) && slow_now > fast_now;
+  assign middle         = 6'((7'(fast_now) + 7'(slow_now) + 7'd1) >> 1);
   assign fine_finish    = (!positive && !negative)
                        || (windows != '0 && single_step && positive != last_positive)
                        || windows == 2'(FINE_WINDOWS - 1);
@@ -135,6 +156,10 @@ module embrix_sequencer #(
     windows_next       = windows;
     best_code_next     = best_code;
     best_error_next    = best_error;
+    fast_code_next     = fast_code;
+    fast_seen_next     = fast_seen;
+    slow_code_next     = slow_code;
+    slow_seen_next     = slow_seen;
     last_positive_next = last_positive;
     single_step_next   = single_step;
     preset_mode_next   = preset_mode;
@@ -176,8 +201,10 @@ module embrix_sequencer #(
           state_next       = IDLE;
           search_fail_next = 1'b1;
         end else if (window_done && !fine_phase) begin
-          load      = 1'b1;
-          load_code = target;
+          load           = 1'b1;
+          load_code      = target;
+          fast_seen_next = 1'b0;
+          slow_seen_next = 1'b0;
           if (magnitude <= 6'd1 || windows == 2'(COARSE_WINDOWS - 1)) begin
             fine_phase_next = 1'b1;
             windows_next    = '0;
@@ -189,9 +216,13 @@ module embrix_sequencer #(
             best_code_next  = code;
             best_error_next = magnitude;
           end
-          load = 1'b1;
+          fast_code_next = fast_now;
+          fast_seen_next = fast_seen || positive;
+          slow_code_next = slow_now;
+          slow_seen_next = slow_seen || negative;
+          load           = 1'b1;
           if (fine_finish) begin
-            load_code        = better ? code : best_code;
+            load_code        = bracketed ? middle : better ? code : best_code;
             found_next       = load_code;
             search_done_next = 1'b1;
             state_next       = CLOSE;
@@ -255,6 +286,10 @@ module embrix_sequencer #(
       windows       <= '0;
       best_code     <= '0;
       best_error    <= '0;
+      fast_code     <= '0;
+      fast_seen     <= 1'b0;
+      slow_code     <= '0;
+      slow_seen     <= 1'b0;
       last_positive <= 1'b0;
       single_step   <= 1'b0;
       preset_mode   <= 1'b0;
@@ -276,6 +311,10 @@ module embrix_sequencer #(
       windows       <= windows_next;
       best_code     <= best_code_next;
       best_error    <= best_error_next;
+      fast_code     <= fast_code_next;
+      fast_seen     <= fast_seen_next;
+      slow_code     <= slow_code_next;
+      slow_seen     <= slow_seen_next;
       last_positive <= last_positive_next;
       single_step   <= single_step_next;
       preset_mode   <= preset_mode_next;

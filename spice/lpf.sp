@@ -2,7 +2,7 @@
 .subckt lpf cp_out vtune vmid loop_en vdd vss
 
 * filter
-XR1 vtune zero vss rppd w=2u l=19.85u ; 2.6 kohm, 2 um wide for matching and noise
+XR1 vtune zero vss rppd w=2u l=16.85u ; 2.2 kohm, centres the bandwidth between ss and ff (model bench); 2 um wide for noise
 XC1 zero vss cap_cmim w=50u l=51.67u m=16 ; 62 pF
 XC2 vtune vss cap_cmim w=28.3u l=28.3u ; 1.2 pF
 
