@@ -1,105 +1,80 @@
-"""loop bench: the whole transistor deck locking from a preset code at one corner."""
+"""loop bench: the settling run and the transistor run that stand in for the whole closed loop."""
+import argparse
+import itertools
+import math
+import queue
+import re
+import shutil
+import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import ngspice, vco  # noqa: E402
-from pllmeas import measure, raw  # noqa: E402
+from bench import ngspice  # noqa: E402
+from pllmeas import measure, raw, response  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / 'spice' / 'embrix_pll.sp'
+TOP = ROOT / "spice" / "embrix_pll.sp"
+BEHAVIOURAL = ROOT / "tb" / "behavioural.sp"
+COSIM_WRAPPER = ROOT / "tb" / "logic_cosim.sv"
+RTL = ROOT / "rtl"
+
 F_REF = 200e6
 N = 32
 F_VCO = N * F_REF
 T_REF = 1 / F_REF
 T_VCO = 1 / F_VCO
-SEARCH_CODES = (0, 16, 32, 48, 63)
-START_PHASE_DEG = 60.0
-PREFIX_STOP = 60e-9
-PREFIX_REF = 45e-9
-ALIGN_FROM = 30e-9
-STEP_AT = 350e-9
-STOP = 700e-9
+# Every run steps at 6 ps with trapezoidal integration, the step of the fit, because the step itself
+# detunes the oscillator (about 31 MHz low at 6 ps). Tolerances are those of the first loop bench.
 STEP = 6e-12
-EDGE = 100e-12
+REF_EDGE = 100e-12
 SOURCE_OHM = 50
-TOL_DEG = 5.0
-SETTLED = (300e-9, 345e-9)
-END_WINDOW = (500e-9, 700e-9)
-POWER_WINDOW = (250e-9, 345e-9)
+DRIVE_OHM = 1e3
+DRIVE_EDGE = 50e-12
+BUS_EDGE = 100e-12
+COSIM_DELAY = 100e-12
+ADC_DELAY = 10e-12
+# 1 Tohm node shunts let the operating point converge with the TSPC stages at mid-rail.
+OPTIONS = ".option method=trap rshunt=1e12 reltol=2e-3 abstol=1e-9 vntol=1e-5"
 
+# transistor run
+WARM_UP = 12e-9
+LOCKED_CYCLES = 10
+STEP_CYCLES = 25
+CHARGE_CYCLES = 3
+STEP_SIZE = T_VCO / 8
 
-def vco_frequencies(env, codes, vtunes, name):
-    """Frequency of each (code, vtune) in one short transient of the loaded core."""
-    table = []
-    for code in codes:
-        for vtune in vtunes:
-            table.append((code, vtune, vco.START + len(table) * vco.SLOT))
-    return vco.run_slots(env, table, name, STEP, timeout_s=10 * 60)[1]
+# settling run, reference cycles counted from the first rising edge
+RESET_RELEASE = 0
+PRESET_WRITE = 4
+CTRL_WRITE = 6
+START_ERROR_DEG = 60.0
+START_ERROR_RANGE = (30.0, 90.0)
+LOCK_COUNT = 64
+CHECK_CYCLES = 4
+EXTRA_CYCLES = 48
+FINAL_CYCLES = 20
+DRIFT_LIMIT_DEG = 1.0
+HELD_TOL_V = 5e-3
+ACQUIRE_TOL_DEG = 5.0
 
+# register map
+CTRL, PRESET, STATUS = 0, 1, 4
+START, USE_PRESET, WARM = 1, 2, 4
 
-def preset(env):
-    """Band code and filter voltage for F_VCO, from the bench's own VCO runs."""
-    coarse = vco_frequencies(env, SEARCH_CODES, (0.6,), "vco_coarse")
-    inverse_square = [1 / coarse[(code, 0.6)] ** 2 for code in SEARCH_CODES]
-    guess = int(round(np.interp(1 / F_VCO ** 2, inverse_square, SEARCH_CODES)))
-    candidates = sorted({min(63, max(0, guess + step)) for step in (-1, 0, 1)})
-    fine = vco_frequencies(env, candidates, vco.VTUNE, "vco_fine")
+# logic outputs that drive the IP, and analog names of the wrapper's ports
+CONTROLS = [f"code{bit}" for bit in range(5, -1, -1)] + [f"track{bit}" for bit in range(3, -1, -1)] + [
+    "en", "loop_en", "pd_en", "fll_en"]
+WRAPPER_NODES = {"clk": "clk_logic", "bias_en": "en"}
+WIDTHS = {"code": 6, "track": 4, "reg_addr": 3, "reg_wdata": 8}
 
-    best = None
-    for code in candidates:
-        low, high = fine[(code, vco.VTUNE[0])], fine[(code, vco.VTUNE[1])]
-        share = (F_VCO - low) / (high - low)
-        if best is None or abs(share - 0.5) < abs(best[2] - 0.5):
-            best = (code, low, share)
-    code, _, share = best
-    if not 0.0 <= share <= 1.0:
-        raise ngspice.BenchError(f"no band of codes {candidates} holds {F_VCO / 1e9} GHz inside the tuning window")
-    vtune = vco.VTUNE[0] + share * (vco.VTUNE[1] - vco.VTUNE[0])
-    return code, vtune
-
-
-def reference(first_edge, stop, shift_at=None, shift=0.0):
-    """Reference square from 0 to vdd with real edges, edges moved by shift after shift_at."""
-    points = [(0.0, 0.0)]
-    edge = first_edge
-    while edge < stop:
-        late = shift if shift_at is not None and edge >= shift_at else 0.0
-        rise = edge + late
-        points += [(rise, 0.0), (rise + EDGE, 1.0), (rise + T_REF / 2, 1.0), (rise + T_REF / 2 + EDGE, 0.0)]
-        edge += T_REF
-    return points
-
-
-def loop_deck(env, code, vtune, ref_points, fll_on, stop, name, vectors, top=TOP):
-    vdd = env["vdd"]
-    code_lines = "\n".join(f"Vcode{bit} code{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(6))
-    ref = ngspice.pwl([(t, vdd * level) for t, level in ref_points])
-    fll_en = ngspice.pwl([(0.0, 0.0), (fll_on, 0.0), (fll_on + EDGE, vdd)]) if fll_on else "0"
-    return f"""* loop bench at {env['corner']}
-.include {env['header']}
-.include {env['stdcells']}
-.include {env['netlist']}
-.include {top}
-
-Xpll ref_in clk_out_p clk_out_n clk_logic div128 fll_active fll_far win_lo win_hi
-+ code5 code4 code3 code2 code1 code0 0 0 vdd vdd en loop_en pd_en fll_en vdd 0 embrix_pll
-
-* supply and controls
-Vdd vdd 0 {vdd}
-Ven en 0 pwl(0 0 0.5n 0 0.55n {vdd})
-Vloop loop_en 0 {vdd}
-Vpd pd_en 0 {vdd}
-Vfll fll_en 0 {fll_en}
-{code_lines}
-
-* reference through 50 ohm
-Vref ref_src 0 {ref}
-Rref ref_src ref_in {SOURCE_OHM}
-
-* loads: line driver, logic
+PORTS = ("ref_in clk_out_p clk_out_n clk_logic div128 fll_active fll_far win_lo win_hi "
+         "code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 en loop_en pd_en fll_en vdd 0")
+LOADS = """* loads: line driver and logic inputs
 Cout_p clk_out_p 0 50f
 Cout_n clk_out_n 0 50f
 Clogic clk_logic 0 20f
@@ -107,112 +82,853 @@ Cdiv128 div128 0 10f
 Cactive fll_active 0 10f
 Cfar fll_far 0 10f
 Cwin_lo win_lo 0 10f
-Cwin_hi win_hi 0 10f
+Cwin_hi win_hi 0 10f"""
 
-.ic v(xpll.vtune)={vtune:.4f}
-* 1 Tohm node shunts let the operating point converge with the TSPC stages at mid-rail.
-* Steps of 6 ps (26 a VCO cycle) and looser tolerances keep the 700 ns run near 30 CPU-minutes;
-* the presets come from VCO runs at the same step, so the numerical frequency shift cancels.
-.option method=trap rshunt=1e12 reltol=2e-3 abstol=1e-9 vntol=1e-5
+_refbuf_cache = {}
+
+
+# parameters
+
+def corner_params(env, params_path):
+    """The fitted values of the corner's own temperature, from the model parameter file."""
+    from bench.fit import read_params
+    table = read_params(params_path)
+
+    def scalar(name):
+        value = table[name]
+        return float(value[0]) if isinstance(value, (list, tuple, np.ndarray)) else float(value)
+
+    def series(name):
+        value = table[name]
+        return [float(v) for v in value] if isinstance(value, (list, tuple, np.ndarray)) else [float(value)]
+
+    temps = np.array(series("temp"))
+    index = int(np.argmin(np.abs(temps - env["temp"])))
+    if abs(temps[index] - env["temp"]) > 0.5:
+        raise ngspice.BenchError(f"{params_path}: no fit at {env['temp']} degC, only at {list(temps)}")
+    try:
+        fitted = {
+            "code": int(round(scalar("code_ref"))),
+            "units": int(round(scalar("track_ref"))),
+            "vtune": scalar("vtune_ref"),
+            "c1": scalar("lpf_c1"),
+            "c2": scalar("lpf_c2"),
+            "vco_vtune": series(f"vco_vtune_t{index}"),
+            "vco_invf2": series(f"vco_invf2_t{index}"),
+            "vco_bit": series(f"vco_bit_t{index}"),
+            "vco_track": scalar(f"vco_track_t{index}"),
+            "vco_amp": scalar(f"vco_amp_t{index}"),
+            "div32_delay": scalar(f"div32_delay_t{index}"),
+            "div128_delay": scalar(f"div128_delay_t{index}"),
+            "pd_phase": series(f"pd_phase_t{index}"),
+            "pd_charge": series(f"pd_charge_t{index}"),
+        }
+    except KeyError as missing:
+        raise ngspice.BenchError(f"{params_path}: no entry {missing}") from None
+    if len(fitted["vco_bit"]) != 6 or len(fitted["vco_vtune"]) != len(fitted["vco_invf2"]) or len(fitted["vco_vtune"]) < 2:
+        raise ngspice.BenchError(f"{params_path}: VCO tables of the wrong length")
+    if not 0 <= fitted["code"] <= 63 or not 0 <= fitted["units"] <= 4:
+        raise ngspice.BenchError(f"{params_path}: code_ref {fitted['code']} or track_ref {fitted['units']} out of range")
+    fitted["lock_phase"] = lock_phase(fitted["pd_phase"], fitted["pd_charge"])
+    return fitted
+
+
+def lock_phase(phases, charges):
+    """Phase where the detector's charge a cycle falls through zero, the only stable point."""
+    phase = np.asarray(phases, float)
+    charge = np.asarray(charges, float)
+    if phase.size < 3 or phase.size != charge.size:
+        raise ngspice.BenchError("pd_phase and pd_charge need three or more points of equal count")
+    best = None
+    for k in range(phase.size):
+        a, b = phase[k], phase[(k + 1) % phase.size] + (360.0 if k == phase.size - 1 else 0.0)
+        qa, qb = charge[k], charge[(k + 1) % phase.size]
+        if qa > 0 >= qb:
+            slope = (qb - qa) / (b - a)
+            if best is None or slope < best[1]:
+                best = (a + qa / (qa - qb) * (b - a), slope)
+    if best is None:
+        raise ngspice.BenchError("the detector's fitted charge never falls through zero")
+    return best[0] % 360.0
+
+
+def bits_of(code):
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def units_of(track):
+    return [1 if unit < track else 0 for unit in range(4)]
+
+
+# netlist checks
+
+def cell_text(env, cell):
+    text = Path(env["netlist"]).read_text()
+    found = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise ngspice.BenchError(f"{env['netlist']} has no subcircuit {cell}")
+    return found.group(0)
+
+
+def require_node(env, cell, node):
+    """Fail unless the cell still has the internal node that a bench .ic sets."""
+    if not re.search(rf"(?<=\s){node}(?=\s)", cell_text(env, cell)):
+        raise ngspice.BenchError(f"cell {cell} has no node {node}, which the loop bench sets by .ic")
+
+
+# reference
+
+def reference(first_rise, stop, vdd, step_from=None, step=0.0):
+    """Reference square from t = 0 with rising ramps at first_rise + k T_REF, delayed by step from step_from on."""
+    transitions = []
+    k = math.floor(-first_rise / T_REF) - 1
+    while True:
+        rise = first_rise + k * T_REF
+        if rise > stop:
+            break
+        if step_from is not None and rise >= step_from:
+            rise += step
+        transitions += [(rise, 0.0, vdd), (rise + T_REF / 2, vdd, 0.0)]
+        k += 1
+
+    def level(t):
+        value = 0.0
+        for start, low, high in transitions:
+            if t >= start + REF_EDGE:
+                value = high
+            elif t > start:
+                value = low + (high - low) * (t - start) / REF_EDGE
+        return value
+
+    points = [(0.0, level(0.0))]
+    for start, _, _ in transitions:
+        for corner in (start, start + REF_EDGE):
+            if 0.0 < corner < stop:
+                points.append((corner, level(corner)))
+    return points
+
+
+def refbuf_steady(env, folder):
+    """Input bias of the reference buffer in steady state over one period, and its delay, from the buffer alone."""
+    key = (env["corner"], str(folder))
+    if key in _refbuf_cache:
+        return _refbuf_cache[key]
+    require_node(env, "refbuf", "in")
+    vdd = env["vdd"]
+    cycles = 40
+    first_rise = 2.5e-9
+    stop = first_rise + cycles * T_REF
+    # Starting from the mean lets the coupling start close to its steady charge.
+    points = [(0.0, vdd / 2), (0.5e-9, vdd / 2), (0.5e-9 + REF_EDGE, 0.0)]
+    points += [point for point in reference(first_rise, stop, vdd) if point[0] > 1e-9]
+    deck = f"""* loop bench, reference buffer alone at {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+Xrefbuf ref_in ref_clk clk_logic vdd 0 refbuf
+Vdd vdd 0 {vdd}
+Vref ref_src 0 {ngspice.pwl(points)}
+Rref ref_src ref_in {SOURCE_OHM}
+Cref ref_clk 0 40f ; detector and helper clock inputs with their wires
+Clogic clk_logic 0 20f
+{OPTIONS}
+.control
+save v(ref_clk) v(xrefbuf.in)
+tran {STEP} {stop:.6g} 0 {STEP}
+set filetype=binary
+write refbuf.raw v(ref_clk) v(xrefbuf.in)
+.endc
+.end
+"""
+    ngspice.run(deck, folder, "refbuf", timeout_s=10 * 60)
+    data = raw.read(Path(folder) / "refbuf.raw")
+    t = raw.vector(data, "time")
+    source = first_rise + np.arange(cycles) * T_REF + REF_EDGE / 2
+    clock = measure.crossings(t, raw.vector(data, "v(ref_clk)"), vdd / 2, "rise")
+    delays = np.array([clock[clock > edge][0] - edge for edge in source[-12:-1]])
+    if delays.size == 0 or np.ptp(delays) > 1e-12:
+        raise ngspice.BenchError(f"reference buffer not in steady state: delays {delays * 1e12} ps")
+    last = first_rise + (cycles - 2) * T_REF
+    phase = np.linspace(0.0, T_REF, 501)
+    level = np.interp(last + phase, t, raw.vector(data, "v(xrefbuf.in)"))
+    _refbuf_cache[key] = {"phase": phase, "level": level}
+    return _refbuf_cache[key]
+
+
+def refbuf_ic(steady, first_rise, instance="xpll.xrefbuf"):
+    """.ic of the buffer's input for a reference whose rising ramps start at first_rise + k T_REF."""
+    phase = (-first_rise) % T_REF
+    return {f"{instance}.in": float(np.interp(phase, steady["phase"], steady["level"]))}
+
+
+def ic_line(values):
+    return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items())
+
+
+# transistor run
+
+def control_sources(env, code, units, pd_on):
+    vdd = env["vdd"]
+    levels = {f"code{bit}": value for bit, value in enumerate(bits_of(code))}
+    levels.update({f"track{unit}": value for unit, value in enumerate(units_of(units))})
+    lines = []
+    for name, value in levels.items():
+        lines.append(f"V{name} {name}_drive 0 {vdd * value}")
+    lines.append(f"Ven en_drive 0 {vdd}")
+    lines.append(f"Vloop_en loop_en_drive 0 {vdd}")
+    lines.append(f"Vpd_en pd_en_drive 0 {ngspice.pwl([(0.0, 0.0), (pd_on, 0.0), (pd_on + DRIVE_EDGE, vdd)])}")
+    lines.append("Vfll_en fll_en_drive 0 0")
+    for name in CONTROLS:
+        lines.append(f"R{name} {name}_drive {name} {DRIVE_OHM:g}")
+    return "\n".join(lines)
+
+
+def transistor_deck(env, p, first_rise, pd_on, stop, vectors, step_from=None):
+    vdd = env["vdd"]
+    points = reference(first_rise, stop, vdd, step_from, STEP_SIZE)
+    ic = {"xpll.vtune": p["vtune"], "xpll.xlpf.zero": p["vtune"]}
+    ic.update(refbuf_ic(refbuf_steady(env, env["dir"] / "loop"), first_rise))
+    return f"""* loop bench, transistor run at {env['corner']}
+.include {env['header']}
+.include {env['stdcells']}
+.include {env['netlist']}
+.include {TOP}
+
+Xpll {PORTS} embrix_pll
+Vdd vdd 0 {vdd}
+
+* reference through its source impedance
+Vref ref_src 0 {ngspice.pwl(points)}
+Rref ref_src ref_in {SOURCE_OHM}
+
+* lock-state controls through the logic's output resistance
+{control_sources(env, p['code'], p['units'], pd_on)}
+
+* The bias starts in its operating point and 0.2 pC into tank_a starts the oscillator at full
+* swing. From the bias alone the core takes about 13 ns to start, and its phase then depends
+* on the reference's small kicks, so the prefix run would not predict it.
+Ikick 0 xpll.tank_a pulse(0 2m 0.1n 20p 20p 100p 1)
+
+{LOADS}
+
+{ic_line(ic)}
+{OPTIONS}
 .control
 save {' '.join(vectors)}
 tran {STEP} {stop:.6g} 0 {STEP}
 set filetype=binary
-write {name}.raw {' '.join(vectors)}
+write run.raw {' '.join(vectors)}
 .endc
 .end
 """
 
 
-def align(env, code, vtune, top=TOP):
-    """Start of the first reference edge (its PWL corner) that samples START_PHASE_DEG after a tank_b rising crossing next to a div32 edge."""
+def run_deck(text, folder, name, timeout_s):
+    ngspice.run(text.replace("write run.raw", f"write {name}.raw"), folder, name, timeout_s)
+    return raw.read(Path(folder) / f"{name}.raw")
+
+
+def align(env, p, folder):
+    """First rising ramp of the reference that puts a sampling edge at the lock phase with div32 at that edge."""
     vdd = env["vdd"]
-    points = reference(PREFIX_REF, PREFIX_STOP)
-    vectors = ["v(xpll.tank_b)", "v(xpll.div32)", "v(xpll.ref_clk)", "v(ref_in)"]
-    text = loop_deck(env, code, vtune, points, None, PREFIX_STOP, "prefix", vectors, top)
-    ngspice.run(text, env["dir"], "prefix", timeout_s=10 * 60)
-    data = raw.read(env["dir"] / "prefix.raw")
+    guess = 1e-9
+    stop = WARM_UP + 0.6 * T_REF
+    vectors = ["v(xpll.tank_b)", "v(xpll.div32)", "v(xpll.ref_clk)"]
+    text = transistor_deck(env, p, guess, stop, stop, vectors)
+    data = run_deck(text, folder, "prefix", timeout_s=15 * 60)
     t = raw.vector(data, "time")
 
-    ref_in = measure.crossings(t, raw.vector(data, "v(ref_in)"), vdd / 2, "rise")
-    ref_clk = measure.crossings(t, raw.vector(data, "v(xpll.ref_clk)"), vdd / 2, "rise")
-    if ref_in.size == 0 or ref_clk.size == 0:
-        raise ngspice.BenchError("prefix run: the reference buffer gave no edge")
-    # The buffer can swallow the first edge while its input coupling settles, so the delay may span a
-    # whole reference period; the main run swallows its first edge the same way and samples on time.
-    delay = ref_clk[ref_clk > ref_in[0]][0] - PREFIX_REF
+    clock = measure.crossings(t, raw.vector(data, "v(xpll.ref_clk)"), vdd / 2, "rise")
+    if clock.size == 0:
+        raise ngspice.BenchError("prefix run: ref_clk never rises")
+    anchor = clock[np.argmin(np.abs(clock - WARM_UP))]
 
-    div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
-    div32 = div32[(div32 > ALIGN_FROM) & (div32 < PREFIX_REF - 2e-9)]
-    if div32.size == 0:
-        raise ngspice.BenchError("prefix run: div32 gave no rising edge before the reference starts")
     tank_b = raw.vector(data, "v(xpll.tank_b)")
-    level = measure.mean(t, tank_b, ALIGN_FROM - 10e-9, PREFIX_REF)
+    level = measure.mean(t, tank_b, WARM_UP - 5e-9, stop)
     rising = measure.crossings(t, tank_b, level, "rise")
-    target = div32[0] - START_PHASE_DEG / 360 * T_VCO
-    crossing = rising[np.argmin(np.abs(rising - target))]
-    period = np.median(np.diff(rising[(rising > ALIGN_FROM - 10e-9) & (rising < PREFIX_REF)]))
-    sample = crossing + START_PHASE_DEG / 360 * period
-    return sample - delay, sample - div32[0], delay
+    rising = rising[rising > WARM_UP - 5e-9]
+    if rising.size < 20:
+        raise ngspice.BenchError(f"prefix run: tank_b crosses its mean only {rising.size} times near {WARM_UP * 1e9:g} ns")
+    period = float(np.median(np.diff(rising)))
+    div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
+    div32 = div32[np.abs(div32 - anchor) <= T_REF / 2]
+    if div32.size == 0:
+        raise ngspice.BenchError("prefix run: div32 has no rising edge near the reference edge")
+
+    samples = rising + p["lock_phase"] / 360 * period
+    target = samples[np.argmin(np.abs(samples - div32[0]))]
+    if not rising[0] < target < t[-1]:
+        raise ngspice.BenchError("prefix run: the aligned edge falls outside the prefix")
+    free_run = measure.ppm_error(1 / period, F_VCO)
+    return guess + target - anchor, target, free_run
 
 
-def closed_loop(env, code, vtune, top=TOP, stop=STOP):
-    """Align the reference, run the locking transient and read it back."""
-    first_edge, div32_offset, ref_delay = align(env, code, vtune, top)
-    points = reference(first_edge, stop, STEP_AT, T_VCO / 8)
-    vectors = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.vtune)", "v(clk_out_p)", "v(clk_out_n)",
-               "v(xpll.div32)", "v(fll_active)", "i(vdd)"]
-    text = loop_deck(env, code, vtune, points, first_edge + ref_delay + 2e-9, stop, "loop", vectors, top)
-    ngspice.run(text, env["dir"], "loop", timeout_s=45 * 60)
-    return raw.read(env["dir"] / "loop.raw"), div32_offset
+def transistor_run(env, params_path):
+    """Whole transistor deck started in lock: ten locked reference cycles, a step of T_VCO/8, then the response."""
+    cpu_start = ngspice.cpu_minutes()
+    p = corner_params(env, params_path)
+    require_node(env, "lpf", "zero")
+    folder = env["dir"] / "loop"
+
+    first_rise, first_edge, free_run_ppm = align(env, p, folder)
+    pd_on = first_edge - T_REF / 4
+    step_from = first_edge + (LOCKED_CYCLES - 0.5) * T_REF
+    stop = first_edge + (LOCKED_CYCLES + STEP_CYCLES + 0.5) * T_REF
+    vectors = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.div32)", "v(xpll.vtune)", "v(xpll.xlpf.zero)",
+               "v(clk_out_p)", "v(clk_out_n)", "i(vdd)"]
+    text = transistor_deck(env, p, first_rise, pd_on, stop, vectors, step_from)
+    data = run_deck(text, folder, "transistor", timeout_s=60 * 60)
+    figures = transistor_figures(env, p, data, first_edge)
+    figures["free_run_error_ppm"] = free_run_ppm
+    figures["transistor_ns"] = stop * 1e9
+    figures["cpu_min_transistor"] = ngspice.cpu_minutes() - cpu_start
+    return figures
 
 
-def figures(env, data):
-    """The loop bench's figures from one run."""
+def transistor_figures(env, p, data, first_edge):
     vdd = env["vdd"]
     t = raw.vector(data, "time")
-
-    # sampled phase, one value a reference cycle
     tank_b = raw.vector(data, "v(xpll.tank_b)")
-    level = measure.mean(t, tank_b, *SETTLED)
-    edges, phase = measure.phase_per_reference(t, raw.vector(data, "v(xpll.ref_clk)"), vdd / 2, tank_b, level)
-    final = measure.circular_mean_deg(phase[(edges >= SETTLED[0]) & (edges <= SETTLED[1])])
-    acquire = measure.acquire_time(edges, phase, edges[0], SETTLED[1], SETTLED, TOL_DEG)
-    initial = measure.wrap_deg(phase[0] - final)
-    after = edges >= STEP_AT
-    step_peak = np.max(np.abs(measure.wrap_deg(phase[after] - final)))
+    ref_clk = raw.vector(data, "v(xpll.ref_clk)")
 
-    # output clocks: swing every cycle, then frequency
+    # per-cycle record from the first locked edge, wrapped about the locked phase
+    locked_end = first_edge + (LOCKED_CYCLES - 0.5) * T_REF
+    level = measure.mean(t, tank_b, first_edge, locked_end)
+    edges, phase = measure.phase_per_reference(t, ref_clk, vdd / 2, tank_b, level)
+    keep = edges > first_edge - T_REF / 4
+    edges, phase = edges[keep], phase[keep]
+    locked_phase = measure.circular_mean_deg(phase[:LOCKED_CYCLES])
+    phase = locked_phase + measure.wrap_deg(phase - locked_phase)
+    if edges.size < LOCKED_CYCLES + STEP_CYCLES or abs(edges[0] - first_edge) > 20e-12:
+        raise ngspice.BenchError(f"transistor run: {edges.size} reference edges, the first at {edges[0] * 1e9:.4f} ns "
+                                 f"against {first_edge * 1e9:.4f} ns")
+    late = np.diff(edges) - T_REF
+    if abs(late[LOCKED_CYCLES - 1] - STEP_SIZE) > 2e-12:
+        raise ngspice.BenchError(f"transistor run: the step moved edge {LOCKED_CYCLES} by {late[LOCKED_CYCLES - 1] * 1e12:.2f} ps")
+
+    # count over the locked cycles, on the tank_b crossing half a cycle away from the sampling edge
+    far = "fall" if locked_phase < 90 or locked_phase > 270 else "rise"
+    counts = response.cycles_per_reference(edges[:LOCKED_CYCLES + 1], measure.crossings(t, tank_b, level, far))
+
+    # pump correction after the step
+    # The charge a cycle is read from C1 and C2 at the reference edges. The delayed reference raises
+    # the sampled phase, which the loop corrects by lowering vtune, so the sign is +1 when the charge
+    # of the first cycles after the step, less that of as many before it, opposes the phase change.
+    zero = np.interp(edges, t, raw.vector(data, "v(xpll.xlpf.zero)"))
+    vtune = np.interp(edges, t, raw.vector(data, "v(xpll.vtune)"))
+    charge = p["c1"] * np.diff(zero) + p["c2"] * np.diff(vtune)
+    before = charge[LOCKED_CYCLES - CHARGE_CYCLES:LOCKED_CYCLES].sum()
+    after = charge[LOCKED_CYCLES:LOCKED_CYCLES + CHARGE_CYCLES].sum()
+    moved = phase[LOCKED_CYCLES] - locked_phase
+    correction = -int(np.sign(after - before) * np.sign(moved))
+
+    # power and output clocks over the locked cycles
+    window = (edges[0], edges[LOCKED_CYCLES])
+    power = measure.supply_power(t, -raw.vector(data, "i(vdd)"), vdd, *window)
     errors = {}
     for name in ("clk_out_p", "clk_out_n"):
         wave = raw.vector(data, f"v({name})")
-        measure.swing_check(t, wave, vdd, *END_WINDOW, period=T_VCO)
-        errors[name] = measure.ppm_error(measure.frequency(t, wave, vdd / 2, *END_WINDOW), F_VCO)
-    _, freq_error = measure.worst({name: abs(value) for name, value in errors.items()}, "max")
+        measure.swing_check(t, wave, vdd, *window, period=T_VCO)
+        errors[name] = abs(measure.ppm_error(measure.frequency(t, wave, vdd / 2, *window), F_VCO))
+    _, out_error = measure.worst(errors, "max")
 
-    power = measure.supply_power(t, -raw.vector(data, "i(vdd)"), vdd, *POWER_WINDOW)
-    vtune_end = measure.mean(t, raw.vector(data, "v(xpll.vtune)"), *END_WINDOW)
-    np.savetxt(env["dir"] / "loop_phase.csv", np.column_stack([edges, phase]), delimiter=",",
+    div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
+    offset = div32[np.argmin(np.abs(div32 - edges[0]))] - edges[0]
+    np.savetxt(Path(env["dir"]) / "loop" / "transistor_phase.csv", np.column_stack([edges, phase]), delimiter=",",
                header="reference_edge_s,sampled_phase_deg", comments="")
     return {
-        "acquire_ns": acquire * 1e9,
-        "freq_error_ppm": freq_error,
+        "cycles_min": float(np.min(counts)),
+        "cycles_max": float(np.max(counts)),
+        "correction_sign": correction,
         "power_mw": power * 1e3,
-        "end_vtune_v": vtune_end,
-        "start_phase_error_deg": abs(initial),
-        "step_peak_deg": step_peak,
+        "locked_freq_error_ppm": out_error,
+        "step_charge_fc": (after - before) * 1e15,
+        "step_phase_deg": moved,
+        "end_zero_v": float(zero[-5:].mean()),
+        "start": {
+            "code": p["code"],
+            "units": p["units"],
+            "vtune": float(vtune[0]),
+            "zero": float(zero[0]),
+            "phase_deg": float(phase[0]),
+            "div32_offset_s": float(offset),
+            "step_s": STEP_SIZE,
+            "step_index": LOCKED_CYCLES,
+        },
+        "record": {"edges_s": edges.tolist(), "phase_deg": phase.tolist()},
     }
 
 
-def body():
+# settling run
+
+def settling_top():
+    """embrix_pll with the oscillator, coil and dividers replaced by their behavioural stand-ins."""
+    lines = TOP.read_text().splitlines()
+    replaced = {"vco_core", "coil", "div2", "divtspc"}
+    kept, dropping, seen = [], False, set()
+    for line in lines:
+        if line.startswith("+") and dropping:
+            continue
+        words = line.split(";")[0].split()
+        dropping = bool(words) and words[0].upper().startswith("X") and words[-1] in replaced
+        if dropping:
+            seen.add(words[-1])
+            continue
+        kept.append(line)
+    if seen != replaced:
+        raise ngspice.BenchError(f"{TOP}: expected one instance each of {sorted(replaced)}, found {sorted(seen)}")
+    text = "\n".join(kept)
+    text, opened = re.subn(r"^\.subckt embrix_pll ", ".subckt embrix_pll_settling ", text, flags=re.M)
+    text, closed = re.subn(r"^\.ends embrix_pll\b", """* behavioural oscillator and dividers, the div2 input in their place
+Xosc tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 div32 div128 vdd vss osc_behavioural
+Xdivider_load cml_p cml_n ibias_div2 vss divider_load
+.ends embrix_pll_settling""", text, flags=re.M)
+    if opened != 1 or closed != 1:
+        raise ngspice.BenchError(f"{TOP}: no single embrix_pll subcircuit")
+    return text
+
+
+def osc_params(env, p, theta, div32, div128):
+    """The behavioural oscillator's parameters: 1/f^2 in units of 1/F_VCO^2."""
+    scale = F_VCO ** 2
+    bank_ref = sum(w * b for w, b in zip(p["vco_bit"], bits_of(p["code"]))) + p["vco_track"] * p["units"]
+    table = ", ".join(f"{v:.6g}, {x * scale:.9g}" for v, x in zip(p["vco_vtune"], p["vco_invf2"]))
+    low, high = min(p["vco_vtune"]), max(p["vco_vtune"])
+    values = {f"osc_bit{k}": w * scale for k, w in enumerate(p["vco_bit"])}
+    values.update({
+        "osc_track": p["vco_track"] * scale,
+        "osc_bank_ref": bank_ref * scale,
+        "osc_f0": F_VCO,
+        "osc_amp": p["vco_amp"],
+        "osc_vcm": env["vdd"] / 2,
+        "osc_theta": theta,
+        "osc_div32": div32,
+        "osc_div128": div128,
+        "osc_edge": 40e-12 * F_VCO,
+    })
+    lines = [f".param {name}={value:.9g}" for name, value in values.items()]
+    lines.append(f".func osc_tune(v) = pwl(max({low:.6g}, min({high:.6g}, v)), {table})")
+    return "\n".join(lines)
+
+
+def bus_sources(env, first_rise, code):
+    """Host writes of PRESET then CTRL on consecutive logic cycles, changing between reference falling edges."""
+    vdd = env["vdd"]
+    falling = [first_rise + (k + 0.5) * T_REF for k in range(CTRL_WRITE + 3)]
+    states = [(0.0, 0, STATUS, 0), (falling[PRESET_WRITE], 1, PRESET, code),
+              (falling[CTRL_WRITE], 1, CTRL, START | USE_PRESET | WARM), (falling[CTRL_WRITE + 2], 0, STATUS, 0)]
+    times = [state[0] for state in states]
+
+    def source(name, levels):
+        return f"V{name} {name} 0 {ngspice.steps([vdd * level for level in levels], times, BUS_EDGE)}"
+
+    sources = [f"Vrst_n rst_n 0 {ngspice.steps([0, vdd], [0.0, falling[RESET_RELEASE]], BUS_EDGE)}",
+               source("reg_write", [state[1] for state in states])]
+    sources += [source(f"reg_addr{bit}", [(state[2] >> bit) & 1 for state in states]) for bit in range(3)]
+    sources += [source(f"reg_wdata{bit}", [(state[3] >> bit) & 1 for state in states]) for bit in range(8)]
+    return "\n".join(sources), falling[CTRL_WRITE + 2]
+
+
+def compile_logic(folder):
+    """Icarus image of the logic wrapper for d_cosim."""
+    if shutil.which("iverilog") is None:
+        raise ngspice.BenchError("iverilog is not on PATH")
+    sources = sorted(RTL.glob("*.sv")) + [COSIM_WRAPPER]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing or len(sources) < 2:
+        raise ngspice.BenchError(f"logic sources missing: {missing or RTL}")
+    module = re.search(r"^\s*module\s+(\w+)", COSIM_WRAPPER.read_text(), re.M)
+    if not module:
+        raise ngspice.BenchError(f"{COSIM_WRAPPER}: no module")
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / "logic.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-s", module.group(1), "-o", str(image)] + [str(s) for s in sources],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise ngspice.BenchError(f"iverilog failed:\n{done.stderr.strip()}")
+    return image.name
+
+
+def wrapper_vectors():
+    """Analog node of every bit of the wrapper's input and output vectors, top bit first."""
+    text = re.sub(r"//.*", "", COSIM_WRAPPER.read_text())
+    widths = dict((name, int(msb) + 1) for msb, name in re.findall(r"(?:input|output)\s+logic\s*\[(\d+):0\]\s*(\w+)", text))
+    if set(widths) != {"in", "out"}:
+        raise ngspice.BenchError(f"{COSIM_WRAPPER}: expected one vector 'in' and one vector 'out', found {sorted(widths)}")
+
+    inputs = [None] * widths["in"]
+    for port, msb, lsb in re.findall(r"\.(\w+)\s*\(\s*in\[(\d+)(?::(\d+))?\]\s*\)", text):
+        msb, lsb = int(msb), int(lsb or msb)
+        node = WRAPPER_NODES.get(port, port)
+        for bit in range(lsb, msb + 1):
+            inputs[bit] = f"{node}{bit - lsb}" if msb > lsb else node
+
+    concatenation = re.search(r"assign\s+out\s*=\s*\{(.*?)\}\s*;", text, re.S)
+    if not concatenation or None in inputs:
+        raise ngspice.BenchError(f"{COSIM_WRAPPER}: cannot read which port drives each bit")
+    outputs = []
+    for name in (word.strip() for word in concatenation.group(1).split(",")):
+        if "." in name:
+            outputs.append("status_" + name.split(".")[-1])
+        elif name in WIDTHS:
+            outputs += [f"{name}{bit}" for bit in range(WIDTHS[name] - 1, -1, -1)]
+        else:
+            outputs.append(WRAPPER_NODES.get(name, name))
+    missing = [name for name in CONTROLS + ["status_locked"] if name not in outputs]
+    if len(outputs) != widths["out"] or missing:
+        raise ngspice.BenchError(f"{COSIM_WRAPPER}: output vector of {len(outputs)} bits lacks {missing}")
+    return inputs[::-1], outputs
+
+
+def logic_lines(env, image):
+    """The logic through d_cosim, fed and read through bridges with real edges."""
+    vdd = env["vdd"]
+    inputs, outputs = wrapper_vectors()
+    status = [name for name in outputs if name.startswith("status_")]
+    lines = [
+        "* logic through d_cosim",
+        f"Ain [{' '.join(inputs)}] [{' '.join(f'{name}_d' for name in inputs)}] logic_in",
+        f"Alogic [{' '.join(f'{name}_d' for name in inputs)}] [{' '.join(f'{name}_q' for name in outputs)}] logic_core",
+        f"Aout [{' '.join(f'{name}_q' for name in CONTROLS)}] [{' '.join(f'{name}_drive' for name in CONTROLS)}] logic_out",
+        f"Astatus [{' '.join(f'{name}_q' for name in status)}] [{' '.join(status)}] logic_out",
+        f".model logic_in adc_bridge(in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay={ADC_DELAY:g} fall_delay={ADC_DELAY:g})",
+        f'.model logic_core d_cosim simulation="ivlng" sim_args=["{image}"] delay={COSIM_DELAY:g}',
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd:.4g} out_undef=0 t_rise={DRIVE_EDGE:g} t_fall={DRIVE_EDGE:g})",
+    ]
+    lines += [f"R{name} {name}_drive {name} {DRIVE_OHM:g}" for name in CONTROLS]
+    lines += [f"C{name} {name} 0 10f" for name in status]
+    return "\n".join(lines)
+
+
+def settling_deck(env, p, first_rise, stop, osc, image, full=False):
+    """The settling run's circuit, or the whole deck's with full, for a transient driven through run_until."""
+    vdd = env["vdd"]
+    ic = {"xpll.vtune": p["vtune"], "xpll.xlpf.zero": p["vtune"]}
+    ic.update(refbuf_ic(refbuf_steady(env, env["dir"] / "loop"), first_rise))
+    bus, _ = bus_sources(env, first_rise, p["code"])
+    if full:
+        top, cell = f".include {TOP}", "embrix_pll"
+    else:
+        top, cell = f".include {BEHAVIOURAL}\n{osc}\n{settling_top()}", "embrix_pll_settling"
+    return f"""* loop bench, {'whole transistor deck with the logic' if full else 'settling run'} at {env['corner']}
+.include {env['header']}
+.include {env['stdcells']}
+.include {env['netlist']}
+{top}
+
+Xpll {PORTS} {cell}
+Vdd vdd 0 {vdd}
+
+* reference through its source impedance
+Vref ref_src 0 {ngspice.pwl(reference(first_rise, stop, vdd))}
+Rref ref_src ref_in {SOURCE_OHM}
+
+* host register bus
+{bus}
+
+{logic_lines(env, image)}
+
+{LOADS}
+
+{ic_line(ic)}
+{OPTIONS}
+.end
+"""
+
+
+def close_wait():
+    """CLOSE_WAIT as the wrapper builds the logic, in reference cycles."""
+    wrapper = COSIM_WRAPPER.read_text()
+    found = re.search(r"\.CLOSE_WAIT\s*\(\s*(\d+)\s*\)", wrapper)
+    if not found:
+        found = re.search(r"parameter\s+int\s+CLOSE_WAIT\s*=\s*(\d+)", (RTL / "embrix_logic.sv").read_text())
+    if not found:
+        raise ngspice.BenchError("cannot read CLOSE_WAIT from the logic")
+    return int(found.group(1))
+
+
+def osc_frequency(p, vtune):
+    """The behavioural oscillator's frequency at the fitted code and tracking units."""
+    scaled = np.interp(vtune, p["vco_vtune"], np.asarray(p["vco_invf2"]) * F_VCO ** 2)
+    return F_VCO / math.sqrt(scaled)
+
+
+def logic_timing(env, p, first_rise, image, folder):
+    """Reference buffer, logic and behavioural oscillator up to the warm start, with vtune held at the preset.
+
+    Returns when the detector pump will come on and the oscillator's cycle count at the reference edge that
+    follows."""
+    vdd = env["vdd"]
+    bus, launch = bus_sources(env, first_rise, p["code"])
+    stop = launch + 2 * T_REF
+    osc = osc_params(env, p, 0.0, 0.0, 0.0)
+    ic = refbuf_ic(refbuf_steady(env, env["dir"] / "loop"), first_rise, "xrefbuf")
+    vectors = ["v(ref_clk)", "v(xosc.cycles)", "v(fll_en)", "v(pd_en)"] + [f"v(code{bit})" for bit in range(6)]
+    text = f"""* loop bench, logic timing at {env['corner']}
+.include {env['header']}
+.include {env['netlist']}
+.include {BEHAVIOURAL}
+{osc}
+Vdd vdd 0 {vdd}
+Xrefbuf ref_in ref_clk clk_logic vdd 0 refbuf
+Xosc tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 div32 div128 vdd 0 osc_behavioural
+Vtune vtune 0 {p['vtune']:.6f}
+Cref ref_clk 0 40f
+Clogic clk_logic 0 20f
+Cdiv128 div128 0 10f
+
+* reference, host and the logic, with the analog flags held low
+Vref ref_src 0 {ngspice.pwl(reference(first_rise, stop, vdd))}
+Rref ref_src ref_in {SOURCE_OHM}
+{bus}
+Vfll_active fll_active 0 0
+Vfll_far fll_far 0 0
+Vwin_lo win_lo 0 0
+Vwin_hi win_hi 0 0
+{logic_lines(env, image)}
+
+{ic_line(ic)}
+{OPTIONS}
+.control
+save {' '.join(vectors)}
+tran {STEP} {stop:.6g} 0 {STEP}
+set filetype=binary
+write run.raw {' '.join(vectors)}
+.endc
+.end
+"""
+    data = run_deck(text, folder, "timing", timeout_s=10 * 60)
+    t = raw.vector(data, "time")
+    close = measure.crossings(t, raw.vector(data, "v(fll_en)"), vdd / 2, "rise")
+    if close.size != 1 or measure.crossings(t, raw.vector(data, "v(pd_en)"), vdd / 2, "rise").size:
+        raise ngspice.BenchError(f"logic timing run: fll_en rose {close.size} times before "
+                                 f"{stop * 1e9:.1f} ns, once expected, and pd_en must still be low")
+    code = sum((raw.vector(data, f"v(code{bit})")[-1] > vdd / 2) << bit for bit in range(6))
+    if code != p["code"]:
+        raise ngspice.BenchError(f"logic timing run: code {code} after the warm start, preset {p['code']}")
+
+    # From the warm start on the count grows at the preset rate, 32 a reference cycle.
+    clock = measure.crossings(t, raw.vector(data, "v(ref_clk)"), vdd / 2, "rise")
+    pd_on = close[0] + 2 * T_REF * ((close_wait() + 1) // 2)
+    sample = clock[-1] + T_REF * math.ceil((pd_on - clock[-1]) / T_REF)
+    cycles = float(raw.vector(data, "v(xosc.cycles)")[-1]) + osc_frequency(p, p["vtune"]) * (sample - t[-1])
+    return {"close": close[0], "pd_on": pd_on, "sample": sample, "cycles": cycles}
+
+
+def run_until(text, folder, name, vectors, last_stop, next_stop, timeout_s):
+    """Transient to last_stop in ngspice's pipe mode, paused where next_stop(data) says, None ending it early.
+    next_stop(None) gives the first pause. Returns the data."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(text)
+    if shutil.which("ngspice") is None:
+        raise ngspice.BenchError("ngspice is not on PATH")
+    deadline = time.monotonic() + timeout_s
+    log = []
+    process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder, stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    # A reader thread, since select() on a buffered pipe misses lines that readline() has already taken.
+    lines = queue.Queue()
+
+    def read():
+        for row in process.stdout:
+            lines.put(row)
+        lines.put(None)
+
+    threading.Thread(target=read, daemon=True).start()
+    markers = (f"@@{name}{count}@@" for count in itertools.count())
+
+    def command(line):
+        marker = next(markers)
+        process.stdin.write(f"{line}\necho {marker}\n")
+        process.stdin.flush()
+        reply = []
+        while True:
+            try:
+                answer = lines.get(timeout=max(0.0, deadline - time.monotonic()))
+            except queue.Empty:
+                raise ngspice.BenchError(f"{name}: ngspice ran past {timeout_s} s") from None
+            if answer is None:
+                raise ngspice.BenchError(f"{name}: ngspice ended during '{line}'")
+            log.append(answer)
+            if answer.strip() == marker:
+                break
+            reply.append(answer)
+        bad = [row for row in reply if row.lower().lstrip().startswith(("error", "fatal"))
+               or "timestep too small" in row.lower()]
+        if bad:
+            raise ngspice.BenchError(f"{name}: ngspice failed on '{line}', see {folder / name}.log\n{''.join(bad[:5])}")
+        return "".join(reply)
+
+    try:
+        for line in ("set filetype=binary", f"save {' '.join(vectors)}", f"stop when time > {next_stop(None):.6g}"):
+            command(line)
+        reply = command(f"tran {STEP} {last_stop:.6g} 0 {STEP}")
+        while True:
+            if "condition met" not in reply and "No. of Data Rows" not in reply:
+                raise ngspice.BenchError(f"{name}: the transient neither paused nor finished, see {folder / name}.log")
+            command(f"write {name}.raw {' '.join(vectors)}")
+            data = raw.read(folder / f"{name}.raw")
+            stop = next_stop(data)
+            if stop is None or raw.vector(data, "time")[-1] >= last_stop * (1 - 1e-9):
+                return data
+            command("delete all")
+            command(f"stop when time > {stop:.6g}")
+            reply = command("resume")
+    finally:
+        if process.poll() is None:
+            process.stdin.write("quit\n")
+            process.stdin.flush()
+            try:
+                process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                process.kill()
+                process.wait()
+        (folder / f"{name}.log").write_text("".join(log))
+
+
+def settling_run(env, params_path, full=False):
+    """Warm start from the preset code and voltage, through lock, with the logic in the loop."""
+    cpu_start = ngspice.cpu_minutes()
+    p = corner_params(env, params_path)
+    require_node(env, "lpf", "zero")
+    folder = env["dir"] / ("full" if full else "settling")
+    image = compile_logic(folder)
+    first_rise = 1e-9
+
+    # behavioural phase, so that the first detector sample falls START_ERROR_DEG after the lock point
+    timing = logic_timing(env, p, first_rise, image, folder)
+    wanted = (p["lock_phase"] + START_ERROR_DEG) / 360
+    theta = 2 * math.pi * ((wanted - timing["cycles"]) % 1.0)
+    at_sample = timing["cycles"] + theta / (2 * math.pi)
+    div32 = round(at_sample - p["div32_delay"] * F_VCO) % 32 + p["div32_delay"] * F_VCO
+    div128 = round(at_sample - p["div128_delay"] * F_VCO) % 128 + p["div128_delay"] * F_VCO
+    osc = osc_params(env, p, theta, div32, div128)
+
+    # pauses: after the warm start, once the lock count can have run out, then every CHECK_CYCLES
+    held_check = timing["close"] + 2 * T_REF
+    first_check = timing["pd_on"] + (LOCK_COUNT + 4) * T_REF
+    last_stop = first_check + EXTRA_CYCLES * T_REF
+
+    def next_stop(data):
+        if data is None:
+            return held_check
+        now = raw.vector(data, "time")[-1]
+        if now < first_check:
+            held = float(np.interp(timing["close"] + T_REF, raw.vector(data, "time"), raw.vector(data, "v(xpll.vtune)")))
+            if abs(held - p["vtune"]) > HELD_TOL_V:
+                raise ngspice.BenchError(f"{'whole-deck' if full else 'settling'} run: vtune is {held:.4f} V after the "
+                                         f"warm start against the preset {p['vtune']:.4f} V, so the filter did not keep "
+                                         "its voltage while the logic was idle")
+            return first_check
+        return None if settled(env, data) else now + CHECK_CYCLES * T_REF
+
+    vectors = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.vtune)", "v(clk_out_p)", "v(clk_out_n)", "v(loop_en)",
+               "v(pd_en)", "v(fll_en)", "v(fll_active)", "v(status_locked)", "i(vdd)"] + [
+        f"v(code{bit})" for bit in range(6)]
+    text = settling_deck(env, p, first_rise, last_stop + T_REF, osc, image, full)
+    data = run_until(text, folder, "full" if full else "settling", vectors, last_stop, next_stop,
+                     timeout_s=(150 if full else 60) * 60)
+    figures = settling_figures(env, p, data, full)
+    figures["settling_ns" if not full else "full_ns"] = raw.vector(data, "time")[-1] * 1e9
+    figures["cpu_min_full" if full else "cpu_min_settling"] = ngspice.cpu_minutes() - cpu_start
+    return figures
+
+
+def settled_phase(env, data):
+    """Per-cycle phase wrapped about its final value, the final stretch and the drift across it."""
+    vdd = env["vdd"]
+    t = raw.vector(data, "time")
+    tank_b = raw.vector(data, "v(xpll.tank_b)")
+    level = measure.mean(t, tank_b, t[-1] - FINAL_CYCLES * T_REF, t[-1])
+    edges, phase = measure.phase_per_reference(t, raw.vector(data, "v(xpll.ref_clk)"), vdd / 2, tank_b, level)
+    final = (edges[-FINAL_CYCLES - 1], edges[-1])
+    centre = measure.circular_mean_deg(phase[edges >= final[0]])
+    phase = centre + measure.wrap_deg(phase - centre)
+    _, drift = response.final_value(edges, phase, *final)
+    return edges, phase, final, drift
+
+
+def settled(env, data):
+    """The logic reports lock and the phase drifts less than DRIFT_LIMIT_DEG over the final stretch."""
+    if raw.vector(data, "v(status_locked)")[-1] < env["vdd"] / 2:
+        return False
+    return abs(settled_phase(env, data)[3]) < DRIFT_LIMIT_DEG
+
+
+def settling_figures(env, p, data, full=False):
+    vdd = env["vdd"]
+    t = raw.vector(data, "time")
+    close = measure.crossings(t, raw.vector(data, "v(fll_en)"), vdd / 2, "rise")
+    pd_on = measure.crossings(t, raw.vector(data, "v(pd_en)"), vdd / 2, "rise")
+    if close.size != 1 or pd_on.size != 1:
+        raise ngspice.BenchError(f"settling run: fll_en rose {close.size} times and pd_en {pd_on.size} times, "
+                                 "once each expected")
+    code = sum((raw.vector(data, f"v(code{bit})")[-1] > vdd / 2) << bit for bit in range(6))
+
+    edges, phase, final, drift = settled_phase(env, data)
+    final_phase = float(np.mean(phase[edges >= final[0]]))
+    table = Path(env["dir"]) / ("full" if full else "settling") / ("full_phase.csv" if full else "settling_phase.csv")
+    np.savetxt(table, np.column_stack([edges, phase]), delimiter=",", header="reference_edge_s,sampled_phase_deg",
+               comments="")
+    start_error = phase[edges <= pd_on[0]][-1] - final_phase
+
+    # output clocks over the final stretch
+    errors = {}
+    for name in ("clk_out_p", "clk_out_n"):
+        wave = raw.vector(data, f"v({name})")
+        measure.swing_check(t, wave, vdd, *final, period=T_VCO)
+        errors[name] = abs(measure.ppm_error(measure.frequency(t, wave, vdd / 2, *final), F_VCO))
+    _, freq_error = measure.worst(errors, "max")
+
+    vtune = raw.vector(data, "v(xpll.vtune)")
+    figures = {
+        "final_drift_deg": drift,
+        "freq_error_ppm": freq_error,
+        "locked": 1 if raw.vector(data, "v(status_locked)")[-1] > vdd / 2 else 0,
+        "start_error_deg": start_error,
+        "final_phase_deg": final_phase,
+        "launch_vtune_v": float(np.interp(close[0], t, vtune)),
+        "preset_vtune_v": p["vtune"],
+        "end_vtune_v": measure.mean(t, vtune, *final),
+        "end_code": code,
+    }
+    problems = []
+    if abs(drift) >= DRIFT_LIMIT_DEG:
+        problems.append(f"the phase still drifts {drift:.2f} deg over its last {FINAL_CYCLES} reference cycles")
+    else:
+        figures["acquire_ns"] = measure.acquire_time(edges, phase, close[0], edges[-1], final, ACQUIRE_TOL_DEG) * 1e9
+    if not full and not START_ERROR_RANGE[0] <= abs(start_error) <= START_ERROR_RANGE[1]:
+        problems.append(f"it started {start_error:.1f} deg from lock, outside {START_ERROR_RANGE[0]:g} to "
+                        f"{START_ERROR_RANGE[1]:g}")
+    if problems:
+        shown = ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
+        raise ngspice.BenchError(f"{'whole-deck' if full else 'settling'} run: {' and '.join(problems)} ({shown})")
+    return figures
+
+
+def print_figures(figures):
+    ngspice.report({name: value for name, value in figures.items() if not isinstance(value, dict)})
+
+
+def body(full):
     env = ngspice.environment()
-    code, vtune = preset(env)
-    data, div32_offset = closed_loop(env, code, vtune)
-    result = figures(env, data)
-    result.update({"preset_code": code, "start_vtune_v": vtune, "div32_start_offset_ns": div32_offset * 1e9,
-                   "cpu_min": ngspice.cpu_minutes()})
-    ngspice.report(result)
+    from bench.fit import fit_corner
+    cpu_start = ngspice.cpu_minutes()
+    params_path, _ = fit_corner(env, [env["temp"]] * 3, STEP, env["dir"] / "fit")
+    cpu_fit = ngspice.cpu_minutes() - cpu_start
+    if full:
+        figures = settling_run(env, params_path, full=True)
+    else:
+        figures = settling_run(env, params_path)
+        figures.update(transistor_run(env, params_path))
+    figures["cpu_min_fit"] = cpu_fit
+    figures["cpu_min"] = ngspice.cpu_minutes()
+    print_figures(figures)
 
 
 if __name__ == "__main__":
-    ngspice.main(body)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full", action="store_true", help="the whole transistor deck with the logic, from a preset")
+    arguments = parser.parse_args()
+    ngspice.main(lambda: body(arguments.full))

@@ -131,14 +131,14 @@ def test_compose_predicts_a_known_frequency():
 def test_vco_fit_recovers_the_tank():
     code, vtune = 21, 0.655
     settings = fit.vco_settings(code, vtune)
-    assert settings[:6] == [(21, v, 2) for v in (0.35, 0.475, 0.6, 0.655, 0.725, 0.85)]
-    assert len(settings) == len(set(settings)) == 18
+    assert settings[:8] == [(21, v, 2) for v in (0.2, 0.35, 0.475, 0.6, 0.655, 0.725, 0.85, 1.0)]
+    assert len(settings) == len(set(settings)) == 20
     results = [(1 / math.sqrt(tank_invf2(c, v, u)), 0.4) for c, v, u in settings]
     fitted = fit.vco_fit(code, vtune, settings, results)
     bits = [(2 * np.pi) ** 2 * L_TANK * C_UNIT * 2 ** k for k in range(6)]
     assert fitted["bit"] == pytest.approx(bits, rel=1e-9)
     assert fitted["track"] == pytest.approx((2 * np.pi) ** 2 * L_TANK * C_TRACK, rel=1e-9)
-    assert fitted["vtune"] == [0.35, 0.475, 0.6, 0.655, 0.725, 0.85]
+    assert fitted["vtune"] == [0.2, 0.35, 0.475, 0.6, 0.655, 0.725, 0.85, 1.0]
     assert len(fitted["check_hz"]) == 2 and max(abs(x) for x in fitted["check_hz"]) < 1.0
     assert fitted["amp"] == 0.4
     short = fit.vco_settings(code, vtune, checks=False)
@@ -163,7 +163,7 @@ def test_vco_fit_check_codes_show_bank_error():
 def test_vco_fit_refuses_a_dead_bit():
     code, vtune = 21, 0.6
     settings = fit.vco_settings(code, vtune)
-    assert (21, 0.6, 2) in settings[:5] and len(settings) == 17
+    assert (21, 0.6, 2) in settings[:7] and len(settings) == 19
     results = [(1 / math.sqrt(tank_invf2(c & ~0b100, v, u)), 0.4) for c, v, u in settings]
     with pytest.raises(BenchError, match="bit 2"):
         fit.vco_fit(code, vtune, settings, results)
