@@ -33,7 +33,9 @@ BW_CYCLES = 4000
 # lock runs
 SETTLE_DEG = 5.0
 FINAL_CYCLES = 100
-AFTER_LOCK = 400
+# A lock can be declared while div32 still slips through the zone; the loss and relock that follow
+# take about 1.5 us, so the record runs 5 us past the first lock.
+AFTER_LOCK = 1000
 PRESET_PHASES = (0.0, 90.0, 180.0, 270.0)
 PRESET_STATES = (0, 8, 16, 24)
 PRESET_CYCLES = 1600
@@ -66,7 +68,8 @@ def lock_time(record, summary, name):
     final, _ = response.final_value(times, error, times[-FINAL_CYCLES], times[-1])
     outside = np.flatnonzero(np.abs(error - final) > SETTLE_DEG)
     if outside.size and outside[-1] + 1 >= times.size:
-        raise ngspice.BenchError(f"{name}: the phase has not settled by the end of the record")
+        print(f"{name}: the phase has not settled by the end of the record, counted as no lock", file=sys.stderr)
+        return None
     settled = times[outside[-1] + 1] if outside.size else times[0]
     return max(settled, summary["locked_time_s"]) - summary["start_time_s"]
 

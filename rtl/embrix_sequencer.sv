@@ -299,7 +299,7 @@ module embrix_sequencer #(
       found         <= '0;
       window_run    <= 1'b0;
       window_fine   <= 1'b0;
-      loop_en       <= 1'b0;
+      loop_en       <= 1'b1;
       pd_en         <= 1'b0;
       fll_en        <= 1'b0;
       locked        <= 1'b0;
@@ -326,7 +326,10 @@ module embrix_sequencer #(
       // The enables are decoded into flops to keep glitches off the analog blocks.
       window_run    <= state_next == SEARCH || state_next == LOCKED;
       window_fine   <= state_next == LOCKED || fine_phase_next;
-      loop_en       <= state_next == CLOSE || state_next == LOCKING || state_next == LOCKED;
+      // loop_en low precharges the filter, so it is low only for Start and the search. In reset
+      // and IDLE the switch stays closed with both pumps off and the filter keeps its voltage,
+      // which a warm preset start needs.
+      loop_en       <= !(state_next == PRECHARGE || state_next == SEARCH);
       pd_en         <= state_next == LOCKING || state_next == LOCKED;
       fll_en        <= state_next == CLOSE || state_next == LOCKING;
       locked        <= state_next == LOCKED;

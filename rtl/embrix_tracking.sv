@@ -2,8 +2,8 @@
 // (and two tracking units) during the search and at a preset. In lock, win_hi or win_lo
 // held for 16 cycles moves the bank one unit toward the window centre, and no further step
 // follows for 200 cycles. A step past an empty bank moves the code down by one on the same
-// edge as the bank goes to three units, and a step past a full bank moves the code up by
-// one as the bank goes to one unit.
+// edge as the bank fills to four units, and a step past a full bank moves the code up by one
+// as the bank empties, so the swap itself changes the frequency only by the carry's DNL.
 module embrix_tracking (
     input  logic       clk,
     input  logic       rst_n,
@@ -65,7 +65,7 @@ module embrix_tracking (
           if (track != 4'b0000) track <= track >> 1;
           else if (code != 6'd0) begin
             code  <= code - 1'b1;
-            track <= 4'b0111;
+            track <= 4'b1111;
           end else limit <= 1'b1;
         end
 
@@ -74,7 +74,7 @@ module embrix_tracking (
           if (track != 4'b1111) track <= {track[2:0], 1'b1};
           else if (code != 6'd63) begin
             code  <= code + 1'b1;
-            track <= 4'b0001;
+            track <= 4'b0000;
           end else limit <= 1'b1;
         end
       end
