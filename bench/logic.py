@@ -12,7 +12,6 @@ from bench import modelsim, ngspice  # noqa: E402
 
 ROOT = modelsim.ROOT
 TESTBENCH = "tb/logic_tb.sv"
-BINARY = "logic_tb"
 RESET_TESTBENCH = "tb/reset_tb.sv"
 # Two hand-written parameter sets, each with 6.4 GHz at vmid on its code_ref:
 #   slow: ss-like, 1.14 V, 125 degC, code 21, 81 MHz/V, LSB 16.6 MHz (MSB 0.2 LSB heavy), detector 200 fC,
@@ -156,28 +155,13 @@ def cases():
 
 def build(folder, timeout_s=BUILD_TIMEOUT_S):
     """Compile the model, the logic and tb/logic_tb.sv into folder; returns the binary."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    if shutil.which("verilator") is None:
-        raise LogicError("verilator is not on PATH")
     sources = [str(ROOT / name) for name in modelsim.MODEL_SOURCES] + modelsim.logic_sources() + [str(ROOT / TESTBENCH)]
     # The C++ is compiled without optimisation: the build takes most of the bench's CPU time and the
     # runs are short.
-    command = ["verilator", "--binary", "--timing", "--assert", "--timescale", "1ps/1fs", "-O2", "-Wno-fatal",
-               "-Wno-lint", "-Wno-style", "--top-module", "logic_tb", "--Mdir", str(folder / "obj"), "-o", BINARY,
-               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
     try:
-        done = subprocess.run(command + sources, cwd=folder, capture_output=True, text=True, timeout=timeout_s,
-                              env=dict(os.environ, MAKEFLAGS="-j1"))
-    except subprocess.TimeoutExpired:
-        raise LogicError(f"verilator ran past {timeout_s} s") from None
-    log = folder / "build.log"
-    log.write_text(done.stdout + done.stderr)
-    binary = folder / "obj" / BINARY
-    if done.returncode != 0 or not binary.is_file():
-        errors = [line for line in (done.stdout + done.stderr).splitlines() if "%Error" in line]
-        raise LogicError(f"logic testbench build failed (exit {done.returncode}), see {log}\n" + "\n".join(errors[:8]))
-    return binary
+        return modelsim.verilate(folder, "logic_tb", sources, fast_build=True, timeout_s=timeout_s)
+    except modelsim.ModelError as error:
+        raise LogicError(str(error)) from None
 
 
 def plusargs(settings):

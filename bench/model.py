@@ -280,7 +280,7 @@ def loop_figures(env, folder):
                                         step_deg)
 
     figures = {}
-    for name in ("acquire_ns", "final_drift_deg", "freq_error_ppm", "locked", "cpu_min_settling"):
+    for name in ("acquire_ns", "final_drift_deg", "start_error_deg", "freq_error_ppm", "locked", "cpu_min_settling"):
         figures[name] = settling[name]
     for name in ("cycles_min", "cycles_max", "correction_sign", "power_mw", "cpu_min_transistor"):
         figures[name] = transistor[name]

@@ -13,7 +13,6 @@ MODEL_SOURCES = ["model/model_params.sv", "model/model_bias.sv", "model/model_vc
                  "model/model_sspd.sv", "model/model_fll.sv", "model/model_dividers.sv", "model/model_wincmp.sv",
                  "model/embrix_model.sv"]
 TESTBENCH = "tb/model_tb.sv"
-BINARY = "model_tb"
 COLUMNS = ["cycle", "time_s", "sampled_deg", "error_deg", "vtune", "vzero", "code", "units", "fll_active", "fll_far",
            "pd_en", "fll_en", "loop_en", "locked", "lost", "temperature", "div32_offset_s", "helper_charge_c",
            "win_lo", "win_hi"]
@@ -40,30 +39,39 @@ def logic_sources():
     return [str(path) for path in sources]
 
 
-def build(folder, close_wait=None, timeout_s=900):
-    """Compile the model, the testbench and the logic once into folder; returns the binary."""
+def verilate(folder, top, sources, extra=(), fast_build=False, timeout_s=900):
+    """Compile sources with Verilator into the binary folder/obj/TOP, top module top; returns it.
+
+    fast_build compiles the C++ without optimisation, for benches whose runs are shorter than the build."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not on PATH")
     command = ["verilator", "--binary", "--timing", "--assert", "--timescale", "1ps/1fs", "-O2",
-               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", "model_tb",
-               "--Mdir", str(folder / "obj"), "-o", BINARY]
-    if close_wait is not None:
-        command.append(f"-GCLOSE_WAIT={int(close_wait)}")
-    command += [str(ROOT / name) for name in MODEL_SOURCES] + logic_sources() + [str(ROOT / TESTBENCH)]
+               "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", top,
+               "--Mdir", str(folder / "obj"), "-o", top, *extra]
+    if fast_build:
+        command += ["-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
     env = dict(os.environ, MAKEFLAGS="-j1")
     try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout_s, env=env)
+        done = subprocess.run(command + list(sources), cwd=folder, capture_output=True, text=True,
+                              timeout=timeout_s, env=env)
     except subprocess.TimeoutExpired:
         raise ModelError(f"verilator ran past {timeout_s} s") from None
     log = folder / "build.log"
     log.write_text(done.stdout + done.stderr)
-    binary = folder / "obj" / BINARY
+    binary = folder / "obj" / top
     if done.returncode != 0 or not binary.is_file():
         errors = [line for line in (done.stdout + done.stderr).splitlines() if "%Error" in line]
-        raise ModelError(f"model build failed (exit {done.returncode}), see {log}\n" + "\n".join(errors[:8]))
+        raise ModelError(f"{top} build failed (exit {done.returncode}), see {log}\n" + "\n".join(errors[:8]))
     return binary
+
+
+def build(folder, close_wait=None, timeout_s=900):
+    """Compile the model, the testbench and the logic once into folder; returns the binary."""
+    extra = [f"-GCLOSE_WAIT={int(close_wait)}"] if close_wait is not None else []
+    sources = [str(ROOT / name) for name in MODEL_SOURCES] + logic_sources() + [str(ROOT / TESTBENCH)]
+    return verilate(folder, "model_tb", sources, extra, timeout_s=timeout_s)
 
 
 # run

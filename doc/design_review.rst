@@ -103,12 +103,12 @@ The first loop, locked on transistors at three corners from a preset, was read a
      - The loop bench's "final" phase was still drifting 0.016 to 0.033 degrees/ns, because the filter zero's tail and the reference buffer's input coupling were still settling, so lock was measured against a moving value.
      - the transistor lock rows not shown met
      - The reference buffer starts in steady state, and the final value is taken over a stretch that drifts under 1 degree, which the bench prints.
-     - loop bench at every corner (settling run, final_drift_deg).
+     - loop bench at every corner, settling run: final_drift_deg 0.50 at tt and 0.90 at ss_125C_1v14 (FF_DRIFT at ff_m40C_1v26), each under 1 degree over the last 20 reference cycles.
    * - R13
      - The development deck's Kpd of 20 to 38 uA/rad gives 6 to 8 MHz of bandwidth, yet the loop's own step implies about twice that gain, because the in-loop amplitude and the Kvco at the lock code differ from the deck's.
      - blocks bandwidth at one end
      - Kpd and Kvco are fitted at the lock point with the core loaded as in the loop, and the model is compared with the transistor step.
-     - model bench bw_mhz and peaking_db, loop bench step_error_pct, at every corner.
+     - model bench at every corner: bw_mhz 12.9, 8.5 and 15.2 at tt, ss_125C_1v14 and ff_m40C_1v26, peaking_db at most 0.99; loop bench step_error_pct 8.4 at tt and 10.8 at ss_125C_1v14 (FF_STEP at ff_m40C_1v26).
    * - R14
      - The detector's offset under mismatch is 4.4 ps at 3 sigma, dominated by its 1/0.5 um mirrors.
      - misses the phase_offset stretch row
@@ -118,34 +118,34 @@ The first loop, locked on transistors at three corners from a preset, was read a
      - Trapezoidal steps detune the oscillator: 6.4252, 6.4226, 6.4183 and 6.3955 GHz at 1, 2, 3 and 6 ps on one deck, so the 6 ps loop runs 31 MHz low.
      - model comparison off by the Kvco slope
      - One step size through any comparison. The loop bench's fit, preset and model all run at its own 6 ps.
-     - loop bench step_error_pct.
+     - loop bench step_error_pct, with the fit, the preset and the model at the run's own 6 ps step.
    * - R16
      - The loop bench drove fll_en, pd_en and the codes from ideal sources, so the logic's own sequence never ran on transistors.
      - the lock run incomplete
      - The RTL runs in the settling run through d_cosim with bridges of real edge rates, starting warm from the preset.
-     - loop bench settling run at every corner, which prints locked.
+     - loop bench settling run at every corner: locked 1 at tt and ss_125C_1v14 (FF_LOCKED at ff_m40C_1v26).
    * - R17
      - The helper's charge grows from zero at its zone edge, so the detector can hold div32 just outside the zone with both pumps pushing 125 to 145 fC each way, and lock never comes.
      - blocks lock_cold and lock_preset
      - A minimum helper pulse from the zone's edge on, larger than the detector's in-loop maximum, and the model's helper fitted from its charge against offset.
-     - fll development deck at three corners; model lock_cold_us with a lock point 20 to 80 ps outside the edge.
+     - fll development deck at three corners; the model bench's fit: least helper charge 829, 1042 and 1154 fC against a detector peak of 195, 128 and 306 fC at tt, ss_125C_1v14 and ff_m40C_1v26; model lock_cold_us 18.4, 28.4 and 10.0 with a lock point 50 ps outside the edge, every one of the 160 cold starts locked.
    * - R18
      - The whole transistor loop took 36 to 41 CPU-minutes for 0.7 us, and a settled run with the logic would take 50 to 80, over the 30 minutes a corner.
      - risks every landing
      - Two runs in CI: a settling run with the oscillator and dividers behavioural, and a transistor run started in lock. The whole deck from a preset stays a make target.
-     - loop bench CPU time at every corner; ``make loop-full``.
+     - loop bench CPU time at every corner: 35.5 minutes at tt and 38.3 at ss_125C_1v14 (FF_CPU at ff_m40C_1v26), over the 35-minute budget (``loop_cpu_budget`` on the pending list); ``make loop-full`` not run yet.
    * - R19
      - After a loss, reloading a preset stored cold leaves vtune beyond the pumps' range, so the time-out and a full search follow.
      - cuts margin on relock
      - A relock keeps CODE and vtune and loads nothing.
-     - logic bench case with five tracking steps, a loss and a relock.
+     - logic bench case with five tracking steps, a loss and a relock: relock in 0.43 us with no search.
    * - R20
      - vmid is a 30 kohm ladder tap, so precharging 63 pF takes about 2 us and a cold search opens its first window with vtune near 0.15 V.
      - cuts margin on both lock rows
      - vmid buffered and both filter capacitors precharged directly, within 10 mV in under 0.3 us. The model gives vmid its source resistance.
-     - lpf and bias development decks at every corner; model lock_preset_us and lock_cold_us.
+     - lpf and bias development decks at the three corners: vtune within 10 mV of vmid in at most 0.23 us; model lock_preset_us 1.72, 1.83 and 1.71 at tt, ss_125C_1v14 and ff_m40C_1v26.
    * - R21
      - vlo and vhi are fixed fractions of vdd, 0.33 to 0.81 V at 1.14 V and 0.365 to 0.895 V at 1.26 V.
      - cosmetic
      - vlo and vhi at 0.35 and 0.85 V within 20 mV at every corner and crossing.
-     - bias development deck; the model's fitted thresholds.
+     - bias development deck at the three corners and both crossings: vlo 0.345 to 0.356 V and vhi 0.837 to 0.865 V; the model bench's fit at each corner's temperature: vlo 0.356, 0.349, 0.347 V and vhi 0.865, 0.847, 0.843 V.

@@ -127,3 +127,92 @@ Fll, one-sided dead zone
 
 Fll, dead zone set mostly by logic delay
    Ramp start, two threshold inverters and the decision gate make up about 0.3 ns of the 0.44 ns zone at tt, so the edges move from 0.34 ns (ff, -40 C) to 0.55 ns (ss, 125 C), and more ramp current hardly moves them. Not fixed. A matched delay in the stop path with a longer ramp would make the zone mostly C/I.
+
+
+Helper minimum pulse and far zone
+---------------------------------
+
+Fll, charge grew over 80 ps at the edge
+   Once a ramp was held instead of cleared, charge stored above its source kept trickling into it after the stop, so the pump pulse grew from zero over about 80 ps beyond the edge. Fix: the ramp supply node is pulled low at the later edge, which stops the source at once.
+
+Fll, held ramp decided late
+   The held ramp sat near the threshold inverter's trip point, so the pump started 0.3 to 1 ns late and the flag was missed over a 30 to 100 ps band. Fix: balanced long-L threshold inverters, a 2 um feedback PMOS onto the ramp node, and a flag set by any trip.
+
+Fll, zone edge alternating by 30 ps
+   The pump's turn-on kick on the shared mirror gates slowed the next comparison's ramp, so the edge moved with the previous result. Fix: an RC filter on the pump gates and a larger pbias capacitor.
+
+Fll, stuck latches
+   A strong latch on a small node stayed set after the clear and gave 1.5 to 5 pC pulses, and a 1 um far-zone feedback PMOS beat the clear and held fll_far high. Fix: a weak 0.3 um latch and a 3 um zone clear.
+
+Fll, far flag with 0.15 ns of hysteresis
+   The far zone first captured an analog level, and the keeper then decided by history. Fix: a restored threshold and clocked capture, as for fll_active.
+
+
+Bias and filter
+---------------
+
+Bias, levels 65 mV off
+   The first level reference ran from the main constant-gm core's mirrors, whose start-up never fully turns off, so vhi moved by 65 mV over corners. Fix: a separate small constant-gm core for the reference.
+
+Bias, level reference stuck half on
+   The reference's own start-up stayed partly on (0.28 to 0.63 V on its kick node). Fix: a weaker pull-up and a stronger detector, which leave it under 7 mV.
+
+Bias, vmid buffer slow from vdd at ss
+   At ss, 125 C and 1.14 V the buffer's input pair left saturation and the precharge from vdd took 469 ns. Fix: wider PMOS diodes and pair.
+
+Bias, vmid buffer ringing
+   With the filter switches open the buffer overshot by 46 to 72 %. Fix: 1 kohm degeneration on the input pair and 20 pF on vmid, which leave 5 to 16 %.
+
+Bias, main core start-up left on
+   Not fixed. The main core's start-up device (XMs3) pulls too hard, so from -40 to 27 C the branches carry 52 to 84 uA instead of 50 uA. The helper's zone shrinks to about 0.25 ns at ff and -40 C because of it. Fixing it moves vbn and every branch, so it was left for a VCO revision.
+
+
+Logic
+-----
+
+Count rounding bias
+   Every window opened a whole number of logic cycles after a div128 edge, so every count rounded the same way and found codes leaned half a code low. Fix: the gate is launched on the falling clock edge, which leaves a mean bias of -0.01 count.
+
+Fine search two codes off
+   At ss_125C_1v14 one count is 1.2 codes and a count can read about one count off, so the smallest error alone ended a search on code 9 where code 11 was right. Code 9 cannot reach 6.4 GHz anywhere in 0.2 to 1.0 V, Close timed out, and the fallback search made a cold start of 48 us. Fix: once one code has read fast and a higher code slow, the search ends on the middle of the two, rounded toward the slower code because the varactor reaches further above vmid than below it.
+
+Warm start lost its voltage
+   In reset and IDLE loop_en was low, which with the repaired filter precharges both capacitors to vmid, so a warm preset start found vtune at 0.56 V instead of 0.70 V. Fix: loop_en is low only in Start and the search. Elsewhere the loop switch stays closed with both pumps off, and the filter keeps its voltage.
+
+Overflow swap slipped cycles
+   The first tracking logic added a unit on the swap (four units to one on the code step), so the swap moved the VCO by a unit plus the carry's DNL, 5.8 MHz at tt. The model's ramp slipped two cycles at each swap with the 2.2 kohm filter. Fix: the bank empties or fills on the code step, so the swap moves only by the DNL (1.7 MHz at tt), and the requested unit follows after the hold-off.
+
+fll_active missed between samples
+   The helper updates fll_active once a reference cycle, twice a logic cycle, so a flag high for one comparison could fall between two rising edges, and the detector pump came on before fll_active had been low for CLOSE_WAIT cycles. Fix: fll_active is also sampled on the falling clock edge, and either sample counts as high.
+
+
+Loop dynamics
+-------------
+
+Bandwidth above 16 MHz at ff
+   With R 2.6 kohm the model gave 15.7 MHz at tt and 18.7 MHz at ff_m40C_1v26, because Kpd·Kvco spreads by 2.1 times from ss to ff (the tank amplitude alone goes from 0.30 to 0.48 V). Fix: R 2.2 kohm, which centres ss and ff inside 8 to 16 MHz with about 6 % to spare at each end.
+
+
+Model, fit and benches
+----------------------
+
+Fit, helper zone narrower than its grid
+   At ff and -40 C, with the real bias block, the helper's zone is under 0.3 ns, and the fit's offsets started at 0.3 ns, so fll_active never cleared in the table. Fix: offsets from 0.1 ns. The helper run also failed its operating point at ss and -40 C until it got the 1 Tohm node shunts of the other decks.
+
+Fit, helper charge windows too short
+   Beyond about 1 ns of offset the repaired helper pumps well past the later edge, so the charge fell into the next comparison's window (1818 fC read for 2263 fC delivered at 1.5 ns). Fix: a comparison owns the time from just before its earlier edge to just before the next comparison.
+
+Model, Verilator's $realtime in expressions
+   Verilator 5.046 truncates $realtime to whole picoseconds inside an expression, so reference edges jittered by 1 ps and faked a limit cycle in the first bandwidth run. Fix: $realtime is copied into a real first.
+
+Model bench crashed on an unsettled record
+   A cold start that declared lock while div32 still slipped through the zone lost lock and relocked 1.5 us later, after its record had ended, and the bench stopped with an error. Fix: records run 5 us past the first lock, and a run whose phase has not settled at the end counts as no lock (the cap time) instead of stopping the bench.
+
+Loop bench, prefix phase 150 degrees off
+   A self-starting oscillator's phase depended on tiny kicks from the reference, so the prefix run did not predict the main run. Fix: the bias is on in the operating point and a 0.2 pC kick starts the tank at full swing in both runs.
+
+Loop bench, 33 cycles in a reference period
+   The lock point sits at tank_b's rising crossing, so the crossing counted next to the sampling edge fell on either side. Fix: the opposite crossing is counted.
+
+Loop bench, operating point at ff_m40C_1v26
+   The transistor run's decks stopped at their operating point: Newton, gmin stepping and source stepping all failed, and the KLU solver failed as well on the second deck. Moving the reference buffer's input by 8 mV, or gmin either way, let one deck converge, and some of those converged points were wrong (vtune far from its .ic, NaN on ref_in). Cause: with a static clock the TSPC stages leave nodes floating at DC, held only by leakage, which is least at ff and -40 C, and the 1 Tohm node shunts left them undetermined. At tt the same decks converged only through source stepping. Fix: the whole-deck runs use 1 Gohm shunts, with which every deck converges by gmin stepping at the three corners. 1 nA at 1 V droops a dynamic node by about 1 mV over half a reference period.

@@ -35,23 +35,43 @@ def tuning():
     fig.savefig(OUT / "tuning.png")
 
 
+def finish(fig, axis, title, name):
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(OUT / name)
+
+
 def lock(corner="tt"):
-    table = np.loadtxt(found(f"build/signoff/*/spec/loop/{corner}/loop_phase.csv"), delimiter=",", skiprows=1)
-    edges, phase = table[:, 0], table[:, 1]
-    final = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(phase[(edges > 300e-9) & (edges < 345e-9)])))))
-    error = (phase - final + 180) % 360 - 180
+    table = np.loadtxt(found(f"build/signoff/*/spec/loop/{corner}/settling/settling_phase.csv"), delimiter=",",
+                       skiprows=1)
+    edges, phase = table[:, 0], np.degrees(np.unwrap(np.radians(table[:, 1])))
+    error = phase - np.mean(phase[-20:])
     fig, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(edges * 1e9, error, ".-", markersize=3)
     axis.axhspan(-5, 5, color="grey", alpha=0.2, label="within 5 degrees")
     axis.set_xlabel("time, ns")
     axis.set_ylabel("sampled phase error, degrees")
-    axis.set_title(f"Lock from a preset and a reference step at 350 ns (loop bench, {corner}, schematic)", fontsize=9)
-    axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(OUT / f"lock_{corner}.png")
+    finish(fig, axis, f"Warm preset lock with the logic (loop bench settling run, {corner}, schematic)",
+           f"lock_{corner}.png")
+
+
+def step(corner="tt"):
+    folder = f"build/signoff/*/spec/loop/{corner}"
+    table = np.loadtxt(found(f"{folder}/loop/transistor_phase.csv"), delimiter=",", skiprows=1)
+    transistors = np.degrees(np.unwrap(np.radians(table[:, 1])))
+    model = np.genfromtxt(found(f"{folder}/model/step.csv"), delimiter=",", names=True)["error_deg"]
+    fig, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axis.plot(transistors - transistors[0], ".-", markersize=3, label="transistor run")
+    axis.plot(model - model[0], ".-", markersize=3, label="model")
+    axis.set_xlabel("reference cycle")
+    axis.set_ylabel("sampled phase, degrees")
+    finish(fig, axis, f"Reference step of an eighth of a VCO period (loop bench, {corner}, schematic)",
+           f"step_{corner}.png")
 
 
 if __name__ == "__main__":
     OUT.mkdir(exist_ok=True)
     tuning()
     lock()
+    step()
