@@ -253,6 +253,23 @@ module logic_tb;
     repeat (2) @(posedge clk_logic);
   endtask
 
+  // a preset start with tracking on, which must lock within 5 us; failure names what it was for
+  task automatic tracked_preset_lock(input string failure, output real at, output logic [15:0] status);
+    power_up();
+    write_register(PRESET, 8'(preset_code));
+    write_register(CTRL, START | USE_PRESET | TRACK_EN);
+    wait_status(LOCKED, start_time + 5.0e-6, at, status);
+    check(at >= 0.0, failure);
+  endtask
+
+  // a cold start with the search, which must lock within 45 us
+  task automatic cold_lock(input string failure, output real at, output logic [15:0] status);
+    power_up();
+    write_register(CTRL, START);
+    wait_status(LOCKED, start_time + 45.0e-6, at, status);
+    check(at >= 0.0, failure);
+  endtask
+
   // reference source
   task automatic reference();
     real period = 1.0 / ref_hz;
@@ -956,10 +973,7 @@ module logic_tb;
     int loops_then;
 
     deadline = 70.0e-6;
-    power_up();
-    write_register(CTRL, START);
-    wait_status(LOCKED, start_time + 45.0e-6, at, status);
-    check(at >= 0.0, "no lock before the divider stops");
+    cold_lock("no lock before the divider stops", at, status);
     read_register(FOUND, found);
     wait_time(1.0e-6);
     read_register(ERROR, error_before);
@@ -993,11 +1007,7 @@ module logic_tb;
     real held;
 
     deadline = 70.0e-6;
-    power_up();
-    write_register(PRESET, 8'(preset_code));
-    write_register(CTRL, START | USE_PRESET | TRACK_EN);
-    wait_status(LOCKED, start_time + 5.0e-6, at, status);
-    check(at >= 0.0, "no lock before the VCO is held off");
+    tracked_preset_lock("no lock before the VCO is held off", at, status);
     wait_time(2.0e-6);
     held = now();
     held_off_hz = HELD_OFF_HZ;
@@ -1014,11 +1024,7 @@ module logic_tb;
     real ramp_start;
 
     deadline = 80.0e-6;
-    power_up();
-    write_register(PRESET, 8'(preset_code));
-    write_register(CTRL, START | USE_PRESET | TRACK_EN);
-    wait_status(LOCKED, start_time + 5.0e-6, at, status);
-    check(at >= 0.0, "no lock before the ramp");
+    tracked_preset_lock("no lock before the ramp", at, status);
     wait_time(1.0e-6);
     phase_ref = pll.error_deg;
     phase_watch = 1;
@@ -1045,10 +1051,7 @@ module logic_tb;
     real at;
 
     deadline = 80.0e-6;
-    power_up();
-    write_register(CTRL, START);
-    wait_status(LOCKED, start_time + 45.0e-6, at, status);
-    check(at >= 0.0, "no cold lock");
+    cold_lock("no cold lock", at, status);
     wait_time(1.0e-6);
     far_burst();
     wait_status(LOCKED, now() + 3.0e-6, at, status);
@@ -1116,11 +1119,7 @@ module logic_tb;
     int loops_then;
 
     deadline = 90.0e-6;
-    power_up();
-    write_register(PRESET, 8'(preset_code));
-    write_register(CTRL, START | USE_PRESET | TRACK_EN);
-    wait_status(LOCKED, start_time + 5.0e-6, at, status);
-    check(at >= 0.0, "no lock before the ramp");
+    tracked_preset_lock("no lock before the ramp", at, status);
     wait_time(1.0e-6);
     temp_rate = number("temp_rate");
     while (steps < 5 && now() < deadline - 10.0e-6) @(negedge clk_logic);
