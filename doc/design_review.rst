@@ -103,12 +103,12 @@ The first loop, locked on transistors at three corners from a preset, was read a
      - The loop bench's "final" phase was still drifting 0.016 to 0.033 degrees/ns, because the filter zero's tail and the reference buffer's input coupling were still settling, so lock was measured against a moving value.
      - the transistor lock rows not shown met
      - The reference buffer starts in steady state, and the final value is taken over a stretch that drifts under 1 degree, which the bench prints.
-     - loop bench at every corner, settling run: final_drift_deg 0.50 at tt and 0.90 at ss_125C_1v14 (FF_DRIFT at ff_m40C_1v26), each under 1 degree over the last 20 reference cycles.
+     - loop bench at every corner, settling run: final_drift_deg 0.50, 0.90 and 0.32 at tt, ss_125C_1v14 and ff_m40C_1v26 in the clean-clone CI run, each under 1 degree over the last 20 reference cycles.
    * - R13
      - The development deck's Kpd of 20 to 38 uA/rad gives 6 to 8 MHz of bandwidth, yet the loop's own step implies about twice that gain, because the in-loop amplitude and the Kvco at the lock code differ from the deck's.
      - blocks bandwidth at one end
      - Kpd and Kvco are fitted at the lock point with the core loaded as in the loop, and the model is compared with the transistor step.
-     - model bench at every corner: bw_mhz 12.9, 8.5 and 15.2 at tt, ss_125C_1v14 and ff_m40C_1v26, peaking_db at most 0.99; loop bench step_error_pct 8.4 at tt and 10.8 at ss_125C_1v14 (FF_STEP at ff_m40C_1v26).
+     - model bench at every corner in the CI run: bw_mhz 12.9, 8.5 and 15.2 at tt, ss_125C_1v14 and ff_m40C_1v26, peaking_db at most 0.99; loop bench step_error_pct 8.1, 9.8 and 12.8 (CI run).
    * - R14
      - The detector's offset under mismatch is 4.4 ps at 3 sigma, dominated by its 1/0.5 um mirrors.
      - misses the phase_offset stretch row
@@ -123,7 +123,7 @@ The first loop, locked on transistors at three corners from a preset, was read a
      - The loop bench drove fll_en, pd_en and the codes from ideal sources, so the logic's own sequence never ran on transistors.
      - the lock run incomplete
      - The RTL runs in the settling run through d_cosim with bridges of real edge rates, starting warm from the preset.
-     - loop bench settling run at every corner: locked 1 at tt and ss_125C_1v14 (FF_LOCKED at ff_m40C_1v26).
+     - loop bench settling run at every corner: locked 1 at the three corners (CI run).
    * - R17
      - The helper's charge grows from zero at its zone edge, so the detector can hold div32 just outside the zone with both pumps pushing 125 to 145 fC each way, and lock never comes.
      - blocks lock_cold and lock_preset
@@ -133,7 +133,7 @@ The first loop, locked on transistors at three corners from a preset, was read a
      - The whole transistor loop took 36 to 41 CPU-minutes for 0.7 us, and a settled run with the logic would take 50 to 80, over the 30 minutes a corner.
      - risks every landing
      - Two runs in CI: a settling run with the oscillator and dividers behavioural, and a transistor run started in lock. The whole deck from a preset stays a make target.
-     - loop bench CPU time at every corner: 35.5 minutes at tt and 38.3 at ss_125C_1v14 (FF_CPU at ff_m40C_1v26), over the 35-minute budget (``loop_cpu_budget`` on the pending list); ``make loop-full`` not run yet.
+     - loop bench CPU time at every corner: 34.1, 32.6 and 39.8 minutes at tt, ss_125C_1v14 and ff_m40C_1v26 in the CI run, over the 35-minute budget at ff (``loop_cpu_budget`` on the pending list); ``make loop-full`` not run yet.
    * - R19
      - After a loss, reloading a preset stored cold leaves vtune beyond the pumps' range, so the time-out and a full search follow.
      - cuts margin on relock
