@@ -38,14 +38,13 @@ DRIVE_EDGE = 50e-12
 BUS_EDGE = 100e-12
 COSIM_DELAY = 100e-12
 ADC_DELAY = 10e-12
-# 1 Tohm node shunts let the operating point converge with the TSPC stages at mid-rail.
-OPTIONS = ".option method=trap rshunt=1e12 reltol=2e-3 abstol=1e-9 vntol=1e-5"
-# The whole deck's TSPC stages leave nodes floating at DC while their clock is static, held only by
-# leakage, which is least at ff and -40 C. With 1 Tohm shunts its operating point converged only by
-# source stepping at tt and not at all at ff_m40C_1v26; with 1 Gohm it converges by gmin stepping at all
-# three. 1 nA at 1 V droops a 2 fF dynamic node by about 1 mV over half a reference period, and takes
-# 0.6 nA from vtune, a static phase error under 40 urad against a Kpd of 17 to 52 uA/rad.
-WHOLE_DECK_OPTIONS = OPTIONS.replace("rshunt=1e12", "rshunt=1e9")
+# With a static clock the TSPC stages leave nodes floating at DC, held only by leakage, which is least
+# at ff and -40 C. With 1 Tohm node shunts the whole deck's operating point failed at ff_m40C_1v26, and
+# the settling deck's fell through to ngspice's transient operating point at tt; with 1 Gohm both
+# converged by gmin stepping at all three corners. 1 nA at 1 V droops a 2 fF dynamic node by about
+# 1 mV over half a reference period, and takes 0.6 nA from vtune, a static phase error under 40 urad
+# against a Kpd of 17 to 52 uA/rad.
+OPTIONS = ".option method=trap rshunt=1e9 reltol=2e-3 abstol=1e-9 vntol=1e-5"
 
 # transistor run
 WARM_UP = 12e-9
@@ -316,13 +315,13 @@ Ikick 0 xpll.tank_a pulse(0 2m 0.1n 20p 20p 100p 1)
 
 {LOADS}
 
-{run_tail(ic, vectors, stop, WHOLE_DECK_OPTIONS)}"""
+{run_tail(ic, vectors, stop)}"""
 
 
-def run_tail(ic, vectors, stop, options=OPTIONS):
+def run_tail(ic, vectors, stop):
     """The initial conditions, options and control block that end a transient deck writing run.raw."""
     return f"""{ic_line(ic)}
-{options}
+{OPTIONS}
 .control
 save {' '.join(vectors)}
 tran {STEP} {stop:.6g} 0 {STEP}
@@ -641,7 +640,7 @@ Rref ref_src ref_in {SOURCE_OHM}
 {LOADS}
 
 {ic_line(ic)}
-{WHOLE_DECK_OPTIONS if full else OPTIONS}
+{OPTIONS}
 .end
 """
 

@@ -215,4 +215,4 @@ Loop bench, 33 cycles in a reference period
    The lock point sits at tank_b's rising crossing, so the crossing counted next to the sampling edge fell on either side. Fix: the opposite crossing is counted.
 
 Loop bench, operating point at ff_m40C_1v26
-   The transistor run's decks stopped at their operating point: Newton, gmin stepping and source stepping all failed, and the KLU solver failed as well on the second deck. Moving the reference buffer's input by 8 mV, or gmin either way, let one deck converge, and some of those converged points were wrong (vtune far from its .ic, NaN on ref_in). Cause: with a static clock the TSPC stages leave nodes floating at DC, held only by leakage, which is least at ff and -40 C, and the 1 Tohm node shunts left them undetermined. At tt the same decks converged only through source stepping. Fix: the whole-deck runs use 1 Gohm shunts, with which every deck converges by gmin stepping at the three corners. 1 nA at 1 V droops a dynamic node by about 1 mV over half a reference period.
+   The transistor run's decks stopped at their operating point: Newton, gmin stepping and source stepping all failed, and the KLU solver failed as well on the second deck. Moving the reference buffer's input by 8 mV, or gmin either way, let one deck converge, and some of those converged points were wrong (vtune far from its .ic, NaN on ref_in). Cause: with a static clock the TSPC stages leave nodes floating at DC, held only by leakage, which is least at ff and -40 C, and the 1 Tohm node shunts left them undetermined. At tt the same decks converged only through source stepping. The settling deck, whose reference buffer holds a TSPC stage too, reached its operating point at tt only through ngspice's last resort, a transient from zero. Fix: every deck of the loop bench uses 1 Gohm shunts, with which the whole deck and the settling deck converge by gmin stepping at the three corners. 1 nA at 1 V droops a dynamic node by about 1 mV over half a reference period.
