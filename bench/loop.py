@@ -42,7 +42,7 @@ ADC_DELAY = 10e-12
 # at ff and -40 C. With 1 Tohm node shunts the whole deck's operating point failed at ff_m40C_1v26, and
 # the settling deck's fell through to ngspice's transient operating point at tt; with 1 Gohm both
 # converged by gmin stepping at all three corners. 1 nA at 1 V droops a 2 fF dynamic node by about
-# 1 mV over half a reference period, and takes 0.6 nA from vtune, a static phase error under 40 urad
+# 1 mV over half a reference period, and takes about 0.7 nA from vtune, a static phase error under 50 urad
 # against a Kpd of 17 to 52 uA/rad.
 OPTIONS = ".option method=trap rshunt=1e9 reltol=2e-3 abstol=1e-9 vntol=1e-5"
 

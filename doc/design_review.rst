@@ -103,7 +103,7 @@ The first loop, locked on transistors at three corners from a preset, was read a
      - The loop bench's "final" phase was still drifting 0.016 to 0.033 degrees/ns, because the filter zero's tail and the reference buffer's input coupling were still settling, so lock was measured against a moving value.
      - the transistor lock rows not shown met
      - The reference buffer starts in steady state, and the final value is taken over a stretch that drifts under 1 degree, which the bench prints.
-     - loop bench at every corner, settling run: final_drift_deg 0.50, 0.90 and 0.32 at tt, ss_125C_1v14 and ff_m40C_1v26 in the clean-clone CI run, each under 1 degree over the last 20 reference cycles.
+     - loop bench at every corner, settling run: final_drift_deg 0.50, 0.89 and 0.32 at tt, ss_125C_1v14 and ff_m40C_1v26 in the clean-clone CI run, each under 1 degree over the last 20 reference cycles.
    * - R13
      - The development deck's Kpd of 20 to 38 uA/rad gives 6 to 8 MHz of bandwidth, yet the loop's own step implies about twice that gain, because the in-loop amplitude and the Kvco at the lock code differ from the deck's.
      - blocks bandwidth at one end
@@ -133,7 +133,7 @@ The first loop, locked on transistors at three corners from a preset, was read a
      - The whole transistor loop took 36 to 41 CPU-minutes for 0.7 us, and a settled run with the logic would take 50 to 80, over the 30 minutes a corner.
      - risks every landing
      - Two runs in CI: a settling run with the oscillator and dividers behavioural, and a transistor run started in lock. The whole deck from a preset stays a make target.
-     - loop bench CPU time at every corner: 34.1, 32.6 and 39.8 minutes at tt, ss_125C_1v14 and ff_m40C_1v26 in the CI run, over the 35-minute budget at ff (``loop_cpu_budget`` on the pending list); ``make loop-full`` not run yet.
+     - loop bench CPU time at every corner: 41.1, 39.1 and 37.9 minutes at tt, ss_125C_1v14 and ff_m40C_1v26 in the CI run, over the 35-minute budget (``loop_cpu_budget`` on the pending list); ``make loop-full`` not run yet.
    * - R19
      - After a loss, reloading a preset stored cold leaves vtune beyond the pumps' range, so the time-out and a full search follow.
      - cuts margin on relock

@@ -216,3 +216,6 @@ Loop bench, 33 cycles in a reference period
 
 Loop bench, operating point at ff_m40C_1v26
    The transistor run's decks stopped at their operating point: Newton, gmin stepping and source stepping all failed, and the KLU solver failed as well on the second deck. Moving the reference buffer's input by 8 mV, or gmin either way, let one deck converge, and some of those converged points were wrong (vtune far from its .ic, NaN on ref_in). Cause: with a static clock the TSPC stages leave nodes floating at DC, held only by leakage, which is least at ff and -40 C, and the 1 Tohm node shunts left them undetermined. At tt the same decks converged only through source stepping. The settling deck, whose reference buffer holds a TSPC stage too, reached its operating point at tt only through ngspice's last resort, a transient from zero. Fix: every deck of the loop bench uses 1 Gohm shunts, with which the whole deck and the settling deck converge by gmin stepping at the three corners. 1 nA at 1 V droops a dynamic node by about 1 mV over half a reference period.
+
+CI, vco bench past its time-out
+   In one clean-clone CI run the vco bench had not finished after its 25 minutes of wall-clock time. It needs about 17 CPU-minutes, but the model fits, the three loop benches and the vco benches all ran at once on eight cores. Fix: each bench's time-out allows for the shared machine (vco and model 60 minutes, loop 90). The CPU budgets stay on the pending list.

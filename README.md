@@ -61,23 +61,23 @@ Every figure below comes from the schematic (no layout is extracted yet), from t
 | ramp_slips | 0 | model bench | 0 | 0 | 0 |
 | ramp_lock_drops | 0 | model bench | 0 | 0 | 0 |
 | lock_acquire (ns) | at most 300 | loop bench, settling run | 119.8 | 134.7 | 164.8 |
-| start_error_deg, first detector sample from the final phase | 30 to 90 (bench) | loop bench, settling run | 54.5 | 53.2 | 56.7 |
-| final phase drift over 20 cycles (degrees) | under 1 (bench) | loop bench, settling run | 0.50 | 0.90 | 0.32 |
-| lock_frequency (ppm) | at most 20 | loop bench, settling run | 1.34 | 2.14 | 2.50 |
+| start_error_deg, first detector sample from the final phase | 30 to 90 (bench) | loop bench, settling run | 53.7 | 52.9 | 56.2 |
+| final phase drift over 20 cycles (degrees) | under 1 (bench) | loop bench, settling run | 0.50 | 0.89 | 0.32 |
+| lock_frequency (ppm) | at most 20 | loop bench, settling run | 1.31 | 2.14 | 2.46 |
 | STATUS.locked at the end | 1 (bench) | loop bench, settling run | 1 | 1 | 1 |
 | VCO cycles a reference cycle, least and most | 32 (bench) | loop bench, transistor run | 32, 32 | 32, 32 | 32, 32 |
 | sign of the correction | +1 (bench) | loop bench, transistor run | +1 | +1 | +1 |
 | power (mW) | at most 35, tt only | loop bench, transistor run | 19.77 | 15.92 | 27.07 |
-| model_agreement, step error (%) | at most 20 | loop bench, model against transistor run | 8.11 | 9.83 | 12.79 |
-| loop bench CPU (minutes) | 35 budget | loop bench | 34.1 | 32.6 | 39.8 |
-| model bench CPU (minutes) | 15 budget | model bench | 24.3 | 19.3 | 18.8 |
+| model_agreement, step error (%) | at most 20 | loop bench, model against transistor run | 8.10 | 9.80 | 12.78 |
+| loop bench CPU (minutes) | 35 budget | loop bench | 41.1 | 39.1 | 37.9 |
+| model bench CPU (minutes) | 15 budget | model bench | 31.5 | 25.5 | 24.7 |
 | vco bench CPU (minutes) | 15 budget | vco bench | 16.9 | 16.6 | 17.8 |
 | logic_failures | 0 | logic bench | 0 | | |
 | logic_cases | at least 8 | logic bench | 14 | | |
 | logic_reset, unknown bits after reset | 0 | logic bench, Icarus reset test | 0 | | |
 | ref_spur, jitter, flow rows | | not built | pending | pending | pending |
 
-Every figure above is from the clean-clone CI run of this design (`.ci/run`, which runs `signoff run signoff/embrix.toml` whole), on the schematic; CPU times are those of that run, with the benches sharing eight cores. The logic bench runs no corner, so its figures stand in the tt column. The run ended SIGNOFF OPEN: 18 of the 27 rows met at every corner they bind, and the other 9 (ref_spur, ref_spur_mismatch, jitter and the six flow rows) stand on `signoff/pending` because their benches are not built.
+The model, loop and logic figures above are from the latest clean-clone CI run (`.ci/run`, which runs `signoff run signoff/embrix.toml` whole), on the schematic. In that run the vco bench ran past its 25-minute time-out, so the vco rows come from the CI run before it, which ran the same VCO netlists and vco bench. That earlier run ended SIGNOFF OPEN: 18 of the 27 rows were met at every corner they bind. The other 9 (ref_spur, ref_spur_mismatch, jitter and the six flow rows) stand on `signoff/pending` because their benches are not built. CPU times are those of the same runs, with the benches sharing eight cores. The logic bench runs no corner, so its figures stand in the tt column.
 
 The loop bench makes the specification's two runs in place of one whole transistor run. The settling run has the oscillator and dividers behavioural, fitted to the block runs at the corner (`tb/behavioural.sp`), every other block on transistors, and the RTL in ngspice through d_cosim and Icarus with bridges of 50 ps edges. The host writes PRESET and CTRL (start, use_preset, warm) through the register bus, and the loop starts warm from the fitted code and vtune. The bench prints how far the first detector sample lies from the final phase (start_error_deg) and stops with an error unless that is 30 to 90 degrees. The run goes on until STATUS.locked is set and the sampled phase has drifted under 1 degree over 20 reference cycles, which gives the final value. acquire_ns counts from the warm start (fll_en rising) to the edge after which the phase stays within 5 degrees of that value. freq_error_ppm is the worse of clk_out_p and clk_out_n over the final stretch, measured only once both cross 20 % and 80 % of vdd in every cycle. The transistor run is the whole deck started in lock at the fitted code, vtune and lock phase, with the logic's lock-state levels on its controls: ten reference cycles, in which every reference cycle must hold 32 VCO cycles, then a reference step of one eighth of a VCO period and 25 more cycles. correction_sign is +1 when the detector's charge after the step lowers vtune, which brings the delayed phase back. power_mw is the supply power of every block over the locked cycles. step_error_pct is the largest difference between the model, started in the same state with the same step, and the transistor run, as a share of the step. Every fit, the preset and the model of the loop bench use its own 6 ps step, which reads the oscillator about 23 MHz (0.36 %) low against 3 ps.
 
@@ -105,7 +105,7 @@ The fit logs, at each corner's own temperature (model bench in the CI run, schem
 | filter R (kohm), C1 (pF), C2 (pF) | 2.21, 62.2, 1.43 | 2.47, 68.4, 1.54 | 1.97, 56.0, 1.32 |
 | drift at a fixed code and vtune (MHz/°C, -40 to 125 °C) | 0.083 | 0.073 | 0.127 |
 
-At tt the drift is 0.26 MHz/°C from -40 to 27 °C and -0.02 MHz/°C from 27 to 125 °C, because the bias start-up noted below stays partly on in the cold. The least helper charge exceeds the detector's peak by 4 to 8 times, so the detector can no longer hold div32 outside the zone against the helper. The logic's CLOSE_WAIT of 16 reference cycles (pd_en after fll_active has been low that long) was run at 8, 16 and 24 on the tt model's 160 cold starts (the model bench built with `--close-wait`, outside CI), and every run locked at each setting. The model bench takes 19 to 24 CPU-minutes a corner in the CI run, of which the fits at three temperatures take 13 to 18; that is over its 15-minute budget and stands on the pending list as `model_cpu_budget`.
+At tt the drift is 0.26 MHz/°C from -40 to 27 °C and -0.02 MHz/°C from 27 to 125 °C, because the bias start-up noted below stays partly on in the cold. The least helper charge exceeds the detector's peak by 4 to 8 times, so the detector can no longer hold div32 outside the zone against the helper. The logic's CLOSE_WAIT of 16 reference cycles (pd_en after fll_active has been low that long) was run at 8, 16 and 24 on the tt model's 160 cold starts (the model bench built with `--close-wait`, outside CI), and every run locked at each setting. The model bench takes 25 to 32 CPU-minutes a corner in the CI run, of which the fits at three temperatures take 16 to 22; that is over its 15-minute budget and stands on the pending list as `model_cpu_budget`.
 
 The logic bench runs 14 self-checking cases around the model with its own two parameter sets (`tests/cases/logic_params_*.txt`, an ss-like and an ff-like plant): cold starts, a target between two codes, a preset lock, a preset five codes off, a reference beyond either end of the band (search_fail in one search, loop never closed), div128 stopped after a good search, the VCO held 40 MHz off after lock, a tracking step and an overflow swap at code 31 to 32, the helper-first order on every Close, a 60 ps divider delay drift from the outermost lock point, five tracking steps with a loss and a relock in 0.43 us, and register read-back with the write-one-to-clear of lost. Monitors predict the logic edge by edge against each case. The count-sum route to loss of lock is not isolated by any case, because in the model a frequency error also walks div32 out to fll_far first. The Icarus reset test checks 142 output bits during and after reset.
 
@@ -123,7 +123,7 @@ The vco bench also reports, beside its rows, the figures that cover the core's h
 | lsb_mhz, mean step between band centres | 16.2 | 16.6 | 15.5 |
 | cpu_min | 16.9 | 16.6 | 17.8 |
 
-These come from the same CI run. The bench takes 17 to 18 CPU-minutes a corner against its 15-minute budget (`vco_cpu_budget` on the pending list). The band top at ss_125C_1v14 leaves about 19 fF for layout capacitance across the tank (R10 of the design review), and gm1·Rs1 is not yet equal to gm2·Rs2 (R11); both are repaired with the VCO's layout.
+These come from the earlier of the two CI runs. The bench takes 17 to 18 CPU-minutes a corner against its 15-minute budget (`vco_cpu_budget` on the pending list). The band top at ss_125C_1v14 leaves about 19 fF for layout capacitance across the tank (R10 of the design review), and gm1·Rs1 is not yet equal to gm2·Rs2 (R11); both are repaired with the VCO's layout.
 
 The tuning curves are in `doc/img/tuning.png`. All three plots are generated by `make plots` (`doc/plots.py`, which needs matplotlib) from the tables that the benches leave under `build/`.
 
@@ -132,7 +132,7 @@ The tuning curves are in `doc/img/tuning.png`. All three plots are generated by 
 - The main constant-gm core's start-up stays partly on from -40 to 27 °C, so the bias branches carry 52 to 84 uA instead of 50 uA. The helper's zone shrinks to about ±0.25 ns at ff and -40 °C because of it. It is left because a fix moves vbn and every branch, and the VCO is revised next.
 - The bandwidth spans 8.5 to 15.2 MHz over the three corners, so the 8 to 16 MHz row holds with about 6 % to spare at each end. The crossings have not been run through the model.
 - In the transistor run the loop deck's VCO runs slightly fast of the fitted vtune, so the phase pulls in by about 7 degrees over the ten locked cycles at tt before the step.
-- The loop bench's decks use 1 Gohm node shunts instead of 1 Tohm, because the TSPC stages leave nodes floating at DC and the operating point failed at ff_m40C_1v26 (see the record of design failures). The loop bench still takes 39.8 CPU-minutes at ff_m40C_1v26, over its 35-minute budget.
+- The loop bench's decks use 1 Gohm node shunts instead of 1 Tohm, because the TSPC stages leave nodes floating at DC and the operating point failed at ff_m40C_1v26 (see the record of design failures). The loop bench still takes 38 to 41 CPU-minutes a corner in CI, over its 35-minute budget.
 - `make loop-full`, the whole deck from a preset with the logic, has not been run on this design.
 
 ## Set-up
