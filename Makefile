@@ -4,20 +4,37 @@ CORNER ?= tt
 CORNERS := tt ss_125C_1v14 ff_m40C_1v26
 PYTHON ?= python3
 DECK ?= fll
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: all loop vco model logic pytest test corners crossings dev dev-corners loop-full plots clean
+.PHONY: all loop vco model logic pd pytest layout extract layout-png test corners crossings dev dev-corners loop-full plots clean
 
 all: loop
 
-loop vco model logic:
+loop vco model logic pd:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the drawn VCO core; klayout.db comes with the machine's Python, not the venv
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE (a Python with klayout.db) is not set"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/vco_core.py build/layout/vco_core.gds
+
+# Magic's extraction of the drawn core (which runs the match first), and the netlist that the benches
+# simulate, with its parallel pieces merged
+extract: layout
+	signoff extract -D merged= --out build/signoff/extract signoff/vco_core.toml vco_core
+	python3 layout/merge.py build/extracted/vco_core.spice build/layout/vco_core.spice
+
+# the layout picture in doc/img, from the GDS that make layout builds
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/vco_core.gds doc/img/vco_core_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q
 
 # CI: tests, then the whole sign-off; OPEN passes, FAIL and ERROR stop
-test: pytest
+test: pytest extract
 	@echo "pending items:"; cat signoff/pending
+	signoff run signoff/vco_core.toml
 	signoff run $(CONFIG)
 
 # the corner benches at the slow and fast corners, outside CI
@@ -26,10 +43,9 @@ corners:
 	  for bench in vco model loop; do signoff sim $(CONFIG) $$bench --corner $$corner; done; \
 	done
 
-# the vco bench at the two crossings (ss cold at low supply, ff hot at high supply)
-crossings:
-	signoff sim $(CONFIG) vco --corner ss_125C_1v14 --at temp=-40
-	signoff sim $(CONFIG) vco --corner ff_m40C_1v26 --at temp=125
+# every block's shortest bench once at the four crossings, outside CI
+crossings: extract
+	$(PYTHON) tb/crossings.py --jobs 4
 
 # one development deck at one corner: make dev DECK=fll CORNER=tt
 dev:

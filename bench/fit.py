@@ -424,6 +424,8 @@ def _oscillator(env, code, vtune):
     codes = "\n".join(f"Vcode{bit} code{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5, -1, -1))
     return f"""Xcore tank_a tank_b vtune code5 code4 code3 code2 code1 code0 0 0 vdd vdd vbn vdd 0 vco_core
 Xcoil tank_a tank_b 0 coil
+Cwire_a tank_a 0 8f
+Cwire_b tank_b 0 8f
 {vco.KICK}
 Xbuf tank_a tank_b ib_vcobuf cml_p cml_n vdd 0 vcobuf
 Vtune vtune_src 0 {vtune:.6g}

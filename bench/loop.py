@@ -829,7 +829,7 @@ def settling_run(env, params_path, full=False):
         f"v(code{bit})" for bit in range(6)]
     text = settling_deck(env, p, first_rise, last_stop + T_REF, osc, image, full)
     data = run_until(text, folder, "full" if full else "settling", vectors, last_stop, next_stop,
-                     timeout_s=(150 if full else 60) * 60)
+                     timeout_s=(230 if full else 60) * 60)
     figures = settling_figures(env, p, data, full)
     figures["settling_ns" if not full else "full_ns"] = raw.vector(data, "time")[-1] * 1e9
     figures["cpu_min_full" if full else "cpu_min_settling"] = ngspice.cpu_minutes() - cpu_start

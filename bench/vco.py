@@ -1,4 +1,5 @@
 """vco bench: one transient stepping code[5:0] and vtune through the real drivers."""
+import re
 import sys
 from pathlib import Path
 
@@ -9,7 +10,6 @@ from bench import ngspice  # noqa: E402
 from pllmeas import measure, raw  # noqa: E402
 
 SLOT = 5e-9
-START = 20e-9
 SETTLE = 3e-9
 VTUNE = (0.35, 0.85)
 CODES = 64
@@ -25,12 +25,19 @@ QUICK_START = 10e-9
 QUICK_OPTIONS = "rshunt=1e12 reltol=2e-3 abstol=1e-9 vntol=1e-5"
 KICK = "Ikick 0 tank_a pulse(0 2m 0.1n 20p 20p 100p 1)"
 
+# the sweep starts quick as well, as the fit decks do
+START = QUICK_START
+
 
 def slots():
-    """(code, vtune, start) of every setting, vtune zigzagging to halve its steps."""
+    """(code, vtune, start) of every setting, vtune zigzagging to halve its steps.
+
+    The sweep opens at 0.85 V: from an operating point at 0.35 V the extracted core's first time step
+    failed at ff_m40C_1v26.
+    """
     table = []
     for code in range(CODES):
-        order = VTUNE if code % 2 == 0 else VTUNE[::-1]
+        order = VTUNE[::-1] if code % 2 == 0 else VTUNE
         for index, vtune in enumerate(order):
             table.append((code, vtune, START + (2 * code + index) * SLOT))
     return table
@@ -86,6 +93,8 @@ Rwincmp ib_wincmp 0 10k
 * oscillator and its loads
 Xcore tank_a tank_b vtune code5 code4 code3 code2 code1 code0 {track_nodes} vbn vdd_vco 0 vco_core
 Xcoil tank_a tank_b 0 coil{kick}
+Cwire_a tank_a 0 8f
+Cwire_b tank_b 0 8f
 Xbuf tank_a tank_b ib_vcobuf cml_p cml_n vdd 0 vcobuf
 Cnext_p cml_p 0 30f
 Cnext_n cml_n 0 30f
@@ -112,7 +121,7 @@ write {name}.raw v(tank_a) v(tank_b) i(vddvco)
 """
 
 
-def run_slots(env, table, name="vco", step=STEP, timeout_s=25 * 60, folder=None, temp=None, quick_start=False):
+def run_slots(env, table, name="vco", step=STEP, timeout_s=55 * 60, folder=None, temp=None, quick_start=False):
     """Run the stepped transient and measure every setting: (waveforms, {(code, vtune): Hz}).
 
     Slots that step the tracking bank are keyed (code, vtune, units).
@@ -127,11 +136,90 @@ def run_slots(env, table, name="vco", step=STEP, timeout_s=25 * 60, folder=None,
     return data, freq
 
 
+def pair_devices(netlist_text):
+    """Instance names of the pair's PMOS and NMOS inside vco_core, found by their gate nets.
+
+    An extracted core may split a device into parallel pieces, so each side is a list.
+    """
+    found = re.search(r"^\.subckt\s+vco_core\b(.*?)^\.ends", netlist_text, flags=re.M | re.S | re.I)
+    if not found:
+        raise ngspice.BenchError("netlist has no vco_core subcircuit")
+    body = re.sub(r"\n\+", " ", found.group(1))
+    pair = {"sg13_lv_pmos": [], "sg13_lv_nmos": []}
+    gates = {"sg13_lv_pmos": "gate_p", "sg13_lv_nmos": "gate_n"}
+    for line in body.splitlines():
+        words = [word for word in line.split(";")[0].split() if "=" not in word]
+        if len(words) == 6 and words[0][0] in "xX" and words[5].lower() in pair:
+            model = words[5].lower()
+            if words[2].lower() == gates[model]:
+                pair[model].append(words[0].lower())
+    if not pair["sg13_lv_pmos"] or not pair["sg13_lv_nmos"]:
+        raise ngspice.BenchError(f"vco_core: no pair device on gate_p or gate_n ({pair})")
+    return pair["sg13_lv_pmos"], pair["sg13_lv_nmos"]
+
+
+def degeneration(gm, current, v_rs):
+    """gm*Rs of one side from its summed gm (S), drain current (A) and voltage across Rs (V)."""
+    if not (gm > 0 and current > 0 and v_rs > 0):
+        raise ngspice.BenchError(f"gm*Rs needs positive gm, current and Rs voltage: {gm}, {current}, {v_rs}")
+    return gm * v_rs / current
+
+
+def operating_point(env):
+    """gm1*Rs1 and gm2*Rs2 of the pair at rest, with the bias on and the loads of the vco bench."""
+    vdd = env["vdd"]
+    pmos, nmos = pair_devices(Path(env["netlist"]).read_text())
+    sums = []
+    for name, devices, model in (("p", pmos, "sg13_lv_pmos"), ("n", nmos, "sg13_lv_nmos")):
+        for what in ("gm", "ids"):
+            terms = " + ".join(f"abs(@n.xcore.{device}.n{model}[{what}])" for device in devices)
+            sums.append(f"let {what}_{name} = {terms}")
+    lets = "\n".join(sums)
+    text = f"""* vco bench operating point at {env['corner']}
+.include {env['header']}
+.include {env['stdcells']}
+.include {env['netlist']}
+Vdd vdd 0 {vdd}
+Vddvco vdd_vco 0 {vdd}
+Ven en 0 {vdd}
+Xbias en ib_sspd ib_vcobuf ib_div2 ib_fll ib_outbuf ib_wincmp vbn vmid vlo vhi vdd 0 bias
+Rdiv2 ib_div2 0 10k
+Rfll ib_fll 0 10k
+Routbuf ib_outbuf 0 10k
+Rwincmp ib_wincmp 0 10k
+Xcore tank_a tank_b vtune 0 0 0 0 0 0 0 0 vdd vdd vbn vdd_vco 0 vco_core
+Xcoil tank_a tank_b 0 coil
+Xbuf tank_a tank_b ib_vcobuf cml_p cml_n vdd 0 vcobuf
+Xpd tank_b ref_clk 0 ib_sspd cp_out vdd 0 sspd
+Vref ref_clk 0 0
+Vfilter cp_out 0 0.6
+Vtune vtune 0 0.6
+.option {QUICK_OPTIONS}
+.control
+op
+{lets}
+let rs_p = v(vdd_vco) - v(xcore.src_p)
+let rs_n = v(xcore.src_n)
+echo "op gm_p $&gm_p ids_p $&ids_p rs_p $&rs_p gm_n $&gm_n ids_n $&ids_n rs_n $&rs_n"
+.endc
+.end
+"""
+    log = ngspice.run(text, env["dir"], "vco_op", 10 * 60)
+    lines = [line for line in log.splitlines() if line.startswith("op gm_p ")]
+    if len(lines) != 1:
+        raise ngspice.BenchError("vco_op: no operating-point line in the log")
+    words = lines[0].split()
+    values = dict(zip(words[1::2], (float(word) for word in words[2::2])))
+    return (degeneration(values["gm_p"], values["ids_p"], values["rs_p"]),
+            degeneration(values["gm_n"], values["ids_n"], values["rs_n"]))
+
+
 def body():
     env = ngspice.environment()
     table = slots()
-    data, freq = run_slots(env, table)
+    data, freq = run_slots(env, table, quick_start=True)
     t = raw.vector(data, "time")
+    tank_a = raw.vector(data, "v(tank_a)")
     tank_b = raw.vector(data, "v(tank_b)")
     current = -raw.vector(data, "i(vddvco)")
 
@@ -142,7 +230,11 @@ def body():
 
     centre = [start for code, _, start in table if code == CENTRE]
     stack = np.mean([measure.mean(t, current, s + SETTLE, s + SLOT) for s in centre])
+    swing_a = np.mean([measure.amplitude(t, tank_a, s + SETTLE, s + SLOT) for s in centre])
     swing = np.mean([measure.amplitude(t, tank_b, s + SETTLE, s + SLOT) for s in centre])
+    ratios = [measure.amplitude(t, tank_a, s + SETTLE, s + SLOT) / measure.amplitude(t, tank_b, s + SETTLE, s + SLOT)
+              for _, _, s in table]
+    gm_rs_p, gm_rs_n = operating_point(env)
     kvco = (f_high[CENTRE] - f_low[CENTRE]) / (VTUNE[1] - VTUNE[0])
     centres = (f_low + f_high) / 2
     lsb = (centres[0] - centres[-1]) / (CODES - 1)
@@ -158,7 +250,13 @@ def body():
         "overlap_pct": overlap,
         "overlap_worst_code": worst_pair,
         "stack_ma": stack * 1e3,
+        "tank_a_amp_v": swing_a,
         "tank_b_amp_v": swing,
+        "amp_ratio": swing_a / swing,
+        "amp_ratio_min": min(ratios),
+        "amp_ratio_max": max(ratios),
+        "gm1_rs1": gm_rs_p,
+        "gm2_rs2": gm_rs_n,
         "kvco_mhz_per_v": kvco / 1e6,
         "lsb_mhz": lsb / 1e6,
         "cpu_min": ngspice.cpu_minutes(),

@@ -92,13 +92,13 @@ The first loop, locked on transistors at three corners from a preset, was read a
    * - R10
      - The band top at ss_125C_1v14 is 6.67 GHz, so only 19 fF of layout capacitance across the tank (17.5 fF at ss, -40 C, 1.14 V) fits before it falls under 6.56 GHz. 6.4 GHz falls at code 21 at tt, 11 to 13 at ss and 33 to 35 at ff.
      - blocks band_high after extraction
-     - Cfix cut by about 35 fF and the tank-bus wiring of the floor plan estimated on the schematic, so that 6.4 GHz falls near code 32 at tt.
-     - Not built yet: the VCO repair and its extracted core (``layout_vco_core`` on the pending list).
+     - Cfix cut and the tank-bus wiring estimated on the schematic at 20 fF a node, so that 6.4 GHz falls near code 32 at tt. The drawn core added more than the estimate, so Cfix was cut again on the extracted figures, and the varactor gates were moved halfway between vdd and vbn, which centres the tuning curve on vmid.
+     - vco bench at every corner on the extracted core, the core bench of the drawn core's own configuration, and the ss, -40 C, 1.14 V crossing (``make crossings``). The figures are in the README.
    * - R11
      - gm1·Rs1 is 0.181 against gm2·Rs2 0.144 at tt, and tank_a swings 1.25 to 1.46 times tank_b. tank_b carries about 63 fF more single-ended load, and the detector samples the smaller node.
      - misses the specification's named condition
-     - Equal single-ended loads first (a dummy follower input on tank_a), then Rs2 set for equal products within 5 % at tt.
-     - Not built yet (``layout_vco_core``, whose repair comes first).
+     - Equal single-ended loads first (a dummy follower input and a balance MIM on tank_a, Ccp cut to 450 fF and Ccn raised to 360 fF), then Rs2 at 8.2 ohm for equal products within 5 % at tt.
+     - vco bench at every corner, which prints gm1_rs1, gm2_rs2, both tank amplitudes and their ratio over every setting; the crossings.
    * - R12
      - The loop bench's "final" phase was still drifting 0.016 to 0.033 degrees/ns, because the filter zero's tail and the reference buffer's input coupling were still settling, so lock was measured against a moving value.
      - the transistor lock rows not shown met
@@ -112,8 +112,8 @@ The first loop, locked on transistors at three corners from a preset, was read a
    * - R14
      - The detector's offset under mismatch is 4.4 ps at 3 sigma, dominated by its 1/0.5 um mirrors.
      - misses the phase_offset stretch row
-     - Mirror devices enlarged to about 2/1 um within the pump's settling time.
-     - Not built yet: the pd bench (``pd_bench`` on the pending list).
+     - Mirror devices enlarged to 1.5/0.75 um, because at 2/1 um they no longer settled within the pump window at ss and lost 5 % of Kpd. With paired seeds in the pd bench (schematic core) the offset's 3 sigma fell only from 5.1 to 4.3 ps, since the sampler switches and the PMOS pair carry most of it.
+     - pd bench offset_ps and spur_dbc at every corner and over 10 fixed-seed samples (rows ref_spur_mismatch and phase_offset). phase_offset, a stretch row, is not met.
    * - R15
      - Trapezoidal steps detune the oscillator: 6.4252, 6.4226, 6.4183 and 6.3955 GHz at 1, 2, 3 and 6 ps on one deck, so the 6 ps loop runs 31 MHz low.
      - model comparison off by the Kvco slope

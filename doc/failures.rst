@@ -18,6 +18,36 @@ Slow plate bias after a carry
 Odd codes short of an LSB
    Band_overlap came out at 26 % because every even-to-odd step was about 14 MHz and every odd-to-even step about 30 MHz. The LSB slice carried relatively more switch junction (one finger has two outer diffusions), more plate-resistor edge capacitance and more MIM edge capacitance than the larger bits, so its on-to-off change was 20 % short. Each bit is now built from whole unit switches (``m`` on the transistor and the pull resistors) and its plate width is corrected for the kit's 40 aF/um MIM edge term. The measured slice weights are 2.92, 5.83 and 93.3 fF for bits 0, 1 and 5.
 
+Tank amplitudes unequal
+   tank_a swung 1.23 to 1.33 times tank_b over the three corners (short runs of the first core with the vco bench's loads). tank_b carried the PMOS gate through its 600 fF coupling cap and the detector's follower, so its single-ended load was the larger one, and gm1·Rs1 was 0.181 against gm2·Rs2 0.144 at tt. Setting Rs2 for equal products alone moved the ratio by less than 0.01. The loads were evened instead: a dummy of the follower input on tank_a (same coupling cap, bias resistor and device, source at vdd), Ccp cut to 450 fF and Ccn raised to 360 fF, which also moves drive from the PMOS to the NMOS side, and a balance MIM on tank_a. Rs2 went to 8.2 ohm for equal products (0.181 and 0.179 at tt).
+
+Drawn core heavier than its wire estimate
+   With Cfix cut for the schematic's 20 fF a node of tank-bus estimate, the schematic's top edge at ss_125C_1v14 was 6.887 GHz, but the first extracted core reached only 6.560 GHz at the same Cfix. The drawn buses run about 225 um beside a 180 um bank instead of 100 um, and the plate wiring of 67 unit strips adds to it. Cfix was cut again, from 7.1 to 6.3 um wide, on the extracted core's figures, and the balance MIM cut from 8 to 6.6 um, because extraction had also made tank_a the heavier node.
+
+Varactor step off the window
+   On the extracted core at ff_m40C_1v26 the model's cold starts took up to 48 us and a preset start 2.15 us. The varactor gates sat at vdd, so the C-V step lay near 0.85 V: from vmid the oscillator could fall only 11 MHz (ff, code 41) before the curve went flat, less than one LSB, and a found code one LSB fast could not lock at all, which ran the 2.5 us time-out and a second search. Biasing the gates at vbn moved the step to about 0.45 V, which left only 7 MHz of headroom upward from a lock point one LSB slow at tt. The gates now sit halfway between vdd and vbn (two 20 kohm resistors a side), which leaves 24 to 46 MHz each way from vmid at the three corners.
+
+Extracted core 2.5 times slower
+   Magic extracts every finger and every bank unit as its own device (371 pieces), and the vco bench ran past its 25-minute ngspice time-out. ``layout/merge.py`` merges pieces with the same nets and size into one instance with ``m``, keeping every extracted capacitor, which reads the same frequencies and amplitudes to four digits at the speed of the schematic.
+
+First time step of the extracted core at ff
+   At ff_m40C_1v26 the vco bench on the extracted core stopped at its first time step ("timestep too small" at vbn, then at the replica's source). It failed with the bias off in the operating point and again with it on, whenever the sweep opened at 0.35 V, and neither 1 Gohm shunts, gear integration nor a pull-down on vbn helped. Opening at 0.85 V, the deck runs. The vco bench now starts with the bias on and a kick, as the fit decks do, and opens each even code at 0.85 V.
+
+Layout
+------
+
+Tank node on a cap tab
+   LVS found tank_a shorted to vss because the Metal5 tab of the balance MIM overlapped the Metal5 pad of tank_a's via stack to TopMetal1. The cap tabs moved to each cap's left edge.
+
+Design rules of the first drawing
+   The kit's deck flagged the buried layer of an ntap within 1.5 um of the one it generates from a driver's NWell (NBL.b), bare intermediate pads of the kit's via stacks (M2.d, M3.d), a switch column more than 20 um from a substrate tie (LU.b), TopMetal1 notches under 1.64 um between cap plates and the tank bus (TM1.b), and thin pSD slivers between new ptaps and the pull resistors (pSD.a, pSD.b). The tap moved 0.9 um up, pads of 0.4 um were added at each via, ptaps went in every fourth strip on two vss columns, each side got one TopMetal1 plate, and one pSD rectangle joins the taps to the resistors.
+
+Second pair of varactor bias resistors
+   The first placement of the two new resistors put their Metal3 stubs on the same x as the old ones' and next to the right rail, which shorted vbn to vdd and then vdd to vss. They now sit 4 um to the left and 3 um to the right of the old pair, on their own lane.
+
+Concurrent layout builds
+   Two builds at once failed in the kit's PCell library, which preprocesses its modules into the temp folder under fixed names and deletes them after import. The layout script gives each run its own temp folder.
+
 Development loop
 ----------------
 

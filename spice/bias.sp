@@ -33,7 +33,7 @@ XMo6 ibias_wincmp gate_p vdd vdd sg13_lv_pmos w=8u l=1u
 * VCO gate bias from a 1/40 replica of the core NMOS and its Rs2
 XMo7 vbn gate_p vdd vdd sg13_lv_pmos w=31u l=1u ; 100 uA at tt, the core runs at about 25x the replica at its lower drain voltage
 XMrep vbn vbn rep_src vss sg13_lv_nmos w=1u l=0.13u ; core NMOS 40 um / 40
-XRrep rep_src vss vss rppd w=1.25u l=1u ; Rs2 x 40
+XRrep rep_src vss vss rppd w=1u l=1u ; Rs2 x 40
 
 * level reference
 * vlo, vmid and vhi are fixed fractions of ref, which is 1.26 times the source-gate voltage of Mr2 less the

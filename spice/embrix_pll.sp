@@ -23,6 +23,8 @@ Xdivtspc clk_div2 div32 div128 vdd vss divtspc
 Xoutbuf cml_p cml_n ibias_outbuf clk_out_p clk_out_n vdd vss outbuf
 
 * wires between blocks
+Cwtank_a tank_a vss 8f ; wire, est. 80 um from the core to buffer and detector
+Cwtank_b tank_b vss 8f
 Cwref ref_clk vss 15f ; wire, est. 150 um to detector and helper
 Cwcp cp_out vss 10f ; wire, est. 100 um, both pumps to the filter
 Cwtune vtune vss 10f ; wire, est. 100 um to varactors and comparators

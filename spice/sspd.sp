@@ -40,14 +40,14 @@ XMt2 s2 pbias vdd vdd sg13_lv_pmos w=8u l=0.5u
 XRs s1 s2 vss rppd w=0.5u l=8u ; 4.2 kohm, degeneration steadies gm over corners
 XM1 d1 hold s1 s1 sg13_lv_pmos w=8u l=0.13u ng=4 ; own well, weak inversion
 XM2 d2 hold_ref s2 s2 sg13_lv_pmos w=8u l=0.13u ng=4
-XMl1 d1 d1 vss vss sg13_lv_nmos w=1u l=0.5u ; long for mirror accuracy
-XMl2 d2 d2 vss vss sg13_lv_nmos w=1u l=0.5u
+XMl1 d1 d1 vss vss sg13_lv_nmos w=1.5u l=0.75u ; 2.25x the area of 1/0.5 um for matching, 2/1 um lost 5 % of Kpd at ss
+XMl2 d2 d2 vss vss sg13_lv_nmos w=1.5u l=0.75u ; W/L kept, so the currents stay put
 
 * output mirrors
-XMm1 p3 d1 vss vss sg13_lv_nmos w=1u l=0.5u
+XMm1 p3 d1 vss vss sg13_lv_nmos w=1.5u l=0.75u
 XMp3 p3 p3 vdd vdd sg13_lv_pmos w=3u l=0.35u ; shorter than the NMOS side to settle within the pump window
-XMop cp_out p3 sp vdd sg13_lv_pmos w=3u l=0.35u m=4 ; sources on the sample side, 4x sets Kpd
-XMon cp_out d2 sn vss sg13_lv_nmos w=1u l=0.5u m=4 ; sinks on the mean side
+XMop cp_out p3 sp vdd sg13_lv_pmos w=2.43u l=0.35u m=4 ; sources on the sample side, 3.24x sets Kpd, which centres the bandwidth between ss and ff
+XMon cp_out d2 sn vss sg13_lv_nmos w=1.215u l=0.75u m=4 ; sinks on the mean side, same ratio
 
 * output switches at the sources to keep injection off cp_out
 XMwp sp en_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2

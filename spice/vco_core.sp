@@ -2,23 +2,31 @@
 .subckt vco_core tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 vbn vdd vss
 
 * current-reuse pair
-XRs1 vdd src_p vss rppd w=50u l=1u ; about 6 ohm, equal to Rs2, so gm1*Rs1 exceeds gm2*Rs2 while gm1 is the larger
-XMp tank_a gate_p src_p vdd sg13_lv_pmos w=150u l=0.13u ng=30 ; 5 mA at Vsg about 0.65 V, leaves the NMOS 0.35 V
-XCcp tank_b gate_p cap_cmim w=20u l=20u ; 600 fF, 3x the PMOS gate
+XRs1 vdd src_p vss rppd w=50u l=1u ; 6.6 ohm
+XMp tank_a gate_p src_p vdd sg13_lv_pmos w=150u l=0.13u ng=30 ; gm1 27 mS at 4.3 mA (operating point, tt)
+XCcp tank_b gate_p cap_cmim w=17.3u l=17.3u ; 450 fF, trimmed from 600 fF to even the tank loads
 XRbp gate_p tank_a vss rppd w=0.5u l=19u ; 10 kohm, PMOS diode in DC only
-XRs2 src_n vss vss rppd w=50u l=1u ; about 6 ohm
-XMn tank_b gate_n src_n vss sg13_lv_nmos w=40u l=0.13u ng=10 ; 5 mA from the vbn replica
-XCcn tank_a gate_n cap_cmim w=11u l=11u ; 180 fF, 3x the NMOS gate
+XRs2 src_n vss vss rppd w=40u l=1u ; 8.2 ohm, gm2*Rs2 0.179 against gm1*Rs1 0.181 at tt
+XMn tank_b gate_n src_n vss sg13_lv_nmos w=40u l=0.13u ng=10 ; gm2 22 mS, current set by the vbn replica
+XCcn tank_a gate_n cap_cmim w=15.5u l=15.5u ; 360 fF, raised from 180 fF to even the tank loads
 XRbn gate_n vbn vss rppd w=0.5u l=19u ; 10 kohm from the replica bias
 
 * fixed tank capacitance
-XCfix tank_a tank_b cap_cmim w=9.4u l=20u ; 6.4 GHz falls at code 21 at tt
+XCfix tank_a tank_b cap_cmim w=6.3u l=20u ; 6.4 GHz falls near code 30 at tt on the drawn core
 
-* varactors, gates AC-coupled and biased from vdd
+* load balance on tank_a
+XCd tank_a gate_d cap_cmim w=8.2u l=8.2u ; dummy of the detector's follower input
+XRd gate_d vdd vss rppd w=0.5u l=40u
+XMd vdd gate_d vdd vss sg13_lv_nmos w=16u l=0.13u ng=8 ; source at vdd, so it draws no current
+XCbal tank_a vss cap_cmim w=6.6u l=6.6u ; 65 fF, evens the tank amplitudes of the drawn core
+
+* varactors, gates AC-coupled and biased between vdd and vbn
 XCva tank_a var_a cap_cmim w=10u l=10u ; 150 fF, 4x the varactor
 XCvb tank_b var_b cap_cmim w=10u l=10u
-XRva var_a vdd vss rppd w=0.5u l=40u ; 20 kohm gate bias
-XRvb var_b vdd vss rppd w=0.5u l=40u
+XRva var_a vbn vss rppd w=0.5u l=40u ; gates at (vdd + vbn)/2 centre the varactor's C-V step on vmid
+XRvb var_b vbn vss rppd w=0.5u l=40u
+XRvat var_a vdd vss rppd w=0.5u l=40u
+XRvbt var_b vdd vss rppd w=0.5u l=40u
 XMva vtune var_a vtune vss sg13_lv_nmos w=7.5u l=0.5u ng=3 rfmode=1 ; about 100 MHz/V over 0.35 to 0.85 V
 XMvb vtune var_b vtune vss sg13_lv_nmos w=7.5u l=0.5u ng=3 rfmode=1
 
@@ -36,9 +44,6 @@ Xtrack2 tank_a tank_b track2 vdd vss vco_slice wcap=1.55u lcap=1.55u units=1 wdr
 Xtrack1 tank_a tank_b track1 vdd vss vco_slice wcap=1.55u lcap=1.55u units=1 wdrv=0.5u
 Xtrack0 tank_a tank_b track0 vdd vss vco_slice wcap=1.55u lcap=1.55u units=1 wdrv=0.5u
 
-* wire loads
-Cwa tank_a vss 8f ; wire, est. 80 um to buffer and detector
-Cwb tank_b vss 8f
 .ends vco_core
 
 * switched MIM pair with its driver; bit k scales width by 2^k

@@ -1,7 +1,8 @@
 * clock path development bench: vcobuf, div2, divtspc and outbuf in a chain
 .include corner.spice
 .include cells.spice
-.option method=trap
+* 1 Gohm shunts hold the TSPC stages' floating nodes, without which the ss_m40C_1v14 operating point fails
+.option method=trap rshunt=1e9
 .param amp=0.30 fin=6.4e9
 
 * supplies, one a cell

@@ -12,7 +12,8 @@ xbuf ref_in ref_clk clk_logic vdd 0 refbuf
 cload ref_clk 0 40f
 clogic clk_logic 0 20f
 
-.option method=trap
+* 1 Gohm shunts hold the TSPC stage's floating nodes, without which the ss_m40C_1v14 operating point fails
+.option method=trap rshunt=1e9
 .tran 2p 120n
 
 .meas tran isup avg i(vdd) from=80n to=120n

@@ -12,4 +12,10 @@ shopt -s nullglob; { echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell
 cp "$deck" "$run/deck.sp"
 cd "$run"
 ngspice -b deck.sp > deck.log 2>&1 || { tail -n 20 deck.log; exit 1; }
+
+# ngspice exits 0 when an analysis inside .control fails
+if grep -qiE '^(error|fatal)|timestep too small|simulation interrupted' deck.log; then
+  grep -iE '^(error|fatal)|timestep too small|simulation interrupted' deck.log | head -n 5
+  exit 1
+fi
 grep -v '^$' deck.log | tail -n 40

@@ -23,8 +23,9 @@ rtank tank_src tank_b 100
 
 xpd tank_b ref_clk pd_en ibias cp_out vddpd 0 sspd
 
-* 1 Tohm shunts let the ff_m40C_1v26 transient find its operating point
-.option method=trap rshunt=1e12
+* 1 Gohm shunts let the ff_m40C_1v26 transient find its operating point. With 1 Tohm it failed there
+* once the mirrors were lengthened. The shunts take under 1 nA from a node, which the Kpd chord cancels.
+.option method=trap rshunt=1e9
 .tran 3p 80n
 
 .control
@@ -65,7 +66,20 @@ foreach target -180 -90 -20 -10 0 10 20 90
   meas tran icp avg i(vcp) from=60n to=80n
   let icp_ua = 1e6*icp
   echo "point $target $&phase $&icp_ua"
+  if $target = -10
+    set early_phase = "$&phase"
+    set early_ua = "$&icp_ua"
+  end
+  if $target = 10
+    set late_phase = "$&phase"
+    set late_ua = "$&icp_ua"
+  end
 end
+
+* Kpd as the chord from -10 to 10 degrees, positive for a working detector. Each run has its own plot,
+* so the two points are carried over in variables.
+let kpd_ua_per_rad = ($early_ua - $late_ua)/(($late_phase - $early_phase)*pi/180)
+print kpd_ua_per_rad
 
 * balanced offset and edge charge with the tank at its DC level
 alterparam atank = 0

@@ -1,8 +1,8 @@
 # Embrix
 
-Embrix is a 6.4 GHz integer-N sub-sampling PLL on IHP SG13G2, the transmit clock of a 12.8 Gb/s serial link. It runs from one 1.2 V supply (1.14 to 1.26 V) over a junction range of -40 to 125 °C and multiplies a 200 MHz reference by 32. The oscillator is a current-reuse LC VCO: a stacked PMOS and NMOS with AC-coupled gates replace the cross-coupled pair, with source resistors Rs1 and Rs2 (the specification asks for gm1·Rs1 equal to gm2·Rs2, which the present core does not meet yet). In lock the phase detector samples the tank directly through a source follower, so no divider sits in the phase path. A frequency helper with an acquisition zone of ±0.39 ns at tt (±0.26 to ±0.46 ns over the corners, model bench fit) pulls the loop onto the right harmonic and is switched off in lock, while its wider zone of ±0.77 ns at tt (±0.51 to ±0.88 ns) keeps watching for loss of lock.
+Embrix is a 6.4 GHz integer-N sub-sampling PLL on IHP SG13G2, the transmit clock of a 12.8 Gb/s serial link. It runs from one 1.2 V supply (1.14 to 1.26 V) over a junction range of -40 to 125 °C and multiplies a 200 MHz reference by 32. The oscillator is a current-reuse LC VCO: a stacked PMOS and NMOS with AC-coupled gates replace the cross-coupled pair, with source resistors Rs1 and Rs2 sized so that gm1·Rs1 equals gm2·Rs2 (0.181 and 0.179 at tt). In lock the phase detector samples the tank directly through a source follower, so no divider sits in the phase path. A frequency helper with an acquisition zone of ±0.39 ns at tt (±0.26 to ±0.46 ns over the corners, model bench fit) pulls the loop onto the right harmonic and is switched off in lock, while its wider zone of ±0.77 ns at tt (±0.51 to ±0.88 ns) keeps watching for loss of lock.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and kit standard cells), one file a cell under `spice/`. The logic is synthesisable SystemVerilog under `rtl/`: it finds the VCO band by counting div128 against the reference, loads presets, closes the loop helper first, declares and watches lock, and tracks temperature drift with a four-unit tracking bank. The real-number SystemVerilog model under `model/` is fitted to block runs at every corner and runs around that same RTL. The phase-noise budget, the detector bench, the VCO layout and the logic flow are not built yet; `signoff/pending` lists them.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and kit standard cells), one file a cell under `spice/`. The logic is synthesisable SystemVerilog under `rtl/`: it finds the VCO band by counting div128 against the reference, loads presets, closes the loop helper first, declares and watches lock, and tracks temperature drift with a four-unit tracking bank. The real-number SystemVerilog model under `model/` is fitted to block runs at every corner and runs around that same RTL. The VCO core and its banks are drawn by a klayout.db script under `layout/`, checked and extracted, and every bench simulates the extracted core. The phase-noise budget, the logic flow and the datasheet are not built yet; `signoff/pending` lists them.
 
 ## Block diagram
 
@@ -148,6 +148,8 @@ The project needs these tools, all present on the machine kind it is developed o
 | Icarus Verilog 13 | the reset test and the logic in ngspice |
 | Python 3.11, numpy, pytest | benches, measurement code and its tests |
 | GNU make | entry points |
+| Magic, Netgen, KLayout | extraction, LVS and DRC of the drawn core, through `signoff` |
+| a Python with klayout.db (`$PYTHON_EXE`) | the layout script and its picture |
 
 Two commands set up a working copy:
 
@@ -156,7 +158,7 @@ python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
 export PATH=$PWD/build/venv/bin:$PATH
 ```
 
-`make` runs the loop bench at the typical corner and prints its figures. `make vco`, `make model` and `make logic` do the same for the other benches, `make corners` runs the corner benches at the slow and fast corners, `make crossings` runs the vco bench at ss, -40 °C, 1.14 V and ff, 125 °C, 1.26 V, and `make dev DECK=fll CORNER=tt` runs one development deck. `make loop-full` runs the whole transistor deck from a preset with the logic through d_cosim at the three corners, outside CI. `make test` is what CI runs: the pytest suite, then `signoff run signoff/embrix.toml` whole. `.ci/run` installs what it uses, calls `make test` and prints its wall time.
+`make` runs the loop bench at the typical corner and prints its figures. `make vco`, `make model`, `make pd` and `make logic` do the same for the other benches, and `make corners` runs the corner benches at the slow and fast corners. `make layout` draws the VCO core into `build/layout/vco_core.gds`, and `make extract` has Magic extract it (through `signoff extract`) and merges the parallel pieces of that netlist into `build/layout/vco_core.spice`, which the benches simulate. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a preset with the logic through d_cosim at the three corners, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI. `make test` is what CI runs: the pytest suite, the layout and its extraction, then `signoff run` whole on `signoff/vco_core.toml` and on `signoff/embrix.toml`. `.ci/run` installs what it uses, calls `make test` and prints its wall time.
 
 Only SIGNOFF PASS is signed off. While any row of the specification stands on `signoff/pending`, the run ends SIGNOFF OPEN, which CI accepts; SIGNOFF FAIL or ERROR stops it.
 
@@ -167,9 +169,10 @@ Only SIGNOFF PASS is signed off. While any row of the specification stands on `s
 | `spice/` | one leaf cell a file, and `embrix_pll.sp`, which connects them |
 | `rtl/` | the logic, one module a file, top `embrix_logic` |
 | `model/` | the real-number model, one module a block, top `embrix_model` |
-| `bench/` | the command benches: `vco.py`, `model.py` (also the loop bench with `--loop`), `loop.py`, `fit.py`, `logic.py` |
-| `pllmeas/` | measurement code: raw files, crossings, phase, lock time, bands, power, loop response |
+| `bench/` | the command benches: `vco.py`, `core.py`, `pd.py`, `model.py` (also the loop bench with `--loop`), `loop.py`, `fit.py`, `logic.py` |
+| `pllmeas/` | measurement code: raw files, crossings, phase, lock time, bands, power, loop response, reference spur |
 | `tests/` | pytest suite; `tests/cases/` holds its inputs and `tests/faults/` the planted faults |
 | `tb/` | development decks, the model and logic testbenches, the reset test and the behavioural oscillator of the settling run |
-| `signoff/` | configuration, the copied limits and the pending list |
+| `layout/` | the layout script of the VCO core, the merge of its extracted netlist and the script of its picture |
+| `signoff/` | both configurations, the copied limits and the pending list |
 | `doc/` | design review table, the record of design failures and the plots |
