@@ -816,7 +816,10 @@ def settling_run(env, params_path, full=False):
             return held_check
         now = raw.vector(data, "time")[-1]
         if now < first_check:
-            held = float(np.interp(timing["close"] + T_REF, raw.vector(data, "time"), raw.vector(data, "v(xpll.vtune)")))
+            # The whole deck's divider starts at any phase, so its helper may pump in the first period after the
+            # close, and the held voltage is read just before it.
+            at = timing["close"] - 1e-9 if full else timing["close"] + T_REF
+            held = float(np.interp(at, raw.vector(data, "time"), raw.vector(data, "v(xpll.vtune)")))
             if abs(held - p["vtune"]) > HELD_TOL_V:
                 raise ngspice.BenchError(f"{'whole-deck' if full else 'settling'} run: vtune is {held:.4f} V after the "
                                          f"warm start against the preset {p['vtune']:.4f} V, so the filter did not keep "

@@ -19,7 +19,7 @@ Odd codes short of an LSB
    Band_overlap came out at 26 % because every even-to-odd step was about 14 MHz and every odd-to-even step about 30 MHz. The LSB slice carried relatively more switch junction (one finger has two outer diffusions), more plate-resistor edge capacitance and more MIM edge capacitance than the larger bits, so its on-to-off change was 20 % short. Each bit is now built from whole unit switches (``m`` on the transistor and the pull resistors) and its plate width is corrected for the kit's 40 aF/um MIM edge term. The measured slice weights are 2.92, 5.83 and 93.3 fF for bits 0, 1 and 5.
 
 Tank amplitudes unequal
-   tank_a swung 1.23 to 1.33 times tank_b over the three corners (short runs of the first core with the vco bench's loads). tank_b carried the PMOS gate through its 600 fF coupling cap and the detector's follower, so its single-ended load was the larger one, and gm1·Rs1 was 0.181 against gm2·Rs2 0.144 at tt. Setting Rs2 for equal products alone moved the ratio by less than 0.01. The loads were evened instead: a dummy of the follower input on tank_a (same coupling cap, bias resistor and device, source at vdd), Ccp cut to 450 fF and Ccn raised to 360 fF, which also moves drive from the PMOS to the NMOS side, and a balance MIM on tank_a. Rs2 went to 8.2 ohm for equal products (0.181 and 0.179 at tt).
+   tank_a swung 1.23 to 1.33 times tank_b over the three corners (short runs of the first core with the vco bench's loads). tank_b carried the PMOS gate through its 600 fF coupling cap and the detector's follower, so its single-ended load was the larger one, and gm1·Rs1 was 0.181 against gm2·Rs2 0.144 at tt. Setting Rs2 for equal products alone moved the ratio by less than 0.01. The loads were evened instead: a dummy of the follower input on tank_a (same coupling cap, bias resistor and device, source at vdd), Ccp cut to 450 fF and Ccn raised to 360 fF, which also moves drive from the PMOS to the NMOS side, and a balance MIM on tank_a. Rs2 went to 8.2 ohm for equal products (0.181 and 0.179 at tt, and 0.192 and 0.186 once the varactor bias below drew its current through vbn).
 
 Drawn core heavier than its wire estimate
    With Cfix cut for the schematic's 20 fF a node of tank-bus estimate, the schematic's top edge at ss_125C_1v14 was 6.887 GHz, but the first extracted core reached only 6.560 GHz at the same Cfix. The drawn buses run about 225 um beside a 180 um bank instead of 100 um, and the plate wiring of 67 unit strips adds to it. Cfix was cut again, from 7.1 to 6.3 um wide, on the extracted core's figures, and the balance MIM cut from 8 to 6.6 um, because extraction had also made tank_a the heavier node.
@@ -130,6 +130,15 @@ Sspd and lpf development decks at ff
 Lpf development deck
    The lock-phase search first measured the reference edge at 34 ns, before the refbuf input coupling had settled, and landed 22 degrees off. The reference run now runs as long as the measured run.
 
+
+Sspd mirrors at 2/1 um
+   Enlarged to 2/1 um for matching, the detector's NMOS mirrors no longer settled within the 2.5 ns pump window at ss and Kpd fell 5.1 %, which the bandwidth row's low end could not spare. They are 1.5/0.75 um, which keeps Kpd within 1.1 % at every corner.
+
+Pd bench, detector runs from the operating point
+   The follower's mean (5 kohm, 2 pF) takes about 40 ns to settle from an operating point where the tank does not swing, so a cold detector run read a biased net charge and the search overshot. A sine that starts mid-swing also stepped the follower's input coupling by about 0.14 V. Every run now starts from the state in which the last one ended, with both follower-mean nodes moved onto the follower's own mean, and the tank sine starts at its mean.
+
+Pd bench, ripple read off lock
+   The ripple on vtune changes by several mV for 20 fC of net charge a period, so a run slightly off lock misread it, and at ff the nominal slope guess put zero charge 2.9 ps outside the runs. The offset and the ripple are now read at zero net charge on the line through the last two runs, which are aimed with their own measured slope.
 
 Frequency helper and window comparator
 --------------------------------------

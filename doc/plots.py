@@ -29,7 +29,7 @@ def tuning():
     axis.axhspan(6.24, 6.56, color="grey", alpha=0.2, label="6.24 to 6.56 GHz")
     axis.set_xlabel("code[5:0]")
     axis.set_ylabel("frequency, GHz")
-    axis.set_title("Bands over vtune 0.35 to 0.85 V (vco bench, schematic)", fontsize=9)
+    axis.set_title("Bands over vtune 0.35 to 0.85 V (vco bench, extracted core)", fontsize=9)
     axis.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(OUT / "tuning.png")
@@ -52,7 +52,7 @@ def lock(corner="tt"):
     axis.axhspan(-5, 5, color="grey", alpha=0.2, label="within 5 degrees")
     axis.set_xlabel("time, ns")
     axis.set_ylabel("sampled phase error, degrees")
-    finish(fig, axis, f"Warm preset lock with the logic (loop bench settling run, {corner}, schematic)",
+    finish(fig, axis, f"Warm preset lock with the logic (settling run, {corner}, VCO fitted to the extracted core)",
            f"lock_{corner}.png")
 
 
@@ -66,7 +66,7 @@ def step(corner="tt"):
     axis.plot(model - model[0], ".-", markersize=3, label="model")
     axis.set_xlabel("reference cycle")
     axis.set_ylabel("sampled phase, degrees")
-    finish(fig, axis, f"Reference step of an eighth of a VCO period (loop bench, {corner}, schematic)",
+    finish(fig, axis, f"Reference step of an eighth of a VCO period (loop bench, {corner}, extracted core)",
            f"step_{corner}.png")
 
 

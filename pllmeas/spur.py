@@ -2,21 +2,11 @@ import math
 
 import numpy as np
 
-from pllmeas.measure import MeasureError
+from pllmeas.measure import MeasureError, _number
 
 # A record must hold at least this many points in every period of the frequency it is read at, or the
 # straight lines between its points no longer describe the waveform.
 POINTS_PER_PERIOD = 8
-
-
-def _number(x, what, where):
-    try:
-        value = float(x)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{where}: {what} must be a number, got {x!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: {what} is {value}")
-    return value
 
 
 def _record(t, v, where):

@@ -3,16 +3,16 @@
 
 * current-reuse pair
 XRs1 vdd src_p vss rppd w=50u l=1u ; 6.6 ohm
-XMp tank_a gate_p src_p vdd sg13_lv_pmos w=150u l=0.13u ng=30 ; gm1 27 mS at 4.3 mA (operating point, tt)
+XMp tank_a gate_p src_p vdd sg13_lv_pmos w=150u l=0.13u ng=30 ; gm1 29 mS at 4.7 mA (operating point, tt)
 XCcp tank_b gate_p cap_cmim w=17.3u l=17.3u ; 450 fF, trimmed from 600 fF to even the tank loads
 XRbp gate_p tank_a vss rppd w=0.5u l=19u ; 10 kohm, PMOS diode in DC only
-XRs2 src_n vss vss rppd w=40u l=1u ; 8.2 ohm, gm2*Rs2 0.179 against gm1*Rs1 0.181 at tt
-XMn tank_b gate_n src_n vss sg13_lv_nmos w=40u l=0.13u ng=10 ; gm2 22 mS, current set by the vbn replica
+XRs2 src_n vss vss rppd w=40u l=1u ; 8.2 ohm, gm2*Rs2 0.186 against gm1*Rs1 0.192 at tt
+XMn tank_b gate_n src_n vss sg13_lv_nmos w=40u l=0.13u ng=10 ; gm2 23 mS, current set by the vbn replica
 XCcn tank_a gate_n cap_cmim w=15.5u l=15.5u ; 360 fF, raised from 180 fF to even the tank loads
 XRbn gate_n vbn vss rppd w=0.5u l=19u ; 10 kohm from the replica bias
 
 * fixed tank capacitance
-XCfix tank_a tank_b cap_cmim w=6.3u l=20u ; 6.4 GHz falls near code 30 at tt on the drawn core
+XCfix tank_a tank_b cap_cmim w=6.3u l=20u ; 6.4 GHz falls at code 29 at tt on the drawn core
 
 * load balance on tank_a
 XCd tank_a gate_d cap_cmim w=8.2u l=8.2u ; dummy of the detector's follower input

@@ -1,6 +1,6 @@
 # Embrix
 
-Embrix is a 6.4 GHz integer-N sub-sampling PLL on IHP SG13G2, the transmit clock of a 12.8 Gb/s serial link. It runs from one 1.2 V supply (1.14 to 1.26 V) over a junction range of -40 to 125 °C and multiplies a 200 MHz reference by 32. The oscillator is a current-reuse LC VCO: a stacked PMOS and NMOS with AC-coupled gates replace the cross-coupled pair, with source resistors Rs1 and Rs2 sized so that gm1·Rs1 equals gm2·Rs2 (0.181 and 0.179 at tt). In lock the phase detector samples the tank directly through a source follower, so no divider sits in the phase path. A frequency helper with an acquisition zone of ±0.39 ns at tt (±0.26 to ±0.46 ns over the corners, model bench fit) pulls the loop onto the right harmonic and is switched off in lock, while its wider zone of ±0.77 ns at tt (±0.51 to ±0.88 ns) keeps watching for loss of lock.
+Embrix is a 6.4 GHz integer-N sub-sampling PLL on IHP SG13G2, the transmit clock of a 12.8 Gb/s serial link. It runs from one 1.2 V supply (1.14 to 1.26 V) over a junction range of -40 to 125 °C and multiplies a 200 MHz reference by 32. The oscillator is a current-reuse LC VCO: a stacked PMOS and NMOS with AC-coupled gates replace the cross-coupled pair, with source resistors Rs1 and Rs2 sized so that gm1·Rs1 equals gm2·Rs2 within 5 % (0.192 and 0.186 at tt, vco bench on the extracted core). In lock the phase detector samples the tank directly through a source follower, so no divider sits in the phase path. A frequency helper with an acquisition zone of ±0.39 ns at tt (±0.26 to ±0.46 ns over the corners, model bench fit) pulls the loop onto the right harmonic and is switched off in lock, while its wider zone of ±0.77 ns at tt (±0.51 to ±0.88 ns) keeps watching for loss of lock.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and kit standard cells), one file a cell under `spice/`. The logic is synthesisable SystemVerilog under `rtl/`: it finds the VCO band by counting div128 against the reference, loads presets, closes the loop helper first, declares and watches lock, and tracks temperature drift with a four-unit tracking bank. The real-number SystemVerilog model under `model/` is fitted to block runs at every corner and runs around that same RTL. The VCO core and its banks are drawn by a klayout.db script under `layout/`, checked and extracted, and every bench simulates the extracted core. The phase-noise budget, the logic flow and the datasheet are not built yet; `signoff/pending` lists them.
 
@@ -47,37 +47,46 @@ A search that reaches code 0 or 63 with its error still pointing outward, or a w
 
 ## Results
 
-Every figure below comes from the schematic (no layout is extracted yet), from the clean-clone CI run unless the text names another run. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (ss, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (ff, -40 °C, 1.26 V, bcs). "Model" figures come from the real-number model fitted to the schematic's block runs at that corner.
+Every figure below comes from the clean-clone CI run of this revision (`.ci/run`, which runs `signoff run` whole on both configurations) unless the text names another run. The VCO core is the extracted layout in every bench (Magic's capacitance-only extraction, parallel pieces merged), and every other block is its schematic. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (ss, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (ff, -40 °C, 1.26 V, bcs). "Model" figures come from the real-number model fitted to the block runs at that corner.
 
 | Row | Limit | Run | tt | ss_125C_1v14 | ff_m40C_1v26 |
 |---|---|---|---|---|---|
-| band_low, fmin (GHz) | at most 6.24 | vco bench | 5.780 | 5.579 | 5.988 |
-| band_high, fmax (GHz) | at least 6.56 | vco bench | 6.840 | 6.669 | 7.002 |
-| band_overlap (%) | at least 30 | vco bench | 125.2 | 131.2 | 107.2 |
-| bandwidth (MHz) | 8 to 16 | model bench | 12.93 | 8.54 | 15.21 |
-| peaking (dB) | at most 1.5 | model bench | 0.88 | 0.99 | 0.99 |
-| lock_preset (us) | at most 2 | model bench | 1.72 | 1.83 | 1.71 |
-| lock_cold (us) | at most 40 | model bench | 18.38 | 28.41 | 10.02 |
+| band_low, fmin (GHz) | at most 6.24 | vco bench, extracted core | 5.928 | 5.734 | 6.126 |
+| band_high, fmax (GHz) | at least 6.56 | vco bench, extracted core | 6.919 | 6.758 | 7.059 |
+| band_overlap (%) | at least 30 | vco bench, extracted core | 154.1 | 137.5 | 166.3 |
+| core_band_high (GHz) | at least 6.56 | core bench, vco_core configuration | 6.919 | 6.758 | 7.059 |
+| ref_spur (dBc) | at most -40 | pd bench, extracted core | -66.55 | -63.84 | -66.63 |
+| ref_spur_mismatch, worst of 10 samples (dBc) | at most -40 | pd bench, tt | -65.10 | | |
+| bandwidth (MHz) | 8 to 16 | model bench | 12.49 | 8.54 | 15.33 |
+| peaking (dB) | at most 1.5 | model bench | 0.90 | 0.99 | 0.94 |
+| lock_preset (us) | at most 2 | model bench | 1.79 | **2.37, not met** | 1.80 |
+| lock_cold (us) | at most 40 | model bench | 23.00 | 19.27 | 23.64 |
 | ramp_slips | 0 | model bench | 0 | 0 | 0 |
 | ramp_lock_drops | 0 | model bench | 0 | 0 | 0 |
-| lock_acquire (ns) | at most 300 | loop bench, settling run | 119.8 | 134.7 | 164.8 |
-| start_error_deg, first detector sample from the final phase | 30 to 90 (bench) | loop bench, settling run | 53.7 | 52.9 | 56.2 |
-| final phase drift over 20 cycles (degrees) | under 1 (bench) | loop bench, settling run | 0.50 | 0.89 | 0.32 |
-| lock_frequency (ppm) | at most 20 | loop bench, settling run | 1.31 | 2.14 | 2.46 |
+| lock_acquire (ns) | at most 300 | loop bench, settling run | 114.8 | 124.7 | 144.8 |
+| start_error_deg, first detector sample from the final phase | 30 to 90 (bench) | loop bench, settling run | 55.2 | 54.7 | 56.6 |
+| final phase drift over 20 cycles (degrees) | under 1 (bench) | loop bench, settling run | 0.23 | 0.46 | 0.16 |
+| lock_frequency (ppm) | at most 20 | loop bench, settling run | 1.89 | 2.22 | 1.70 |
 | STATUS.locked at the end | 1 (bench) | loop bench, settling run | 1 | 1 | 1 |
 | VCO cycles a reference cycle, least and most | 32 (bench) | loop bench, transistor run | 32, 32 | 32, 32 | 32, 32 |
 | sign of the correction | +1 (bench) | loop bench, transistor run | +1 | +1 | +1 |
-| power (mW) | at most 35, tt only | loop bench, transistor run | 19.77 | 15.92 | 27.07 |
-| model_agreement, step error (%) | at most 20 | loop bench, model against transistor run | 8.10 | 9.80 | 12.78 |
-| loop bench CPU (minutes) | 35 budget | loop bench | 41.1 | 39.1 | 37.9 |
-| model bench CPU (minutes) | 15 budget | model bench | 31.5 | 25.5 | 24.7 |
-| vco bench CPU (minutes) | 15 budget | vco bench | 16.9 | 16.6 | 17.8 |
+| power (mW) | at most 35, tt only | loop bench, transistor run | 19.77 | 15.91 | 26.87 |
+| model_agreement, step error (%) | at most 20 | loop bench, model against transistor run | 14.44 | 15.72 | 7.99 |
 | logic_failures | 0 | logic bench | 0 | | |
 | logic_cases | at least 8 | logic bench | 14 | | |
 | logic_reset, unknown bits after reset | 0 | logic bench, Icarus reset test | 0 | | |
-| ref_spur, jitter, flow rows | | not built | pending | pending | pending |
+| phase_offset, mean less and plus 3 sigma (ps, stretch) | -1 to 1 | pd bench, 10 samples at tt | -4.25 to 2.17, not met | | |
+| core_area, vco_area (um2, reported) | | vco_core configuration, drawn core | 31339 | | |
+| jitter, flow rows | | not built | pending | pending | pending |
 
-The model, loop and logic figures above are from the latest clean-clone CI run (`.ci/run`, which runs `signoff run signoff/embrix.toml` whole), on the schematic. In that run the vco bench ran past its 25-minute time-out, so the vco rows come from the CI run before it, which ran the same VCO netlists and vco bench. That earlier run ended SIGNOFF OPEN: 18 of the 27 rows were met at every corner they bind. The other 9 (ref_spur, ref_spur_mismatch, jitter and the six flow rows) stand on `signoff/pending` because their benches are not built. CPU times are those of the same runs, with the benches sharing eight cores. The logic bench runs no corner, so its figures stand in the tt column.
+The run took 107 minutes of CI wall time, with the whole-deck runs and the crossings below sharing the machine. `signoff/embrix.toml` ended SIGNOFF OPEN: 19 of the 27 rows were met at every corner they bind. lock_preset misses at ss_125C_1v14 and stands on the pending list with jitter and the six flow rows, whose parts are not built. All three planted faults of that configuration were caught: filter_cap_half by peaking (1.82 dB at ss), search_edge_63 by logic_failures, and bank_msb_half, the MSB slice with half its units in both the schematic and the layout script, by band_overlap (-79 % at ss). `signoff/vco_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, core_band_high met at every corner, and bank_unit_missing, a bank unit left out of the layout script, caught by LVS. signoff's own table calls every row of the models configuration "met on the schematic", although each bench's netlist holds the merged extracted core. The logic bench runs no corner, so its figures stand in the tt column.
+
+| CPU minutes a corner, CI run (benches sharing eight cores) | budget | tt | ss_125C_1v14 | ff_m40C_1v26 |
+|---|---|---|---|---|
+| vco bench | 15 | 19.1 | 19.7 | 19.6 |
+| pd bench (mismatch samples 2.6 to 3.4) | 2 | 2.7 | 2.9 | 2.9 |
+| model bench (fits at three temperatures) | 15 | 23.5 (18.2) | 18.0 (13.0) | 17.4 (11.8) |
+| loop bench | 35 | 32.8 | 30.8 | 34.4 |
 
 The loop bench makes the specification's two runs in place of one whole transistor run. The settling run has the oscillator and dividers behavioural, fitted to the block runs at the corner (`tb/behavioural.sp`), every other block on transistors, and the RTL in ngspice through d_cosim and Icarus with bridges of 50 ps edges. The host writes PRESET and CTRL (start, use_preset, warm) through the register bus, and the loop starts warm from the fitted code and vtune. The bench prints how far the first detector sample lies from the final phase (start_error_deg) and stops with an error unless that is 30 to 90 degrees. The run goes on until STATUS.locked is set and the sampled phase has drifted under 1 degree over 20 reference cycles, which gives the final value. acquire_ns counts from the warm start (fll_en rising) to the edge after which the phase stays within 5 degrees of that value. freq_error_ppm is the worse of clk_out_p and clk_out_n over the final stretch, measured only once both cross 20 % and 80 % of vdd in every cycle. The transistor run is the whole deck started in lock at the fitted code, vtune and lock phase, with the logic's lock-state levels on its controls: ten reference cycles, in which every reference cycle must hold 32 VCO cycles, then a reference step of one eighth of a VCO period and 25 more cycles. correction_sign is +1 when the detector's charge after the step lowers vtune, which brings the delayed phase back. power_mw is the supply power of every block over the locked cycles. step_error_pct is the largest difference between the model, started in the same state with the same step, and the transistor run, as a share of the step. Every fit, the preset and the model of the loop bench use its own 6 ps step, which reads the oscillator about 23 MHz (0.36 %) low against 3 ps.
 
@@ -85,55 +94,114 @@ The loop bench makes the specification's two runs in place of one whole transist
 
 ![reference step](doc/img/step_tt.png)
 
-The model bench fits every block at -40 °C, the corner's temperature and 125 °C, then runs the model around the RTL. bw_mhz and peaking_db come from a 5 degree reference phase step in lock. lock_preset_us is the worst over four start phases, four divider states and both warm and precharged starts, and lock_cold_us the worst over the 32 divider start states and three start phases plus a lock point placed 50 ps outside the helper zone's edge. Both count from the write of start to the later of STATUS.locked and the phase staying within 5 degrees of its final value. The ramp runs from -40 to 125 °C in 1 ms and back, with tracking on, from the two outermost lock points, and slips are counted from the model's phase. The helper delivers no charge after lock at any corner because it is off, but in 25 to 146 of the 160 cold starts the loop settles on a lock point just outside the acquisition zone once the helper is off (outside_zone_locks). That lock is sound, since loss of lock is judged on the ±0.8 ns zone.
+The model bench fits every block at -40 °C, the corner's temperature and 125 °C, then runs the model around the RTL. bw_mhz and peaking_db come from a 5 degree reference phase step in lock. lock_preset_us is the worst over four start phases, four divider states and both warm and precharged starts, and lock_cold_us the worst over the 32 divider start states and three start phases plus a lock point placed 50 ps outside the helper zone's edge. Both count from the write of start to the later of STATUS.locked and the phase staying within 5 degrees of its final value. The ramp runs from -40 to 125 °C in 1 ms and back, with tracking on, from the two outermost lock points, and slips are counted from the model's phase. The helper delivers no charge after lock at any corner because it is off, but in 32 to 157 of the 160 cold starts the loop settles on a lock point just outside the acquisition zone once the helper is off (outside_zone_locks). That lock is sound, since loss of lock is judged on the ±0.8 ns zone.
 
-The fit logs, at each corner's own temperature (model bench in the CI run, schematic):
+The fit logs, at each corner's own temperature (model bench in the CI run, extracted core):
 
 | Fitted at the lock point | tt | ss_125C_1v14 | ff_m40C_1v26 |
 |---|---|---|---|
-| code found for 6.4 GHz | 21 | 11 | 32 |
-| vtune at lock (V) | 0.698 | 0.697 | 0.622 |
-| Kvco (MHz/V) | 124.2 | 147.2 | 98.7 |
-| LSB of the 6-bit bank (MHz) | 18.1 | 20.5 | 14.7 |
-| tracking unit (MHz) | 4.12 | 4.72 | 3.54 |
-| Kpd (uA/rad, charge a reference period over 5 ns) | 32.3 | 17.0 | 52.1 |
-| detector lock phase (degrees of the VCO cycle) | 350.7 | 328.9 | 359.9 |
+| code found for 6.4 GHz | 28 | 17 | 40 |
+| vtune at lock (V) | 0.634 | 0.645 | 0.593 |
+| Kvco (MHz/V) | 134.0 | 156.3 | 110.1 |
+| LSB of the 6-bit bank (MHz) | 13.5 | 16.9 | 11.9 |
+| tracking unit (MHz) | 3.46 | 3.93 | 2.98 |
+| Kpd (uA/rad, charge a reference period over 5 ns) | 29.5 | 16.0 | 47.3 |
+| detector lock phase (degrees of the VCO cycle) | 356.5 | 340.2 | 3.0 |
 | helper zone (ns) | -0.39 to 0.39 | -0.46 to 0.46 | -0.26 to 0.26 |
 | far zone (ns) | -0.78 to 0.77 | -0.88 to 0.87 | -0.54 to 0.51 |
 | least helper charge a period in the zone (fC) | 829 | 1042 | 1154 |
-| detector's in-loop peak charge a period (fC) | 195 | 128 | 306 |
+| detector's in-loop peak charge a period (fC) | 170 | 103 | 275 |
 | filter R (kohm), C1 (pF), C2 (pF) | 2.21, 62.2, 1.43 | 2.47, 68.4, 1.54 | 1.97, 56.0, 1.32 |
-| drift at a fixed code and vtune (MHz/°C, -40 to 125 °C) | 0.083 | 0.073 | 0.127 |
+| drift at a fixed code and vtune (MHz/°C, -40 to 125 °C) | 0.143 | 0.174 | 0.141 |
 
-At tt the drift is 0.26 MHz/°C from -40 to 27 °C and -0.02 MHz/°C from 27 to 125 °C, because the bias start-up noted below stays partly on in the cold. The least helper charge exceeds the detector's peak by 4 to 8 times, so the detector can no longer hold div32 outside the zone against the helper. The logic's CLOSE_WAIT of 16 reference cycles (pd_en after fll_active has been low that long) was run at 8, 16 and 24 on the tt model's 160 cold starts (the model bench built with `--close-wait`, outside CI), and every run locked at each setting. The model bench takes 25 to 32 CPU-minutes a corner in the CI run, of which the fits at three temperatures take 16 to 22; that is over its 15-minute budget and stands on the pending list as `model_cpu_budget`.
+At tt the drift is 0.45 MHz/°C from -40 to 27 °C and -0.04 MHz/°C from 27 to 125 °C, because the bias start-up noted below stays partly on in the cold. The least helper charge exceeds the detector's peak by 4 to 10 times, so the detector can no longer hold div32 outside the zone against the helper. The logic's CLOSE_WAIT of 16 reference cycles (pd_en after fll_active has been low that long) was run at 8, 16 and 24 on the tt model's 160 cold starts of the schematic core (the model bench built with `--close-wait`, outside CI), and every run locked at each setting; it has not been repeated on the extracted core.
+
+lock_preset misses its 2 us at ss_125C_1v14 by 0.37 us and stands on the pending list. In the worst start the divider sits 4.4 ns from the reference when the loop closes. The helper rails vtune and walks div32 in with the 27 MHz that the oscillator has above its lock point (1.0 us), the detector then slews vtune back down with its 16 uA/rad, and once the helper turns off at lock, with div32 at the edge of the zone, the phase settles again for 0.45 us. With the varactor gates at vdd the row was met (1.83 us), but then the oscillator could barely tune below vmid, and cold starts at tt and ff took up to 48 and 60 us (see the record of design failures).
 
 The logic bench runs 14 self-checking cases around the model with its own two parameter sets (`tests/cases/logic_params_*.txt`, an ss-like and an ff-like plant): cold starts, a target between two codes, a preset lock, a preset five codes off, a reference beyond either end of the band (search_fail in one search, loop never closed), div128 stopped after a good search, the VCO held 40 MHz off after lock, a tracking step and an overflow swap at code 31 to 32, the helper-first order on every Close, a 60 ps divider delay drift from the outermost lock point, five tracking steps with a loss and a relock in 0.43 us, and register read-back with the write-one-to-clear of lost. Monitors predict the logic edge by edge against each case. The count-sum route to loss of lock is not isolated by any case, because in the model a frequency error also walks div32 out to fll_far first. The Icarus reset test checks 142 output bits during and after reset.
 
-The vco bench also reports, beside its rows, the figures that cover the core's headroom:
+The vco bench also reports, beside its rows, the figures that cover the core's balance and headroom:
 
-| vco bench, schematic, 3 ps step, CI run | tt | ss_125C_1v14 | ff_m40C_1v26 |
+| vco bench, extracted core, 3 ps step, CI run | tt | ss_125C_1v14 | ff_m40C_1v26 |
 |---|---|---|---|
-| fmin_ghz, lowest band edge (row band_low, at most 6.24) | 5.780 | 5.579 | 5.988 |
-| fmax_ghz, highest band edge (row band_high, at least 6.56) | 6.840 | 6.669 | 7.002 |
-| overlap_pct, least overlap of adjacent bands (row band_overlap, at least 30) | 125.2 | 131.2 | 107.2 |
-| overlap_worst_code, lower code of that pair | 51 | 3 | 61 |
-| stack_ma, VCO stack current at code 32 | 3.42 | 3.33 | 4.65 |
-| tank_b_amp_v, tank_b amplitude at code 32 | 0.419 | 0.293 | 0.484 |
-| kvco_mhz_per_v, chord from 0.35 to 0.85 V at code 32 | 76.5 | 80.6 | 67.6 |
-| lsb_mhz, mean step between band centres | 16.2 | 16.6 | 15.5 |
-| cpu_min | 16.9 | 16.6 | 17.8 |
+| code nearest 6.4 GHz at mid-window | 29 | 18 | 42 |
+| gm1_rs1 and gm2_rs2 at the operating point | 0.192, 0.186 | 0.165, 0.144 | 0.249, 0.227 |
+| tank_a and tank_b amplitude at code 32 (V) | 0.480, 0.472 | 0.344, 0.332 | 0.574, 0.538 |
+| amp_ratio at code 32, least and most over all 128 settings | 1.016 (0.980 to 1.047) | 1.035 (0.994 to 1.069) | 1.066 (1.037 to 1.092) |
+| overlap_worst_code, lower code of the pair with the least overlap | 31 | 31 | 31 |
+| stack_ma, VCO stack current at code 32 | 3.41 | 3.27 | 4.48 |
+| kvco_mhz_per_v, chord from 0.35 to 0.85 V at code 32 | 97.3 | 96.5 | 94.7 |
+| lsb_mhz, mean step between band centres | 14.9 | 15.5 | 14.0 |
 
-These come from the earlier of the two CI runs. The bench takes 17 to 18 CPU-minutes a corner against its 15-minute budget (`vco_cpu_budget` on the pending list). The band top at ss_125C_1v14 leaves about 19 fF for layout capacitance across the tank (R10 of the design review), and gm1·Rs1 is not yet equal to gm2·Rs2 (R11); both are repaired with the VCO's layout.
+gm1·Rs1 and gm2·Rs2 are within 3.3 % of each other at tt, 14 % at ss and 9 % at ff, since the PMOS's gm rises faster than the NMOS's where the devices are fast or cold. The amplitude ratio stays within 0.98 to 1.09 at the three corners. On the schematic, before the core was drawn (vco bench with the 20 fF a node of bus estimate, the varactor gates still at vdd), the top edge at ss_125C_1v14 was 6.887 GHz, the bottom edge at ff_m40C_1v26 6.105 GHz, and 6.4 GHz fell at code 32 at tt; those runs are not repeated here.
 
 The tuning curves are in `doc/img/tuning.png`. All three plots are generated by `make plots` (`doc/plots.py`, which needs matplotlib) from the tables that the benches leave under `build/`.
 
+## VCO core and its layout
+
+The core is drawn by `layout/vco_core.py`, one klayout.db script that places the kit's PCells and wires them with straight metal. The floor plan is mirror-symmetric about the coil's axis. The pair sits on the axis with Rs1 and Rs2 above it and the bias resistors in lanes above those. The coupling caps, Cfix, the balance MIM and the varactors' coupling caps lie in one row under two TopMetal1 plates, one a side. Below them the 6-bit bank and the tracking bank are drawn one unit to a strip (67 strips), with the switch on the axis, the plate pulls running outward, the MIM plates under the two tank buses and the inverter drivers on the outer edges. Drivers alternate sides from slice to slice so that both buses see the same wiring. Every port is labelled on metal in the top cell.
+
+![VCO core layout](doc/img/vco_core_layout.png)
+
+`signoff/vco_core.toml` (kind analog) checks the drawn core alone: the kit's KLayout DRC deck, LVS by Magic and Netgen, capacitance-only extraction, and the `core` bench, which runs the extracted core with the coil model, its bias and its loads (vcobuf and sspd as schematics) at code 0 and 0.85 V and holds the top band edge to 6.56 GHz at every corner. Magic extracts every finger and every bank unit as a device of its own (371 pieces), which made the extracted core about 2.5 times slower to simulate than the schematic. `make extract` therefore has `layout/merge.py` merge pieces with the same nets and size into one instance with `m`, keeping every extracted capacitor, and both configurations simulate that netlist (`extracted` in the configuration; signoff checks that it matches the schematic). In `signoff/embrix.toml` the core carries its layout, so the vco, pd, model and loop benches all run the extracted core, and the schematic has lost its estimated wire loads.
+
+Two review findings were closed on the core before and while it was drawn. The tank loads were unequal (R11 of the design review): tank_b carried the PMOS gate through a 600 fF coupling cap and the detector's follower, and tank_a swung 1.23 to 1.33 times tank_b. tank_a now carries a dummy of the follower's input (same coupling cap, bias resistor and device, with its source at vdd so that it draws no current) and a 65 fF balance MIM, Ccp is cut to 450 fF and Ccn raised to 360 fF, and Rs2 is 8.2 ohm so that gm2·Rs2 equals gm1·Rs1. The band top at ss had no room for layout capacitance (R10): Cfix was cut first on the schematic with 20 fF a node of estimated bus wiring, and then again once the extraction showed the drawn buses and plate wiring to be heavier than that estimate. Last, the varactor gates were moved from vdd to halfway between vdd and vbn. With the gates at vdd the C-V step sat near 0.85 V and the oscillator could tune only about 11 MHz below vmid at ff, less than one LSB, so a band search that ended one code fast could not lock (see the record of design failures).
+
+## Detector bench
+
+The pd bench (`bench/pd.py`) runs the reference buffer, the detector and the filter at lock, with the helper's pump off (fll_en low, div32 driven in phase) and the window comparator on vtune. tank_b is driven by a sine of exactly 32 times the reference, through the tank's own single-ended source resistance (206 ohm, half the coil's differential parallel resistance at 6.4 GHz), at the amplitude that two short oscillator runs of the bench's own give at that corner. The same runs find the code nearest 6.4 GHz and Kvco around the lock point. Three short detector runs then find the tank phase at which the pump's net charge over a reference period is zero, and the 200 MHz ripple on vtune is read there. The spur is the narrow-band FM sideband, 20·log10(Kvco·A / (2·fref)), from the ripple's Fourier amplitude A (`pllmeas/spur.py`). offset_ps is the reference edge at the detector less the nearest rising crossing of tank_b through its mean, at zero net charge. It runs at every corner and over 10 fixed-seed mismatch samples at tt.
+
+| pd bench, extracted core, CI run | tt | ss_125C_1v14 | ff_m40C_1v26 |
+|---|---|---|---|
+| spur_dbc (row ref_spur, at most -40; stretch -45) | -66.55 | -63.84 | -66.63 |
+| offset_ps | -0.58 | -7.92 | +1.10 |
+| kvco_mhz_per_v at the lock point | 120.5 | 139.0 | 106.3 |
+| tank_amp_v | 0.470 | 0.340 | 0.533 |
+| ripple_mv at 200 MHz | 1.56 | 1.85 | 1.75 |
+| lock code, Kpd in the loop (uA/rad) | 29, 29.9 | 18, 16.8 | 42, 51.2 |
+
+Over the 10 mismatch samples at tt the spur lies between -67.3 and -65.1 dBc and the offset between -3.62 and +0.09 ps (mean -1.04 ps, sigma 1.03 ps), so the phase_offset stretch row (within ±1 ps at 3 sigma) is not met. The 400 and 600 MHz ripple terms give sidebands of -82 dBc or less. The detector's NMOS mirrors were enlarged from 1/0.5 to 1.5/0.75 um for matching (R14); at 2/1 um they no longer settled in the pump's window at ss and Kpd fell 5 %. With paired seeds the offset's 3 sigma fell only from 5.1 to 4.3 ps (schematic core), because the PMOS pair and the sampler switches carry about two thirds of it. The systematic offset at ss_125C_1v14 (-7.9 ps) is a lock phase of about -18°. The output mirror's width sets Kpd, and it was cut to 0.81 of its first value so that the bandwidth, which rose with the repaired core's larger tank swing, centres between ss and ff.
+
+## Crossings
+
+`make crossings` (`tb/crossings.py`) runs each block's shortest bench once, outside CI, at four crossings that the specification's ranges allow: ss_m40C_1v14 (slow and cold at low supply), ff_125C_1v14 (fast and hot at low supply), ss_125C_1v14_passive_bcs (slow devices with resistors and MIM at bcs) and ff_m40C_1v26_passive_wcs (fast devices with resistors and MIM at wcs). The vco and pd benches run on the extracted core, and the development decks of the other blocks on their schematics. The run of this revision (`make crossings` on the committed tree, with two runs at a time beside the CI run) gave:
+
+| Bench and figure | ss_m40C_1v14 | ff_125C_1v14 | ss_125C_1v14_passive_bcs | ff_m40C_1v26_passive_wcs |
+|---|---|---|---|---|
+| vco fmin, fmax (GHz; at most 6.24, at least 6.56) | 5.707, 6.722 | 6.162, 7.110 | 6.186, 7.140 | 5.681, 6.683 |
+| vco least overlap (%) | 155.3 | 176.9 | 191.5 | 114.8 |
+| vco amp_ratio at code 32 (over all settings) | **1.120 (1.068 to 1.162)** | 1.052 (1.022 to 1.078) | 1.065 (1.028 to 1.096) | 1.061 (1.023 to 1.093) |
+| vco gm1_rs1, gm2_rs2 | 0.217, 0.188 | 0.185, 0.155 | 0.147, 0.124 | 0.285, 0.261 |
+| vco tank_b amplitude (V) | 0.367 | 0.416 | 0.348 | 0.519 |
+| pd spur_dbc, offset_ps | -64.08, -10.73 | -63.31, -1.37 | -62.54, -8.79 | -66.81, +1.08 |
+| bias vlo, vhi (V; 0.35 and 0.85 within 20 mV) | 0.345, 0.837 | 0.345, 0.837 | 0.346, 0.840 | 0.350, 0.849 |
+| clock path, div32 and div128 counts at 0.3 V of tank drive | 32, 128 | 32, 128 | **no div128 edge** | 32, 128 |
+| clock path at 0.22 V and at 0.45 V | 32 and 32 | **31.2** and 32 | fails and 32 | 32 and 32 |
+
+All 44 runs ran once. The only failed run is the clock path at ss_125C_1v14_passive_bcs, and four figures lie outside their limits, all in the rows marked above. The refbuf, sspd, lpf, fll, wincmp, vcobuf and coil decks meet their own figures at every crossing: the filter precharges within 0.3 us, the window comparator trips within 20 mV of vlo and vhi, the reference buffer's duty lies within 45 to 55 %, and the helper's least charge outside its zone stays above 400 fC. The whole table is written to `build/crossings/summary.md`, which is generated and not committed.
+
+Two blocks miss at a crossing, and both stand on the pending list. At ss_125C_1v14 with the passives at bcs the divider chain does not count with 0.3 V of tank drive (div128 gives no edge), though it counts at 0.45 V, and the core's own tank swing there is only 0.35 V. At ss_m40C_1v14 tank_a swings 1.07 to 1.16 times tank_b, beyond the 0.9 to 1.1 that the balance aims at, because gm1·Rs1 rises to 0.217 against 0.188 when cold. At ff_125C_1v14 the chain miscounts at 0.22 V of drive, which is below the 0.42 V that the core gives there.
+
+## Whole transistor deck
+
+`make loop-full` runs the whole deck (every block on transistors, the extracted core, and the RTL through d_cosim) from a preset with a phase error, once at each corner, outside CI. It was run once on this revision at each corner, beside the CI run, and failed its own checks at all three:
+
+| Corner | Result | STATUS.locked | frequency error (ppm) | drift over the last 20 cycles (degrees) |
+|---|---|---|---|---|
+| tt | settling check failed | 1 | 6.36 | -1.05 |
+| ss_125C_1v14 | settling check failed | 0 | 89.3 | -24.0 |
+| ff_m40C_1v26 | sequence check failed: within the run fll_en rose once and pd_en never, so the detector pump was not enabled | not read | | |
+
+The run stops 0.70 us after the start, and the bench then asks for less than 1 degree of drift over the last 20 reference cycles. At tt the loop had locked (STATUS.locked 1, 6.4 ppm) and was still drifting 1.05 degrees. At ss_125C_1v14 it started 124 degrees from its final phase and had not locked at 0.70 us (89 ppm, the phase still moving 24 degrees over the last 20 cycles). The run needs to go on until the phase has settled, as the settling run does, before it can stand as a record of lock.
+
 ## Noticed and not yet fixed
 
-- The main constant-gm core's start-up stays partly on from -40 to 27 °C, so the bias branches carry 52 to 84 uA instead of 50 uA. The helper's zone shrinks to about ±0.25 ns at ff and -40 °C because of it. It is left because a fix moves vbn and every branch, and the VCO is revised next.
-- The bandwidth spans 8.5 to 15.2 MHz over the three corners, so the 8 to 16 MHz row holds with about 6 % to spare at each end. The crossings have not been run through the model.
-- In the transistor run the loop deck's VCO runs slightly fast of the fitted vtune, so the phase pulls in by about 7 degrees over the ten locked cycles at tt before the step.
-- The loop bench's decks use 1 Gohm node shunts instead of 1 Tohm, because the TSPC stages leave nodes floating at DC and the operating point failed at ff_m40C_1v26 (see the record of design failures). The loop bench still takes 38 to 41 CPU-minutes a corner in CI, over its 35-minute budget.
-- `make loop-full`, the whole deck from a preset with the logic, has not been run on this design.
+- The main constant-gm core's start-up stays partly on from -40 to 27 °C, so the bias branches carry 52 to 84 uA instead of 50 uA. The helper's zone shrinks to about ±0.26 ns at ff and -40 °C because of it, and the oscillator drifts 0.45 MHz/°C below 27 °C at tt against -0.04 above. It is left because a fix moves vbn and every branch.
+- The bandwidth spans 8.54 to 15.33 MHz over the three corners, so the 8 to 16 MHz row holds with 4 to 7 % to spare at each end. Much of the spread is the tank swing (0.34 V at ss against 0.54 V at ff). The crossings have not been run through the model.
+- The varactor bias resistors to vdd feed about 17 uA into vbn, so the stack runs 4.7 mA at rest at tt instead of the replica's 4.3 mA.
+- The extracted core holds 141 small metal pieces with no device on them (two on each bank strip and a few by the bias resistors), which signoff ties to ground through 1e15 ohm. They have not been traced in the layout script.
+- In the transistor run the loop deck's VCO runs slightly fast of the fitted vtune, so the phase pulls in by a few degrees over the ten locked cycles before the step.
+- The tank buses run about 225 um beside the 180 um bank instead of the 100 um of the floor plan's estimate, which is why Cfix had to be cut a second time. A bank drawn two units to a strip could shorten them.
 
 ## Set-up
 
