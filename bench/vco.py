@@ -43,6 +43,18 @@ def slots():
     return table
 
 
+def supplies(vdd, enable):
+    """Supplies, the bias block with its enable, and 10 kohm on the branch currents of absent blocks."""
+    return f"""Vdd vdd 0 {vdd}
+Vddvco vdd_vco 0 {vdd}
+Ven en 0 {enable}
+Xbias en ib_sspd ib_vcobuf ib_div2 ib_fll ib_outbuf ib_wincmp vbn vmid vlo vhi vdd 0 bias
+Rdiv2 ib_div2 0 10k
+Rfll ib_fll 0 10k
+Routbuf ib_outbuf 0 10k
+Rwincmp ib_wincmp 0 10k"""
+
+
 def deck(env, table, stop, step=STEP, name="vco", temp=None, quick_start=False):
     """Deck for a table of (code, vtune, start) slots, or (code, vtune, start, units) to step the tracking bank too.
 
@@ -81,14 +93,7 @@ def deck(env, table, stop, step=STEP, name="vco", temp=None, quick_start=False):
 .include {env['netlist']}
 
 * supplies and bias
-Vdd vdd 0 {vdd}
-Vddvco vdd_vco 0 {vdd}
-Ven en 0 {enable}
-Xbias en ib_sspd ib_vcobuf ib_div2 ib_fll ib_outbuf ib_wincmp vbn vmid vlo vhi vdd 0 bias
-Rdiv2 ib_div2 0 10k
-Rfll ib_fll 0 10k
-Routbuf ib_outbuf 0 10k
-Rwincmp ib_wincmp 0 10k
+{supplies(vdd, enable)}
 
 * oscillator and its loads
 Xcore tank_a tank_b vtune code5 code4 code3 code2 code1 code0 {track_nodes} vbn vdd_vco 0 vco_core
@@ -179,14 +184,7 @@ def operating_point(env):
 .include {env['header']}
 .include {env['stdcells']}
 .include {env['netlist']}
-Vdd vdd 0 {vdd}
-Vddvco vdd_vco 0 {vdd}
-Ven en 0 {vdd}
-Xbias en ib_sspd ib_vcobuf ib_div2 ib_fll ib_outbuf ib_wincmp vbn vmid vlo vhi vdd 0 bias
-Rdiv2 ib_div2 0 10k
-Rfll ib_fll 0 10k
-Routbuf ib_outbuf 0 10k
-Rwincmp ib_wincmp 0 10k
+{supplies(vdd, vdd)}
 Xcore tank_a tank_b vtune 0 0 0 0 0 0 0 0 vdd vdd vbn vdd_vco 0 vco_core
 Xcoil tank_a tank_b 0 coil
 Xbuf tank_a tank_b ib_vcobuf cml_p cml_n vdd 0 vcobuf

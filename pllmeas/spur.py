@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from pllmeas.measure import MeasureError, _number
+from pllmeas.measure import MeasureError, _number, _waveform
 
 # A record must hold at least this many points in every period of the frequency it is read at, or the
 # straight lines between its points no longer describe the waveform.
@@ -17,19 +17,7 @@ def _record(t, v, where):
         v = np.asarray(v, dtype=float)
     except (TypeError, ValueError):
         raise MeasureError(f"{where}: t and v must hold numbers") from None
-    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
-        raise MeasureError(f"{where}: t and v must be one-dimensional and of one length, got {t.shape} and {v.shape}")
-    if t.size < 2:
-        raise MeasureError(f"{where}: a record needs at least 2 points, got {t.size}")
-    for name, values in (("t", t), ("v", v)):
-        bad = np.flatnonzero(~np.isfinite(values))
-        if bad.size:
-            raise MeasureError(f"{where}: {name} holds {bad.size} NaN or infinite values, the first at index {bad[0]}")
-    steps = np.flatnonzero(np.diff(t) <= 0)
-    if steps.size:
-        i = steps[0]
-        raise MeasureError(f"{where}: time does not increase at index {i + 1} ({t[i]:.6g} s then {t[i + 1]:.6g} s)")
-    return t, v
+    return _waveform(t, v, where)
 
 
 def fourier_coefficient(t, v, frequency, periods=None):
