@@ -31,7 +31,7 @@ XMo5 ibias_outbuf gate_p vdd vdd sg13_lv_pmos w=8u l=1u
 XMo6 ibias_wincmp gate_p vdd vdd sg13_lv_pmos w=8u l=1u
 
 * VCO gate bias from a 1/40 replica of the core NMOS and its Rs2
-XMo7 vbn gate_p vdd vdd sg13_lv_pmos w=31u l=1u ; 100 uA at tt, the core runs at about 25x the replica at its lower drain voltage
+XMo7 vbn gate_p vdd vdd sg13_lv_pmos w=31u l=1u ; 100 uA at tt, plus 15 uA from the varactor bias, and the core rests at 41x that
 XMrep vbn vbn rep_src vss sg13_lv_nmos w=1u l=0.13u ; core NMOS 40 um / 40
 XRrep rep_src vss vss rppd w=1u l=1u ; Rs2 x 40
 

@@ -198,7 +198,7 @@ The run stops 0.70 us after the start, and the bench then asks for less than 1 d
 
 - The main constant-gm core's start-up stays partly on from -40 to 27 °C, so the bias branches carry 52 to 84 uA instead of 50 uA. The helper's zone shrinks to about ±0.26 ns at ff and -40 °C because of it, and the oscillator drifts 0.45 MHz/°C below 27 °C at tt against -0.04 above. It is left because a fix moves vbn and every branch.
 - The bandwidth spans 8.54 to 15.33 MHz over the three corners, so the 8 to 16 MHz row holds with 4 to 7 % to spare at each end. Much of the spread is the tank swing (0.34 V at ss against 0.54 V at ff). The crossings have not been run through the model.
-- The varactor bias resistors to vdd feed about 17 uA into vbn, so the stack runs 4.7 mA at rest at tt instead of the replica's 4.3 mA.
+- The varactor bias resistors to vdd feed 15 uA into vbn beside the 100 uA of its mirror, so the stack runs 4.7 mA at rest at tt instead of 4.2 mA.
 - The extracted core holds 141 small metal pieces with no device on them (two on each bank strip and a few by the bias resistors), which signoff ties to ground through 1e15 ohm. They have not been traced in the layout script.
 - In the transistor run the loop deck's VCO runs slightly fast of the fitted vtune, so the phase pulls in by a few degrees over the ten locked cycles before the step.
 - The tank buses run about 225 um beside the 180 um bank instead of the 100 um of the floor plan's estimate, which is why Cfix had to be cut a second time. A bank drawn two units to a strip could shorten them.
