@@ -1,17 +1,52 @@
-# Embrix: benches through signoff, development decks, measurement tests, CI entry point
+# Embrix: set-up, sign-off, benches through signoff, development decks, measurement tests
 CONFIG := signoff/embrix.toml
 CORNER ?= tt
 CORNERS := tt ss_125C_1v14 ff_m40C_1v26
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
 DECK ?= fll
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
+TOOLS := ngspice signoff iverilog vvp verilator magic netgen klayout yosys openroad
 
-.PHONY: all loop vco model logic pd pytest layout extract layout-png test corners crossings dev dev-corners loop-full plots clean
+# the benches and signoff run with the project's Python environment first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT FLOW_HOME
 
-all: loop
+.PHONY: all setup sign-off loop vco model logic pd flow pytest layout extract layout-png test corners crossings dev dev-corners loop-full plots clean
 
-loop vco model logic pd:
+# the main job: draw and extract the core, sign off both configurations, renew the plots
+all: sign-off plots
+
+# CI: the measurement tests, then the same sign-off; OPEN passes, FAIL and ERROR stop
+test: pytest sign-off
+
+sign-off: setup extract
+	@echo "pending items:"; cat signoff/pending
+	signoff run signoff/vco_core.toml
+	signoff run $(CONFIG)
+
+# set-up on a fresh machine of this kind: the machine's tools are checked, a missing python3-venv is
+# installed, and the Python packages go into build/venv
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f "$(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi" || { echo "missing kit: ihp-sg13g2 under PDK_ROOT"; exit 1; }
+	@test -d "$(FLOW_HOME)/platforms/ihp-sg13g2" || { echo "missing: ORFS with the ihp-sg13g2 platform at FLOW_HOME"; exit 1; }
+	@test -n "$(KLAYOUT_PYTHON)" && "$(KLAYOUT_PYTHON)" -c "import klayout.db" || { echo "missing: a Python with klayout.db (PYTHON_EXE)"; exit 1; }
+	dpkg -s python3-venv >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-venv; }
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+loop vco model pd: setup extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the logic's benches run no corner and need no layout
+logic flow: setup
+	signoff sim $(CONFIG) $@ --corner tt
 
 # the drawn VCO core; klayout.db comes with the machine's Python, not the venv
 layout:
@@ -20,7 +55,7 @@ layout:
 
 # Magic's extraction of the drawn core (which runs the match first), and the netlist that the benches
 # simulate, with its parallel pieces merged
-extract: layout
+extract: setup layout
 	signoff extract -D merged= --out build/signoff/extract signoff/vco_core.toml vco_core
 	python3 layout/merge.py build/extracted/vco_core.spice build/layout/vco_core.spice
 
@@ -28,39 +63,33 @@ extract: layout
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/picture.py build/layout/vco_core.gds doc/img/vco_core_layout.png
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q
 
-# CI: tests, then the whole sign-off; OPEN passes, FAIL and ERROR stop
-test: pytest extract
-	@echo "pending items:"; cat signoff/pending
-	signoff run signoff/vco_core.toml
-	signoff run $(CONFIG)
-
 # the corner benches at the slow and fast corners, outside CI
-corners:
+corners: setup extract
 	for corner in ss_125C_1v14 ff_m40C_1v26; do \
 	  for bench in vco model loop; do signoff sim $(CONFIG) $$bench --corner $$corner; done; \
 	done
 
 # every block's shortest bench once at the four crossings, outside CI
-crossings: extract
+crossings: setup extract
 	$(PYTHON) tb/crossings.py --jobs 4
 
 # one development deck at one corner: make dev DECK=fll CORNER=tt
 dev:
 	tb/sim.sh tb/$(DECK)_dev.sp $(CORNER) build/dev/$(DECK)-$(CORNER)
 
-dev-corners:
+dev-corners: setup extract
 	for corner in $(CORNERS) ss_m40C_1v14 ff_125C_1v26; do \
 	  tb/sim.sh tb/$(DECK)_dev.sp $$corner build/dev/$(DECK)-$$corner; \
 	done
 
 # the whole transistor deck from a preset with the logic through d_cosim, outside CI
-loop-full:
+loop-full: setup extract
 	for corner in $(CORNERS); do signoff sim $(CONFIG) loop_full --corner $$corner; done
 
-plots:
+plots: setup
 	$(PYTHON) doc/plots.py
 
 clean:

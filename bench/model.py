@@ -1,4 +1,5 @@
 """model bench: block fits at three temperatures, then the real-number loop model around the logic.
+At tt it also builds the phase-noise budget on the fitted loop.
 
 With --loop it is the loop bench: a fit at the corner's temperature, the settling and transistor runs,
 and the model on the transistor run's start and step.
@@ -13,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import modelsim, ngspice  # noqa: E402
-from pllmeas import response  # noqa: E402
+from pllmeas import phasenoise, response  # noqa: E402
 
 F_REF = 200e6
 N = 32
@@ -47,6 +48,12 @@ OUTSIDE_EDGE = 50e-12
 RAMP_FROM = 3e-6
 RAMP_TIME = 1e-3
 RAMP_RECORD_EVERY = 10
+
+# phase-noise budget, bound at tt only
+NOISE_CORNER = "tt"
+NOISE_SOURCES = ("vco", "detector", "refbuf", "filter", "bias")
+ALLOCATION_PS = {"vco": 0.25, "detector": 0.5, "refbuf": 0.5, "filter": 0.3, "bias": 0.3}
+LOOP_KINDS = {"detector": "input", "refbuf": "input", "filter": "vtune", "bias_pump": "input"}
 
 
 def child_cpu_minutes():
@@ -243,6 +250,67 @@ def model_figures(params_path, folder, temp, close_wait=None):
     return figures
 
 
+# the phase-noise budget
+
+def loop_source(sources, name):
+    if name not in sources:
+        raise ngspice.BenchError(f"loop_sources gave no {name} source")
+    entry = sources[name]
+    if not (isinstance(entry, (tuple, list)) and len(entry) == 2 and entry[0] == LOOP_KINDS[name]):
+        raise ngspice.BenchError(f"loop_sources gave {name} as {type(entry).__name__}, not ({LOOP_KINDS[name]!r}, S)")
+    return tuple(entry)
+
+
+def noise_budget(env, params_path, folder, bw_mhz):
+    """Jitter estimate at the fit's lock point: figures, and the budget table in the bench's folder."""
+    try:
+        from bench import loopnoise, vconoise
+        vco_sources, loop_sources = vconoise.vco_sources, loopnoise.loop_sources
+    except (ImportError, AttributeError) as error:
+        raise ngspice.BenchError(f"the budget needs bench/vconoise.py's vco_sources and bench/loopnoise.py's "
+                                 f"loop_sources: {error}") from None
+    folder = Path(folder)
+    params = modelsim.read_params(params_path)
+    code, units, vtune = int(params["code_ref"]), int(params["track_ref"]), float(params["vtune_ref"])
+    loop = phasenoise.loop_from_params(params, env["temp"])
+    loop_bw_mhz = phasenoise.bandwidth(loop) / 1e6
+    print(f"budget loop at code {code}, {units} units, {vtune:.3f} V: Kpd {loop.kpd * 1e6:.2f} uA/rad, "
+          f"Kv {loop.kv / (2 * math.pi) / 1e6:.1f} MHz/V, R {loop.r / 1e3:.3f} kohm, C1 {loop.c1 * 1e12:.2f} pF, "
+          f"C2 {loop.c2 * 1e12:.3f} pF")
+    print(f"budget loop -3 dB bandwidth {loop_bw_mhz:.2f} MHz (continuous-time), model bw_mhz {bw_mhz:.2f} MHz")
+
+    vco = vco_sources(env, folder / "vco", code, units, vtune)
+    other = loop_sources(env, folder / "loop", params)
+    missing = [name for name in ("vco", "bias") if name not in vco.get("sources", {})]
+    if missing:
+        raise ngspice.BenchError(f"vco_sources gave no {', '.join(missing)} source")
+    bias = [("vco", vco["sources"]["bias"])]
+    if "bias_pump" in other:
+        bias.append(loop_source(other, "bias_pump"))
+    sources = {"vco": [("vco", vco["sources"]["vco"])], "detector": [loop_source(other, "detector")],
+               "refbuf": [loop_source(other, "refbuf")], "filter": [loop_source(other, "filter")], "bias": bias}
+    result = phasenoise.budget(sources, loop)
+    print(f"VCO at {vco['f_osc_hz'] / 1e9:.4f} GHz: q_max {vco['q_max_c'] * 1e15:.1f} fC, "
+          f"Gamma rms {vco['gamma_rms']:.3f}, Gamma dc {vco['gamma_dc']:.4f}")
+
+    figures = {"rj_ps": result["rj_total_s"] * 1e12}
+    print("rj_ps and the per-source figures are estimates from .noise and the impulse sensitivity function (ISF), "
+          "not from a noise transient")
+    print(f"{'source':10}{'rj (ps)':>10}{'share (%)':>12}{'allocation (ps)':>18}")
+    for name in NOISE_SOURCES:
+        figures[f"rj_{name}_ps"] = result["rj_s"][name] * 1e12
+        figures[f"rj_share_{name}_pct"] = result["share"][name] * 100
+        print(f"{name:10}{result['rj_s'][name] * 1e12:10.3f}{result['share'][name] * 100:12.1f}"
+              f"{ALLOCATION_PS[name]:18.2f}")
+    figures["loop_bw_mhz"] = loop_bw_mhz
+    figures["cpu_min_noise"] = float(vco["cpu_min"]) + float(other["cpu_min"])
+
+    columns = [phasenoise.OFFSETS_HZ] + [result["output"][name] for name in NOISE_SOURCES] + [result["total"]]
+    np.savetxt(Path(env["dir"]) / "phase_noise_budget.csv", np.column_stack(columns), delimiter=",",
+               header=",".join(("offset_hz",) + NOISE_SOURCES + ("total",)), comments="")
+    return figures
+
+
 def print_notes(notes):
     for name, value in notes.items():
         print(f"fit {name}: {value:.6g}")
@@ -305,6 +373,8 @@ def main():
                                                 folder / "fit")
             print_notes(notes)
             figures = model_figures(params_path, folder / "model", env["temp"], args.close_wait)
+            if env["corner"] == NOISE_CORNER:
+                figures.update(noise_budget(env, params_path, folder / "noise", figures["bw_mhz"]))
         figures["cpu_min"] = ngspice.cpu_minutes()
         bad = [name for name, value in figures.items() if not math.isfinite(float(value))]
         if bad:

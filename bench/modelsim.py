@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from pllmeas.phasenoise import temp_weights
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = ["model/model_params.sv", "model/model_bias.sv", "model/model_vco.sv", "model/model_lpf.sv",
                  "model/model_sspd.sv", "model/model_fll.sv", "model/model_dividers.sv", "model/model_wincmp.sv",
@@ -178,20 +180,6 @@ def read_params(path):
         values = [table[k] for k in range(len(table))]
         params[name] = values[0] if len(values) == 1 and not re.search(r"_t\d$", name) else values
     return params
-
-
-def temp_weights(params, temp):
-    """Weights of the three fit temperatures, as the model blends them."""
-    t0, t1, t2 = params["temp"]
-    if temp <= t0:
-        return (0, 1, 0) if t0 == t1 else (1, 0, 0)
-    if temp >= t2:
-        return (0, 1, 0) if t1 == t2 else (0, 0, 1)
-    if temp < t1:
-        share = (temp - t0) / (t1 - t0)
-        return (1 - share, share, 0)
-    share = (temp - t1) / (t2 - t1)
-    return (0, 1 - share, share)
 
 
 def blend(params, name, temp, function=lambda values: values[0]):

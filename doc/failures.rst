@@ -232,6 +232,10 @@ Bandwidth above 16 MHz at ff
    With R 2.6 kohm the model gave 15.7 MHz at tt and 18.7 MHz at ff_m40C_1v26, because Kpd·Kvco spreads by 2.1 times from ss to ff (the tank amplitude alone goes from 0.30 to 0.48 V). Fix: R 2.2 kohm, which centres ss and ff inside 8 to 16 MHz with about 6 % to spare at each end.
 
 
+Preset lock at ss, attempts 2 and 3
+   From a 4.4 ns divider offset at ss_125C_1v14 the helper rails vtune to 1.13 V, far into the flat top of the varactor curve, and walks div32 in at about 28 MHz. The loop then carries div32 through the whole zone and drains C1 back to 0.65 V, which takes about R·C1 (0.45 us), before lock. The worst warm start alone takes 1.995 us, so no precharge level or stored code can meet 2 us by itself. Attempt 2 tried the helper's charge (0.3 to 2 times), a 1.3 times wider zone, a stop on the helper's up-current at 0.9 to 1.0 V, a half-period PFD range, CLOSE_WAIT 8 and a preset one or two codes off, all in the model at ss: the best precharged start was 2.045 us. Attempt 3 precharged once more to vmid when div32 first entered the zone after 16 cycles of pumping, and met the row in the model at all three corners (1.73, 1.66 and 1.51 us at ss, tt and ff). It opens the loop inside Close, which the logic bench's monitor counts as a time-out (11 of its 14 cases failed) and the documented sequence does not allow, so it was not landed. Not fixed.
+
+
 Model, fit and benches
 ----------------------
 
@@ -258,3 +262,7 @@ Loop bench, operating point at ff_m40C_1v26
 
 CI, vco bench past its time-out
    In one clean-clone CI run the vco bench had not finished after its 25 minutes of wall-clock time. It needs about 17 CPU-minutes, but the model fits, the three loop benches and the vco benches all ran at once on eight cores. Fix: each bench's time-out allows for the shared machine (vco and model 60 minutes, loop 90). The CPU budgets stay on the pending list.
+
+Model, helper charge interpolated across the zone edge
+   The model's helper interpolates its charge linearly between the last fitted offset inside the zone (0 fC) and the first outside (about 1 pC), 25 ps apart. Inside that band it delivers up to half the minimum pulse while fll_active stays low, although in the circuit the pump and the flag come from the same gate. With the charge tied to fll_active, 31 of 32 preset starts at ff_m40C_1v26 did not lock, because the minimum kick moves div32 only about 39 ps and the helper and the detector then take turns at the zone's edge (R17 of the design review), and the worst cold start at ss_125C_1v14 rose to 32 us. The whole-deck run at ff, in which pd_en never rose, points the same way. So the model's lock rows at ff, and the lock points outside the zone that it reports, rest on behaviour inside a band that the fit does not resolve. Not fixed: the fit needs helper runs in 1 to 2 ps steps around both edges, and the close sequence a remedy for the turn-taking.
+

@@ -13,12 +13,16 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "doc" / "img"
 CORNERS = ["tt", "ss_125C_1v14", "ff_m40C_1v26"]
 
+sys.path.insert(0, str(ROOT))
+from pllmeas import phasenoise  # noqa: E402
+
 
 def found(pattern):
-    paths = sorted(ROOT.glob(pattern))
+    """The newest table that matches, so that a later signoff sim wins over an older full run."""
+    paths = list(ROOT.glob(pattern))
     if not paths:
         sys.exit(f"no {pattern}: run the bench first")
-    return paths[-1]
+    return max(paths, key=lambda path: path.stat().st_mtime)
 
 
 def tuning():
@@ -70,8 +74,30 @@ def step(corner="tt"):
            f"step_{corner}.png")
 
 
+def phase_noise(corner="tt"):
+    table = np.genfromtxt(found(f"build/signoff/*/spec/model/{corner}/**/phase_noise_budget.csv"), delimiter=",",
+                          names=True)
+    offsets = table["offset_hz"]
+    rj_ps = phasenoise.integrate_jitter(offsets, table["total"]) * 1e12
+    fig, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for name in table.dtype.names[1:]:
+        # single-sideband L(f) is half of the one-sided S_phi
+        axis.semilogx(offsets, 10 * np.log10(table[name] / 2), "k-" if name == "total" else "-",
+                      linewidth=2 if name == "total" else 1, label=name)
+    axis.set_xlim(1e4, 1e8)
+    axis.set_xlabel("offset from 6.4 GHz, Hz")
+    axis.set_ylabel("phase noise, dBc/Hz")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.set_title(f"Phase noise by source, an estimate from .noise and the ISF (model bench, {corner})\n"
+                   f"rj {rj_ps:.3f} ps rms from 10 kHz to 100 MHz", fontsize=9)
+    axis.legend(fontsize=7, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(OUT / f"phase_noise_{corner}.png")
+
+
 if __name__ == "__main__":
     OUT.mkdir(exist_ok=True)
     tuning()
     lock()
     step()
+    phase_noise()

@@ -2,7 +2,7 @@
 
 Embrix is a 6.4 GHz integer-N sub-sampling PLL on IHP SG13G2, the transmit clock of a 12.8 Gb/s serial link. It runs from one 1.2 V supply (1.14 to 1.26 V) over a junction range of -40 to 125 °C and multiplies a 200 MHz reference by 32. The oscillator is a current-reuse LC VCO: a stacked PMOS and NMOS with AC-coupled gates replace the cross-coupled pair, with source resistors Rs1 and Rs2 sized so that gm1·Rs1 equals gm2·Rs2 within 5 % (0.192 and 0.186 at tt, vco bench on the extracted core). In lock the phase detector samples the tank directly through a source follower, so no divider sits in the phase path. A frequency helper with an acquisition zone of ±0.39 ns at tt (±0.26 to ±0.46 ns over the corners, model bench fit) pulls the loop onto the right harmonic and is switched off in lock, while its wider zone of ±0.77 ns at tt (±0.51 to ±0.88 ns) keeps watching for loss of lock.
 
-Every analog block is a hand-written SPICE subcircuit on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and kit standard cells), one file a cell under `spice/`. The logic is synthesisable SystemVerilog under `rtl/`: it finds the VCO band by counting div128 against the reference, loads presets, closes the loop helper first, declares and watches lock, and tracks temperature drift with a four-unit tracking bank. The real-number SystemVerilog model under `model/` is fitted to block runs at every corner and runs around that same RTL. The VCO core and its banks are drawn by a klayout.db script under `layout/`, checked and extracted, and every bench simulates the extracted core. The phase-noise budget, the logic flow and the datasheet are not built yet; `signoff/pending` lists them.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd and kit standard cells), one file a cell under `spice/`. The logic is synthesisable SystemVerilog under `rtl/`: it finds the VCO band by counting div128 against the reference, loads presets, closes the loop helper first, declares and watches lock, and tracks temperature drift with a four-unit tracking bank. The real-number SystemVerilog model under `model/` is fitted to block runs at every corner and runs around that same RTL. The VCO core and its banks are drawn by a klayout.db script under `layout/`, checked and extracted, and every bench simulates the extracted core. The phase-noise budget is estimated in Python from the oscillator's impulse sensitivity function and .noise of every source, the logic goes through the kit's OpenROAD flow, and `doc/datasheet.rst` gives the IP's ports, registers, figures and the record of what was changed from the published synthesizer.
 
 ## Block diagram
 
@@ -116,7 +116,7 @@ The fit logs, at each corner's own temperature (model bench in the CI run, extra
 
 At tt the drift is 0.45 MHz/°C from -40 to 27 °C and -0.04 MHz/°C from 27 to 125 °C, because the bias start-up noted below stays partly on in the cold. The least helper charge exceeds the detector's peak by 4 to 10 times, so the detector can no longer hold div32 outside the zone against the helper. The logic's CLOSE_WAIT of 16 reference cycles (pd_en after fll_active has been low that long) was run at 8, 16 and 24 on the tt model's 160 cold starts of the schematic core (the model bench built with `--close-wait`, outside CI), and every run locked at each setting; it has not been repeated on the extracted core.
 
-lock_preset misses its 2 us at ss_125C_1v14 by 0.37 us and stands on the pending list. In the worst start the divider sits 4.4 ns from the reference when the loop closes. The helper rails vtune and walks div32 in with the 27 MHz that the oscillator has above its lock point (1.0 us), the detector then slews vtune back down with its 16 uA/rad, and once the helper turns off at lock, with div32 at the edge of the zone, the phase settles again for 0.45 us. With the varactor gates at vdd the row was met (1.83 us), but then the oscillator could barely tune below vmid, and cold starts at tt and ff took up to 48 and 60 us (see the record of design failures).
+lock_preset misses its 2 us at ss_125C_1v14 by 0.37 us and stands on the pending list. In the worst start the divider sits 4.4 ns from the reference when the loop closes. The helper rails vtune to about 1.13 V, far into the flat top of the varactor curve, and walks div32 in with the 27 MHz that the oscillator has above its lock point (1.0 us). div32 then crosses the whole zone, and the helper's kicks from its far edge drain C1 back towards the lock voltage for about R·C1 (0.45 us) before lock, after which the phase moves 0.49 us more to its lock point. Three attempts are recorded in the record of design failures. With the varactor gates at vdd the row was met (1.83 us), but then the oscillator could barely tune below vmid, and cold starts at tt and ff took up to 48 and 60 us. Changing the helper's charge, its zone, its pump's compliance or the PFD's range left the worst start at 2.05 us or more. A second precharge to vmid when div32 first enters the zone met the row in the model at all three corners (1.73 us at ss), but it opens the loop inside Close, which the logic bench does not accept yet, so it was not landed.
 
 The logic bench runs 14 self-checking cases around the model with its own two parameter sets (`tests/cases/logic_params_*.txt`, an ss-like and an ff-like plant): cold starts, a target between two codes, a preset lock, a preset five codes off, a reference beyond either end of the band (search_fail in one search, loop never closed), div128 stopped after a good search, the VCO held 40 MHz off after lock, a tracking step and an overflow swap at code 31 to 32, the helper-first order on every Close, a 60 ps divider delay drift from the outermost lock point, five tracking steps with a loss and a relock in 0.43 us, and register read-back with the write-one-to-clear of lost. Monitors predict the logic edge by edge against each case. The count-sum route to loss of lock is not isolated by any case, because in the model a frequency error also walks div32 out to fll_far first. The Icarus reset test checks 142 output bits during and after reset.
 
@@ -214,19 +214,17 @@ The project needs these tools, all present on the machine kind it is developed o
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models, compiled PSP and resistor models, standard cells |
 | Verilator 5 | the model and the logic bench |
 | Icarus Verilog 13 | the reset test and the logic in ngspice |
-| Python 3.11, numpy, pytest | benches, measurement code and its tests |
+| Python 3.11, numpy, pytest, matplotlib | benches, measurement code and its tests, plots |
 | GNU make | entry points |
 | Magic, Netgen, KLayout | extraction, LVS and DRC of the drawn core, through `signoff` |
+| OpenROAD flow scripts with the ihp-sg13g2 platform (`$FLOW_HOME`), Yosys, OpenROAD | the logic's synthesis, placement, clock tree and routing |
 | a Python with klayout.db (`$PYTHON_EXE`) | the layout script and its picture |
 
-Two commands set up a working copy:
+On such a machine, `make` and `make test` are the whole set-up. Each first checks the machine's tools, the kit under `$PDK_ROOT`, ORFS under `$FLOW_HOME` and the Python with klayout.db named by `$PYTHON_EXE`, installs python3-venv if it is missing, and puts numpy, pytest and matplotlib into `build/venv`, which goes first on the path of every bench.
 
-```
-python3 -m venv build/venv && build/venv/bin/pip install -r requirements.txt
-export PATH=$PWD/build/venv/bin:$PATH
-```
+`make` is the main job. It draws the VCO core into `build/layout/vco_core.gds`, has Magic extract it (through `signoff extract`) and merges the parallel pieces of that netlist into `build/layout/vco_core.spice`, which the benches simulate. It then runs `signoff run` whole on `signoff/vco_core.toml` and `signoff/embrix.toml` and renews the plots in `doc/img` from the tables the benches leave under `build/`. `make test` is what CI runs: the pytest suite, then the same layout, extraction and sign-off. `.ci/run` installs make, calls `make test` and prints its wall time.
 
-`make` runs the loop bench at the typical corner and prints its figures. `make vco`, `make model`, `make pd` and `make logic` do the same for the other benches, and `make corners` runs the corner benches at the slow and fast corners. `make layout` draws the VCO core into `build/layout/vco_core.gds`, and `make extract` has Magic extract it (through `signoff extract`) and merges the parallel pieces of that netlist into `build/layout/vco_core.spice`, which the benches simulate. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a preset with the logic through d_cosim at the three corners, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI. `make test` is what CI runs: the pytest suite, the layout and its extraction, then `signoff run` whole on `signoff/vco_core.toml` and on `signoff/embrix.toml`. `.ci/run` installs what it uses, calls `make test` and prints its wall time.
+While working, `make loop`, `make vco`, `make model`, `make pd`, `make logic` and `make flow` run one bench at the typical corner (`CORNER=ss_125C_1v14` for another), and `make corners` runs the corner benches at the slow and fast corners. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a preset with the logic through d_cosim at the three corners, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI.
 
 Only SIGNOFF PASS is signed off. While any row of the specification stands on `signoff/pending`, the run ends SIGNOFF OPEN, which CI accepts; SIGNOFF FAIL or ERROR stops it.
 
