@@ -99,6 +99,9 @@ Clock chain operating point
 Div2 at ss with 0.22 V of tank swing
    Div2 at ss with 0.22 V of tank swing miscounted at 5.8, 6.4 and 7.0 GHz (div32 came out near input/32.75 and clk_div2 duty near 30 %). The clock coupling caps (80 fF against about 40 fF of switch gates) lost a third of the clock, and with 500 ohm loads the latch did not regenerate at all at ss. The caps went to 150 fF and the loads to 680 ohm, and the divider then counted exactly at all three frequencies.
 
+Div2 free-running too fast at ss with passives at bcs
+   At ss_125C_1v14 with resistors and MIM at bcs (make crossings) the chain gave no div128 edge with 0.3 V of tank drive, and at ff_125C_1v14 it miscounted at 0.22 V. Without a strong clock the tail-less latch pair runs as an oscillator that the clock has to lock, and it ran free at 5.0 to 5.9 GHz there, too far above the 2.9 to 3.55 GHz it must give, so clk_div2 rose only once every 5.5 input cycles. Fix: 60 fF of MIM on each master output, which brings the free-running frequency to 3.2 to 4.1 GHz at the seven corners and crossings. The chain then counts at 0.20 V of drive at that crossing (0.15 V elsewhere), and the divider delay grows by 3 to 24 ps. 30 fF on all four latch nodes cut the slave's swing, so the CML to CMOS stage stuck low at ss_m40C_1v14 and 7.1 GHz, and 18 fF on all four still missed at 5.8 GHz and 0.2 V.
+
 
 Detector, reference buffer and filter
 -------------------------------------

@@ -21,6 +21,11 @@ Xrmaster_p vdd master_p vss rppd w=2u l=5u ; 680 ohm
 * Xrmaster_n is 5 % longer on purpose. A perfectly symmetric divider sits at its
 * metastable point in simulation and never starts.
 Xrmaster_n vdd master_n vss rppd w=2u l=5.25u
+* The master outputs carry 60 fF each to pull the free-running frequency from 5 to 6 GHz
+* down to 3.2 to 4.1 GHz, where a weak clock can lock it to the 2.9 to 3.55 GHz band.
+* The slave is left fast to keep the swing that the CML to CMOS stage needs at 3.55 GHz.
+Xcmaster_p master_p vss cap_cmim w=6.3u l=6.3u
+Xcmaster_n master_n vss cap_cmim w=6.3u l=6.3u
 
 * slave latch
 Xslave_clock_t slave_track clock_n vss vss sg13_lv_nmos w=12u l=0.13u ng=4
