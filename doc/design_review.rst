@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification before any circuit was drawn, by reviewers who saw only the requirement and the plan. Each finding below was shown with a worked case, and the plan was changed before design started. A second reading of the plan added findings S1 to S3. No limit of the specification was eased for any of them.
 
-The last column names the bench, run or part that covers the finding. Where that part is not built yet, the finding is on the pending list (``signoff/pending``) under the part's key.
+The last column names the bench, run or part that covers the finding. Where a finding is still open, it is on the pending list (``signoff/pending``) under the key named.
 
 .. list-table::
    :header-rows: 1
@@ -18,52 +18,52 @@ The last column names the bench, run or part that covers the finding. Where that
      - In lock at tt, vtune reaches 0.85 V and the bank steps one LSB, a 17 MHz step. The proportional path corrects about 8 MHz at once and the lock-in range is about 12 MHz, so every drift step of the ramp slips cycles.
      - blocks ramp_slips
      - A separate tracking bank of four quarter-LSB units (about 4.4 MHz each) is stepped by the window comparator. On overflow four units swap for one binary LSB on the same edge, and carry DNL within 0.35 LSB keeps the swap under 6 MHz.
-     - vco_core carries the tracking bank (vco bench). The model ramp at every corner, with one tracking step and one overflow swap at code 31 to 32, is not built yet (``model`` on the pending list).
+     - The model bench's ramp from -40 to 125 °C in 1 ms and back, from both outermost lock points at every corner: 0 slips and 0 lock drops (clean-clone CI run of 44be2d9). The logic bench's cases with a tracking step and an overflow swap at code 31 to 32.
    * - R2
      - After a cold search div32 sits at a random phase. At a 1.0 ns divided-phase error the helper's 100 fC a period is below the detector's 150 fC, so both pumps fight at a 37 to 42 degree standing error with about -35 dBc of ripple.
      - blocks ref_spur and bandwidth
      - Close in order (helper first, detector after fll_active has been low for 32 cycles), helper pump off in lock with its detector still watching, and more helper charge than the detector's largest outside the zone.
-     - The fll cell delivers more than 200 fC a period at 1.0 ns (its development deck). The model cold start over all 32 divider states and the logic bench's check of the pd_en and fll_en order are not built yet (``model``, ``logic``).
+     - The fll cell delivers more than 200 fC a period at 1.0 ns (its development deck). The model bench's cold starts over all 32 divider states: every one of 160 locked, lock_cold_us 22.97, 18.53 and 23.65 at tt, ss_125C_1v14 and ff_m40C_1v26 (clean-clone CI run of 44be2d9). The logic bench checks the helper-first order on every Close.
    * - R3
      - Lock declared after four count windows comes 10 us after the loop settles, against 2 us for a preset lock, and a coarse search of 3 LSB a count can take 38 to 49 us against 40 us.
      - blocks lock_preset and lock_cold
      - Lock from fll_active low for 64 cycles with both pumps on, both lock rows ending at the later of phase settled and STATUS.locked, and proportional jumps in the fine search.
-     - model lock_preset_us and lock_cold_us, and a logic case with the target between two codes; not built yet (``model``, ``logic``).
+     - model lock_preset_us 1.90, 2.355 and 1.805 and lock_cold_us 22.97, 18.53 and 23.65 at tt, ss_125C_1v14 and ff_m40C_1v26 (clean-clone CI run of 44be2d9); lock_preset at ss is not met and stands on the pending list. The logic bench's case with the target between two codes.
    * - R4
      - With tracking stalled at its limit the VCO drifts 40 MHz off, yet a count of 128 against one count of 50 MHz still reads lock.
      - blocks loss-of-lock detection
      - Loss of lock from fll_active high for 8 cycles, or a running count error past 4 over eight windows.
-     - A logic bench case with the model VCO held 40 MHz off after lock; not built yet (``logic``).
+     - The logic bench's case with the model VCO held 40 MHz off after lock.
    * - R5
      - A diode-connected stack needs 1.20 V at ss and 125 C and 1.34 V at ss and -40 C for 5 mA, which a 1.14 V supply cannot give. The core starves to 0.5 to 1.7 mA when slow and cold and runs past 15 mA when fast and hot.
      - blocks bandwidth at a required crossing
      - Gates AC-coupled through cap_cmim and biased through rppd. The NMOS gate bias comes from a 1/40 replica in the bias block, and the PMOS gate is tied to its own drain in DC.
-     - The vco bench prints the stack current (stack_ma) and the tank_b amplitude (tank_b_amp_v) at the centre code at every corner. The crossings at ss, -40 C, 1.14 V and ff, 125 C, 1.26 V run outside CI (``make crossings``).
+     - The vco bench prints the stack current and the tank amplitudes at code 32: 3.41, 3.27 and 4.48 mA with tank_b at 0.472, 0.332 and 0.538 V at tt, ss_125C_1v14 and ff_m40C_1v26 (clean-clone CI run of 44be2d9). The crossings at ss, -40 C, 1.14 V and ff, 125 C, 1.14 V run outside CI (``make crossings``).
    * - R6
      - The planned filter gave 11.6 to 12.4 MHz, and the stated spreads stacked to 6.4 to 24 MHz against 8 to 16 MHz. An RC pulser moved 21 % at ss.
      - blocks bandwidth
      - Pump on while ref_clk is high (duty within 5 %), gm 0.2 mS from a constant-gm bias, filter re-centred on 11.0 MHz (2.6 kohm, 62 pF, 1.2 pF), spreads budgeted at 22 % RSS, and a two-bit pump setting as the remedy.
-     - model bw_mhz and peaking_db at every corner; not built yet (``model``).
+     - model bw_mhz 12.49, 8.54 and 15.33 and peaking_db 0.90, 0.99 and 0.94 at tt, ss_125C_1v14 and ff_m40C_1v26 (clean-clone CI run of 44be2d9). The two-bit pump setting was not needed.
    * - R7
      - The ramp spans -40 to 125 C, but no bench measured frequency, Kvco or divider delay at the ends, so drift in the model would be invented.
      - makes the ramp rows meaningless
      - The model bench measures bit weights, tracking unit, Kvco and the divider path at -40 C, the corner's temperature and 125 C, and the ramp interpolates.
-     - The model's fitted drift in MHz per degree against one direct VCO run at 125 C; not built yet (``model``).
+     - The model bench's VCO runs at -40 °C, the corner's temperature and 125 °C, which give a drift at a fixed code and vtune of 0.143, 0.174 and 0.141 MHz/°C at tt, ss_125C_1v14 and ff_m40C_1v26 (clean-clone CI run of 44be2d9), and the ramp rows.
    * - R8
      - A restart while the divided clock is stopped leaves the div128-domain counter holding its old count, so the logic closes the loop on a stale count and never fails.
      - blocks the failed-calibration case
      - The count is cleared asynchronously before each window with a synchronised release, and a div128-alive toggle with a 1 us time-out sets search_fail.
-     - A logic bench case where the model VCO stops after a good search, then a restart; not built yet (``logic``).
+     - The logic bench's case with div128 stopped after a good search, then a restart.
    * - R9
      - 128 separate oscillator runs cover too little time for a Q-10 tank to settle, and the plan's budget added to 165 CPU-minutes where about 300 is realistic.
      - degrades the 30-minute aim
      - One transient a corner steps code and vtune through the real drivers at 5 ns a setting, and sign-off is budgeted at about 250 CPU-minutes.
-     - Both benches print their CPU time (cpu_min) at every corner. The vco bench takes 13 to 15 CPU-minutes a corner. The loop bench takes 36 to 39 at 6 ps steps (clean-clone CI run), over its 25-minute budget, and stands on the pending list (``loop_cpu_budget``).
+     - Every bench prints its CPU time (cpu_min). The vco bench takes 21.3 to 21.7 CPU-minutes a corner and the loop bench 32.0 to 35.3 (clean-clone CI run of 44be2d9), over their budgets of 15 and 35 at some corners, and both stand on the pending list (``vco_cpu_budget``, ``loop_cpu_budget``).
    * - S1
      - The loop can lock at points one VCO period (156 ps) apart, several of them inside the helper's 0.4 ns zone. Locked at the outermost one, a 40 ps drift of divider or zone delay with temperature holds fll_active high for 8 cycles, and the logic drops a lock that was sound.
      - blocks ramp_lock_drops
      - Judge loss of lock against a wider zone than acquisition, fit divider and zone delays over temperature, and ramp both ways from the outermost lock points.
-     - Not built yet: the logic, the model's delay fit and the ramp (``loss_of_lock_zone`` on the pending list).
+     - fll_far judges loss of lock on a zone of about ±0.8 ns. The model bench's ramp both ways from the outermost lock points at every corner: 0 lock drops (clean-clone CI run of 44be2d9). The logic bench's case with a 60 ps divider delay drift from the outermost lock point.
    * - S2
      - No figure read the 6.4 GHz outputs, so an output buffer that stuck or swung 0.3 V passed every row.
      - the IP's own product unobserved
@@ -73,7 +73,7 @@ The last column names the bench, run or part that covers the finding. Where that
      - A preset stored cold and reloaded hot can be 5 LSB off, out of the tuning range. Close has no time-out and the search is skipped, so the sequencer waits in Close for ever with no failure flag.
      - hangs start-up with no report
      - A common time-out on Close and Lock just above the preset lock limit, then open the loop, precharge vtune and run the band search, which reports search_fail.
-     - Not built yet: the logic and its bench (``preset_timeout`` on the pending list).
+     - The logic bench's case with a preset five codes off, which runs into the 2.5 us time-out and a search from code 32.
 
 Review of the first transistor loop
 -----------------------------------
@@ -103,12 +103,12 @@ The first loop, locked on transistors at three corners from a preset, was read a
      - The loop bench's "final" phase was still drifting 0.016 to 0.033 degrees/ns, because the filter zero's tail and the reference buffer's input coupling were still settling, so lock was measured against a moving value.
      - the transistor lock rows not shown met
      - The reference buffer starts in steady state, and the final value is taken over a stretch that drifts under 1 degree, which the bench prints.
-     - loop bench at every corner, settling run: final_drift_deg 0.50, 0.89 and 0.32 at tt, ss_125C_1v14 and ff_m40C_1v26 in the clean-clone CI run, each under 1 degree over the last 20 reference cycles.
+     - loop bench at every corner, settling run: final_drift_deg 0.23, 0.46 and 0.16 at tt, ss_125C_1v14 and ff_m40C_1v26 (clean-clone CI run of 44be2d9), each under 1 degree over the last 20 reference cycles.
    * - R13
      - The development deck's Kpd of 20 to 38 uA/rad gives 6 to 8 MHz of bandwidth, yet the loop's own step implies about twice that gain, because the in-loop amplitude and the Kvco at the lock code differ from the deck's.
      - blocks bandwidth at one end
      - Kpd and Kvco are fitted at the lock point with the core loaded as in the loop, and the model is compared with the transistor step.
-     - model bench at every corner in the CI run: bw_mhz 12.9, 8.5 and 15.2 at tt, ss_125C_1v14 and ff_m40C_1v26, peaking_db at most 0.99; loop bench step_error_pct 8.1, 9.8 and 12.8 (CI run).
+     - model bench at every corner: bw_mhz 12.49, 8.54 and 15.33 at tt, ss_125C_1v14 and ff_m40C_1v26, peaking_db at most 0.99; loop bench step_error_pct 11.40, 16.26 and 8.34 (clean-clone CI run of 44be2d9).
    * - R14
      - The detector's offset under mismatch is 4.4 ps at 3 sigma, dominated by its 1/0.5 um mirrors.
      - misses the phase_offset stretch row
@@ -128,12 +128,12 @@ The first loop, locked on transistors at three corners from a preset, was read a
      - The helper's charge grows from zero at its zone edge, so the detector can hold div32 just outside the zone with both pumps pushing 125 to 145 fC each way, and lock never comes.
      - blocks lock_cold and lock_preset
      - A minimum helper pulse from the zone's edge on, larger than the detector's in-loop maximum, and the model's helper fitted from its charge against offset.
-     - fll development deck at three corners; the model bench's fit: least helper charge 829, 1042 and 1154 fC against a detector peak of 195, 128 and 306 fC at tt, ss_125C_1v14 and ff_m40C_1v26; model lock_cold_us 18.4, 28.4 and 10.0 with a lock point 50 ps outside the edge, every one of the 160 cold starts locked.
+     - fll development deck at three corners; the model bench's fit: least helper charge 829, 1042 and 1154 fC against a detector peak of 170, 103 and 275 fC at tt, ss_125C_1v14 and ff_m40C_1v26; every one of the 160 cold starts locked, with lock points 50 ps outside either edge among them (clean-clone CI run of 44be2d9). The model interpolates the helper's charge across the fitted 25 ps step at each edge, and with the charge tied to fll_active 31 of 32 preset starts at ff did not lock, so the finding stands open for ff (``lock_zone_edge_ff`` on the pending list).
    * - R18
      - The whole transistor loop took 36 to 41 CPU-minutes for 0.7 us, and a settled run with the logic would take 50 to 80, over the 30 minutes a corner.
      - risks every landing
      - Two runs in CI: a settling run with the oscillator and dividers behavioural, and a transistor run started in lock. The whole deck from a preset stays a make target.
-     - loop bench CPU time at every corner: 41.1, 39.1 and 37.9 minutes at tt, ss_125C_1v14 and ff_m40C_1v26 in the CI run, over the 35-minute budget (``loop_cpu_budget`` on the pending list); ``make loop-full`` not run yet.
+     - loop bench CPU time at every corner: 33.9, 32.0 and 35.3 minutes at tt, ss_125C_1v14 and ff_m40C_1v26 (clean-clone CI run of 44be2d9), over the 35-minute budget at ff (``loop_cpu_budget`` on the pending list). ``make loop-full`` ran once at each corner and failed its own checks (``loop_full_record``).
    * - R19
      - After a loss, reloading a preset stored cold leaves vtune beyond the pumps' range, so the time-out and a full search follow.
      - cuts margin on relock
@@ -143,7 +143,7 @@ The first loop, locked on transistors at three corners from a preset, was read a
      - vmid is a 30 kohm ladder tap, so precharging 63 pF takes about 2 us and a cold search opens its first window with vtune near 0.15 V.
      - cuts margin on both lock rows
      - vmid buffered and both filter capacitors precharged directly, within 10 mV in under 0.3 us. The model gives vmid its source resistance.
-     - lpf and bias development decks at the three corners: vtune within 10 mV of vmid in at most 0.23 us; model lock_preset_us 1.72, 1.83 and 1.71 at tt, ss_125C_1v14 and ff_m40C_1v26.
+     - lpf and bias development decks at the three corners: vtune within 10 mV of vmid in at most 0.23 us; model lock_preset_us 1.90, 2.355 and 1.805 at tt, ss_125C_1v14 and ff_m40C_1v26 (clean-clone CI run of 44be2d9).
    * - R21
      - vlo and vhi are fixed fractions of vdd, 0.33 to 0.81 V at 1.14 V and 0.365 to 0.895 V at 1.26 V.
      - cosmetic

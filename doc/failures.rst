@@ -236,7 +236,7 @@ Bandwidth above 16 MHz at ff
 
 
 Preset lock at ss, attempts 2 and 3
-   From a 4.4 ns divider offset at ss_125C_1v14 the helper rails vtune to 1.13 V, far into the flat top of the varactor curve, and walks div32 in at about 28 MHz. The loop then carries div32 through the whole zone and drains C1 back to 0.65 V, which takes about R·C1 (0.45 us), before lock. The worst warm start alone takes 1.995 us, so no precharge level or stored code can meet 2 us by itself. Attempt 2 tried the helper's charge (0.3 to 2 times), a 1.3 times wider zone, a stop on the helper's up-current at 0.9 to 1.0 V, a half-period PFD range, CLOSE_WAIT 8 and a preset one or two codes off, all in the model at ss: the best precharged start was 2.045 us. Attempt 3 precharged once more to vmid when div32 first entered the zone after 16 cycles of pumping, and met the row in the model at all three corners (1.73, 1.66 and 1.51 us at ss, tt and ff). It opens the loop inside Close, which the logic bench's monitor counts as a time-out (11 of its 14 cases failed) and the documented sequence does not allow, so it was not landed. Not fixed.
+   From a 4.4 ns divider offset at ss_125C_1v14 the helper rails vtune to 1.13 V, far into the flat top of the varactor curve, and walks div32 in at about 28 MHz. The loop then carries div32 through the whole zone and drains C1 back to 0.65 V, which takes about R·C1 (0.45 us), before lock. The worst warm start alone took 1.995 us (1.98 us after the div2 fix), so no precharge level or stored code can meet 2 us by itself. Attempt 2 tried the helper's charge (0.3 to 2 times), a 1.3 times wider zone, a stop on the helper's up-current at 0.9 to 1.0 V, a half-period PFD range, CLOSE_WAIT 8 and a preset one or two codes off, all in the model at ss: the best precharged start was 2.045 us. Attempt 3 precharged once more to vmid when div32 first entered the zone after 16 cycles of pumping, and met the row in the model at all three corners (1.73, 1.66 and 1.51 us at ss, tt and ff). It opens the loop inside Close, which the logic bench's monitor counts as a time-out (11 of its 14 cases failed) and the documented sequence does not allow, so it was not landed. Not fixed.
 
 
 Model, fit and benches

@@ -47,7 +47,7 @@ A search that reaches code 0 or 63 with its error still pointing outward, or a w
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of this revision (`.ci/run`, which runs `signoff run` whole on both configurations) unless the text names another run. The VCO core is the extracted layout in every bench (Magic's capacitance-only extraction, parallel pieces merged), and every other block is its schematic. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (ss, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (ff, -40 °C, 1.26 V, bcs). "Model" figures come from the real-number model fitted to the block runs at that corner.
+Every figure below comes from the clean-clone CI run of 44be2d9 (`.ci/run`, which runs `signoff run` whole on both configurations) unless the text names another run. The commits after it change documents and the pending list only. The VCO core is the extracted layout in every bench (Magic's capacitance-only extraction, parallel pieces merged), and every other block is its schematic. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (ss, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (ff, -40 °C, 1.26 V, bcs). "Model" figures come from the real-number model fitted to the block runs at that corner.
 
 | Row | Limit | Run | tt | ss_125C_1v14 | ff_m40C_1v26 |
 |---|---|---|---|---|---|
@@ -59,34 +59,40 @@ Every figure below comes from the clean-clone CI run of this revision (`.ci/run`
 | ref_spur_mismatch, worst of 10 samples (dBc) | at most -40 | pd bench, tt | -65.10 | | |
 | bandwidth (MHz) | 8 to 16 | model bench | 12.49 | 8.54 | 15.33 |
 | peaking (dB) | at most 1.5 | model bench | 0.90 | 0.99 | 0.94 |
-| lock_preset (us) | at most 2 | model bench | 1.79 | **2.37, not met** | 1.80 |
-| lock_cold (us) | at most 40 | model bench | 23.00 | 19.27 | 23.64 |
+| jitter, rj_ps (ps rms, 10 kHz to 100 MHz; stretch 1.0) | at most 1.5, tt only | model bench, estimate from .noise and the ISF | 0.108 | | |
+| lock_preset (us) | at most 2 | model bench | 1.90 | **2.355, not met** | 1.805 |
+| lock_cold (us) | at most 40 | model bench | 22.97 | 18.53 | 23.65 |
 | ramp_slips | 0 | model bench | 0 | 0 | 0 |
 | ramp_lock_drops | 0 | model bench | 0 | 0 | 0 |
 | lock_acquire (ns) | at most 300 | loop bench, settling run | 114.8 | 124.7 | 144.8 |
 | start_error_deg, first detector sample from the final phase | 30 to 90 (bench) | loop bench, settling run | 55.2 | 54.7 | 56.6 |
 | final phase drift over 20 cycles (degrees) | under 1 (bench) | loop bench, settling run | 0.23 | 0.46 | 0.16 |
-| lock_frequency (ppm) | at most 20 | loop bench, settling run | 1.89 | 2.22 | 1.70 |
+| lock_frequency (ppm) | at most 20 | loop bench, settling run | 1.89 | 2.22 | 1.68 |
 | STATUS.locked at the end | 1 (bench) | loop bench, settling run | 1 | 1 | 1 |
 | VCO cycles a reference cycle, least and most | 32 (bench) | loop bench, transistor run | 32, 32 | 32, 32 | 32, 32 |
 | sign of the correction | +1 (bench) | loop bench, transistor run | +1 | +1 | +1 |
-| power (mW) | at most 35, tt only | loop bench, transistor run | 19.77 | 15.91 | 26.87 |
-| model_agreement, step error (%) | at most 20 | loop bench, model against transistor run | 14.44 | 15.72 | 7.99 |
+| power (mW) | at most 35, tt only | loop bench, transistor run | 19.67 | 15.81 | 26.87 |
+| model_agreement, step error (%) | at most 20 | loop bench, model against transistor run | 11.40 | 16.26 | 8.34 |
 | logic_failures | 0 | logic bench | 0 | | |
 | logic_cases | at least 8 | logic bench | 14 | | |
 | logic_reset, unknown bits after reset | 0 | logic bench, Icarus reset test | 0 | | |
 | phase_offset, mean less and plus 3 sigma (ps, stretch) | -1 to 1 | pd bench, 10 samples at tt | -4.25 to 2.17, not met | | |
 | core_area, vco_area (um2, reported) | | vco_core configuration, drawn core | 31339 | | |
-| jitter, flow rows | | not built | pending | pending | pending |
+| flow_setup_slow, flow_hold_slow, setup and hold slack at the slow Liberty (ns) | at least 0 | flow bench, routed logic | 1.746, 0.208 | | |
+| flow_setup_fast, flow_hold_fast, setup and hold slack at the fast Liberty (ns) | at least 0 | flow bench, routed logic | 2.949, 0.052 | | |
+| flow_route, detailed-route violations | 0 | flow bench, routed logic | 0 | | |
+| flow_derate (%) | at least 5 | flow bench, read back from the timing session | 5 | | |
 
-The run took 107 minutes of CI wall time, with the whole-deck runs and the crossings below sharing the machine. `signoff/embrix.toml` ended SIGNOFF OPEN: 19 of the 27 rows were met at every corner they bind. lock_preset misses at ss_125C_1v14 and stands on the pending list with jitter and the six flow rows, whose parts are not built. All three planted faults of that configuration were caught: filter_cap_half by peaking (1.82 dB at ss), search_edge_63 by logic_failures, and bank_msb_half, the MSB slice with half its units in both the schematic and the layout script, by band_overlap (-79 % at ss). `signoff/vco_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, core_band_high met at every corner, and bank_unit_missing, a bank unit left out of the layout script, caught by LVS. signoff's own table calls every row of the models configuration "met on the schematic", although each bench's netlist holds the merged extracted core. The logic bench runs no corner, so its figures stand in the tt column.
+The run took 103 minutes of CI wall time (`.ci/run`, from a clean clone with an empty HOME). `signoff/embrix.toml` ended SIGNOFF OPEN: 26 of the 27 rows were met at every corner they bind, and lock_preset, which misses at ss_125C_1v14, stands on the pending list. All three planted faults of that configuration were caught: filter_cap_half by peaking (1.82 dB at ss), search_edge_63 by logic_failures, and bank_msb_half, the MSB slice with half its units in both the schematic and the layout script, by band_overlap (-79 % at ss). `signoff/vco_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, core_band_high met at every corner, and bank_unit_missing, a bank unit left out of the layout script, caught by LVS. signoff's own table calls every row of the models configuration "met on the schematic", although each bench's netlist holds the merged extracted core. The logic and flow benches run no corner, so their figures stand in the tt column. The random jitter is an estimate from .noise and the oscillator's impulse sensitivity function, shaped by the model's fitted loop, and the datasheet gives it by source.
 
 | CPU minutes a corner, CI run (benches sharing eight cores) | budget | tt | ss_125C_1v14 | ff_m40C_1v26 |
 |---|---|---|---|---|
-| vco bench | 15 | 19.1 | 19.7 | 19.6 |
-| pd bench (mismatch samples 2.6 to 3.4) | 2 | 2.7 | 2.9 | 2.9 |
-| model bench (fits at three temperatures) | 15 | 23.5 (18.2) | 18.0 (13.0) | 17.4 (11.8) |
-| loop bench | 35 | 32.8 | 30.8 | 34.4 |
+| vco bench | 15 | 21.6 | 21.3 | 21.7 |
+| pd bench (mismatch samples 2.5 to 4.0) | 2 | 2.4 | 2.3 | 2.5 |
+| model bench (fits at three temperatures; the noise budget at tt) | 15 | 38.4 (21.7; 3.8) | 27.5 (15.2) | 26.2 (14.0) |
+| loop bench | 35 | 33.9 | 32.0 | 35.3 |
+| logic bench, once | 3 | 0.8 | | |
+| flow bench, once | 10 | 7.3 | | |
 
 The loop bench makes the specification's two runs in place of one whole transistor run. The settling run has the oscillator and dividers behavioural, fitted to the block runs at the corner (`tb/behavioural.sp`), every other block on transistors, and the RTL in ngspice through d_cosim and Icarus with bridges of 50 ps edges. The host writes PRESET and CTRL (start, use_preset, warm) through the register bus, and the loop starts warm from the fitted code and vtune. The bench prints how far the first detector sample lies from the final phase (start_error_deg) and stops with an error unless that is 30 to 90 degrees. The run goes on until STATUS.locked is set and the sampled phase has drifted under 1 degree over 20 reference cycles, which gives the final value. acquire_ns counts from the warm start (fll_en rising) to the edge after which the phase stays within 5 degrees of that value. freq_error_ppm is the worse of clk_out_p and clk_out_n over the final stretch, measured only once both cross 20 % and 80 % of vdd in every cycle. The transistor run is the whole deck started in lock at the fitted code, vtune and lock phase, with the logic's lock-state levels on its controls: ten reference cycles, in which every reference cycle must hold 32 VCO cycles, then a reference step of one eighth of a VCO period and 25 more cycles. correction_sign is +1 when the detector's charge after the step lowers vtune, which brings the delayed phase back. power_mw is the supply power of every block over the locked cycles. step_error_pct is the largest difference between the model, started in the same state with the same step, and the transistor run, as a share of the step. Every fit, the preset and the model of the loop bench use its own 6 ps step, which reads the oscillator about 23 MHz (0.36 %) low against 3 ps.
 
@@ -116,9 +122,11 @@ The fit logs, at each corner's own temperature (model bench in the CI run, extra
 
 At tt the drift is 0.45 MHz/°C from -40 to 27 °C and -0.04 MHz/°C from 27 to 125 °C, because the bias start-up noted below stays partly on in the cold. The least helper charge exceeds the detector's peak by 4 to 10 times, so the detector can no longer hold div32 outside the zone against the helper. The logic's CLOSE_WAIT of 16 reference cycles (pd_en after fll_active has been low that long) was run at 8, 16 and 24 on the tt model's 160 cold starts of the schematic core (the model bench built with `--close-wait`, outside CI), and every run locked at each setting; it has not been repeated on the extracted core.
 
-lock_preset misses its 2 us at ss_125C_1v14 by 0.37 us and stands on the pending list. In the worst start the divider sits 4.4 ns from the reference when the loop closes. The helper rails vtune to about 1.13 V, far into the flat top of the varactor curve, and walks div32 in with the 27 MHz that the oscillator has above its lock point (1.0 us). div32 then crosses the whole zone, and the helper's kicks from its far edge drain C1 back towards the lock voltage for about R·C1 (0.45 us) before lock, after which the phase moves 0.49 us more to its lock point. Three attempts are recorded in the record of design failures. With the varactor gates at vdd the row was met (1.83 us), but then the oscillator could barely tune below vmid, and cold starts at tt and ff took up to 48 and 60 us. Changing the helper's charge, its zone, its pump's compliance or the PFD's range left the worst start at 2.05 us or more. A second precharge to vmid when div32 first enters the zone met the row in the model at all three corners (1.73 us at ss), but it opens the loop inside Close, which the logic bench does not accept yet, so it was not landed.
+lock_preset misses its 2 us at ss_125C_1v14 by 0.355 us and stands on the pending list. The worst warm start alone takes 1.98 us there. In the worst start with the precharge (traced on the revision before the div2 fix, 2.37 us) the divider sits 4.4 ns from the reference when the loop closes. The helper rails vtune to about 1.13 V, far into the flat top of the varactor curve, and walks div32 in with the 27 MHz that the oscillator has above its lock point (1.0 us). div32 then crosses the whole zone, and the helper's kicks from its far edge drain C1 back towards the lock voltage for about R·C1 (0.45 us) before the phase settles at its lock point. Three attempts are recorded in the record of design failures. With the varactor gates at vdd the row was met (1.83 us), but then the oscillator could barely tune below vmid, and cold starts at tt and ff took up to 48 and 60 us. Changing the helper's charge, its zone, its pump's compliance or the PFD's range left the worst start at 2.05 us or more. A second precharge to vmid when div32 first enters the zone met the row in the model at all three corners (1.73 us at ss), but it opens the loop inside Close, which the logic bench does not accept yet, so it was not landed.
 
 The logic bench runs 14 self-checking cases around the model with its own two parameter sets (`tests/cases/logic_params_*.txt`, an ss-like and an ff-like plant): cold starts, a target between two codes, a preset lock, a preset five codes off, a reference beyond either end of the band (search_fail in one search, loop never closed), div128 stopped after a good search, the VCO held 40 MHz off after lock, a tracking step and an overflow swap at code 31 to 32, the helper-first order on every Close, a 60 ps divider delay drift from the outermost lock point, five tracking steps with a loss and a relock in 0.43 us, and register read-back with the write-one-to-clear of lost. Monitors predict the logic edge by edge against each case. The count-sum route to loss of lock is not isolated by any case, because in the model a frequency error also walks div32 out to fll_far first. The Icarus reset test checks 142 output bits during and after reset.
+
+The flow bench (`bench/flow.py`) takes `rtl/` through the kit's stock OpenROAD flow with `flow/run.sh`, which sets PLATFORM=ihp-sg13g2 itself, gives the flow the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, and writes everything under the bench's folder in `build/`. The SDC (`flow/embrix_logic.sdc`) puts clk at 10 ns and div128 at 10 ns, a 5 % derate early and late on cells and nets, and counts the register bus's port delays from the clock tree's mean arrival. The reset and the analog status inputs enter through synchronisers and get a 5 ns bound and no hold check, as do the crossings between clk and div128. After routing, each corner is timed alone on the routed design with the flow's own parasitics, one Liberty loaded at a time. In the CI run the logic came to 1834 cells (225 flops) on a 291 by 291 um die at 44 % utilisation, with 1.746 and 0.208 ns of setup and hold slack at the slow corner and 2.949 and 0.052 ns at the fast one, and no detailed-route violation. The worst setup path is the reset synchroniser's recovery check into the negative-edge flops, a half-period path, and the worst hold path a register-bus input held to the flow's 50 ps margin. A 2-site cell padding cut the flow's routing time by more than half, and the flow's own `make lvs` is not used.
 
 The vco bench also reports, beside its rows, the figures that cover the core's balance and headroom:
 
@@ -135,7 +143,7 @@ The vco bench also reports, beside its rows, the figures that cover the core's b
 
 gm1·Rs1 and gm2·Rs2 are within 3.3 % of each other at tt, 14 % at ss and 9 % at ff, since the PMOS's gm rises faster than the NMOS's where the devices are fast or cold. The amplitude ratio stays within 0.98 to 1.09 at the three corners. On the schematic, before the core was drawn (vco bench with the 20 fF a node of bus estimate, the varactor gates still at vdd), the top edge at ss_125C_1v14 was 6.887 GHz, the bottom edge at ff_m40C_1v26 6.105 GHz, and 6.4 GHz fell at code 32 at tt; those runs are not repeated here.
 
-The tuning curves are in `doc/img/tuning.png`. All three plots are generated by `make plots` (`doc/plots.py`, which needs matplotlib) from the tables that the benches leave under `build/`.
+The tuning curves are in `doc/img/tuning.png`, and the phase noise by source at tt in `doc/img/phase_noise_tt.png` (see the datasheet). All four plots are generated by `make plots` (`doc/plots.py`, which needs matplotlib) from the tables that the benches leave under `build/`.
 
 ## VCO core and its layout
 
@@ -175,12 +183,12 @@ Over the 10 mismatch samples at tt the spur lies between -67.3 and -65.1 dBc and
 | vco tank_b amplitude (V) | 0.367 | 0.416 | 0.348 | 0.519 |
 | pd spur_dbc, offset_ps | -64.08, -10.73 | -63.31, -1.37 | -62.54, -8.79 | -66.81, +1.08 |
 | bias vlo, vhi (V; 0.35 and 0.85 within 20 mV) | 0.345, 0.837 | 0.345, 0.837 | 0.346, 0.840 | 0.350, 0.849 |
-| clock path, div32 and div128 counts at 0.3 V of tank drive | 32, 128 | 32, 128 | **no div128 edge** | 32, 128 |
-| clock path at 0.22 V and at 0.45 V | 32 and 32 | **31.2** and 32 | fails and 32 | 32 and 32 |
+| clock path, div32 and div128 counts at 0.3 V of tank drive | 32, 128 | 32, 128 | 32, 128 (before the div2 fix: no div128 edge) | 32, 128 |
+| clock path at 0.22 V and at 0.45 V | 32 and 32 | 32 and 32 (before: 31.2 and 32) | 32 and 32 (before: fails and 32) | 32 and 32 |
 
-All 44 runs ran once. The only failed run is the clock path at ss_125C_1v14_passive_bcs, and four figures lie outside their limits, all in the rows marked above. The refbuf, sspd, lpf, fll, wincmp, vcobuf and coil decks meet their own figures at every crossing: the filter precharges within 0.3 us, the window comparator trips within 20 mV of vlo and vhi, the reference buffer's duty lies within 45 to 55 %, and the helper's least charge outside its zone stays above 400 fC. The whole table is written to `build/crossings/summary.md`, which is generated and not committed.
+All 44 runs ran once on the revision before the div2 fix below. The only failed run was the clock path at ss_125C_1v14_passive_bcs, and four figures lay outside their limits, all in the rows marked above. After the fix the clock path alone was run again at the four crossings (`tb/crossings.py --benches clockpath`), with no failed run and no figure outside its limits, and the clock-path rows above give that run. The refbuf, sspd, lpf, fll, wincmp, vcobuf and coil decks meet their own figures at every crossing: the filter precharges within 0.3 us, the window comparator trips within 20 mV of vlo and vhi, the reference buffer's duty lies within 45 to 55 %, and the helper's least charge outside its zone stays above 400 fC. The whole table is written to `build/crossings/summary.md`, which is generated and not committed.
 
-Two blocks miss at a crossing, and both stand on the pending list. At ss_125C_1v14 with the passives at bcs the divider chain does not count with 0.3 V of tank drive (div128 gives no edge), though it counts at 0.45 V, and the core's own tank swing there is only 0.35 V. At ss_m40C_1v14 tank_a swings 1.07 to 1.16 times tank_b, beyond the 0.9 to 1.1 that the balance aims at, because gm1·Rs1 rises to 0.217 against 0.188 when cold. At ff_125C_1v14 the chain miscounts at 0.22 V of drive, which is below the 0.42 V that the core gives there.
+The divider chain missed at two crossings, and div2 has been mended. At ss_125C_1v14 with the passives at bcs it gave no div128 edge with 0.3 V of tank drive, and at ff_125C_1v14 it miscounted at 0.22 V, because the tail-less latch pair ran free at 5 to 6 GHz and a weak clock could not pull it down to 3.2 GHz. 60 fF of MIM on each master output brings its free-running frequency to 3.2 to 4.1 GHz, and the chain now counts at 0.20 V of drive at that crossing and at 0.15 V elsewhere (clock-path development deck). Two misses stand on the pending list. At ss_m40C_1v14 tank_a swings 1.07 to 1.16 times tank_b, beyond the 0.9 to 1.1 that the balance aims at, because gm1·Rs1 rises to 0.217 against 0.188 when cold. At ss_125C_1v14 with the passives at bcs, outbuf swings clk_out only from 24 to 76 % of vdd at 6.4 GHz, inside the 20 and 80 % that the loop bench asks for.
 
 ## Whole transistor deck
 
@@ -202,6 +210,11 @@ The run stops 0.70 us after the start, and the bench then asks for less than 1 d
 - The extracted core holds 141 small metal pieces with no device on them (two on each bank strip and a few by the bias resistors), which signoff ties to ground through 1e15 ohm. They have not been traced in the layout script.
 - In the transistor run the loop deck's VCO runs slightly fast of the fitted vtune, so the phase pulls in by a few degrees over the ten locked cycles before the step.
 - The tank buses run about 225 um beside the 180 um bank instead of the 100 um of the floor plan's estimate, which is why Cfix had to be cut a second time. A bank drawn two units to a strip could shorten them.
+- The model interpolates the helper's charge across the fitted 25 ps step at each edge of its zone, so inside that band it delivers charge while fll_active is low, which the circuit does not. With the charge tied to fll_active, 31 of 32 preset starts at ff_m40C_1v26 did not lock and the worst cold start at ss_125C_1v14 took 32 us (model runs outside CI, on the revision before the div2 fix). The model's lock rows at ff rest on that band, and the whole-deck run at ff, whose detector pump never came on, points the same way. It stands on the pending list (`lock_zone_edge_ff`) until the helper is fitted in 1 to 2 ps steps around its edges and the close sequence is mended.
+- vbn reaches the pair's gate with no filter, and the bias block's flicker (mostly the replica and the start-up device) is the largest of the oscillator's own sources below about 3 MHz. A static bias point reads its path into the tank 6 to 8 dB low, so the bias share of the jitter estimate is optimistic.
+- The fitted Kpd is about 58 % of what the pump's static gm and the held swing predict, which suggests that the pump does not settle within its window.
+- The clock-path development deck tries low drive only at 6.4 GHz, while the divider's weak points are at 5.8 and 7.1 GHz, and its top case is 7.0 GHz against a band that reaches 7.14 GHz at a crossing. `tb/crossings.py` needs `make extract` before it starts, but checks for the netlist only at the end.
+- The loop-side noise bench reads ngspice's .noise output with its own reader, because `pllmeas/raw.py` refuses plots in which the kit's models name a noise generator twice.
 
 ## Set-up
 
@@ -235,10 +248,11 @@ Only SIGNOFF PASS is signed off. While any row of the specification stands on `s
 | `spice/` | one leaf cell a file, and `embrix_pll.sp`, which connects them |
 | `rtl/` | the logic, one module a file, top `embrix_logic` |
 | `model/` | the real-number model, one module a block, top `embrix_model` |
-| `bench/` | the command benches: `vco.py`, `core.py`, `pd.py`, `model.py` (also the loop bench with `--loop`), `loop.py`, `fit.py`, `logic.py` |
-| `pllmeas/` | measurement code: raw files, crossings, phase, lock time, bands, power, loop response, reference spur |
+| `bench/` | the command benches: `vco.py`, `core.py`, `pd.py`, `model.py` (also the loop bench with `--loop`), `loop.py`, `fit.py`, `logic.py`, `flow.py`, and the phase-noise sources `vconoise.py` and `loopnoise.py` |
+| `flow/` | the script, configuration and constraints that take the logic through the kit's OpenROAD flow |
+| `pllmeas/` | measurement code: raw files, crossings, phase, lock time, bands, power, loop response, reference spur, impulse sensitivity function and phase-noise budget |
 | `tests/` | pytest suite; `tests/cases/` holds its inputs and `tests/faults/` the planted faults |
 | `tb/` | development decks, the model and logic testbenches, the reset test and the behavioural oscillator of the settling run |
 | `layout/` | the layout script of the VCO core, the merge of its extracted netlist and the script of its picture |
 | `signoff/` | both configurations, the copied limits and the pending list |
-| `doc/` | design review table, the record of design failures and the plots |
+| `doc/` | the datasheet, the design review table, the record of design failures and the plots |
