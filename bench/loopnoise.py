@@ -1,7 +1,6 @@
 """Loop-side noise sources for the phase-noise budget, from .noise of the detector, reference buffer and filter."""
 import argparse
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import fit, modelsim, ngspice, pd  # noqa: E402
-from pllmeas import measure, raw  # noqa: E402
+from pllmeas import isf, measure, raw  # noqa: E402
 
 F_REF = 200e6
 N = 32
@@ -586,13 +585,8 @@ def filter_noise(env, folder, setting, grid):
     return density, on_grid(frequency, parts[("xlpf",)], grid) / density
 
 
-def child_cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
 def dbc(density):
-    return 10 * math.log10(density / 2)
+    return float(isf.dbc(density)[0])
 
 
 def loop_sources(env, folder, params):
@@ -600,7 +594,7 @@ def loop_sources(env, folder, params):
     # imported here, so that the measurements above load without the budget module
     from pllmeas.phasenoise import OFFSETS_HZ
 
-    cpu = child_cpu_minutes()
+    cpu = ngspice.cpu_minutes()
     folder = Path(folder)
     grid = np.asarray(OFFSETS_HZ, dtype=float)
     temp = float(env["temp"])
@@ -655,7 +649,7 @@ def loop_sources(env, folder, params):
         print(f"noise {name}: {value:.6g}")
 
     return {"detector": ("input", detector_s), "refbuf": ("input", refbuf_s), "filter": ("vtune", vtune_density),
-            "bias_pump": ("input", bias_s), "cpu_min": child_cpu_minutes() - cpu}
+            "bias_pump": ("input", bias_s), "cpu_min": ngspice.cpu_minutes() - cpu}
 
 
 def main():
