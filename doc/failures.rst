@@ -269,3 +269,22 @@ CI, vco bench past its time-out
 Model, helper charge interpolated across the zone edge
    The model's helper interpolates its charge linearly between the last fitted offset inside the zone (0 fC) and the first outside (about 1 pC), 25 ps apart. Inside that band it delivers up to half the minimum pulse while fll_active stays low, although in the circuit the pump and the flag come from the same gate. With the charge tied to fll_active, 31 of 32 preset starts at ff_m40C_1v26 did not lock, because the minimum kick moves div32 only about 39 ps and the helper and the detector then take turns at the zone's edge (R17 of the design review), and the worst cold start at ss_125C_1v14 rose to 32 us. The whole-deck run at ff, in which pd_en never rose, points the same way. So the model's lock rows at ff, and the lock points outside the zone that it reports, rest on behaviour inside a band that the fit does not resolve. Not fixed: the fit needs helper runs in 1 to 2 ps steps around both edges, and the close sequence a remedy for the turn-taking.
 
+
+Phase-noise estimate
+--------------------
+
+Kick charge rounded in the PWL
+   ``ngspice.pwl`` writes six digits, which moved a late kick's edges by up to 0.1 ps and its charge by up to 2 %. The kick source is written with twelve digits.
+
+Kick responses with too few crossings
+   With kicks every five cycles and the quadratic phase offsets, some kicks left only two rising crossings in their window, and the phase-shift fit failed. The fit uses falling crossings too, with at least two per window.
+
+
+Logic flow
+----------
+
+Routing over its time
+   The first whole flow took 15.5 CPU-minutes, most of it in detailed routing, which started from about 600 Metal2 spacing and short violations because the placed cells left no room for pin access. Two empty sites beside every cell in global and detailed placement brought the flow to about 7.5 CPU-minutes, and tracks on the cells' own grid cut pin access from 595 to 101 s.
+
+Asynchronous inputs unconstrained
+   check_setup reported the reset and the analog status inputs with no input delay, which left 4 endpoints untimed. They now get an input delay, a 5 ns bound and no hold check, since each enters through a two-flop synchroniser.
