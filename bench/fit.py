@@ -1,4 +1,5 @@
-"""Block fits for the real-number model, from short runs through the sign-off header and netlist."""
+"""Shared by the model, loop and pd benches: block fits for the real-number model, from short runs through the
+sign-off header and netlist."""
 import concurrent.futures
 import math
 import multiprocessing
@@ -870,6 +871,11 @@ def _fit_runs(pool, env, distinct, step, folder):
         else:
             runs[name] = futures.result()[0]
     return runs
+
+
+def print_notes(notes):
+    for name, value in notes.items():
+        print(f"fit {name}: {value:.6g}")
 
 
 def _notes(temps, corner, runs, delays):

@@ -1,7 +1,10 @@
-"""loop bench: the settling run and the transistor run that stand in for the whole closed loop."""
+"""loop bench: the settling run and the transistor run that stand in for the whole closed loop, and the model
+on the transistor run's start and step. With --full, the whole transistor deck from a preset (make loop-full)."""
 import argparse
+import concurrent.futures
 import itertools
 import math
+import multiprocessing
 import queue
 import re
 import shutil
@@ -609,11 +612,11 @@ def logic_lines(env, image):
     return "\n".join(lines)
 
 
-def settling_deck(env, p, first_rise, stop, osc, image, full=False):
+def settling_deck(env, p, first_rise, stop, osc, image, folder, full=False):
     """The settling run's circuit, or the whole deck's with full, for a transient driven through run_until."""
     vdd = env["vdd"]
     ic = {"xpll.vtune": p["vtune"], "xpll.xlpf.zero": p["vtune"]}
-    ic.update(refbuf_ic(refbuf_steady(env, env["dir"] / "loop"), first_rise))
+    ic.update(refbuf_ic(refbuf_steady(env, folder), first_rise))
     bus, _ = bus_sources(env, first_rise, p["code"])
     if full:
         top, cell = f".include {TOP}", "embrix_pll"
@@ -671,7 +674,7 @@ def logic_timing(env, p, first_rise, image, folder):
     bus, launch = bus_sources(env, first_rise, p["code"])
     stop = launch + 2 * T_REF
     osc = osc_params(env, p, 0.0, 0.0, 0.0)
-    ic = refbuf_ic(refbuf_steady(env, env["dir"] / "loop"), first_rise, "xrefbuf")
+    ic = refbuf_ic(refbuf_steady(env, folder), first_rise, "xrefbuf")
     vectors = ["v(ref_clk)", "v(xosc.cycles)", "v(fll_en)", "v(pd_en)"] + [f"v(code{bit})" for bit in range(6)]
     text = f"""* loop bench, logic timing at {env['corner']}
 .include {env['header']}
@@ -830,7 +833,7 @@ def settling_run(env, params_path, full=False):
     vectors = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.vtune)", "v(clk_out_p)", "v(clk_out_n)", "v(loop_en)",
                "v(pd_en)", "v(fll_en)", "v(fll_active)", "v(status_locked)", "i(vdd)"] + [
         f"v(code{bit})" for bit in range(6)]
-    text = settling_deck(env, p, first_rise, last_stop + T_REF, osc, image, full)
+    text = settling_deck(env, p, first_rise, last_stop + T_REF, osc, image, folder, full)
     data = run_until(text, folder, "full" if full else "settling", vectors, last_stop, next_stop,
                      timeout_s=(230 if full else 60) * 60)
     figures = settling_figures(env, p, data, full)
@@ -911,21 +914,50 @@ def settling_figures(env, p, data, full=False):
     return figures
 
 
+def step_error(env, params_path, transistor, folder):
+    """The model started in the transistor run's locked state with the same step: its largest difference, in %."""
+    from bench import modelsim
+    start, trace = transistor["start"], transistor["record"]
+    edges = np.asarray(trace["edges_s"], dtype=float)
+    phase = np.degrees(np.unwrap(np.radians(np.asarray(trace["phase_deg"], dtype=float))))
+    index = int(start["step_index"])
+    if not 0 < index < edges.size - 5:
+        raise ngspice.BenchError(f"transistor run: step index {index} outside its {edges.size} cycles")
+    scenario = dict(mode="inlock", temp=env["temp"], code=int(start["code"]), units=int(start["units"]),
+                    vtune=float(start["vtune"]), vzero=float(start["zero"]), phase_deg=float(start["phase_deg"]),
+                    div32_offset_s=float(start["div32_offset_s"]), step_s=float(start["step_s"]), step_cycle=index,
+                    ref_hz=F_REF, cycles=edges.size)
+    binary = modelsim.build(folder / "build")
+    record, _ = modelsim.run(binary, params_path, scenario, folder / "model", "step")
+    model_phase = record["error_deg"]
+    step_deg = 360 * F_VCO * float(start["step_s"])
+    return response.step_error_pct(phase[index:] - phase[index - 1], model_phase[index:] - model_phase[index - 1],
+                                   step_deg)
+
+
 def print_figures(figures):
     ngspice.report({name: value for name, value in figures.items() if not isinstance(value, dict)})
 
 
 def body(full):
     env = ngspice.environment()
-    from bench.fit import fit_corner
+    from bench.fit import fit_corner, print_notes
     cpu_start = ngspice.cpu_minutes()
-    params_path, _ = fit_corner(env, [env["temp"]] * 3, STEP, env["dir"] / "fit")
+    params_path, notes = fit_corner(env, [env["temp"]] * 3, STEP, env["dir"] / "fit")
+    print_notes(notes)
     cpu_fit = ngspice.cpu_minutes() - cpu_start
     if full:
         figures = settling_run(env, params_path, full=True)
     else:
-        figures = settling_run(env, params_path)
-        figures.update(transistor_run(env, params_path))
+        # The settling and transistor runs share nothing, so they run side by side.
+        context = multiprocessing.get_context("fork")
+        with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+            settling = pool.submit(settling_run, env, params_path)
+            transistor = pool.submit(transistor_run, env, params_path)
+            figures = settling.result()
+            transistor = transistor.result()
+        figures.update(transistor)
+        figures["step_error_pct"] = step_error(env, params_path, transistor, env["dir"] / "model")
     figures["cpu_min_fit"] = cpu_fit
     figures["cpu_min"] = ngspice.cpu_minutes()
     print_figures(figures)

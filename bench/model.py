@@ -1,9 +1,5 @@
 """model bench: block fits at three temperatures, then the real-number loop model around the logic.
-At tt it also builds the phase-noise budget on the fitted loop.
-
-With --loop it is the loop bench: a fit at the corner's temperature, the settling and transistor runs,
-and the model on the transistor run's start and step.
-"""
+At tt it also builds the phase-noise budget on the fitted loop."""
 import argparse
 import math
 import resource
@@ -20,10 +16,9 @@ F_REF = 200e6
 N = 32
 T_REF = 1 / F_REF
 F_VCO = N * F_REF
-# Both benches fit at 6 ps, which reads the oscillator about 23 MHz (0.36 %) low against 3 ps at tt;
-# the model only compares frequencies within its own fit, so the offset cancels.
+# The fit runs at 6 ps, as the loop bench's does, which reads the oscillator about 23 MHz (0.36 %) low
+# against 3 ps at tt; the model only compares frequencies within its own fit, so the offset cancels.
 FIT_STEP = 6e-12
-LOOP_FIT_STEP = 6e-12
 EDGE_TEMPS = (-40.0, 125.0)
 
 # closed-loop step: 5 degrees of VCO phase keeps the sampled detector linear
@@ -311,70 +306,21 @@ def noise_budget(env, params_path, folder, bw_mhz):
     return figures
 
 
-def print_notes(notes):
-    for name, value in notes.items():
-        print(f"fit {name}: {value:.6g}")
-
-
-# the loop bench
-
-def loop_figures(env, folder):
-    try:
-        from bench import fit, loop
-        settling_run, transistor_run = loop.settling_run, loop.transistor_run
-    except (ImportError, AttributeError) as error:
-        raise ngspice.BenchError(f"the loop bench needs bench/fit.py and bench/loop.py's settling_run and "
-                                 f"transistor_run: {error}") from None
-    params_path, notes = fit.fit_corner(env, [env["temp"]] * 3, LOOP_FIT_STEP, folder / "fit")
-    print_notes(notes)
-    settling = settling_run(env, params_path)
-    transistor = transistor_run(env, params_path)
-
-    start, trace = transistor["start"], transistor["record"]
-    edges = np.asarray(trace["edges_s"], dtype=float)
-    phase = np.degrees(np.unwrap(np.radians(np.asarray(trace["phase_deg"], dtype=float))))
-    index = int(start["step_index"])
-    if not 0 < index < edges.size - 5:
-        raise ngspice.BenchError(f"transistor run: step index {index} outside its {edges.size} cycles")
-    scenario = dict(mode="inlock", temp=env["temp"], code=int(start["code"]), units=int(start["units"]),
-                    vtune=float(start["vtune"]), vzero=float(start["zero"]), phase_deg=float(start["phase_deg"]),
-                    div32_offset_s=float(start["div32_offset_s"]), step_s=float(start["step_s"]), step_cycle=index,
-                    ref_hz=F_REF, cycles=edges.size)
-    binary = modelsim.build(folder / "build")
-    record, _ = modelsim.run(binary, params_path, scenario, folder / "model", "step")
-    model_phase = record["error_deg"]
-    step_deg = 360 * F_VCO * float(start["step_s"])
-    error_pct = response.step_error_pct(phase[index:] - phase[index - 1], model_phase[index:] - model_phase[index - 1],
-                                        step_deg)
-
-    figures = {}
-    for name in ("acquire_ns", "final_drift_deg", "start_error_deg", "freq_error_ppm", "locked", "cpu_min_settling"):
-        figures[name] = settling[name]
-    for name in ("cycles_min", "cycles_max", "correction_sign", "power_mw", "cpu_min_transistor"):
-        figures[name] = transistor[name]
-    figures["step_error_pct"] = error_pct
-    return figures
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--loop", action="store_true", help="run the loop bench instead")
     parser.add_argument("--close-wait", type=int, help="build the logic with this CLOSE_WAIT")
     args = parser.parse_args()
 
     def body():
         env = ngspice.environment()
         folder = env["dir"]
-        if args.loop:
-            figures = loop_figures(env, folder)
-        else:
-            from bench import fit
-            params_path, notes = fit.fit_corner(env, [EDGE_TEMPS[0], env["temp"], EDGE_TEMPS[1]], FIT_STEP,
-                                                folder / "fit")
-            print_notes(notes)
-            figures = model_figures(params_path, folder / "model", env["temp"], args.close_wait)
-            if env["corner"] == NOISE_CORNER:
-                figures.update(noise_budget(env, params_path, folder / "noise", figures["bw_mhz"]))
+        from bench import fit
+        params_path, notes = fit.fit_corner(env, [EDGE_TEMPS[0], env["temp"], EDGE_TEMPS[1]], FIT_STEP,
+                                            folder / "fit")
+        fit.print_notes(notes)
+        figures = model_figures(params_path, folder / "model", env["temp"], args.close_wait)
+        if env["corner"] == NOISE_CORNER:
+            figures.update(noise_budget(env, params_path, folder / "noise", figures["bw_mhz"]))
         figures["cpu_min"] = ngspice.cpu_minutes()
         bad = [name for name, value in figures.items() if not math.isfinite(float(value))]
         if bad:
