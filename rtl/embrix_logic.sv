@@ -1,8 +1,9 @@
-// Embrix PLL control logic. The sequencer finds the VCO band with the div128 band counter,
-// closes and watches the loop, and hands the tracking bank to the window comparator in lock.
-// Everything runs on clk_logic except the band counter, which is clocked by div128.
+// Embrix PLL control logic. The sequencer finds the VCO band with the div128 band counter, closes
+// the loop with the divider realigned and the helper pump alone, hands over to the detector pump,
+// and watches the lock through fll_far and the count. In lock the window comparator steps the
+// tracking bank. Everything runs on clk_logic except the band counter, which is clocked by div128.
 module embrix_logic #(
-    parameter int CLOSE_WAIT = 16
+    parameter int CLOSE_WAIT = 80
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -20,13 +21,16 @@ module embrix_logic #(
     output logic        bias_en,
     output logic        loop_en,
     output logic        pd_en,
-    output logic        fll_en
+    output logic        fll_en,
+    output logic        div_hold
 );
 
   logic               reset_n;
   logic               fll_active_fall;
   logic               fll_active_sync;
-  logic               fll_far_sync;
+  logic               fll_far_fall;
+  logic               fll_far_rise_sync;
+  logic               fll_far_fall_sync;
   logic               win_lo_sync;
   logic               win_hi_sync;
 
@@ -53,6 +57,8 @@ module embrix_logic #(
   logic               search_fail;
   logic               lost_event;
   logic               limit_event;
+  logic               settled;
+  logic               far;
   logic               loss;
 
   // Bias comes up on the first clock. The rest is released one clock later.
@@ -68,22 +74,28 @@ module embrix_logic #(
       .q    (reset_n)
   );
 
-  // The helper updates fll_active once a reference cycle, twice a logic cycle, so a flag that is
-  // high for one comparison can fall between two rising edges. It is also sampled on the falling
-  // edge, and either sample counts as high.
+  // The helper updates its flags once a reference cycle, twice a logic cycle, so a flag that is
+  // high for one comparison can fall between two rising edges. Both flags are also sampled on the
+  // falling edge. Either sample of fll_active counts as high, and the lock monitor takes the two
+  // samples of fll_far apart.
   always_ff @(negedge clk or negedge reset_n) begin
-    if (!reset_n) fll_active_fall <= 1'b0;
-    else fll_active_fall <= fll_active;
+    if (!reset_n) begin
+      fll_active_fall <= 1'b0;
+      fll_far_fall    <= 1'b0;
+    end else begin
+      fll_active_fall <= fll_active;
+      fll_far_fall    <= fll_far;
+    end
   end
 
   // Analog status inputs
   embrix_synchroniser #(
-      .WIDTH(4)
+      .WIDTH(5)
   ) input_synchroniser (
       .clk  (clk),
       .rst_n(reset_n),
-      .d    ({fll_active | fll_active_fall, fll_far, win_lo, win_hi}),
-      .q    ({fll_active_sync, fll_far_sync, win_lo_sync, win_hi_sync})
+      .d    ({fll_active | fll_active_fall, fll_far, fll_far_fall, win_lo, win_hi}),
+      .q    ({fll_active_sync, fll_far_rise_sync, fll_far_fall_sync, win_lo_sync, win_hi_sync})
   );
 
   // Band count
@@ -125,6 +137,8 @@ module embrix_logic #(
       .window_done  (window_done),
       .window_dead  (window_dead),
       .window_error (window_error),
+      .settled      (settled),
+      .far          (far),
       .loss         (loss),
       .load         (load),
       .load_code    (load_code),
@@ -133,6 +147,7 @@ module embrix_logic #(
       .loop_en      (loop_en),
       .pd_en        (pd_en),
       .fll_en       (fll_en),
+      .div_hold     (div_hold),
       .locked       (locked),
       .search_done  (search_done),
       .search_fail  (search_fail),
@@ -143,10 +158,14 @@ module embrix_logic #(
   embrix_lock_monitor lock_monitor (
       .clk         (clk),
       .rst_n       (reset_n),
-      .active      (locked),
-      .far         (fll_far_sync),
+      .watch       (pd_en),
+      .locked      (locked),
+      .far_any     (fll_far_rise_sync | fll_far_fall_sync),
+      .far_all     (fll_far_rise_sync & fll_far_fall_sync),
       .window_done (window_done),
       .window_error(window_error),
+      .settled     (settled),
+      .far         (far),
       .loss        (loss)
   );
 

@@ -1,11 +1,13 @@
-// Start-up and lock sequencer. A start runs the precharge and the band search (coarse
-// windows with jumps of three codes a count, then fine windows with jumps of one and a
-// half, ending on the middle of the codes that read fast and slow), closes the loop with the helper first and the detector pump after fll_active has
-// been quiet, and declares lock after 64 more quiet reference cycles. Close and Lock share
-// one 2.5 us time-out that falls back to a fresh search, and a loss of lock goes back to
-// Close with the code, tracking bank and vtune kept.
+// The sequencer runs the precharge and the band search after a start (coarse windows with jumps
+// of three codes a count, then fine windows with jumps of one and a half, ending on the middle of
+// the codes that read fast and slow). Close holds the divider for two cycles and runs the helper
+// pump alone until fll_active has stayed low for CLOSE_WAIT reference cycles after the release,
+// and then the detector pump takes over on one edge. Lock follows once fll_far has stayed low, a
+// step out of the far zone before that goes back to Close, and Close and Lock share one 2.5 us
+// time-out that falls back to a fresh search. A loss of lock goes back to Close with the code,
+// tracking bank and vtune kept.
 module embrix_sequencer #(
-    parameter int CLOSE_WAIT = 16
+    parameter int CLOSE_WAIT = 80
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -18,6 +20,8 @@ module embrix_sequencer #(
     input  logic               window_done,
     input  logic               window_dead,
     input  logic signed [10:0] window_error,
+    input  logic               settled,
+    input  logic               far,
     input  logic               loss,
     output logic               load,
     output logic        [ 5:0] load_code,
@@ -26,6 +30,7 @@ module embrix_sequencer #(
     output logic               loop_en,
     output logic               pd_en,
     output logic               fll_en,
+    output logic               div_hold,
     output logic               locked,
     output logic               search_done,
     output logic               search_fail,
@@ -35,9 +40,10 @@ module embrix_sequencer #(
 
   // Waits in logic cycles
   localparam int CLOSE_CYCLES = (CLOSE_WAIT + 1) / 2;
-  localparam int LOCK_CYCLES = 32;
-  localparam int QUIET_MAX = CLOSE_CYCLES > LOCK_CYCLES ? CLOSE_CYCLES : LOCK_CYCLES;
-  localparam int QUIET_BITS = $clog2(QUIET_MAX) > 0 ? $clog2(QUIET_MAX) : 1;
+  localparam int QUIET_BITS = $clog2(CLOSE_CYCLES) > 0 ? $clog2(CLOSE_CYCLES) : 1;
+  localparam int HOLD_CYCLES = 2;
+  localparam int SYNC_CYCLES = 2;
+  localparam int RELEASE_CYCLES = HOLD_CYCLES + SYNC_CYCLES;
   localparam int PRECHARGE_CYCLES = 30;
   localparam int TIMEOUT_CYCLES = 250;
   localparam int COARSE_WINDOWS = 3;
@@ -63,6 +69,8 @@ module embrix_sequencer #(
   logic   [           7:0] timer_next;
   logic   [QUIET_BITS-1:0] quiet;
   logic   [QUIET_BITS-1:0] quiet_next;
+  logic   [           2:0] release_wait;
+  logic   [           2:0] release_wait_next;
   logic                    fine_phase;
   logic                    fine_phase_next;
   logic   [           1:0] windows;
@@ -152,6 +160,7 @@ module embrix_sequencer #(
     state_next         = state;
     timer_next         = timer;
     quiet_next         = quiet;
+    release_wait_next  = release_wait;
     fine_phase_next    = fine_phase;
     windows_next       = windows;
     best_code_next     = best_code;
@@ -237,7 +246,7 @@ module embrix_sequencer #(
         end
 
         CLOSE, LOCKING:
-        if (state == LOCKING && !fll_active && quiet == QUIET_BITS'(LOCK_CYCLES - 1)) begin
+        if (state == LOCKING && settled) begin
           state_next   = LOCKED;
           retried_next = 1'b0;
         end else if (timer == 8'(TIMEOUT_CYCLES - 1)) begin
@@ -256,9 +265,18 @@ module embrix_sequencer #(
             load_code        = FIRST_CODE;
           end
         end else begin
+          // A step out of the far zone before lock realigns the divider, and the time-out runs on.
           timer_next = timer + 1'b1;
-          if (fll_active) quiet_next = '0;
-          else if (state == CLOSE && quiet == QUIET_BITS'(CLOSE_CYCLES - 1)) begin
+          if (state == LOCKING) begin
+            if (far) begin
+              state_next = CLOSE;
+              quiet_next = '0;
+            end
+          end else if (release_wait != '0) begin
+            release_wait_next = release_wait - 1'b1;
+            quiet_next        = '0;
+          end else if (fll_active) quiet_next = '0;
+          else if (quiet == QUIET_BITS'(CLOSE_CYCLES - 1)) begin
             state_next = LOCKING;
             quiet_next = '0;
           end else quiet_next = quiet + 1'b1;
@@ -275,6 +293,10 @@ module embrix_sequencer #(
         default: ;
       endcase
     end
+
+    // Every Close starts with the divider held. Its first samples of fll_active still come
+    // through the synchroniser from before the release, so they are not counted.
+    if (state_next == CLOSE && (state != CLOSE || launch)) release_wait_next = 3'(RELEASE_CYCLES);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -282,6 +304,7 @@ module embrix_sequencer #(
       state         <= IDLE;
       timer         <= '0;
       quiet         <= '0;
+      release_wait  <= '0;
       fine_phase    <= 1'b0;
       windows       <= '0;
       best_code     <= '0;
@@ -302,11 +325,13 @@ module embrix_sequencer #(
       loop_en       <= 1'b1;
       pd_en         <= 1'b0;
       fll_en        <= 1'b0;
+      div_hold      <= 1'b0;
       locked        <= 1'b0;
     end else begin
       state         <= state_next;
       timer         <= timer_next;
       quiet         <= quiet_next;
+      release_wait  <= release_wait_next;
       fine_phase    <= fine_phase_next;
       windows       <= windows_next;
       best_code     <= best_code_next;
@@ -330,8 +355,11 @@ module embrix_sequencer #(
       // and IDLE the switch stays closed with both pumps off and the filter keeps its voltage,
       // which a warm preset start needs.
       loop_en       <= !(state_next == PRECHARGE || state_next == SEARCH);
+      // The helper pump runs only in Close and the detector pump only after it, so the two
+      // change over on one edge and are never on together.
       pd_en         <= state_next == LOCKING || state_next == LOCKED;
-      fll_en        <= state_next == CLOSE || state_next == LOCKING;
+      fll_en        <= state_next == CLOSE;
+      div_hold      <= state_next == CLOSE && release_wait_next > 3'(SYNC_CYCLES);
       locked        <= state_next == LOCKED;
     end
   end

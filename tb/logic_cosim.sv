@@ -2,14 +2,14 @@
 // d_cosim maps the first node of a port list to the top bit of the vector. A deck lists:
 //   in  [clk rst_n div128 fll_active fll_far win_lo win_hi reg_write
 //        reg_addr2 reg_addr1 reg_addr0 reg_wdata7 ... reg_wdata0]              in[18:0]
-//   out [code5 ... code0 track3 ... track0 bias_en loop_en pd_en fll_en
-//        locked lost search_done search_fail track_limit]                       out[18:0]
+//   out [code5 ... code0 track3 ... track0 bias_en loop_en pd_en fll_en div_hold
+//        locked lost search_done search_fail track_limit]                       out[19:0]
 // The five STATUS bits are taken from inside the logic because reg_rdata shows one
 // register at a time.
 `timescale 1ns / 1ps
 module logic_cosim (
     input  logic [18:0] in,
-    output logic [18:0] out
+    output logic [19:0] out
 );
 
   /* verilator lint_off UNUSEDSIGNAL */
@@ -21,6 +21,7 @@ module logic_cosim (
   logic        loop_en;
   logic        pd_en;
   logic        fll_en;
+  logic        div_hold;
 
   embrix_logic dut (
       .clk       (in[18]),
@@ -39,7 +40,8 @@ module logic_cosim (
       .bias_en   (bias_en),
       .loop_en   (loop_en),
       .pd_en     (pd_en),
-      .fll_en    (fll_en)
+      .fll_en    (fll_en),
+      .div_hold  (div_hold)
   );
 
   assign out = {
@@ -49,6 +51,7 @@ module logic_cosim (
     loop_en,
     pd_en,
     fll_en,
+    div_hold,
     dut.locked,
     dut.registers.lost,
     dut.search_done,

@@ -19,10 +19,11 @@ module reset_tb;
   logic        loop_en;
   logic        pd_en;
   logic        fll_en;
+  logic        div_hold;
 
   // Bits found unknown at any check, one flag per output bit
   logic [15:0] rdata_unknown[8];
-  logic [13:0] pins_unknown;
+  logic [14:0] pins_unknown;
   int          unknowns;
 
   embrix_logic dut (.*);
@@ -36,9 +37,9 @@ module reset_tb;
   end
 
   task automatic sample;
-    logic [13:0] pins;
-    pins = {code, track, bias_en, loop_en, pd_en, fll_en};
-    for (int b = 0; b < 14; b++) if ($isunknown(pins[b])) pins_unknown[b] = 1'b1;
+    logic [14:0] pins;
+    pins = {code, track, bias_en, loop_en, pd_en, fll_en, div_hold};
+    for (int b = 0; b < 15; b++) if ($isunknown(pins[b])) pins_unknown[b] = 1'b1;
     for (int a = 0; a < 8; a++) begin
       reg_addr = 3'(a);
       #0.1;
