@@ -18,8 +18,7 @@ RESET_TESTBENCH = "tb/reset_tb.sv"
 #         helper zone +/-0.50 ns
 #   fast: ff-like, 1.26 V, -40 degC, code 43, 68 MHz/V, LSB 15.5 MHz, detector 380 fC, helper zone +/-0.35 ns
 # Both place a lock point at zero div32 offset, so that each edge of the helper's zone lies a quarter of a
-# VCO period outside a lock point. With an edge in the outer half of a lock-point cell the model can hold
-# the loop at that edge with both pumps on, which the logic cases must not depend on.
+# VCO period outside a lock point. The cases on the zone's edge move the lattice with the extra divider delay.
 PARAMS = {name: ROOT / "tests" / "cases" / f"logic_params_{name}.txt" for name in ("slow", "fast")}
 
 F_REF = 200e6
@@ -33,6 +32,8 @@ RUN_TIMEOUT_S = 120
 # S1: a lock point this far inside the helper's zone drifts this far outward
 EDGE_MARGIN = 10e-12
 DRIFT = 60e-12
+# R22: a lock point this far outside the zone's edge, where a minimum helper kick cannot reach the next one
+OUTSIDE_MARGIN = 30e-12
 
 # Drift for the tracking cases. The VCO offset (Hz/s) outruns one tracking unit (4 MHz) a hold-off, so
 # that its steps come at the hold-off's pace. The temperature (degC/s) moves less than a unit a hold-off,
@@ -80,16 +81,21 @@ def lock_vtune(params, code, temp, target):
     return low
 
 
-def outermost_lock(params, temp):
-    """Extra divider delay and div32 offset that put a lock point EDGE_MARGIN inside the zone's upper edge."""
+def lock_point(params, temp, beyond):
+    """Extra divider delay and div32 offset that put a lock point beyond (s) outside the zone's upper edge."""
     period = 1 / (N * F_REF)
     _, high = modelsim.zone_edges(params, "active", temp)
-    wanted = high - EDGE_MARGIN
+    wanted = high + beyond
     nearest = min(modelsim.div32_offsets(params, temp), key=lambda offset: abs(offset - wanted))
     shift = wanted - nearest
     if abs(shift) > period / 2 + 1e-15:
         raise LogicError(f"no lock point within half a VCO period of {wanted * 1e12:.0f} ps")
     return shift, wanted
+
+
+def outermost_lock(params, temp):
+    """A lock point EDGE_MARGIN inside the zone's upper edge."""
+    return lock_point(params, temp, -EDGE_MARGIN)
 
 
 def start(state):
@@ -135,6 +141,9 @@ def cases():
 
     runs.append(("divider_stopped", "slow", dict(search(slow, t_slow), **start(21))))
     runs.append(("vco_held_off", "fast", dict(preset=best_code(fast, target, t_fast), **start(7))))
+    runs.append(("count_loss", "fast", dict(preset=best_code(fast, target, t_fast), **start(7))))
+    runs.append(("locking_far", "fast", dict(search(fast, t_fast), preset=best_code(fast, target, t_fast),
+                                             **start(16))))
     runs.append(("tracking_carry", "slow", dict(ref_hz=band(slow, 31, t_slow) / N, preset=31,
                                                 offset_rate=OFFSET_RATE, **start(14))))
     runs.append(("helper_first", "fast", dict(**start(11))))
@@ -145,8 +154,15 @@ def cases():
                                                phase_deg=modelsim.lock_phase(slow, t_slow), div32_offset_s=offset,
                                                extra_delay_s=shift, drift_s=DRIFT)))
 
+    code = best_code(fast, target, t_fast)
+    shift, offset = lock_point(fast, t_fast, OUTSIDE_MARGIN)
+    runs.append(("outside_edge", "fast", dict(preset=code, vtune=lock_vtune(fast, code, t_fast, target),
+                                              phase_deg=modelsim.lock_phase(fast, t_fast), div32_offset_s=offset,
+                                              extra_delay_s=shift, zone_edge_s=modelsim.zone_edges(fast, "active", t_fast)[1])))
+
     runs.append(("relock_after_loss", "fast", dict(preset=best_code(fast, target, t_fast), temp_rate=TEMP_RATE,
                                                    **start(19))))
+    runs.append(("realigned_relock", "fast", dict(preset=best_code(fast, target, t_fast), **start(16))))
     runs.append(("registers", "slow", dict(**start(2))))
     return runs
 

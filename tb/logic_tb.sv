@@ -2,7 +2,7 @@
 module logic_tb;
   import model_params::*;
 
-  parameter int CLOSE_WAIT = 16;
+  parameter int CLOSE_WAIT = 80;
 
   // registers
   localparam logic [2:0] CTRL = 3'd0;
@@ -27,6 +27,9 @@ module logic_tb;
   localparam int TIMEOUT_CYCLES = 250;
   localparam int LOCK_CYCLES = 32;
   localparam int CLOSE_CYCLES = (CLOSE_WAIT + 1) / 2;
+  localparam int HOLD_CYCLES = 2;
+  localparam int SYNC_CYCLES = 2;
+  localparam int FAR_SAMPLES = 4;
   localparam int COARSE_WINDOWS = 3;
   localparam int FINE_WINDOWS = 4;
   localparam int HOLD = 16;
@@ -41,6 +44,7 @@ module logic_tb;
   localparam real HELD_OFF_HZ = 40.0e6;
   localparam real SLIP_DEG = 180.0;
   localparam real LOSS_WAIT = 8 * 5.5e-6;  // eight monitor windows
+  localparam real SKIP_TIME = 2.0e-9;  // the divider misses about 13 VCO cycles
 
   // model and logic
   logic        ref_in = 1'b0;
@@ -58,12 +62,18 @@ module logic_tb;
   logic        loop_en;
   logic        pd_en;
   logic        fll_en;
+  logic        div_hold;
   real         vdd = 0.0;
   real         vss = 0.0;
   real         temperature = 27.0;
   real         vco_offset_hz = 0.0;
   real         div_extra_delay = 0.0;
   logic        div_stop = 1'b0;
+
+  // fll_far as the logic sees it, which a case can hold low to leave loss to the count alone
+  logic        far_hidden = 1'b0;
+  logic        logic_far;
+  assign logic_far = fll_far && !far_hidden;
 
   logic        rst_n = 1'b0;
   logic        reg_write = 1'b0;
@@ -104,7 +114,7 @@ module logic_tb;
       .rst_n     (rst_n),
       .div128    (div128),
       .fll_active(fll_active),
-      .fll_far   (fll_far),
+      .fll_far   (logic_far),
       .win_lo    (win_lo),
       .win_hi    (win_hi),
       .reg_write (reg_write),
@@ -116,7 +126,8 @@ module logic_tb;
       .bias_en   (bias_en),
       .loop_en   (loop_en),
       .pd_en     (pd_en),
-      .fll_en    (fll_en)
+      .fll_en    (fll_en),
+      .div_hold  (div_hold)
   );
 
   // plusargs
@@ -283,15 +294,18 @@ module logic_tb;
 
   // ---------------------------------------------------------------------------------------------
   // Monitors. At each logic edge, sample_edge takes what the logic takes (its inputs and its own
-  // outputs before the edge) and predicts the code, the search and the loss decisions. check_edge
-  // runs 1 ps later and compares the outputs with the prediction and the sequence rules.
+  // outputs before the edge) and predicts the code, the search, the hand-over, the lock and the loss
+  // decisions. check_edge runs 1 ps later and compares the outputs with the prediction and the
+  // sequence rules.
 
   longint     edges = 0;
   int         since_release = 0;
   logic       was_loop_en = 1'b0;
   logic       was_pd_en = 1'b0;
   logic       was_fll_en = 1'b0;
+  logic       was_hold = 1'b0;
   logic       was_locked = 1'b0;
+  logic       was_lost = 1'b0;
   logic [5:0] was_code = FIRST_CODE;
   logic [3:0] was_track = TWO_UNITS;
 
@@ -316,10 +330,33 @@ module logic_tb;
   int         quiet_run = 0;
   int         quiet_at_pd_min = 1 << 30;
   int         short_quiet = 0;
+  int         close_quiet = 0;
+  bit         pd_due = 0;
 
-  // Close, lock and loss
+  // fll_far as the logic samples it, and at every reference edge
+  logic       far_fall = 1'b0;
+  logic       far_rise_meta = 1'b0;
+  logic       far_rise_sync = 1'b0;
+  logic       far_fall_meta = 1'b0;
+  logic       far_fall_sync = 1'b0;
+  int         far_run = 0;
+  int         far_quiet = 0;
+  int         far_quiet_run = 0;
+  bit         settle_due = 0;
+  bit         step_due = 0;
+
+  // both pumps on
+  int         overlaps = 0;
+
+  // Close, hold, hand-over, lock and loss
   longint     close_edge = -1;
+  longint     timeout_edge = -1;
+  longint     hold_edge = -1;
+  longint     hold_end_edge = -1;
   longint     pd_edge = -1;
+  int         holds = 0;
+  int         returns = 0;
+  real        pd_time = -1.0;
   bit         timeout_missed = 0;
   bit         retried = 0;
   int         closes = 0;
@@ -332,6 +369,7 @@ module logic_tb;
   int         helper_cycles_max = 0;
   real        lock_time = -1.0;
   real        loss_time = -1.0;
+  real        loss_vtune = 0.0;
   real        timeout_time = -1.0;
   real        close_time = -1.0;
   string      loss_due = "";
@@ -366,11 +404,9 @@ module logic_tb;
   longint     windows_stop = 0;
   int         window_count = 0;
   int         lock_windows = 0;
+  string      lock_errors = "";
   int         last_error = 0;
   bit         negative_seen = 0;
-  logic       far_meta = 1'b0;
-  logic       far_sync = 1'b0;
-  int         far_run = 0;
   int         history[$];
 
   // tracking
@@ -396,6 +432,8 @@ module logic_tb;
   real        phase_peak = 0.0;
   int         active_in_lock = 0;
   int         far_in_lock = 0;
+  int         active_after_release = 0;
+  real        vtune_at_edge = 0.0;
   real        last_error_deg = 0.0;
   real        held_off_hz = 0.0;
   real        offset_rate = 0.0;
@@ -508,6 +546,8 @@ module logic_tb;
     bit slow_down;
     bit far_loss;
     bit count_loss;
+    bit far_all;
+    bit far_any;
     int error;
     int sum;
 
@@ -559,7 +599,10 @@ module logic_tb;
     end
     if ((dut.window_done || dut.window_dead) && !launch) begin
       if (was_locked) begin
-        if (dut.window_done) lock_windows++;
+        if (dut.window_done) begin
+          lock_windows++;
+          lock_errors = {lock_errors, lock_errors.len() ? " " : "", $sformatf("%0d", error)};
+        end
       end else if (searching && edges > search_open) begin
         loading = 1;
         if (dut.window_done) search_window(code, error);
@@ -572,8 +615,30 @@ module logic_tb;
       end
     end
 
-    // lock monitor: fll_far on its fourth synchronised sample, the sum of the last eight clipped
-    // errors, or the divider watchdog
+    // Close: fll_active counts once every synchronised sample was taken after the release, and the
+    // sample in use is the one of two rising edges before.
+    pd_due = 0;
+    if (was_loop_en && was_fll_en && !launch) begin
+      if (hold_end_edge < close_edge || edges <= hold_end_edge + SYNC_CYCLES || quiet_samples[1] == 0) close_quiet = 0;
+      else if (close_quiet == CLOSE_CYCLES - 1) begin
+        pd_due = 1;
+        close_quiet = 0;
+      end else close_quiet++;
+    end else close_quiet = 0;
+
+    // With the detector pump on, a logic cycle is quiet if both samples of fll_far were low and far
+    // if both were high.
+    far_all = far_rise_sync && far_fall_sync;
+    far_any = far_rise_sync || far_fall_sync;
+    step_due = was_pd_en && far_all && far_run == FAR_SAMPLES - 1;
+    settle_due = was_pd_en && !far_any && far_quiet == LOCK_CYCLES - 1;
+    if (!was_pd_en || !far_all) far_run = 0;
+    else if (far_run != FAR_SAMPLES - 1) far_run++;
+    if (!was_pd_en || far_any) far_quiet = 0;
+    else if (far_quiet != LOCK_CYCLES - 1) far_quiet++;
+
+    // lock monitor: fll_far for eight reference cycles, the sum of the last eight clipped errors,
+    // or the divider watchdog
     if (was_locked && dut.window_done) begin
       sum = 0;
       history.push_front(error > 7 ? 7 : (error < -7 ? -7 : error));
@@ -581,9 +646,7 @@ module logic_tb;
       foreach (history[i]) sum += history[i];
       count_loss = sum > SUM_LIMIT || sum < -SUM_LIMIT;
     end
-    far_loss = was_locked && far_sync && far_run == 3;
-    if (!was_locked || !far_sync) far_run = 0;
-    else if (far_run != 3) far_run++;
+    far_loss = was_locked && step_due;
     if (!was_locked) history.delete();
     loss_due = "";
     if (was_locked && !launch) begin
@@ -627,29 +690,42 @@ module logic_tb;
     quiet_samples[0] = rst_n && !fll_active && !active_fall ? quiet_samples[0] + 1 : 0;
 
     // two-flop synchronisers of the analog inputs
-    far_sync = rst_n && far_meta;
-    far_meta = rst_n && fll_far;
+    far_rise_sync = rst_n && far_rise_meta;
+    far_rise_meta = rst_n && logic_far;
+    far_fall_sync = rst_n && far_fall_meta;
+    far_fall_meta = rst_n && far_fall;
     hi_sync  = rst_n && hi_meta;
     hi_meta  = rst_n && win_hi;
     lo_sync  = rst_n && lo_meta;
     lo_meta  = rst_n && win_lo;
   end
 
-  always @(negedge clk_logic) active_fall = rst_n && fll_active;
+  always @(negedge clk_logic) begin
+    active_fall = rst_n && fll_active;
+    far_fall = rst_n && logic_far;
+  end
 
   // outputs after each edge
   function automatic void check_edge();
-    bit locked_now = loop_en && pd_en && !fll_en;
-    bit closing_now = loop_en && fll_en;
+    bit locked_now = dut.locked;
+    bit closing = loop_en && fll_en;
+    bit locking = loop_en && pd_en && !locked_now;
     bit was_closing = was_loop_en && was_fll_en;
+    bit was_locking = was_loop_en && was_pd_en && !was_locked;
     bit launched = start_edge == edges;
+    bit entered = fll_en && (!was_fll_en || launched);
+    bit timed_out = (was_closing || was_locking) && !loop_en && !launched;
+    bit lost_now = dut.registers.lost;
     int quiet = quiet_samples[2];
 
     // reset, release and start
     if (since_release == 0 && bias_en) fail("bias_en high in reset");
     if (since_release >= 1 && !bias_en) fail($sformatf("bias_en low %0d edges after the release", since_release));
     if ((pd_en || fll_en) && !loop_en) fail("a pump is enabled with the loop open");
-    if (starts == 0 && (!loop_en || pd_en || fll_en)) fail("the sequence ran before a start");
+    if (fll_en && pd_en) both_pumps("at a clock edge");
+    if (div_hold && (!closing || pd_en)) fail("div_hold high outside Close");
+    if (locked_now && (!loop_en || !pd_en || fll_en)) fail("locked without the detector pump alone");
+    if (starts == 0 && (!loop_en || pd_en || fll_en || div_hold)) fail("the sequence ran before a start");
     if (launched) begin
       if (start_preset && start_warm) check(loop_en && fll_en && !pd_en, "a warm preset start did not close on its edge");
       else check(!loop_en && !pd_en && !fll_en, "a start did not open the loop to precharge");
@@ -668,29 +744,58 @@ module logic_tb;
       expect_close = 0;
     end
 
-    // Close entries, helper first
+    // Close entries, each with the divider held for two cycles. A step out of the far zone before
+    // lock leaves the time-out running.
     if (loop_en && !was_loop_en) loop_rises++;
-    if (fll_en && (!was_fll_en || launched)) begin
+    if (entered) begin
       closes++;
       close_edge = edges;
       close_time = now();
-      timeout_missed = 0;
+      if (launched || !was_locking) begin
+        timeout_edge = edges;
+        timeout_missed = 0;
+      end
       check(!pd_en, "pd_en high at a Close entry");
+      check(div_hold, "the divider was not held at a Close entry");
       if (precharge_close && !launched)
         check(edges - start_edge == PRECHARGE_CYCLES,
               $sformatf("preset Close %0d cycles after the start, not %0d", edges - start_edge, PRECHARGE_CYCLES));
       precharge_close = 0;
     end
+    if (div_hold && (!was_hold || entered)) begin
+      holds++;
+      hold_edge = edges;
+      check(entered, "div_hold rose without a Close entry");
+    end
+    if (was_hold && !div_hold) begin
+      hold_end_edge = edges;
+      if (closing)
+        check(edges - hold_edge == HOLD_CYCLES, $sformatf("the divider held for %0d cycles, not %0d", edges - hold_edge, HOLD_CYCLES));
+    end
+    if (div_hold && edges - hold_edge > HOLD_CYCLES - 1 && !entered) fail("the divider held for more than two cycles");
+
+    // hand-over: the detector pump comes on as the helper pump goes off
     if (pd_en && !was_pd_en) begin
       pd_rises++;
       pd_edge = edges;
-      check(was_fll_en && fll_en, "pd_en rose without the helper pump on before it");
-      check(quiet >= CLOSE_CYCLES && edges - close_edge >= CLOSE_CYCLES,
-            $sformatf("pd_en rose %0d cycles into Close after %0d samples of fll_active low", edges - close_edge, quiet));
+      pd_time = now();
+      check(was_fll_en && !fll_en, "the helper pump did not go off on the edge that turned the detector pump on");
+      check(pd_due, $sformatf("pd_en rose %0d cycles after the release with %0d synchronised samples of fll_active low, %0d due",
+                              edges - hold_end_edge, quiet, CLOSE_CYCLES));
       if (quiet_run < quiet_at_pd_min) quiet_at_pd_min = quiet_run;
       if (quiet_run < CLOSE_WAIT) short_quiet++;
       if (edges - close_edge < helper_cycles_min) helper_cycles_min = int'(edges - close_edge);
       if (edges - close_edge > helper_cycles_max) helper_cycles_max = int'(edges - close_edge);
+    end else if (pd_due && !timed_out && !launched) begin
+      fail($sformatf("no hand-over after %0d synchronised samples of fll_active low", CLOSE_CYCLES));
+    end
+
+    // back to Close from the hand-over on fll_far
+    if (was_locking && entered && !launched) begin
+      returns++;
+      check(step_due, "the detector pump went off before lock without fll_far high for eight reference cycles");
+    end else if (was_locking && step_due && !timed_out && !launched) begin
+      fail("no return to Close after fll_far high for eight reference cycles");
     end
 
     // lock and its loss
@@ -698,31 +803,34 @@ module logic_tb;
       locks++;
       lock_time = now();
       retried = 0;
-      check(was_pd_en && was_fll_en, "lock without the detector pump on first");
-      check(edges - pd_edge >= LOCK_CYCLES, $sformatf("lock %0d cycles after pd_en", edges - pd_edge));
-      check(quiet >= LOCK_CYCLES, $sformatf("lock after %0d samples of fll_active low", quiet));
-      if (quiet_run < 2 * LOCK_CYCLES) short_quiet++;
-      check(dut.locked, "locked does not follow the lock");
+      check(was_locking, "lock without the detector pump alone before it");
+      check(settle_due && edges - pd_edge >= LOCK_CYCLES,
+            $sformatf("lock %0d cycles after pd_en without 64 reference cycles of fll_far low", edges - pd_edge));
+      if (far_quiet_run < 2 * LOCK_CYCLES) short_quiet++;
+    end else if (was_locking && settle_due && !launched) begin
+      fail("no lock after 64 reference cycles of fll_far low");
     end
     if (was_locked && !locked_now) windows_stop = edges;
     if (was_locked && !launched) begin
       if (!locked_now) begin
         losses++;
         loss_time = now();
+        loss_vtune = vtune_at_edge;
         loss_cause = loss_due;
         if (loss_due == "") fail("loss of lock without a cause");
-        check(loop_en && fll_en && !pd_en, "a loss did not go back to Close with the loop closed");
-        check(!dut.locked, "locked still set after a loss");
+        check(loop_en && fll_en && !pd_en && div_hold, "a loss did not go back to Close with the divider held");
+        check(lost_now, "a loss did not set lost");
       end else if (loss_due != "") fail($sformatf("no loss after its cause (%s)", loss_due));
     end
+    if (lost_now && !was_lost && !(was_locked && !locked_now && !launched)) fail("lost set without a loss of lock");
 
-    // Close time-out
-    if (was_closing && !loop_en && !launched) begin
+    // Close and Lock time-out
+    if (timed_out) begin
       timeouts++;
       timeout_time = now();
       windows_stop = edges;
-      check(edges - close_edge == TIMEOUT_CYCLES,
-            $sformatf("time-out %0d cycles after the Close entry, not %0d", edges - close_edge, TIMEOUT_CYCLES));
+      check(edges - timeout_edge == TIMEOUT_CYCLES,
+            $sformatf("time-out %0d cycles after the Close entry, not %0d", edges - timeout_edge, TIMEOUT_CYCLES));
       if (retried) check(dut.search_fail && !fll_en && !pd_en, "a second time-out did not stop with search_fail");
       else begin
         retried = 1;
@@ -731,7 +839,7 @@ module logic_tb;
         begin_search(edges);
       end
     end
-    if (closing_now && edges - close_edge >= TIMEOUT_CYCLES && !timeout_missed) begin
+    if ((closing || locking) && edges - timeout_edge >= TIMEOUT_CYCLES && !timeout_missed) begin
       timeout_missed = 1;
       fail("no time-out 250 cycles after a Close entry");
     end
@@ -756,7 +864,9 @@ module logic_tb;
     was_loop_en = loop_en;
     was_pd_en = pd_en;
     was_fll_en = fll_en;
+    was_hold = div_hold;
     was_locked = locked_now;
+    was_lost = lost_now;
     was_code = code;
     was_track = track;
   endfunction
@@ -767,15 +877,27 @@ module logic_tb;
     check_edge();
   end
 
+  // The two pumps must never be on together, between clock edges too.
+  function automatic void both_pumps(string when);
+    overlaps++;
+    fail($sformatf("fll_en and pd_en high together %s", when));
+  endfunction
+
+  always @(fll_en, pd_en) if (fll_en === 1'b1 && pd_en === 1'b1) both_pumps("on a change");
+
   // per reference cycle: fll_active, the phase, the hooks and the deadline
   always @(pll.cycle_done) begin
     real period;
     real moved;
     period = 1.0 / ref_hz;
-    quiet_run = fll_active ? 0 : quiet_run + 1;
+    quiet_run = fll_active || div_hold ? 0 : quiet_run + 1;
+    far_quiet_run = logic_far ? 0 : far_quiet_run + 1;
 
     if (was_locked && fll_active) active_in_lock++;
     if (was_locked && fll_far) far_in_lock++;
+    if (div_hold) active_after_release = 0;
+    else if (fll_en && fll_active) active_after_release++;
+    vtune_at_edge = pll.lpf.vtune;
     if (phase_watch) begin
       moved = pll.error_deg - phase_ref;
       if (moved < 0.0) moved = -moved;
@@ -797,8 +919,8 @@ module logic_tb;
     end
 
     if (trace_fd)
-      $fwrite(trace_fd, "%.9e,%0d,%0d,%.5f,%.2f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%.4e,%.3e\n", now(), code, units(track),
-              pll.lpf.vtune, pll.error_deg, fll_active, fll_far, loop_en, fll_en, pd_en, win_lo, win_hi,
+      $fwrite(trace_fd, "%.9e,%0d,%0d,%.5f,%.2f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%.4e,%.3e\n", now(), code, units(track),
+              pll.lpf.vtune, pll.error_deg, fll_active, fll_far, loop_en, fll_en, div_hold, pd_en, win_lo, win_hi,
               pll.fll.last_offset, vco_offset_hz);
     if (deadline > 0.0 && now() > deadline) unfinished($sformatf("still running at %.1f us", us(now())));
   end
@@ -869,6 +991,7 @@ module logic_tb;
     wait_status(LOCKED | SEARCH_FAIL, start_time + 45.0e-6, at, status);
     check(at >= 0.0 && status[0], "no lock");
     check(at - start_time <= 40.0e-6, "lock later than 40 us");
+    check(timeouts == 0, $sformatf("the first Close timed out %s after start", elapsed(timeout_time, start_time)));
     check(status[3:1] == 3'b010, $sformatf("STATUS %b at lock", status[4:0]));
     read_register(FOUND, found);
     check(found_ok(found), $sformatf("FOUND %0d outside %0d..%0d", found, found_low, found_high));
@@ -1044,7 +1167,7 @@ module logic_tb;
                      preset_code, step_trace, step_gap_min, swap_text, elapsed(swap_time, ramp_start), phase_peak));
   endtask
 
-  // helper first on every kind of Close (R2)
+  // the helper pump alone and then the detector pump alone on every kind of Close (R2, R22)
   task automatic helper_first();
     logic [15:0] status;
     logic [15:0] found;
@@ -1067,7 +1190,8 @@ module logic_tb;
     check(at >= 0.0, "no warm preset lock");
     wait_time(1.0e-6);
     check(closes == 4 && pd_rises == 4 && locks == 4, $sformatf("%0d Closes, %0d pd_en rises, %0d locks", closes, pd_rises, locks));
-    report($sformatf("%0d Closes (search, loss, preset, warm preset) with fll_en first, pd_en %0d to %0d logic cycles after fll_en and at least %0d reference cycles of fll_active low, %0d pd_en or lock with a shorter run than their rule in reference cycles",
+    check(holds == 4 && overlaps == 0, $sformatf("%0d divider holds and %0d overlaps of the pumps", holds, overlaps));
+    report($sformatf("%0d Closes (search, loss, preset, warm preset), each with the divider held and the helper pump alone, hand-over %0d to %0d logic cycles into Close after at least %0d reference cycles of fll_active low from the release, %0d hand-overs or locks with a shorter run than their rule in reference cycles",
                      closes, helper_cycles_min, helper_cycles_max, quiet_at_pd_min, short_quiet));
   endtask
 
@@ -1141,6 +1265,152 @@ module logic_tb;
     report($sformatf("tracking from %0d/2 units through %s (code/units) up to %.0f degC, loss by %s, relocked %s later with code %0d and %0d units kept, no search",
                      preset_code, step_trace, temperature, loss_cause, elapsed(lock_time, loss_time), after[5:0],
                      units(after[9:6])));
+  endtask
+
+  // VCO held 40 MHz off in lock with fll_far hidden from the logic, so that only the count sum can
+  // see the loss (R4)
+  task automatic count_loss();
+    logic [15:0] status;
+    real at;
+    real held;
+    int far_then;
+    int windows_then;
+
+    deadline = 70.0e-6;
+    power_up();
+    write_register(PRESET, 8'(preset_code));
+    write_register(CTRL, START | USE_PRESET);
+    wait_status(LOCKED, start_time + 3.0e-6, at, status);
+    check(at >= 0.0, "no lock before the VCO is held off");
+    wait_lock_windows(1);
+    far_hidden = 1'b1;
+    held = now();
+    far_then = far_in_lock;
+    windows_then = lock_windows;
+    lock_errors = "";
+    held_off_hz = HELD_OFF_HZ;
+    wait_status(LOST, held + LOSS_WAIT, at, status);
+    check(at >= 0.0 && !status[0], $sformatf("STATUS %b with the VCO held 40 MHz off", status[4:0]));
+    check(loss_cause.substr(0, 8) == "count sum", $sformatf("loss by %s, not by the count sum", losses ? loss_cause : "nothing"));
+    report($sformatf("lost %s after the VCO was held 40 MHz off with fll_far hidden (high in %0d reference cycles), loss by %s, window errors %s",
+                     elapsed(at, held), far_in_lock - far_then, loss_cause, lock_errors));
+  endtask
+
+  // fll_far at every hand-over before lock: each goes back to Close with the divider held, and the
+  // time-out still falls 2.5 us after the first Close
+  task automatic locking_far();
+    logic [15:0] status;
+    real at;
+    real saved;
+    real first_close;
+    int held_then;
+
+    deadline = 70.0e-6;
+    power_up();
+    write_register(PRESET, 8'(preset_code));
+    status_seen = 0;
+    write_register(CTRL, START | USE_PRESET);
+    saved = div_extra_delay;
+    while (timeouts == 0 && now() < start_time + 5.0e-6) begin
+      int rises = pd_rises;
+      int back = returns;
+      while (pd_rises == rises && timeouts == 0 && now() < start_time + 5.0e-6) @(negedge clk_logic);
+      if (pd_rises == rises) break;
+      div_extra_delay = saved + BURST_DELAY;
+      while (returns == back && timeouts == 0 && now() < start_time + 5.0e-6) @(negedge clk_logic);
+      div_extra_delay = saved;
+    end
+    first_close = close_time;
+    held_then = holds;
+    check(returns >= 2, $sformatf("%0d returns to Close before the time-out", returns));
+    check(timeouts == 1, $sformatf("%0d time-outs", timeouts));
+    check(locks == 0 && losses == 0 && !status_seen[1], "lock or lost before the time-out");
+    check(holds == returns + 1, $sformatf("%0d divider holds for %0d returns to Close", holds, returns));
+    wait_status(LOCKED, start_time + 45.0e-6, at, status);
+    check(at >= 0.0 && status[4:0] == (LOCKED | SEARCH_DONE), $sformatf("STATUS %b after the search", status[4:0]));
+    report($sformatf("%0d hand-overs sent back to Close by fll_far with the divider held each time, time-out %s after start, then %s, locked %s after start",
+                     returns, elapsed(timeout_time, start_time), search_text(), elapsed(at, start_time)));
+  endtask
+
+  // a lock point 30 ps outside the acquisition zone's edge: the detector pump alone locks (R22)
+  task automatic outside_edge();
+    logic [15:0] status;
+    real at;
+    real edge_s = number("zone_edge_s");
+    real outside_s = number("div32_offset_s") - edge_s;
+    int active_then;
+    int cycles_then;
+
+    deadline = 30.0e-6;
+    power_up();
+    write_register(PRESET, 8'(preset_code));
+    status_seen = 0;
+    write_register(CTRL, START | USE_PRESET | WARM);
+    wait_status(LOCKED, start_time + 3.0e-6, at, status);
+    check(at >= 0.0 && at - start_time <= 2.0e-6, $sformatf("lock %s after a warm preset start", elapsed(at, start_time)));
+    check(timeouts == 0 && returns == 0, $sformatf("%0d time-outs and %0d returns to Close", timeouts, returns));
+    phase_ref = pll.error_deg;
+    phase_watch = 1;
+    active_then = active_in_lock;
+    cycles_then = int'(pll.cycle);
+    wait_time(4.0e-6);
+    read_register(STATUS, status);
+    check(status[4:0] == LOCKED && !status_seen[1] && losses == 0, $sformatf("STATUS %b after the lock", status_seen[4:0]));
+    check(phase_peak < SLIP_DEG, $sformatf("phase moved %.0f degrees in lock", phase_peak));
+    report($sformatf("lock point %.0f ps outside the %.0f ps edge, hand-over %s and lock %s after start, held 4 us at div32 %.0f ps with fll_active high in %0d of %0d reference cycles",
+                     outside_s * 1e12, edge_s * 1e12, elapsed(pd_time, start_time), elapsed(at, start_time),
+                     pll.fll.last_offset * 1e12, active_in_lock - active_then, int'(pll.cycle) - cycles_then));
+  endtask
+
+  // The divider skips some 13 VCO cycles in lock: loss by fll_far, then Close with the divider held
+  // and CODE and vtune kept, and lock again within 2 us with no search.
+  task automatic realigned_relock();
+    logic [15:0] status;
+    logic [15:0] kept;
+    logic [15:0] after;
+    real at;
+    real vtune_before;
+    real vtune_close;
+    int held_then;
+    int windows_then;
+    int loops_then;
+
+    deadline = 30.0e-6;
+    power_up();
+    write_register(PRESET, 8'(preset_code));
+    write_register(CTRL, START | USE_PRESET);
+    wait_status(LOCKED, start_time + 3.0e-6, at, status);
+    check(at >= 0.0, "no lock before the divider skips");
+    wait_time(2.0e-6);
+    read_register(CODE, kept);
+    vtune_before = vtune_at_edge;
+    held_then = holds;
+    windows_then = search_windows;
+    loops_then = loop_rises;
+    status_seen = 0;
+
+    div_stop = 1'b1;
+    #(SKIP_TIME * 1.0e12);
+    div_stop = 1'b0;
+    wait_status(LOST, now() + 1.0e-6, at, status);
+    check(at >= 0.0 && loss_cause == "fll_far", $sformatf("loss by %s after the divider skipped", losses ? loss_cause : "nothing"));
+    vtune_close = loss_vtune;
+    wait_status(LOCKED, loss_time + 3.0e-6, at, status);
+    check(at >= 0.0 && lock_time - loss_time <= 2.0e-6, $sformatf("relock %s after the loss", elapsed(lock_time, loss_time)));
+    read_register(CODE, after);
+    check(after == kept, $sformatf("CODE %h after the relock, %h before the loss", after, kept));
+    check(holds == held_then + 1, $sformatf("%0d divider holds in the relock", holds - held_then));
+    check(search_windows == windows_then && loop_rises == loops_then && timeouts == 0 && returns == 0, "the relock ran a search or opened the loop");
+    check(!status_seen[2], "search_done during the relock");
+    check(status[4:0] == (LOCKED | LOST), $sformatf("STATUS %b after the relock", status[4:0]));
+    wait_time(2.0e-6);
+    check(vtune_close - vtune_before < 0.005 && vtune_before - vtune_close < 0.005,
+          $sformatf("vtune %.4f V at the Close, %.4f V before the loss", vtune_close, vtune_before));
+    check(vtune_at_edge - vtune_before < 0.005 && vtune_before - vtune_at_edge < 0.005,
+          $sformatf("vtune %.4f V 2 us after the relock, %.4f V before the loss", vtune_at_edge, vtune_before));
+    report($sformatf("divider skipped %.1f ns, loss by %s, divider held, fll_active high in %0d reference cycles after the release, hand-over %s and lock %s after the loss with code %0d and %0d units kept, vtune %.4f V before, %.4f V at the Close and %.4f V after, no search",
+                     SKIP_TIME * 1e9, loss_cause, active_after_release, elapsed(pd_time, loss_time), elapsed(lock_time, loss_time),
+                     after[5:0], units(after[9:6]), vtune_before, vtune_close, vtune_at_edge));
   endtask
 
   // registers
@@ -1250,7 +1520,7 @@ module logic_tb;
     if (given("trace")) begin
       trace_fd = $fopen(text_arg("trace"), "w");
       if (trace_fd == 0) $fatal(1, "logic_tb: cannot write %s", text_arg("trace"));
-      $fwrite(trace_fd, "time_s,code,units,vtune,error_deg,fll_active,fll_far,loop_en,fll_en,pd_en,win_lo,win_hi,div32_offset_s,vco_offset_hz\n");
+      $fwrite(trace_fd, "time_s,code,units,vtune,error_deg,fll_active,fll_far,loop_en,fll_en,div_hold,pd_en,win_lo,win_hi,div32_offset_s,vco_offset_hz\n");
     end
 
     #1;
@@ -1270,6 +1540,10 @@ module logic_tb;
       "above_range", "below_range": outside_range();
       "divider_stopped": divider_stopped();
       "vco_held_off": vco_held_off();
+      "count_loss": count_loss();
+      "locking_far": locking_far();
+      "outside_edge": outside_edge();
+      "realigned_relock": realigned_relock();
       "tracking_carry": tracking_carry();
       "helper_first": helper_first();
       "divider_drift": divider_drift();

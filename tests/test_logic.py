@@ -111,6 +111,17 @@ def test_outermost_lock_point_sits_just_inside_the_upper_zone_edge(slow):
     assert min(abs(point - offset) for point in modelsim.div32_offsets(slow, 125.0, shift)) < 1e-15
 
 
+def test_a_lock_point_just_outside_the_zone_edge(fast):
+    # the fast set's zone ends at 0.35 ns and its lattice has lock points at 312.5 and 468.75 ps
+    shift, offset = logic.lock_point(fast, -40.0, 30e-12)
+    assert offset == pytest.approx(0.35e-9 + 30e-12, abs=0.2e-12)
+    assert shift == pytest.approx(offset - 2 / 6.4e9, abs=0.2e-12)
+    shift, offset = logic.lock_point(fast, -40.0, -30e-12)
+    assert shift == pytest.approx(0.32e-9 - 2 / 6.4e9, abs=0.2e-12)
+
+
 def test_every_case_has_its_own_name():
     names = [name for name, _, _ in logic.cases()]
-    assert len(names) == len(set(names)) >= 13
+    assert len(names) == len(set(names)) >= 18
+    for name in ("count_loss", "locking_far", "outside_edge", "realigned_relock"):
+        assert name in names
