@@ -21,6 +21,7 @@ module embrix_model #(
     input  logic       loop_en,
     input  logic       pd_en,
     input  logic       fll_en,
+    input  logic       div_hold,
     input  real        vdd,
     input  real        vss,
 

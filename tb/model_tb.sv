@@ -21,6 +21,7 @@ module model_tb;
   logic        loop_en;
   logic        pd_en;
   logic        fll_en;
+  logic        div_hold = 1'b0;
   real         vdd = 0.0;
   real         vss = 0.0;
   real         temperature = 27.0;
@@ -73,6 +74,7 @@ module model_tb;
       .loop_en        (loop_en),
       .pd_en          (pd_en),
       .fll_en         (fll_en),
+      .div_hold       (div_hold),
       .vdd            (vdd),
       .vss            (vss),
       .temperature    (temperature),
