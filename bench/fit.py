@@ -509,7 +509,8 @@ Cpd tank_b 0 13f ; detector's follower input
 Cnext_p cml_p 0 25f ; output buffer's input and wire
 Cnext_n cml_n 0 25f
 Xdiv2 cml_p cml_n ib_div2 clk_div2 vdd 0 div2
-Xdivtspc clk_div2 div32 div128 vdd 0 divtspc
+Vdiv_rst div_rst 0 0
+Xdivtspc clk_div2 div_rst div32 div128 vdd 0 divtspc
 Cdiv32 div32 0 10f ; helper's flip-flop and wire
 Cdiv128 div128 0 10f ; logic input and wire
 
@@ -612,8 +613,12 @@ Cdiv div32 0 8f ; wire
 
 * helper into a held cp_out
 Vfll fll_en 0 {vdd}
+Vhold div_hold 0 0
+Vwin_lo win_lo 0 0
+Vwin_hi win_hi 0 0
 Vcp cp_out 0 {vtune:.6g}
-Xfll ref_clk div32 fll_en ib_fll cp_out fll_active fll_far vdd 0 fll
+Xfll ref_clk div32 div_hold fll_en win_lo win_hi ib_fll cp_out fll_active fll_far div_rst vdd 0 fll
+Crst div_rst 0 10f ; divider's synchroniser and wire
 Cactive fll_active 0 10f ; logic input and wire
 Cfar fll_far 0 10f
 

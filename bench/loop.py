@@ -76,12 +76,12 @@ START, USE_PRESET, WARM = 1, 2, 4
 
 # logic outputs that drive the IP, and analog names of the wrapper's ports
 CONTROLS = [f"code{bit}" for bit in range(5, -1, -1)] + [f"track{bit}" for bit in range(3, -1, -1)] + [
-    "en", "loop_en", "pd_en", "fll_en"]
+    "en", "loop_en", "pd_en", "fll_en", "div_hold"]
 WRAPPER_NODES = {"clk": "clk_logic", "bias_en": "en"}
 WIDTHS = {"code": 6, "track": 4, "reg_addr": 3, "reg_wdata": 8}
 
 PORTS = ("ref_in clk_out_p clk_out_n clk_logic div128 fll_active fll_far win_lo win_hi "
-         "code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 en loop_en pd_en fll_en vdd 0")
+         "code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 en loop_en pd_en fll_en div_hold vdd 0")
 LOADS = """* loads: line driver and logic inputs
 Cout_p clk_out_p 0 50f
 Cout_n clk_out_n 0 50f
@@ -285,6 +285,7 @@ def control_sources(env, code, units, pd_on):
     lines.append(f"Vloop_en loop_en_drive 0 {vdd}")
     lines.append(f"Vpd_en pd_en_drive 0 {ngspice.pwl([(0.0, 0.0), (pd_on, 0.0), (pd_on + DRIVE_EDGE, vdd)])}")
     lines.append("Vfll_en fll_en_drive 0 0")
+    lines.append("Vdiv_hold div_hold_drive 0 0")
     for name in CONTROLS:
         lines.append(f"R{name} {name}_drive {name} {DRIVE_OHM:g}")
     return "\n".join(lines)
@@ -492,7 +493,8 @@ def settling_top():
     text = "\n".join(kept)
     text, opened = re.subn(r"^\.subckt embrix_pll ", ".subckt embrix_pll_settling ", text, flags=re.M)
     text, closed = re.subn(r"^\.ends embrix_pll\b", """* behavioural oscillator and dividers, the div2 input in their place
-Xosc tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 div32 div128 vdd vss osc_behavioural
+Xosc tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 div_rst div32 div128 vdd vss
++ osc_behavioural
 Xdivider_load cml_p cml_n ibias_div2 vss divider_load
 .ends embrix_pll_settling""", text, flags=re.M)
     if opened != 1 or closed != 1:
@@ -683,7 +685,8 @@ def logic_timing(env, p, first_rise, image, folder):
 {osc}
 Vdd vdd 0 {vdd}
 Xrefbuf ref_in ref_clk clk_logic vdd 0 refbuf
-Xosc tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 div32 div128 vdd 0 osc_behavioural
+Xosc tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 0 div32 div128 vdd 0
++ osc_behavioural
 Vtune vtune 0 {p['vtune']:.6f}
 Cref ref_clk 0 40f
 Clogic clk_logic 0 20f

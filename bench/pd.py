@@ -284,6 +284,8 @@ Vloop_en loop_en_drive 0 {vdd}
 Rloop_en loop_en_drive loop_en {DRIVE_OHM:g}
 Vfll_en fll_en_drive 0 0
 Rfll_en fll_en_drive fll_en {DRIVE_OHM:g}
+Vdiv_hold div_hold_drive 0 0
+Rdiv_hold div_hold_drive div_hold {DRIVE_OHM:g}
 
 * reference through its source resistance and buffer
 Vref ref_src 0 {ngspice.pwl(reference_points(vdd, stop))}
@@ -308,7 +310,8 @@ Cvco vtune 0 {setting['vtune_load']:.6g} ; the varactors' load, from the AC run 
 Vdiv div_src 0 pulse(0 {vdd} {div32 - DIV_EDGE / 2:.6g} {DIV_EDGE:g} {DIV_EDGE:g} {T_REF / 2 - DIV_EDGE:.6g} {T_REF:.6g})
 Rdiv div_src div32 {DIV_OHM}
 Cwdiv32 div32 0 8f ; wire to the helper
-Xfll ref_clk div32 fll_en ib_fll cp_out fll_active fll_far vdd 0 fll
+Xfll ref_clk div32 div_hold fll_en win_lo win_hi ib_fll cp_out fll_active fll_far div_rst vdd 0 fll
+Crst div_rst 0 10f ; divider's synchroniser and wire
 Cactive fll_active 0 10f ; logic input and wire
 Cfar fll_far 0 10f
 
@@ -330,7 +333,8 @@ write pd.raw all
 
 
 # Nodes that a source sets, which the next run's .ic must leave alone.
-DRIVEN = {"vdd", "en", "ref_src", "tank_src", "div_src", "pd_en_drive", "loop_en_drive", "fll_en_drive", "cp_pd"}
+DRIVEN = {"vdd", "en", "ref_src", "tank_src", "div_src", "pd_en_drive", "loop_en_drive", "fll_en_drive", "div_hold_drive",
+           "cp_pd"}
 
 
 def end_state(data, end):

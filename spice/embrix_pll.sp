@@ -1,6 +1,6 @@
 * embrix_pll: the leaf cells connected, with estimated wires between blocks
 .subckt embrix_pll ref_in clk_out_p clk_out_n clk_logic div128 fll_active fll_far win_lo win_hi
-+ code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 en loop_en pd_en fll_en vdd vss
++ code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 en loop_en pd_en fll_en div_hold vdd vss
 
 * reference and bias
 Xrefbuf ref_in ref_clk clk_logic vdd vss refbuf
@@ -8,7 +8,7 @@ Xbias en ibias_sspd ibias_vcobuf ibias_div2 ibias_fll ibias_outbuf ibias_wincmp 
 
 * phase path
 Xsspd tank_b ref_clk pd_en ibias_sspd cp_out vdd vss sspd
-Xfll ref_clk div32 fll_en ibias_fll cp_out fll_active fll_far vdd vss fll
+Xfll ref_clk div32 div_hold fll_en win_lo win_hi ibias_fll cp_out fll_active fll_far div_rst vdd vss fll
 Xlpf cp_out vtune vmid loop_en vdd vss lpf
 Xwincmp vtune vlo vhi ibias_wincmp win_lo win_hi vdd vss wincmp
 
@@ -19,7 +19,7 @@ Xcoil tank_a tank_b vss coil
 * clock path
 Xvcobuf tank_a tank_b ibias_vcobuf cml_p cml_n vdd vss vcobuf
 Xdiv2 cml_p cml_n ibias_div2 clk_div2 vdd vss div2
-Xdivtspc clk_div2 div32 div128 vdd vss divtspc
+Xdivtspc clk_div2 div_rst div32 div128 vdd vss divtspc
 Xoutbuf cml_p cml_n ibias_outbuf clk_out_p clk_out_n vdd vss outbuf
 
 * wires between blocks

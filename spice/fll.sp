@@ -1,5 +1,5 @@
 * fll: helper PFD with acquisition and far zones, pump gated by fll_en
-.subckt fll ref_clk div32 fll_en ibias cp_out fll_active fll_far vdd vss
+.subckt fll ref_clk div32 div_hold fll_en win_lo win_hi ibias cp_out fll_active fll_far div_rst vdd vss
 
 * bias
 XMbias ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ; 50 uA diode, long L for mirror match
@@ -8,15 +8,28 @@ XMpdio pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u
 XCpb vdd pbias cap_cmim w=25u l=25u ; holds the ramp current while the ramp sources switch
 XCnb ibias vss cap_cmim w=8u l=8u ; holds ibias against switch kicks
 
+* divider hold, retimed on the reference
+XFhold div_rst div_run ref_clk div_hold vdd vdd vss sg13g2_dfrbp_1
+
+* pump armed by the first div32 edge after the hold
+XFarm armed armed_n div32 vdd div_run vdd vss sg13g2_dfrbp_1
+
+* pump enables, each direction blocked at its end of the window
+XGen en_n fll_en armed vdd vss sg13g2_nand2_1
+XGup up_en en_n win_hi vdd vss sg13g2_nor2_1
+XGdn dn_en en_n win_lo vdd vss sg13g2_nor2_1
+
 * phase-frequency detector
 XFup up upb ref_clk vdd rstb vdd vss sg13g2_dfrbp_1
 XFdn dn dnb div32 vdd rstb vdd vss sg13g2_dfrbp_1
 XGboth nboth up dn vdd vss sg13g2_nand2_1
 XGbuf both nboth vdd vss sg13g2_inv_1
 
-* reset delay
-XMrp rstb both vdd vdd sg13_lv_pmos w=0.5u l=0.2u ; L sets the reset pulse and the minimum pump pulse
+* reset delay, held low through the divider hold
+XMrh rsth div_rst vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMrp rstb both rsth vdd sg13_lv_pmos w=1u l=0.2u ; L sets the reset pulse and the minimum pump pulse, twice the width in the stack
 XMrn rstb both vss vss sg13_lv_nmos w=0.3u l=0.2u ; L sets the reset pulse and the minimum pump pulse
+XMrr rstb div_rst vss vss sg13_lv_nmos w=0.3u l=0.2u
 
 * ramp supplies
 * xub is high only while up leads. It is pulled low at the later edge so that the sources stop at once,
@@ -66,9 +79,9 @@ XMfl xfarn xfart vss vss sg13_lv_nmos w=0.3u l=0.13u ; weak latch, the clear mus
 
 * pump gating
 XMgu1 gup xupt vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; small, xupt also feeds the flag
-XMgu2 gup fll_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+XMgu2 gup up_en vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 XMgu3 gup xupt gua vss sg13_lv_nmos w=2u l=0.13u ; small, xupt also feeds the flag
-XMgu4 gua fll_en vss vss sg13_lv_nmos w=2u l=0.13u
+XMgu4 gua up_en vss vss sg13_lv_nmos w=2u l=0.13u
 
 * pump
 * The mirror gates are filtered so that the current sources' turn-on kick stays off pbias and ibias.
@@ -79,7 +92,7 @@ XRng ibias ngate vss rppd w=0.5u l=38u
 XCng ngate vss cap_cmim w=20u l=20u
 XMsrc psrc pgate vdd vdd sg13_lv_pmos w=8u l=0.5u m=16 ; 800 uA, 16 times the reference
 XMswp cp_out gup psrc vdd sg13_lv_pmos w=16u l=0.13u ; wide, the source needs the headroom at 0.9 V
-XMen cp_out fll_en nen vss sg13_lv_nmos w=12u l=0.13u ; wide for the headroom at 0.35 V
+XMen cp_out dn_en nen vss sg13_lv_nmos w=12u l=0.13u ; wide for the headroom at 0.35 V
 XMswn nen xdnt nsnk vss sg13_lv_nmos w=6u l=0.13u
 XMsnk nsnk ngate vss vss sg13_lv_nmos w=4u l=0.5u m=18 ; 900 uA, 18 times the reference, so its charge comes close to the source's
 Cwcp cp_out vss 10f ; wire to lpf, est. 100 um
@@ -94,6 +107,7 @@ XMan1 store xupt vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMan2 store xdnt vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMkp store fll_active vdd vdd sg13_lv_pmos w=0.15u l=1u ; weak keeper
 XMkn store fll_active vss vss sg13_lv_nmos w=0.15u l=1u ; weak keeper
+XMah store div_rst vss vss sg13_lv_nmos w=0.5u l=0.13u ; no comparison yet while the divider is held
 XGout fll_active store vdd vss sg13g2_inv_1
 Cwact fll_active vss 5f ; wire to logic, est. 50 um
 
@@ -105,4 +119,5 @@ XMfkp fstore fll_far vdd vdd sg13_lv_pmos w=0.15u l=1u ; weak keeper
 XMfkn fstore fll_far vss vss sg13_lv_nmos w=0.15u l=1u ; weak keeper
 XGfar fll_far fstore vdd vss sg13g2_inv_1
 Cwfar fll_far vss 5f ; wire to logic, est. 50 um
+Cwrst div_rst vss 5f ; wire to divtspc, est. 50 um
 .ends fll

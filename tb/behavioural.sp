@@ -4,7 +4,7 @@
 * The oscillator follows the fitted 1/f^2 against vtune, bank code and tracking units, and the
 * dividers follow its phase, so div32 and div128 keep their fitted delay from tank_b at any code.
 .subckt osc_behavioural tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0
-+ div32 div128 vdd vss
++ div_rst div32 div128 vdd vss
 
 .func osc_bit(v) = v > vdd/2 ? 1 : 0
 .func osc_fraction(u) = u - floor(u)
@@ -50,6 +50,7 @@ Ctrack3 track3 vss 2f
 Ctrack2 track2 vss 2f
 Ctrack1 track1 vss 2f
 Ctrack0 track0 vss 2f
+Crst div_rst vss 2f ; synchroniser input
 .ends osc_behavioural
 
 * What div2 presents to the buffer and the bias block: its clock coupling into the switch gates,

@@ -24,7 +24,8 @@ Rsource_b source_b tank_b 100
 * chain
 Xbuffer tank_a tank_b ibias_buf cml_p cml_n vdd_buf 0 vcobuf
 Xdivider cml_p cml_n ibias_div clk_div2 vdd_div 0 div2
-Xtspc clk_div2 div32 div128 vdd_tspc 0 divtspc
+Vrst div_rst 0 0
+Xtspc clk_div2 div_rst div32 div128 vdd_tspc 0 divtspc
 Xout cml_p cml_n ibias_out clk_out_p clk_out_n vdd_out 0 outbuf
 
 * next-stage loads

@@ -15,10 +15,16 @@ XDref ref_clk refsrc vdrv 0 sg13g2_inv_1
 XDdiv div32 divsrc vdrv 0 sg13g2_inv_1
 XDen fll_en ensrc vdrv 0 sg13g2_inv_1
 
+* divider hold and window flags low
+Vhold div_hold 0 0
+Vwin_lo win_lo 0 0
+Vwin_hi win_hi 0 0
+
 Vcp cp_out 0 pwl(0 0.6 1n 0.6)
-Xdut ref_clk div32 fll_en ibias cp_out fll_active fll_far vdd 0 fll
+Xdut ref_clk div32 div_hold fll_en win_lo win_hi ibias cp_out fll_active fll_far div_rst vdd 0 fll
 Cact fll_active 0 10f ; logic input
 Cfar fll_far 0 10f ; logic input
+Crst div_rst 0 10f ; divtspc's synchroniser and wire
 
 .option method=trap
 .control
