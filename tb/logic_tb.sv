@@ -99,6 +99,7 @@ module logic_tb;
       .loop_en        (loop_en),
       .pd_en          (pd_en),
       .fll_en         (fll_en),
+      .div_hold       (div_hold),
       .vdd            (vdd),
       .vss            (vss),
       .temperature    (temperature),
