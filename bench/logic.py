@@ -32,8 +32,11 @@ RUN_TIMEOUT_S = 120
 # S1: a lock point this far inside the helper's zone drifts this far outward
 EDGE_MARGIN = 10e-12
 DRIFT = 60e-12
-# R22: a lock point this far outside the zone's edge, where a minimum helper kick cannot reach the next one
+# R22: a lock point this far outside the zone's edge, where a minimum helper kick cannot reach the next one.
+# The warm start leaves vtune this far below its lock value (the VCO some 5 MHz slow), so that div32 drifts
+# from its landing in the zone to the upper edge during Close and the detector meets that lock point.
 OUTSIDE_MARGIN = 30e-12
+OUTSIDE_VTUNE = -0.08
 
 # Drift for the tracking cases. The VCO offset (Hz/s) outruns one tracking unit (4 MHz) a hold-off, so
 # that its steps come at the hold-off's pace. The temperature (degC/s) moves less than a unit a hold-off,
@@ -156,9 +159,11 @@ def cases():
 
     code = best_code(fast, target, t_fast)
     shift, offset = lock_point(fast, t_fast, OUTSIDE_MARGIN)
-    runs.append(("outside_edge", "fast", dict(preset=code, vtune=lock_vtune(fast, code, t_fast, target),
+    locked_at = lock_vtune(fast, code, t_fast, target)
+    runs.append(("outside_edge", "fast", dict(preset=code, vtune=locked_at + OUTSIDE_VTUNE, lock_vtune=locked_at,
                                               phase_deg=modelsim.lock_phase(fast, t_fast), div32_offset_s=offset,
-                                              extra_delay_s=shift, zone_edge_s=modelsim.zone_edges(fast, "active", t_fast)[1])))
+                                              extra_delay_s=shift,
+                                              zone_edge_s=modelsim.zone_edges(fast, "active", t_fast)[1])))
 
     runs.append(("relock_after_loss", "fast", dict(preset=best_code(fast, target, t_fast), temp_rate=TEMP_RATE,
                                                    **start(19))))

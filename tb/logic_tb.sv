@@ -1333,12 +1333,14 @@ module logic_tb;
                      returns, elapsed(timeout_time, start_time), search_text(), elapsed(at, start_time)));
   endtask
 
-  // a lock point 30 ps outside the acquisition zone's edge: the detector pump alone locks (R22)
+  // A lock point 30 ps outside the acquisition zone's edge, which the slow start brings div32 to: the
+  // detector pump alone locks there (R22).
   task automatic outside_edge();
     logic [15:0] status;
     real at;
     real edge_s = number("zone_edge_s");
     real outside_s = number("div32_offset_s") - edge_s;
+    real below_v = number("lock_vtune") - number("vtune");
     int active_then;
     int cycles_then;
 
@@ -1358,8 +1360,11 @@ module logic_tb;
     read_register(STATUS, status);
     check(status[4:0] == LOCKED && !status_seen[1] && losses == 0, $sformatf("STATUS %b after the lock", status_seen[4:0]));
     check(phase_peak < SLIP_DEG, $sformatf("phase moved %.0f degrees in lock", phase_peak));
-    report($sformatf("lock point %.0f ps outside the %.0f ps edge, hand-over %s and lock %s after start, held 4 us at div32 %.0f ps with fll_active high in %0d of %0d reference cycles",
-                     outside_s * 1e12, edge_s * 1e12, elapsed(pd_time, start_time), elapsed(at, start_time),
+    check(pll.fll.last_offset > edge_s, $sformatf("locked at div32 %.0f ps, inside the zone, so the lock point outside was never met",
+                                                  pll.fll.last_offset * 1e12));
+    report($sformatf("lock point %.0f ps outside the %.0f ps edge, warm start %.0f mV below lock, hand-over %s and lock %s after start, held 4 us at div32 %.0f ps with fll_active high in %0d of %0d reference cycles",
+                     outside_s * 1e12, edge_s * 1e12, below_v * 1e3, elapsed(pd_time, start_time),
+                     elapsed(at, start_time),
                      pll.fll.last_offset * 1e12, active_in_lock - active_then, int'(pll.cycle) - cycles_then));
   endtask
 
@@ -1404,6 +1409,9 @@ module logic_tb;
     check(search_windows == windows_then && loop_rises == loops_then && timeouts == 0 && returns == 0, "the relock ran a search or opened the loop");
     check(!status_seen[2], "search_done during the relock");
     check(status[4:0] == (LOCKED | LOST), $sformatf("STATUS %b after the relock", status[4:0]));
+    // The helper's flag stays high from the hold to the first comparison after the release, and
+    // then the first div32 edge must have landed inside the zone.
+    check(active_after_release <= 2, $sformatf("fll_active high in %0d reference cycles after the release", active_after_release));
     wait_time(2.0e-6);
     check(vtune_close - vtune_before < 0.005 && vtune_before - vtune_close < 0.005,
           $sformatf("vtune %.4f V at the Close, %.4f V before the loss", vtune_close, vtune_before));
