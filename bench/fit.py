@@ -3,6 +3,7 @@ sign-off header and netlist."""
 import concurrent.futures
 import math
 import multiprocessing
+import os
 import re
 import resource
 import sys
@@ -65,6 +66,16 @@ RAMP_HIGH = (14e-6, 26e-6)
 NAME = re.compile(r"[a-z0-9_]+")
 TIMEOUT_S = 20 * 60
 WORKERS = 4
+
+
+def worker_count(default=WORKERS):
+    """Pool size: the default, or fewer when EMBRIX_WORKERS caps it (a shared machine)."""
+    text = os.environ.get("EMBRIX_WORKERS", "")
+    if not text:
+        return default
+    if not text.isdigit() or int(text) < 1:
+        raise ngspice.BenchError(f"EMBRIX_WORKERS={text!r} is not a positive whole number")
+    return min(default, int(text))
 
 
 # parameter file
@@ -783,7 +794,7 @@ FILTER_FIGURES = ("lpf_r", "lpf_c1", "lpf_c2", "vmid_r", "vmid_r_zero")
 BIAS_FIGURES = ("vmid", "vlo", "vhi")
 
 
-def fit_corner(env, temps, step, folder, workers=WORKERS):
+def fit_corner(env, temps, step, folder, workers=None):
     """Fit every block at the three temperatures and write the model's parameter file: (path, notes)."""
     temps = [float(temp) for temp in temps]
     if len(temps) != 3 or temps != sorted(temps):
@@ -794,6 +805,7 @@ def fit_corner(env, temps, step, folder, workers=WORKERS):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
+    workers = worker_count() if workers is None else workers
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers), mp_context=context) as pool:
         try:

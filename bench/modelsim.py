@@ -17,13 +17,13 @@ MODEL_SOURCES = ["model/model_params.sv", "model/model_bias.sv", "model/model_vc
 TESTBENCH = "tb/model_tb.sv"
 COLUMNS = ["cycle", "time_s", "sampled_deg", "error_deg", "vtune", "vzero", "code", "units", "fll_active", "fll_far",
            "pd_en", "fll_en", "loop_en", "locked", "lost", "temperature", "div32_offset_s", "helper_charge_c",
-           "win_lo", "win_hi"]
+           "win_lo", "win_hi", "div_rst"]
 N = 32
 # plusargs that tb/model_tb.sv reads; any other would be ignored there, so it is refused here
 SETTINGS = {"params", "record", "mode", "ref_hz", "cycles", "after_lock", "record_every", "max_steps", "step_s",
             "step_cycle", "temp", "ramp", "vco_offset_hz", "vco_offset_at", "div_stop_at", "div_delay_s", "code",
             "units", "loop_en", "pd_en", "fll_en", "preset_code", "warm", "track_en", "start_at", "phase_deg",
-            "div_state", "div32_offset_s", "vtune", "vzero"}
+            "div_state", "div32_offset_s", "vtune", "vzero", "pd_delay_s", "hold_at", "hold_cycles"}
 PARAM_NAME = re.compile(r"[a-z0-9_]+")
 PARAM_VALUE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 
@@ -213,10 +213,41 @@ def pd_charge(params, phase_deg, temp):
     return sum(w * one(i) for i, w in enumerate(temp_weights(params, temp)) if w)
 
 
-def fll_table(params, table, offset, temp):
+def zone_edges(params, table, temp):
+    """Offsets (s) where fll_active (table "active") or fll_far (table "far") sets: (low edge, high edge)."""
+    if table not in ("active", "far"):
+        raise ModelError(f"no helper zone {table!r}")
+    low, high = (blend(params, f"fll_{table}_{side}", temp) for side in ("low", "high"))
+    if not low < 0 < high:
+        raise ModelError(f"fll_{table} edges {low:.4g} and {high:.4g} s do not straddle zero offset")
+    return low, high
+
+
+def fll_charge(params, offset, cp_volts, temp):
+    """Helper charge (C) of one comparison at this offset into cp_out held at cp_volts, as the model gives it."""
+    low, high = zone_edges(params, "active", temp)
+    if low < offset < high:
+        return 0.0
+    side = "high" if offset >= high else "low"
+    levels = np.asarray(params["fll_cp"], dtype=float)
+    vdd = params["vdd"]
+
     def one(i):
-        return float(np.interp(offset, params[f"fll_offset_t{i}"], params[f"fll_{table}_t{i}"]))
+        offsets = params[f"fll_{side}_offset_t{i}"]
+        row = np.array([np.interp(offset, offsets, params[f"fll_{side}_charge_t{i}_v{j}"]) for j in range(levels.size)])
+        if side == "high" and cp_volts > levels[-1]:
+            return row[-1] * max(0.0, vdd - cp_volts) / (vdd - levels[-1])
+        if side == "low" and cp_volts < levels[0]:
+            return row[0] * max(0.0, cp_volts) / levels[0]
+        return float(np.interp(cp_volts, levels, row))
     return sum(w * one(i) for i, w in enumerate(temp_weights(params, temp)) if w)
+
+
+def release_window(params, temp):
+    """Earliest and latest first div32 edge after the releasing reference edge (s), over div2's two phases."""
+    period = 1 / (N * 200e6)
+    start = blend(params, "div32_release", temp) + blend(params, "div32_delay", temp)
+    return start, start + 2 * period
 
 
 def lock_phase(params, temp):
@@ -232,24 +263,13 @@ def lock_phase(params, temp):
     return float((coarse[k] + q0 / (q0 - q1)) % 360)
 
 
-def zone_edges(params, table, temp):
-    """Offsets (s) where the fitted flag switches, scanning out from zero: (negative edge, positive edge)."""
-    offsets = np.linspace(-5e-9, 5e-9, 100001)
-    flags = np.array([fll_table(params, table, o, temp) > 0.5 for o in offsets])
-    centre = len(offsets) // 2
-    if flags[centre]:
-        raise ModelError(f"fll_{table} is set at zero offset")
-    high = np.flatnonzero(flags[centre:])
-    low = np.flatnonzero(flags[:centre][::-1])
-    if not high.size or not low.size:
-        raise ModelError(f"fll_{table} has no edge on one side of zero")
-    return float(offsets[centre - low[0] - 1]), float(offsets[centre + high[0]])
+def div32_offsets(params, temp, extra_delay=0.0, span=5e-9, pd_delay=0.0):
+    """div32 minus ref_clk offsets (s) of the lock points, one VCO period apart.
 
-
-def div32_offsets(params, temp, extra_delay=0.0, span=5e-9):
-    """div32 minus ref_clk offsets (s) of the lock points, one VCO period apart."""
+    extra_delay moves div32 and pd_delay the detector's sampling instant, and both move the lattice
+    by their own amount."""
     period = 1 / (N * 200e6)
-    delay = blend(params, "div32_delay", temp) + extra_delay
+    delay = blend(params, "div32_delay", temp) + extra_delay + pd_delay
     first = -lock_phase(params, temp) / 360 * period + delay
     count = int(span / period)
     return [first + k * period for k in range(-count, count + 1)]

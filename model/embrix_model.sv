@@ -4,7 +4,7 @@
 // pump current is constant, the filter is solved exactly and the VCO phase grows by its frequency
 // at the step's mean vtune. The output clock is that phase, so clk_out_p and clk_out_n stay low.
 module embrix_model #(
-    parameter int CLOSE_WAIT = 16
+    parameter int CLOSE_WAIT = 80
 ) (
     input  logic       ref_in,
     output logic       clk_out_p,
@@ -29,7 +29,8 @@ module embrix_model #(
     input real  temperature,
     input real  vco_offset_hz,
     input real  div_extra_delay,
-    input logic div_stop
+    input logic div_stop,
+    input real  pd_delay
 );
   import model_params::*;
 
@@ -38,6 +39,9 @@ module embrix_model #(
   localparam real NEVER = 1.0e9;
   localparam real TIME_SLACK = 1.0e-15;
   localparam int N = 32;
+  // A helper kick moves vtune by up to a few hundred mV in a nanosecond, so its steps are cut to
+  // this much of vtune, which lets the pump's compliance follow the swing.
+  localparam real KICK_STEP_V = 0.03;
 
   // hooks and logic outputs as the kernel holds them between events
   real temp_now;
@@ -45,7 +49,10 @@ module embrix_model #(
   logic loop_now;
   logic pd_now;
   logic fll_now;
+  logic hold_now;
   logic stop_now;
+  real  pd_delay_now;
+  logic div_rst;
 
   logic bias_up;
   real  vmid;
@@ -92,6 +99,7 @@ module embrix_model #(
   longint steps;
   longint max_steps;
   real    pump_charge;
+  real    helper_charge;
 
   // start state
   logic   start_pending;
@@ -129,9 +137,10 @@ module embrix_model #(
     vco.init();
     lpf.init();
     sspd.init(ref_period);
-    fll.init();
+    fll.init(vdd);
     dividers.init();
     wincmp.init();
+    wincmp.settle(lpf.vtune, temperature);
     // levels present at the start are a start condition, not an enable
     sspd.pd_en = pd_en && en;
     latch();
@@ -140,6 +149,8 @@ module embrix_model #(
     steps         = 0;
     max_steps     = step_limit;
     pump_charge   = 0.0;
+    helper_charge = 0.0;
+    div_rst       = 1'b0;
     cycle         = -1;
     clk_logic     = 1'b0;
     start_pending = 1'b0;
@@ -154,7 +165,9 @@ module embrix_model #(
     loop_now = loop_en;
     pd_now   = pd_en;
     fll_now  = fll_en;
+    hold_now = div_hold;
     stop_now = div_stop;
+    pd_delay_now = pd_delay;
     bias.set_enable(en);
     vco.set_controls(code, track, bias.up, vco_offset_hz);
     lpf.set_controls(loop_en, en && (pd_en || fll_en), bias.up, vdd, bias.vmid, bias.vmid_r, bias.vmid_r_zero);
@@ -163,25 +176,31 @@ module embrix_model #(
     dividers.set_controls(div_stop, div_extra_delay);
   endfunction
 
-  // pump current into cp_out, held over the step that starts now
-  function automatic real pump_current();
-    real current = fll.current(t_model);
-    if (pd_now && en_now && ref_high) current += sspd.current();
-    return compliance(current, lpf.vtune, vdd);
+  // Helper current into cp_out, held over the step that starts now. Its compliance comes from the
+  // fit, and the detector's from the assumed headroom.
+  function automatic real helper_current();
+    return fll.current(t_model, lpf.vtune, wincmp.win_lo, wincmp.win_hi);
+  endfunction
+
+  function automatic real detector_current();
+    if (!(pd_now && en_now && ref_high)) return 0.0;
+    return compliance(sspd.current(), lpf.vtune, vdd);
   endfunction
 
   // One step of constant pump current to t_end, or to the first divided edge that it starts.
   function automatic void step(real t_end);
-    real current = pump_current();
+    real helper = helper_current();
+    real current = helper + detector_current();
     real dt = t_end - t_model;
     real room = current > 0.0 ? vdd - lpf.vtune : lpf.vtune;
+    real size = current > 0.0 ? current : -current;
     real cycles_done;
     real edge_at;
 
     // A pump into C2 alone could carry vtune past the rail within one step, so the step is cut
     // to a quarter of the room left, which lets the pump compliance take over on the way.
-    if (current != 0.0 && dt > 0.25 * room * lpf.c2 / (current > 0.0 ? current : -current))
-      dt = 0.25 * room * lpf.c2 / (current > 0.0 ? current : -current);
+    if (current != 0.0 && dt > 0.25 * room * lpf.c2 / size) dt = 0.25 * room * lpf.c2 / size;
+    if (helper != 0.0 && dt > KICK_STEP_V * lpf.c2 / size) dt = KICK_STEP_V * lpf.c2 / size;
     if (dt < MIN_STEP && t_end - t_model > MIN_STEP) dt = MIN_STEP;
     t_end = t_model + dt;
 
@@ -198,7 +217,9 @@ module embrix_model #(
     dividers.advance(t_model, dt, vco.fraction, cycles_done, temp_now);
     vco.advance(cycles_done);
     lpf.commit();
+    wincmp.follow(lpf.mean_vtune, dt, temp_now);
     pump_charge += lpf.delivered;
+    if (loop_now) helper_charge += helper * dt;
     t_model += dt;
 
     steps++;
@@ -211,7 +232,6 @@ module embrix_model #(
     while (dividers.next_time() <= t_model + TIME_SLACK) begin
       if (dividers.pop(edge_time) == DIV32_RISE) fll.div_edge(edge_time, temp_now);
     end
-    wincmp.update(lpf.vtune, temp_now);
   endfunction
 
   function automatic void advance(real t_target);
@@ -268,7 +288,10 @@ module embrix_model #(
     int  j;
     real edge_time;
     fraction = fraction - $floor(fraction);
-    if (start_vtune >= 0.0) lpf.set(start_vtune, start_vzero >= 0.0 ? start_vzero : start_vtune);
+    if (start_vtune >= 0.0) begin
+      lpf.set(start_vtune, start_vzero >= 0.0 ? start_vzero : start_vtune);
+      wincmp.settle(lpf.vtune, temp_now);
+    end
     vco.fraction = fraction;
     // The PFD forgets its open comparison but keeps its flags, which the logic may already be
     // counting on, until the next comparison.
@@ -285,7 +308,24 @@ module embrix_model #(
     edge_time = t_model + (real'(j) - fraction) / frequency + delay32;
     fll.start_in_lock(j <= 0 && edge_time <= t_model, edge_time);
     if (j <= 0 && edge_time > t_model) dividers.push(edge_time, DIV32_RISE);
-    wincmp.update(lpf.vtune, temp_now);
+    wincmp.settle(lpf.vtune, temp_now);
+  endfunction
+
+  // The flip-flop on ref_clk that makes div_rst takes div_hold as it stood before this edge. The
+  // helper's PFD sees neither the edge that holds nor the one that releases, so its first
+  // comparison after a release is the first div32 edge against the next reference edge.
+  function automatic void retime_hold();
+    logic rst = hold_now;
+    if (!div_rst && !rst) fll.ref_edge(t_model, temp_now);
+    if (rst && !div_rst) begin
+      dividers.hold();
+      fll.set_hold(1'b1);
+    end
+    if (!rst && div_rst) begin
+      dividers.resume(vco.fraction, vco.frequency(lpf.vtune, temp_now), temp_now);
+      fll.set_hold(1'b0);
+    end
+    div_rst = rst;
   endfunction
 
   // reference edges
@@ -304,8 +344,8 @@ module embrix_model #(
       if (cycle == 0) cycles_at_first = vco.cycles;
       sampled_deg = 360.0 * vco.fraction;
       error_deg = 360.0 * (real'(vco.cycles - cycles_at_first - N * cycle) + vco.fraction);
-      sspd.sample(sampled_deg, temp_now, fll.fll_active);
-      fll.ref_edge(t_model, temp_now);
+      sspd.sample(sampled_deg + 360.0 * pd_delay_now * vco.frequency(lpf.vtune, temp_now), temp_now, fll.fll_active);
+      retime_hold();
       ->cycle_done;
     end
   end
@@ -319,7 +359,8 @@ module embrix_model #(
   end
 
   // logic outputs and hooks
-  always @(code, track, en, loop_en, pd_en, fll_en, div_stop, temperature, vco_offset_hz, div_extra_delay) begin
+  always @(code, track, en, loop_en, pd_en, fll_en, div_hold, div_stop, temperature, vco_offset_hz, div_extra_delay,
+           pd_delay) begin
     if (ready) begin
       advance(now());
       latch();

@@ -2,6 +2,9 @@
 // A count of tank_b cycles modulo 128 stands for the state of the divider chain. div32 rises when
 // the count passes a multiple of 32, div128 rises at 0 and falls at 64, each after its fitted delay
 // from the tank_b crossing that starts it. Edges wait in a short queue until the kernel reaches them.
+// While div_rst is high the TSPC stages stand still and only div2 runs on, which is the count's
+// lowest bit. After release the first div32 edge is started by the first crossing of div2's
+// active phase that comes the fitted release time or later after the releasing reference edge.
 module model_dividers (
     output logic div128
 );
@@ -12,7 +15,10 @@ module model_dividers (
 
   real  delay32[3];
   real  delay128[3];
+  real  release_time[3];
   int   counter;
+  logic held;
+  int   blank;
   logic stop;
   real  extra_delay;
   real  vco_period;
@@ -26,8 +32,12 @@ module model_dividers (
     for (int i = 0; i < 3; i++) begin
       delay32[i]  = value(at_temp("div32_delay", i));
       delay128[i] = value(at_temp("div128_delay", i));
+      release_time[i] = value(at_temp("div32_release", i));
+      if (release_time[i] <= 0.0) $fatal(1, "model_dividers: div32_release_t%0d is not positive", i);
     end
     counter     = 0;
+    held        = 1'b0;
+    blank       = 0;
     pending     = 0;
     last_edge   = '{-1.0, -1.0, -1.0};
     div128      = 1'b0;
@@ -58,19 +68,22 @@ module model_dividers (
     return sum;
   endfunction
 
-  // crossings from now to the next one that starts an edge of this kind (1 to its period)
+  // Crossings from now to the next one that starts an edge of this kind (from 1). After a release
+  // the crossings before the first div32 edge start nothing.
   function automatic int next_crossing(int kind, int shift);
     int period = kind == DIV32_RISE ? 32 : 128;
     int target = kind == DIV128_FALL ? 64 : 0;
     int j = ((target - shift - counter) % period + period) % period;
-    return j == 0 ? period : j;
+    if (j == 0) j = period;
+    while (j <= blank - shift) j += period;
+    return j;
   endfunction
 
   // time of the next edge of this kind if the phase went on at the given frequency
   function automatic real predicted(int kind, real t0, real fraction, real frequency, real temp);
     int shift;
     real wait_for = delay(kind, temp, shift);
-    if (stop || frequency <= 0.0) return NEVER;
+    if (stop || held || frequency <= 0.0) return NEVER;
     return t0 + (real'(next_crossing(kind, shift)) - fraction) / frequency + wait_for;
   endfunction
 
@@ -80,7 +93,7 @@ module model_dividers (
     int shift;
     real wait_for = delay(kind, temp, shift);
     int j = next_crossing(kind, shift);
-    if (stop || cycles_done <= 0.0 || fraction + cycles_done < real'(j)) return NEVER;
+    if (stop || held || cycles_done <= 0.0 || fraction + cycles_done < real'(j)) return NEVER;
     return t0 + dt * (real'(j) - fraction) / cycles_done + wait_for;
   endfunction
 
@@ -120,6 +133,7 @@ module model_dividers (
       end
     end
     counter = (counter + whole) % 128;
+    blank = blank > whole ? blank - whole : 0;
   endfunction
 
   function automatic real next_time();
@@ -141,6 +155,28 @@ module model_dividers (
 
   function automatic void set(int state);
     counter   = ((state % 128) + 128) % 128;
+    pending   = 0;
+    blank     = 0;
+    last_edge = '{-1.0, -1.0, -1.0};
+  endfunction
+
+  // div_rst rising: the stages stop and edges not yet out are lost
+  function automatic void hold();
+    held    = 1'b1;
+    pending = 0;
+  endfunction
+
+  // div_rst falling at a reference edge, with the phase and frequency at that instant. Crossings of
+  // the active phase are those at an even count, which start div32 edges in free running.
+  function automatic void resume(real fraction, real frequency, real temp);
+    real wait_for = 0.0;
+    int  k = 1;
+    for (int i = 0; i < 3; i++) wait_for += temp_weight(temp, i) * release_time[i];
+    held = 1'b0;
+    if (frequency <= 0.0) return;
+    while ((real'(k) - fraction) / frequency < wait_for || (counter + k) % 2 != 0) k++;
+    counter   = ((-k) % 128 + 128) % 128;
+    blank     = k - 1;
     pending   = 0;
     last_edge = '{-1.0, -1.0, -1.0};
   endfunction

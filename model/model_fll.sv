@@ -1,28 +1,40 @@
 // Frequency helper: a tristate PFD on ref_clk and div32, its two zone detectors and the pump.
-// Each completed comparison looks up the fitted charge and zone flags at its offset (div32 rising
-// minus ref_clk rising), held at the ends of the table. With fll_en high the charge is delivered
-// as a short constant-current pulse from the later edge, and the flags follow every comparison
-// whether the pump is enabled or not.
+// Each completed comparison sets fll_active and fll_far from the fitted zone edges at its offset
+// (div32 rising minus ref_clk rising), and only a comparison that sets fll_active gives a pulse.
+// The pulse's current follows the cp_out voltage through the charge fitted at held cp_out levels,
+// so the pump's compliance acts as vtune swings during the kick. div_rst holds the PFD in reset
+// with fll_active high and disarms the pump, which the first div32 edge after release arms again.
 module model_fll (
     output logic fll_active,
     output logic fll_far
 );
   import model_params::*;
 
-  logic fll_en;
-  logic loop_en;
-
-  // A pulse runs at the pump's schematic current (800 uA), with a floor that keeps the step count
-  // bounded. Its shape only sets the vtune ripple, since the charge comes from the fit.
+  localparam int MAX_LEVELS = 8;
+  // A pulse runs at the pump's schematic current (800 uA) at the level where it delivers most,
+  // with a floor that keeps the step count bounded. Its shape only sets the vtune excursion.
   localparam real PUMP_CURRENT = 800.0e-6;
   localparam real MIN_PULSE = 0.2e-9;
   localparam real NEVER = 1.0e9;
 
-  int  points[3];
-  real offset_points[3][MAX_POINTS];
-  real charge_points[3][MAX_POINTS];
-  real active_points[3][MAX_POINTS];
-  real far_points[3][MAX_POINTS];
+  logic fll_en;
+  logic loop_en;
+  logic held;
+  logic armed;
+  real  vdd;
+
+  // zone edges of each fit temperature
+  real  active_low[3];
+  real  active_high[3];
+  real  far_low[3];
+  real  far_high[3];
+
+  // charge tables beyond each edge (side 0 below the low edge, side 1 above the high edge)
+  int   levels;
+  real  level_points[MAX_LEVELS];
+  int   points[3][2];
+  real  offset_points[3][2][MAX_POINTS];
+  real  charge_points[3][2][MAX_LEVELS][MAX_POINTS];
 
   // PFD state
   logic up_waiting;
@@ -30,32 +42,63 @@ module model_fll (
   real  up_since;
   real  down_since;
 
-  // pump pulse
-  real pulse_current;
-  real pulse_end;
+  // pulse in progress: its charge at each held level, and its length
+  real  pulse_charge[MAX_LEVELS];
+  real  pulse_width;
+  real  pulse_end;
+  logic pulse_up;
 
-  // last comparison
-  real last_offset;
-  real last_charge;
+  // last comparison, for the record
+  real  last_offset;
+  real  delivered;
 
-  function automatic void init();
+  function automatic string side_name(int side);
+    return side == 0 ? "low" : "high";
+  endfunction
+
+  function automatic void init(real supply);
+    levels = size("fll_cp");
+    if (levels < 2 || levels > MAX_LEVELS) $fatal(1, "model_fll: fll_cp must hold 2 to %0d levels", MAX_LEVELS);
+    for (int j = 0; j < levels; j++) begin
+      level_points[j] = value("fll_cp", j);
+      if ((j > 0 && level_points[j] <= level_points[j-1]) || level_points[j] <= 0.0 || level_points[j] >= supply)
+        $fatal(1, "model_fll: fll_cp must ascend inside the supply");
+    end
     for (int i = 0; i < 3; i++) begin
-      points[i] = size(at_temp("fll_offset", i));
-      if (points[i] < 2 || points[i] > MAX_POINTS || size(at_temp("fll_charge", i)) != points[i]
-          || size(at_temp("fll_active", i)) != points[i] || size(at_temp("fll_far", i)) != points[i])
-        $fatal(1, "model_fll: the fll tables of t%0d must hold 2 to %0d equal points", i, MAX_POINTS);
-      for (int k = 0; k < points[i]; k++) begin
-        offset_points[i][k] = value(at_temp("fll_offset", i), k);
-        charge_points[i][k] = value(at_temp("fll_charge", i), k);
-        active_points[i][k] = value(at_temp("fll_active", i), k);
-        far_points[i][k]    = value(at_temp("fll_far", i), k);
-        if (k > 0 && offset_points[i][k] <= offset_points[i][k-1])
-          $fatal(1, "model_fll: fll_offset_t%0d is not ascending at %0d", i, k);
+      active_low[i]  = value(at_temp("fll_active_low", i));
+      active_high[i] = value(at_temp("fll_active_high", i));
+      far_low[i]     = value(at_temp("fll_far_low", i));
+      far_high[i]    = value(at_temp("fll_far_high", i));
+      if (!(far_low[i] <= active_low[i] && active_low[i] < 0.0 && 0.0 < active_high[i] && active_high[i] <= far_high[i]))
+        $fatal(1, "model_fll: the zone edges of t%0d are out of order", i);
+      for (int side = 0; side < 2; side++) begin
+        string offsets = $sformatf("fll_%s_offset_t%0d", side_name(side), i);
+        points[i][side] = size(offsets);
+        if (points[i][side] < 1 || points[i][side] > MAX_POINTS)
+          $fatal(1, "model_fll: %s must hold 1 to %0d points", offsets, MAX_POINTS);
+        for (int k = 0; k < points[i][side]; k++) begin
+          offset_points[i][side][k] = value(offsets, k);
+          if (k > 0 && offset_points[i][side][k] <= offset_points[i][side][k-1])
+            $fatal(1, "model_fll: %s is not ascending at %0d", offsets, k);
+        end
+        for (int j = 0; j < levels; j++) begin
+          string charges = $sformatf("fll_%s_charge_t%0d_v%0d", side_name(side), i, j);
+          if (size(charges) != points[i][side]) $fatal(1, "model_fll: %s and %s differ in length", charges, offsets);
+          for (int k = 0; k < points[i][side]; k++) begin
+            charge_points[i][side][j][k] = value(charges, k);
+            if (side == 0 ? charge_points[i][side][j][k] > 0.0 : charge_points[i][side][j][k] < 0.0)
+              $fatal(1, "model_fll: %s %0d pumps the wrong way", charges, k);
+          end
+        end
       end
     end
+    vdd     = supply;
     fll_en  = 1'b0;
     loop_en = 1'b0;
+    held    = 1'b0;
+    armed   = 1'b0;
     reset_state();
+    delivered  = 0.0;
     fll_active = 1'b1;
     fll_far    = 1'b0;
   endfunction
@@ -66,66 +109,102 @@ module model_fll (
   endfunction
 
   function automatic void reset_state();
-    up_waiting    = 1'b0;
-    down_waiting  = 1'b0;
-    pulse_current = 0.0;
-    pulse_end     = -1.0;
-    last_offset   = 0.0;
-    last_charge   = 0.0;
+    up_waiting   = 1'b0;
+    down_waiting = 1'b0;
+    pulse_end    = -1.0;
+    pulse_width  = MIN_PULSE;
+    pulse_up     = 1'b0;
+    last_offset  = 0.0;
+    for (int j = 0; j < MAX_LEVELS; j++) pulse_charge[j] = 0.0;
   endfunction
 
-  // table look-up: 0 charge, 1 fll_active, 2 fll_far
-  function automatic real lookup(int table_id, int point, real offset);
-    int n = points[point];
-    int k = 0;
-    real share;
-    real y0, y1;
-    if (offset <= offset_points[point][0]) k = 0;
-    else if (offset >= offset_points[point][n-1]) k = n - 2;
-    else while (offset > offset_points[point][k+1]) k++;
-    share = (offset - offset_points[point][k]) / (offset_points[point][k+1] - offset_points[point][k]);
-    if (share < 0.0) share = 0.0;
-    if (share > 1.0) share = 1.0;
-    case (table_id)
-      0: begin y0 = charge_points[point][k]; y1 = charge_points[point][k+1]; end
-      1: begin y0 = active_points[point][k]; y1 = active_points[point][k+1]; end
-      default: begin y0 = far_points[point][k]; y1 = far_points[point][k+1]; end
-    endcase
-    return y0 + share * (y1 - y0);
-  endfunction
-
-  function automatic real at_offset(int table_id, real offset, real temp);
-    real sum = 0.0;
-    for (int i = 0; i < 3; i++) begin
-      real weight = temp_weight(temp, i);
-      if (weight != 0.0) sum += weight * lookup(table_id, i, offset);
+  // div_rst from the retiming flip-flop
+  function automatic void set_hold(logic rst);
+    if (rst) begin
+      reset_state();
+      armed      = 1'b0;
+      fll_active = 1'b1;
     end
-    return sum;
+    held = rst;
   endfunction
 
-  function automatic real charge(real offset, real temp);
-    return at_offset(0, offset, temp);
+  function automatic real blend(const ref real edges[3], input real temp);
+    return temp_weight(temp, 0) * edges[0] + temp_weight(temp, 1) * edges[1] + temp_weight(temp, 2) * edges[2];
+  endfunction
+
+  function automatic real low_edge(real temp);
+    return blend(active_low, temp);
+  endfunction
+
+  function automatic real high_edge(real temp);
+    return blend(active_high, temp);
+  endfunction
+
+  // one side's charge at one level, linear in offset and held at both ends
+  function automatic real side_charge(int point, int side, int level, real offset);
+    int n = points[point][side];
+    int k = 0;
+    if (offset <= offset_points[point][side][0]) return charge_points[point][side][level][0];
+    if (offset >= offset_points[point][side][n-1]) return charge_points[point][side][level][n-1];
+    while (offset > offset_points[point][side][k+1]) k++;
+    return charge_points[point][side][level][k] + (charge_points[point][side][level][k+1] - charge_points[point][side][level][k])
+        * (offset - offset_points[point][side][k]) / (offset_points[point][side][k+1] - offset_points[point][side][k]);
+  endfunction
+
+  // Charge at a held level between the fitted ones, and beyond them falling linearly to zero at the
+  // rail that the pulse drives towards; held at the end on the other side.
+  function automatic real pulse_charge_at(real level);
+    int k = 0;
+    if (level <= level_points[0]) begin
+      if (pulse_up) return pulse_charge[0];
+      return level <= 0.0 ? 0.0 : pulse_charge[0] * level / level_points[0];
+    end
+    if (level >= level_points[levels-1]) begin
+      if (!pulse_up) return pulse_charge[levels-1];
+      return level >= vdd ? 0.0 : pulse_charge[levels-1] * (vdd - level) / (vdd - level_points[levels-1]);
+    end
+    while (level > level_points[k+1]) k++;
+    return pulse_charge[k] + (pulse_charge[k+1] - pulse_charge[k]) * (level - level_points[k])
+        / (level_points[k+1] - level_points[k]);
   endfunction
 
   function automatic void compare(real offset, real now, real temp);
+    int side;
+    real row[MAX_LEVELS];
+    real largest = 0.0;
+    real rest;
+    real size_now;
     last_offset = offset;
-    last_charge = at_offset(0, offset, temp);
-    fll_active  = at_offset(1, offset, temp) > 0.5;
-    fll_far     = at_offset(2, offset, temp) > 0.5;
-    if (fll_en && loop_en) begin
-      // A pulse still running is folded into the new one, so no charge is lost.
-      real rest = pulse_end > now ? pulse_current * (pulse_end - now) : 0.0;
-      real total = last_charge + rest;
-      real width = (total > 0.0 ? total : -total) / PUMP_CURRENT;
-      if (width < MIN_PULSE) width = MIN_PULSE;
-      pulse_current = total / width;
-      pulse_end = now + width;
+    fll_active = offset <= low_edge(temp) || offset >= high_edge(temp);
+    fll_far    = offset <= blend(far_low, temp) || offset >= blend(far_high, temp);
+    if (!fll_active || !(fll_en && loop_en && armed)) return;
+
+    side = offset >= high_edge(temp) ? 1 : 0;
+    for (int j = 0; j < levels; j++) begin
+      row[j] = 0.0;
+      for (int i = 0; i < 3; i++) begin
+        real weight = temp_weight(temp, i);
+        if (weight != 0.0) row[j] += weight * side_charge(i, side, j, offset);
+      end
     end
+
+    // A pulse still running in the same direction is folded into the new one, so no charge is lost.
+    rest = (pulse_end > now && pulse_up == (side == 1)) ? (pulse_end - now) / pulse_width : 0.0;
+    for (int j = 0; j < levels; j++) begin
+      pulse_charge[j] = row[j] + rest * pulse_charge[j];
+      size_now = pulse_charge[j] < 0.0 ? -pulse_charge[j] : pulse_charge[j];
+      if (size_now > largest) largest = size_now;
+    end
+    pulse_up    = side == 1;
+    pulse_width = largest / PUMP_CURRENT;
+    if (pulse_width < MIN_PULSE) pulse_width = MIN_PULSE;
+    pulse_end   = now + pulse_width;
   endfunction
 
   // A second edge on the input already waiting keeps the PFD output on, as in the circuit, and
   // counts as a comparison at the full period.
   function automatic void ref_edge(real now, real temp);
+    if (held) return;
     if (down_waiting) begin
       compare(down_since - now, now, temp);
       down_waiting = 1'b0;
@@ -139,6 +218,8 @@ module model_fll (
   endfunction
 
   function automatic void div_edge(real now, real temp);
+    if (held) return;
+    armed = 1'b1;
     if (up_waiting) begin
       compare(now - up_since, now, temp);
       up_waiting = 1'b0;
@@ -151,8 +232,12 @@ module model_fll (
     end
   endfunction
 
-  function automatic real current(real now);
-    return (fll_en && loop_en && now < pulse_end) ? pulse_current : 0.0;
+  // Current into cp_out at this vtune; the clamp blocks the up current while win_hi is high and
+  // the down current while win_lo is high.
+  function automatic real current(real now, real vtune, logic win_lo, logic win_hi);
+    if (!(fll_en && loop_en && armed) || held || now >= pulse_end) return 0.0;
+    if (pulse_up ? win_hi : win_lo) return 0.0;
+    return pulse_charge_at(vtune) / pulse_width;
   endfunction
 
   function automatic real next_time(real now);
@@ -162,10 +247,11 @@ module model_fll (
   // start in lock: div32 came first at the given time and no comparison is open
   function automatic void start_in_lock(logic div32_waiting, real div32_time);
     reset_state();
+    armed        = 1'b1;
     fll_active   = 1'b0;
     fll_far      = 1'b0;
     down_waiting = div32_waiting;
-    down_since = div32_time;
+    down_since   = div32_time;
   endfunction
 
 endmodule

@@ -2,7 +2,7 @@
 // gm pump delivers the fitted charge for that phase while ref_clk is high. The charge table is
 // periodic in the VCO phase and linear in temperature between the fit points.
 module model_sspd #(
-    parameter int CLOSE_WAIT = 16
+    parameter int CLOSE_WAIT = 80
 );
   import model_params::*;
 
@@ -73,7 +73,7 @@ module model_sspd #(
 
   // ref_clk rising: sample, and count the cycles that fll_active has been low
   function automatic void sample(real phase, real temp, logic fll_active);
-    held_charge = charge(phase, temp);
+    held_charge = charge(phase - 360.0 * $floor(phase / 360.0), temp);
     if (!fll_active) begin
       quiet_cycles++;
     end else begin

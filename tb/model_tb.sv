@@ -3,7 +3,7 @@
 module model_tb;
   import model_params::*;
 
-  parameter int CLOSE_WAIT = 16;
+  parameter int CLOSE_WAIT = 80;
 
   // model and logic
   logic        ref_in = 1'b0;
@@ -21,13 +21,14 @@ module model_tb;
   logic        loop_en;
   logic        pd_en;
   logic        fll_en;
-  logic        div_hold = 1'b0;
+  logic        div_hold;
   real         vdd = 0.0;
   real         vss = 0.0;
   real         temperature = 27.0;
   real         vco_offset_hz = 0.0;
   real         div_extra_delay = 0.0;
   logic        div_stop = 1'b0;
+  real         pd_delay = 0.0;
 
   logic        rst_n = 1'b0;
   logic        reg_write = 1'b0;
@@ -40,6 +41,7 @@ module model_tb;
   logic        logic_loop_en;
   logic        logic_pd_en;
   logic        logic_fll_en;
+  logic        logic_div_hold;
 
   // constant levels for the in-lock and open-loop scenarios
   logic        use_levels = 1'b0;
@@ -48,6 +50,7 @@ module model_tb;
   logic        level_loop_en = 1'b1;
   logic        level_pd_en = 1'b1;
   logic        level_fll_en = 1'b0;
+  logic        level_div_hold = 1'b0;
 
   assign code    = use_levels ? level_code : logic_code;
   assign track   = use_levels ? level_track : logic_track;
@@ -55,6 +58,7 @@ module model_tb;
   assign loop_en = use_levels ? level_loop_en : logic_loop_en;
   assign pd_en   = use_levels ? level_pd_en : logic_pd_en;
   assign fll_en  = use_levels ? level_fll_en : logic_fll_en;
+  assign div_hold = use_levels ? level_div_hold : logic_div_hold;
 
   embrix_model #(
       .CLOSE_WAIT(CLOSE_WAIT)
@@ -80,7 +84,8 @@ module model_tb;
       .temperature    (temperature),
       .vco_offset_hz  (vco_offset_hz),
       .div_extra_delay(div_extra_delay),
-      .div_stop       (div_stop)
+      .div_stop       (div_stop),
+      .pd_delay       (pd_delay)
   );
 
   embrix_logic #(
@@ -121,6 +126,8 @@ module model_tb;
   real     stop_at;
   string   start_at;
   logic    on_close;
+  real     hold_at;
+  longint  hold_cycles;
 
   // results
   int      record_fd;
@@ -131,6 +138,7 @@ module model_tb;
   logic [15:0] status = 16'd0;
   real     first_edge_phase;
   real     first_edge_time;
+  real     helper_before = 0.0;
 
   function automatic string text_arg(string name, string fallback);
     string text;
@@ -215,6 +223,27 @@ module model_tb;
     end
   endtask
 
+  // div_hold from the testbench in the levels scenarios, high for hold_cycles logic cycles
+  task automatic hold_pulse();
+    #((hold_at - now()) * 1.0e12);
+    @(posedge clk_logic);
+    level_div_hold = 1'b1;
+    repeat (hold_cycles) @(posedge clk_logic);
+    level_div_hold = 1'b0;
+  endtask
+
+  // The logic's div_hold: high for two logic cycles once the loop closes with the helper alone.
+  logic was_closing = 1'b0;
+  int   hold_count = 0;
+  always @(posedge clk_logic) begin
+    logic closing;
+    closing = logic_loop_en && logic_fll_en && !logic_pd_en;
+    if (closing && !was_closing) hold_count <= 2;
+    else if (hold_count > 0) hold_count <= hold_count - 1;
+    was_closing <= closing;
+  end
+  assign logic_div_hold = hold_count > 0;
+
   task automatic start_up();
     logic [7:0] control;
     repeat (4) @(posedge clk_logic);
@@ -245,10 +274,11 @@ module model_tb;
     was_locked = status[0];
 
     if (pll.cycle % record_every == 0)
-      $fwrite(record_fd, "%0d,%.12e,%.6f,%.6f,%.7f,%.7f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%.4f,%.6e,%.6e,%0d,%0d\n",
+      $fwrite(record_fd, "%0d,%.12e,%.6f,%.6f,%.7f,%.7f,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d,%.4f,%.6e,%.6e,%0d,%0d,%0d\n",
               pll.cycle, now_s, pll.sampled_deg, pll.error_deg, pll.lpf.vtune, pll.lpf.vzero, code,
               pll.vco.units(track), fll_active, fll_far, pd_en, fll_en, loop_en, status[0], status[1],
-              temperature, pll.fll.last_offset, pll.fll.last_charge, win_lo, win_hi);
+              temperature, pll.fll.last_offset, pll.helper_charge - helper_before, win_lo, win_hi, pll.div_rst);
+    helper_before = pll.helper_charge;
     if (pll.cycle % 1000 == 0) $fflush(record_fd);
 
     if (pll.cycle + 1 >= cycles || (after_lock > 0 && locked_time >= 0.0 && now_s >= locked_time + real'(after_lock) / ref_hz))
@@ -298,6 +328,9 @@ module model_tb;
       temperature = ramp_at(0.0);
     end
     div_extra_delay = real_arg("div_delay_s", 0.0);
+    pd_delay = real_arg("pd_delay_s", 0.0);
+    hold_at = real_arg("hold_at", -1.0);
+    hold_cycles = int_arg("hold_cycles", 2);
 
     use_levels    = mode == "inlock" || mode == "levels";
     level_code    = 6'(int_arg("code", int'(value("code_ref"))));
@@ -308,7 +341,7 @@ module model_tb;
 
     record_fd = $fopen(record_path, "w");
     if (record_fd == 0) $fatal(1, "model_tb: cannot write %s", record_path);
-    $fwrite(record_fd, "cycle,time_s,sampled_deg,error_deg,vtune,vzero,code,units,fll_active,fll_far,pd_en,fll_en,loop_en,locked,lost,temperature,div32_offset_s,helper_charge_c,win_lo,win_hi\n");
+    $fwrite(record_fd, "cycle,time_s,sampled_deg,error_deg,vtune,vzero,code,units,fll_active,fll_far,pd_en,fll_en,loop_en,locked,lost,temperature,div32_offset_s,helper_charge_c,win_lo,win_hi,div_rst\n");
 
     start_at = text_arg("start_at", "first");
     if (start_at != "first" && start_at != "close") $fatal(1, "model_tb: +start_at must be first or close");
@@ -326,6 +359,7 @@ module model_tb;
     fork
       reference();
       if (!use_levels) start_up();
+      if (hold_at >= 0.0) hold_pulse();
     join_none
   end
 

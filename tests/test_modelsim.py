@@ -179,3 +179,116 @@ def test_lock_points_and_zones(params):
     offsets = modelsim.div32_offsets(params, 27.0)
     assert min(offsets, key=abs) == pytest.approx(61e-12, abs=1e-15)
     assert offsets[1] - offsets[0] == pytest.approx(1 / F_VCO)
+
+
+# helper charge, clamp and compliance
+
+def stiff_params(tmp_path):
+    """The nominal file with 1 nF on vtune, so that a helper kick barely moves the voltage it meets."""
+    path = tmp_path / "stiff.txt"
+    path.write_text(NOMINAL.read_text().replace("lpf_c2 0 1.2e-12", "lpf_c2 0 1e-09"))
+    return path
+
+
+def kicks(binary, params, tmp_path, offset, vtune):
+    """(offset, delivered charge) of the first comparisons of a helper alone with div32 at this offset."""
+    period = 1 / F_VCO
+    phase = ((modelsim.blend(params, "div32_delay", 27.0) - offset) / period * 360) % 360
+    correction = F_VCO - modelsim.vco_frequency(params, vtune, 32, 2, 27.0)
+    record, _ = run(binary, tmp_path, params_path=stiff_params(tmp_path), mode="inlock", pd_en=0, fll_en=1,
+                    phase_deg=phase, div32_offset_s=offset, vtune=vtune, vzero=vtune, vco_offset_hz=correction,
+                    vco_offset_at=0.0, cycles=8)
+    # a comparison that ends on div32 delivers before the next reference edge, one that ends on ref_clk after it
+    late = 1 if offset < 0 else 0
+    return [(record["div32_offset_s"][k], record["helper_charge_c"][k + late]) for k in range(2, 6)]
+
+
+@pytest.mark.parametrize("offset, vtune, expected_fc", [
+    (0.398e-9, 0.6, 0.0),
+    (-0.398e-9, 0.6, 0.0),
+    (0.402e-9, 0.6, 450.3 + 119.4 * 0.002 / 0.399),
+    (-0.402e-9, 0.6, -(450.3 + 119.4 * 0.002 / 0.399)),
+    (0.6e-9, 0.82, (450.3 + 119.4 * 0.2 / 0.399) * (0.9 - 0.2 * 0.07 / 0.15)),
+    (-0.6e-9, 0.82, -(450.3 + 119.4 * 0.2 / 0.399)),
+    (0.6e-9, 0.87, 0.0),
+    (-0.6e-9, 0.87, -(450.3 + 119.4 * 0.2 / 0.399)),
+    (-0.6e-9, 0.34, 0.0),
+    (0.6e-9, 0.34, 450.3 + 119.4 * 0.2 / 0.399),
+])
+def test_helper_charge_follows_its_flag_its_compliance_and_the_clamp(binary, params, tmp_path, offset, vtune,
+                                                                     expected_fc):
+    for at, charge in kicks(binary, params, tmp_path, offset, vtune):
+        assert at == pytest.approx(offset, abs=0.5e-12)
+        assert charge * 1e15 == pytest.approx(expected_fc, rel=5e-3, abs=0.5)
+        assert charge * 1e15 == pytest.approx(modelsim.fll_charge(params, at, vtune, 27.0) * 1e15
+                                              * (not (vtune > 0.85 and at > 0 or vtune < 0.35 and at < 0)), rel=5e-3,
+                                              abs=0.5)
+
+
+def test_helper_flags_step_at_the_fitted_edges(binary, params, tmp_path):
+    for offset, active, far in ((0.398e-9, 0, 0), (0.402e-9, 1, 0), (-0.402e-9, 1, 0), (0.79e-9, 1, 0),
+                                (0.81e-9, 1, 1), (-0.81e-9, 1, 1)):
+        period = 1 / F_VCO
+        phase = ((modelsim.blend(params, "div32_delay", 27.0) - offset) / period * 360) % 360
+        record, _ = run(binary, tmp_path, params_path=stiff_params(tmp_path), mode="inlock", pd_en=0, fll_en=0,
+                        phase_deg=phase, div32_offset_s=offset, cycles=6)
+        assert list(record["fll_active"][2:]) == [active] * 4
+        assert list(record["fll_far"][2:]) == [far] * 4
+
+
+def test_python_helper_charge_known_answers(params):
+    assert modelsim.fll_charge(params, 0.3e-9, 0.6, 27.0) == 0.0
+    assert modelsim.fll_charge(params, 0.4e-9, 0.6, 27.0) == pytest.approx(450.3e-15)
+    assert modelsim.fll_charge(params, 3e-9, 0.6, 27.0) == pytest.approx(1080e-15)
+    # beyond the fitted levels the charge falls to zero at the rail it drives towards
+    assert modelsim.fll_charge(params, 2.5e-9, 1.05, 27.0) == pytest.approx(1080e-15 * 0.7 * 0.5)
+    assert modelsim.fll_charge(params, -2.5e-9, 0.15, 27.0) == pytest.approx(-1080e-15 * 0.7 * 0.5)
+    assert modelsim.fll_charge(params, -2.5e-9, 1.1, 27.0) == pytest.approx(-1080e-15)
+
+
+# divider hold and release
+
+def test_release_lands_div32_in_the_fitted_window(binary, params, tmp_path):
+    period = 1 / F_VCO
+    early, late = modelsim.release_window(params, 27.0)
+    assert late - early == pytest.approx(2 * period)
+    firsts = []
+    for state in (0, 1):
+        for phase in (0.0, 45.0, 90.0, 135.0, 180.0, 225.0, 270.0, 315.0):
+            record, _ = run(binary, tmp_path, mode="levels", pd_en=0, fll_en=0, vtune=0.6, vzero=0.6, phase_deg=phase,
+                            div_state=state, hold_at=50e-9, cycles=40)
+            held = np.flatnonzero(record["div_rst"])
+            assert held.size == 4 and np.all(np.diff(held) == 1)
+            assert record["fll_active"][held].all() and not record["helper_charge_c"][held[0] + 1:held[-1] + 2].any()
+            release = held[-1] + 1
+            after = np.flatnonzero(record["div32_offset_s"][release:])
+            first = record["div32_offset_s"][release + after[0]]
+            # the first edge is started by a whole number of VCO cycles from the releasing edge
+            cycles = (first + 1 / F_REF - modelsim.blend(params, "div32_delay", 27.0)) * F_VCO \
+                + record["sampled_deg"][release] / 360
+            assert cycles == pytest.approx(round(cycles), abs=1e-4)
+            assert early - 1e-13 <= first + 1 / F_REF <= late + 1e-13
+            firsts.append(first)
+    assert max(firsts) - min(firsts) > 1.5 * period
+
+
+def test_divider_held_gives_no_edges_and_no_charge(binary, params, tmp_path):
+    record, _ = run(binary, tmp_path, mode="inlock", pd_en=0, fll_en=1, phase_deg=0.0, div32_offset_s=1.0e-9,
+                    hold_at=30e-9, hold_cycles=6, cycles=30)
+    held = np.flatnonzero(record["div_rst"])
+    assert held.size == 12
+    assert np.abs(record["helper_charge_c"][2:held[0]]).min() > 100e-15
+    assert not record["helper_charge_c"][held[0] + 1:held[-1] + 2].any()
+    assert record["fll_active"][held].all()
+
+
+def test_detector_delay_hook_moves_the_sampled_phase(binary, params, tmp_path):
+    delay = 20e-12
+    record, summary = run(binary, tmp_path, params_path=stiff_params(tmp_path), mode="levels", pd_en=1, fll_en=0,
+                          vtune=0.6, vzero=0.6, phase_deg=60.0, pd_delay_s=delay, cycles=20)
+    shift = 360 * F_VCO * delay
+    delivered = sum(modelsim.pd_charge(params, phase + shift, 27.0) for phase in record["sampled_deg"][:-1])
+    assert summary["pump_charge"] == pytest.approx(delivered, rel=1e-4)
+    assert abs(modelsim.pd_charge(params, 60.0 + shift, 27.0) - modelsim.pd_charge(params, 60.0, 27.0)) > 1e-15
+    offsets = modelsim.div32_offsets(params, 27.0, pd_delay=delay)
+    assert offsets[3] - modelsim.div32_offsets(params, 27.0)[3] == pytest.approx(delay)
