@@ -107,7 +107,8 @@ module model_tb;
       .bias_en   (logic_bias_en),
       .loop_en   (logic_loop_en),
       .pd_en     (logic_pd_en),
-      .fll_en    (logic_fll_en)
+      .fll_en    (logic_fll_en),
+      .div_hold  (logic_div_hold)
   );
 
   // scenario
@@ -231,18 +232,6 @@ module model_tb;
     repeat (hold_cycles) @(posedge clk_logic);
     level_div_hold = 1'b0;
   endtask
-
-  // The logic's div_hold: high for two logic cycles once the loop closes with the helper alone.
-  logic was_closing = 1'b0;
-  int   hold_count = 0;
-  always @(posedge clk_logic) begin
-    logic closing;
-    closing = logic_loop_en && logic_fll_en && !logic_pd_en;
-    if (closing && !was_closing) hold_count <= 2;
-    else if (hold_count > 0) hold_count <= hold_count - 1;
-    was_closing <= closing;
-  end
-  assign logic_div_hold = hold_count > 0;
 
   task automatic start_up();
     logic [7:0] control;
