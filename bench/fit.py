@@ -48,20 +48,37 @@ DIVIDER_STOP = 32e-9
 DIVIDER_FROM = 8e-9
 
 # helper run
-# The zone edges run from about 0.25 ns (ff, cold, where the bias branches carry up to 84 uA) to 0.55 ns.
-FLL_SIDE_NS = (0.1, 0.2, 0.25, 0.275, 0.3, 0.325, 0.35, 0.375, 0.4, 0.425, 0.45, 0.475, 0.5, 0.525, 0.55, 0.6,
-               0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 0.95, 1.0, 1.1, 1.5, 2.0)
+# The zone edges run from about 0.25 ns (ff, cold, where the bias branches carry up to 84 uA) to 0.55 ns,
+# and the far zone's to about 0.9 ns; the ladders find each edge within the coarse steps.
+FLL_SIDE_NS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.5, 2.0)
 FLL_OFFSETS_NS = tuple(-offset for offset in FLL_SIDE_NS[::-1]) + (0.0,) + FLL_SIDE_NS
 FLL_FROM = 10e-9
 FLL_EDGE = 30e-12
 FLL_LEAD = 0.3e-9
 FLL_VTUNE = 0.6
+# cp_out levels over the pump's range, fitted at the corner's temperature beyond the widest zone
+FLL_LEVELS = (0.3, 0.45, 0.6, 0.75, 0.9)
+FLL_LEVEL_SIDE_NS = (0.6, 1.0, 2.0)
+# zone edges refined in two ladders, the second no coarser than 2 ps
+FLL_LADDERS = (10e-12, 2e-12)
 
 # window comparator ramp, V and s
 RAMP = ((0.0, 0.6), (1e-6, 0.5), (7e-6, 0.2), (13e-6, 0.5), (14e-6, 0.7), (20e-6, 1.0), (26e-6, 0.7),
         (27e-6, 0.6))
 RAMP_LOW = (1e-6, 13e-6)
 RAMP_HIGH = (14e-6, 26e-6)
+# steps from 0.6 V to past each threshold, for each comparator's pole
+WINDOW_STEPS = ((20e-9, 0.25, "lo"), (80e-9, 0.95, "hi"))
+WINDOW_STEP_STOP = 140e-9
+
+# divider release run: clk_div2 from a source, and in each event a reference edge that takes div_hold high
+# and one that releases the divider; the events come a little later on clk_div2 each time, so that the
+# releases walk over one clk_div2 period
+RELEASE_EVENTS = 12
+RELEASE_HOLD = 2e-9
+RELEASE_WAIT = 6.5e-9
+RELEASE_FROM = 10e-9
+RELEASE_CLOCK_EDGE = 30e-12
 
 NAME = re.compile(r"[a-z0-9_]+")
 TIMEOUT_S = 20 * 60
@@ -253,10 +270,12 @@ def fll_table(rows, vdd):
     return offsets, charge, active, far
 
 
-def zone_edges(offsets, flag, name):
-    """Offsets halfway between the last set and first clear entries on each side of zero."""
-    offsets = np.asarray(offsets)
-    flag = np.asarray(flag)
+def zone_intervals(offsets, flag, name):
+    """Around each edge, the offsets of the last clear and first set entries: ((set, clear), (clear, set))."""
+    offsets = np.asarray(offsets, dtype=float)
+    flag = np.asarray(flag, dtype=float)
+    if offsets.size != flag.size or offsets.size < 3 or np.any(np.diff(offsets) <= 0):
+        raise ngspice.BenchError(f"{name}: the offsets must ascend, one flag each")
     inside = np.flatnonzero(flag < 0.5)
     if inside.size == 0:
         raise ngspice.BenchError(f"{name} never clears")
@@ -265,7 +284,13 @@ def zone_edges(offsets, flag, name):
         raise ngspice.BenchError(f"{name} stays low at a div32 offset of {offsets[0 if first == 0 else -1] * 1e9:g} ns")
     if np.any(flag[first:last + 1] > 0.5) or not offsets[first] < 0 < offsets[last]:
         raise ngspice.BenchError(f"{name} does not clear in one stretch around zero offset")
-    return (offsets[first - 1] + offsets[first]) / 2, (offsets[last] + offsets[last + 1]) / 2
+    return (offsets[first - 1], offsets[first]), (offsets[last], offsets[last + 1])
+
+
+def zone_edges(offsets, flag, name):
+    """Offsets halfway between the last set and first clear entries on each side of zero."""
+    (low_set, low_clear), (high_clear, high_set) = zone_intervals(offsets, flag, name)
+    return (low_set + low_clear) / 2, (high_clear + high_set) / 2
 
 
 def window_thresholds(times, vtune, win_lo, win_hi, vdd, low, high):
@@ -581,15 +606,30 @@ def divider_delays(t, tank_b, divided, vdd, start):
 
 # helper run
 
-def fll_schedule(offsets_ns=FLL_OFFSETS_NS):
-    """(reference edge time, div32 offset, measured) of every comparison, two in step first.
+def fll_schedule(blocks):
+    """(reference edge time, div32 offset, measured, cp_out level) of every comparison.
 
-    One comparison an offset is enough because the ramps are cleared at every comparison. With the offsets
-    in ascending order, a second comparison at the same offset moved the charge by under 1.5 % at tt, and
-    by 14 % right at the zone's edge.
+    blocks holds (cp_out level, offsets in s) in run order. The run opens with two comparisons in step. A block
+    at a new level opens with a comparison in step, after whose edges cp_out moves to that level over 2 ns,
+    since a step from 0.6 to 0.3 V in 0.1 ns left the up pump on for 7 ns at tt. Every block then has one
+    comparison at its first offset that is not measured. One comparison an offset is enough because the ramps
+    are cleared at every comparison.
+    With the offsets in ascending order, a second comparison at the same offset moved the charge by under
+    1.5 % at tt, and by 14 % right at the zone's edge, so a block walks away from the zone's centre.
     """
-    schedule = [(0.0, False), (0.0, False)] + [(offset * 1e-9, True) for offset in offsets_ns]
-    return [(FLL_FROM + index * T_REF, offset, measured) for index, (offset, measured) in enumerate(schedule)]
+    if not blocks:
+        raise ngspice.BenchError("the helper run has no comparisons")
+    entries = [(0.0, False, blocks[0][0]), (0.0, False, blocks[0][0])]
+    for level, offsets in blocks:
+        offsets = [float(offset) for offset in offsets]
+        if not offsets:
+            raise ngspice.BenchError(f"a helper block at {level:g} V has no offsets")
+        if level != entries[-1][2]:
+            entries.append((0.0, False, level))
+        entries.append((offsets[0], False, level))
+        entries += [(offset, True, level) for offset in offsets]
+    return [(FLL_FROM + index * T_REF, offset, measured, level)
+            for index, (offset, measured, level) in enumerate(entries)]
 
 
 def _pulses(vdd, rises):
@@ -600,14 +640,31 @@ def _pulses(vdd, rises):
     return ngspice.pwl(points)
 
 
+def _window_starts(schedule):
+    """Start of each comparison's window, from just before its earlier edge, and the end of the last."""
+    starts = [edge + min(offset, 0.0) - FLL_LEAD for edge, offset, _, _ in schedule]
+    return starts + [starts[-1] + T_REF]
+
+
+def _levels(schedule):
+    """cp_out against time: each level change from 0.5 to 2.5 ns after the edges of a comparison in step."""
+    points = [(0.0, schedule[0][3])]
+    for edge, offset, _, level in schedule:
+        if level != points[-1][1]:
+            if offset != 0.0:
+                raise ngspice.BenchError("cp_out changes level only after a comparison in step")
+            points += [(edge + 0.5e-9, points[-1][1]), (edge + 2.5e-9, level)]
+    return ngspice.pwl(points)
+
+
 FLL_VECTORS = ("v(ref_clk)", "v(div32)", "i(vcp)", "v(fll_active)", "v(fll_far)")
 
 
-def fll_deck(env, temp, vtune, schedule, name="fll"):
+def fll_deck(env, temp, schedule, name="fll"):
     vdd = env["vdd"]
-    stop = schedule[-1][0] + min(schedule[-1][1], 0.0) + T_REF
-    ref = _pulses(vdd, [edge for edge, _, _ in schedule])
-    div = _pulses(vdd, [edge + offset for edge, offset, _ in schedule])
+    stop = _window_starts(schedule)[-1]
+    ref = _pulses(vdd, [edge for edge, _, _, _ in schedule])
+    div = _pulses(vdd, [edge + offset for edge, offset, _, _ in schedule])
     return f"""* helper charge and flags against div32 offset, {env['corner']} at {temp:g} degC
 {_includes(env, temp)}
 
@@ -622,12 +679,12 @@ Vdiv div_src 0 {div}
 Rdiv div_src div32 100
 Cdiv div32 0 8f ; wire
 
-* helper into a held cp_out
+* helper into a cp_out held at each block's level
 Vfll fll_en 0 {vdd}
 Vhold div_hold 0 0
 Vwin_lo win_lo 0 0
 Vwin_hi win_hi 0 0
-Vcp cp_out 0 {vtune:.6g}
+Vcp cp_out 0 {_levels(schedule)}
 Xfll ref_clk div32 div_hold fll_en win_lo win_hi ib_fll cp_out fll_active fll_far div_rst vdd 0 fll
 Crst div_rst 0 10f ; divider's synchroniser and wire
 Cactive fll_active 0 10f ; logic input and wire
@@ -646,17 +703,19 @@ write {name}.raw {' '.join(FLL_VECTORS)}
 
 
 def fll_rows(t, ref_clk, div32, current, active, far, vdd, schedule):
-    """(offset s, charge C, fll_active V, fll_far V) of each measured comparison, offsets read at the pins.
+    """(cp_out level V, offset s, charge C, fll_active V, fll_far V) of each measured comparison, offsets read
+    at the pins.
 
     A comparison owns the time from just before its earlier edge to just before the next comparison's, since
     beyond about 1 ns of offset the pump runs on well past the later edge. The flags are read at its end.
     """
     ref_edges = measure.crossings(t, ref_clk, vdd / 2, "rise")
     div_edges = measure.crossings(t, div32, vdd / 2, "rise")
-    starts = [edge + min(offset, 0.0) - FLL_LEAD for edge, offset, _ in schedule]
-    starts.append(starts[-1] + T_REF)
+    starts = _window_starts(schedule)
+    if t[-1] < starts[-1] - 0.1e-9:
+        raise ngspice.BenchError(f"the helper run ends at {t[-1] * 1e9:.1f} ns, before its last comparison")
     rows = []
-    for (edge, offset, measured), a, b in zip(schedule, starts, starts[1:]):
+    for (edge, offset, measured, level), a, b in zip(schedule, starts, starts[1:]):
         if not measured:
             continue
         ref = ref_edges[np.argmin(np.abs(ref_edges - edge))] if ref_edges.size else np.inf
@@ -664,8 +723,104 @@ def fll_rows(t, ref_clk, div32, current, active, far, vdd, schedule):
         if abs(ref - edge) > 0.1e-9 or abs(div - edge - offset) > 0.1e-9:
             raise ngspice.BenchError(f"the helper run lost the clock edges near {edge * 1e9:.1f} ns")
         charge = measure.mean(t, current, a, b) * (b - a)
-        rows.append((div - ref, charge, float(np.interp(b, t, active)), float(np.interp(b, t, far))))
+        rows.append((level, div - ref, charge, float(np.interp(b, t, active)), float(np.interp(b, t, far))))
     return rows
+
+
+def ladder(inside, outside, step):
+    """Offsets from inside to outside, both included, no further apart than step."""
+    if not step > 0 or inside == outside:
+        raise ngspice.BenchError(f"no ladder from {inside:.4g} to {outside:.4g} s in steps of {step:.3g} s")
+    count = int(math.ceil(abs(outside - inside) / step - 1e-9))
+    return [inside + (outside - inside) * k / count for k in range(count + 1)]
+
+
+def ladder_edge(offsets, flag, name):
+    """Edge from a ladder run from inside the zone outwards: halfway between the last clear and first set rungs."""
+    offsets = [float(offset) for offset in offsets]
+    flag = [float(value) > 0.5 for value in flag]
+    if len(offsets) < 2 or len(offsets) != len(flag):
+        raise ngspice.BenchError(f"{name}: a ladder needs two or more rungs, one flag each")
+    if flag[0] or not flag[-1]:
+        raise ngspice.BenchError(f"{name}: the ladder from {offsets[0] * 1e12:.1f} to {offsets[-1] * 1e12:.1f} ps "
+                                 f"does not go from clear to set")
+    turn = flag.index(True)
+    if not all(flag[turn:]):
+        raise ngspice.BenchError(f"{name}: the flag sets more than once on the ladder")
+    return (offsets[turn - 1] + offsets[turn]) / 2, abs(offsets[turn] - offsets[turn - 1])
+
+
+def at_level(rows, level):
+    """The rows of one cp_out level, without the level."""
+    chosen = [row[1:] for row in rows if abs(row[0] - level) < 1e-9]
+    if not chosen:
+        raise ngspice.BenchError(f"the helper run has no comparison at {level:g} V")
+    return chosen
+
+
+def level_ratios(rows, levels, reference):
+    """Charge at each level over the charge at the reference level, against offset, for each side.
+
+    Returns {side: (offsets, [ratios of each level])}, side -1 below the zone and +1 above it. The reference
+    level's charge is interpolated to the other levels' offsets, which the pins read a few ps apart, and its
+    own ratio is one."""
+    base = sorted((offset, charge) for offset, charge, *_ in at_level(rows, reference))
+    base_offsets = np.array([row[0] for row in base])
+    base_charge = np.array([row[1] for row in base])
+    others = [level for level in levels if level != reference]
+    if not others:
+        raise ngspice.BenchError("the helper's levels hold none but the reference")
+    ratios = {}
+    for side in (-1, 1):
+        found, offsets = {}, None
+        for level in others:
+            points = sorted((offset, charge) for offset, charge, *_ in at_level(rows, level) if offset * side > 0)
+            if len(points) < 2:
+                raise ngspice.BenchError(f"the helper run has {len(points)} comparisons at {level:g} V on the "
+                                         f"{'late' if side > 0 else 'early'} side")
+            level_offsets = np.array([point[0] for point in points])
+            if offsets is not None and (level_offsets.size != offsets.size
+                                        or np.abs(level_offsets - offsets).max() > 5e-12):
+                raise ngspice.BenchError(f"the helper's offsets at {level:g} V differ from the other levels'")
+            offsets = level_offsets if offsets is None else offsets
+            reference_charge = np.interp(level_offsets, base_offsets, base_charge)
+            if np.any(reference_charge * side <= 0):
+                raise ngspice.BenchError(f"the helper gives no charge of the right sign at {reference:g} V beyond "
+                                         f"{level_offsets[0] * 1e9:g} ns")
+            ratio = np.array([point[1] for point in points]) / reference_charge
+            if np.any(ratio < 0) or np.any(ratio > 2):
+                raise ngspice.BenchError(f"the helper's charge at {level:g} V is {ratio.min():.3g} to "
+                                         f"{ratio.max():.3g} times that at {reference:g} V")
+            found[level] = ratio
+        ratios[side] = (offsets, [found.get(level, np.ones(offsets.size)) for level in levels])
+    return ratios
+
+
+def side_table(offsets, charge, active, edge, side, ratios):
+    """One side's charge at each level, from the zone's edge outwards, as the model reads it.
+
+    offsets, charge and active are the comparisons at the reference level (coarse and ladder), edge the fitted
+    edge of fll_active on this side and ratios (offsets, [ratio at each level]) from level_ratios. The table
+    starts at the edge with the charge of the nearest comparison beyond it, the least pulse, and every level
+    is the reference charge times that level's ratio, held beyond the ratio's offsets."""
+    rows = sorted((float(o), float(q), float(a)) for o, q, a in zip(offsets, charge, active) if (o - edge) * side > 0)
+    if not rows:
+        raise ngspice.BenchError(f"the helper has no comparison beyond its edge at {edge * 1e9:.4g} ns")
+    if any(a < 0.5 or q * side <= 0 for _, q, a in rows):
+        raise ngspice.BenchError(f"beyond its edge at {edge * 1e9:.4g} ns the helper does not always pump "
+                                 f"{'up' if side > 0 else 'down'} with fll_active set")
+    if side > 0:
+        table = [(edge, rows[0][1])] + [(o, q) for o, q, _ in rows]
+    else:
+        table = [(o, q) for o, q, _ in rows] + [(edge, rows[-1][1])]
+    points = np.array([row[0] for row in table])
+    values = np.array([row[1] for row in table])
+    keep = np.concatenate([[True], np.diff(points) > 1e-15])
+    points, values = points[keep], values[keep]
+    ratio_offsets, columns = ratios
+    order = np.argsort(ratio_offsets)
+    return points, [values * np.interp(points, np.asarray(ratio_offsets)[order], np.asarray(column)[order])
+                    for column in columns]
 
 
 # window comparator run
@@ -696,6 +851,169 @@ write {name}.raw {' '.join(WINDOW_VECTORS)}
 .endc
 .end
 """
+
+
+def window_step_deck(env, temp, name="window_steps"):
+    vdd = env["vdd"]
+    points = [(0.0, FLL_VTUNE)]
+    for at, level, _ in WINDOW_STEPS:
+        points += [(at, FLL_VTUNE), (at + 10e-12, level), (at + 30e-9, level), (at + 30.01e-9, FLL_VTUNE)]
+    points.append((WINDOW_STEP_STOP, FLL_VTUNE))
+    return f"""* window comparator delay after steps past each threshold, {env['corner']} at {temp:g} degC
+{_includes(env, temp)}
+
+* supplies and bias
+{_supplies(env, ("sspd", "vcobuf", "div2", "fll", "outbuf"))}
+
+* vtune from 0.6 V to past vlo and back, then past vhi and back
+Vtune vtune_src 0 {ngspice.pwl(points)}
+Rtune vtune_src vtune 200
+Xwin vtune vlo vhi ib_wincmp win_lo win_hi vdd 0 wincmp
+Cwin_lo win_lo 0 10f ; logic input and wire
+Cwin_hi win_hi 0 10f
+
+.option method=gear rshunt=1e12
+.control
+tran 5p {WINDOW_STEP_STOP:g} 0 20p
+set filetype=binary
+write {name}.raw {' '.join(WINDOW_VECTORS)}
+.endc
+.end
+"""
+
+
+def comparator_pole(delay, start, target, trip):
+    """Time constant (s) of a single pole that carries a step from start towards target past trip in delay."""
+    if not delay > 0 or not (min(start, target) < trip < max(start, target)):
+        raise ngspice.BenchError(f"a step from {start:g} to {target:g} V does not pass the trip point {trip:.4g} V "
+                                 f"after a delay ({delay * 1e9:.3g} ns)")
+    return delay / math.log((start - target) / (trip - target))
+
+
+def window_poles(t, win_lo, win_hi, vdd, trips):
+    """(lo, hi) time constants from the step run, trips being the lo_on and hi_on thresholds."""
+    poles = []
+    for (at, level, which), trip in zip(WINDOW_STEPS, trips):
+        flag = win_lo if which == "lo" else win_hi
+        rises = measure.crossings(t, flag, vdd / 2, "rise")
+        rises = rises[(rises > at) & (rises < at + 30e-9)]
+        if rises.size != 1:
+            raise ngspice.BenchError(f"win_{which} rose {rises.size} times after the step at {at * 1e9:g} ns, not once")
+        if np.interp(at - 1e-9, t, flag) > vdd / 2:
+            raise ngspice.BenchError(f"win_{which} was already high before the step at {at * 1e9:g} ns")
+        poles.append(comparator_pole(rises[0] - at, FLL_VTUNE, level, trip))
+    return tuple(poles)
+
+
+# divider release run
+
+def release_schedule(events=RELEASE_EVENTS):
+    """(reference edges, div_hold changes, releasing edges) of the release run.
+
+    Each event is a reference edge that takes div_hold, RELEASE_HOLD later the edge that releases the divider,
+    and RELEASE_WAIT for the first div32 edge. Events are a whole number of clk_div2 periods and a share of
+    one apart, so the releases walk over one clk_div2 period in the run."""
+    if events < 2:
+        raise ngspice.BenchError("the release run needs two or more events")
+    clock = 2 / F_VCO
+    spacing = math.ceil((RELEASE_HOLD + RELEASE_WAIT) / clock) * clock + clock / events
+    edges, holds, releases = [], [], []
+    for event in range(events):
+        taken = RELEASE_FROM + event * spacing
+        edges += [taken, taken + RELEASE_HOLD]
+        holds.append((taken - RELEASE_HOLD / 2, taken + RELEASE_HOLD / 2))
+        releases.append(taken + RELEASE_HOLD)
+    return edges, holds, releases
+
+
+RELEASE_VECTORS = ("v(ref_clk)", "v(div32)", "v(div_rst)")
+
+
+def release_deck(env, temp, name="release"):
+    vdd = env["vdd"]
+    edges, holds, _ = release_schedule()
+    stop = edges[-1] + RELEASE_WAIT
+    ref_points = [(0.0, 0.0)]
+    for rise in edges:
+        ref_points += [(rise - FLL_EDGE / 2, 0.0), (rise + FLL_EDGE / 2, vdd),
+                       (rise + RELEASE_HOLD / 2 - FLL_EDGE / 2, vdd), (rise + RELEASE_HOLD / 2 + FLL_EDGE / 2, 0.0)]
+    hold_points = [(0.0, 0.0)]
+    for rise, fall in holds:
+        hold_points += [(rise, 0.0), (rise + 0.1e-9, vdd), (fall, vdd), (fall + 0.1e-9, 0.0)]
+    clock = 2 / F_VCO
+    edge = RELEASE_CLOCK_EDGE
+    return f"""* divider latency from its release against the phase of clk_div2, {env['corner']} at {temp:g} degC
+{_includes(env, temp)}
+
+* supplies and bias
+{_supplies(env, ("sspd", "vcobuf", "div2", "outbuf", "wincmp"))}
+
+* reference, and clk_div2 from a source with div2's edge time at 6.4 GHz / 2, which costs a tenth of the
+* oscillator and div2 and moves the release only through its phase
+Vref ref_src 0 {ngspice.pwl(ref_points)}
+Rref ref_src ref_clk 100
+Cref ref_clk 0 30f ; detector's clock input and wire
+Vclk clk_src 0 pulse(0 {vdd} 1n {edge:.4g} {edge:.4g} {clock / 2 - edge:.6g} {clock:.6g})
+Rclk clk_src clk_div2 100
+Vhold div_hold 0 {ngspice.pwl(hold_points)}
+
+* helper for its retiming flip-flop, pump off, and the TSPC chain
+Vfll fll_en 0 0
+Vwin_lo win_lo 0 0
+Vwin_hi win_hi 0 0
+Vcp cp_out 0 {FLL_VTUNE}
+Xfll ref_clk div32 div_hold fll_en win_lo win_hi ib_fll cp_out fll_active fll_far div_rst vdd 0 fll
+Xdivtspc clk_div2 div_rst div32 div128 vdd 0 divtspc
+Cactive fll_active 0 10f ; logic input and wire
+Cfar fll_far 0 10f
+Cdiv32 div32 0 10f ; helper's flip-flop and wire
+Cdiv128 div128 0 10f ; logic input and wire
+
+.option method=trap rshunt=1e12
+.control
+save {' '.join(RELEASE_VECTORS)}
+tran 20p {stop:.6g} 0 20p
+set filetype=binary
+write {name}.raw {' '.join(RELEASE_VECTORS)}
+.endc
+.end
+"""
+
+
+def release_latencies(t, ref_clk, div32, vdd, releases):
+    """Time from each releasing reference edge, read at the pin, to the first div32 rising edge after it."""
+    ref_edges = measure.crossings(t, ref_clk, vdd / 2, "rise")
+    div_edges = measure.crossings(t, div32, vdd / 2, "rise")
+    latencies = []
+    for release in releases:
+        near = ref_edges[np.abs(ref_edges - release) < 0.1e-9] if ref_edges.size else ref_edges
+        if near.size != 1:
+            raise ngspice.BenchError(f"the release run has no reference edge at {release * 1e9:.2f} ns")
+        later = div_edges[div_edges > near[0]]
+        if later.size == 0 or later[0] - near[0] > RELEASE_WAIT - 0.3e-9:
+            found = f"after {(later[0] - near[0]) * 1e9:.3f} ns" if later.size else "never"
+            raise ngspice.BenchError(f"the first div32 edge after the release at {near[0] * 1e9:.2f} ns comes "
+                                     f"{found}, beyond the run's {RELEASE_WAIT * 1e9:g} ns wait")
+        latencies.append(float(later[0] - near[0]))
+    return latencies
+
+
+def release_time(latencies, delay, vco_period=1 / F_VCO, events=RELEASE_EVENTS):
+    """(release time, its uncertainty) in s: the first div32 edge after a release is started by the first crossing
+    of div2's active phase that comes the release time or later after the releasing edge, and follows it by
+    the divider delay, so that every latency minus the delay lies within two VCO periods after it."""
+    latencies = np.asarray(latencies, dtype=float)
+    if latencies.size < 2 or not np.all(np.isfinite(latencies)):
+        raise ngspice.BenchError("the release time needs two or more finite latencies")
+    earliest = latencies.max() - delay - 2 * vco_period
+    latest = latencies.min() - delay
+    if earliest >= latest:
+        raise ngspice.BenchError(f"the first div32 edges spread over {(latencies.max() - latencies.min()) * 1e12:.1f} "
+                                 f"ps, more than one clk_div2 period")
+    if latest - earliest > 3 * 2 * vco_period / events:
+        raise ngspice.BenchError(f"the first div32 edges spread over only {(latencies.max() - latencies.min()) * 1e12:.1f}"
+                                 f" ps, so the releases did not walk over one clk_div2 period")
+    return (earliest + latest) / 2, (latest - earliest) / 2
 
 
 def parse_figures(text, names):
@@ -768,20 +1086,81 @@ def _divider_job(env, temp, code, vtune, step, folder):
     return {"div32": div32_delay, "div128": div128_delay, "period": period, "cpu": cpu}
 
 
-def _fll_job(env, temp, vtune, folder):
-    schedule = fll_schedule()
-    _, data, cpu = _simulate(fll_deck(env, temp, vtune, schedule), folder, "fll")
-    rows = fll_rows(*_vectors(data, FLL_VECTORS), env["vdd"], schedule)
-    offsets, charge, active, far = fll_table(rows, env["vdd"])
-    return {"offset": offsets, "charge": charge, "active": active, "far": far,
-            "active_edges": zone_edges(offsets, active, "fll_active"), "far_edges": zone_edges(offsets, far, "fll_far"),
-            "cpu": cpu}
+def _fll_run(env, temp, blocks, folder, name):
+    schedule = fll_schedule(blocks)
+    _, data, cpu = _simulate(fll_deck(env, temp, schedule, name), folder, name)
+    return fll_rows(*_vectors(data, FLL_VECTORS), env["vdd"], schedule), cpu
+
+
+def _merged(rows):
+    """Rows of one level sorted by offset, a repeat within 0.1 ps dropped."""
+    kept = []
+    for row in sorted(rows):
+        if not kept or row[0] - kept[-1][0] > 0.1e-12:
+            kept.append(row)
+    return kept
+
+
+def _fll_job(env, temp, levels, folder):
+    """Helper runs at one temperature: the coarse run (with the other cp_out levels when asked), then ladders
+    around each zone edge at FLL_VTUNE, each no coarser than the one before."""
+    folder = Path(folder)
+    vdd = env["vdd"]
+    blocks = [(FLL_VTUNE, [offset * 1e-9 for offset in FLL_OFFSETS_NS])]
+    for level in levels:
+        if level != FLL_VTUNE:
+            blocks += [(level, [-offset * 1e-9 for offset in FLL_LEVEL_SIDE_NS]),
+                       (level, [offset * 1e-9 for offset in FLL_LEVEL_SIDE_NS])]
+    rows, cpu = _fll_run(env, temp, blocks, folder / "coarse", "fll")
+    reference = at_level(rows, FLL_VTUNE)
+    offsets, _, active, far = fll_table(reference, vdd)
+    flags = {"active": active, "far": far}
+    # each edge as (inside, outside) offsets
+    bounds = {}
+    for name, flag in flags.items():
+        (low_set, low_clear), (high_clear, high_set) = zone_intervals(offsets, flag, f"fll_{name}")
+        bounds[name] = [(low_clear, low_set), (high_clear, high_set)]
+
+    ladder_rows = []
+    for round_index, step in enumerate(FLL_LADDERS):
+        plan = [(name, side, ladder(inside - math.copysign(step, outside - inside), outside
+                                    + math.copysign(step, outside - inside), step))
+                for name in bounds for side, (inside, outside) in enumerate(bounds[name])]
+        found, more = _fll_run(env, temp, [(FLL_VTUNE, rungs) for _, _, rungs in plan], folder / f"ladder{round_index}",
+                               "fll")
+        cpu += more
+        ladder_rows += found
+        position = 0
+        for name, side, rungs in plan:
+            run_rows = found[position:position + len(rungs)]
+            position += len(rungs)
+            index = 3 if name == "active" else 4
+            edge, spacing = ladder_edge([row[1] for row in run_rows], [row[index] > vdd / 2 for row in run_rows],
+                                        f"fll_{name} {'high' if side else 'low'} edge")
+            bounds[name][side] = (edge - math.copysign(spacing / 2, bounds[name][side][1] - edge),
+                                  edge + math.copysign(spacing / 2, bounds[name][side][1] - edge))
+    edges = {name: tuple((inside + outside) / 2 for inside, outside in bounds[name]) for name in bounds}
+    resolution = max(abs(outside - inside) for name in bounds for inside, outside in bounds[name])
+    reference = _merged(reference + at_level(ladder_rows, FLL_VTUNE))
+    return {"rows": rows, "reference": reference, "edges": edges, "resolution": resolution, "cpu": cpu}
 
 
 def _window_job(env, temp, folder):
+    folder = Path(folder)
     _, data, cpu = _simulate(window_deck(env, temp), folder, "window")
     t, vtune, win_lo, win_hi = _vectors(data, WINDOW_VECTORS)
-    return {"thresholds": window_thresholds(t, vtune, win_lo, win_hi, env["vdd"], RAMP_LOW, RAMP_HIGH), "cpu": cpu}
+    thresholds = window_thresholds(t, vtune, win_lo, win_hi, env["vdd"], RAMP_LOW, RAMP_HIGH)
+    _, data, more = _simulate(window_step_deck(env, temp), folder / "steps", "window_steps")
+    t, _, win_lo, win_hi = _vectors(data, WINDOW_VECTORS)
+    poles = window_poles(t, win_lo, win_hi, env["vdd"], (thresholds[0], thresholds[2]))
+    return {"thresholds": thresholds, "poles": poles, "cpu": cpu + more}
+
+
+def _release_job(env, temp, folder):
+    _, data, cpu = _simulate(release_deck(env, temp), folder, "release")
+    t, ref_clk, div32, _ = _vectors(data, RELEASE_VECTORS)
+    _, _, releases = release_schedule()
+    return {"latencies": release_latencies(t, ref_clk, div32, env["vdd"], releases), "cpu": cpu}
 
 
 def _development_job(env, temp, deck, names, folder):
@@ -826,30 +1205,44 @@ def fit_corner(env, temps, step, folder, workers=None):
     anchor = temps.index(corner)
     delays = {name: unwrap_delays([divider[temp][name] for temp in temps], periods, anchor)
               for name in ("div32", "div128")}
+    # The release run is made at the corner's temperature only, and the other temperatures keep its release
+    # time, so their latency follows their own divider delay.
+    releases = [release_time(runs["release"]["latencies"], delays["div32"][anchor])] * len(temps)
+    ratios = level_ratios(runs["helper"][corner]["rows"], FLL_LEVELS, FLL_VTUNE)
 
     filter_figures = runs["filter"]["figures"]
     params = {"vdd": env["vdd"], "temp": temps, "code_ref": runs["code"], "track_ref": TRACK_REF,
               "vtune_ref": oscillator[corner]["lock_vtune"], "lpf_r": filter_figures["lpf_r"],
               "lpf_c1": filter_figures["lpf_c1"], "lpf_c2": filter_figures["lpf_c2"],
               "vmid": runs["bias"]["figures"]["vmid"], "vmid_r": filter_figures["vmid_r"],
-              "vmid_r_zero": filter_figures["vmid_r_zero"]}
+              "vmid_r_zero": filter_figures["vmid_r_zero"], "fll_cp": FLL_LEVELS}
     for index, temp in enumerate(temps):
         fitted = oscillator[temp]["fit"]
         helper = runs["helper"][temp]
         lo_on, lo_off, hi_on, hi_off = runs["window"][temp]["thresholds"]
+        lo_pole, hi_pole = runs["window"][temp]["poles"]
+        offsets, charge, active = (np.array([row[k] for row in helper["reference"]]) for k in (0, 1, 2))
+        active = (active > env["vdd"] / 2).astype(float)
+        for side, name, edge in ((-1, "low", helper["edges"]["active"][0]), (1, "high", helper["edges"]["active"][1])):
+            points, levels = side_table(offsets, charge, active, edge, side, ratios[side])
+            params[f"fll_{name}_offset_t{index}"] = points
+            params.update({f"fll_{name}_charge_t{index}_v{j}": values for j, values in enumerate(levels)})
         params.update({
             f"vco_vtune_t{index}": fitted["vtune"], f"vco_invf2_t{index}": fitted["invf2"],
             f"vco_bit_t{index}": fitted["bit"], f"vco_track_t{index}": fitted["track"],
             f"vco_amp_t{index}": fitted["amp"],
             f"pd_phase_t{index}": oscillator[temp]["pd_phase"], f"pd_charge_t{index}": oscillator[temp]["pd_charge"],
-            f"fll_offset_t{index}": helper["offset"], f"fll_charge_t{index}": helper["charge"],
-            f"fll_active_t{index}": helper["active"], f"fll_far_t{index}": helper["far"],
+            f"fll_active_low_t{index}": helper["edges"]["active"][0],
+            f"fll_active_high_t{index}": helper["edges"]["active"][1],
+            f"fll_far_low_t{index}": helper["edges"]["far"][0], f"fll_far_high_t{index}": helper["edges"]["far"][1],
             f"div32_delay_t{index}": delays["div32"][index], f"div128_delay_t{index}": delays["div128"][index],
+            f"div32_release_t{index}": releases[index][0],
             f"win_lo_on_t{index}": lo_on, f"win_lo_off_t{index}": lo_off,
             f"win_hi_on_t{index}": hi_on, f"win_hi_off_t{index}": hi_off,
+            f"win_lo_tau_t{index}": lo_pole, f"win_hi_tau_t{index}": hi_pole,
         })
     path = write_params(folder / "model_params.txt", params)
-    return path, _notes(temps, corner, runs, delays)
+    return path, _notes(temps, corner, runs, delays, releases, params)
 
 
 def _fit_runs(pool, env, distinct, step, folder):
@@ -863,8 +1256,10 @@ def _fit_runs(pool, env, distinct, step, folder):
     corner = float(env["temp"])
     search = submit("band search", find_code, env, step, folder / "search")
     pending = {
-        "helper": {temp: submit(f"helper run at {temp:g} degC", _fll_job, env, temp, FLL_VTUNE, place(temp, "fll"))
+        "helper": {temp: submit(f"helper runs at {temp:g} degC", _fll_job, env, temp,
+                                FLL_LEVELS if temp == corner else (), place(temp, "fll"))
                    for temp in distinct},
+        "release": submit("divider release run", _release_job, env, corner, place(corner, "release")),
         "window": {temp: submit(f"window comparator run at {temp:g} degC", _window_job, env, temp,
                                 place(temp, "window"))
                    for temp in distinct},
@@ -895,7 +1290,7 @@ def print_notes(notes):
         print(f"fit {name}: {value:.6g}")
 
 
-def _notes(temps, corner, runs, delays):
+def _notes(temps, corner, runs, delays, releases, params):
     """Figures for the bench's log, one float each."""
     oscillator = runs["oscillator"]
     reference = oscillator[corner]["lock_vtune"]
@@ -934,12 +1329,23 @@ def _notes(temps, corner, runs, delays):
             f"lock_run_offset_mhz_t{index}": result["lock_offset_hz"] / 1e6,
             f"div32_delay_ps_t{index}": delays["div32"][index] * 1e12,
             f"div128_delay_ps_t{index}": delays["div128"][index] * 1e12,
-            f"fll_zone_low_ns_t{index}": helper["active_edges"][0] * 1e9,
-            f"fll_zone_high_ns_t{index}": helper["active_edges"][1] * 1e9,
-            f"fll_far_low_ns_t{index}": helper["far_edges"][0] * 1e9,
-            f"fll_far_high_ns_t{index}": helper["far_edges"][1] * 1e9,
-            f"fll_least_charge_fc_t{index}": np.min(np.abs(helper["charge"][helper["active"] > 0.5])) * 1e15,
+            f"fll_zone_low_ns_t{index}": helper["edges"]["active"][0] * 1e9,
+            f"fll_zone_high_ns_t{index}": helper["edges"]["active"][1] * 1e9,
+            f"fll_far_low_ns_t{index}": helper["edges"]["far"][0] * 1e9,
+            f"fll_far_high_ns_t{index}": helper["edges"]["far"][1] * 1e9,
+            f"fll_edge_step_ps_t{index}": helper["resolution"] * 1e12,
+            f"div32_release_ns_t{index}": releases[index][0] * 1e9,
+            f"div32_release_spread_ps_t{index}": releases[index][1] * 1e12,
+            f"div32_latency_min_ns_t{index}": (releases[index][0] + delays["div32"][index]) * 1e9,
+            f"div32_latency_max_ns_t{index}": (releases[index][0] + delays["div32"][index] + 2 / F_VCO) * 1e9,
+            f"win_lo_tau_ns_t{index}": runs["window"][temp]["poles"][0] * 1e9,
+            f"win_hi_tau_ns_t{index}": runs["window"][temp]["poles"][1] * 1e9,
         })
+        # least charge a comparison at each edge, at each cp_out level
+        for name in ("low", "high"):
+            for j, level in enumerate(FLL_LEVELS):
+                least = abs(params[f"fll_{name}_charge_t{index}_v{j}"][0 if name == "high" else -1])
+                notes[f"fll_least_{name}_fc_at_{level:g}v_t{index}".replace(".", "p")] = least * 1e15
         for name, value in zip(("win_lo_on", "win_lo_off", "win_hi_on", "win_hi_off"),
                                runs["window"][temp]["thresholds"]):
             notes[f"{name}_v_t{index}"] = value
@@ -955,6 +1361,7 @@ def _notes(temps, corner, runs, delays):
            "lock": sum(oscillator[temp]["cpu_lock"] for temp in distinct)}
     for name in ("divider", "helper", "window"):
         cpu[name] = sum(runs[name][temp]["cpu"] for temp in distinct)
+    cpu["release"] = runs["release"]["cpu"]
     cpu["filter_bias"] = runs["filter"]["cpu"] + runs["bias"]["cpu"]
     notes.update({f"cpu_min_{name}": value for name, value in cpu.items()})
     notes["cpu_min_fit"] = sum(cpu.values())

@@ -288,23 +288,129 @@ def test_fll_table_refuses_a_wrong_sign_or_few_rows():
         fit.fll_table(rows[:2], 1.2)
 
 
-def test_fll_rows_read_offsets_at_the_pins():
-    schedule = fit.fll_schedule((-1.0, 0.5))
-    assert [measured for _, _, measured in schedule] == [False, False, True, True]
-    t = np.arange(0, schedule[-1][0] + fit.T_REF, 2e-12)
+def test_fll_schedule_levels_and_warm_ups():
+    schedule = fit.fll_schedule([(0.6, (-1.0e-9, 0.5e-9)), (0.9, (0.7e-9,)), (0.9, (-0.7e-9,))])
+    assert [measured for _, _, measured, _ in schedule] == [False, False, False, True, True, False, False, True,
+                                                            False, True]
+    assert [level for *_, level in schedule] == [0.6] * 5 + [0.9] * 5
+    assert [offset for _, offset, _, _ in schedule] == pytest.approx([0, 0, -1e-9, -1e-9, 0.5e-9, 0, 0.7e-9,
+                                                                      0.7e-9, -0.7e-9, -0.7e-9])
+    assert np.diff([edge for edge, *_ in schedule]) == pytest.approx([fit.T_REF] * 9)
+    # cp_out moves to 0.9 V after the edges of the comparison in step, and settles before the next window
+    text = fit._levels(schedule)
+    values = [float(v) for v in text.replace("pwl(", "").replace(")", "").split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels == [0.6, 0.6, 0.9]
+    assert schedule[5][0] < times[1] < times[2] < fit._window_starts(schedule)[6]
+    with pytest.raises(BenchError):
+        fit.fll_schedule([])
+    with pytest.raises(BenchError):
+        fit.fll_schedule([(0.6, ())])
+
+
+def synthetic_helper(schedule, charge_of, active_of, far_of=lambda offset: 0.0, vdd=1.2, dt=2e-12):
+    t = np.arange(0, fit._window_starts(schedule)[-1] + 0.5e-9, dt)
     ref = np.zeros_like(t)
     div = np.zeros_like(t)
     current = np.zeros_like(t)
-    for edge, offset, _ in schedule:
-        ref[(t >= edge) & (t < edge + 2.5e-9)] = 1.2
-        div[(t >= edge + offset) & (t < edge + offset + 2.5e-9)] = 1.2
-        lead, lag = sorted((edge, edge + offset))
-        current[(t >= lead) & (t < lag)] = 500e-6 if offset > 0 else -500e-6
-    active = np.full_like(t, 1.2)
-    rows = fit.fll_rows(t, ref, div, current, active, np.zeros_like(t), 1.2, schedule)
-    assert [row[0] for row in rows] == pytest.approx([-1e-9, 0.5e-9], abs=3e-12)
-    assert [row[1] for row in rows] == pytest.approx([-500e-15, 250e-15], abs=3e-15)
-    assert [row[2] for row in rows] == [1.2, 1.2]
+    active = np.zeros_like(t)
+    far = np.zeros_like(t)
+    for edge, offset, _, level in schedule:
+        ref[(t >= edge) & (t < edge + 2.5e-9)] = vdd
+        div[(t >= edge + offset) & (t < edge + offset + 2.5e-9)] = vdd
+        later = max(edge, edge + offset)
+        width = 0.5e-9
+        current[(t >= later) & (t < later + width)] = charge_of(offset, level) / width
+        active[t >= later] = vdd * active_of(offset)
+        far[t >= later] = vdd * far_of(offset)
+    return t, ref, div, current, active, far
+
+
+def test_fll_rows_read_offsets_charge_and_level_at_the_pins():
+    schedule = fit.fll_schedule([(0.6, (-1.0e-9, 0.5e-9)), (0.9, (0.7e-9,))])
+    waves = synthetic_helper(schedule, lambda offset, level: 1e-12 * offset / 1e-9 * (1.5 - level),
+                             lambda offset: float(abs(offset) > 0.4e-9))
+    rows = fit.fll_rows(*waves, 1.2, schedule)
+    assert [row[0] for row in rows] == [0.6, 0.6, 0.9]
+    assert [row[1] for row in rows] == pytest.approx([-1e-9, 0.5e-9, 0.7e-9], abs=3e-12)
+    assert [row[2] for row in rows] == pytest.approx([-0.9e-12, 0.45e-12, 0.42e-12], rel=0.01)
+    assert [row[3] for row in rows] == pytest.approx([1.2, 1.2, 1.2])
+    with pytest.raises(BenchError, match="ends at"):
+        fit.fll_rows(*(wave[: wave.size // 2] for wave in waves), 1.2, schedule)
+    shifted = list(waves)
+    shifted[2] = np.roll(waves[2], 200)
+    with pytest.raises(BenchError, match="lost the clock edges"):
+        fit.fll_rows(*shifted, 1.2, schedule)
+
+
+def test_ladder_and_its_edge():
+    rungs = fit.ladder(0.35e-9, 0.375e-9, 8e-12)
+    assert rungs[0] == 0.35e-9 and rungs[-1] == 0.375e-9
+    assert np.diff(rungs) == pytest.approx([6.25e-12] * 4)
+    down = fit.ladder(-0.35e-9, -0.4e-9, 2e-12)
+    assert np.diff(down) == pytest.approx([-2e-12] * 25)
+    assert fit.ladder_edge(rungs, [0, 0, 1, 1, 1], "x") == pytest.approx((0.359375e-9, 6.25e-12))
+    assert fit.ladder_edge(down[:4], [0, 0, 0, 1], "x") == pytest.approx((-0.355e-9, 2e-12))
+    for flags in ([1, 1, 1, 1, 1], [0, 0, 0, 0, 0], [0, 1, 0, 1, 1]):
+        with pytest.raises(BenchError):
+            fit.ladder_edge(rungs, flags, "x")
+    with pytest.raises(BenchError):
+        fit.ladder(0.3e-9, 0.3e-9, 2e-12)
+
+
+def test_zone_intervals_bracket_each_edge():
+    offsets = [-1e-9, -0.5e-9, -0.3e-9, 0.0, 0.3e-9, 0.5e-9, 1e-9]
+    assert fit.zone_intervals(offsets, [1, 1, 0, 0, 0, 1, 1], "a") == ((-0.5e-9, -0.3e-9), (0.3e-9, 0.5e-9))
+    assert fit.zone_intervals(offsets, [1, 0, 0, 0, 0, 0, 1], "a") == ((-1e-9, -0.5e-9), (0.5e-9, 1e-9))
+    with pytest.raises(BenchError):
+        fit.zone_intervals(offsets[::-1], [1, 1, 0, 0, 0, 1, 1], "a")
+
+
+def level_rows():
+    """Rows of a pump whose up charge falls above 0.75 V and down charge below 0.45 V."""
+    rows = []
+    for level, up, down in ((0.3, 1.0, 0.5), (0.6, 1.0, 1.0), (0.9, 0.6, 1.0)):
+        for offset in (0.6e-9, 1.0e-9, 2.0e-9):
+            rows.append((level, offset + 1e-12 * level, 1e-12 * offset / 1e-9 * up, 1.2, 0.0))
+            rows.append((level, -offset, -1e-12 * offset / 1e-9 * down, 1.2, 0.0))
+    return rows
+
+
+def test_level_ratios_of_a_known_pump():
+    ratios = fit.level_ratios(level_rows(), (0.3, 0.6, 0.9), 0.6)
+    offsets, columns = ratios[1]
+    assert list(offsets) == pytest.approx([0.6003e-9, 1.0003e-9, 2.0003e-9])
+    assert columns[0] == pytest.approx([1, 1, 1], rel=1e-3)
+    assert columns[1] == pytest.approx([1, 1, 1], rel=1e-3)
+    assert columns[2] == pytest.approx([0.6, 0.6, 0.6], rel=1e-3)
+    _, columns = ratios[-1]
+    assert columns[0] == pytest.approx([0.5] * 3) and columns[2] == pytest.approx([1.0] * 3)
+    with pytest.raises(BenchError, match="no comparison at 0.45"):
+        fit.level_ratios(level_rows(), (0.3, 0.45, 0.9), 0.6)
+    flipped = [(level, offset, -charge if level == 0.9 else charge, a, f) for level, offset, charge, a, f in level_rows()]
+    with pytest.raises(BenchError, match="times that"):
+        fit.level_ratios(flipped, (0.3, 0.6, 0.9), 0.6)
+
+
+def test_side_table_starts_at_the_edge_with_the_least_pulse():
+    ratios = fit.level_ratios(level_rows(), (0.3, 0.6, 0.9), 0.6)
+    offsets = np.array([-1e-9, -0.5e-9, -0.36e-9, -0.34e-9, 0.0, 0.34e-9, 0.36e-9, 0.5e-9, 1e-9])
+    charge = np.array([-800, -600, -450, 0, 0, 0, 460, 610, 810]) * 1e-15
+    active = np.array([1, 1, 1, 0, 0, 0, 1, 1, 1])
+    points, levels = fit.side_table(offsets, charge, active, 0.35e-9, 1, ratios[1])
+    assert list(points) == pytest.approx([0.35e-9, 0.36e-9, 0.5e-9, 1e-9])
+    assert levels[1] * 1e15 == pytest.approx([460, 460, 610, 810])
+    assert levels[2] * 1e15 == pytest.approx([276, 276, 366, 486], rel=2e-3)
+    points, levels = fit.side_table(offsets, charge, active, -0.35e-9, -1, ratios[-1])
+    assert list(points) == pytest.approx([-1e-9, -0.5e-9, -0.36e-9, -0.35e-9])
+    assert levels[0] * 1e15 == pytest.approx([-400, -300, -225, -225])
+    assert levels[2] * 1e15 == pytest.approx([-800, -600, -450, -450])
+    wrong = charge.copy()
+    wrong[7] = -wrong[7]
+    with pytest.raises(BenchError, match="does not always pump up"):
+        fit.side_table(offsets, wrong, active, 0.35e-9, 1, ratios[1])
+    with pytest.raises(BenchError, match="no comparison beyond"):
+        fit.side_table(offsets, charge, active, 1.5e-9, 1, ratios[1])
 
 
 # window comparator and figures
@@ -336,3 +442,88 @@ def test_parse_figures():
                 text.replace("lpf_c1", "lpf_c")):
         with pytest.raises(BenchError):
             fit.parse_figures(bad, ("lpf_r", "lpf_c1"))
+
+
+def test_comparator_pole_of_a_known_single_pole():
+    tau = 2e-9
+    delay = tau * math.log(0.35 / 0.1)
+    assert fit.comparator_pole(delay, 0.6, 0.25, 0.35) == pytest.approx(tau)
+    assert fit.comparator_pole(tau * math.log(0.35 / 0.05), 0.6, 0.95, 0.9) == pytest.approx(tau)
+    for args in ((delay, 0.6, 0.25, 0.2), (delay, 0.6, 0.95, 0.5), (0.0, 0.6, 0.25, 0.35)):
+        with pytest.raises(BenchError):
+            fit.comparator_pole(*args)
+
+
+def test_window_poles_from_a_filtered_comparator():
+    t = np.arange(0, fit.WINDOW_STEP_STOP, 5e-12)
+    vtune = np.full_like(t, 0.6)
+    for at, level, _ in fit.WINDOW_STEPS:
+        vtune[(t >= at) & (t < at + 30e-9)] = level
+    seen = {}
+    for which, tau in (("lo", 1.5e-9), ("hi", 4e-9)):
+        filtered = np.empty_like(t)
+        value = 0.6
+        for k, v in enumerate(vtune):
+            value += (1 - math.exp(-5e-12 / tau)) * (v - value)
+            filtered[k] = value
+        seen[which] = filtered
+    win_lo = 1.2 * (seen["lo"] < 0.345)
+    win_hi = 1.2 * (seen["hi"] > 0.87)
+    assert fit.window_poles(t, win_lo, win_hi, 1.2, (0.345, 0.87)) == pytest.approx((1.5e-9, 4e-9), rel=0.01)
+    with pytest.raises(BenchError, match="0 times"):
+        fit.window_poles(t, win_lo, np.zeros_like(t), 1.2, (0.345, 0.87))
+
+
+def test_release_schedule_walks_over_one_clk_div2_period():
+    edges, holds, releases = fit.release_schedule()
+    assert len(releases) == fit.RELEASE_EVENTS and len(edges) == 2 * fit.RELEASE_EVENTS
+    drift = np.diff([release % (2 / F) for release in releases]) % (2 / F)
+    assert drift == pytest.approx([2 / F / fit.RELEASE_EVENTS] * (fit.RELEASE_EVENTS - 1))
+    for (rise, fall), release in zip(holds, releases):
+        assert rise < release - fit.RELEASE_HOLD < fall < release
+    assert min(np.diff(releases)) > fit.RELEASE_HOLD + fit.RELEASE_WAIT
+    with pytest.raises(BenchError):
+        fit.release_schedule(events=1)
+
+
+def release_waves(latency_of):
+    edges, holds, releases = fit.release_schedule()
+    t = np.arange(0, edges[-1] + fit.RELEASE_WAIT, 2e-12)
+    ref = np.zeros_like(t)
+    div = np.zeros_like(t)
+    for edge in edges:
+        ref[(t >= edge) & (t < edge + fit.RELEASE_HOLD / 2)] = 1.2
+    for release in releases:
+        first = release + latency_of(release)
+        div[(t >= first) & (t < first + 1e-9)] = 1.2
+    return t, ref, div, releases
+
+
+def test_release_latencies_and_time_of_a_known_divider():
+    # first div32 at the first clk_div2 edge (period 2T, phase 0 at t = 0) 4.6 ns or later after the
+    # release, then 40 ps of delay
+    clock = 2 * T
+
+    def latency(release):
+        wait = math.ceil((release + 4.6e-9) / clock - 1e-12) * clock - release
+        return wait + 40e-12
+
+    t, ref, div, releases = release_waves(latency)
+    found = fit.release_latencies(t, ref, div, 1.2, releases)
+    assert found == pytest.approx([latency(release) for release in releases], abs=3e-12)
+    assert max(found) - min(found) == pytest.approx(clock * (1 - 1 / fit.RELEASE_EVENTS), abs=4e-12)
+    # with a divider delay of 40 ps, crossings of the active phase fall on the clk_div2 edges
+    time, spread = fit.release_time(found, 40e-12)
+    assert abs(time - 4.6e-9) <= spread + 3e-12
+    assert spread == pytest.approx(clock / fit.RELEASE_EVENTS / 2, abs=3e-12)
+    shifted, _ = fit.release_time(found, 40e-12 + T)
+    assert shifted == pytest.approx(time - T)
+    with pytest.raises(BenchError, match="more than one clk_div2 period"):
+        fit.release_time(found + [max(found) + 0.5 * clock], 40e-12)
+    with pytest.raises(BenchError, match="did not walk"):
+        fit.release_time(found[:3], 40e-12)
+    t, ref, div, _ = release_waves(lambda release: fit.RELEASE_WAIT)
+    with pytest.raises(BenchError, match="beyond the run"):
+        fit.release_latencies(t, ref, div, 1.2, releases)
+    with pytest.raises(BenchError, match="no reference edge"):
+        fit.release_latencies(t, np.zeros_like(t), div, 1.2, releases)
