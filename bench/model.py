@@ -1,9 +1,11 @@
 """model bench: block fits at three temperatures, then the real-number loop model around the logic.
 At tt it also builds the phase-noise budget on the fitted loop."""
 import argparse
+import concurrent.futures
 import math
-import resource
+import multiprocessing
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -32,12 +34,19 @@ FINAL_CYCLES = 100
 # A lock can be declared while div32 still slips through the zone; the loss and relock that follow
 # take about 1.5 us, so the record runs 5 us past the first lock.
 AFTER_LOCK = 1000
+# Lock points lie one VCO period apart; the detector's sampling instant is moved over one period in
+# steps of at most 20 ps, which moves them against div32 and the zone.
+LATTICE_STEPS = 8
+# frequency error at Close, in shares of the search's half LSB plus the precharge's offset
+ERROR_SHARES = (-1.0, -0.5, 0.0, 0.5, 1.0)
 PRESET_PHASES = (0.0, 90.0, 180.0, 270.0)
-PRESET_STATES = (0, 8, 16, 24)
 PRESET_CYCLES = 1600
-COLD_PHASES = (0.0, 120.0, 240.0)
+# cold starts: start phase and the VCO's offset in shares of half an LSB, one pair a lattice step
+COLD_CASES = ((0.0, -2 / 3), (120.0, 0.0), (240.0, 2 / 3))
 COLD_CYCLES = 12000
-OUTSIDE_EDGE = 50e-12
+# cycles before pd_en rises over which the frequency error is taken
+HANDOVER_CYCLES = 8
+WORKERS = 4
 
 # ramp: -40 to 125 degC in 1 ms and back, after a settled lock at -40 degC
 RAMP_FROM = 3e-6
@@ -51,12 +60,7 @@ ALLOCATION_PS = {"vco": 0.25, "detector": 0.5, "refbuf": 0.5, "filter": 0.3, "bi
 LOOP_KINDS = {"detector": "input", "refbuf": "input", "filter": "vtune", "bias_pump": "input"}
 
 
-def child_cpu_minutes():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
-
-
-# lock time of one run
+# figures of one lock run
 
 def lock_time(record, summary, name):
     """From the start write to the later of STATUS.locked and the phase staying within SETTLE_DEG of its final value."""
@@ -89,6 +93,89 @@ def outside_zone(record, params, temp):
     return not low < offset < high
 
 
+def rises(flag):
+    """Indices of the records where a 0/1 column goes from 0 to 1."""
+    flag = np.asarray(flag) > 0.5
+    return [int(k) for k in np.flatnonzero(flag[1:] & ~flag[:-1]) + 1]
+
+
+def handover_errors(record, cycles=HANDOVER_CYCLES):
+    """VCO frequency error (Hz) over the cycles before each rise of pd_en, from the phase error's slope."""
+    errors = []
+    for k in rises(record["pd_en"]):
+        if k < cycles:
+            raise ngspice.BenchError(f"pd_en rose at record {k}, fewer than {cycles} cycles in")
+        span = record["time_s"][k] - record["time_s"][k - cycles]
+        errors.append(float((record["error_deg"][k] - record["error_deg"][k - cycles]) / 360 / span))
+    return errors
+
+
+def both_pumps_cycles(record):
+    """Reference cycles with the loop closed and both pumps enabled."""
+    return int(np.sum((record["pd_en"] > 0.5) & (record["fll_en"] > 0.5) & (record["loop_en"] > 0.5)))
+
+
+def final_phase(record):
+    """The detector's lock phase as the record settles, in degrees of the VCO cycle."""
+    return float(np.mean(record["error_deg"][-FINAL_CYCLES:]) % 360)
+
+
+def handover_slips(record, lock_deg):
+    """Cycle slips while pd_en is high: each pass of the phase error half a cycle beyond the lock point
+    that it held when pd_en rose, that point being the one of the lattice nearest the phase at the rise."""
+    error = np.asarray(record["error_deg"], dtype=float)
+    on = np.asarray(record["pd_en"]) > 0.5
+    count = 0
+    for start in rises(record["pd_en"]) + ([0] if on[0] else []):
+        lock = lock_deg + 360 * round((error[start] - lock_deg) / 360)
+        k = start
+        while k < error.size and on[k]:
+            while error[k] - lock > 180:
+                lock += 360
+                count += 1
+            while error[k] - lock < -180:
+                lock -= 360
+                count += 1
+            k += 1
+    return count
+
+
+def worst(results, key):
+    """The result with the largest key, the first on a tie."""
+    if not results:
+        raise ngspice.BenchError("no lock runs to pick the worst from")
+    best = results[0]
+    for result in results[1:]:
+        if key(result) > key(best):
+            best = result
+    return best
+
+
+def events(record, columns=("loop_en", "fll_en", "pd_en", "div_rst", "fll_active", "fll_far", "locked", "lost")):
+    """(cycle, time, column, new level) of every change of the logic-level columns."""
+    changes = []
+    for column in columns:
+        values = np.asarray(record[column]) > 0.5
+        for k in np.flatnonzero(values[1:] != values[:-1]) + 1:
+            changes.append((int(record["cycle"][k]), float(record["time_s"][k]), column, int(values[k])))
+    return sorted(changes)
+
+
+def trace(record, name, start_s, limit=60):
+    """Print a run's sequence for reading: every level change with the phase and vtune there."""
+    print(f"trace {name}: cycle, time after start (us), change, phase error (deg), vtune (V), div32 offset (ps)")
+    shown = 0
+    cycles = record["cycle"]
+    for cycle, time, column, level in events(record):
+        k = int(np.searchsorted(cycles, cycle))
+        if shown == limit:
+            print(f"  ... more changes after cycle {cycle}")
+            break
+        print(f"  {cycle:6d} {(time - start_s) * 1e6:8.3f} {column}={level} {record['error_deg'][k]:10.1f} "
+              f"{record['vtune'][k]:7.4f} {record['div32_offset_s'][k] * 1e12:8.1f}")
+        shown += 1
+
+
 # set-ups from the parameter file
 
 def lock_offsets(params, temp, extra_delay=0.0):
@@ -101,19 +188,29 @@ def lock_offsets(params, temp, extra_delay=0.0):
     return inside
 
 
-def outside_shifts(params, temp):
-    """Extra divider delays that put a lock point OUTSIDE_EDGE beyond each edge of the acquisition zone."""
-    period = 1 / F_VCO
-    low, high = modelsim.zone_edges(params, "active", temp)
-    offsets = modelsim.div32_offsets(params, temp)
-    beyond_high = min(offset for offset in offsets if offset >= high)
-    beyond_low = max(offset for offset in offsets if offset <= low)
-    shifts = []
-    for wanted, offset in ((high + OUTSIDE_EDGE, beyond_high), (low - OUTSIDE_EDGE, beyond_low)):
-        shift = wanted - offset
-        shift -= period * round(shift / period)
-        shifts.append(shift)
-    return shifts
+def lattice_delays(steps=LATTICE_STEPS):
+    """Detector delays that move the lock points over one VCO period."""
+    return [k / (steps * F_VCO) for k in range(steps)]
+
+
+def lsb_hz(params, temp):
+    code, units, vtune = int(params["code_ref"]), int(params["track_ref"]), params["vtune_ref"]
+    return abs(modelsim.vco_frequency(params, vtune, code, units, temp)
+               - modelsim.vco_frequency(params, vtune, min(code + 1, 63), units, temp))
+
+
+def close_errors(params, temp):
+    """(largest frequency error at Close, precharge offset) in Hz: the search's half LSB plus the offset that
+    the precharge to vmid gives at the fit's code."""
+    code, units = int(params["code_ref"]), int(params["track_ref"])
+    precharge = modelsim.vco_frequency(params, params["vmid"], code, units, temp) - F_VCO
+    return lsb_hz(params, temp) / 2 + abs(precharge), precharge
+
+
+def lock_in_hz(params, temp):
+    """The detector's lock-in range, Kpd R Kvco, at the fit's lock point."""
+    loop = phasenoise.loop_from_params(params, temp)
+    return loop.kpd * loop.r * loop.kv / (2 * math.pi)
 
 
 def band_at(params, temp, frequency=F_VCO):
@@ -154,64 +251,105 @@ def closed_loop(binary, params_path, params, folder, temp):
     return response.bandwidth_peaking(record["time_s"], output, record["time_s"][BW_STEP_CYCLE], step_deg)
 
 
-def preset_lock(binary, params_path, params, folder, temp):
-    worst = {}
+def lock_case(binary, params_path, scenario, folder, name, limit_s):
+    """One lock run in its own folder, reduced to its figures."""
+    record, summary = modelsim.run(binary, params_path, scenario, Path(folder) / name, name)
+    time = lock_time(record, summary, name)
+    locked = time is not None
+    return {"name": name, "time": time if locked else limit_s, "locked": locked,
+            "handover_hz": handover_errors(record), "both_on": both_pumps_cycles(record),
+            "slips": handover_slips(record, final_phase(record)) if locked else 0,
+            "offset": float(np.mean(record["div32_offset_s"][-FINAL_CYCLES:])),
+            "helper": helper_charge(record) if locked else 0.0, "start": summary["start_time_s"],
+            "record": str(Path(folder) / name / f"{name}.csv")}
+
+
+def run_cases(binary, params_path, cases, folder, limit_s, workers):
+    """Every case (name, scenario) through a pool of worker processes, in the order given."""
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers), mp_context=context) as pool:
+        futures = [pool.submit(lock_case, binary, params_path, scenario, folder, name, limit_s)
+                   for name, scenario in cases]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+
+
+def preset_cases(params, temp):
     code, vtune = int(params["code_ref"]), params["vtune_ref"]
+    largest, precharge = close_errors(params, temp)
+    cases = []
     for warm in (1, 0):
-        for phase in PRESET_PHASES:
-            for state in PRESET_STATES:
-                name = f"preset_w{warm}_p{phase:g}_s{state}"
-                scenario = dict(mode="preset", temp=temp, warm=warm, preset_code=code, vtune=vtune, vzero=vtune,
-                                start_at="close" if warm else "first", phase_deg=phase, div_state=state,
-                                cycles=PRESET_CYCLES, after_lock=AFTER_LOCK)
-                record, summary = modelsim.run(binary, params_path, scenario, folder, name)
-                time = lock_time(record, summary, name)
-                if time is None:
-                    print(f"{name}: no lock within {PRESET_CYCLES * T_REF * 1e6:g} us", file=sys.stderr)
-                    time = PRESET_CYCLES * T_REF
-                worst[warm] = max(worst.get(warm, 0.0), time)
-    print(f"preset lock, worst: {worst[1] * 1e6:.3g} us warm, {worst[0] * 1e6:.3g} us with the precharge")
-    return max(worst.values())
+        for step, delay in enumerate(lattice_delays()):
+            for share in ERROR_SHARES:
+                for phase in PRESET_PHASES:
+                    # the VCO offset that gives this error at Close, after the precharge when there is one
+                    offset = share * largest - (0.0 if warm else precharge)
+                    name = f"preset_w{warm}_l{step}_e{share:+.1f}_p{phase:g}"
+                    cases.append((name, dict(mode="preset", temp=temp, warm=warm, preset_code=code, vtune=vtune,
+                                             vzero=vtune, start_at="close" if warm else "first", phase_deg=phase,
+                                             pd_delay_s=delay, vco_offset_hz=offset, vco_offset_at=0.0,
+                                             cycles=PRESET_CYCLES, after_lock=AFTER_LOCK)))
+    return cases
 
 
-def cold_lock(binary, params_path, params, folder, temp):
-    worst, worst_charge, slowest, failed, outside = 0.0, 0.0, "", 0, 0
-    cases = [(0.0, phase) for phase in COLD_PHASES] + [(shift, 0.0) for shift in outside_shifts(params, temp)]
-    for extra, phase in cases:
-        for state in range(32):
-            name = f"cold_d{extra * 1e12:+.0f}_p{phase:g}_s{state}"
-            scenario = dict(mode="cold", temp=temp, phase_deg=phase, div_state=state, div_delay_s=extra,
-                            cycles=COLD_CYCLES, after_lock=AFTER_LOCK)
-            record, summary = modelsim.run(binary, params_path, scenario, folder, name)
-            time = lock_time(record, summary, name)
-            if time is None:
-                print(f"{name}: no lock within {COLD_CYCLES * T_REF * 1e6:g} us", file=sys.stderr)
-                time = COLD_CYCLES * T_REF
-                failed += 1
-            else:
-                worst_charge = max(worst_charge, abs(helper_charge(record)))
-                outside += outside_zone(record, params, temp)
-            if time > worst:
-                worst, slowest = time, name
-    print(f"cold start: {failed} of {32 * len(cases)} runs without lock, slowest {slowest}, "
-          f"{outside} settled outside the acquisition zone with the helper off")
-    return worst, worst_charge, outside
+def cold_cases(params, temp):
+    half = lsb_hz(params, temp) / 2
+    cases = []
+    for step, delay in enumerate(lattice_delays()):
+        for phase, share in COLD_CASES:
+            name = f"cold_l{step}_p{phase:g}_e{share:+.2f}"
+            cases.append((name, dict(mode="cold", temp=temp, phase_deg=phase, pd_delay_s=delay,
+                                     vco_offset_hz=share * half, vco_offset_at=0.0, cycles=COLD_CYCLES,
+                                     after_lock=AFTER_LOCK)))
+    return cases
+
+
+def report_locks(kind, results, params, temp):
+    """Print a sweep's worst figures and return (worst lock time, outside-zone locks, worst helper charge)."""
+    failed = [result["name"] for result in results if not result["locked"]]
+    slowest = worst(results, lambda result: result["time"])
+    low, high = modelsim.zone_edges(params, "active", temp)
+    outside = sum(1 for result in results if result["locked"] and not low < result["offset"] < high)
+    charge = max((abs(result["helper"]) for result in results), default=0.0)
+    print(f"{kind}: {len(results)} runs, {len(failed)} without lock{': ' + ', '.join(failed[:8]) if failed else ''}; "
+          f"slowest {slowest['name']} at {slowest['time'] * 1e6:.3f} us; {outside} settled outside the acquisition "
+          f"zone with the helper off")
+    return slowest["time"], outside, charge
+
+
+def report_handover(results, params, temp):
+    """Figures over every lock run at the corner: frequency error at pd_en rising, overlap and slips."""
+    lock_in = lock_in_hz(params, temp)
+    handovers = [(abs(error), result["name"]) for result in results for error in result["handover_hz"]]
+    if not handovers:
+        raise ngspice.BenchError("pd_en never rose in any lock run")
+    error, where = max(handovers)
+    both = worst(results, lambda result: result["both_on"])
+    slips = worst(results, lambda result: result["slips"])
+    print(f"hand-over over {len(results)} lock runs: worst frequency error at pd_en rising {error / 1e6:.2f} MHz "
+          f"({where}) against a lock-in range of {lock_in / 1e6:.2f} MHz (Kpd R Kvco); most cycles with both pumps on "
+          f"{both['both_on']} ({both['name']}); most slips after pd_en rose {slips['slips']} ({slips['name']})")
+    return {"handover_error_mhz": error / 1e6, "lock_in_mhz": lock_in / 1e6, "both_pumps_cycles": both["both_on"],
+            "handover_slips": slips["slips"]}
 
 
 def ramp(binary, params_path, params, folder):
-    """Two-way ramp from each outermost lock point at -40 degC: (slips, lock drops, CPU minutes)."""
+    """Two-way ramp from each outermost lock point at -40 degC: (slips, lock drops)."""
     cold, hot = EDGE_TEMPS
     code, vtune = band_at(params, cold)
     offsets = lock_offsets(params, cold)
     points = f"0:{cold},{RAMP_FROM}:{cold},{RAMP_FROM + RAMP_TIME}:{hot},{RAMP_FROM + 2 * RAMP_TIME}:{cold}"
     cycles = int((RAMP_FROM + 2 * RAMP_TIME) / T_REF) + 10
     slips = drops = 0
-    cpu = child_cpu_minutes()
     for side, offset in (("low", offsets[0]), ("high", offsets[-1])):
         name = f"ramp_{side}"
         scenario = dict(mode="preset", warm=1, track_en=1, preset_code=code, vtune=vtune, vzero=vtune,
                         phase_deg=modelsim.lock_phase(params, cold), div32_offset_s=offset, start_at="close",
-                        ramp=points, cycles=cycles, record_every=RAMP_RECORD_EVERY, max_steps=60 * cycles)
+                        keep_divider=1, ramp=points, cycles=cycles, record_every=RAMP_RECORD_EVERY,
+                        max_steps=60 * cycles)
         record, summary = modelsim.run(binary, params_path, scenario, folder, name, timeout_s=1800)
         before = record["time_s"] < RAMP_FROM
         if not record["locked"][before][-1]:
@@ -222,26 +360,66 @@ def ramp(binary, params_path, params, folder):
               f"with {int(summary['units'])} units")
         slips += count
         drops += int(summary["lock_drops"])
-    return slips, drops, child_cpu_minutes() - cpu
+    return slips, drops
 
 
-def model_figures(params_path, folder, temp, close_wait=None):
-    """Every model figure from one parameter file."""
+def model_figures(params_path, folder, temp, close_wait=None, workers=None):
+    """Every model figure from one parameter file, with the CPU and wall minutes of each part."""
+    from bench import fit
+    workers = fit.worker_count(WORKERS) if workers is None else workers
     folder = Path(folder)
     params = modelsim.read_params(params_path)
-    binary = modelsim.build(folder / "build", close_wait)
+    cpu, wall = {}, {}
+
+    def part(name, work):
+        cpu_before, wall_before = ngspice.cpu_minutes(), time.monotonic()
+        result = work()
+        cpu[name] = ngspice.cpu_minutes() - cpu_before
+        wall[name] = (time.monotonic() - wall_before) / 60
+        return result
+
+    binary = part("build", lambda: modelsim.build(folder / "build", close_wait))
     figures = {}
-    figures["bw_mhz"], figures["peaking_db"] = closed_loop(binary, params_path, params, folder / "bandwidth", temp)
+    figures["bw_mhz"], figures["peaking_db"] = part(
+        "bandwidth", lambda: closed_loop(binary, params_path, params, folder / "bandwidth", temp))
     figures["bw_mhz"] /= 1e6
-    figures["lock_preset_us"] = preset_lock(binary, params_path, params, folder / "preset", temp) * 1e6
-    cold, charge, outside = cold_lock(binary, params_path, params, folder / "cold", temp)
-    figures["outside_zone_locks"] = outside
-    figures["lock_cold_us"] = cold * 1e6
-    figures["helper_charge_fc"] = charge * 1e15
-    slips, drops, cpu = ramp(binary, params_path, params, folder / "ramp")
-    figures["ramp_slips"] = slips
-    figures["ramp_lock_drops"] = drops
-    print(f"ramp CPU time: {cpu:.2f} min for both runs")
+
+    largest, precharge = close_errors(params, temp)
+    print(f"frequency error at Close swept to +/-{largest / 1e6:.2f} MHz (half an LSB {lsb_hz(params, temp) / 2e6:.2f} "
+          f"MHz, precharge offset {precharge / 1e6:+.2f} MHz), lattice in {LATTICE_STEPS} steps of "
+          f"{1e12 / (LATTICE_STEPS * F_VCO):.1f} ps")
+    low, high = modelsim.zone_edges(params, "active", temp)
+    early, late = modelsim.release_window(params, temp)
+    print(f"first div32 edge after release {(early - T_REF) * 1e12:.0f} to {(late - T_REF) * 1e12:.0f} ps from the "
+          f"next reference edge, acquisition zone {low * 1e12:.0f} to {high * 1e12:.0f} ps")
+    presets = part("preset", lambda: run_cases(binary, params_path, preset_cases(params, temp), folder / "preset",
+                                               PRESET_CYCLES * T_REF, workers))
+    colds = part("cold", lambda: run_cases(binary, params_path, cold_cases(params, temp), folder / "cold",
+                                           COLD_CYCLES * T_REF, workers))
+    for kind, results in (("preset", presets), ("cold", colds)):
+        warm_worst = {}
+        if kind == "preset":
+            for warm in (1, 0):
+                chosen = [result for result in results if result["name"].startswith(f"preset_w{warm}")]
+                warm_worst[warm] = worst(chosen, lambda result: result["time"])["time"]
+            print(f"preset lock, worst: {warm_worst[1] * 1e6:.3g} us warm, {warm_worst[0] * 1e6:.3g} us with the "
+                  f"precharge")
+        longest, outside, charge = report_locks(kind, results, params, temp)
+        slowest = worst(results, lambda result: result["time"])
+        trace(modelsim.read_record(slowest["record"]), slowest["name"], slowest["start"])
+        if kind == "preset":
+            figures["lock_preset_us"] = longest * 1e6
+        else:
+            figures["lock_cold_us"] = longest * 1e6
+            figures["outside_zone_locks"] = outside
+            figures["helper_charge_fc"] = charge * 1e15
+    figures.update(report_handover(presets + colds, params, temp))
+
+    figures["ramp_slips"], figures["ramp_lock_drops"] = part("ramp", lambda: ramp(binary, params_path, params,
+                                                                                   folder / "ramp"))
+    for name in cpu:
+        figures[f"cpu_min_model_{name}"] = cpu[name]
+        figures[f"wall_min_model_{name}"] = wall[name]
     return figures
 
 
@@ -315,13 +493,28 @@ def main():
         env = ngspice.environment()
         folder = env["dir"]
         from bench import fit
+        started = time.monotonic()
         params_path, notes = fit.fit_corner(env, [EDGE_TEMPS[0], env["temp"], EDGE_TEMPS[1]], FIT_STEP,
                                             folder / "fit")
         fit.print_notes(notes)
+        cpu_fit, wall_fit = ngspice.cpu_minutes(), (time.monotonic() - started) / 60
         figures = model_figures(params_path, folder / "model", env["temp"], args.close_wait)
+        figures["cpu_min_fit"], figures["wall_min_fit"] = cpu_fit, wall_fit
         if env["corner"] == NOISE_CORNER:
+            cpu_before, wall_before = ngspice.cpu_minutes(), time.monotonic()
             figures.update(noise_budget(env, params_path, folder / "noise", figures["bw_mhz"]))
+            figures["cpu_min_noise_part"] = ngspice.cpu_minutes() - cpu_before
+            figures["wall_min_noise"] = (time.monotonic() - wall_before) / 60
         figures["cpu_min"] = ngspice.cpu_minutes()
+        figures["wall_min"] = (time.monotonic() - started) / 60
+        parts = [("fit", "cpu_min_fit", "wall_min_fit")] + [
+            (name, f"cpu_min_model_{name}", f"wall_min_model_{name}") for name in ("build", "bandwidth", "preset",
+                                                                                 "cold", "ramp")]
+        if "wall_min_noise" in figures:
+            parts.append(("noise", "cpu_min_noise_part", "wall_min_noise"))
+        print("CPU and wall minutes by part: " + ", ".join(
+            f"{name} {figures[cpu]:.2f} ({figures[wall]:.2f})" for name, cpu, wall in parts)
+            + f"; total {figures['cpu_min']:.2f} ({figures['wall_min']:.2f})")
         bad = [name for name, value in figures.items() if not math.isfinite(float(value))]
         if bad:
             raise ngspice.BenchError(f"non-finite figures: {', '.join(bad)}")

@@ -23,7 +23,8 @@ N = 32
 SETTINGS = {"params", "record", "mode", "ref_hz", "cycles", "after_lock", "record_every", "max_steps", "step_s",
             "step_cycle", "temp", "ramp", "vco_offset_hz", "vco_offset_at", "div_stop_at", "div_delay_s", "code",
             "units", "loop_en", "pd_en", "fll_en", "preset_code", "warm", "track_en", "start_at", "phase_deg",
-            "div_state", "div32_offset_s", "vtune", "vzero", "pd_delay_s", "hold_at", "hold_cycles"}
+            "div_state", "div32_offset_s", "vtune", "vzero", "pd_delay_s", "hold_at", "hold_cycles",
+            "keep_divider"}
 PARAM_NAME = re.compile(r"[a-z0-9_]+")
 PARAM_VALUE = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 

@@ -51,6 +51,7 @@ module model_tb;
   logic        level_pd_en = 1'b1;
   logic        level_fll_en = 1'b0;
   logic        level_div_hold = 1'b0;
+  logic        keep_divider = 1'b0;
 
   assign code    = use_levels ? level_code : logic_code;
   assign track   = use_levels ? level_track : logic_track;
@@ -58,7 +59,9 @@ module model_tb;
   assign loop_en = use_levels ? level_loop_en : logic_loop_en;
   assign pd_en   = use_levels ? level_pd_en : logic_pd_en;
   assign fll_en  = use_levels ? level_fll_en : logic_fll_en;
-  assign div_hold = use_levels ? level_div_hold : logic_div_hold;
+  // A run that starts in lock at a chosen lock point (the ramp) keeps the logic's divider hold from the
+  // model, which would otherwise realign div32 at the Close that follows the start.
+  assign div_hold = use_levels ? level_div_hold : logic_div_hold && !keep_divider;
 
   embrix_model #(
       .CLOSE_WAIT(CLOSE_WAIT)
@@ -320,6 +323,7 @@ module model_tb;
     pd_delay = real_arg("pd_delay_s", 0.0);
     hold_at = real_arg("hold_at", -1.0);
     hold_cycles = int_arg("hold_cycles", 2);
+    keep_divider = logic'(int_arg("keep_divider", 0));
 
     use_levels    = mode == "inlock" || mode == "levels";
     level_code    = 6'(int_arg("code", int'(value("code_ref"))));
