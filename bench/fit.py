@@ -736,7 +736,11 @@ def ladder(inside, outside, step):
 
 
 def ladder_edge(offsets, flag, name):
-    """Edge from a ladder run from inside the zone outwards: halfway between the last clear and first set rungs."""
+    """(edge, width) from a ladder run from inside the zone outwards.
+
+    Right at an edge the flag can depend on the comparison before it, so it may set and clear again over a
+    few ps. The edge is the middle of the stretch from the last clear rung before the first set one to the
+    first set rung after the last clear one, and the width is that stretch, at most three rungs."""
     offsets = [float(offset) for offset in offsets]
     flag = [float(value) > 0.5 for value in flag]
     if len(offsets) < 2 or len(offsets) != len(flag):
@@ -744,10 +748,14 @@ def ladder_edge(offsets, flag, name):
     if flag[0] or not flag[-1]:
         raise ngspice.BenchError(f"{name}: the ladder from {offsets[0] * 1e12:.1f} to {offsets[-1] * 1e12:.1f} ps "
                                  f"does not go from clear to set")
-    turn = flag.index(True)
-    if not all(flag[turn:]):
-        raise ngspice.BenchError(f"{name}: the flag sets more than once on the ladder")
-    return (offsets[turn - 1] + offsets[turn]) / 2, abs(offsets[turn] - offsets[turn - 1])
+    first_set = flag.index(True)
+    last_clear = len(flag) - 1 - flag[::-1].index(False)
+    inside, outside = offsets[first_set - 1], offsets[max(first_set, last_clear + 1)]
+    rung = abs(offsets[1] - offsets[0])
+    if abs(outside - inside) > 3 * rung * (1 + 1e-6):
+        raise ngspice.BenchError(f"{name}: the flag sets and clears over {abs(outside - inside) * 1e12:.1f} ps of the "
+                                 f"ladder, more than three rungs")
+    return (inside + outside) / 2, abs(outside - inside)
 
 
 def at_level(rows, level):
