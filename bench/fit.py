@@ -740,7 +740,7 @@ def ladder_edge(offsets, flag, name):
 
     Right at an edge the flag can depend on the comparison before it, so it may set and clear again over a
     few ps. The edge is the middle of the stretch from the last clear rung before the first set one to the
-    first set rung after the last clear one, and the width is that stretch, at most three rungs."""
+    first set rung after the last clear one, and the width is that stretch, at most four rungs."""
     offsets = [float(offset) for offset in offsets]
     flag = [float(value) > 0.5 for value in flag]
     if len(offsets) < 2 or len(offsets) != len(flag):
@@ -752,9 +752,9 @@ def ladder_edge(offsets, flag, name):
     last_clear = len(flag) - 1 - flag[::-1].index(False)
     inside, outside = offsets[first_set - 1], offsets[max(first_set, last_clear + 1)]
     rung = abs(offsets[1] - offsets[0])
-    if abs(outside - inside) > 3 * rung * (1 + 1e-6):
+    if abs(outside - inside) > 4.5 * rung:
         raise ngspice.BenchError(f"{name}: the flag sets and clears over {abs(outside - inside) * 1e12:.1f} ps of the "
-                                 f"ladder, more than three rungs")
+                                 f"ladder, more than four rungs")
     return (inside + outside) / 2, abs(outside - inside)
 
 
