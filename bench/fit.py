@@ -59,8 +59,11 @@ FLL_VTUNE = 0.6
 # cp_out levels over the pump's range, fitted at the corner's temperature beyond the widest zone
 FLL_LEVELS = (0.3, 0.45, 0.6, 0.75, 0.9)
 FLL_LEVEL_SIDE_NS = (0.6, 1.0, 2.0)
-# zone edges refined in two ladders, the second no coarser than 2 ps
+# zone edges refined in two ladders, the second no coarser than 2 ps and running on past the first's bound,
+# since the flag may set and clear again right at its edge
 FLL_LADDERS = (10e-12, 2e-12)
+FLL_LADDER_BEYOND = 8e-12
+FLL_EDGE_WIDEST = 30e-12
 
 # window comparator ramp, V and s
 RAMP = ((0.0, 0.6), (1e-6, 0.5), (7e-6, 0.2), (13e-6, 0.5), (14e-6, 0.7), (20e-6, 1.0), (26e-6, 0.7),
@@ -735,12 +738,13 @@ def ladder(inside, outside, step):
     return [inside + (outside - inside) * k / count for k in range(count + 1)]
 
 
-def ladder_edge(offsets, flag, name):
+def ladder_edge(offsets, flag, name, widest=FLL_EDGE_WIDEST):
     """(edge, width) from a ladder run from inside the zone outwards.
 
-    Right at an edge the flag can depend on the comparison before it, so it may set and clear again over a
-    few ps. The edge is the middle of the stretch from the last clear rung before the first set one to the
-    first set rung after the last clear one, and the width is that stretch, at most four rungs."""
+    Right at an edge the flag can depend on the comparisons before it, so it may set and clear again over a
+    few ps (up to 10 ps for fll_far at 125 degC at tt). The edge is the middle of the stretch from the last
+    clear rung before the first set one to the first set rung after the last clear one, and the width is
+    that stretch, at most widest."""
     offsets = [float(offset) for offset in offsets]
     flag = [float(value) > 0.5 for value in flag]
     if len(offsets) < 2 or len(offsets) != len(flag):
@@ -751,10 +755,9 @@ def ladder_edge(offsets, flag, name):
     first_set = flag.index(True)
     last_clear = len(flag) - 1 - flag[::-1].index(False)
     inside, outside = offsets[first_set - 1], offsets[max(first_set, last_clear + 1)]
-    rung = abs(offsets[1] - offsets[0])
-    if abs(outside - inside) > 4.5 * rung:
+    if abs(outside - inside) > widest:
         raise ngspice.BenchError(f"{name}: the flag sets and clears over {abs(outside - inside) * 1e12:.1f} ps of the "
-                                 f"ladder, more than four rungs")
+                                 f"ladder, more than {widest * 1e12:g} ps")
     return (inside + outside) / 2, abs(outside - inside)
 
 
@@ -1131,8 +1134,9 @@ def _fll_job(env, temp, levels, folder):
 
     ladder_rows = []
     for round_index, step in enumerate(FLL_LADDERS):
+        beyond = FLL_LADDER_BEYOND if round_index == len(FLL_LADDERS) - 1 else step
         plan = [(name, side, ladder(inside - math.copysign(step, outside - inside), outside
-                                    + math.copysign(step, outside - inside), step))
+                                    + math.copysign(beyond, outside - inside), step))
                 for name in bounds for side, (inside, outside) in enumerate(bounds[name])]
         found, more = _fll_run(env, temp, [(FLL_VTUNE, rungs) for _, _, rungs in plan], folder / f"ladder{round_index}",
                                "fll")

@@ -354,9 +354,11 @@ def test_ladder_and_its_edge():
     # a flag that sets, clears and sets again right at the edge gives the middle of that stretch
     assert fit.ladder_edge(rungs, [0, 1, 0, 1, 1], "x") == pytest.approx((0.359375e-9, 18.75e-12))
     assert fit.ladder_edge(down[:6], [0, 0, 1, 0, 1, 1], "x") == pytest.approx((-0.355e-9, 6e-12))
-    for flags in ([1, 1, 1, 1, 1], [0, 0, 0, 0, 0], [0, 1, 0, 0, 0, 0, 1]):
+    for flags in ([1, 1, 1, 1, 1], [0, 0, 0, 0, 0]):
         with pytest.raises(BenchError):
-            fit.ladder_edge(fit.ladder(0.35e-9, 0.362e-9, 2e-12) if len(flags) == 7 else rungs, flags, "x")
+            fit.ladder_edge(rungs, flags, "x")
+    with pytest.raises(BenchError, match="more than 10 ps"):
+        fit.ladder_edge(rungs, [0, 1, 0, 1, 1], "x", widest=10e-12)
     with pytest.raises(BenchError):
         fit.ladder(0.3e-9, 0.3e-9, 2e-12)
 
