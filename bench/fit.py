@@ -807,17 +807,22 @@ def level_ratios(rows, levels, reference):
     return ratios
 
 
-def side_table(offsets, charge, active, edge, side, ratios):
+def side_table(offsets, charge, active, edge, side, ratios, widest=FLL_EDGE_WIDEST):
     """One side's charge at each level, from the zone's edge outwards, as the model reads it.
 
     offsets, charge and active are the comparisons at the reference level (coarse and ladder), edge the fitted
     edge of fll_active on this side and ratios (offsets, [ratio at each level]) from level_ratios. The table
-    starts at the edge with the charge of the nearest comparison beyond it, the least pulse, and every level
-    is the reference charge times that level's ratio, held beyond the ratio's offsets."""
+    starts at the edge with the charge of the nearest set comparison beyond it, the least pulse, and every
+    level is the reference charge times that level's ratio, held beyond the ratio's offsets. Comparisons that
+    left the flag clear within widest of the edge, where it may set and clear again, are left out."""
     rows = sorted((float(o), float(q), float(a)) for o, q, a in zip(offsets, charge, active) if (o - edge) * side > 0)
+    if any(a < 0.5 and (o - edge) * side > widest for o, _, a in rows):
+        raise ngspice.BenchError(f"fll_active is clear more than {widest * 1e12:g} ps beyond its edge at "
+                                 f"{edge * 1e9:.4g} ns")
+    rows = [row for row in rows if row[2] > 0.5]
     if not rows:
         raise ngspice.BenchError(f"the helper has no comparison beyond its edge at {edge * 1e9:.4g} ns")
-    if any(a < 0.5 or q * side <= 0 for _, q, a in rows):
+    if any(q * side <= 0 for _, q, _ in rows):
         raise ngspice.BenchError(f"beyond its edge at {edge * 1e9:.4g} ns the helper does not always pump "
                                  f"{'up' if side > 0 else 'down'} with fll_active set")
     if side > 0:

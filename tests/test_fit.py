@@ -410,6 +410,14 @@ def test_side_table_starts_at_the_edge_with_the_least_pulse():
     assert list(points) == pytest.approx([-1e-9, -0.5e-9, -0.36e-9, -0.35e-9])
     assert levels[0] * 1e15 == pytest.approx([-400, -300, -225, -225])
     assert levels[2] * 1e15 == pytest.approx([-800, -600, -450, -450])
+    # a clear comparison in the edge's stretch is left out, one further beyond is refused
+    fuzzy = active.copy()
+    fuzzy[6] = 0
+    points, levels = fit.side_table(offsets, charge, fuzzy, 0.35e-9, 1, ratios[1])
+    assert list(points) == pytest.approx([0.35e-9, 0.5e-9, 1e-9]) and levels[1][0] == pytest.approx(610e-15)
+    fuzzy[7] = 0
+    with pytest.raises(BenchError, match="clear more than"):
+        fit.side_table(offsets, charge, fuzzy, 0.35e-9, 1, ratios[1])
     wrong = charge.copy()
     wrong[7] = -wrong[7]
     with pytest.raises(BenchError, match="does not always pump up"):
