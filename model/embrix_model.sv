@@ -344,7 +344,7 @@ module embrix_model #(
       if (cycle == 0) cycles_at_first = vco.cycles;
       sampled_deg = 360.0 * vco.fraction;
       error_deg = 360.0 * (real'(vco.cycles - cycles_at_first - N * cycle) + vco.fraction);
-      sspd.sample(sampled_deg + 360.0 * pd_delay_now * vco.frequency(lpf.vtune, temp_now), temp_now, fll.fll_active);
+      sspd.sample(sampled_deg + 360.0 * pd_delay_now * vco.frequency(lpf.vtune, temp_now), temp_now, fll.active);
       retime_hold();
       ->cycle_done;
     end

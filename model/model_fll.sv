@@ -17,6 +17,13 @@ module model_fll (
   localparam real MIN_PULSE = 0.2e-9;
   localparam real NEVER = 1.0e9;
 
+  // The flags reach the logic a little after the edge that ends a comparison, so a clk_logic edge
+  // on the same reference edge still takes the flags from before it.
+  logic active;
+  logic far;
+  assign #1 fll_active = active;
+  assign #1 fll_far = far;
+
   logic fll_en;
   logic loop_en;
   logic held;
@@ -99,8 +106,8 @@ module model_fll (
     armed   = 1'b0;
     reset_state();
     delivered  = 0.0;
-    fll_active = 1'b1;
-    fll_far    = 1'b0;
+    active = 1'b1;
+    far    = 1'b0;
   endfunction
 
   function automatic void set_enables(logic pump, logic loop);
@@ -123,7 +130,7 @@ module model_fll (
     if (rst) begin
       reset_state();
       armed      = 1'b0;
-      fll_active = 1'b1;
+      active = 1'b1;
     end
     held = rst;
   endfunction
@@ -175,9 +182,9 @@ module model_fll (
     real rest;
     real size_now;
     last_offset = offset;
-    fll_active = offset <= low_edge(temp) || offset >= high_edge(temp);
-    fll_far    = offset <= blend(far_low, temp) || offset >= blend(far_high, temp);
-    if (!fll_active || !(fll_en && loop_en && armed)) return;
+    active = offset <= low_edge(temp) || offset >= high_edge(temp);
+    far    = offset <= blend(far_low, temp) || offset >= blend(far_high, temp);
+    if (!active || !(fll_en && loop_en && armed)) return;
 
     side = offset >= high_edge(temp) ? 1 : 0;
     for (int j = 0; j < levels; j++) begin
@@ -248,8 +255,8 @@ module model_fll (
   function automatic void start_in_lock(logic div32_waiting, real div32_time);
     reset_state();
     armed        = 1'b1;
-    fll_active   = 1'b0;
-    fll_far      = 1'b0;
+    active   = 1'b0;
+    far      = 1'b0;
     down_waiting = div32_waiting;
     down_since   = div32_time;
   endfunction

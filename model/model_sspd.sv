@@ -13,14 +13,14 @@ module model_sspd #(
   real charge_points[3][MAX_POINTS];
 
   // fll_active reaches pd_en through the logic's two-flop synchroniser and its 100 MHz clock, so a
-  // run of quiet cycles may have ended up to LATENCY reference cycles before pd_en rises.
+  // run of quiet cycles may have ended up to LATENCY reference cycles before pd_en rises, and a short
+  // run may have begun since.
   localparam int LATENCY = 6;
 
   real held_charge;
   real high_time;
   int  quiet_cycles;
-  int  last_run;
-  int  since_run;
+  int  since_quiet;
 
   function automatic void init(real ref_period);
     for (int i = 0; i < 3; i++) begin
@@ -37,8 +37,7 @@ module model_sspd #(
     held_charge  = 0.0;
     high_time    = ref_period / 2.0;
     quiet_cycles = 0;
-    last_run     = 0;
-    since_run    = 0;
+    since_quiet  = LATENCY + 1;
     pd_en        = 1'b0;
   endfunction
 
@@ -74,16 +73,9 @@ module model_sspd #(
   // ref_clk rising: sample, and count the cycles that fll_active has been low
   function automatic void sample(real phase, real temp, logic fll_active);
     held_charge = charge(phase - 360.0 * $floor(phase / 360.0), temp);
-    if (!fll_active) begin
-      quiet_cycles++;
-    end else begin
-      if (quiet_cycles > 0) begin
-        last_run = quiet_cycles;
-        since_run = 0;
-      end
-      quiet_cycles = 0;
-      since_run++;
-    end
+    quiet_cycles = fll_active ? 0 : quiet_cycles + 1;
+    if (since_quiet <= LATENCY) since_quiet++;
+    if (quiet_cycles >= CLOSE_WAIT) since_quiet = 0;
   endfunction
 
   // The pump spreads the held charge over the ref_clk high time of the cycle before.
@@ -96,9 +88,9 @@ module model_sspd #(
   endfunction
 
   function automatic void set_enable(logic enable);
-    assert (!enable || pd_en || quiet_cycles >= CLOSE_WAIT || (last_run >= CLOSE_WAIT && since_run <= LATENCY))
-    else $fatal(1, "model_sspd: pd_en rose after %0d reference cycles of fll_active low (%0d ending %0d cycles before), %0d are needed",
-                quiet_cycles, last_run, since_run, CLOSE_WAIT);
+    assert (!enable || pd_en || since_quiet <= LATENCY)
+    else $fatal(1, "model_sspd: pd_en rose after %0d reference cycles of fll_active low, and no run of %0d within %0d cycles before",
+                quiet_cycles, CLOSE_WAIT, LATENCY);
     pd_en = enable;
   endfunction
 

@@ -92,7 +92,7 @@ def test_in_lock_start_places_the_phase_and_div32(binary, params, tmp_path):
                     div32_offset_s=offset + 20e-12, cycles=50)
     assert record["div32_offset_s"][1] == pytest.approx(offset, abs=1e-13)
     assert np.abs(record["error_deg"] - record["error_deg"][0]).max() < 0.01
-    assert not record["fll_active"].any()
+    assert not record["fll_active"][1:].any()
 
 
 def test_in_lock_start_with_a_divider_delay_below_zero(binary, params, tmp_path):
@@ -110,8 +110,8 @@ def test_hooks_offset_the_vco_and_stop_the_divider(binary, params, tmp_path):
     assert summary["frequency_hz"] == pytest.approx(modelsim.vco_frequency(params, 0.6, 32, 2, 27.0) + 2e6, rel=1e-8)
     record, _ = run(binary, tmp_path, mode="inlock", phase_deg=0.0, div32_offset_s=61e-12, div_stop_at=100e-9,
                     cycles=60)
-    late = record["time_s"] > 110e-9
-    assert record["fll_active"][late].all() and not record["fll_active"][:15].any()
+    late = record["time_s"] > 115e-9
+    assert record["fll_active"][late].all() and not record["fll_active"][1:15].any()
 
 
 def test_preset_start_locks(binary, params, tmp_path):
@@ -259,7 +259,9 @@ def test_release_lands_div32_in_the_fitted_window(binary, params, tmp_path):
                             div_state=state, hold_at=50e-9, cycles=40)
             held = np.flatnonzero(record["div_rst"])
             assert held.size == 4 and np.all(np.diff(held) == 1)
-            assert record["fll_active"][held].all() and not record["helper_charge_c"][held[0] + 1:held[-1] + 2].any()
+            # the flags reach the record, as the logic, just after the edge that sets them
+            assert record["fll_active"][held[0] + 1:held[-1] + 2].all()
+            assert not record["helper_charge_c"][held[0] + 1:held[-1] + 2].any()
             release = held[-1] + 1
             after = np.flatnonzero(record["div32_offset_s"][release:])
             first = record["div32_offset_s"][release + after[0]]
@@ -279,7 +281,7 @@ def test_divider_held_gives_no_edges_and_no_charge(binary, params, tmp_path):
     assert held.size == 12
     assert np.abs(record["helper_charge_c"][2:held[0]]).min() > 100e-15
     assert not record["helper_charge_c"][held[0] + 1:held[-1] + 2].any()
-    assert record["fll_active"][held].all()
+    assert record["fll_active"][held[0] + 1:held[-1] + 2].all()
 
 
 def test_detector_delay_hook_moves_the_sampled_phase(binary, params, tmp_path):
