@@ -1,4 +1,4 @@
-* fll: helper PFD with acquisition and far zones, pump gated by fll_en
+* fll: helper PFD with acquisition and far zones, pump gated by fll_en, the divider hold and the window
 .subckt fll ref_clk div32 div_hold fll_en win_lo win_hi ibias cp_out fll_active fll_far div_rst vdd vss
 
 * bias
@@ -9,10 +9,26 @@ XCpb vdd pbias cap_cmim w=25u l=25u ; holds the ramp current while the ramp sour
 XCnb ibias vss cap_cmim w=8u l=8u ; holds ibias against switch kicks
 
 * divider hold, retimed on the reference
-XFhold div_rst div_run ref_clk div_hold vdd vdd vss sg13g2_dfrbp_1
+XFhold div_rst div_rst_n ref_clk div_hold vdd vdd vss sg13g2_dfrbp_1
+
+* reference delay
+* The PFD sees the reference about 0.55 ns late, which centres the first div32 edge after a hold in the
+* acquisition zone. They are logic delays, so they follow most of the change of the divider's latency
+* from the release over corners.
+XDr1 ref_m ref_clk vdd vss sg13g2_dlygate4sd3_1
+XDr2 ref_d ref_m vdd vss sg13g2_dlygate4sd2_1
+
+* PFD hold
+* The same delay on div_rst releases the PFD after the delayed edge that follows the release, so
+* the first comparison is the next reference edge against the first div32 edge.
+XDh1 hold_m div_rst vdd vss sg13g2_dlygate4sd3_1
+XDh2 pfd_hold hold_m vdd vss sg13g2_dlygate4sd2_1
 
 * pump armed by the first div32 edge after the hold
-XFarm armed armed_n div32 vdd div_run vdd vss sg13g2_dfrbp_1
+* div_hold clears it too, so that it is already clear when fll_en rises with div_hold at Close, before
+* the next reference edge raises div_rst.
+XGarm arm_b div_hold div_rst vdd vss sg13g2_nor2_1
+XFarm armed armed_n div32 vdd arm_b vdd vss sg13g2_dfrbp_1
 
 * pump enables, each direction blocked at its end of the window
 XGen en_n fll_en armed vdd vss sg13g2_nand2_1
@@ -20,16 +36,16 @@ XGup up_en en_n win_hi vdd vss sg13g2_nor2_1
 XGdn dn_en en_n win_lo vdd vss sg13g2_nor2_1
 
 * phase-frequency detector
-XFup up upb ref_clk vdd rstb vdd vss sg13g2_dfrbp_1
+XFup up upb ref_d vdd rstb vdd vss sg13g2_dfrbp_1
 XFdn dn dnb div32 vdd rstb vdd vss sg13g2_dfrbp_1
 XGboth nboth up dn vdd vss sg13g2_nand2_1
 XGbuf both nboth vdd vss sg13g2_inv_1
 
 * reset delay, held low through the divider hold
-XMrh rsth div_rst vdd vdd sg13_lv_pmos w=1u l=0.2u
+XMrh rsth pfd_hold vdd vdd sg13_lv_pmos w=1u l=0.2u
 XMrp rstb both rsth vdd sg13_lv_pmos w=1u l=0.2u ; L sets the reset pulse and the minimum pump pulse, twice the width in the stack
 XMrn rstb both vss vss sg13_lv_nmos w=0.3u l=0.2u ; L sets the reset pulse and the minimum pump pulse
-XMrr rstb div_rst vss vss sg13_lv_nmos w=0.3u l=0.2u
+XMrr rstb pfd_hold vss vss sg13_lv_nmos w=0.3u l=0.2u
 
 * ramp supplies
 * xub is high only while up leads. It is pulled low at the later edge so that the sources stop at once,
@@ -107,7 +123,7 @@ XMan1 store xupt vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMan2 store xdnt vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMkp store fll_active vdd vdd sg13_lv_pmos w=0.15u l=1u ; weak keeper
 XMkn store fll_active vss vss sg13_lv_nmos w=0.15u l=1u ; weak keeper
-XMah store div_rst vss vss sg13_lv_nmos w=0.5u l=0.13u ; no comparison yet while the divider is held
+XMah store pfd_hold vss vss sg13_lv_nmos w=0.5u l=0.13u ; no comparison yet while the divider is held
 XGout fll_active store vdd vss sg13g2_inv_1
 Cwact fll_active vss 5f ; wire to logic, est. 50 um
 

@@ -202,3 +202,42 @@ def test_run_that_cannot_start_fails(tmp_path):
     figures, minutes, error = crossings.guarded("no_such_corner", "bias", "deck", tmp_path)
     assert figures == {} and minutes == 0.0
     assert error.startswith("FileNotFoundError")
+
+
+def test_landing_margin_takes_the_nearer_edge():
+    helper = {"zone_low_ps": -300.0, "zone_high_ps": 500.0}
+    assert crossings.landing_margin(helper, {"window_low_ps": -100.0, "window_high_ps": 212.0}) == pytest.approx(200.0)
+    assert crossings.landing_margin(helper, {"window_low_ps": 150.0, "window_high_ps": 462.0}) == pytest.approx(38.0)
+    assert crossings.landing_margin(helper, {"window_low_ps": -350.0, "window_high_ps": -38.0}) == pytest.approx(-50.0)
+
+
+def test_landing_margin_missing_or_empty_fails():
+    with pytest.raises(CrossingError):
+        crossings.landing_margin({"zone_low_ps": -300.0}, {"window_low_ps": 0.0, "window_high_ps": 312.0})
+    with pytest.raises(CrossingError):
+        crossings.landing_margin({"zone_low_ps": -300.0, "zone_high_ps": 500.0}, {"window_low_ps": 0.0})
+    with pytest.raises(CrossingError):
+        crossings.landing_margin({"zone_low_ps": 500.0, "zone_high_ps": -300.0},
+                                 {"window_low_ps": 0.0, "window_high_ps": 312.0})
+
+
+def test_add_margins_only_from_the_same_corner():
+    results = {
+        ("tt", "fll"): ({"zone_low_ps": -400.0, "zone_high_ps": 400.0}, 3.0, None),
+        ("tt", "realign"): ({"window_low_ps": -200.0, "window_high_ps": 112.0}, 5.0, None),
+        ("ss_m40C_1v14", "fll"): ({"zone_low_ps": 100.0, "zone_high_ps": 900.0}, 3.0, None),
+        ("ss_m40C_1v14", "realign"): ({"window_low_ps": -200.0, "window_high_ps": 112.0}, 5.0, None),
+        ("ff_125C_1v14", "fll"): ({}, 1.0, "Error: timestep too small"),
+        ("ff_125C_1v14", "realign"): ({"window_low_ps": 0.0, "window_high_ps": 312.0}, 5.0, None),
+        ("ss_125C_1v14_passive_bcs", "realign"): ({"window_high_ps": 312.0}, 5.0, None),
+        ("ss_125C_1v14_passive_bcs", "fll"): ({"zone_low_ps": -400.0, "zone_high_ps": 400.0}, 3.0, None),
+    }
+    corners = ["tt", "ss_m40C_1v14", "ff_125C_1v14", "ss_125C_1v14_passive_bcs"]
+    crossings.add_margins(results, corners)
+    assert results[("tt", "realign")][0]["zone_margin_ps"] == pytest.approx(200.0)
+    assert results[("ss_m40C_1v14", "realign")][0]["zone_margin_ps"] == pytest.approx(-300.0)
+    assert "zone_margin_ps" not in results[("ff_125C_1v14", "realign")][0]
+    assert "window_low_ps" in results[("ss_125C_1v14_passive_bcs", "realign")][2]
+    table, misses = crossings.summary(results, "0123456789ab", corners)
+    assert misses == 1
+    assert "| realign | zone_margin_ps | at least 50 | 200 | **-300 miss** |  |  |" in table
