@@ -1,4 +1,4 @@
-"""vco bench: one transient stepping code[5:0] and vtune through the real drivers."""
+"""vco bench, and the oscillator deck and measurements that the msb, core, pd, model and loop benches share."""
 import re
 import sys
 from pathlib import Path
@@ -29,17 +29,17 @@ KICK = "Ikick 0 tank_a pulse(0 2m 0.1n 20p 20p 100p 1)"
 START = QUICK_START
 
 
-def slots():
-    """(code, vtune, start) of every setting, vtune zigzagging to halve its steps.
+def slots(codes=range(CODES)):
+    """(code, vtune, start) of both window ends of each code, vtune zigzagging to halve its steps.
 
-    The sweep opens at 0.85 V: from an operating point at 0.35 V the extracted core's first time step
+    Every run opens at 0.85 V: from an operating point at 0.35 V the extracted core's first time step
     failed at ff_m40C_1v26.
     """
     table = []
-    for code in range(CODES):
-        order = VTUNE[::-1] if code % 2 == 0 else VTUNE
+    for position, code in enumerate(codes):
+        order = VTUNE[::-1] if position % 2 == 0 else VTUNE
         for index, vtune in enumerate(order):
-            table.append((code, vtune, START + (2 * code + index) * SLOT))
+            table.append((code, vtune, START + (2 * position + index) * SLOT))
     return table
 
 
