@@ -80,6 +80,16 @@ def steps(levels, times, edge):
     return pwl(points)
 
 
+def workers(default):
+    """Worker count of a bench's pool: BENCH_WORKERS where set (to hold a bench to fewer cores), else default."""
+    text = os.environ.get("BENCH_WORKERS", "").strip()
+    if not text:
+        return default
+    if not text.isdigit() or int(text) < 1:
+        raise BenchError(f"BENCH_WORKERS must be a whole number of at least 1, got {text!r}")
+    return int(text)
+
+
 def cpu_minutes():
     """CPU time of this process and its finished children, in minutes."""
     own = resource.getrusage(resource.RUSAGE_SELF)

@@ -1,4 +1,5 @@
 """vco bench, and the oscillator deck and measurements that the msb, core, pd, model and loop benches share."""
+import concurrent.futures
 import re
 import sys
 from pathlib import Path
@@ -27,6 +28,17 @@ KICK = "Ikick 0 tank_a pulse(0 2m 0.1n 20p 20p 100p 1)"
 
 # the sweep starts quick as well, as the fit decks do
 START = QUICK_START
+
+# The sweep runs as four transients side by side, each with its own quick start. The core takes tens of
+# ns to settle from a quick start: at tt the first setting of a run read 1.7 to 2.3 MHz below the same
+# setting in one long transient, and the fifth about 0.1 MHz. So a run that starts inside the sweep first
+# repeats the settings of the LEAD_IN codes before its own and discards them, and each of its own settings
+# is reached by the same step as in one long transient. The four runs simulate 740 ns in all in place of
+# 650 ns, and the longest 190 ns.
+PARTS = 4
+WORKERS = 4
+LEAD_IN = 2
+PART_TIMEOUT_S = 25 * 60
 
 
 def slots(codes=range(CODES)):
@@ -212,53 +224,111 @@ echo "op gm_p $&gm_p ids_p $&ids_p rs_p $&rs_p gm_n $&gm_n ids_n $&ids_n rs_n $&
             degeneration(values["gm_n"], values["ids_n"], values["rs_n"]))
 
 
-def body():
-    env = ngspice.environment()
-    table = slots()
-    data, freq = run_slots(env, table, quick_start=True)
+def parts(count=PARTS):
+    """The sweep's codes cut into count runs of equal length, each opening on an even code."""
+    size = CODES // count if count >= 1 else 0
+    if size < 2 or size * count != CODES or size % 2:
+        raise ngspice.BenchError(f"{CODES} codes do not cut into {count} runs of an even number of codes")
+    return [range(index * size, (index + 1) * size) for index in range(count)]
+
+
+def lead_in(codes, lead=LEAD_IN):
+    """The codes a run simulates to measure codes: at least lead codes ahead of them, from an even code as in
+    the sweep, so that the run opens at 0.85 V and every setting follows the setting it follows there."""
+    first = max(0, codes[0] - lead)
+    return range(first - first % 2, codes[-1] + 1)
+
+
+def run_part(env, codes, name, timeout_s=PART_TIMEOUT_S):
+    """Frequency, tank amplitudes and stack current of each setting of codes: {(code, vtune): figures}."""
+    table = slots(lead_in(codes))
+    data, freq = run_slots(env, table, name, STEP, timeout_s, env["dir"] / name, quick_start=True)
     t = raw.vector(data, "time")
     tank_a = raw.vector(data, "v(tank_a)")
     tank_b = raw.vector(data, "v(tank_b)")
     current = -raw.vector(data, "i(vddvco)")
+    settings = {}
+    for code, vtune, start in table:
+        if code not in codes:
+            continue
+        window = (start + SETTLE, start + SLOT)
+        settings[(code, vtune)] = {"freq": freq[(code, vtune)],
+                                   "tank_a": measure.amplitude(t, tank_a, *window),
+                                   "tank_b": measure.amplitude(t, tank_b, *window),
+                                   "current": measure.mean(t, current, *window)}
+    return settings
 
-    f_low = np.array([freq[(code, VTUNE[0])] for code in range(CODES)])
-    f_high = np.array([freq[(code, VTUNE[1])] for code in range(CODES)])
+
+def merge(results):
+    """One table of every setting from the runs' own tables; each setting must come exactly once."""
+    settings = {}
+    for result in results:
+        twice = sorted(set(settings) & set(result))
+        if twice:
+            raise ngspice.BenchError(f"settings measured twice: {twice[:4]}")
+        settings.update(result)
+    missing = [(code, vtune) for code in range(CODES) for vtune in VTUNE if (code, vtune) not in settings]
+    if missing:
+        raise ngspice.BenchError(f"{len(missing)} settings were not measured, the first {missing[0]}")
+    return settings
+
+
+def band_figures(settings):
+    """The bench's band, amplitude and gain figures from every setting's figures."""
+    f_low = np.array([settings[(code, VTUNE[0])]["freq"] for code in range(CODES)])
+    f_high = np.array([settings[(code, VTUNE[1])]["freq"] for code in range(CODES)])
     fmin, fmax = measure.band_edges(f_low, f_high)
     worst_pair, overlap = measure.worst_band_pair(f_low, f_high)
-
-    centre = [start for code, _, start in table if code == CENTRE]
-    stack = np.mean([measure.mean(t, current, s + SETTLE, s + SLOT) for s in centre])
-    swing_a = np.mean([measure.amplitude(t, tank_a, s + SETTLE, s + SLOT) for s in centre])
-    swing = np.mean([measure.amplitude(t, tank_b, s + SETTLE, s + SLOT) for s in centre])
-    ratios = [measure.amplitude(t, tank_a, s + SETTLE, s + SLOT) / measure.amplitude(t, tank_b, s + SETTLE, s + SLOT)
-              for _, _, s in table]
-    gm_rs_p, gm_rs_n = operating_point(env)
+    centre = [settings[(CENTRE, vtune)] for vtune in VTUNE]
+    swings = np.array([(setting["tank_a"], setting["tank_b"]) for setting in settings.values()])
+    if not np.all(swings > 0):
+        raise ngspice.BenchError("a tank amplitude is zero or not a number")
+    ratios = swings[:, 0] / swings[:, 1]
+    swing_a = np.mean([setting["tank_a"] for setting in centre])
+    swing_b = np.mean([setting["tank_b"] for setting in centre])
     kvco = (f_high[CENTRE] - f_low[CENTRE]) / (VTUNE[1] - VTUNE[0])
     centres = (f_low + f_high) / 2
     lsb = (centres[0] - centres[-1]) / (CODES - 1)
-
-    with open(env["dir"] / "vco_bands.csv", "w") as table_file:
-        table_file.write("code,f_vtune_0v35_hz,f_vtune_0v85_hz\n")
-        for code in range(CODES):
-            table_file.write(f"{code},{f_low[code]:.6e},{f_high[code]:.6e}\n")
-
-    ngspice.report({
+    return {
         "fmin_ghz": fmin / 1e9,
         "fmax_ghz": fmax / 1e9,
         "overlap_pct": overlap,
         "overlap_worst_code": worst_pair,
-        "stack_ma": stack * 1e3,
+        "stack_ma": np.mean([setting["current"] for setting in centre]) * 1e3,
         "tank_a_amp_v": swing_a,
-        "tank_b_amp_v": swing,
-        "amp_ratio": swing_a / swing,
-        "amp_ratio_min": min(ratios),
-        "amp_ratio_max": max(ratios),
-        "gm1_rs1": gm_rs_p,
-        "gm2_rs2": gm_rs_n,
+        "tank_b_amp_v": swing_b,
+        "amp_ratio": swing_a / swing_b,
+        "amp_ratio_min": float(ratios.min()),
+        "amp_ratio_max": float(ratios.max()),
         "kvco_mhz_per_v": kvco / 1e6,
         "lsb_mhz": lsb / 1e6,
-        "cpu_min": ngspice.cpu_minutes(),
-    })
+    }
+
+
+def body():
+    env = ngspice.environment()
+
+    # one run folder and one ngspice a worker; the operating point fills the shortest run's slack
+    with concurrent.futures.ThreadPoolExecutor(max_workers=ngspice.workers(WORKERS)) as pool:
+        runs = [pool.submit(run_part, env, codes, f"vco{index}") for index, codes in enumerate(parts())]
+        bias = pool.submit(operating_point, env)
+        try:
+            settings = merge([run.result() for run in runs])
+            gm_rs = bias.result()
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+
+    figures = band_figures(settings)
+    figures["gm1_rs1"], figures["gm2_rs2"] = gm_rs
+
+    with open(env["dir"] / "vco_bands.csv", "w") as table_file:
+        table_file.write("code,f_vtune_0v35_hz,f_vtune_0v85_hz\n")
+        for code in range(CODES):
+            table_file.write(f"{code},{settings[(code, VTUNE[0])]['freq']:.6e},{settings[(code, VTUNE[1])]['freq']:.6e}\n")
+
+    figures["cpu_min"] = ngspice.cpu_minutes()
+    ngspice.report(figures)
 
 
 if __name__ == "__main__":

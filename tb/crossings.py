@@ -213,6 +213,8 @@ def run(corner, bench, kind, build):
     folder.mkdir(parents=True)
     corner_text = (ROOT / "tb" / "corners" / f"{corner}.spice").read_text()
     environment = dict(os.environ)
+    # --jobs counts ngspice runs, so a bench with its own pool runs its simulations one at a time here
+    environment.setdefault("BENCH_WORKERS", "1")
     if kind == "deck":
         command = [str(ROOT / "tb" / "sim.sh"), str(ROOT / "tb" / f"{bench}_dev.sp"), corner, str(folder)]
         log = folder / "deck.log"

@@ -67,10 +67,16 @@ def test_equal_centres_fail():
         msb.carry_overlap(freq)
 
 
-def test_settings_open_at_the_top_of_the_window():
-    table = vco.slots(msb.CODES)
-    assert [(code, vtune) for code, vtune, _ in table] == [(31, 0.85), (31, 0.35), (32, 0.35), (32, 0.85)]
-    assert [start for _, _, start in table] == pytest.approx([vco.START + k * vco.SLOT for k in range(4)])
+def test_settings_follow_the_sweep():
+    # codes 28 to 30 lead in, so 31 and 32 are reached by the same steps as in the whole sweep
+    table = vco.slots(vco.lead_in(msb.CODES))
+    assert [code for code, _, _ in table[::2]] == [28, 29, 30, 31, 32]
+    assert table[0][:2] == (28, 0.85)
+    sweep = [slot[:2] for slot in vco.slots()]
+    run = [slot[:2] for slot in table]
+    first = sweep.index(run[0])
+    assert sweep[first:first + len(run)] == run
+    assert [start for _, _, start in table] == pytest.approx([vco.START + k * vco.SLOT for k in range(10)])
 
 
 def test_full_sweep_zigzags_by_code():
