@@ -1,4 +1,5 @@
 """pd bench: the detector and pump at lock, for the reference spur and the static phase offset."""
+import concurrent.futures
 import math
 import sys
 from pathlib import Path
@@ -59,6 +60,7 @@ EXTRAPOLATION = 1e-12
 OFFSET_SPREAD = 0.2e-12
 OPTIONS = ".option method=trap rshunt=1e9"
 TIMEOUT_S = 15 * 60
+WORKERS = 2
 
 
 # oscillator
@@ -193,6 +195,11 @@ def tank_loads(env, lock):
     # The tank resonates out the coil's reactance, leaving its parallel loss resistance 1/G across both nodes.
     # With tank_a in antiphase the coil's centre is a virtual ground, so tank_b sees half of it.
     return 0.5 / figures["coil_g"], figures["vtune_c"]
+
+
+def lock_and_loads(env):
+    lock = oscillator(env)
+    return (lock, *tank_loads(env, lock))
 
 
 # reference buffer alone, for its delay and the steady charge on its input coupling
@@ -456,9 +463,18 @@ def lock_detector(env, lock, tank_ohm, vtune_load, clock_delay, refbuf_input):
 
 def body():
     env = ngspice.environment()
-    lock = oscillator(env)
-    tank_ohm, vtune_load = tank_loads(env, lock)
-    clock_delay, refbuf_input = refbuf_steady(env)
+
+    # the reference buffer's run needs nothing from the oscillator, so it runs beside the search
+    with concurrent.futures.ThreadPoolExecutor(max_workers=ngspice.workers(WORKERS)) as pool:
+        search = pool.submit(lock_and_loads, env)
+        buffer = pool.submit(refbuf_steady, env)
+        try:
+            lock, tank_ohm, vtune_load = search.result()
+            clock_delay, refbuf_input = buffer.result()
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+
     offset, slope, ripple = lock_detector(env, lock, tank_ohm, vtune_load, clock_delay, refbuf_input)
 
     figures = {
