@@ -14,18 +14,35 @@ TOOLS := ngspice signoff iverilog vvp verilator magic netgen klayout yosys openr
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup sign-off loop vco model logic pd flow pytest layout extract layout-png test corners crossings dev dev-corners loop-full plots clean
+.PHONY: all setup sign-off loop vco msb model logic pd flow pytest layout extract layout-png test corners crossings dev dev-corners loop-full plots clean
 
 # the main job: draw and extract the core, sign off both configurations, renew the plots
 all: sign-off plots
 
-# CI: the measurement tests, then the same sign-off; OPEN passes, FAIL and ERROR stop
-test: pytest sign-off
+# CI: the measurement tests beside the same sign-off; OPEN passes, FAIL and ERROR stop
+test: setup extract
+	@echo "pending items:"; cat signoff/pending
+	@$(call side_by_side,pytest vco_core embrix)
 
+# The two configurations write only to their own build/signoff/NAME, so they run side by side
 sign-off: setup extract
 	@echo "pending items:"; cat signoff/pending
-	signoff run signoff/vco_core.toml
-	signoff run $(CONFIG)
+	@$(call side_by_side,vco_core embrix)
+
+JOB_pytest = $(PYTHON) -m pytest -q
+JOB_vco_core = signoff run signoff/vco_core.toml
+JOB_embrix = signoff run $(CONFIG)
+
+# Starts each job at once with its own log in build/logs, prints a log whole when its job ends, and fails
+# once all have ended if any failed. A job killed before it wrote its exit status counts as failed.
+side_by_side = mkdir -p build/logs; rm -f $(foreach job,$(1),build/logs/$(job).status); \
+	$(foreach job,$(1),( start=$$(date +%s); echo "== $(JOB_$(job))" > build/logs/$(job).log; \
+	  $(JOB_$(job)) >> build/logs/$(job).log 2>&1; status=$$?; \
+	  echo "== $(job): exit $$status after $$(( $$(date +%s) - start )) s" >> build/logs/$(job).log; \
+	  echo $$status > build/logs/$(job).status; flock build/logs/print.lock cat build/logs/$(job).log ) & ) \
+	wait; failed=""; \
+	for job in $(1); do test "$$(cat build/logs/$$job.status 2>/dev/null)" = 0 || failed="$$failed $$job"; done; \
+	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 
 # set-up on a fresh machine of this kind: the machine's tools are checked, a missing python3-venv is
 # installed, and the Python packages go into build/venv
@@ -41,7 +58,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
 	touch $@
 
-loop vco model pd: setup extract
+loop vco msb model pd: setup extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic's benches run no corner and need no layout
