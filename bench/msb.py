@@ -30,9 +30,11 @@ def carry_overlap(freq, codes=CODES):
 
 def body():
     env = ngspice.environment()
+
     # codes 28 to 30 only lead in, so that each setting follows the same step as in the vco bench's sweep
     table = vco.slots(vco.lead_in(CODES))
     _, freq = vco.run_slots(env, table, name="msb", timeout_s=8 * 60, quick_start=True)
+
     figures = {"overlap_pct": carry_overlap(freq)}
     for code in CODES:
         for vtune in vco.VTUNE:
