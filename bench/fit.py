@@ -3,7 +3,6 @@ sign-off header and netlist."""
 import concurrent.futures
 import math
 import multiprocessing
-import os
 import re
 import resource
 import sys
@@ -87,15 +86,6 @@ NAME = re.compile(r"[a-z0-9_]+")
 TIMEOUT_S = 20 * 60
 WORKERS = 4
 
-
-def worker_count(default=WORKERS):
-    """Pool size: the default, or fewer when EMBRIX_WORKERS caps it (a shared machine)."""
-    text = os.environ.get("EMBRIX_WORKERS", "")
-    if not text:
-        return default
-    if not text.isdigit() or int(text) < 1:
-        raise ngspice.BenchError(f"EMBRIX_WORKERS={text!r} is not a positive whole number")
-    return min(default, int(text))
 
 
 # parameter file
@@ -1206,7 +1196,7 @@ def fit_corner(env, temps, step, folder, workers=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    workers = worker_count() if workers is None else workers
+    workers = ngspice.workers(WORKERS) if workers is None else workers
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers), mp_context=context) as pool:
         try:

@@ -365,8 +365,7 @@ def ramp(binary, params_path, params, folder):
 
 def model_figures(params_path, folder, temp, close_wait=None, workers=None):
     """Every model figure from one parameter file, with the CPU and wall minutes of each part."""
-    from bench import fit
-    workers = fit.worker_count(WORKERS) if workers is None else workers
+    workers = ngspice.workers(WORKERS) if workers is None else workers
     folder = Path(folder)
     params = modelsim.read_params(params_path)
     cpu, wall = {}, {}

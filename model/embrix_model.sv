@@ -172,7 +172,7 @@ module embrix_model #(
     vco.set_controls(code, track, bias.up, vco_offset_hz);
     lpf.set_controls(loop_en, en && (pd_en || fll_en), bias.up, vdd, bias.vmid, bias.vmid_r, bias.vmid_r_zero);
     sspd.set_enable(pd_en && en);
-    fll.set_enables(fll_en && en, loop_en);
+    fll.set_enables(fll_en && en, loop_en, div_hold);
     dividers.set_controls(div_stop, div_extra_delay);
   endfunction
 

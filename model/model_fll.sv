@@ -3,7 +3,8 @@
 // (div32 rising minus ref_clk rising), and only a comparison that sets fll_active gives a pulse.
 // The pulse's current follows the cp_out voltage through the charge fitted at held cp_out levels,
 // so the pump's compliance acts as vtune swings during the kick. div_rst holds the PFD in reset
-// with fll_active high and disarms the pump, which the first div32 edge after release arms again.
+// with fll_active high and disarms the pump, which the first div32 edge after release arms again;
+// div_hold itself disarms the pump already, before the reference edge that raises div_rst.
 module model_fll (
     output logic fll_active,
     output logic fll_far
@@ -27,6 +28,7 @@ module model_fll (
   logic fll_en;
   logic loop_en;
   logic held;
+  logic hold_asked;
   logic armed;
   real  vdd;
 
@@ -103,6 +105,7 @@ module model_fll (
     fll_en  = 1'b0;
     loop_en = 1'b0;
     held    = 1'b0;
+    hold_asked = 1'b0;
     armed   = 1'b0;
     reset_state();
     delivered  = 0.0;
@@ -110,9 +113,11 @@ module model_fll (
     far    = 1'b0;
   endfunction
 
-  function automatic void set_enables(logic pump, logic loop);
+  function automatic void set_enables(logic pump, logic loop, logic hold);
     fll_en  = pump;
     loop_en = loop;
+    hold_asked = hold;
+    if (hold) armed = 1'b0;
   endfunction
 
   function automatic void reset_state();
@@ -226,7 +231,7 @@ module model_fll (
 
   function automatic void div_edge(real now, real temp);
     if (held) return;
-    armed = 1'b1;
+    if (!hold_asked) armed = 1'b1;
     if (up_waiting) begin
       compare(now - up_since, now, temp);
       up_waiting = 1'b0;
