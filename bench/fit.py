@@ -47,19 +47,21 @@ DIVIDER_STOP = 32e-9
 DIVIDER_FROM = 8e-9
 
 # helper run
-# The zone edges run from about 0.25 ns (ff, cold, where the bias branches carry up to 84 uA) to 0.55 ns,
-# and the far zone's to about 0.9 ns; the ladders find each edge within the coarse steps.
-FLL_SIDE_NS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9, 1.0, 1.5, 2.0)
-FLL_OFFSETS_NS = tuple(-offset for offset in FLL_SIDE_NS[::-1]) + (0.0,) + FLL_SIDE_NS
+# The PFD's reference delay puts the zones off centre: the acquisition zone from about 0.15 to 0.95 ns at tt and
+# the far zone from about -0.2 to 1.3 ns. The coarse grid is 100 ps apart over -1 to 1.6 ns, and the ladders
+# find each edge within it.
+FLL_OFFSETS_NS = (-2.0, -1.5) + tuple(round(-1.0 + 0.1 * k, 2) for k in range(27)) + (2.0,)
 FLL_FROM = 10e-9
 FLL_EDGE = 30e-12
 FLL_LEAD = 0.3e-9
 FLL_VTUNE = 0.6
 # cp_out levels over the pump's range, fitted at the corner's temperature beyond the widest zone
 FLL_LEVELS = (0.3, 0.45, 0.6, 0.75, 0.9)
-FLL_LEVEL_SIDE_NS = (0.6, 1.0, 2.0)
+# beyond each edge of the acquisition zone
+FLL_LEVEL_BEYOND_NS = (0.2, 0.6, 1.1)
 # zone edges refined in two ladders, the second no coarser than 2 ps and running on past the first's bound,
-# since the flag may set and clear again right at its edge
+# since the flag may set and clear again right at its edge; away from the corner's temperature, where no lock
+# row is measured, the first ladder alone
 FLL_LADDERS = (10e-12, 2e-12)
 FLL_LADDER_BEYOND = 8e-12
 FLL_EDGE_WIDEST = 30e-12
@@ -76,7 +78,7 @@ WINDOW_STEP_STOP = 140e-9
 # divider release run: clk_div2 from a source, and in each event a reference edge that takes div_hold high
 # and one that releases the divider; the events come a little later on clk_div2 each time, so that the
 # releases walk over one clk_div2 period
-RELEASE_EVENTS = 12
+RELEASE_EVENTS = 8
 RELEASE_HOLD = 2e-9
 RELEASE_WAIT = 6.5e-9
 RELEASE_FROM = 10e-9
@@ -264,7 +266,8 @@ def fll_table(rows, vdd):
 
 
 def zone_intervals(offsets, flag, name):
-    """Around each edge, the offsets of the last clear and first set entries: ((set, clear), (clear, set))."""
+    """Around each edge, the offsets of the last clear and first set entries: ((set, clear), (clear, set)).
+    The flag must clear in one stretch with set entries on both sides."""
     offsets = np.asarray(offsets, dtype=float)
     flag = np.asarray(flag, dtype=float)
     if offsets.size != flag.size or offsets.size < 3 or np.any(np.diff(offsets) <= 0):
@@ -275,8 +278,8 @@ def zone_intervals(offsets, flag, name):
     first, last = inside[0], inside[-1]
     if first == 0 or last == offsets.size - 1:
         raise ngspice.BenchError(f"{name} stays low at a div32 offset of {offsets[0 if first == 0 else -1] * 1e9:g} ns")
-    if np.any(flag[first:last + 1] > 0.5) or not offsets[first] < 0 < offsets[last]:
-        raise ngspice.BenchError(f"{name} does not clear in one stretch around zero offset")
+    if np.any(flag[first:last + 1] > 0.5):
+        raise ngspice.BenchError(f"{name} does not clear in one stretch")
     return (offsets[first - 1], offsets[first]), (offsets[last], offsets[last + 1])
 
 
@@ -759,12 +762,12 @@ def at_level(rows, level):
     return chosen
 
 
-def level_ratios(rows, levels, reference):
+def level_ratios(rows, levels, reference, centre=0.0):
     """Charge at each level over the charge at the reference level, against offset, for each side.
 
-    Returns {side: (offsets, [ratios of each level])}, side -1 below the zone and +1 above it. The reference
-    level's charge is interpolated to the other levels' offsets, which the pins read a few ps apart, and its
-    own ratio is one."""
+    Returns {side: (offsets, [ratios of each level])}, side -1 below the zone (offsets under centre) and +1
+    above it. The reference level's charge is interpolated to the other levels' offsets, which the pins read
+    a few ps apart, and its own ratio is one."""
     base = sorted((offset, charge) for offset, charge, *_ in at_level(rows, reference))
     base_offsets = np.array([row[0] for row in base])
     base_charge = np.array([row[1] for row in base])
@@ -775,7 +778,8 @@ def level_ratios(rows, levels, reference):
     for side in (-1, 1):
         found, offsets = {}, None
         for level in others:
-            points = sorted((offset, charge) for offset, charge, *_ in at_level(rows, level) if offset * side > 0)
+            points = sorted((offset, charge) for offset, charge, *_ in at_level(rows, level)
+                            if (offset - centre) * side > 0)
             if len(points) < 2:
                 raise ngspice.BenchError(f"the helper run has {len(points)} comparisons at {level:g} V on the "
                                          f"{'late' if side > 0 else 'early'} side")
@@ -1107,17 +1111,13 @@ def _merged(rows):
     return kept
 
 
-def _fll_job(env, temp, levels, folder):
-    """Helper runs at one temperature: the coarse run (with the other cp_out levels when asked), then ladders
-    around each zone edge at FLL_VTUNE, each no coarser than the one before."""
+def _fll_job(env, temp, levels, folder, ladders=FLL_LADDERS):
+    """Helper runs at one temperature: the coarse run, then ladders around each zone edge at FLL_VTUNE, each no
+    coarser than the one before, the first with the other cp_out levels beyond the zone when asked."""
     folder = Path(folder)
     vdd = env["vdd"]
-    blocks = [(FLL_VTUNE, [offset * 1e-9 for offset in FLL_OFFSETS_NS])]
-    for level in levels:
-        if level != FLL_VTUNE:
-            blocks += [(level, [-offset * 1e-9 for offset in FLL_LEVEL_SIDE_NS]),
-                       (level, [offset * 1e-9 for offset in FLL_LEVEL_SIDE_NS])]
-    rows, cpu = _fll_run(env, temp, blocks, folder / "coarse", "fll")
+    rows, cpu = _fll_run(env, temp, [(FLL_VTUNE, [offset * 1e-9 for offset in FLL_OFFSETS_NS])], folder / "coarse",
+                         "fll")
     reference = at_level(rows, FLL_VTUNE)
     offsets, _, active, far = fll_table(reference, vdd)
     flags = {"active": active, "far": far}
@@ -1126,16 +1126,24 @@ def _fll_job(env, temp, levels, folder):
     for name, flag in flags.items():
         (low_set, low_clear), (high_clear, high_set) = zone_intervals(offsets, flag, f"fll_{name}")
         bounds[name] = [(low_clear, low_set), (high_clear, high_set)]
+    (_, low), (_, high) = bounds["active"]
+    level_blocks = []
+    for level in levels:
+        if level != FLL_VTUNE:
+            level_blocks += [(level, [low - beyond * 1e-9 for beyond in FLL_LEVEL_BEYOND_NS]),
+                             (level, [high + beyond * 1e-9 for beyond in FLL_LEVEL_BEYOND_NS])]
 
     ladder_rows = []
-    for round_index, step in enumerate(FLL_LADDERS):
+    for round_index, step in enumerate(ladders):
         beyond = FLL_LADDER_BEYOND if round_index == len(FLL_LADDERS) - 1 else step
         plan = [(name, side, ladder(inside - math.copysign(step, outside - inside), outside
                                     + math.copysign(beyond, outside - inside), step))
                 for name in bounds for side, (inside, outside) in enumerate(bounds[name])]
-        found, more = _fll_run(env, temp, [(FLL_VTUNE, rungs) for _, _, rungs in plan], folder / f"ladder{round_index}",
-                               "fll")
+        blocks = [(FLL_VTUNE, rungs) for _, _, rungs in plan] + (level_blocks if round_index == 0 else [])
+        found, more = _fll_run(env, temp, blocks, folder / f"ladder{round_index}", "fll")
         cpu += more
+        rows += found[sum(len(rungs) for _, _, rungs in plan):]
+        found = found[:sum(len(rungs) for _, _, rungs in plan)]
         ladder_rows += found
         position = 0
         for name, side, rungs in plan:
@@ -1149,7 +1157,7 @@ def _fll_job(env, temp, levels, folder):
     edges = {name: tuple((inside + outside) / 2 for inside, outside in bounds[name]) for name in bounds}
     resolution = max(abs(outside - inside) for name in bounds for inside, outside in bounds[name])
     reference = _merged(reference + at_level(ladder_rows, FLL_VTUNE))
-    return {"rows": rows, "reference": reference, "edges": edges, "resolution": resolution, "cpu": cpu}
+    return {"rows": rows + ladder_rows, "reference": reference, "edges": edges, "resolution": resolution, "cpu": cpu}
 
 
 def _window_job(env, temp, folder):
@@ -1215,7 +1223,8 @@ def fit_corner(env, temps, step, folder, workers=None):
     # The release run is made at the corner's temperature only, and the other temperatures keep its release
     # time, so their latency follows their own divider delay.
     releases = [release_time(runs["release"]["latencies"], delays["div32"][anchor])] * len(temps)
-    ratios = level_ratios(runs["helper"][corner]["rows"], FLL_LEVELS, FLL_VTUNE)
+    ratios = level_ratios(runs["helper"][corner]["rows"], FLL_LEVELS, FLL_VTUNE,
+                          sum(runs["helper"][corner]["edges"]["active"]) / 2)
 
     filter_figures = runs["filter"]["figures"]
     params = {"vdd": env["vdd"], "temp": temps, "code_ref": runs["code"], "track_ref": TRACK_REF,
@@ -1264,7 +1273,8 @@ def _fit_runs(pool, env, distinct, step, folder):
     search = submit("band search", find_code, env, step, folder / "search")
     pending = {
         "helper": {temp: submit(f"helper runs at {temp:g} degC", _fll_job, env, temp,
-                                FLL_LEVELS if temp == corner else (), place(temp, "fll"))
+                                FLL_LEVELS if temp == corner else (), place(temp, "fll"),
+                                FLL_LADDERS if temp == corner else FLL_LADDERS[:1])
                    for temp in distinct},
         "release": submit("divider release run", _release_job, env, corner, place(corner, "release")),
         "window": {temp: submit(f"window comparator run at {temp:g} degC", _window_job, env, temp,

@@ -240,7 +240,8 @@ def band_at(params, temp, frequency=F_VCO):
 
 def closed_loop(binary, params_path, params, folder, temp):
     offsets = lock_offsets(params, temp)
-    offset = min(offsets, key=abs)
+    centre = sum(modelsim.zone_edges(params, "active", temp)) / 2
+    offset = min(offsets, key=lambda point: abs(point - centre))
     scenario = dict(mode="inlock", temp=temp, phase_deg=modelsim.lock_phase(params, temp), div32_offset_s=offset,
                     step_s=BW_STEP_S, step_cycle=BW_STEP_CYCLE, cycles=BW_STEP_CYCLE + BW_CYCLES)
     record, _ = modelsim.run(binary, params_path, scenario, folder, "bandwidth")

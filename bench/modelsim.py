@@ -219,8 +219,8 @@ def zone_edges(params, table, temp):
     if table not in ("active", "far"):
         raise ModelError(f"no helper zone {table!r}")
     low, high = (blend(params, f"fll_{table}_{side}", temp) for side in ("low", "high"))
-    if not low < 0 < high:
-        raise ModelError(f"fll_{table} edges {low:.4g} and {high:.4g} s do not straddle zero offset")
+    if not low < high:
+        raise ModelError(f"fll_{table} edges {low:.4g} and {high:.4g} s are out of order")
     return low, high
 
 

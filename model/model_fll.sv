@@ -78,7 +78,7 @@ module model_fll (
       active_high[i] = value(at_temp("fll_active_high", i));
       far_low[i]     = value(at_temp("fll_far_low", i));
       far_high[i]    = value(at_temp("fll_far_high", i));
-      if (!(far_low[i] <= active_low[i] && active_low[i] < 0.0 && 0.0 < active_high[i] && active_high[i] <= far_high[i]))
+      if (!(far_low[i] <= active_low[i] && active_low[i] < active_high[i] && active_high[i] <= far_high[i]))
         $fatal(1, "model_fll: the zone edges of t%0d are out of order", i);
       for (int side = 0; side < 2; side++) begin
         string offsets = $sformatf("fll_%s_offset_t%0d", side_name(side), i);

@@ -369,6 +369,11 @@ def test_zone_intervals_bracket_each_edge():
     assert fit.zone_intervals(offsets, [1, 0, 0, 0, 0, 0, 1], "a") == ((-1e-9, -0.5e-9), (0.5e-9, 1e-9))
     with pytest.raises(BenchError):
         fit.zone_intervals(offsets[::-1], [1, 1, 0, 0, 0, 1, 1], "a")
+    # a zone off centre, as the PFD's reference delay puts it
+    late = [-0.2e-9, 0.0, 0.1e-9, 0.4e-9, 0.8e-9, 0.9e-9]
+    assert fit.zone_intervals(late, [1, 1, 0, 0, 0, 1], "a") == ((0.0, 0.1e-9), (0.8e-9, 0.9e-9))
+    with pytest.raises(BenchError, match="one stretch"):
+        fit.zone_intervals(late, [1, 0, 1, 0, 0, 1], "a")
 
 
 def level_rows():
@@ -390,6 +395,9 @@ def test_level_ratios_of_a_known_pump():
     assert columns[2] == pytest.approx([0.6, 0.6, 0.6], rel=1e-3)
     _, columns = ratios[-1]
     assert columns[0] == pytest.approx([0.5] * 3) and columns[2] == pytest.approx([1.0] * 3)
+    shifted = [(level, offset + 0.4e-9, charge, a, f) for level, offset, charge, a, f in level_rows()]
+    moved = fit.level_ratios(shifted, (0.3, 0.6, 0.9), 0.6, centre=0.4e-9)
+    assert moved[1][1][2] == pytest.approx([0.6] * 3, rel=1e-3) and moved[-1][1][0] == pytest.approx([0.5] * 3)
     with pytest.raises(BenchError, match="no comparison at 0.45"):
         fit.level_ratios(level_rows(), (0.3, 0.45, 0.9), 0.6)
     flipped = [(level, offset, -charge if level == 0.9 else charge, a, f) for level, offset, charge, a, f in level_rows()]

@@ -101,7 +101,11 @@ The loop bench makes the specification's two runs in place of one whole transist
 
 ![reference step](doc/img/step_tt.png)
 
-The model bench fits every block at -40 °C, the corner's temperature and 125 °C, then runs the model around the RTL. bw_mhz and peaking_db come from a 5 degree reference phase step in lock. lock_preset_us is the worst over four start phases, four divider states and both warm and precharged starts, and lock_cold_us the worst over the 32 divider start states and three start phases plus a lock point placed 50 ps outside the helper zone's edge. Both count from the write of start to the later of STATUS.locked and the phase staying within 5 degrees of its final value. The ramp runs from -40 to 125 °C in 1 ms and back, with tracking on, from the two outermost lock points, and slips are counted from the model's phase. The helper delivers no charge after lock at any corner because it is off, but in 32 to 157 of the 160 cold starts the loop settles on a lock point just outside the acquisition zone once the helper is off (outside_zone_locks). That lock is sound, since loss of lock is judged on the ±0.8 ns zone.
+The model bench fits every block at -40 °C, the corner's temperature and 125 °C, then runs the model around the RTL. bw_mhz and peaking_db come from a 5 degree reference phase step in lock. The lock rows move the detector's sampling instant over one VCO period in eight steps of 19.5 ps, which moves the lattice of lock points against div32 and the helper's zone while the divider's latency stays put. lock_preset_us is the worst over those eight lattice offsets, five frequency errors at Close spread over plus and minus the search's half LSB and the precharge's offset (set with the VCO offset hook), four start phases, and warm and precharged starts, 320 runs in all. lock_cold_us is the worst over the eight lattice offsets, each with three pairs of start phase and VCO offset (-2/3, 0 and 2/3 of half an LSB), 24 runs. Both count from the write of start to the later of STATUS.locked and the phase staying within 5 degrees of its final value, in runs that go on 5 us past lock. Over every lock run the bench prints the worst frequency error at pd_en rising against the detector's lock-in range (Kpd·R·Kvco at the fit's lock point), the most cycles with both pumps enabled and the most cycle slips after pd_en rose, and it lists the level changes of the slowest preset and cold runs with the phase, vtune and div32 offset at each. The runs go through a pool of worker processes, one folder a run. The ramp runs from -40 to 125 °C in 1 ms and back, with tracking on, from the two outermost lock points inside the acquisition zone; it starts in lock, so the testbench keeps the Close's divider hold from the model there, and slips are counted from the model's phase. The bench prints its CPU and wall minutes by part (fit, model build, bandwidth, preset and cold sweeps, ramp, and the noise budget at tt).
+
+The model's helper follows its circuit. A comparison sets fll_active and fll_far from the fitted zone edges, with no band between, and only a comparison that sets fll_active gives a pulse. The pulse's charge comes from tables against div32 offset beyond each edge at five held cp_out levels from 0.3 to 0.9 V, and the current follows vtune through them as the kick swings it, falling to zero at the rail beyond the last level. The up current is blocked while win_hi is high and the down current while win_lo is high, and each window comparator answers vtune through a single pole fitted from a step, so a kick of a nanosecond barely reaches it (at tt, 1.1 ns for win_lo and 2.3 ns for win_hi). div_hold is retimed on the reference edge into div_rst, which holds the PFD in reset with fll_active high; div_hold disarms the pump at once, and the first div32 edge after the release arms it. While div_rst is high the TSPC stages stand and div2 runs on, and after the release the first div32 edge is started by the first crossing of div2's active phase that comes the fitted release time or later after the releasing edge, one divider delay before the edge. The helper's flags reach the logic just after the edge that ends a comparison.
+
+The fit finds each zone edge in two ladders of comparisons, 10 ps and then 2 ps apart, each walking out of the zone. Right at an edge a flag can set and clear again with the comparisons before it, over up to 10 ps (fll_far at 125 °C at tt), and the edge is then the middle of that stretch, whose width the log gives as fll_edge_step_ps. The charge at the other cp_out levels is fitted at the corner's temperature as a ratio to the charge at 0.6 V, which the other temperatures take too. A step of cp_out from 0.6 to 0.3 V in 0.1 ns left the helper's up pump on for 7 ns at tt, so the fit moves the level over 2 ns after a comparison in step. The divider's release time comes from a run at the corner's temperature with clk_div2 from a source with div2's edge time, in which 12 releases walk over one clk_div2 period; the other temperatures keep it, so their latency follows their own divider delay.
 
 The fit logs, at each corner's own temperature (model bench in the CI run, extracted core):
 
