@@ -63,6 +63,10 @@ FLL_LEVEL_BEYOND_NS = (0.2, 0.6, 1.1)
 # since the flag may set and clear again right at its edge; away from the corner's temperature, where no lock
 # row is measured, the first ladder alone
 FLL_LADDERS = (10e-12, 2e-12)
+# The flag at a rung follows the comparisons before it, which in the loop lie a few ps away, so the fine
+# ladder starts 10 ps inside the coarse one's bound: from 540 ps straight to 150 ps the low edge at tt sets
+# 10 ps further in than after rungs 10 ps apart.
+FLL_LADDER_INSIDE = 10e-12
 FLL_LADDER_BEYOND = 8e-12
 FLL_EDGE_WIDEST = 30e-12
 
@@ -602,27 +606,27 @@ def divider_delays(t, tank_b, divided, vdd, start):
 
 # helper run
 
-def fll_schedule(blocks):
+def fll_schedule(blocks, centre=0.0):
     """(reference edge time, div32 offset, measured, cp_out level) of every comparison.
 
-    blocks holds (cp_out level, offsets in s) in run order. The run opens with two comparisons in step. A block
-    at a new level opens with a comparison in step, after whose edges cp_out moves to that level over 2 ns,
+    blocks holds (cp_out level, offsets in s) or (cp_out level, offsets, warm-up offset) in run order. The
+    run opens with two comparisons at centre, which lies inside the zone once the zone is known. A block at a
+    new level follows a comparison at centre, after whose edges cp_out moves to that level over 2 ns,
     since a step from 0.6 to 0.3 V in 0.1 ns left the up pump on for 7 ns at tt. Every block then has one
-    comparison at its first offset that is not measured. One comparison an offset is enough because the ramps
-    are cleared at every comparison.
-    With the offsets in ascending order, a second comparison at the same offset moved the charge by under
-    1.5 % at tt, and by 14 % right at the zone's edge, so a block walks away from the zone's centre.
+    comparison that is not measured, at its warm-up offset or else its first. One comparison an offset is
+    enough because the ramps are cleared at every comparison, but right at an edge the flag follows the
+    comparisons before it, so a ladder warms up inside the zone and walks out.
     """
     if not blocks:
         raise ngspice.BenchError("the helper run has no comparisons")
-    entries = [(0.0, False, blocks[0][0]), (0.0, False, blocks[0][0])]
-    for level, offsets in blocks:
-        offsets = [float(offset) for offset in offsets]
+    entries = [(centre, False, blocks[0][0]), (centre, False, blocks[0][0])]
+    for block in blocks:
+        level, offsets = block[0], [float(offset) for offset in block[1]]
         if not offsets:
             raise ngspice.BenchError(f"a helper block at {level:g} V has no offsets")
         if level != entries[-1][2]:
-            entries.append((0.0, False, level))
-        entries.append((offsets[0], False, level))
+            entries.append((centre, False, entries[-1][2]))
+        entries.append((float(block[2]) if len(block) > 2 else offsets[0], False, level))
         entries += [(offset, True, level) for offset in offsets]
     return [(FLL_FROM + index * T_REF, offset, measured, level)
             for index, (offset, measured, level) in enumerate(entries)]
@@ -643,13 +647,20 @@ def _window_starts(schedule):
 
 
 def _levels(schedule):
-    """cp_out against time: each level change from 0.5 to 2.5 ns after the edges of a comparison in step."""
+    """cp_out against time: each level change from 0.5 to 2.5 ns after the later edge of the comparison before
+    it, ending before the next comparison's window."""
+    starts = _window_starts(schedule)
     points = [(0.0, schedule[0][3])]
-    for edge, offset, _, level in schedule:
+    for index, (edge, offset, _, level) in enumerate(schedule):
         if level != points[-1][1]:
-            if offset != 0.0:
-                raise ngspice.BenchError("cp_out changes level only after a comparison in step")
-            points += [(edge + 0.5e-9, points[-1][1]), (edge + 2.5e-9, level)]
+            if index == 0:
+                raise ngspice.BenchError("cp_out changes level only after a comparison")
+            before, shift = schedule[index - 1][0], schedule[index - 1][1]
+            ramp = (before + max(shift, 0.0) + 0.5e-9, before + max(shift, 0.0) + 2.5e-9)
+            if ramp[1] > starts[index]:
+                raise ngspice.BenchError(f"cp_out cannot reach {level:g} V before the comparison at "
+                                         f"{edge * 1e9:.1f} ns")
+            points += [(ramp[0], points[-1][1]), (ramp[1], level)]
     return ngspice.pwl(points)
 
 
@@ -1096,8 +1107,8 @@ def _divider_job(env, temp, code, vtune, step, folder):
     return {"div32": div32_delay, "div128": div128_delay, "period": period, "cpu": cpu}
 
 
-def _fll_run(env, temp, blocks, folder, name):
-    schedule = fll_schedule(blocks)
+def _fll_run(env, temp, blocks, folder, name, centre=0.0):
+    schedule = fll_schedule(blocks, centre)
     _, data, cpu = _simulate(fll_deck(env, temp, schedule, name), folder, name)
     return fll_rows(*_vectors(data, FLL_VECTORS), env["vdd"], schedule), cpu
 
@@ -1127,6 +1138,7 @@ def _fll_job(env, temp, levels, folder, ladders=FLL_LADDERS):
         (low_set, low_clear), (high_clear, high_set) = zone_intervals(offsets, flag, f"fll_{name}")
         bounds[name] = [(low_clear, low_set), (high_clear, high_set)]
     (_, low), (_, high) = bounds["active"]
+    centre = (bounds["active"][0][0] + bounds["active"][1][0]) / 2
     level_blocks = []
     for level in levels:
         if level != FLL_VTUNE:
@@ -1135,12 +1147,13 @@ def _fll_job(env, temp, levels, folder, ladders=FLL_LADDERS):
 
     ladder_rows = []
     for round_index, step in enumerate(ladders):
-        beyond = FLL_LADDER_BEYOND if round_index == len(FLL_LADDERS) - 1 else step
-        plan = [(name, side, ladder(inside - math.copysign(step, outside - inside), outside
+        last = round_index == len(FLL_LADDERS) - 1
+        before, beyond = (FLL_LADDER_INSIDE, FLL_LADDER_BEYOND) if last else (step, step)
+        plan = [(name, side, ladder(inside - math.copysign(before, outside - inside), outside
                                     + math.copysign(beyond, outside - inside), step))
                 for name in bounds for side, (inside, outside) in enumerate(bounds[name])]
         blocks = [(FLL_VTUNE, rungs) for _, _, rungs in plan] + (level_blocks if round_index == 0 else [])
-        found, more = _fll_run(env, temp, blocks, folder / f"ladder{round_index}", "fll")
+        found, more = _fll_run(env, temp, blocks, folder / f"ladder{round_index}", "fll", centre)
         cpu += more
         rows += found[sum(len(rungs) for _, _, rungs in plan):]
         found = found[:sum(len(rungs) for _, _, rungs in plan)]

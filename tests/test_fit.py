@@ -289,23 +289,27 @@ def test_fll_table_refuses_a_wrong_sign_or_few_rows():
 
 
 def test_fll_schedule_levels_and_warm_ups():
-    schedule = fit.fll_schedule([(0.6, (-1.0e-9, 0.5e-9)), (0.9, (0.7e-9,)), (0.9, (-0.7e-9,))])
+    schedule = fit.fll_schedule([(0.6, (-1.0e-9, 0.5e-9)), (0.9, (0.7e-9,)), (0.9, (-0.7e-9, -0.8e-9), 0.4e-9)],
+                                centre=0.4e-9)
     assert [measured for _, _, measured, _ in schedule] == [False, False, False, True, True, False, False, True,
-                                                            False, True]
-    assert [level for *_, level in schedule] == [0.6] * 5 + [0.9] * 5
-    assert [offset for _, offset, _, _ in schedule] == pytest.approx([0, 0, -1e-9, -1e-9, 0.5e-9, 0, 0.7e-9,
-                                                                      0.7e-9, -0.7e-9, -0.7e-9])
-    assert np.diff([edge for edge, *_ in schedule]) == pytest.approx([fit.T_REF] * 9)
-    # cp_out moves to 0.9 V after the edges of the comparison in step, and settles before the next window
+                                                            False, True, True]
+    assert [level for *_, level in schedule] == [0.6] * 6 + [0.9] * 5
+    assert [offset for _, offset, _, _ in schedule] == pytest.approx(
+        [0.4e-9, 0.4e-9, -1e-9, -1e-9, 0.5e-9, 0.4e-9, 0.7e-9, 0.7e-9, 0.4e-9, -0.7e-9, -0.8e-9])
+    assert np.diff([edge for edge, *_ in schedule]) == pytest.approx([fit.T_REF] * 10)
+    # cp_out moves to 0.9 V after the later edge of the comparison at the zone's centre, before the next window
     text = fit._levels(schedule)
     values = [float(v) for v in text.replace("pwl(", "").replace(")", "").split()]
     times, levels = values[0::2], values[1::2]
     assert levels == [0.6, 0.6, 0.9]
-    assert schedule[5][0] < times[1] < times[2] < fit._window_starts(schedule)[6]
+    assert schedule[5][0] + 0.4e-9 < times[1] < times[2] < fit._window_starts(schedule)[6]
     with pytest.raises(BenchError):
         fit.fll_schedule([])
     with pytest.raises(BenchError):
         fit.fll_schedule([(0.6, ())])
+    crowded = fit.fll_schedule([(0.6, (0.0,)), (0.9, (-2.4e-9,))], centre=2.0e-9)
+    with pytest.raises(BenchError, match="cannot reach"):
+        fit._levels(crowded)
 
 
 def synthetic_helper(schedule, charge_of, active_of, far_of=lambda offset: 0.0, vdd=1.2, dt=2e-12):
