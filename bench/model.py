@@ -121,21 +121,27 @@ def final_phase(record):
 
 
 def handover_slips(record, lock_deg):
-    """Cycle slips while pd_en is high: each pass of the phase error half a cycle beyond the lock point
-    that it held when pd_en rose, that point being the one of the lattice nearest the phase at the rise."""
+    """Cycle slips while pd_en is high. The detector takes the phase to a lock point of the lattice once it has
+    come within a quarter cycle of one; from then on each pass half a cycle beyond that point is a slip, and
+    the phase holds the next point. Which neighbour the phase first falls to is no slip."""
     error = np.asarray(record["error_deg"], dtype=float)
     on = np.asarray(record["pd_en"]) > 0.5
     count = 0
     for start in rises(record["pd_en"]) + ([0] if on[0] else []):
-        lock = lock_deg + 360 * round((error[start] - lock_deg) / 360)
+        lock = None
         k = start
         while k < error.size and on[k]:
-            while error[k] - lock > 180:
-                lock += 360
-                count += 1
-            while error[k] - lock < -180:
-                lock -= 360
-                count += 1
+            if lock is None:
+                nearest = lock_deg + 360 * round((error[k] - lock_deg) / 360)
+                if abs(error[k] - nearest) <= 90:
+                    lock = nearest
+            else:
+                while error[k] - lock > 180:
+                    lock += 360
+                    count += 1
+                while error[k] - lock < -180:
+                    lock -= 360
+                    count += 1
             k += 1
     return count
 

@@ -87,17 +87,21 @@ def test_both_pumps_cycles_count_only_with_the_loop_closed():
     assert model.both_pumps_cycles(record(pd_en=steps(400, 100), fll_en=1 - steps(400, 100), loop_en=1)) == 0
 
 
-def test_handover_slips_from_the_nearest_lock_point():
+def test_handover_slips_once_the_phase_is_held():
     cycles = 400
+    k = np.arange(cycles)
     pd_en = steps(cycles, 100)
     # pulled in from 170 degrees beyond the lock point at 10: no slip
-    phase = np.where(np.arange(cycles) < 100, 190.0, 10.0 + 170.0 * np.exp(-(np.arange(cycles) - 100) / 20.0))
+    phase = np.where(k < 100, 190.0, 10.0 + 170.0 * np.exp(-(k - 100) / 20.0))
     assert model.handover_slips(record(error_deg=phase, pd_en=pd_en), 10.0) == 0
-    # carried on to the next lock point but one: two slips upwards
-    phase = np.where(np.arange(cycles) < 100, 190.0, np.minimum(170.0 + 2.5 * (np.arange(cycles) - 100), 730.0))
+    # from 175 degrees behind the point at 370 on to the point at 10 below it: the first neighbour, no slip
+    phase = np.where(k < 100, 195.0, np.maximum(195.0 - 2.0 * (k - 100), 10.0))
+    assert model.handover_slips(record(error_deg=phase, pd_en=pd_en), 10.0) == 0
+    # held at 10, then carried on to the point at 730: two slips upwards
+    phase = np.where(k < 100, 10.0, np.where(k < 150, 10.0, np.minimum(10.0 + 4.0 * (k - 150), 730.0)))
     assert model.handover_slips(record(error_deg=phase, pd_en=pd_en), 10.0) == 2
-    # one slip downwards, and nothing counted while pd_en is low
-    phase = np.where(np.arange(cycles) < 100, 5000.0, np.maximum(10.0 - 2.0 * (np.arange(cycles) - 100), -300.0))
+    # held at 10, then one slip downwards; nothing is counted while pd_en is low
+    phase = np.where(k < 150, 10.0, np.maximum(10.0 - 3.0 * (k - 150), -350.0))
     assert model.handover_slips(record(error_deg=phase, pd_en=pd_en), 10.0) == 1
     assert model.handover_slips(record(error_deg=phase, pd_en=0), 10.0) == 0
 

@@ -105,7 +105,7 @@ The model bench fits every block at -40 °C, the corner's temperature and 125 °
 
 The model's helper follows its circuit. A comparison sets fll_active and fll_far from the fitted zone edges, with no band between, and only a comparison that sets fll_active gives a pulse. The pulse's charge comes from tables against div32 offset beyond each edge at five held cp_out levels from 0.3 to 0.9 V, and the current follows vtune through them as the kick swings it, falling to zero at the rail beyond the last level. The up current is blocked while win_hi is high and the down current while win_lo is high, and each window comparator answers vtune through a single pole fitted from a step, so a kick of a nanosecond barely reaches it (at tt, 1.1 ns for win_lo and 2.3 ns for win_hi). div_hold is retimed on the reference edge into div_rst, which holds the PFD in reset with fll_active high; div_hold disarms the pump at once, and the first div32 edge after the release arms it. While div_rst is high the TSPC stages stand and div2 runs on, and after the release the first div32 edge is started by the first crossing of div2's active phase that comes the fitted release time or later after the releasing edge, one divider delay before the edge. The helper's flags reach the logic just after the edge that ends a comparison.
 
-The fit finds each zone edge in two ladders of comparisons, 10 ps and then 2 ps apart, each walking out of the zone. Right at an edge a flag can set and clear again with the comparisons before it, over up to 10 ps (fll_far at 125 °C at tt), and the edge is then the middle of that stretch, whose width the log gives as fll_edge_step_ps. The charge at the other cp_out levels is fitted at the corner's temperature as a ratio to the charge at 0.6 V, which the other temperatures take too. A step of cp_out from 0.6 to 0.3 V in 0.1 ns left the helper's up pump on for 7 ns at tt, so the fit moves the level over 2 ns after a comparison in step. The divider's release time comes from a run at the corner's temperature with clk_div2 from a source with div2's edge time, in which 12 releases walk over one clk_div2 period; the other temperatures keep it, so their latency follows their own divider delay.
+The fit finds each zone edge from a coarse run 100 ps apart, then ladders of comparisons walking out of the zone, 10 ps apart and, at the corner's temperature, 2 ps apart starting 10 ps inside the first ladder's bound. The PFD's reference delay puts both zones off centre against the pins (at tt, fll_active clear from about 0.15 to 0.94 ns and fll_far from -0.23 to 1.29 ns). A flag at a rung follows the comparisons before it: from a comparison at the zone's centre straight to 150 ps, the low edge at tt set 10 ps further in than after rungs 10 ps apart, and right at an edge a flag can set and clear again over up to 10 ps (fll_far at 125 °C). The edge is then the middle of that stretch, whose width the log gives as fll_edge_step_ps; the model's flags have no such memory. The charge at the other cp_out levels is fitted at the corner's temperature beyond both edges as a ratio to the charge at 0.6 V, which the other temperatures take too. A step of cp_out from 0.6 to 0.3 V in 0.1 ns left the helper's up pump on for 7 ns at tt, so the fit moves the level over 2 ns after a comparison at the zone's centre. The divider's release time comes from a run at the corner's temperature with clk_div2 from a source with div2's edge time, in which eight releases walk over one clk_div2 period; the other temperatures keep it, so their latency follows their own divider delay.
 
 The fit logs, at each corner's own temperature (model bench in the CI run, extracted core):
 
