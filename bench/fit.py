@@ -48,9 +48,9 @@ DIVIDER_FROM = 8e-9
 
 # helper run
 # The PFD's reference delay puts the zones off centre: the acquisition zone from about 0.15 to 0.95 ns at tt and
-# the far zone from about -0.2 to 1.3 ns. The coarse grid is 100 ps apart over -1 to 1.6 ns, and the ladders
-# find each edge within it.
-FLL_OFFSETS_NS = (-2.0, -1.5) + tuple(round(-1.0 + 0.1 * k, 2) for k in range(27)) + (2.0,)
+# 0.35 to 1.25 ns at ss, 125 degC, the far zone from about -0.2 to 1.6 ns. The coarse grid is 100 ps apart over
+# -1 to 2 ns, and the ladders find each edge within it.
+FLL_OFFSETS_NS = (-2.0, -1.5) + tuple(round(-1.0 + 0.1 * k, 2) for k in range(31)) + (2.5,)
 FLL_FROM = 10e-9
 FLL_EDGE = 30e-12
 FLL_LEAD = 0.3e-9
@@ -765,6 +765,12 @@ def ladder_edge(offsets, flag, name, widest=FLL_EDGE_WIDEST):
     return (inside + outside) / 2, abs(outside - inside)
 
 
+def ladder_bounds(rungs, edge, width):
+    """(inside, outside) of an edge found on a ladder, in the ladder's own direction."""
+    outward = math.copysign(1.0, rungs[-1] - rungs[0])
+    return edge - outward * width / 2, edge + outward * width / 2
+
+
 def at_level(rows, level):
     """The rows of one cp_out level, without the level."""
     chosen = [row[1:] for row in rows if abs(row[0] - level) < 1e-9]
@@ -1165,8 +1171,7 @@ def _fll_job(env, temp, levels, folder, ladders=FLL_LADDERS):
             index = 3 if name == "active" else 4
             edge, spacing = ladder_edge([row[1] for row in run_rows], [row[index] > vdd / 2 for row in run_rows],
                                         f"fll_{name} {'high' if side else 'low'} edge")
-            bounds[name][side] = (edge - math.copysign(spacing / 2, bounds[name][side][1] - edge),
-                                  edge + math.copysign(spacing / 2, bounds[name][side][1] - edge))
+            bounds[name][side] = ladder_bounds(rungs, edge, spacing)
     edges = {name: tuple((inside + outside) / 2 for inside, outside in bounds[name]) for name in bounds}
     resolution = max(abs(outside - inside) for name in bounds for inside, outside in bounds[name])
     reference = _merged(reference + at_level(ladder_rows, FLL_VTUNE))

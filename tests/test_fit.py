@@ -367,6 +367,12 @@ def test_ladder_and_its_edge():
         fit.ladder(0.3e-9, 0.3e-9, 2e-12)
 
 
+def test_ladder_bounds_keep_the_ladder_direction():
+    # an edge found beyond the coarse bound still gives inside before outside along the ladder
+    assert fit.ladder_bounds([1.49e-9, 1.50e-9, 1.61e-9], 1.605e-9, 10e-12) == pytest.approx((1.6e-9, 1.61e-9))
+    assert fit.ladder_bounds([0.2e-9, 0.19e-9, 0.1e-9], 0.145e-9, 10e-12) == pytest.approx((0.15e-9, 0.14e-9))
+
+
 def test_zone_intervals_bracket_each_edge():
     offsets = [-1e-9, -0.5e-9, -0.3e-9, 0.0, 0.3e-9, 0.5e-9, 1e-9]
     assert fit.zone_intervals(offsets, [1, 1, 0, 0, 0, 1, 1], "a") == ((-0.5e-9, -0.3e-9), (0.3e-9, 0.5e-9))

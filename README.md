@@ -219,7 +219,8 @@ The run stops 0.70 us after the start, and the bench then asks for less than 1 d
 - The extracted core holds 141 small metal pieces with no device on them (two on each bank strip and a few by the bias resistors), which signoff ties to ground through 1e15 ohm. They have not been traced in the layout script.
 - In the transistor run the loop deck's VCO runs slightly fast of the fitted vtune, so the phase pulls in by a few degrees over the ten locked cycles before the step.
 - The tank buses run about 225 um beside the 180 um bank instead of the 100 um of the floor plan's estimate, which is why Cfix had to be cut a second time. A bank drawn two units to a strip could shorten them.
-- The model interpolates the helper's charge across the fitted 25 ps step at each edge of its zone, so inside that band it delivers charge while fll_active is low, which the circuit does not. With the charge tied to fll_active, 31 of 32 preset starts at ff_m40C_1v26 did not lock and the worst cold start at ss_125C_1v14 took 32 us (model runs outside CI, on the revision before the div2 fix). The model's lock rows at ff rest on that band, and the whole-deck run at ff, whose detector pump never came on, points the same way. It stands on the pending list (`lock_zone_edge_ff`) until the helper is fitted in 1 to 2 ps steps around its edges and the close sequence is mended.
+- Right at the low edge of the acquisition zone the helper gives a small pulse: at tt, 137 fC at 0.6 V on the first 2 ps past the edge and 600 to 1000 fC from 4 ps on, against 900 fC at once at the high edge. The slowest preset start at tt (precharged, 10 MHz fast at Close) kicks at that edge for 0.83 us; with the low edge's least pulse raised to the high edge's in the parameter file, the worst of the 320 preset starts at tt fell from 2.255 to 1.855 us (model runs outside CI).
+- A step of cp_out from 0.6 to 0.3 V in 0.1 ns left the helper's up pump on for about 7 ns at tt (helper fit deck). In the loop a kick moves vtune by a few hundred mV in about a nanosecond.
 - vbn reaches the pair's gate with no filter, and the bias block's flicker (mostly the replica and the start-up device) is the largest of the oscillator's own sources below about 3 MHz. A static bias point reads its path into the tank 6 to 8 dB low, so the bias share of the jitter estimate is optimistic.
 - The fitted Kpd is about 58 % of what the pump's static gm and the held swing predict, which suggests that the pump does not settle within its window.
 - The clock-path development deck tries low drive only at 6.4 GHz, while the divider's weak points are at 5.8 and 7.1 GHz, and its top case is 7.0 GHz against a band that reaches 7.14 GHz at a crossing. `tb/crossings.py` needs `make extract` before it starts, but checks for the netlist only at the end.
