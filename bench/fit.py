@@ -996,7 +996,9 @@ Cfar fll_far 0 10f
 Cdiv32 div32 0 10f ; helper's flip-flop and wire
 Cdiv128 div128 0 10f ; logic input and wire
 
-.option method=trap rshunt=1e12
+* 1 Gohm node shunts hold the TSPC stages' floating nodes, as on the clock-path deck; with 1 Tohm the operating
+* point failed at ss, 125 degC
+.option method=trap rshunt=1e9
 .control
 save {' '.join(RELEASE_VECTORS)}
 tran 20p {stop:.6g} 0 20p
