@@ -54,6 +54,7 @@ Every figure below comes from the clean-clone CI run of 44be2d9 (`.ci/run`, whic
 | band_low, fmin (GHz) | at most 6.24 | vco bench, extracted core | 5.928 | 5.734 | 6.126 |
 | band_high, fmax (GHz) | at least 6.56 | vco bench, extracted core | 6.919 | 6.758 | 7.059 |
 | band_overlap (%) | at least 30 | vco bench, extracted core | 154.1 | 137.5 | 166.3 |
+| msb_overlap, codes 31 and 32 (%, the project's own row) | at least 30 | msb bench, extracted core, `signoff sim` at each corner | 154.9 | 138.4 | 164.8 |
 | core_band_high (GHz) | at least 6.56 | core bench, vco_core configuration | 6.919 | 6.758 | 7.059 |
 | ref_spur (dBc) | at most -40 | pd bench, extracted core | -66.55 | -63.84 | -66.63 |
 | ref_spur_mismatch, worst of 10 samples (dBc) | at most -40 | pd bench, tt | -65.10 | | |
@@ -100,7 +101,11 @@ The loop bench makes the specification's two runs in place of one whole transist
 
 ![reference step](doc/img/step_tt.png)
 
-The model bench fits every block at -40 °C, the corner's temperature and 125 °C, then runs the model around the RTL. bw_mhz and peaking_db come from a 5 degree reference phase step in lock. lock_preset_us is the worst over four start phases, four divider states and both warm and precharged starts, and lock_cold_us the worst over the 32 divider start states and three start phases plus a lock point placed 50 ps outside the helper zone's edge. Both count from the write of start to the later of STATUS.locked and the phase staying within 5 degrees of its final value. The ramp runs from -40 to 125 °C in 1 ms and back, with tracking on, from the two outermost lock points, and slips are counted from the model's phase. The helper delivers no charge after lock at any corner because it is off, but in 32 to 157 of the 160 cold starts the loop settles on a lock point just outside the acquisition zone once the helper is off (outside_zone_locks). That lock is sound, since loss of lock is judged on the ±0.8 ns zone.
+The model bench fits every block at -40 °C, the corner's temperature and 125 °C, then runs the model around the RTL. bw_mhz and peaking_db come from a 5 degree reference phase step in lock. The lock rows move the detector's sampling instant over one VCO period in eight steps of 19.5 ps, which moves the lattice of lock points against div32 and the helper's zone while the divider's latency stays put. lock_preset_us is the worst over those eight lattice offsets, five frequency errors at Close spread over plus and minus the search's half LSB and the precharge's offset (set with the VCO offset hook), four start phases, and warm and precharged starts, 320 runs in all. lock_cold_us is the worst over the eight lattice offsets, each with three pairs of start phase and VCO offset (-2/3, 0 and 2/3 of half an LSB), 24 runs. Both count from the write of start to the later of STATUS.locked and the phase staying within 5 degrees of its final value, in runs that go on 5 us past lock. Over every lock run the bench prints the worst frequency error at pd_en rising against the detector's lock-in range (Kpd·R·Kvco at the fit's lock point), the most cycles with both pumps enabled and the most cycle slips after pd_en rose, and it lists the level changes of the slowest preset and cold runs with the phase, vtune and div32 offset at each. The runs go through a pool of worker processes, one folder a run. The ramp runs from -40 to 125 °C in 1 ms and back, with tracking on, from the two outermost lock points inside the acquisition zone; it starts in lock, so the testbench keeps the Close's divider hold from the model there, and slips are counted from the model's phase. The bench prints its CPU and wall minutes by part (fit, model build, bandwidth, preset and cold sweeps, ramp, and the noise budget at tt).
+
+The model's helper follows its circuit. A comparison sets fll_active and fll_far from the fitted zone edges, with no band between, and only a comparison that sets fll_active gives a pulse. The pulse's charge comes from tables against div32 offset beyond each edge at five held cp_out levels from 0.3 to 0.9 V, and the current follows vtune through them as the kick swings it, falling to zero at the rail beyond the last level. The up current is blocked while win_hi is high and the down current while win_lo is high, and each window comparator answers vtune through a single pole fitted from a step, so a kick of a nanosecond barely reaches it (at tt, 1.1 ns for win_lo and 2.3 ns for win_hi). div_hold is retimed on the reference edge into div_rst, which holds the PFD in reset with fll_active high; div_hold disarms the pump at once, and the first div32 edge after the release arms it. While div_rst is high the TSPC stages stand and div2 runs on, and after the release the first div32 edge is started by the first crossing of div2's active phase that comes the fitted release time or later after the releasing edge, one divider delay before the edge. The helper's flags reach the logic just after the edge that ends a comparison.
+
+The fit finds each zone edge from a coarse run 100 ps apart, then ladders of comparisons walking out of the zone, 10 ps apart and, at the corner's temperature, 2 ps apart starting 10 ps inside the first ladder's bound. The PFD's reference delay puts both zones off centre against the pins (at tt, fll_active clear from about 0.15 to 0.94 ns and fll_far from -0.23 to 1.29 ns). A flag at a rung follows the comparisons before it: from a comparison at the zone's centre straight to 150 ps, the low edge at tt set 10 ps further in than after rungs 10 ps apart, and right at an edge a flag can set and clear again over up to 10 ps (fll_far at 125 °C). The edge is then the middle of that stretch, whose width the log gives as fll_edge_step_ps; the model's flags have no such memory. The charge at the other cp_out levels is fitted at the corner's temperature beyond both edges as a ratio to the charge at 0.6 V, which the other temperatures take too. A step of cp_out from 0.6 to 0.3 V in 0.1 ns left the helper's up pump on for 7 ns at tt, so the fit moves the level over 2 ns after a comparison at the zone's centre. The divider's release time comes from a run at the corner's temperature with clk_div2 from a source with div2's edge time, in which eight releases walk over one clk_div2 period; the other temperatures keep it, so their latency follows their own divider delay.
 
 The fit logs, at each corner's own temperature (model bench in the CI run, extracted core):
 
@@ -142,6 +147,10 @@ The vco bench also reports, beside its rows, the figures that cover the core's b
 | lsb_mhz, mean step between band centres | 14.9 | 15.5 | 14.0 |
 
 gm1·Rs1 and gm2·Rs2 are within 3.3 % of each other at tt, 14 % at ss and 9 % at ff, since the PMOS's gm rises faster than the NMOS's where the devices are fast or cold. The amplitude ratio stays within 0.98 to 1.09 at the three corners. On the schematic, before the core was drawn (vco bench with the 20 fF a node of bus estimate, the varactor gates still at vdd), the top edge at ss_125C_1v14 was 6.887 GHz, the bottom edge at ff_m40C_1v26 6.105 GHz, and 6.4 GHz fell at code 32 at tt; those runs are not repeated here.
+
+The vco bench runs its 128 settings as four transients of 16 codes side by side, each in its own folder with its own quick start. The core takes tens of ns to settle from a quick start (the first setting of a run read up to 2.3 MHz low at tt), so a run that starts inside the sweep first repeats the settings of the two codes before its own and discards them. Every setting is then reached by the same step as in one long transient. At tt the four runs agreed with the single transient within 0.16 MHz at every setting (0.03 MHz rms), which moved band_overlap from 154.1 to 153.0 % and Kvco from 97.34 to 97.26 MHz/V; fmax, fmin, the LSB and the amplitudes kept their values to within 0.02 % (`signoff sim` at tt on the extracted core, the split bench against the single transient of c67d49e). stack_ma moved 2.3 %, because its 2 ns window holds no whole number of oscillation cycles, so the mean current of one setting scatters by up to 4 % with the oscillation's phase at the window's edges. `BENCH_WORKERS` sets a smaller pool while working.
+
+The msb bench runs codes 28 to 32 the same way and measures only codes 31 and 32, the carry at which every bank slice switches. It holds their overlap to the 30 % of band_overlap in a row of the project's own (msb_overlap), and the planted fault on the MSB slice is aimed at that row, so the fault reruns 10 settings at each corner instead of 128. With the fault the overlap at tt is -78.3 %. Without it the msb bench read 154.9 % at tt, 138.4 % at ss_125C_1v14 and 164.8 % at ff_m40C_1v26 (`signoff sim`, extracted core).
 
 The tuning curves are in `doc/img/tuning.png`, and the phase noise by source at tt in `doc/img/phase_noise_tt.png` (see the datasheet). All four plots are generated by `make plots` (`doc/plots.py`, which needs matplotlib) from the tables that the benches leave under `build/`.
 
@@ -210,7 +219,8 @@ The run stops 0.70 us after the start, and the bench then asks for less than 1 d
 - The extracted core holds 141 small metal pieces with no device on them (two on each bank strip and a few by the bias resistors), which signoff ties to ground through 1e15 ohm. They have not been traced in the layout script.
 - In the transistor run the loop deck's VCO runs slightly fast of the fitted vtune, so the phase pulls in by a few degrees over the ten locked cycles before the step.
 - The tank buses run about 225 um beside the 180 um bank instead of the 100 um of the floor plan's estimate, which is why Cfix had to be cut a second time. A bank drawn two units to a strip could shorten them.
-- The model interpolates the helper's charge across the fitted 25 ps step at each edge of its zone, so inside that band it delivers charge while fll_active is low, which the circuit does not. With the charge tied to fll_active, 31 of 32 preset starts at ff_m40C_1v26 did not lock and the worst cold start at ss_125C_1v14 took 32 us (model runs outside CI, on the revision before the div2 fix). The model's lock rows at ff rest on that band, and the whole-deck run at ff, whose detector pump never came on, points the same way. It stands on the pending list (`lock_zone_edge_ff`) until the helper is fitted in 1 to 2 ps steps around its edges and the close sequence is mended.
+- Right at the low edge of the acquisition zone the helper gives a small pulse: at tt, 137 fC at 0.6 V on the first 2 ps past the edge and 600 to 1000 fC from 4 ps on, against 900 fC at once at the high edge. The slowest preset start at tt (precharged, 10 MHz fast at Close) kicks at that edge for 0.83 us; with the low edge's least pulse raised to the high edge's in the parameter file, the worst of the 320 preset starts at tt fell from 2.255 to 1.855 us (model runs outside CI).
+- A step of cp_out from 0.6 to 0.3 V in 0.1 ns left the helper's up pump on for about 7 ns at tt (helper fit deck). In the loop a kick moves vtune by a few hundred mV in about a nanosecond.
 - vbn reaches the pair's gate with no filter, and the bias block's flicker (mostly the replica and the start-up device) is the largest of the oscillator's own sources below about 3 MHz. A static bias point reads its path into the tank 6 to 8 dB low, so the bias share of the jitter estimate is optimistic.
 - The fitted Kpd is about 58 % of what the pump's static gm and the held swing predict, which suggests that the pump does not settle within its window.
 - The clock-path development deck tries low drive only at 6.4 GHz, while the divider's weak points are at 5.8 and 7.1 GHz, and its top case is 7.0 GHz against a band that reaches 7.14 GHz at a crossing. `tb/crossings.py` needs `make extract` before it starts, but checks for the netlist only at the end.
@@ -235,9 +245,9 @@ The project needs these tools, all present on the machine kind it is developed o
 
 On such a machine, `make` and `make test` are the whole set-up. Each first checks the machine's tools, the kit under `$PDK_ROOT`, ORFS under `$FLOW_HOME` and the Python with klayout.db named by `$PYTHON_EXE`, installs python3-venv if it is missing, and puts numpy, pytest and matplotlib into `build/venv`, which goes first on the path of every bench.
 
-`make` is the main job. It draws the VCO core into `build/layout/vco_core.gds`, has Magic extract it (through `signoff extract`) and merges the parallel pieces of that netlist into `build/layout/vco_core.spice`, which the benches simulate. It then runs `signoff run` whole on `signoff/vco_core.toml` and `signoff/embrix.toml` and renews the plots in `doc/img` from the tables the benches leave under `build/`. `make test` is what CI runs: the pytest suite, then the same layout, extraction and sign-off. `.ci/run` installs make, calls `make test` and prints its wall time.
+`make` is the main job. It draws the VCO core into `build/layout/vco_core.gds`, has Magic extract it (through `signoff extract`) and merges the parallel pieces of that netlist into `build/layout/vco_core.spice`, which the benches simulate. It then runs `signoff run` whole on `signoff/vco_core.toml` and `signoff/embrix.toml` side by side and renews the plots in `doc/img` from the tables the benches leave under `build/`. The two runs share no folder (each writes only `build/signoff/NAME`), so their verdicts are those of runs one after the other. `make test` is what CI runs: the layout and extraction, then the pytest suite and the same two sign-off runs side by side. Each of these jobs writes its own log in `build/logs`, which is printed whole when the job ends, and the target fails if any of them fails. `.ci/run` installs make, calls `make test` and prints its wall time.
 
-While working, `make loop`, `make vco`, `make model`, `make pd`, `make logic` and `make flow` run one bench at the typical corner (`CORNER=ss_125C_1v14` for another), and `make corners` runs the corner benches at the slow and fast corners. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a preset with the logic through d_cosim at the three corners, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI.
+While working, `make loop`, `make vco`, `make msb`, `make model`, `make pd`, `make logic` and `make flow` run one bench at the typical corner (`CORNER=ss_125C_1v14` for another), and `make corners` runs the corner benches at the slow and fast corners. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a preset with the logic through d_cosim at the three corners, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI.
 
 Only SIGNOFF PASS is signed off. While any row of the specification stands on `signoff/pending`, the run ends SIGNOFF OPEN, which CI accepts; SIGNOFF FAIL or ERROR stops it.
 
