@@ -69,6 +69,7 @@ module logic_tb;
   real         vco_offset_hz = 0.0;
   real         div_extra_delay = 0.0;
   logic        div_stop = 1'b0;
+  real         pd_delay = 0.0;
 
   // fll_far as the logic sees it, which a case can hold low to leave loss to the count alone
   logic        far_hidden = 1'b0;
@@ -105,7 +106,8 @@ module logic_tb;
       .temperature    (temperature),
       .vco_offset_hz  (vco_offset_hz),
       .div_extra_delay(div_extra_delay),
-      .div_stop       (div_stop)
+      .div_stop       (div_stop),
+      .pd_delay       (pd_delay)
   );
 
   embrix_logic #(
