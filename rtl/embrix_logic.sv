@@ -3,7 +3,8 @@
 // and watches the lock through fll_far and the count. In lock the window comparator steps the
 // tracking bank. Everything runs on clk_logic except the band counter, which is clocked by div128.
 module embrix_logic #(
-    parameter int CLOSE_WAIT = 80
+    parameter int CLOSE_WAIT    = 80,
+    parameter int REALIGN_QUIET = 4
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -124,7 +125,8 @@ module embrix_logic #(
 
   // Sequence, lock watch and tracking
   embrix_sequencer #(
-      .CLOSE_WAIT(CLOSE_WAIT)
+      .CLOSE_WAIT   (CLOSE_WAIT),
+      .REALIGN_QUIET(REALIGN_QUIET)
   ) sequencer (
       .clk          (clk),
       .rst_n        (reset_n),

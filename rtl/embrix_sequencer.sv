@@ -2,12 +2,15 @@
 // of three codes a count, then fine windows with jumps of one and a half, ending on the middle of
 // the codes that read fast and slow). Close holds the divider for two cycles and runs the helper
 // pump alone until fll_active has stayed low for CLOSE_WAIT reference cycles after the release,
-// and then the detector pump takes over on one edge. Lock follows once fll_far has stayed low, a
+// and then the detector pump takes over on one edge. A helper kick after the phase has landed in
+// the zone holds the divider again once fll_active has been low for REALIGN_QUIET logic cycles,
+// and the close wait starts over. Lock follows once fll_far has stayed low, a
 // step out of the far zone before that goes back to Close, and Close and Lock share one 2.5 us
 // time-out that falls back to a fresh search. A loss of lock goes back to Close with the code,
 // tracking bank and vtune kept.
 module embrix_sequencer #(
-    parameter int CLOSE_WAIT = 80
+    parameter int CLOSE_WAIT    = 80,
+    parameter int REALIGN_QUIET = 4
 ) (
     input  logic               clk,
     input  logic               rst_n,
@@ -54,6 +57,10 @@ module embrix_sequencer #(
     $error("CLOSE_WAIT must lie in 1..128");
   end
 
+  if (REALIGN_QUIET < 1) begin : g_realign_quiet_check
+    $error("REALIGN_QUIET must be at least 1");
+  end
+
   typedef enum logic [2:0] {
     IDLE,
     PRECHARGE,
@@ -71,6 +78,10 @@ module embrix_sequencer #(
   logic   [QUIET_BITS-1:0] quiet_next;
   logic   [           2:0] release_wait;
   logic   [           2:0] release_wait_next;
+  logic                    landed;
+  logic                    landed_next;
+  logic                    kicked;
+  logic                    kicked_next;
   logic                    fine_phase;
   logic                    fine_phase_next;
   logic   [           1:0] windows;
@@ -161,6 +172,8 @@ module embrix_sequencer #(
     timer_next         = timer;
     quiet_next         = quiet;
     release_wait_next  = release_wait;
+    landed_next        = landed;
+    kicked_next        = kicked;
     fine_phase_next    = fine_phase;
     windows_next       = windows;
     best_code_next     = best_code;
@@ -275,11 +288,23 @@ module embrix_sequencer #(
           end else if (release_wait != '0) begin
             release_wait_next = release_wait - 1'b1;
             quiet_next        = '0;
-          end else if (fll_active) quiet_next = '0;
-          else if (quiet == QUIET_BITS'(CLOSE_CYCLES - 1)) begin
-            state_next = LOCKING;
-            quiet_next = '0;
-          end else quiet_next = quiet + 1'b1;
+          end else if (fll_active) begin
+            quiet_next  = '0;
+            kicked_next = landed;
+          end else if (kicked && int'(quiet) == REALIGN_QUIET - 1) begin
+            // A kick from the zone's edge is the smallest the helper gives and leaves the phase
+            // just inside the edge, so we hold the divider again to restart from the centre.
+            release_wait_next = 3'(RELEASE_CYCLES);
+            landed_next       = 1'b0;
+            kicked_next       = 1'b0;
+            quiet_next        = '0;
+          end else begin
+            landed_next = 1'b1;
+            if (quiet == QUIET_BITS'(CLOSE_CYCLES - 1)) begin
+              state_next = LOCKING;
+              quiet_next = '0;
+            end else quiet_next = quiet + 1'b1;
+          end
         end
 
         LOCKED:
@@ -296,7 +321,11 @@ module embrix_sequencer #(
 
     // Every Close starts with the divider held. Its first samples of fll_active still come
     // through the synchroniser from before the release, so they are not counted.
-    if (state_next == CLOSE && (state != CLOSE || launch)) release_wait_next = 3'(RELEASE_CYCLES);
+    if (state_next == CLOSE && (state != CLOSE || launch)) begin
+      release_wait_next = 3'(RELEASE_CYCLES);
+      landed_next       = 1'b0;
+      kicked_next       = 1'b0;
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -305,6 +334,8 @@ module embrix_sequencer #(
       timer         <= '0;
       quiet         <= '0;
       release_wait  <= '0;
+      landed        <= 1'b0;
+      kicked        <= 1'b0;
       fine_phase    <= 1'b0;
       windows       <= '0;
       best_code     <= '0;
@@ -332,6 +363,8 @@ module embrix_sequencer #(
       timer         <= timer_next;
       quiet         <= quiet_next;
       release_wait  <= release_wait_next;
+      landed        <= landed_next;
+      kicked        <= kicked_next;
       fine_phase    <= fine_phase_next;
       windows       <= windows_next;
       best_code     <= best_code_next;
