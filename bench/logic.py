@@ -33,10 +33,9 @@ RUN_TIMEOUT_S = 120
 EDGE_MARGIN = 10e-12
 DRIFT = 60e-12
 # R22: a lock point this far outside the zone's edge, where a minimum helper kick cannot reach the next one.
-# The warm start leaves vtune this far below its lock value (the VCO some 5 MHz slow), so that div32 drifts
-# from its landing in the zone to the upper edge during Close and the detector meets that lock point.
+# The testbench sets a frequency error once div32 has landed, so that it drifts into that lock point's
+# basin inside the zone by the hand-over and the detector meets the lock point.
 OUTSIDE_MARGIN = 30e-12
-OUTSIDE_VTUNE = -0.08
 
 # Drift for the tracking cases. The VCO offset (Hz/s) outruns one tracking unit (4 MHz) a hold-off, so
 # that its steps come at the hold-off's pace. The temperature (degC/s) moves less than a unit a hold-off,
@@ -159,11 +158,17 @@ def cases():
 
     code = best_code(fast, target, t_fast)
     shift, offset = lock_point(fast, t_fast, OUTSIDE_MARGIN)
-    locked_at = lock_vtune(fast, code, t_fast, target)
-    runs.append(("outside_edge", "fast", dict(preset=code, vtune=locked_at + OUTSIDE_VTUNE, lock_vtune=locked_at,
+    runs.append(("outside_edge", "fast", dict(preset=code, vtune=lock_vtune(fast, code, t_fast, target),
                                               phase_deg=modelsim.lock_phase(fast, t_fast), div32_offset_s=offset,
                                               extra_delay_s=shift,
                                               zone_edge_s=modelsim.zone_edges(fast, "active", t_fast)[1])))
+
+    # one kick at the upper edge, then the divider realigned
+    code = best_code(slow, target, t_slow)
+    runs.append(("edge_realign", "slow", dict(preset=code, vtune=lock_vtune(slow, code, t_slow, target),
+                                              phase_deg=modelsim.lock_phase(slow, t_slow), div32_offset_s=0.0,
+                                              extra_delay_s=0.0,
+                                              zone_edge_s=modelsim.zone_edges(slow, "active", t_slow)[1])))
 
     runs.append(("relock_after_loss", "fast", dict(preset=best_code(fast, target, t_fast), temp_rate=TEMP_RATE,
                                                    **start(19))))

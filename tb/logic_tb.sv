@@ -3,6 +3,7 @@ module logic_tb;
   import model_params::*;
 
   parameter int CLOSE_WAIT = 80;
+  parameter int REALIGN_QUIET = 4;
 
   // registers
   localparam logic [2:0] CTRL = 3'd0;
@@ -29,6 +30,7 @@ module logic_tb;
   localparam int CLOSE_CYCLES = (CLOSE_WAIT + 1) / 2;
   localparam int HOLD_CYCLES = 2;
   localparam int SYNC_CYCLES = 2;
+  localparam int N = 32;
   localparam int FAR_SAMPLES = 4;
   localparam int COARSE_WINDOWS = 3;
   localparam int FINE_WINDOWS = 4;
@@ -45,6 +47,7 @@ module logic_tb;
   localparam real SLIP_DEG = 180.0;
   localparam real LOSS_WAIT = 8 * 5.5e-6;  // eight monitor windows
   localparam real SKIP_TIME = 2.0e-9;  // the divider misses about 13 VCO cycles
+  localparam real EDGE_CYCLES = 40.0;  // reference cycles from the landing to the zone's edge
 
   // model and logic
   logic        ref_in = 1'b0;
@@ -111,7 +114,8 @@ module logic_tb;
   );
 
   embrix_logic #(
-      .CLOSE_WAIT(CLOSE_WAIT)
+      .CLOSE_WAIT   (CLOSE_WAIT),
+      .REALIGN_QUIET(REALIGN_QUIET)
   ) dut (
       .clk       (clk_logic),
       .rst_n     (rst_n),
@@ -335,6 +339,10 @@ module logic_tb;
   int         short_quiet = 0;
   int         close_quiet = 0;
   bit         pd_due = 0;
+  bit         landed = 0;
+  bit         kicked = 0;
+  bit         realign_due = 0;
+  longint     active_edge = -1;
 
   // fll_far as the logic samples it, and at every reference edge
   logic       far_fall = 1'b0;
@@ -358,8 +366,13 @@ module logic_tb;
   longint     hold_end_edge = -1;
   longint     pd_edge = -1;
   int         holds = 0;
+  int         realigns = 0;
+  longint     realign_edge = -1;
+  real        realign_time = -1.0;
+  int         realign_gap = 0;
   int         returns = 0;
   real        pd_time = -1.0;
+  real        pd_offset = 0.0;
   bit         timeout_missed = 0;
   bit         retried = 0;
   int         closes = 0;
@@ -619,15 +632,35 @@ module logic_tb;
     end
 
     // Close: fll_active counts once every synchronised sample was taken after the release, and the
-    // sample in use is the one of two rising edges before.
+    // sample in use is the one of two rising edges before. A high sample after a low one since the
+    // release is a kick, and REALIGN_QUIET low samples after a kick hold the divider again.
     pd_due = 0;
+    realign_due = 0;
     if (was_loop_en && was_fll_en && !launch) begin
-      if (hold_end_edge < close_edge || edges <= hold_end_edge + SYNC_CYCLES || quiet_samples[1] == 0) close_quiet = 0;
-      else if (close_quiet == CLOSE_CYCLES - 1) begin
-        pd_due = 1;
+      if (hold_end_edge < close_edge || hold_end_edge < hold_edge || edges <= hold_end_edge + SYNC_CYCLES)
         close_quiet = 0;
-      end else close_quiet++;
-    end else close_quiet = 0;
+      else if (quiet_samples[1] == 0) begin
+        close_quiet = 0;
+        kicked = landed;
+        active_edge = edges;
+      end else if (kicked && close_quiet == REALIGN_QUIET - 1) begin
+        realign_due = 1;
+        realign_gap = int'(edges - active_edge);
+        landed = 0;
+        kicked = 0;
+        close_quiet = 0;
+      end else begin
+        landed = 1;
+        if (close_quiet == CLOSE_CYCLES - 1) begin
+          pd_due = 1;
+          close_quiet = 0;
+        end else close_quiet++;
+      end
+    end else begin
+      close_quiet = 0;
+      landed = 0;
+      kicked = 0;
+    end
 
     // With the detector pump on, a logic cycle is quiet if both samples of fll_far were low and far
     // if both were high.
@@ -766,9 +799,16 @@ module logic_tb;
       precharge_close = 0;
     end
     if (div_hold && (!was_hold || entered)) begin
-      holds++;
       hold_edge = edges;
-      check(entered, "div_hold rose without a Close entry");
+      if (entered) holds++;
+      else if (realign_due) begin
+        realigns++;
+        realign_edge = edges;
+        realign_time = now();
+        check(was_closing && closing && !pd_en, "the divider was held again outside Close");
+      end else fail("div_hold rose without a Close entry or a kick before it");
+    end else if (realign_due && !timed_out && !launched) begin
+      fail($sformatf("no realignment after %0d synchronised samples of fll_active low following a kick", REALIGN_QUIET));
     end
     if (was_hold && !div_hold) begin
       hold_end_edge = edges;
@@ -782,6 +822,7 @@ module logic_tb;
       pd_rises++;
       pd_edge = edges;
       pd_time = now();
+      pd_offset = pll.fll.last_offset;
       check(was_fll_en && !fll_en, "the helper pump did not go off on the edge that turned the detector pump on");
       check(pd_due, $sformatf("pd_en rose %0d cycles after the release with %0d synchronised samples of fll_active low, %0d due",
                               edges - hold_end_edge, quiet, CLOSE_CYCLES));
@@ -1335,14 +1376,33 @@ module logic_tb;
                      returns, elapsed(timeout_time, start_time), search_text(), elapsed(at, start_time)));
   endtask
 
-  // A lock point 30 ps outside the acquisition zone's edge, which the slow start brings div32 to: the
-  // detector pump alone locks there (R22).
+  // The first helper comparison after the divider is released: where div32 landed.
+  task automatic await_landing(output real landing, output int waited);
+    real previous;
+    @(negedge div_hold);
+    previous = pll.fll.last_offset;
+    for (waited = 0; waited < 8 && pll.fll.last_offset == previous; waited++) @(pll.cycle_done);
+    check(pll.fll.last_offset != previous, "no helper comparison within 8 reference cycles of the release");
+    landing = pll.fll.last_offset;
+  endtask
+
+  // VCO offset (Hz) that moves div32 by drift (s) against ref_clk in the given reference cycles
+  function automatic real drift_offset(real drift, real cycles);
+    return -drift / cycles * N * ref_hz * ref_hz;
+  endfunction
+
+  // A lock point 30 ps outside the acquisition zone's edge: the detector pump alone locks there (R22).
+  // Where div32 lands after the release depends on the VCO phase at that moment, so the frequency
+  // error that carries it into the lock point's basin by the hand-over is set once it has landed.
   task automatic outside_edge();
     logic [15:0] status;
     real at;
     real edge_s = number("zone_edge_s");
     real outside_s = number("div32_offset_s") - edge_s;
-    real below_v = number("lock_vtune") - number("vtune");
+    real period = 1.0 / (N * ref_hz);
+    real basin_s = edge_s + outside_s - period / 2.0;
+    real landing;
+    int waited;
     int active_then;
     int cycles_then;
 
@@ -1351,9 +1411,15 @@ module logic_tb;
     write_register(PRESET, 8'(preset_code));
     status_seen = 0;
     write_register(CTRL, START | USE_PRESET | WARM);
+    // the hand-over comes about SYNC_CYCLES + CLOSE_CYCLES + 1 logic cycles after the release
+    await_landing(landing, waited);
+    vco_offset_hz = drift_offset((basin_s + edge_s) / 2.0 - landing, 2.0 * (SYNC_CYCLES + CLOSE_CYCLES + 1) - waited);
     wait_status(LOCKED, start_time + 3.0e-6, at, status);
     check(at >= 0.0 && at - start_time <= 2.0e-6, $sformatf("lock %s after a warm preset start", elapsed(at, start_time)));
-    check(timeouts == 0 && returns == 0, $sformatf("%0d time-outs and %0d returns to Close", timeouts, returns));
+    check(timeouts == 0 && returns == 0 && realigns == 0,
+          $sformatf("%0d time-outs, %0d returns to Close and %0d realignments", timeouts, returns, realigns));
+    check(pd_offset > basin_s && pd_offset < edge_s,
+          $sformatf("div32 at %.0f ps at the hand-over, outside the lock point's basin in the zone", pd_offset * 1e12));
     phase_ref = pll.error_deg;
     phase_watch = 1;
     active_then = active_in_lock;
@@ -1364,10 +1430,62 @@ module logic_tb;
     check(phase_peak < SLIP_DEG, $sformatf("phase moved %.0f degrees in lock", phase_peak));
     check(pll.fll.last_offset > edge_s, $sformatf("locked at div32 %.0f ps, inside the zone, so the lock point outside was never met",
                                                   pll.fll.last_offset * 1e12));
-    report($sformatf("lock point %.0f ps outside the %.0f ps edge, warm start %.0f mV below lock, hand-over %s and lock %s after start, held 4 us at div32 %.0f ps with fll_active high in %0d of %0d reference cycles",
-                     outside_s * 1e12, edge_s * 1e12, below_v * 1e3, elapsed(pd_time, start_time),
-                     elapsed(at, start_time),
+    report($sformatf("lock point %.0f ps outside the %.0f ps edge, div32 landed at %.0f ps and a %.2f MHz error took it to %.0f ps at the hand-over, hand-over %s and lock %s after start, held 4 us at div32 %.0f ps with fll_active high in %0d of %0d reference cycles",
+                     outside_s * 1e12, edge_s * 1e12, landing * 1e12, vco_offset_hz / 1e6, pd_offset * 1e12,
+                     elapsed(pd_time, start_time), elapsed(at, start_time),
                      pll.fll.last_offset * 1e12, active_in_lock - active_then, int'(pll.cycle) - cycles_then));
+  endtask
+
+  // One kick at the zone's edge: once div32 has landed, a frequency error carries it to the upper edge
+  // and stops at the first comparison outside. The helper kicks once, the divider is held again when
+  // fll_active has stayed low for REALIGN_QUIET cycles, and the full close wait runs from the new landing.
+  task automatic edge_realign();
+    logic [15:0] status;
+    real at;
+    real edge_s = number("zone_edge_s");
+    real landing;
+    real again;
+    real kick_time;
+    real error_hz;
+    int waited;
+
+    deadline = 30.0e-6;
+    power_up();
+    write_register(PRESET, 8'(preset_code));
+    status_seen = 0;
+    write_register(CTRL, START | USE_PRESET | WARM);
+    await_landing(landing, waited);
+    // the flag still shows the hold until the comparison has ended
+    while (fll_active && now() < start_time + 1.0e-6) @(pll.cycle_done);
+    error_hz = drift_offset(edge_s - landing, EDGE_CYCLES);
+    vco_offset_hz = error_hz;
+    while (!fll_active && now() < start_time + 1.0e-6) @(pll.cycle_done);
+    kick_time = now();
+    vco_offset_hz = 0.0;
+    check(fll_active, "div32 never reached the zone's edge");
+    while (realigns == 0 && now() < kick_time + 0.5e-6) @(negedge clk_logic);
+    check(realigns == 1, "no realignment within 0.5 us of the kick");
+    again = landing;
+    if (realigns == 1) await_landing(again, waited);
+    wait_status(LOCKED, start_time + 3.0e-6, at, status);
+    check(at >= 0.0 && at - start_time <= 2.0e-6, $sformatf("lock %s after a warm preset start", elapsed(at, start_time)));
+    wait_time(1.0e-6);
+    check(closes == 1 && holds == 1 && realigns == 1 && pd_rises == 1 && locks == 1,
+          $sformatf("%0d Closes, %0d holds at entry, %0d realignments, %0d pd_en rises, %0d locks", closes, holds, realigns,
+                    pd_rises, locks));
+    check(timeouts == 0 && returns == 0 && losses == 0 && overlaps == 0,
+          $sformatf("%0d time-outs, %0d returns, %0d losses, %0d overlaps of the pumps", timeouts, returns, losses, overlaps));
+    check(realign_gap == REALIGN_QUIET,
+          $sformatf("div_hold again %0d cycles after fll_active was last seen high, not %0d", realign_gap, REALIGN_QUIET));
+    check(realign_time > kick_time && pd_time > realign_time, "the realignment did not fall between the kick and the hand-over");
+    check(pd_edge - realign_edge >= HOLD_CYCLES + SYNC_CYCLES + CLOSE_CYCLES && short_quiet == 0,
+          $sformatf("hand-over %0d cycles after the realignment with a quiet run of %0d reference cycles", pd_edge - realign_edge,
+                    quiet_at_pd_min));
+    check(active_after_release <= 2, $sformatf("fll_active high in %0d reference cycles after the realignment", active_after_release));
+    report($sformatf("div32 landed at %.0f ps, a %.1f MHz error took it to the %.0f ps edge, kick %s after start, divider held again %s after it (%0d logic cycles after fll_active was last high) and landed at %.0f ps, hand-over %0d logic cycles later after %0d reference cycles of fll_active low, lock %s after start",
+                     landing * 1e12, error_hz / 1e6, edge_s * 1e12, elapsed(kick_time, start_time),
+                     elapsed(realign_time, kick_time), realign_gap, again * 1e12, pd_edge - realign_edge, quiet_at_pd_min,
+                     elapsed(lock_time, start_time)));
   endtask
 
   // The divider skips some 13 VCO cycles in lock: loss by fll_far, then Close with the divider held
@@ -1554,6 +1672,7 @@ module logic_tb;
       "count_loss": count_loss();
       "locking_far": locking_far();
       "outside_edge": outside_edge();
+      "edge_realign": edge_realign();
       "realigned_relock": realigned_relock();
       "tracking_carry": tracking_carry();
       "helper_first": helper_first();
