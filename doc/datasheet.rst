@@ -109,7 +109,7 @@ Modes
 
 A write of CTRL with start set launches a start. Without use_preset the filter is precharged to vmid for 0.3 us and the band is searched: windows of 256 reference cycles with jumps of three codes a count, then windows of 512 cycles with smaller jumps, ending on the middle of the codes that read fast and slow. FOUND then holds the code, which software can store and write back to PRESET on the next power-up. With use_preset the stored code replaces the search. With warm as well the precharge is skipped and the filter keeps its voltage, which is the fastest start after a short power-down.
 
-The loop then closes in order: the helper first, and the detector's pump once fll_active has been low for 16 reference cycles. fll_active low for 64 more cycles sets STATUS.locked and turns the helper's pump off, while its detector keeps watching. fll_far for 8 cycles, or a running count error past 4 over eight windows, is a loss of lock. It sets lost, turns the detector's pump off and the helper's on, and relocks with the code, the tracking bank and vtune kept. With track_en set, win_lo or win_hi held for 16 cycles steps the tracking bank by one unit, and an overflow moves the code by one on the same edge as the bank empties or fills. A search that runs off either end of the band with its error still pointing outward, or a window in which div128 does not toggle for 1 us, stops with search_fail. Close and lock share a 2.5 us time-out, after which the logic precharges and searches once more from code 32.
+The loop then closes in order. The divider is held for two cycles so that div32 lands inside the helper's zone, and the helper's pump runs alone until fll_active has been low for 80 reference cycles, when the detector's pump takes over on the same edge. If the helper kicks after div32 has landed, the divider is held again once fll_active has been low for 4 cycles, which brings the phase back to the zone's centre, and the 80 cycles start over. fll_far low for 64 more cycles sets STATUS.locked, while the helper's detector keeps watching. fll_far for 8 cycles, or a running count error past 4 over eight windows, is a loss of lock. It sets lost, turns the detector's pump off and the helper's on, and relocks with the code, the tracking bank and vtune kept. With track_en set, win_lo or win_hi held for 16 cycles steps the tracking bank by one unit, and an overflow moves the code by one on the same edge as the bank empties or fills. A search that runs off either end of the band with its error still pointing outward, or a window in which div128 does not toggle for 1 us, stops with search_fail. Close and lock share a 2.5 us time-out, after which the logic precharges and searches once more from code 32.
 
 Results
 -------

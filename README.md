@@ -30,8 +30,8 @@ The logic runs on clk_logic (100 MHz). A write of CTRL with start set launches t
 | Start | loop_en low for 0.3 us, which precharges both filter capacitors to vmid, pumps off |
 | Coarse search | count windows of 256 cycles (128 counts at 6.4 GHz), jumps of three codes a count |
 | Fine search | windows of 512 cycles (256 counts), jumps of one and a half codes a count, then the middle of the codes that read fast and slow |
-| Close | loop_en and fll_en high, pd_en once fll_active has been low for 16 reference cycles |
-| Lock | fll_active low for 64 more reference cycles sets locked and turns the helper off |
+| Close | div_hold high for two cycles, then the helper pump alone (loop_en and fll_en high). Once fll_active has been low for 80 reference cycles after the release, pd_en rises and fll_en falls on one edge. A helper kick after div32 has landed in the zone holds the divider again when fll_active has stayed low for 4 cycles, and the 80 cycles start over |
+| Lock | the detector pump alone, and fll_far low for 64 reference cycles sets locked. fll_far high for 8 reference cycles before that goes back to Close |
 | In lock | fll_far for 8 reference cycles, or a count error sum past 4 over eight windows, is a loss; tracking steps one unit when win_lo or win_hi is held for 16 cycles |
 
 A search that reaches code 0 or 63 with its error still pointing outward, or a window in which div128 does not toggle for 1 us, stops with search_fail. Close and Lock share a 2.5 us time-out, after which the logic precharges and searches once from code 32. A loss of lock sets lost, turns the detector pump off and the helper on, and relocks with the code, the tracking bank and vtune kept. An overflow of the tracking bank moves the code by one on the same edge as the bank empties or fills, so the swap changes the frequency only by the carry's DNL.
@@ -129,7 +129,7 @@ At tt the drift is 0.45 MHz/°C from -40 to 27 °C and -0.04 MHz/°C from 27 to 
 
 lock_preset misses its 2 us at ss_125C_1v14 by 0.355 us and stands on the pending list. The worst warm start alone takes 1.98 us there. In the worst start with the precharge (traced on the revision before the div2 fix, 2.37 us) the divider sits 4.4 ns from the reference when the loop closes. The helper rails vtune to about 1.13 V, far into the flat top of the varactor curve, and walks div32 in with the 27 MHz that the oscillator has above its lock point (1.0 us). div32 then crosses the whole zone, and the helper's kicks from its far edge drain C1 back towards the lock voltage for about R·C1 (0.45 us) before the phase settles at its lock point. Three attempts are recorded in the record of design failures. With the varactor gates at vdd the row was met (1.83 us), but then the oscillator could barely tune below vmid, and cold starts at tt and ff took up to 48 and 60 us. Changing the helper's charge, its zone, its pump's compliance or the PFD's range left the worst start at 2.05 us or more. A second precharge to vmid when div32 first enters the zone met the row in the model at all three corners (1.73 us at ss), but it opens the loop inside Close, which the logic bench does not accept yet, so it was not landed.
 
-The logic bench runs 14 self-checking cases around the model with its own two parameter sets (`tests/cases/logic_params_*.txt`, an ss-like and an ff-like plant): cold starts, a target between two codes, a preset lock, a preset five codes off, a reference beyond either end of the band (search_fail in one search, loop never closed), div128 stopped after a good search, the VCO held 40 MHz off after lock, a tracking step and an overflow swap at code 31 to 32, the helper-first order on every Close, a 60 ps divider delay drift from the outermost lock point, five tracking steps with a loss and a relock in 0.43 us, and register read-back with the write-one-to-clear of lost. Monitors predict the logic edge by edge against each case. The count-sum route to loss of lock is not isolated by any case, because in the model a frequency error also walks div32 out to fll_far first. The Icarus reset test checks 142 output bits during and after reset.
+The logic bench runs 19 self-checking cases around the model with its own two parameter sets (`tests/cases/logic_params_*.txt`, an ss-like and an ff-like plant): cold starts, a target between two codes, a preset lock, a preset five codes off, a reference beyond either end of the band (search_fail in one search, loop never closed), div128 stopped after a good search, the VCO held 40 MHz off after lock, a tracking step and an overflow swap at code 31 to 32, the helper-first order on every Close, a 60 ps divider delay drift from the outermost lock point, five tracking steps with a loss and a relock in 0.43 us, a lock point outside the zone's edge, one helper kick at the edge followed by the divider's realignment, and register read-back with the write-one-to-clear of lost. Monitors predict the logic edge by edge against each case. The count-sum route to loss of lock is not isolated by any case, because in the model a frequency error also walks div32 out to fll_far first. The Icarus reset test checks 142 output bits during and after reset.
 
 The flow bench (`bench/flow.py`) takes `rtl/` through the kit's stock OpenROAD flow with `flow/run.sh`, which sets PLATFORM=ihp-sg13g2 itself, gives the flow the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, and writes everything under the bench's folder in `build/`. The SDC (`flow/embrix_logic.sdc`) puts clk at 10 ns and div128 at 10 ns, a 5 % derate early and late on cells and nets, and counts the register bus's port delays from the clock tree's mean arrival. The reset and the analog status inputs enter through synchronisers and get a 5 ns bound and no hold check, as do the crossings between clk and div128. After routing, each corner is timed alone on the routed design with the flow's own parasitics, one Liberty loaded at a time. In the CI run the logic came to 1834 cells (225 flops) on a 291 by 291 um die at 44 % utilisation, with 1.746 and 0.208 ns of setup and hold slack at the slow corner and 2.949 and 0.052 ns at the fast one, and no detailed-route violation. The worst setup path is the reset synchroniser's recovery check into the negative-edge flops, a half-period path, and the worst hold path a register-bus input held to the flow's 50 ps margin. A 2-site cell padding cut the flow's routing time by more than half, and the flow's own `make lvs` is not used.
 
