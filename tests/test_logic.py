@@ -122,6 +122,18 @@ def test_a_lock_point_just_outside_the_zone_edge(fast):
 
 def test_every_case_has_its_own_name():
     names = [name for name, _, _ in logic.cases()]
-    assert len(names) == len(set(names)) >= 18
-    for name in ("count_loss", "locking_far", "outside_edge", "realigned_relock"):
+    assert len(names) == len(set(names)) >= 19
+    for name in ("count_loss", "locking_far", "outside_edge", "realigned_relock", "edge_realign"):
         assert name in names
+
+
+def test_edge_realign_starts_in_lock_at_the_slow_set_upper_edge(slow):
+    found = {name: (params_set, settings) for name, params_set, settings in logic.cases()}
+    params_set, settings = found["edge_realign"]
+    assert params_set == "slow"
+    assert settings["zone_edge_s"] == pytest.approx(0.5e-9, abs=1e-15)
+    assert settings["div32_offset_s"] == 0.0 and settings["extra_delay_s"] == 0.0
+    assert settings["vtune"] == pytest.approx(logic.lock_vtune(slow, settings["preset"], 125.0, 6.4e9), abs=1e-9)
+    # the outside_edge start has no frequency error of its own either
+    params_set, settings = found["outside_edge"]
+    assert "lock_vtune" not in settings
