@@ -1,4 +1,4 @@
-"""Shared by the model, loop and pd benches: block fits for the real-number model, from short runs through the
+"""Shared by the model, bw, loop and pd benches: block fits for the real-number model, from short runs through the
 sign-off header and netlist."""
 import concurrent.futures
 import math
@@ -1233,27 +1233,19 @@ def fit_corner(env, temps, step, folder, workers=None):
             pool.shutdown(wait=True, cancel_futures=True)
             raise
 
-    oscillator, divider = runs["oscillator"], runs["divider"]
-    if not oscillator[corner]["inside"]:
+    if not runs["oscillator"][corner]["inside"]:
         raise ngspice.BenchError(f"code {runs['code']} does not reach {F_VCO / 1e9:g} GHz inside the fitted vtune points")
-    periods = [divider[temp]["period"] for temp in temps]
     anchor = temps.index(corner)
-    delays = {name: unwrap_delays([divider[temp][name] for temp in temps], periods, anchor)
-              for name in ("div32", "div128")}
+    delays = divider_delays_at(temps, corner, runs["divider"])
     # The release run is made at the corner's temperature only, and the other temperatures keep its release
     # time, so their latency follows their own divider delay.
     releases = [release_time(runs["release"]["latencies"], delays["div32"][anchor])] * len(temps)
     ratios = level_ratios(runs["helper"][corner]["rows"], FLL_LEVELS, FLL_VTUNE,
                           sum(runs["helper"][corner]["edges"]["active"]) / 2)
 
-    filter_figures = runs["filter"]["figures"]
-    params = {"vdd": env["vdd"], "temp": temps, "code_ref": runs["code"], "track_ref": TRACK_REF,
-              "vtune_ref": oscillator[corner]["lock_vtune"], "lpf_r": filter_figures["lpf_r"],
-              "lpf_c1": filter_figures["lpf_c1"], "lpf_c2": filter_figures["lpf_c2"],
-              "vmid": runs["bias"]["figures"]["vmid"], "vmid_r": filter_figures["vmid_r"],
-              "vmid_r_zero": filter_figures["vmid_r_zero"], "fll_cp": FLL_LEVELS}
+    params = loop_entries(env, temps, runs)
+    params["fll_cp"] = FLL_LEVELS
     for index, temp in enumerate(temps):
-        fitted = oscillator[temp]["fit"]
         helper = runs["helper"][temp]
         lo_on, lo_off, hi_on, hi_off = runs["window"][temp]["thresholds"]
         lo_pole, hi_pole = runs["window"][temp]["poles"]
@@ -1264,14 +1256,9 @@ def fit_corner(env, temps, step, folder, workers=None):
             params[f"fll_{name}_offset_t{index}"] = points
             params.update({f"fll_{name}_charge_t{index}_v{j}": values for j, values in enumerate(levels)})
         params.update({
-            f"vco_vtune_t{index}": fitted["vtune"], f"vco_invf2_t{index}": fitted["invf2"],
-            f"vco_bit_t{index}": fitted["bit"], f"vco_track_t{index}": fitted["track"],
-            f"vco_amp_t{index}": fitted["amp"],
-            f"pd_phase_t{index}": oscillator[temp]["pd_phase"], f"pd_charge_t{index}": oscillator[temp]["pd_charge"],
             f"fll_active_low_t{index}": helper["edges"]["active"][0],
             f"fll_active_high_t{index}": helper["edges"]["active"][1],
             f"fll_far_low_t{index}": helper["edges"]["far"][0], f"fll_far_high_t{index}": helper["edges"]["far"][1],
-            f"div32_delay_t{index}": delays["div32"][index], f"div128_delay_t{index}": delays["div128"][index],
             f"div32_release_t{index}": releases[index][0],
             f"win_lo_on_t{index}": lo_on, f"win_lo_off_t{index}": lo_off,
             f"win_hi_on_t{index}": hi_on, f"win_hi_off_t{index}": hi_off,
@@ -1281,7 +1268,80 @@ def fit_corner(env, temps, step, folder, workers=None):
     return path, _notes(temps, corner, runs, delays, releases, params)
 
 
-def _fit_runs(pool, env, distinct, step, folder):
+def divider_delays_at(temps, corner, divider):
+    """div32 and div128 delays at each fit temperature, continuous across temperature from the corner's."""
+    periods = [divider[temp]["period"] for temp in temps]
+    return {name: unwrap_delays([divider[temp][name] for temp in temps], periods, temps.index(corner))
+            for name in ("div32", "div128")}
+
+
+def loop_entries(env, temps, runs):
+    """Parameters of the oscillator, detector, dividers, filter and bias at each fit temperature, from the runs of
+    a fit."""
+    oscillator, filter_figures = runs["oscillator"], runs["filter"]["figures"]
+    corner = float(env["temp"])
+    delays = divider_delays_at(temps, corner, runs["divider"])
+    params = {"vdd": env["vdd"], "temp": temps, "code_ref": runs["code"], "track_ref": TRACK_REF,
+              "vtune_ref": oscillator[corner]["lock_vtune"], "lpf_r": filter_figures["lpf_r"],
+              "lpf_c1": filter_figures["lpf_c1"], "lpf_c2": filter_figures["lpf_c2"],
+              "vmid": runs["bias"]["figures"]["vmid"], "vmid_r": filter_figures["vmid_r"],
+              "vmid_r_zero": filter_figures["vmid_r_zero"]}
+    for index, temp in enumerate(temps):
+        fitted = oscillator[temp]["fit"]
+        params.update({
+            f"vco_vtune_t{index}": fitted["vtune"], f"vco_invf2_t{index}": fitted["invf2"],
+            f"vco_bit_t{index}": fitted["bit"], f"vco_track_t{index}": fitted["track"],
+            f"vco_amp_t{index}": fitted["amp"],
+            f"pd_phase_t{index}": oscillator[temp]["pd_phase"], f"pd_charge_t{index}": oscillator[temp]["pd_charge"],
+            f"div32_delay_t{index}": delays["div32"][index], f"div128_delay_t{index}": delays["div128"][index],
+        })
+    return params
+
+
+def fit_loop(env, step, folder, workers=None):
+    """The oscillator, detector, divider, filter and bias runs of fit_corner at the corner's temperature alone:
+    (their parameters with the temperature given three times, notes)."""
+    corner = float(env["temp"])
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    workers = ngspice.workers(WORKERS) if workers is None else workers
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers), mp_context=context) as pool:
+        try:
+            runs = _fit_runs(pool, env, [corner], step, folder, LOOP_PARTS)
+        except BaseException:
+            pool.shutdown(wait=True, cancel_futures=True)
+            raise
+    if not runs["oscillator"][corner]["inside"]:
+        raise ngspice.BenchError(f"code {runs['code']} does not reach {F_VCO / 1e9:g} GHz inside the fitted vtune points")
+    return loop_entries(env, [corner] * 3, runs), _loop_notes(corner, runs)
+
+
+def _loop_notes(corner, runs):
+    result = runs["oscillator"][corner]
+    fitted = result["fit"]
+    filter_figures = runs["filter"]["figures"]
+    notes = {"code_ref": runs["code"], "search_vtune_v": runs["search_vtune"], "vtune_ref_v": result["lock_vtune"],
+             "check_error_mhz": max(fitted["check_hz"], key=abs) / 1e6,
+             "kvco_mhz_per_v": kvco(result["lock_vtune"], fitted["vtune"], fitted["invf2"]) / 1e6,
+             "pd_lock_deg": result["lock_phase"], "kpd_ua_per_rad": result["kpd"] * F_REF * 1e6,
+             "lpf_r_ohm": filter_figures["lpf_r"], "lpf_c1_pf": filter_figures["lpf_c1"] * 1e12,
+             "lpf_c2_pf": filter_figures["lpf_c2"] * 1e12, "vmid_r_ohm": filter_figures["vmid_r"],
+             "vmid_r_zero_ohm": filter_figures["vmid_r_zero"], "vmid_v": runs["bias"]["figures"]["vmid"],
+             "div32_delay_ps": runs["divider"][corner]["div32"] * 1e12,
+             "div128_delay_ps": runs["divider"][corner]["div128"] * 1e12,
+             "cpu_min_search": runs["cpu_search"], "cpu_min_vco": result["cpu_vco"], "cpu_min_lock": result["cpu_lock"],
+             "cpu_min_divider": runs["divider"][corner]["cpu"],
+             "cpu_min_filter_bias": runs["filter"]["cpu"] + runs["bias"]["cpu"]}
+    return {name: float(value) for name, value in notes.items()}
+
+
+# the runs that a step in lock needs, and those of the helper, its release and the window comparators
+LOOP_PARTS = ("oscillator", "divider", "filter", "bias")
+ALL_PARTS = LOOP_PARTS + ("helper", "release", "window")
+
+
+def _fit_runs(pool, env, distinct, step, folder, parts=ALL_PARTS):
     """Every run of the fit: the band search first, the rest as soon as what it needs is known."""
     def submit(label, function, *args):
         return pool.submit(_timed, (label, function, args))
@@ -1289,29 +1349,38 @@ def _fit_runs(pool, env, distinct, step, folder):
     def place(temp, run):
         return folder / f"t{temp:+g}".replace("+", "p").replace("-", "m") / run
 
+    unknown = set(parts) - set(ALL_PARTS)
+    if unknown or not set(LOOP_PARTS) <= set(parts):
+        raise ngspice.BenchError(f"fit parts {sorted(parts)}: each must be one of {ALL_PARTS}, and {LOOP_PARTS} "
+                                 f"are always run")
     corner = float(env["temp"])
     search = submit("band search", find_code, env, step, folder / "search")
-    pending = {
-        "helper": {temp: submit(f"helper runs at {temp:g} degC", _fll_job, env, temp,
-                                FLL_LEVELS if temp == corner else (), place(temp, "fll"),
-                                FLL_LADDERS if temp == corner else FLL_LADDERS[:1])
-                   for temp in distinct},
-        "release": submit("divider release run", _release_job, env, corner, place(corner, "release")),
-        "window": {temp: submit(f"window comparator run at {temp:g} degC", _window_job, env, temp,
-                                place(temp, "window"))
-                   for temp in distinct},
-        "filter": submit("tb/lpf_dev.sp", _development_job, env, corner, "lpf_dev", FILTER_FIGURES,
-                         place(corner, "lpf_dev")),
-        "bias": submit("tb/bias_dev.sp", _development_job, env, corner, "bias_dev", BIAS_FIGURES,
-                       place(corner, "bias_dev")),
-    }
+    pending = {}
+    if "helper" in parts:
+        pending["helper"] = {temp: submit(f"helper runs at {temp:g} degC", _fll_job, env, temp,
+                                          FLL_LEVELS if temp == corner else (), place(temp, "fll"),
+                                          FLL_LADDERS if temp == corner else FLL_LADDERS[:1])
+                             for temp in distinct}
+    if "release" in parts:
+        pending["release"] = submit("divider release run", _release_job, env, corner, place(corner, "release"))
+    if "window" in parts:
+        pending["window"] = {temp: submit(f"window comparator run at {temp:g} degC", _window_job, env, temp,
+                                          place(temp, "window"))
+                             for temp in distinct}
+    if "filter" in parts:
+        pending["filter"] = submit("tb/lpf_dev.sp", _development_job, env, corner, "lpf_dev", FILTER_FIGURES,
+                                   place(corner, "lpf_dev"))
+    if "bias" in parts:
+        pending["bias"] = submit("tb/bias_dev.sp", _development_job, env, corner, "bias_dev", BIAS_FIGURES,
+                                 place(corner, "bias_dev"))
     (code, vtune), cpu_search = search.result()
     pending["oscillator"] = {temp: submit(f"oscillator and detector runs at {temp:g} degC", _oscillator_job, env, temp,
                                           code, vtune, step, place(temp, ""))
                              for temp in distinct}
-    pending["divider"] = {temp: submit(f"divider run at {temp:g} degC", _divider_job, env, temp, code, vtune, step,
-                                       place(temp, "dividers"))
-                          for temp in distinct}
+    if "divider" in parts:
+        pending["divider"] = {temp: submit(f"divider run at {temp:g} degC", _divider_job, env, temp, code, vtune, step,
+                                           place(temp, "dividers"))
+                              for temp in distinct}
 
     runs = {"code": code, "search_vtune": vtune, "cpu_search": cpu_search}
     for name, futures in pending.items():

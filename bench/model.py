@@ -1,5 +1,5 @@
-"""model bench: block fits at three temperatures, then the real-number loop model around the logic.
-At tt it also builds the phase-noise budget on the fitted loop."""
+"""Shared by the model and bw benches. model bench: block fits at three temperatures, then the real-number loop
+model around the logic. At tt it also builds the phase-noise budget on the fitted loop."""
 import argparse
 import concurrent.futures
 import math

@@ -70,11 +70,11 @@ def verilate(folder, top, sources, extra=(), fast_build=False, timeout_s=900):
     return binary
 
 
-def build(folder, close_wait=None, timeout_s=900):
+def build(folder, close_wait=None, timeout_s=900, fast_build=False):
     """Compile the model, the testbench and the logic once into folder; returns the binary."""
     extra = [f"-GCLOSE_WAIT={int(close_wait)}"] if close_wait is not None else []
     sources = [str(ROOT / name) for name in MODEL_SOURCES] + logic_sources() + [str(ROOT / TESTBENCH)]
-    return verilate(folder, "model_tb", sources, extra, timeout_s=timeout_s)
+    return verilate(folder, "model_tb", sources, extra, fast_build=fast_build, timeout_s=timeout_s)
 
 
 # run
