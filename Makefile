@@ -14,15 +14,17 @@ TOOLS := ngspice signoff iverilog vvp verilator magic netgen klayout yosys openr
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup sign-off loop vco msb model logic pd flow pytest layout extract layout-png test corners crossings dev dev-corners loop-full plots clean
+.PHONY: all setup sign-off loop vco msb model bw logic pd flow pytest layout extract layout-png test corners crossings dev dev-corners loop-full plots clean
 
 # the main job: draw and extract the core, sign off both configurations, renew the plots
 all: sign-off plots
 
-# CI: the measurement tests beside the same sign-off; OPEN passes, FAIL and ERROR stop
+# CI: the measurement tests beside the same sign-off; OPEN passes, FAIL and ERROR stop. The bench times are
+# printed whatever the verdict, and a run folder or bench log that can't be read fails the target too.
 test: setup extract
 	@echo "pending items:"; cat signoff/pending
-	@$(call side_by_side,pytest vco_core embrix)
+	@status=0; ( $(call side_by_side,pytest vco_core embrix) ) || status=1; \
+	$(PYTHON) bench/ci_times.py build/signoff/embrix build/signoff/vco_core || status=1; exit $$status
 
 # The two configurations write only to their own build/signoff/NAME, so they run side by side
 sign-off: setup extract
@@ -58,7 +60,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
 	touch $@
 
-loop vco msb model pd: setup extract
+loop vco msb model bw pd: setup extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic's benches run no corner and need no layout
