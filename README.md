@@ -60,6 +60,7 @@ Every figure below comes from the clean-clone CI run of 44be2d9 (`.ci/run`, whic
 | ref_spur_mismatch, worst of 10 samples (dBc) | at most -40 | pd bench, tt | -65.10 | | |
 | bandwidth (MHz) | 8 to 16 | model bench | 12.49 | 8.54 | 15.33 |
 | peaking (dB) | at most 1.5 | model bench | 0.90 | 0.99 | 0.94 |
+| bw_short, peaking_short (MHz, dB, the project's own rows) | as bandwidth and peaking | bw bench, `signoff sim` at tt | 12.49, 0.90 | - | - |
 | jitter, rj_ps (ps rms, 10 kHz to 100 MHz; stretch 1.0) | at most 1.5, tt only | model bench, estimate from .noise and the ISF | 0.108 | | |
 | lock_preset (us) | at most 2 | model bench | 1.90 | **2.355, not met** | 1.805 |
 | lock_cold (us) | at most 40 | model bench | 22.97 | 18.53 | 23.65 |
@@ -102,6 +103,8 @@ The loop bench makes the specification's two runs in place of one whole transist
 ![reference step](doc/img/step_tt.png)
 
 The model bench fits every block at -40 °C, the corner's temperature and 125 °C, then runs the model around the RTL. bw_mhz and peaking_db come from a 5 degree reference phase step in lock. The lock rows move the detector's sampling instant over one VCO period in eight steps of 19.5 ps, which moves the lattice of lock points against div32 and the helper's zone while the divider's latency stays put. lock_preset_us is the worst over those eight lattice offsets, five frequency errors at Close spread over plus and minus the search's half LSB and the precharge's offset (set with the VCO offset hook), four start phases, and warm and precharged starts, 320 runs in all. lock_cold_us is the worst over the eight lattice offsets, each with three pairs of start phase and VCO offset (-2/3, 0 and 2/3 of half an LSB), 24 runs. Both count from the write of start to the later of STATUS.locked and the phase staying within 5 degrees of its final value, in runs that go on 5 us past lock. Over every lock run the bench prints the worst frequency error at pd_en rising against the detector's lock-in range (Kpd·R·Kvco at the fit's lock point), the most cycles with both pumps enabled and the most cycle slips after pd_en rose, and it lists the level changes of the slowest preset and cold runs with the phase, vtune and div32 offset at each. The runs go through a pool of worker processes, one folder a run. The ramp runs from -40 to 125 °C in 1 ms and back, with tracking on, from the two outermost lock points inside the acquisition zone; it starts in lock, so the testbench keeps the Close's divider hold from the model there, and slips are counted from the model's phase. The bench prints its CPU and wall minutes by part (fit, model build, bandwidth, preset and cold sweeps, ramp, and the noise budget at tt).
+
+The bw bench repeats the bandwidth and peaking of the model bench with a much shorter fit. A step in lock with the helper pump off needs only the oscillator, detector, dividers, filter and bias, so it fits those at the corner's temperature alone, by the same code as the model bench, and runs the same step through `closed_loop` in `bench/model.py`. The model still reads the helper, its release and the window comparators at start, so the bench writes those as idle stand-ins: zones over the reference's high half, zero helper charge and window thresholds at the rails. It then checks from the record that fll_active, fll_far, the helper charge and both window flags stayed low and that the code, units and enables never moved. Its rows bw_short and peaking_short hold the specification's bounds for bandwidth and peaking, and the planted fault on the filter (C1 at half its multiplier) is aimed at peaking_short, so the fault reruns about 5 CPU-minutes a corner instead of the model bench's 26 to 38. At tt the bw bench gave 12.4902 MHz and 0.896969 dB, the model bench's figures to all six digits (`signoff sim` at tt, extracted core, 5.5 CPU-minutes and 4.3 minutes of wall time with two workers). The divider delays must come from a fit, because with a div32 delay of exactly zero the model's step run timed out after the phase step.
 
 The model's helper follows its circuit. A comparison sets fll_active and fll_far from the fitted zone edges, with no band between, and only a comparison that sets fll_active gives a pulse. The pulse's charge comes from tables against div32 offset beyond each edge at five held cp_out levels from 0.3 to 0.9 V, and the current follows vtune through them as the kick swings it, falling to zero at the rail beyond the last level. The up current is blocked while win_hi is high and the down current while win_lo is high, and each window comparator answers vtune through a single pole fitted from a step, so a kick of a nanosecond barely reaches it (at tt, 1.1 ns for win_lo and 2.3 ns for win_hi). div_hold is retimed on the reference edge into div_rst, which holds the PFD in reset with fll_active high; div_hold disarms the pump at once, and the first div32 edge after the release arms it. While div_rst is high the TSPC stages stand and div2 runs on, and after the release the first div32 edge is started by the first crossing of div2's active phase that comes the fitted release time or later after the releasing edge, one divider delay before the edge. The helper's flags reach the logic just after the edge that ends a comparison.
 
@@ -226,6 +229,23 @@ The run stops 0.70 us after the start, and the bench then asks for less than 1 d
 - The clock-path development deck tries low drive only at 6.4 GHz, while the divider's weak points are at 5.8 and 7.1 GHz, and its top case is 7.0 GHz against a band that reaches 7.14 GHz at a crossing. `tb/crossings.py` needs `make extract` before it starts, but checks for the netlist only at the end.
 - The loop-side noise bench reads ngspice's .noise output with its own reader, because `pllmeas/raw.py` refuses plots in which the kit's models name a noise generator twice.
 
+## CI time
+
+The clean-clone CI run of 44be2d9 took 103 minutes, and the bar is 75 minutes. Its wall time is set by the spec stage's longest runs and by the faults, which start only after every other check and rerun their rows at every corner. signoff starts the spec stage's bench runs in the order of the specification's rows (the locked rows first, then the project's own), each row adding its bench at every corner the first time a row needs it, and runs up to eight at once. The order of the `[[bench]]` entries plays no part. The faults are then planted side by side, each in a run of its own with the cores shared out among them (two each for three faults).
+
+The table below takes the figures of the next CI run. `make test` prints them at its end with `bench/ci_times.py`, which reads every bench run under `build/signoff/embrix` and `build/signoff/vco_core`, the faults' runs included. A run's start is the time signoff wrote its `command.log.cmd` and its end the last write of its `command.log`, both in minutes from the run's `.signoff` mark, and its CPU minutes are the `cpu_min` that the bench printed. A run folder or a log that can't be read fails the target.
+
+| Bench | CPU minutes a corner | Start (minutes) | End (minutes) |
+|---|---|---|---|
+| vco | - | - | - |
+| msb | - | - | - |
+| model | - | - | - |
+| bw | - | - | - |
+| loop | - | - | - |
+| pd | - | - | - |
+| logic | - | - | - |
+| flow | - | - | - |
+
 ## Set-up
 
 The project needs these tools, all present on the machine kind it is developed on:
@@ -247,7 +267,7 @@ On such a machine, `make` and `make test` are the whole set-up. Each first check
 
 `make` is the main job. It draws the VCO core into `build/layout/vco_core.gds`, has Magic extract it (through `signoff extract`) and merges the parallel pieces of that netlist into `build/layout/vco_core.spice`, which the benches simulate. It then runs `signoff run` whole on `signoff/vco_core.toml` and `signoff/embrix.toml` side by side and renews the plots in `doc/img` from the tables the benches leave under `build/`. The two runs share no folder (each writes only `build/signoff/NAME`), so their verdicts are those of runs one after the other. `make test` is what CI runs: the layout and extraction, then the pytest suite and the same two sign-off runs side by side. Each of these jobs writes its own log in `build/logs`, which is printed whole when the job ends, and the target fails if any of them fails. `.ci/run` installs make, calls `make test` and prints its wall time.
 
-While working, `make loop`, `make vco`, `make msb`, `make model`, `make pd`, `make logic` and `make flow` run one bench at the typical corner (`CORNER=ss_125C_1v14` for another), and `make corners` runs the corner benches at the slow and fast corners. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a preset with the logic through d_cosim at the three corners, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI.
+While working, `make loop`, `make vco`, `make msb`, `make model`, `make bw`, `make pd`, `make logic` and `make flow` run one bench at the typical corner (`CORNER=ss_125C_1v14` for another), and `make corners` runs the corner benches at the slow and fast corners. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a preset with the logic through d_cosim at the three corners, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI.
 
 Only SIGNOFF PASS is signed off. While any row of the specification stands on `signoff/pending`, the run ends SIGNOFF OPEN, which CI accepts; SIGNOFF FAIL or ERROR stops it.
 
@@ -258,7 +278,7 @@ Only SIGNOFF PASS is signed off. While any row of the specification stands on `s
 | `spice/` | one leaf cell a file, and `embrix_pll.sp`, which connects them |
 | `rtl/` | the logic, one module a file, top `embrix_logic` |
 | `model/` | the real-number model, one module a block, top `embrix_model` |
-| `bench/` | the command benches: `vco.py`, `core.py`, `pd.py`, `model.py` (also the loop bench with `--loop`), `loop.py`, `fit.py`, `logic.py`, `flow.py`, and the phase-noise sources `vconoise.py` and `loopnoise.py` |
+| `bench/` | the command benches: `vco.py`, `msb.py`, `core.py`, `pd.py`, `model.py`, `bw.py`, `loop.py`, `fit.py`, `logic.py`, `flow.py`, the phase-noise sources `vconoise.py` and `loopnoise.py`, and `ci_times.py`, which prints the bench times of a run |
 | `flow/` | the script, configuration and constraints that take the logic through the kit's OpenROAD flow |
 | `pllmeas/` | measurement code: raw files, crossings, phase, lock time, bands, power, loop response, reference spur, impulse sensitivity function and phase-noise budget |
 | `tests/` | pytest suite; `tests/cases/` holds its inputs and `tests/faults/` the planted faults |
