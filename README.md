@@ -104,7 +104,7 @@ The loop bench makes the specification's two runs in place of one whole transist
 
 The model bench fits every block at -40 °C, the corner's temperature and 125 °C, then runs the model around the RTL. bw_mhz and peaking_db come from a 5 degree reference phase step in lock. The lock rows move the detector's sampling instant over one VCO period in eight steps of 19.5 ps, which moves the lattice of lock points against div32 and the helper's zone while the divider's latency stays put. lock_preset_us is the worst over those eight lattice offsets, five frequency errors at Close spread over plus and minus the search's half LSB and the precharge's offset (set with the VCO offset hook), four start phases, and warm and precharged starts, 320 runs in all. lock_cold_us is the worst over the eight lattice offsets, each with three pairs of start phase and VCO offset (-2/3, 0 and 2/3 of half an LSB), 24 runs. Both count from the write of start to the later of STATUS.locked and the phase staying within 5 degrees of its final value, in runs that go on 5 us past lock. Over every lock run the bench prints the worst frequency error at pd_en rising against the detector's lock-in range (Kpd·R·Kvco at the fit's lock point), the most cycles with both pumps enabled and the most cycle slips after pd_en rose, and it lists the level changes of the slowest preset and cold runs with the phase, vtune and div32 offset at each. The runs go through a pool of worker processes, one folder a run. The ramp runs from -40 to 125 °C in 1 ms and back, with tracking on, from the two outermost lock points inside the acquisition zone; it starts in lock, so the testbench keeps the Close's divider hold from the model there, and slips are counted from the model's phase. The bench prints its CPU and wall minutes by part (fit, model build, bandwidth, preset and cold sweeps, ramp, and the noise budget at tt).
 
-The bw bench repeats the bandwidth and peaking of the model bench with a much shorter fit. A step in lock with the helper pump off needs only the oscillator, detector, dividers, filter and bias, so it fits those at the corner's temperature alone, by the same code as the model bench, and runs the same step through `closed_loop` in `bench/model.py`. The model still reads the helper, its release and the window comparators at start, so the bench writes those as idle stand-ins: zones over the reference's high half, zero helper charge and window thresholds at the rails. It then checks from the record that fll_active, fll_far, the helper charge and both window flags stayed low and that the code, units and enables never moved. Its rows bw_short and peaking_short hold the specification's bounds for bandwidth and peaking, and the planted fault on the filter (C1 at half its multiplier) is aimed at peaking_short, so the fault reruns about 5 CPU-minutes a corner instead of the model bench's 26 to 38. At tt the bw bench gave 12.4902 MHz and 0.896969 dB, the model bench's figures to all six digits (`signoff sim` at tt, extracted core, 5.5 CPU-minutes and 4.3 minutes of wall time with two workers). The divider delays must come from a fit, because with a div32 delay of exactly zero the model's step run timed out after the phase step.
+The bw bench repeats the bandwidth and peaking of the model bench with a much shorter fit. A step in lock with the helper pump off needs only the oscillator, detector, dividers, filter and bias, so it fits those at the corner's temperature alone, by the same code as the model bench, and runs the same step through `closed_loop` in `bench/model.py`. The model still reads the helper, its release and the window comparators at start, so the bench writes those as idle stand-ins: zones over the reference's high half, zero helper charge and window thresholds at the rails. It then checks from the record that fll_active, fll_far, the helper charge and both window flags stayed low and that the code, units and enables never moved. Its rows bw_short and peaking_short hold the specification's bounds for bandwidth and peaking, and the planted fault on the filter (C1 at half its multiplier) is aimed at peaking_short, so the fault reruns 5 to 7 CPU-minutes a corner instead of the model bench's 26 to 38. At tt the bw bench gave 12.4902 MHz and 0.896969 dB, the model bench's figures to all six digits (`signoff sim` at tt, extracted core, 5.5 CPU-minutes and 4.3 minutes of wall time with two workers). With the fault applied to a copy, peaking_short read 1.68 dB at tt and the bandwidth 13.32 MHz (7.1 CPU-minutes on the shared machine). The divider delays must come from a fit, because with a div32 delay of exactly zero the model's step run timed out after the phase step.
 
 The model's helper follows its circuit. A comparison sets fll_active and fll_far from the fitted zone edges, with no band between, and only a comparison that sets fll_active gives a pulse. The pulse's charge comes from tables against div32 offset beyond each edge at five held cp_out levels from 0.3 to 0.9 V, and the current follows vtune through them as the kick swings it, falling to zero at the rail beyond the last level. The up current is blocked while win_hi is high and the down current while win_lo is high, and each window comparator answers vtune through a single pole fitted from a step, so a kick of a nanosecond barely reaches it (at tt, 1.1 ns for win_lo and 2.3 ns for win_hi). div_hold is retimed on the reference edge into div_rst, which holds the PFD in reset with fll_active high; div_hold disarms the pump at once, and the first div32 edge after the release arms it. While div_rst is high the TSPC stages stand and div2 runs on, and after the release the first div32 edge is started by the first crossing of div2's active phase that comes the fitted release time or later after the releasing edge, one divider delay before the edge. The helper's flags reach the logic just after the edge that ends a comparison.
 
