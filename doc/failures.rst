@@ -236,11 +236,35 @@ Bandwidth above 16 MHz at ff
 
 
 Preset lock at ss, attempts 2 and 3
-   From a 4.4 ns divider offset at ss_125C_1v14 the helper rails vtune to 1.13 V, far into the flat top of the varactor curve, and walks div32 in at about 28 MHz. The loop then carries div32 through the whole zone and drains C1 back to 0.65 V, which takes about R·C1 (0.45 us), before lock. The worst warm start alone took 1.995 us (1.98 us after the div2 fix), so no precharge level or stored code can meet 2 us by itself. Attempt 2 tried the helper's charge (0.3 to 2 times), a 1.3 times wider zone, a stop on the helper's up-current at 0.9 to 1.0 V, a half-period PFD range, CLOSE_WAIT 8 and a preset one or two codes off, all in the model at ss: the best precharged start was 2.045 us. Attempt 3 precharged once more to vmid when div32 first entered the zone after 16 cycles of pumping, and met the row in the model at all three corners (1.73, 1.66 and 1.51 us at ss, tt and ff). It opens the loop inside Close, which the logic bench's monitor counts as a time-out (11 of its 14 cases failed) and the documented sequence does not allow, so it was not landed. Not fixed.
+   From a 4.4 ns divider offset at ss_125C_1v14 the helper rails vtune to 1.13 V, far into the flat top of the varactor curve, and walks div32 in at about 28 MHz. The loop then carries div32 through the whole zone and drains C1 back to 0.65 V before lock (R·C1 is 0.17 us there, 2.47 kohm and 68.4 pF, so the drain is not what takes the time; the walk is). The worst warm start alone took 1.995 us (1.98 us after the div2 fix), so no precharge level or stored code can meet 2 us by itself. Attempt 2 tried the helper's charge (0.3 to 2 times), a 1.3 times wider zone, a stop on the helper's up-current at 0.9 to 1.0 V, a half-period PFD range, CLOSE_WAIT 8 and a preset one or two codes off, all in the model at ss: the best precharged start was 2.045 us. Attempt 3 precharged once more to vmid when div32 first entered the zone after 16 cycles of pumping, and met the row in the model at all three corners (1.73, 1.66 and 1.51 us at ss, tt and ff). It opens the loop inside Close, which the logic bench's monitor counts as a time-out (11 of its 14 cases failed) and the documented sequence does not allow, so it was not landed. Fixed by the divider's realignment at Close, below.
 
+
+Hand-over and realignment
+-------------------------
+
+Helper and detector taking turns at the zone's edge
+   Lock points lie one VCO period (156 ps) apart, and a minimum helper kick moves div32 only 38 to 63 ps. From a lock point just outside an edge the detector pulled the phase back after each kick, and with both pumps on in LOCKING every fll_active sample restarted the quiet count, so the two alternated until the 2.5 us time-out. In the whole-deck run at ff_m40C_1v26 pd_en never rose. Fix: the helper pump goes off on the edge that turns the detector pump on, lock is declared from fll_far low for 64 reference cycles with the detector alone, and the logic bench checks at every edge that fll_en and pd_en never overlap.
+
+Divider walked in from half a reference period
+   A preset start left div32 wherever the oscillator's start put it. At ss_125C_1v14 the worst start had div32 4.4 ns (28 VCO cycles) from ref_clk, the helper needed 1.04 us to walk it in and wound about 33 pC into C1, and lock_preset came to 2.355 us. The notes of the time blamed a drain of C1 over R·C1 of 0.45 us, but R·C1 is 0.17 us there (2.47 kohm and 68.4 pF). Fix: Close holds the TSPC stages and the helper's PFD in reset for two logic cycles and releases them from ref_clk through a synchroniser on clk_div2, so the first div32 edge lands inside the acquisition zone.
+
+Quiet wait too short to prove frequency
+   The zone measures phase, not frequency. With 16 quiet cycles, a precharged preset start at ss_125C_1v14, 7 MHz slow, drifted only 88 ps and handed over with its whole error against a lock-in range of 6.2 MHz, and from the zone's centre errors of 15 to 31 MHz passed unseen. Fix: the close wait is 80 reference cycles, and the model bench sweeps the error at Close and counts slips after pd_en rises.
+
+Helper pumping while the divider is held
+   With fll_en high during the hold the PFD saw ref_clk with no div32 edge and pumped about 1 pC a period into C1 at tt. Fix: the PFD is held in reset with the dividers, fll_active is forced high while held, and the pump is armed by the first div32 edge after the release.
+
+Helper reference delay short at ff_125C_1v26
+   With a dlygate4sd2 in the reference path the first div32 edge after release kept only 14 ps from the zone's edge at ff_125C_1v26 (clock-path deck), against the 50 ps asked. A dlygate4sd3 and a dlygate4sd1 put the landing window 64 ps inside at that crossing and more elsewhere. The same deck's reference buffer, self-biased, had no operating point at ff_125C_1v26 until its input started low.
+
+Phase near the edge after a kick
+   With the hand-over above, the slowest preset start in the model at tt took 2.255 us (2.02 us at ss_125C_1v14). A start with a few MHz of error drifted to the zone's edge, where the fitted kick is smallest (about 114 fC at tt, rising to 575 fC within 4 ps outside the edge), so a kick left the phase only about 40 ps inside the edge, and the 80-cycle wait then admitted an error of under 0.6 MHz before it timed out again. Re-releasing the divider at once on the flag's fall gave 2.265 us, and after 8, 4 and 2 quiet logic cycles 1.945, 1.845 and 1.88 us (tt model, 320 preset starts each, outside CI). Fix: after a kick in Close, once fll_active has stayed low for 4 logic cycles, the logic holds and releases the divider again and restarts the close wait, which puts the phase back at the landing window in the zone's middle.
 
 Model, fit and benches
 ----------------------
+
+Fit, zones off centre after the reference delay
+   The delay on the helper's PFD reference moved both zones off centre against the pins (at tt, fll_active clear from about 0.15 to 0.94 ns). The fit still looked for a zone around zero offset, and in the clean-clone CI run of acfcc17 the model and loop benches stopped at every corner with "fll_active does not clear in one stretch around zero offset". Fix: a coarse grid 100 ps apart over -1 to 1.6 ns (2 ns at ss and 125 °C), and each edge's ladders walk out from wherever the coarse run puts it. The fit's release run, new with the realignment, had no operating point at ss and 125 °C until it got the 1 Gohm node shunts of the loop bench's decks.
 
 Fit, helper zone narrower than its grid
    At ff and -40 C, with the real bias block, the helper's zone is under 0.3 ns, and the fit's offsets started at 0.3 ns, so fll_active never cleared in the table. Fix: offsets from 0.1 ns. The helper run also failed its operating point at ss and -40 C until it got the 1 Tohm node shunts of the other decks.
@@ -267,7 +291,7 @@ CI, vco bench past its time-out
    In one clean-clone CI run the vco bench had not finished after its 25 minutes of wall-clock time. It needs about 17 CPU-minutes, but the model fits, the three loop benches and the vco benches all ran at once on eight cores. Fix: each bench's time-out allows for the shared machine (vco and model 60 minutes, loop 90). The CPU budgets stay on the pending list.
 
 Model, helper charge interpolated across the zone edge
-   The model's helper interpolates its charge linearly between the last fitted offset inside the zone (0 fC) and the first outside (about 1 pC), 25 ps apart. Inside that band it delivers up to half the minimum pulse while fll_active stays low, although in the circuit the pump and the flag come from the same gate. With the charge tied to fll_active, 31 of 32 preset starts at ff_m40C_1v26 did not lock, because the minimum kick moves div32 only about 39 ps and the helper and the detector then take turns at the zone's edge (R17 of the design review), and the worst cold start at ss_125C_1v14 rose to 32 us. The whole-deck run at ff, in which pd_en never rose, points the same way. So the model's lock rows at ff, and the lock points outside the zone that it reports, rest on behaviour inside a band that the fit does not resolve. Not fixed: the fit needs helper runs in 1 to 2 ps steps around both edges, and the close sequence a remedy for the turn-taking.
+   The model's helper interpolates its charge linearly between the last fitted offset inside the zone (0 fC) and the first outside (about 1 pC), 25 ps apart. Inside that band it delivers up to half the minimum pulse while fll_active stays low, although in the circuit the pump and the flag come from the same gate. With the charge tied to fll_active, 31 of 32 preset starts at ff_m40C_1v26 did not lock, because the minimum kick moves div32 only about 39 ps and the helper and the detector then take turns at the zone's edge (R17 of the design review), and the worst cold start at ss_125C_1v14 rose to 32 us. The whole-deck run at ff, in which pd_en never rose, points the same way. So the model's lock rows at ff, and the lock points outside the zone that it reports, rested on behaviour inside a band that the fit did not resolve. Fix: a comparison gives charge only when it sets fll_active, the edges are fitted with 2 ps ladders at the corner's temperature, and the pumps are never on together (below, under hand-over).
 
 
 Phase-noise estimate
