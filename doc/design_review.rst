@@ -149,3 +149,53 @@ The first loop, locked on transistors at three corners from a preset, was read a
      - cosmetic
      - vlo and vhi at 0.35 and 0.85 V within 20 mV at every corner and crossing.
      - bias development deck at the three corners and both crossings: vlo 0.345 to 0.356 V and vhi 0.837 to 0.865 V; the model bench's fit at each corner's temperature: vlo 0.356, 0.349, 0.347 V and vhi 0.865, 0.847, 0.843 V.
+
+Review of the built loop
+------------------------
+
+The built loop was read again after the whole transistor deck failed to lock from the logic's own sequence at any corner. Its RTL, model, fit and benches, the waveforms of a clean-clone sign-off run and the three whole-deck runs were worked through, and the findings below were confirmed with the model tied to the helper's flag. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R22
+     - Lock points lie one VCO period (156 ps) apart on a lattice whose offset against div32 moves with the corner. A minimum helper kick moves the phase only 38 to 63 ps, so from a lock point just outside a zone edge the detector pulls the phase back after each kick. With both pumps on in LOCKING the two took turns until the 2.5 us time-out, and with the model's helper tied to its flag 31 of 32 preset starts at ff_m40C_1v26 did not lock.
+     - blocks lock over corners
+     - The helper pump goes off on the same clock edge that turns the detector pump on, so the two are never on together. Lock is declared after fll_far has stayed low for 64 reference cycles with the detector alone, and fll_far high for 8 cycles is a loss.
+     - Model bench at every corner, 344 lock runs each: no cycle with both pumps on and no slip after pd_en rose (``signoff sim`` of the model bench at each corner on 98d2609 and 4196925, which differ in documents only; extracted core). The logic bench checks at every edge and level change of every case that fll_en and pd_en never overlap; its cases outside_edge (a lock point outside the zone's edge, locked with the helper off) and locking_far pass, and the planted fault helper_left_on fails 17 of its 19 cases. ``make handover`` on the settling run is not built yet.
+   * - R23
+     - From a preset the divider starts anywhere within half a reference period of ref_clk. At ss_125C_1v14 the worst start had div32 4.4 ns (28 VCO cycles) out, the helper needed 1.04 us to walk it in and wound C1 up by about 33 pC, and lock_preset came to 2.355 us against 2 us. R·C1 is 0.17 us there, not the 0.45 us given before.
+     - blocks lock_preset
+     - At Close the TSPC stages and the helper's PFD are held in reset together and released from the reference, so the first div32 edge lands inside the acquisition zone. The helper pump is clamped at vlo and vhi through the window comparator. After a helper kick in Close the divider is realigned again once fll_active has stayed low for 4 logic cycles.
+     - Model bench lock_preset_us 1.695, 1.85 and 1.635 at tt, ss_125C_1v14 and ff_m40C_1v26 over 320 starts each (``signoff sim`` of the model bench at each corner on 98d2609 and 4196925, which differ in documents only; extracted core). Clock-path deck (``realign_dev``) with the helper's own zone (``fll_dev``): first div32 edge after release @LANDING@.
+   * - R24
+     - The model interpolated the helper's charge across a fitted 25 ps band at each zone edge, so it pumped while fll_active was low. It fitted the helper into a cp_out held at 0.6 V and tried the lattice offset once.
+     - the model's lock rows are not evidence
+     - The charge is tied to fll_active, whose edges are fitted by ladders 2 ps apart at the corner's temperature (10 ps at -40 and 125 °C), and the helper is fitted against offset at five cp_out levels. The lock rows sweep the lattice offset over one VCO period in 19.5 ps steps and the frequency error at Close, and print the error at pd_en rising and the cycles with both pumps on.
+     - Model bench at every corner (``signoff sim`` of the model bench at each corner on 98d2609 and 4196925, which differ in documents only; extracted core): lock_cold_us 17.755, 22.785 and 17.715 at tt, ss_125C_1v14 and ff_m40C_1v26 over 24 cold starts each, every start locked.
+   * - R31
+     - Clean-clone CI took 103 to 112.5 minutes against the 120-minute limit, because the faults reran the model bench (26 to 38 CPU-minutes a corner) and the vco bench (21) at every corner on top of the specification's runs.
+     - risks every landing
+     - Each fault is aimed at the shortest bench whose row it moves: the filter's at a bandwidth bench that fits only the oscillator, detector, dividers, filter and bias at the corner's temperature (5.5 CPU-minutes at tt), the MSB slice's at a bench of the two bands at the carry. Benches run their independent simulations in worker pools, and the two configurations and the tests run at once.
+     - CI wall time printed by ``.ci/run``: @CI@.
+   * - R32
+     - The zone measures phase, not frequency. Sixteen quiet cycles from near the zone's centre pass errors of 15 to 31 MHz, against a detector lock-in range of 6.2 MHz at ss_125C_1v14, and a preset start precharged to vmid is already 7 MHz slow there.
+     - blocks lock over corners
+     - The close wait is 80 reference cycles, so that a phase that stays inside the zone that long from the zone's centre proves an error below the lock-in range. The model sweeps the error at Close and allows no slip after pd_en rises.
+     - Model bench (``signoff sim`` of the model bench at each corner on 98d2609 and 4196925, which differ in documents only; extracted core): the worst error at pd_en rising is 5.83, 7.87 and 7.09 MHz against Kpd·R·Kvco of 8.68, 6.17 and 10.38 MHz at tt, ss_125C_1v14 and ff_m40C_1v26, with no slip after pd_en rose in any run. At ss the landing window (705 to 1017 ps) sits 176 ps above the zone's centre (232 to 1138 ps), so the proof from the centre does not hold there and errors up to 7.87 MHz were handed over, each pulled in without a slip.
+   * - R33
+     - With fll_en high while the divider is held, the PFD sees ref_clk with no div32 edge and pumps for the whole hold. div2 has no reset, so the first edge lands anywhere within 312 ps, and the fit took the divider delay modulo a VCO period.
+     - blocks the fix of R23
+     - Only the TSPC stages are reset, through a synchroniser on clk_div2. The PFD is held with them, fll_active is forced high while held, the pump is armed by the first div32 edge, the helper's reference is delayed by two kit delay cells, and the model fits the latency from release.
+     - Clock-path deck (``realign_dev``) at the three corners and four crossings, as for R23. The model's fitted release: first div32 edge 401 to 714 ps and 705 to 1017 ps from the next reference edge at tt and ss_125C_1v14 (``signoff sim`` of the model bench at each corner on 98d2609 and 4196925, which differ in documents only; extracted core).
+   * - R35
+     - The lattice sweep over every divider state and start phase would have added about 25 CPU-minutes a corner and put the tt model bench near 90 CPU-minutes, mostly serial, past its own time-out.
+     - risks every landing
+     - The 32 divider start states are dropped, since the realignment removes them, and the model's cases run in a worker pool. The README keeps a table of each bench's CPU time and its start and end in the CI run.
+     - Model bench CPU minutes 36.1, 25.3 and 23.2 at tt, ss_125C_1v14 and ff_m40C_1v26, with 0.49 of them for the 320 preset and 0.10 for the 24 cold runs at tt (``signoff sim`` of the model bench at each corner on 98d2609 and 4196925, which differ in documents only; extracted core). The README's CI time table.
