@@ -173,7 +173,7 @@ The built loop was read again after the whole transistor deck failed to lock fro
      - From a preset the divider starts anywhere within half a reference period of ref_clk. At ss_125C_1v14 the worst start had div32 4.4 ns (28 VCO cycles) out, the helper needed 1.04 us to walk it in and wound C1 up by about 33 pC, and lock_preset came to 2.355 us against 2 us. R·C1 is 0.17 us there, not the 0.45 us given before.
      - blocks lock_preset
      - At Close the TSPC stages and the helper's PFD are held in reset together and released from the reference, so the first div32 edge lands inside the acquisition zone. The helper pump is clamped at vlo and vhi through the window comparator. After a helper kick in Close the divider is realigned again once fll_active has stayed low for 4 logic cycles.
-     - Model bench lock_preset_us 1.695, 1.85 and 1.635 at tt, ss_125C_1v14 and ff_m40C_1v26 over 320 starts each (``signoff sim`` of the model bench at each corner on 98d2609 and 4196925, which differ in documents only; extracted core). Clock-path deck (``realign_dev``) with the helper's own zone (``fll_dev``): first div32 edge after release @LANDING@.
+     - Model bench lock_preset_us 1.695, 1.85 and 1.635 at tt, ss_125C_1v14 and ff_m40C_1v26 over 320 starts each (``signoff sim`` of the model bench at each corner on 98d2609 and 4196925, which differ in documents only; extracted core). Clock-path deck (``realign_dev``) with the helper's own zone (``fll_dev``): first div32 edge after release inside the acquisition zone with 165, 125.4 and 140.4 ps to spare at tt, ss_125C_1v14 and ff_m40C_1v26, and 79.8 to 150.4 ps at the four crossings, the least at ss_m40C_1v14 (``tb/crossings.py --benches fll realign`` at the seven corners on 4196925, schematic decks, outside CI).
    * - R24
      - The model interpolated the helper's charge across a fitted 25 ps band at each zone edge, so it pumped while fll_active was low. It fitted the helper into a cp_out held at 0.6 V and tried the lattice offset once.
      - the model's lock rows are not evidence

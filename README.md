@@ -128,9 +128,9 @@ The fit logs, at each corner's own temperature (model bench in the CI run, extra
 | filter R (kohm), C1 (pF), C2 (pF) | 2.21, 62.2, 1.43 | 2.47, 68.4, 1.54 | 1.97, 56.0, 1.32 |
 | drift at a fixed code and vtune (MHz/°C, -40 to 125 °C) | 0.143 | 0.174 | 0.141 |
 
-At tt the drift is 0.45 MHz/°C from -40 to 27 °C and -0.04 MHz/°C from 27 to 125 °C, because the bias start-up noted below stays partly on in the cold. The least helper charge exceeds the detector's peak by 4 to 10 times, so the detector can no longer hold div32 outside the zone against the helper. The logic's CLOSE_WAIT of 16 reference cycles (pd_en after fll_active has been low that long) was run at 8, 16 and 24 on the tt model's 160 cold starts of the schematic core (the model bench built with `--close-wait`, outside CI), and every run locked at each setting; it has not been repeated on the extracted core.
+At tt the drift is 0.45 MHz/°C from -40 to 27 °C and -0.04 MHz/°C from 27 to 125 °C, because the bias start-up noted below stays partly on in the cold. The least helper charge exceeds the detector's peak by 4 to 10 times, so the detector can no longer hold div32 outside the zone against the helper.
 
-lock_preset misses its 2 us at ss_125C_1v14 by 0.355 us and stands on the pending list. The worst warm start alone takes 1.98 us there. In the worst start with the precharge (traced on the revision before the div2 fix, 2.37 us) the divider sits 4.4 ns from the reference when the loop closes. The helper rails vtune to about 1.13 V, far into the flat top of the varactor curve, and walks div32 in with the 27 MHz that the oscillator has above its lock point (1.0 us). div32 then crosses the whole zone, and the helper's kicks from its far edge drain C1 back towards the lock voltage for about R·C1 (0.45 us) before the phase settles at its lock point. Three attempts are recorded in the record of design failures. With the varactor gates at vdd the row was met (1.83 us), but then the oscillator could barely tune below vmid, and cold starts at tt and ff took up to 48 and 60 us. Changing the helper's charge, its zone, its pump's compliance or the PFD's range left the worst start at 2.05 us or more. A second precharge to vmid when div32 first enters the zone met the row in the model at all three corners (1.73 us at ss), but it opens the loop inside Close, which the logic bench does not accept yet, so it was not landed.
+The hand-over is where the loop's lock time goes. A preset start used to leave div32 wherever the oscillator's start put it, up to 4.4 ns (28 VCO cycles) from the reference at ss_125C_1v14, and the helper took about 1 us to walk it in. Close now holds the TSPC stages and the helper's PFD for two logic cycles and releases them from the reference, so the first div32 edge lands inside the acquisition zone (the model bench's fit gives 401 to 714 ps against a zone of 104 to 885 ps at tt, 705 to 1017 against 232 to 1138 ps at ss_125C_1v14 and 202 to 514 against 88 to 633 ps at ff_m40C_1v26). The helper then pumps alone, and only once fll_active has been low for 80 reference cycles does the detector take over, on the same edge that turns the helper off. A start whose error carries div32 to the zone's edge gets a kick there, and the fitted kick at the edge is the smallest the helper gives (about 114 fC at tt), so the phase stays near the edge. The logic therefore realigns the divider again once fll_active has been low for 4 logic cycles after a kick, and the close wait starts over from the middle of the zone. In the model bench's signoff sim at each corner (98d2609 and 4196925, the same code; extracted core) the slowest of 320 preset starts took 1.695, 1.85 and 1.635 us at tt, ss_125C_1v14 and ff_m40C_1v26 (warm alone 1.31, 1.46 and 1.29 us), and the slowest of 24 cold starts 17.755, 22.785 and 17.715 us. No run had a cycle with both pumps on or a slip after pd_en rose. The worst frequency error at pd_en rising was 5.83, 7.87 and 7.09 MHz against a lock-in range (Kpd·R·Kvco) of 8.68, 6.17 and 10.38 MHz. At ss the landing window sits 176 ps above the zone's centre, so 80 quiet cycles do not prove an error below 6.17 MHz there, and the start that handed over 7.87 MHz was pulled in without a slip, as was every other. R·C1 is 0.17 us at ss (2.47 kohm and 68.4 pF).
 
 The logic bench runs 19 self-checking cases around the model with its own two parameter sets (`tests/cases/logic_params_*.txt`, an ss-like and an ff-like plant): cold starts, a target between two codes, a preset lock, a preset five codes off, a reference beyond either end of the band (search_fail in one search, loop never closed), div128 stopped after a good search, the VCO held 40 MHz off after lock, a tracking step and an overflow swap at code 31 to 32, the helper-first order on every Close, a 60 ps divider delay drift from the outermost lock point, five tracking steps with a loss and a relock in 0.43 us, a lock point outside the zone's edge, one helper kick at the edge followed by the divider's realignment, and register read-back with the write-one-to-clear of lost. Monitors predict the logic edge by edge against each case. The count-sum route to loss of lock is not isolated by any case, because in the model a frequency error also walks div32 out to fll_far first. The Icarus reset test checks 142 output bits during and after reset.
 
