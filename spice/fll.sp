@@ -12,17 +12,17 @@ XCnb ibias vss cap_cmim w=8u l=8u ; holds ibias against switch kicks
 XFhold div_rst div_rst_n ref_clk div_hold vdd vdd vss sg13g2_dfrbp_1
 
 * reference delay
-* The PFD sees the reference about 0.55 ns late, which centres the first div32 edge after a hold in the
+* The PFD sees the reference about 0.5 ns late, which centres the first div32 edge after a hold in the
 * acquisition zone. They are logic delays, so they follow most of the change of the divider's latency
 * from the release over corners.
 XDr1 ref_m ref_clk vdd vss sg13g2_dlygate4sd3_1
-XDr2 ref_d ref_m vdd vss sg13g2_dlygate4sd2_1
+XDr2 ref_d ref_m vdd vss sg13g2_dlygate4sd1_1
 
 * PFD hold
 * The same delay on div_rst releases the PFD after the delayed edge that follows the release, so
 * the first comparison is the next reference edge against the first div32 edge.
 XDh1 hold_m div_rst vdd vss sg13g2_dlygate4sd3_1
-XDh2 pfd_hold hold_m vdd vss sg13g2_dlygate4sd2_1
+XDh2 pfd_hold hold_m vdd vss sg13g2_dlygate4sd1_1
 
 * pump armed by the first div32 edge after the hold
 * div_hold clears it too, so that it is already clear when fll_en rises with div_hold at Close, before

@@ -40,7 +40,7 @@ let start = 4e-9
 
 * The reference delay inside the cell puts the zone's centre about this far (ns) after ref_clk, and
 * every offset below is taken from it.
-let centre = 0.55
+let centre = 0.5
 
 * comparison list
 * One comparison per reference period, each with its offset (ns), group (0 settles, 1 sweep,

@@ -30,6 +30,9 @@ Cdiv128 div128 0 10f ; logic input and wire
 Vref ref_src 0 pwl(0 0 1n 0)
 Rref ref_src ref_in 50
 Xrefbuf ref_in ref_clk clk_logic vdd 0 refbuf
+* The buffer's self-biased input at its trip point leaves every stage at mid-rail in the operating
+* point, which then failed at ff_125C_1v26, so the input starts low.
+.ic v(xrefbuf.in)=0
 Cref ref_clk 0 25f ; detector's clock input and wire
 Clogic clk_logic 0 20f
 
@@ -73,12 +76,12 @@ while k < edges
 end
 let stop = rise[edges - 1] + period/2
 
-* reference square from its mean, so the buffer's coupling starts near its own charge
+* reference square, low from the start like the buffer's input, which .ic sets
 let refwave = vector(8*edges + 6)
 let refwave[0] = 0
-let refwave[1] = half
+let refwave[1] = 0
 let refwave[2] = rise[0] - period/2
-let refwave[3] = half
+let refwave[3] = 0
 let refwave[4] = rise[0] - period/2 + edge
 let refwave[5] = 0
 let k = 0
