@@ -128,6 +128,7 @@ def corner_params(env, params_path):
             "vco_amp": scalar(f"vco_amp_t{index}"),
             "div32_delay": scalar(f"div32_delay_t{index}"),
             "div128_delay": scalar(f"div128_delay_t{index}"),
+            "div32_release": scalar(f"div32_release_t{index}"),
             "pd_phase": series(f"pd_phase_t{index}"),
             "pd_charge": series(f"pd_charge_t{index}"),
         }
@@ -493,8 +494,8 @@ def settling_top():
     text = "\n".join(kept)
     text, opened = re.subn(r"^\.subckt embrix_pll ", ".subckt embrix_pll_settling ", text, flags=re.M)
     text, closed = re.subn(r"^\.ends embrix_pll\b", """* behavioural oscillator and dividers, the div2 input in their place
-Xosc tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 div_rst div32 div128 vdd vss
-+ osc_behavioural
+Xosc tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 ref_clk div_rst div32 div128
++ vdd vss osc_behavioural
 Xdivider_load cml_p cml_n ibias_div2 vss divider_load
 .ends embrix_pll_settling""", text, flags=re.M)
     if opened != 1 or closed != 1:
@@ -502,12 +503,28 @@ Xdivider_load cml_p cml_n ibias_div2 vss divider_load
     return text
 
 
-def osc_params(env, p, theta, div32, div128):
-    """The behavioural oscillator's parameters: 1/f^2 in units of 1/F_VCO^2."""
+def release_params(p):
+    """The behavioural divider's release from the fit: the release time, from the reference edge that releases the
+    divider to the earliest crossing of div2's active phase that can start the first div32 edge, and the VCO
+    cycles from that crossing to the first div32 and div128 rising edges."""
+    cycles = p["div32_delay"] * F_VCO
+    if not 0 < p["div32_release"] < 2 * T_REF or not 0 <= cycles < 56:
+        raise ngspice.BenchError(f"release time {p['div32_release'] * 1e9:.3f} ns and div32 delay {cycles:.2f} VCO "
+                                 "cycles give no release within two reference periods")
+    return {"time": p["div32_release"], "cycles": cycles,
+            "cycles128": cycles + 48 + (p["div128_delay"] - p["div32_delay"]) * F_VCO}
+
+
+def osc_params(env, p, theta, div32):
+    """The behavioural oscillator's parameters: 1/f^2 in units of 1/F_VCO^2, and the dividers' release, with
+    div32 rising div32 cycles after tank_b, modulo 32, until the first hold."""
     scale = F_VCO ** 2
     bank_ref = sum(w * b for w, b in zip(p["vco_bit"], bits_of(p["code"]))) + p["vco_track"] * p["units"]
     table = ", ".join(f"{v:.6g}, {x * scale:.9g}" for v, x in zip(p["vco_vtune"], p["vco_invf2"]))
     low, high = min(p["vco_vtune"]), max(p["vco_vtune"])
+    release = release_params(p)
+    # div2 never resets, so its phase after a release is the one it had before
+    clock = (div32 - release["cycles"]) % 2
     values = {f"osc_bit{k}": w * scale for k, w in enumerate(p["vco_bit"])}
     values.update({
         "osc_track": p["vco_track"] * scale,
@@ -516,9 +533,13 @@ def osc_params(env, p, theta, div32, div128):
         "osc_amp": p["vco_amp"],
         "osc_vcm": env["vdd"] / 2,
         "osc_theta": theta,
-        "osc_div32": div32,
-        "osc_div128": div128,
         "osc_edge": 40e-12 * F_VCO,
+        "osc_clk2": clock,
+        "osc_release_time": release["time"],
+        "osc_release_cycles": release["cycles"],
+        "osc_release_cycles128": release["cycles128"],
+        "osc_release_gate": max(0.0, release["cycles"] - 24) / F_VCO,
+        "osc_phase0": (div32 - clock - 1 - release["cycles"]) % 128,
     })
     lines = [f".param {name}={value:.9g}" for name, value in values.items()]
     lines.append(f".func osc_tune(v) = pwl(max({low:.6g}, min({high:.6g}, v)), {table})")
@@ -661,64 +682,67 @@ def close_wait():
     return int(found.group(1))
 
 
-def osc_frequency(p, vtune):
-    """The behavioural oscillator's frequency at the fitted code and tracking units."""
-    scaled = np.interp(vtune, p["vco_vtune"], np.asarray(p["vco_invf2"]) * F_VCO ** 2)
-    return F_VCO / math.sqrt(scaled)
-
-
 def logic_timing(env, p, first_rise, image, folder):
-    """Reference buffer, logic and behavioural oscillator up to the warm start, with vtune held at the preset.
+    """Reference buffer, logic, helper and behavioural oscillator from the warm start through Close, with vtune held
+    at the preset, until the detector pump comes on.
 
-    Returns when the detector pump will come on and the oscillator's cycle count at the reference edge that
-    follows."""
+    Close holds the divider, the helper compares from the first div32 edge after the release, and pd_en rises
+    once fll_active has been low for the close wait. Returns when fll_en rose, when pd_en rose and the
+    oscillator's cycle count at the reference edge that follows."""
     vdd = env["vdd"]
     bus, launch = bus_sources(env, first_rise, p["code"])
-    stop = launch + 2 * T_REF
-    osc = osc_params(env, p, 0.0, 0.0, 0.0)
+    stop = launch + (close_wait() + 24) * T_REF
+    osc = osc_params(env, p, 0.0, 0.0)
     ic = refbuf_ic(refbuf_steady(env, folder), first_rise, "xrefbuf")
-    vectors = ["v(ref_clk)", "v(xosc.cycles)", "v(fll_en)", "v(pd_en)"] + [f"v(code{bit})" for bit in range(6)]
+    vectors = ["v(ref_clk)", "v(xosc.cycles)", "v(fll_en)", "v(pd_en)", "v(div_hold)"] + [
+        f"v(code{bit})" for bit in range(6)]
+    idle = "\n".join(f"R{name} ib_{name} 0 10k" for name in ("sspd", "vcobuf", "div2", "outbuf", "wincmp"))
     text = f"""* loop bench, logic timing at {env['corner']}
 .include {env['header']}
+.include {env['stdcells']}
 .include {env['netlist']}
 .include {BEHAVIOURAL}
 {osc}
 Vdd vdd 0 {vdd}
 Xrefbuf ref_in ref_clk clk_logic vdd 0 refbuf
-Xosc tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 0 div32 div128 vdd 0
-+ osc_behavioural
+Xbias en ib_sspd ib_vcobuf ib_div2 ib_fll ib_outbuf ib_wincmp vbn vmid vlo vhi vdd 0 bias
+Xosc tank_a tank_b vtune code5 code4 code3 code2 code1 code0 track3 track2 track1 track0 ref_clk div_rst div32 div128
++ vdd 0 osc_behavioural
+Xfll ref_clk div32 div_hold fll_en win_lo win_hi ib_fll vtune fll_active fll_far div_rst vdd 0 fll
 Vtune vtune 0 {p['vtune']:.6f}
 Cref ref_clk 0 40f
 Clogic clk_logic 0 20f
 Cdiv128 div128 0 10f
+{idle}
 
-* reference, host and the logic, with the analog flags held low
+* reference, host and the logic, with the window flags held low
 Vref ref_src 0 {ngspice.pwl(reference(first_rise, stop, vdd))}
 Rref ref_src ref_in {SOURCE_OHM}
 {bus}
-Vfll_active fll_active 0 0
-Vfll_far fll_far 0 0
 Vwin_lo win_lo 0 0
 Vwin_hi win_hi 0 0
 {logic_lines(env, image)}
 
 {run_tail(ic, vectors, stop)}"""
-    data = run_deck(text, folder, "timing", timeout_s=10 * 60)
+    data = run_deck(text, folder, "timing", timeout_s=20 * 60)
     t = raw.vector(data, "time")
     close = measure.crossings(t, raw.vector(data, "v(fll_en)"), vdd / 2, "rise")
-    if close.size != 1 or measure.crossings(t, raw.vector(data, "v(pd_en)"), vdd / 2, "rise").size:
-        raise ngspice.BenchError(f"logic timing run: fll_en rose {close.size} times before "
-                                 f"{stop * 1e9:.1f} ns, once expected, and pd_en must still be low")
+    pd_on = measure.crossings(t, raw.vector(data, "v(pd_en)"), vdd / 2, "rise")
+    hold = measure.crossings(t, raw.vector(data, "v(div_hold)"), vdd / 2, "fall")
+    if close.size != 1 or pd_on.size != 1 or hold.size != 1:
+        raise ngspice.BenchError(f"logic timing run: fll_en rose {close.size} times, pd_en {pd_on.size} times and "
+                                 f"div_hold fell {hold.size} times before {stop * 1e9:.1f} ns, once each expected")
     code = sum((raw.vector(data, f"v(code{bit})")[-1] > vdd / 2) << bit for bit in range(6))
     if code != p["code"]:
         raise ngspice.BenchError(f"logic timing run: code {code} after the warm start, preset {p['code']}")
 
-    # From the warm start on the count grows at the preset rate, 32 a reference cycle.
+    # the first detector sample is the reference edge after pd_en rises
     clock = measure.crossings(t, raw.vector(data, "v(ref_clk)"), vdd / 2, "rise")
-    pd_on = close[0] + 2 * T_REF * ((close_wait() + 1) // 2)
-    sample = clock[-1] + T_REF * math.ceil((pd_on - clock[-1]) / T_REF)
-    cycles = float(raw.vector(data, "v(xosc.cycles)")[-1]) + osc_frequency(p, p["vtune"]) * (sample - t[-1])
-    return {"close": close[0], "pd_on": pd_on, "sample": sample, "cycles": cycles}
+    later = clock[clock > pd_on[0]]
+    if later.size == 0:
+        raise ngspice.BenchError("logic timing run: no reference edge after pd_en rose")
+    cycles = float(np.interp(later[0], t, raw.vector(data, "v(xosc.cycles)")))
+    return {"close": close[0], "pd_on": pd_on[0], "sample": later[0], "cycles": cycles}
 
 
 def run_until(text, folder, name, vectors, last_stop, next_stop, timeout_s):
@@ -807,10 +831,11 @@ def settling_run(env, params_path, full=False):
     timing = logic_timing(env, p, first_rise, image, folder)
     wanted = (p["lock_phase"] + START_ERROR_DEG) / 360
     theta = 2 * math.pi * ((wanted - timing["cycles"]) % 1.0)
+    # The divider starts half a reference period from the sampling edge, as far as a preset start can leave it,
+    # and the hold at Close realigns it.
     at_sample = timing["cycles"] + theta / (2 * math.pi)
-    div32 = round(at_sample - p["div32_delay"] * F_VCO) % 32 + p["div32_delay"] * F_VCO
-    div128 = round(at_sample - p["div128_delay"] * F_VCO) % 128 + p["div128_delay"] * F_VCO
-    osc = osc_params(env, p, theta, div32, div128)
+    div32 = (round(at_sample - p["div32_delay"] * F_VCO) + 16) % 32 + p["div32_delay"] * F_VCO
+    osc = osc_params(env, p, theta, div32)
 
     # pauses: after the warm start, once the lock count can have run out, then every CHECK_CYCLES
     held_check = timing["close"] + 2 * T_REF
@@ -822,9 +847,8 @@ def settling_run(env, params_path, full=False):
             return held_check
         now = raw.vector(data, "time")[-1]
         if now < first_check:
-            # The whole deck's divider starts at any phase, so its helper may pump in the first period after the
-            # close, and the held voltage is read just before it.
-            at = timing["close"] - 1e-9 if full else timing["close"] + T_REF
+            # Close holds the divider and the helper's PFD, so the helper cannot pump one period after the close.
+            at = timing["close"] + T_REF
             held = float(np.interp(at, raw.vector(data, "time"), raw.vector(data, "v(xpll.vtune)")))
             if abs(held - p["vtune"]) > HELD_TOL_V:
                 raise ngspice.BenchError(f"{'whole-deck' if full else 'settling'} run: vtune is {held:.4f} V after the "
@@ -944,9 +968,9 @@ def print_figures(figures):
 
 def body(full):
     env = ngspice.environment()
-    from bench.fit import fit_corner, print_notes
+    from bench.fit import WORKERS, fit_corner, print_notes
     cpu_start = ngspice.cpu_minutes()
-    params_path, notes = fit_corner(env, [env["temp"]] * 3, STEP, env["dir"] / "fit")
+    params_path, notes = fit_corner(env, [env["temp"]] * 3, STEP, env["dir"] / "fit", workers=ngspice.workers(WORKERS))
     print_notes(notes)
     cpu_fit = ngspice.cpu_minutes() - cpu_start
     if full:
@@ -954,7 +978,7 @@ def body(full):
     else:
         # The settling and transistor runs share nothing, so they run side by side.
         context = multiprocessing.get_context("fork")
-        with concurrent.futures.ProcessPoolExecutor(max_workers=2, mp_context=context) as pool:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=ngspice.workers(2), mp_context=context) as pool:
             settling = pool.submit(settling_run, env, params_path)
             transistor = pool.submit(transistor_run, env, params_path)
             figures = settling.result()
