@@ -1,5 +1,9 @@
 """loop bench: the settling run and the transistor run that stand in for the whole closed loop, and the model
-on the transistor run's start and step. With --full, the whole transistor deck from a preset (make loop-full)."""
+on the transistor run's start and step. With --full, the whole transistor deck from a preset (make loop-full).
+
+acquire_ns is the detector's acquisition: from pd_en rising to the reference edge after which the sampled phase
+stays within 5 degrees of its final value. acquire_from_close_ns is the same from fll_en rising, so it also
+holds the divider's hold and the close wait."""
 import argparse
 import concurrent.futures
 import itertools
@@ -69,6 +73,10 @@ FINAL_CYCLES = 20
 DRIFT_LIMIT_DEG = 1.0
 HELD_TOL_V = 5e-3
 ACQUIRE_TOL_DEG = 5.0
+# pd_en and fll_en change on one logic clock edge, and the next edge is a reference period later
+HANDOVER_SKEW_LIMIT = 1e-9
+# the helper's pump gates lag armed and fll_en by a few gate delays
+PUMP_LAG_LIMIT = 0.1e-9
 
 # register map
 CTRL, PRESET, STATUS = 0, 1, 4
@@ -129,6 +137,7 @@ def corner_params(env, params_path):
             "div32_delay": scalar(f"div32_delay_t{index}"),
             "div128_delay": scalar(f"div128_delay_t{index}"),
             "div32_release": scalar(f"div32_release_t{index}"),
+            "zone": (scalar(f"fll_active_low_t{index}"), scalar(f"fll_active_high_t{index}")),
             "pd_phase": series(f"pd_phase_t{index}"),
             "pd_charge": series(f"pd_charge_t{index}"),
         }
@@ -723,8 +732,22 @@ Vwin_lo win_lo 0 0
 Vwin_hi win_hi 0 0
 {logic_lines(env, image)}
 
-{run_tail(ic, vectors, stop)}"""
-    data = run_deck(text, folder, "timing", timeout_s=20 * 60)
+{ic_line(ic)}
+{OPTIONS}
+.end
+"""
+
+    # pauses every CHECK_CYCLES from the earliest hand-over on, until a reference edge has followed pd_en
+    def next_stop(data):
+        if data is None:
+            return launch + (close_wait() + 2) * T_REF
+        t = raw.vector(data, "time")
+        rises = measure.crossings(t, raw.vector(data, "v(pd_en)"), vdd / 2, "rise")
+        if rises.size and t[-1] > rises[0] + 1.5 * T_REF:
+            return None
+        return t[-1] + CHECK_CYCLES * T_REF
+
+    data = run_until(text, folder, "timing", vectors, stop, next_stop, timeout_s=20 * 60)
     t = raw.vector(data, "time")
     close = measure.crossings(t, raw.vector(data, "v(fll_en)"), vdd / 2, "rise")
     pd_on = measure.crossings(t, raw.vector(data, "v(pd_en)"), vdd / 2, "rise")
@@ -858,8 +881,9 @@ def settling_run(env, params_path, full=False):
         return None if settled(env, data) else now + CHECK_CYCLES * T_REF
 
     vectors = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.vtune)", "v(clk_out_p)", "v(clk_out_n)", "v(loop_en)",
-               "v(pd_en)", "v(fll_en)", "v(fll_active)", "v(status_locked)", "i(vdd)"] + [
-        f"v(code{bit})" for bit in range(6)]
+               "v(pd_en)", "v(fll_en)", "v(fll_active)", "v(status_locked)", "i(vdd)", "v(xpll.div32)",
+               "v(xpll.div_rst)", "v(xpll.xfll.armed)", "v(xpll.xfll.gup)", "v(xpll.xfll.dn_en)",
+               "v(xpll.xfll.xdnt)"] + [f"v(code{bit})" for bit in range(6)]
     text = settling_deck(env, p, first_rise, last_stop + T_REF, osc, image, folder, full)
     data = run_until(text, folder, "full" if full else "settling", vectors, last_stop, next_stop,
                      timeout_s=(230 if full else 60) * 60)
@@ -890,13 +914,108 @@ def settled(env, data):
     return abs(settled_phase(env, data)[3]) < DRIFT_LIMIT_DEG
 
 
+def _finite(values, what):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ngspice.BenchError(f"{what} must be a one-dimensional array of finite numbers")
+    return values
+
+
+def acquisition(edges, phase, close, pd_on, final):
+    """(from pd_en rising, from fll_en rising) to the reference edge after which the phase stays within
+    ACQUIRE_TOL_DEG of its value over the final stretch."""
+    if not close < pd_on:
+        raise ngspice.BenchError(f"pd_en rose at {pd_on * 1e9:.3f} ns, not after fll_en at {close * 1e9:.3f} ns")
+    return tuple(measure.acquire_time(edges, phase, begin, edges[-1], final, ACQUIRE_TOL_DEG) for begin in (pd_on, close))
+
+
+def release_landings(ref_edges, div32_edges, releases, zone):
+    """For each release (div_rst falling), the first div32 rising edge after it as an offset from the nearest
+    reference edge, and that offset's margin to the nearer edge of the acquisition zone, negative outside."""
+    ref_edges = _finite(ref_edges, "reference edges")
+    div32_edges = _finite(div32_edges, "div32 edges")
+    releases = _finite(releases, "releases")
+    low, high = (float(edge) for edge in zone)
+    if releases.size == 0:
+        raise ngspice.BenchError("the divider was never released")
+    if not low < high:
+        raise ngspice.BenchError(f"acquisition zone {low * 1e9:.3f} to {high * 1e9:.3f} ns is empty")
+    offsets, margins = [], []
+    for release in releases:
+        later = div32_edges[div32_edges > release]
+        if later.size == 0 or later[0] - release > 2 * T_REF or ref_edges.size == 0:
+            raise ngspice.BenchError(f"no div32 edge within two reference periods of the release at "
+                                     f"{release * 1e9:.3f} ns")
+        offset = later[0] - ref_edges[np.argmin(np.abs(ref_edges - later[0]))]
+        offsets.append(float(offset))
+        margins.append(float(min(offset - low, high - offset)))
+    return offsets, margins
+
+
+def handover_skew(fll_en_falls, pd_en_rises):
+    """pd_en's rise less fll_en's fall at the hand-over, each of which must happen once."""
+    falls = _finite(fll_en_falls, "fll_en falling edges")
+    rises = _finite(pd_en_rises, "pd_en rising edges")
+    if falls.size != 1 or rises.size != 1:
+        raise ngspice.BenchError(f"fll_en fell {falls.size} times and pd_en rose {rises.size} times, once each expected")
+    return float(rises[0] - falls[0])
+
+
+def cycle_slips(edges, phase_deg, t_from):
+    """Most whole VCO cycles that the sampled phase lies from its final lock point on any reference edge from
+    t_from on. A phase that moves more than half a cycle from the final point first belonged to another."""
+    edges = _finite(edges, "reference edges")
+    phase = _finite(phase_deg, "sampled phase")
+    if edges.size != phase.size:
+        raise ngspice.BenchError(f"{edges.size} reference edges against {phase.size} phases")
+    unwrapped = np.degrees(np.unwrap(np.radians(phase[edges >= t_from])))
+    if unwrapped.size < 2:
+        raise ngspice.BenchError(f"fewer than two reference edges after {t_from * 1e9:.3f} ns")
+    distance = np.abs(unwrapped - unwrapped[-1])
+    return int(np.max(np.floor((distance + 180.0) / 360.0)))
+
+
+def helper_pumping(t, up_gate, down_enable, down_gate, armed, fll_en, vdd):
+    """Time the helper's pump conducts in all, and the longest stretch in which it conducts while it is not
+    armed or fll_en is low. The up switch conducts with its gate low, the down path with both gates high."""
+    t = _finite(t, "time")
+    waves = [_finite(wave, name) for wave, name in ((up_gate, "up gate"), (down_enable, "down enable"),
+                                                   (down_gate, "down gate"), (armed, "armed"), (fll_en, "fll_en"))]
+    if t.size < 2 or any(wave.size != t.size for wave in waves) or np.any(np.diff(t) <= 0):
+        raise ngspice.BenchError("the helper's gate waveforms need one increasing time axis of equal length")
+    up_gate, down_enable, down_gate, armed, fll_en = (wave > vdd / 2 for wave in waves)
+    pumping = ~up_gate | (down_enable & down_gate)
+    stray = pumping & ~(armed & fll_en)
+    steps = np.diff(t)
+    longest, run = 0.0, 0.0
+    for step, on in zip(steps, stray[:-1]):
+        run = run + step if on else 0.0
+        longest = max(longest, run)
+    return float(np.sum(steps[pumping[:-1]])), longest
+
+
+def held_deviation(t, vtune, begin, end, preset):
+    """Largest difference of vtune from the preset between begin and end."""
+    t = _finite(t, "time")
+    vtune = _finite(vtune, "vtune")
+    if t.size != vtune.size or not t[0] <= begin < end <= t[-1]:
+        raise ngspice.BenchError(f"vtune does not cover {begin * 1e9:.3f} to {end * 1e9:.3f} ns")
+    inside = (t >= begin) & (t <= end)
+    return float(np.max(np.abs(np.append(vtune[inside], np.interp([begin, end], t, vtune)) - preset)))
+
+
 def settling_figures(env, p, data, full=False):
     vdd = env["vdd"]
+    run = "whole-deck" if full else "settling"
     t = raw.vector(data, "time")
-    close = measure.crossings(t, raw.vector(data, "v(fll_en)"), vdd / 2, "rise")
-    pd_on = measure.crossings(t, raw.vector(data, "v(pd_en)"), vdd / 2, "rise")
+
+    def edges_of(name, edge):
+        return measure.crossings(t, raw.vector(data, f"v({name})"), vdd / 2, edge)
+
+    close = edges_of("fll_en", "rise")
+    pd_on = edges_of("pd_en", "rise")
     if close.size != 1 or pd_on.size != 1:
-        raise ngspice.BenchError(f"settling run: fll_en rose {close.size} times and pd_en {pd_on.size} times, "
+        raise ngspice.BenchError(f"{run} run: fll_en rose {close.size} times and pd_en {pd_on.size} times, "
                                  "once each expected")
     code = sum((raw.vector(data, f"v(code{bit})")[-1] > vdd / 2) << bit for bit in range(6))
 
@@ -915,7 +1034,14 @@ def settling_figures(env, p, data, full=False):
         errors[name] = abs(measure.ppm_error(measure.frequency(t, wave, vdd / 2, *final), F_VCO))
     _, freq_error = measure.worst(errors, "max")
 
+    # Close: hold, landing, helper and hand-over
     vtune = raw.vector(data, "v(xpll.vtune)")
+    offsets, margins = release_landings(edges_of("xpll.ref_clk", "rise"), edges_of("xpll.div32", "rise"),
+                                        edges_of("xpll.div_rst", "fall"), p["zone"])
+    worst = int(np.argmin(margins))
+    pumped, stray = helper_pumping(t, raw.vector(data, "v(xpll.xfll.gup)"), raw.vector(data, "v(xpll.xfll.dn_en)"),
+                                   raw.vector(data, "v(xpll.xfll.xdnt)"), raw.vector(data, "v(xpll.xfll.armed)"),
+                                   raw.vector(data, "v(fll_en)"), vdd)
     figures = {
         "final_drift_deg": drift,
         "freq_error_ppm": freq_error,
@@ -924,20 +1050,42 @@ def settling_figures(env, p, data, full=False):
         "final_phase_deg": final_phase,
         "launch_vtune_v": float(np.interp(close[0], t, vtune)),
         "preset_vtune_v": p["vtune"],
+        "close_vtune_dev_mv": held_deviation(t, vtune, close[0], pd_on[0], p["vtune"]) * 1e3,
         "end_vtune_v": measure.mean(t, vtune, *final),
         "end_code": code,
+        "releases": len(offsets),
+        "release_offset_ns": offsets[worst] * 1e9,
+        "release_margin_ps": margins[worst] * 1e12,
+        "helper_pump_ns": pumped * 1e9,
+        "helper_unarmed_ps": stray * 1e12,
+        "close_ns": (pd_on[0] - close[0]) * 1e9,
+        "handover_skew_ps": handover_skew(edges_of("fll_en", "fall"), pd_on) * 1e12,
+        "slips": cycle_slips(edges, phase, pd_on[0]),
     }
     problems = []
     if abs(drift) >= DRIFT_LIMIT_DEG:
         problems.append(f"the phase still drifts {drift:.2f} deg over its last {FINAL_CYCLES} reference cycles")
     else:
-        figures["acquire_ns"] = measure.acquire_time(edges, phase, close[0], edges[-1], final, ACQUIRE_TOL_DEG) * 1e9
+        detector, whole = acquisition(edges, phase, close[0], pd_on[0], final)
+        figures["acquire_ns"] = detector * 1e9
+        figures["acquire_from_close_ns"] = whole * 1e9
     if not full and not START_ERROR_RANGE[0] <= abs(start_error) <= START_ERROR_RANGE[1]:
         problems.append(f"it started {start_error:.1f} deg from lock, outside {START_ERROR_RANGE[0]:g} to "
                         f"{START_ERROR_RANGE[1]:g}")
+    if not full and figures["close_vtune_dev_mv"] > HELD_TOL_V * 1e3:
+        problems.append(f"vtune moved {figures['close_vtune_dev_mv']:.2f} mV from the preset during Close")
+    if figures["release_margin_ps"] <= 0:
+        problems.append(f"div32's first edge after a release landed {figures['release_offset_ns']:.3f} ns from the "
+                        f"reference, outside the zone {p['zone'][0] * 1e9:.3f} to {p['zone'][1] * 1e9:.3f} ns")
+    if stray > PUMP_LAG_LIMIT:
+        problems.append(f"the helper pumped for {stray * 1e12:.0f} ps while unarmed or with fll_en low")
+    if abs(figures["handover_skew_ps"]) > HANDOVER_SKEW_LIMIT * 1e12:
+        problems.append(f"pd_en rose {figures['handover_skew_ps']:.0f} ps from fll_en's fall, not on the same edge")
+    if figures["slips"]:
+        problems.append(f"the phase slipped {figures['slips']} VCO cycles after pd_en rose")
     if problems:
         shown = ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
-        raise ngspice.BenchError(f"{'whole-deck' if full else 'settling'} run: {' and '.join(problems)} ({shown})")
+        raise ngspice.BenchError(f"{run} run: {' and '.join(problems)} ({shown})")
     return figures
 
 
@@ -969,6 +1117,7 @@ def print_figures(figures):
 def body(full):
     env = ngspice.environment()
     from bench.fit import WORKERS, fit_corner, print_notes
+    wall_start = time.monotonic()
     cpu_start = ngspice.cpu_minutes()
     params_path, notes = fit_corner(env, [env["temp"]] * 3, STEP, env["dir"] / "fit", workers=ngspice.workers(WORKERS))
     print_notes(notes)
@@ -984,9 +1133,12 @@ def body(full):
             figures = settling.result()
             transistor = transistor.result()
         figures.update(transistor)
+        cpu_before = ngspice.cpu_minutes()
         figures["step_error_pct"] = step_error(env, params_path, transistor, env["dir"] / "model")
+        figures["cpu_min_step"] = ngspice.cpu_minutes() - cpu_before
     figures["cpu_min_fit"] = cpu_fit
     figures["cpu_min"] = ngspice.cpu_minutes()
+    figures["wall_min"] = (time.monotonic() - wall_start) / 60
     print_figures(figures)
 
 

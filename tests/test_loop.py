@@ -1,4 +1,5 @@
 """Known-answer tests of the loop bench's behavioural divider release."""
+import numpy as np
 import pytest
 
 from bench import loop
@@ -47,3 +48,148 @@ def test_osc_params_keep_div2_phase_and_start():
     late = loop.osc_params({"vdd": 1.2}, dict(p, div32_delay=33.05 / loop.F_VCO), 0.0, 21.45)
     gate = [line for line in late.splitlines() if line.startswith(".param osc_release_gate=")][0]
     assert float(gate.split("=")[1]) == pytest.approx(9.05 / loop.F_VCO)
+
+
+# settling run checks
+
+REF_EDGES = 1e-9 + loop.T_REF * np.arange(20)
+ZONE = (0.1e-9, 0.9e-9)
+
+
+def test_release_landing_known_offset_and_margin():
+    releases = [REF_EDGES[3] + 0.2e-9]
+    offsets, margins = loop.release_landings(REF_EDGES, [REF_EDGES[4] + 0.3e-9, REF_EDGES[5] + 0.3e-9], releases, ZONE)
+    assert offsets == [pytest.approx(0.3e-9)]
+    assert margins == [pytest.approx(0.2e-9)]
+    _, margins = loop.release_landings(REF_EDGES, [REF_EDGES[4] + 0.75e-9], releases, ZONE)
+    assert margins == [pytest.approx(0.15e-9)]
+
+
+def test_release_landing_outside_zone_is_negative_on_either_side():
+    releases = [REF_EDGES[3] + 0.2e-9]
+    _, early = loop.release_landings(REF_EDGES, [REF_EDGES[4] - 0.25e-9], releases, ZONE)
+    _, late = loop.release_landings(REF_EDGES, [REF_EDGES[4] + 1.2e-9], releases, ZONE)
+    assert early == [pytest.approx(-0.35e-9)]
+    assert late == [pytest.approx(-0.3e-9)]
+
+
+def test_release_landing_takes_the_first_edge_after_each_release():
+    div32 = [REF_EDGES[2] + 0.5e-9, REF_EDGES[4] + 0.2e-9, REF_EDGES[10] - 0.05e-9, REF_EDGES[11] + 0.5e-9]
+    offsets, margins = loop.release_landings(REF_EDGES, div32, [REF_EDGES[3], REF_EDGES[9]], ZONE)
+    assert offsets == [pytest.approx(0.2e-9), pytest.approx(-0.05e-9)]
+    assert min(margins) == pytest.approx(-0.15e-9)
+
+
+@pytest.mark.parametrize("div32, releases, zone", [
+    ([REF_EDGES[9]], [REF_EDGES[3]], ZONE),
+    ([], [REF_EDGES[3]], ZONE),
+    ([REF_EDGES[4]], [], ZONE),
+    ([REF_EDGES[4], float("nan")], [REF_EDGES[3]], ZONE),
+    ([REF_EDGES[4]], [REF_EDGES[3]], (0.9e-9, 0.1e-9)),
+])
+def test_release_landing_bad_input_fails(div32, releases, zone):
+    with pytest.raises(BenchError):
+        loop.release_landings(REF_EDGES, div32, releases, zone)
+
+
+def test_handover_skew_sign_and_count():
+    assert loop.handover_skew([500e-9], [500.04e-9]) == pytest.approx(40e-12)
+    assert loop.handover_skew([500.04e-9], [500e-9]) == pytest.approx(-40e-12)
+    for falls, rises in (([], [500e-9]), ([500e-9], []), ([400e-9, 500e-9], [500e-9]), ([float("inf")], [500e-9])):
+        with pytest.raises(BenchError):
+            loop.handover_skew(falls, rises)
+
+
+def pulled(start, end, count=60):
+    """Phase record pulled exponentially from start to end degrees, wrapped to +/-180 about end."""
+    edges = 1e-9 + loop.T_REF * np.arange(count)
+    path = end + (start - end) * np.exp(-np.arange(count) / 6.0)
+    return edges, end + (path - end + 180.0) % 360.0 - 180.0
+
+
+def test_cycle_slips_counts_whole_cycles_from_the_final_point():
+    assert loop.cycle_slips(*pulled(60.0, 0.0), 0.0) == 0
+    assert loop.cycle_slips(*pulled(-60.0, 0.0), 0.0) == 0
+    assert loop.cycle_slips(*pulled(60.0, 360.0), 0.0) == 1
+    assert loop.cycle_slips(*pulled(300.0, -360.0), 0.0) == 2
+
+
+def test_cycle_slips_ignores_edges_before_the_start():
+    edges, phase = pulled(60.0, 360.0)
+    assert loop.cycle_slips(edges, phase, edges[40]) == 0
+
+
+@pytest.mark.parametrize("edges, phase", [
+    ([1e-9, 2e-9, 3e-9], [0.0, 1.0]),
+    ([1e-9, 2e-9, 3e-9], [0.0, float("nan"), 1.0]),
+    ([1e-9], [0.0]),
+])
+def test_cycle_slips_bad_input_fails(edges, phase):
+    with pytest.raises(BenchError):
+        loop.cycle_slips(edges, phase, 0.0)
+
+
+def gates(count=1001, span=10e-9):
+    t = np.linspace(0.0, span, count)
+    high = np.full(count, 1.2)
+    low = np.zeros(count)
+    return t, high.copy(), low.copy(), low.copy(), high.copy(), high.copy()
+
+
+def test_helper_pumping_up_and_down_while_armed():
+    t, up_gate, down_enable, down_gate, armed, fll_en = gates()
+    up_gate[(t >= 2e-9) & (t < 3e-9)] = 0.0
+    down_enable[(t >= 5e-9) & (t < 7.5e-9)] = 1.2
+    down_gate[(t >= 6e-9) & (t < 9e-9)] = 1.2
+    total, stray = loop.helper_pumping(t, up_gate, down_enable, down_gate, armed, fll_en, 1.2)
+    assert total == pytest.approx(2.5e-9, abs=0.02e-9)
+    assert stray == 0.0
+
+
+def test_helper_pumping_while_unarmed_or_disabled():
+    t, up_gate, down_enable, down_gate, armed, fll_en = gates()
+    up_gate[(t >= 2e-9) & (t < 4e-9)] = 0.0
+    armed[t < 3e-9] = 0.0
+    total, stray = loop.helper_pumping(t, up_gate, down_enable, down_gate, armed, fll_en, 1.2)
+    assert (total, stray) == (pytest.approx(2e-9, abs=0.02e-9), pytest.approx(1e-9, abs=0.02e-9))
+    t, up_gate, down_enable, down_gate, armed, fll_en = gates()
+    down_enable[(t >= 6e-9) & (t < 8e-9)] = 1.2
+    down_gate[(t >= 6e-9) & (t < 8e-9)] = 1.2
+    fll_en[t >= 7.5e-9] = 0.0
+    _, stray = loop.helper_pumping(t, up_gate, down_enable, down_gate, armed, fll_en, 1.2)
+    assert stray == pytest.approx(0.5e-9, abs=0.02e-9)
+
+
+def test_helper_pumping_bad_input_fails():
+    t, up_gate, down_enable, down_gate, armed, fll_en = gates()
+    with pytest.raises(BenchError):
+        loop.helper_pumping(t, up_gate[:-1], down_enable, down_gate, armed, fll_en, 1.2)
+    up_gate[5] = float("nan")
+    with pytest.raises(BenchError):
+        loop.helper_pumping(t, up_gate, down_enable, down_gate, armed, fll_en, 1.2)
+
+
+def test_held_deviation_reads_both_signs_inside_the_window():
+    t = np.linspace(0.0, 100e-9, 1001)
+    vtune = np.full(t.size, 0.6)
+    vtune[(t > 40e-9) & (t < 41e-9)] = 0.603
+    vtune[(t > 60e-9) & (t < 61e-9)] = 0.594
+    vtune[t > 90e-9] = 0.7
+    assert loop.held_deviation(t, vtune, 10e-9, 50e-9, 0.6) == pytest.approx(3e-3)
+    assert loop.held_deviation(t, vtune, 10e-9, 80e-9, 0.6) == pytest.approx(6e-3)
+    with pytest.raises(BenchError):
+        loop.held_deviation(t, vtune, 10e-9, 120e-9, 0.6)
+
+
+def test_acquisition_from_pd_en_and_from_fll_en():
+    edges = 1e-9 + loop.T_REF * np.arange(100)
+    phase = np.full(100, 20.0)
+    phase[:60] = 0.0
+    phase[60:85] = 60.0
+    phase[85] = 30.0
+    final = (edges[90], edges[-1])
+    detector, whole = loop.acquisition(edges, phase, edges[10] + 1e-9, edges[58] + 1e-9, final)
+    assert detector == pytest.approx(edges[86] - edges[58] - 1e-9)
+    assert whole == pytest.approx(edges[86] - edges[10] - 1e-9)
+    with pytest.raises(BenchError):
+        loop.acquisition(edges, phase, edges[58] + 1e-9, edges[10] + 1e-9, final)
