@@ -31,7 +31,12 @@ XGarm arm_b div_hold div_rst vdd vss sg13g2_nor2_1
 XFarm armed armed_n div32 vdd arm_b vdd vss sg13g2_dfrbp_1
 
 * pump enables, each direction blocked at its end of the window
-XGen en_n fll_en armed vdd vss sg13g2_nand2_1
+* fll_en rises with div_hold at Close, while armed still holds from before the hold for about 0.3 ns,
+* which let a tripped down ramp pull 70 fC from vtune. The enable therefore also waits for a delayed
+* copy of fll_en, and still falls with fll_en itself.
+XDe1 fll_en_m fll_en vdd vss sg13g2_dlygate4sd3_1
+XDe2 fll_en_d fll_en_m vdd vss sg13g2_dlygate4sd1_1
+XGen en_n fll_en fll_en_d armed vdd vss sg13g2_nand3_1
 XGup up_en en_n win_hi vdd vss sg13g2_nor2_1
 XGdn dn_en en_n win_lo vdd vss sg13g2_nor2_1
 
