@@ -30,8 +30,8 @@ The logic runs on clk_logic (100 MHz). A write of CTRL with start set launches t
 | Start | loop_en low for 0.3 us, which precharges both filter capacitors to vmid, pumps off |
 | Coarse search | count windows of 256 cycles (128 counts at 6.4 GHz), jumps of three codes a count |
 | Fine search | windows of 512 cycles (256 counts), jumps of one and a half codes a count, then the middle of the codes that read fast and slow |
-| Close | loop_en and fll_en high, pd_en once fll_active has been low for 16 reference cycles |
-| Lock | fll_active low for 64 more reference cycles sets locked and turns the helper off |
+| Close | div_hold high for two cycles, then the helper pump alone (loop_en and fll_en high). Once fll_active has been low for 80 reference cycles after the release, pd_en rises and fll_en falls on one edge. A helper kick after div32 has landed in the zone holds the divider again when fll_active has stayed low for 4 cycles, and the 80 cycles start over |
+| Lock | the detector pump alone, and fll_far low for 64 reference cycles sets locked. fll_far high for 8 reference cycles before that goes back to Close |
 | In lock | fll_far for 8 reference cycles, or a count error sum past 4 over eight windows, is a loss; tracking steps one unit when win_lo or win_hi is held for 16 cycles |
 
 A search that reaches code 0 or 63 with its error still pointing outward, or a window in which div128 does not toggle for 1 us, stops with search_fail. Close and Lock share a 2.5 us time-out, after which the logic precharges and searches once from code 32. A loss of lock sets lost, turns the detector pump off and the helper on, and relocks with the code, the tracking bank and vtune kept. An overflow of the tracking bank moves the code by one on the same edge as the bank empties or fills, so the swap changes the frequency only by the carry's DNL.
@@ -60,6 +60,7 @@ Every figure below comes from the clean-clone CI run of 44be2d9 (`.ci/run`, whic
 | ref_spur_mismatch, worst of 10 samples (dBc) | at most -40 | pd bench, tt | -65.10 | | |
 | bandwidth (MHz) | 8 to 16 | model bench | 12.49 | 8.54 | 15.33 |
 | peaking (dB) | at most 1.5 | model bench | 0.90 | 0.99 | 0.94 |
+| bw_short, peaking_short (MHz, dB, the project's own rows) | as bandwidth and peaking | bw bench, `signoff sim` at tt | 12.49, 0.90 | - | - |
 | jitter, rj_ps (ps rms, 10 kHz to 100 MHz; stretch 1.0) | at most 1.5, tt only | model bench, estimate from .noise and the ISF | 0.108 | | |
 | lock_preset (us) | at most 2 | model bench | 1.90 | **2.355, not met** | 1.805 |
 | lock_cold (us) | at most 40 | model bench | 22.97 | 18.53 | 23.65 |
@@ -103,6 +104,8 @@ The loop bench makes the specification's two runs in place of one whole transist
 
 The model bench fits every block at -40 °C, the corner's temperature and 125 °C, then runs the model around the RTL. bw_mhz and peaking_db come from a 5 degree reference phase step in lock. The lock rows move the detector's sampling instant over one VCO period in eight steps of 19.5 ps, which moves the lattice of lock points against div32 and the helper's zone while the divider's latency stays put. lock_preset_us is the worst over those eight lattice offsets, five frequency errors at Close spread over plus and minus the search's half LSB and the precharge's offset (set with the VCO offset hook), four start phases, and warm and precharged starts, 320 runs in all. lock_cold_us is the worst over the eight lattice offsets, each with three pairs of start phase and VCO offset (-2/3, 0 and 2/3 of half an LSB), 24 runs. Both count from the write of start to the later of STATUS.locked and the phase staying within 5 degrees of its final value, in runs that go on 5 us past lock. Over every lock run the bench prints the worst frequency error at pd_en rising against the detector's lock-in range (Kpd·R·Kvco at the fit's lock point), the most cycles with both pumps enabled and the most cycle slips after pd_en rose, and it lists the level changes of the slowest preset and cold runs with the phase, vtune and div32 offset at each. The runs go through a pool of worker processes, one folder a run. The ramp runs from -40 to 125 °C in 1 ms and back, with tracking on, from the two outermost lock points inside the acquisition zone; it starts in lock, so the testbench keeps the Close's divider hold from the model there, and slips are counted from the model's phase. The bench prints its CPU and wall minutes by part (fit, model build, bandwidth, preset and cold sweeps, ramp, and the noise budget at tt).
 
+The bw bench repeats the bandwidth and peaking of the model bench with a much shorter fit. A step in lock with the helper pump off needs only the oscillator, detector, dividers, filter and bias, so it fits those at the corner's temperature alone, by the same code as the model bench, and runs the same step through `closed_loop` in `bench/model.py`. The model still reads the helper, its release and the window comparators at start, so the bench writes those as idle stand-ins: zones over the reference's high half, zero helper charge and window thresholds at the rails. It then checks from the record that fll_active, fll_far, the helper charge and both window flags stayed low and that the code, units and enables never moved. Its rows bw_short and peaking_short hold the specification's bounds for bandwidth and peaking, and the planted fault on the filter (C1 at half its multiplier) is aimed at peaking_short, so the fault reruns 5 to 7 CPU-minutes a corner instead of the model bench's 26 to 38. At tt the bw bench gave 12.4902 MHz and 0.896969 dB, the model bench's figures to all six digits (`signoff sim` at tt, extracted core, 5.5 CPU-minutes and 4.3 minutes of wall time with two workers). With the fault applied to a copy, peaking_short read 1.68 dB at tt and the bandwidth 13.32 MHz (7.1 CPU-minutes on the shared machine). The divider delays must come from a fit, because with a div32 delay of exactly zero the model's step run timed out after the phase step.
+
 The model's helper follows its circuit. A comparison sets fll_active and fll_far from the fitted zone edges, with no band between, and only a comparison that sets fll_active gives a pulse. The pulse's charge comes from tables against div32 offset beyond each edge at five held cp_out levels from 0.3 to 0.9 V, and the current follows vtune through them as the kick swings it, falling to zero at the rail beyond the last level. The up current is blocked while win_hi is high and the down current while win_lo is high, and each window comparator answers vtune through a single pole fitted from a step, so a kick of a nanosecond barely reaches it (at tt, 1.1 ns for win_lo and 2.3 ns for win_hi). div_hold is retimed on the reference edge into div_rst, which holds the PFD in reset with fll_active high; div_hold disarms the pump at once, and the first div32 edge after the release arms it. While div_rst is high the TSPC stages stand and div2 runs on, and after the release the first div32 edge is started by the first crossing of div2's active phase that comes the fitted release time or later after the releasing edge, one divider delay before the edge. The helper's flags reach the logic just after the edge that ends a comparison.
 
 The fit finds each zone edge from a coarse run 100 ps apart, then ladders of comparisons walking out of the zone, 10 ps apart and, at the corner's temperature, 2 ps apart starting 10 ps inside the first ladder's bound. The PFD's reference delay puts both zones off centre against the pins (at tt, fll_active clear from about 0.15 to 0.94 ns and fll_far from -0.23 to 1.29 ns). A flag at a rung follows the comparisons before it: from a comparison at the zone's centre straight to 150 ps, the low edge at tt set 10 ps further in than after rungs 10 ps apart, and right at an edge a flag can set and clear again over up to 10 ps (fll_far at 125 °C). The edge is then the middle of that stretch, whose width the log gives as fll_edge_step_ps; the model's flags have no such memory. The charge at the other cp_out levels is fitted at the corner's temperature beyond both edges as a ratio to the charge at 0.6 V, which the other temperatures take too. A step of cp_out from 0.6 to 0.3 V in 0.1 ns left the helper's up pump on for 7 ns at tt, so the fit moves the level over 2 ns after a comparison at the zone's centre. The divider's release time comes from a run at the corner's temperature with clk_div2 from a source with div2's edge time, in which eight releases walk over one clk_div2 period; the other temperatures keep it, so their latency follows their own divider delay.
@@ -129,7 +132,7 @@ At tt the drift is 0.45 MHz/°C from -40 to 27 °C and -0.04 MHz/°C from 27 to 
 
 lock_preset misses its 2 us at ss_125C_1v14 by 0.355 us and stands on the pending list. The worst warm start alone takes 1.98 us there. In the worst start with the precharge (traced on the revision before the div2 fix, 2.37 us) the divider sits 4.4 ns from the reference when the loop closes. The helper rails vtune to about 1.13 V, far into the flat top of the varactor curve, and walks div32 in with the 27 MHz that the oscillator has above its lock point (1.0 us). div32 then crosses the whole zone, and the helper's kicks from its far edge drain C1 back towards the lock voltage for about R·C1 (0.45 us) before the phase settles at its lock point. Three attempts are recorded in the record of design failures. With the varactor gates at vdd the row was met (1.83 us), but then the oscillator could barely tune below vmid, and cold starts at tt and ff took up to 48 and 60 us. Changing the helper's charge, its zone, its pump's compliance or the PFD's range left the worst start at 2.05 us or more. A second precharge to vmid when div32 first enters the zone met the row in the model at all three corners (1.73 us at ss), but it opens the loop inside Close, which the logic bench does not accept yet, so it was not landed.
 
-The logic bench runs 14 self-checking cases around the model with its own two parameter sets (`tests/cases/logic_params_*.txt`, an ss-like and an ff-like plant): cold starts, a target between two codes, a preset lock, a preset five codes off, a reference beyond either end of the band (search_fail in one search, loop never closed), div128 stopped after a good search, the VCO held 40 MHz off after lock, a tracking step and an overflow swap at code 31 to 32, the helper-first order on every Close, a 60 ps divider delay drift from the outermost lock point, five tracking steps with a loss and a relock in 0.43 us, and register read-back with the write-one-to-clear of lost. Monitors predict the logic edge by edge against each case. The count-sum route to loss of lock is not isolated by any case, because in the model a frequency error also walks div32 out to fll_far first. The Icarus reset test checks 142 output bits during and after reset.
+The logic bench runs 19 self-checking cases around the model with its own two parameter sets (`tests/cases/logic_params_*.txt`, an ss-like and an ff-like plant): cold starts, a target between two codes, a preset lock, a preset five codes off, a reference beyond either end of the band (search_fail in one search, loop never closed), div128 stopped after a good search, the VCO held 40 MHz off after lock, a tracking step and an overflow swap at code 31 to 32, the helper-first order on every Close, a 60 ps divider delay drift from the outermost lock point, five tracking steps with a loss and a relock in 0.43 us, a lock point outside the zone's edge, one helper kick at the edge followed by the divider's realignment, and register read-back with the write-one-to-clear of lost. Monitors predict the logic edge by edge against each case. The count-sum route to loss of lock is not isolated by any case, because in the model a frequency error also walks div32 out to fll_far first. The Icarus reset test checks 142 output bits during and after reset.
 
 The flow bench (`bench/flow.py`) takes `rtl/` through the kit's stock OpenROAD flow with `flow/run.sh`, which sets PLATFORM=ihp-sg13g2 itself, gives the flow the kit's slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty, and writes everything under the bench's folder in `build/`. The SDC (`flow/embrix_logic.sdc`) puts clk at 10 ns and div128 at 10 ns, a 5 % derate early and late on cells and nets, and counts the register bus's port delays from the clock tree's mean arrival. The reset and the analog status inputs enter through synchronisers and get a 5 ns bound and no hold check, as do the crossings between clk and div128. After routing, each corner is timed alone on the routed design with the flow's own parasitics, one Liberty loaded at a time. In the CI run the logic came to 1834 cells (225 flops) on a 291 by 291 um die at 44 % utilisation, with 1.746 and 0.208 ns of setup and hold slack at the slow corner and 2.949 and 0.052 ns at the fast one, and no detailed-route violation. The worst setup path is the reset synchroniser's recovery check into the negative-edge flops, a half-period path, and the worst hold path a register-bus input held to the flow's 50 ps margin. A 2-site cell padding cut the flow's routing time by more than half, and the flow's own `make lvs` is not used.
 
@@ -226,6 +229,23 @@ The run stops 0.70 us after the start, and the bench then asks for less than 1 d
 - The clock-path development deck tries low drive only at 6.4 GHz, while the divider's weak points are at 5.8 and 7.1 GHz, and its top case is 7.0 GHz against a band that reaches 7.14 GHz at a crossing. `tb/crossings.py` needs `make extract` before it starts, but checks for the netlist only at the end.
 - The loop-side noise bench reads ngspice's .noise output with its own reader, because `pllmeas/raw.py` refuses plots in which the kit's models name a noise generator twice.
 
+## CI time
+
+The clean-clone CI run of 44be2d9 took 103 minutes, and the bar is 75 minutes. Its wall time is set by the spec stage's longest runs and by the faults, which start only after every other check and rerun their rows at every corner. signoff starts the spec stage's bench runs in the order of the specification's rows (the locked rows first, then the project's own), each row adding its bench at every corner the first time a row needs it, and runs up to eight at once. The order of the `[[bench]]` entries plays no part. The faults are then planted side by side, each in a run of its own with the cores shared out among them (two each for three faults).
+
+The table below takes the figures of the next CI run. `make test` prints them at its end with `bench/ci_times.py`, which reads every bench run under `build/signoff/embrix` and `build/signoff/vco_core`, the faults' runs included. A run's start is the time signoff wrote its `command.log.cmd` and its end the last write of its `command.log`, both in minutes from the run's `.signoff` mark, and its CPU minutes are the `cpu_min` that the bench printed. A run folder or a log that can't be read fails the target.
+
+| Bench | CPU minutes a corner | Start (minutes) | End (minutes) |
+|---|---|---|---|
+| vco | - | - | - |
+| msb | - | - | - |
+| model | - | - | - |
+| bw | - | - | - |
+| loop | - | - | - |
+| pd | - | - | - |
+| logic | - | - | - |
+| flow | - | - | - |
+
 ## Set-up
 
 The project needs these tools, all present on the machine kind it is developed on:
@@ -247,7 +267,7 @@ On such a machine, `make` and `make test` are the whole set-up. Each first check
 
 `make` is the main job. It draws the VCO core into `build/layout/vco_core.gds`, has Magic extract it (through `signoff extract`) and merges the parallel pieces of that netlist into `build/layout/vco_core.spice`, which the benches simulate. It then runs `signoff run` whole on `signoff/vco_core.toml` and `signoff/embrix.toml` side by side and renews the plots in `doc/img` from the tables the benches leave under `build/`. The two runs share no folder (each writes only `build/signoff/NAME`), so their verdicts are those of runs one after the other. `make test` is what CI runs: the layout and extraction, then the pytest suite and the same two sign-off runs side by side. Each of these jobs writes its own log in `build/logs`, which is printed whole when the job ends, and the target fails if any of them fails. `.ci/run` installs make, calls `make test` and prints its wall time.
 
-While working, `make loop`, `make vco`, `make msb`, `make model`, `make pd`, `make logic` and `make flow` run one bench at the typical corner (`CORNER=ss_125C_1v14` for another), and `make corners` runs the corner benches at the slow and fast corners. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a preset with the logic through d_cosim at the three corners, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI.
+While working, `make loop`, `make vco`, `make msb`, `make model`, `make bw`, `make pd`, `make logic` and `make flow` run one bench at the typical corner (`CORNER=ss_125C_1v14` for another), and `make corners` runs the corner benches at the slow and fast corners. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a preset with the logic through d_cosim at the three corners, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI.
 
 Only SIGNOFF PASS is signed off. While any row of the specification stands on `signoff/pending`, the run ends SIGNOFF OPEN, which CI accepts; SIGNOFF FAIL or ERROR stops it.
 
@@ -258,7 +278,7 @@ Only SIGNOFF PASS is signed off. While any row of the specification stands on `s
 | `spice/` | one leaf cell a file, and `embrix_pll.sp`, which connects them |
 | `rtl/` | the logic, one module a file, top `embrix_logic` |
 | `model/` | the real-number model, one module a block, top `embrix_model` |
-| `bench/` | the command benches: `vco.py`, `core.py`, `pd.py`, `model.py` (also the loop bench with `--loop`), `loop.py`, `fit.py`, `logic.py`, `flow.py`, and the phase-noise sources `vconoise.py` and `loopnoise.py` |
+| `bench/` | the command benches: `vco.py`, `msb.py`, `core.py`, `pd.py`, `model.py`, `bw.py`, `loop.py`, `fit.py`, `logic.py`, `flow.py`, the phase-noise sources `vconoise.py` and `loopnoise.py`, and `ci_times.py`, which prints the bench times of a run |
 | `flow/` | the script, configuration and constraints that take the logic through the kit's OpenROAD flow |
 | `pllmeas/` | measurement code: raw files, crossings, phase, lock time, bands, power, loop response, reference spur, impulse sensitivity function and phase-noise budget |
 | `tests/` | pytest suite; `tests/cases/` holds its inputs and `tests/faults/` the planted faults |
