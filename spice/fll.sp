@@ -25,15 +25,14 @@ XDh1 hold_m div_rst vdd vss sg13g2_dlygate4sd3_1
 XDh2 pfd_hold hold_m vdd vss sg13g2_dlygate4sd1_1
 
 * pump armed by the first div32 edge after the hold
-* div_hold clears it too, so that it is already clear when fll_en rises with div_hold at Close, before
-* the next reference edge raises div_rst.
+* div_hold clears it too, at Close before the next reference edge raises div_rst.
 XGarm arm_b div_hold div_rst vdd vss sg13g2_nor2_1
 XFarm armed armed_n div32 vdd arm_b vdd vss sg13g2_dfrbp_1
 
 * pump enables, each direction blocked at its end of the window
-* fll_en rises with div_hold at Close, while armed still holds from before the hold for about 0.3 ns,
-* which let a tripped down ramp pull 70 fC from vtune. The enable therefore also waits for a delayed
-* copy of fll_en, and still falls with fll_en itself.
+* fll_en rises with div_hold at Close, and armed clears 0.2 to 0.4 ns later, so a down ramp left tripped
+* from before the hold pulled vtune down by about 50 mV at tt. The enable therefore also waits for a
+* delayed copy of fll_en (0.46 ns at tt), and still falls with fll_en itself.
 XDe1 fll_en_m fll_en vdd vss sg13g2_dlygate4sd3_1
 XDe2 fll_en_d fll_en_m vdd vss sg13g2_dlygate4sd1_1
 XGen en_n fll_en fll_en_d armed vdd vss sg13g2_nand3_1
