@@ -14,7 +14,7 @@ TOOLS := ngspice signoff iverilog vvp verilator magic netgen klayout yosys openr
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup sign-off loop vco msb model bw logic pd flow pytest layout extract layout-png test corners crossings dev dev-corners loop-full plots clean
+.PHONY: all setup sign-off loop vco msb model bw logic pd flow pytest layout extract layout-png test corners crossings dev dev-corners loop-full loop-settling plots clean
 
 # the main job: draw and extract the core, sign off both configurations, renew the plots
 all: sign-off plots
@@ -103,6 +103,10 @@ dev-corners: setup extract
 	for corner in $(CORNERS) ss_m40C_1v14 ff_125C_1v26; do \
 	  tb/sim.sh tb/$(DECK)_dev.sp $$corner build/dev/$(DECK)-$$corner; \
 	done
+
+# the loop bench with its settling run, outside CI
+loop-settling: setup extract
+	for corner in $(CORNERS); do signoff sim $(CONFIG) loop_settling --corner $$corner; done
 
 # the whole transistor deck from a preset with the logic through d_cosim, outside CI
 loop-full: setup extract

@@ -1114,7 +1114,7 @@ def print_figures(figures):
     ngspice.report({name: value for name, value in figures.items() if not isinstance(value, dict)})
 
 
-def body(full):
+def body(full, settling):
     env = ngspice.environment()
     from bench.fit import WORKERS, fit_corner, print_notes
     wall_start = time.monotonic()
@@ -1124,15 +1124,24 @@ def body(full):
     cpu_fit = ngspice.cpu_minutes() - cpu_start
     if full:
         figures = settling_run(env, params_path, full=True)
-    else:
+    elif settling:
         # The settling and transistor runs share nothing, so they run side by side.
         context = multiprocessing.get_context("fork")
         with concurrent.futures.ProcessPoolExecutor(max_workers=ngspice.workers(2), mp_context=context) as pool:
-            settling = pool.submit(settling_run, env, params_path)
+            settling_result = pool.submit(settling_run, env, params_path)
             transistor = pool.submit(transistor_run, env, params_path)
-            figures = settling.result()
+            figures = settling_result.result()
             transistor = transistor.result()
         figures.update(transistor)
+    else:
+        # The settling run through the realigned Close simulates about 1 us of the settling deck, more than CI
+        # can hold at three corners, so it runs only under --settling (make loop-settling) and its rows print
+        # no figure here.
+        print("settling run not made: it runs with --settling (make loop-settling), so acquire_ns and "
+              "freq_error_ppm are not printed")
+        figures = transistor_run(env, params_path)
+        transistor = figures
+    if not full:
         cpu_before = ngspice.cpu_minutes()
         figures["step_error_pct"] = step_error(env, params_path, transistor, env["dir"] / "model")
         figures["cpu_min_step"] = ngspice.cpu_minutes() - cpu_before
@@ -1145,5 +1154,6 @@ def body(full):
 if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--full", action="store_true", help="the whole transistor deck with the logic, from a preset")
+    parser.add_argument("--settling", action="store_true", help="the settling run beside the transistor run")
     arguments = parser.parse_args()
-    ngspice.main(lambda: body(arguments.full))
+    ngspice.main(lambda: body(arguments.full, arguments.settling))
