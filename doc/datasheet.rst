@@ -367,7 +367,7 @@ The vco share counts the core, the coil and the loads on the tank, and the bias 
 Pending rows
 ------------
 
-Every row that is not met stands on the project's pending list (``signoff/pending``), which CI prints, with its best figure and the attempts made on it. Of the specification's rows, lock_preset at ss_125C_1v14 is not met. The phase_offset stretch row is not met either, but stretch rows gate nothing and are not listed there.
+Every row that is not met stands on the project's pending list (``signoff/pending``), which CI prints, with its best figure and the attempts made on it. Of the specification's rows, the loop bench's acquisition and frequency rows have no figure on the realigned sequence, because its settling run is not made in CI. The phase_offset stretch row is not met either, but stretch rows gate nothing and are not listed there.
 
 .. list-table::
    :header-rows: 1
@@ -376,24 +376,21 @@ Every row that is not met stands on the project's pending list (``signoff/pendin
    * - Row
      - Best figure
      - Attempts and reason
-   * - lock_preset
-     - 2.355 us at ss_125C_1v14 against 2 us (model bench)
-     - Three. With the varactor gates at vdd it was met (1.83 us), but cold starts took 48 to 60 us. The helper's charge, zone, pump compliance and PFD range left it at 2.05 us or more. A second precharge to vmid when div32 first enters the zone met it in the model (1.73 us), but opens the loop inside Close, which the logic bench does not accept yet. The worst warm start alone takes 1.98 us.
+   * - lock_acquire, lock_frequency
+     - 114.8, 124.7 and 144.8 ns and 1.89, 2.22 and 1.68 ppm at tt, ss_125C_1v14 and ff_m40C_1v26 on the sequence before the realignment (loop bench, settling run, clean-clone CI run of 44be2d9)
+     - None on the new sequence. Through the realigned Close the settling run simulates about 1 us of the settling deck, more than CI holds at three corners, so it runs under ``make loop-settling``.
    * - phase_offset (stretch)
      - -4.25 to 2.17 ps at 3 sigma against ±1 ps (pd bench, 10 samples)
      - None with a trim, which the specification excludes. The PMOS pair and the sampler switches carry about two thirds of the spread.
-   * - lock at ff near the zone's edge
-     - 31 of 32 preset starts at ff did not lock in the model with the helper's charge tied to fll_active
-     - None yet. The model interpolates the helper's charge across the fitted 25 ps step at each zone edge, so its lock rows at ff rest on a band that the fit does not resolve. The whole-deck run at ff, in which the detector pump was never enabled, points the same way.
    * - whole-deck record (make loop-full)
-     - tt locked but still drifting 1.05 degrees at 0.70 us, ss not locked at 0.70 us, ff detector pump never enabled
+     - tt locked but still drifting 1.05 degrees at 0.70 us, ss not locked at 0.70 us, ff detector pump never enabled, all on the sequence before the realignment
      - One run at each corner. The run stops at a fixed time instead of running until the phase settles.
    * - crossings
      - tank amplitude ratio 1.07 to 1.16 at ss_m40C_1v14 against 0.9 to 1.1, outbuf swing 24 to 76 % of vdd at ss_125C_1v14 with passives at bcs against 20 to 80 %
      - None yet. The divider chain's miss at that crossing was mended (div2's free-running frequency).
    * - CPU budgets
-     - vco bench 21.3 to 21.7, model bench 26.2 to 38.4, pd bench 2.3 to 2.5 and loop bench 32.0 to 35.3 CPU-minutes a corner in the CI run, against 15, 15, 2 and 35
-     - Merging the extracted core's parallel pieces brought the vco bench from 2.5 times the schematic's time to about the same. The loop bench met its 35 minutes in the CI run before (30.8 to 34.4).
+     - @CPU@
+     - Merging the extracted core's parallel pieces brought the vco bench from 2.5 times the schematic's time to about the same.
 
 Changes from the published synthesizer
 --------------------------------------

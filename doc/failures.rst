@@ -261,7 +261,10 @@ Helper pump on at Close entry
    In the loop bench's settling run at tt vtune read 0.617 V one reference period after Close began, against the preset 0.634 V. When fll_en and div_hold rose together, the arm flip-flop, set before the hold, cleared only 0.28 ns later (0.39 ns at ss_125C_1v14, 0.21 ns at ff_m40C_1v26), and for that time the pump's enable was on, so a down ramp left tripped from before the hold pulled vtune down. Fix: the enable is a nand3 of fll_en, fll_en through the reference path's dlygate4sd3 and sd1, and armed, so it waits 0.46 ns at tt (129 ps to spare at ff_m40C_1v26, on an fll-only deck) and still falls with fll_en. The model disarms the pump at once, as the fixed circuit does.
 
 Settling run too long for CI
-   With the realignment the settling run has 80 quiet reference cycles after the release before the detector starts, so it simulates about 1 us of the settling deck instead of about 0.3 us. Its logic timing run alone took 16 minutes of wall time for 0.51 us at tt, and no settling run on the new sequence has finished. CI now runs the loop bench without it, its rows stand on the pending list, and ``make loop-settling`` runs it. Not fixed.
+   With the realignment the settling run has 80 quiet reference cycles after the release before the detector starts, so it simulates about 1 us of the settling deck instead of about 0.3 us. Its logic timing run alone took 16 minutes of wall time for 0.51 us at tt, and in a second run at tt, beside a CI run, it passed its 20-minute ngspice time-out, so no settling run on the new sequence has finished. CI now runs the loop bench without it, its rows stand on the pending list, and ``make loop-settling`` runs it. Not fixed.
+
+Detector search at ff after the helper's changes
+   In the clean-clone CI run of 7c2136f the pd bench stopped at ff_m40C_1v26: its three runs landed at -47.4, 16.2 and 4.1 ps of sampling offset, and the line through the last two put zero net charge at 1.15 ps, more than the 1 ps it may lie outside them. The same bench passed there before the helper's reference delay cells and pump enable changed, and its ten mismatch samples at ff still pass. Two more final runs aimed along the line of charge against placement landed at 4.5 and 31.4 ps, so where a run settles does not follow where it is placed. Not fixed: ref_spur at ff stands on the pending list.
 
 Phase near the edge after a kick
    With the hand-over above, the slowest preset start in the model at tt took 2.255 us (2.02 us at ss_125C_1v14). A start with a few MHz of error drifted to the zone's edge, where the fitted kick is smallest (about 114 fC at tt, rising to 575 fC within 4 ps outside the edge), so a kick left the phase only about 40 ps inside the edge, and the 80-cycle wait then admitted an error of under 0.6 MHz before it timed out again. Re-releasing the divider at once on the flag's fall gave 2.265 us, and after 8, 4 and 2 quiet logic cycles 1.945, 1.845 and 1.88 us (tt model, 320 preset starts each, outside CI). Fix: after a kick in Close, once fll_active has stayed low for 4 logic cycles, the logic holds and releases the divider again and restarts the close wait, which puts the phase back at the landing window in the zone's middle.
