@@ -7,6 +7,8 @@ from collections import defaultdict
 from pathlib import Path
 
 CPU_LINE = re.compile(r"^cpu_min = (.*)$", re.MULTILINE)
+# a bench that stopped with an error prints this and no CPU time; signoff judges its rows
+FAILED_LINE = re.compile(r"^bench failed: ", re.MULTILINE)
 
 
 class TimesError(Exception):
@@ -29,8 +31,8 @@ def cpu_minutes(text, where):
 
 def bench_runs(folder):
     """Every bench run of one signoff run, its faults' runs included, as dicts of fault ('' for the run itself),
-    bench, point, start and end in minutes from the run's start, and cpu minutes (None where unreadable),
-    with the list of problems found."""
+    bench, point, start and end in minutes from the run's start, cpu minutes (None where unreadable or the
+    bench failed) and failed, with the list of problems found."""
     folder = Path(folder)
     mark = folder / ".signoff"
     if not mark.is_file():
@@ -47,13 +49,16 @@ def bench_runs(folder):
         end = (log.stat().st_mtime - origin) / 60
         if start < 0 or end < start:
             raise TimesError(f"{log}: starts {start:.2f} and ends {end:.2f} minutes after the run's start")
-        try:
-            cpu = cpu_minutes(log.read_text(errors="replace"), log)
-        except TimesError as error:
-            cpu = None
-            problems.append(str(error))
+        text = log.read_text(errors="replace")
+        cpu = None
+        if not (FAILED_LINE.search(text) and not CPU_LINE.search(text)):
+            try:
+                cpu = cpu_minutes(text, log)
+            except TimesError as error:
+                problems.append(str(error))
         runs.append({"fault": parts[1] if parts[0] == "faults" else "", "bench": parts[-3], "point": parts[-2],
-                     "start": start, "end": end, "cpu": cpu})
+                     "start": start, "end": end, "cpu": cpu,
+                     "failed": cpu is None and bool(FAILED_LINE.search(text))})
     if not runs:
         raise TimesError(f"{folder} holds no bench run")
     return runs, problems
@@ -99,6 +104,9 @@ def main(argv=None):
             failed = True
             continue
         print(table(runs))
+        for run in runs:
+            if run["failed"]:
+                print(f"  {run['fault'] or '-'} {run['bench']} at {run['point']}: the bench failed, so it printed no CPU time")
         for problem in problems:
             print(f"  {problem}")
         failed = failed or bool(problems)

@@ -114,7 +114,7 @@ The loop then closes in order. The divider is held for two cycles so that div32 
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of 44be2d9, which runs ``signoff run`` whole on both configurations, unless the text names another run. The commits after it change documents and the pending list only. The VCO core is the extracted layout (Magic's capacitance-only extraction, parallel pieces merged) in every bench, and every other block is its schematic. "Model" figures come from the real-number model fitted to block runs at that corner. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (slow devices, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (fast devices, -40 °C, 1.26 V, at bcs). The logic's benches run no corner, so their figures stand in the tt column.
+Every figure below comes from the clean-clone CI run of cb8a7a2, which runs ``signoff run`` whole on both configurations, unless the text names another run. The commit after it changes documents, the project's own pending rows and the CI time script. The VCO core is the extracted layout (Magic's capacitance-only extraction, parallel pieces merged) in every bench, and every other block is its schematic. "Model" figures come from the real-number model fitted to block runs at that corner. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (slow devices, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (fast devices, -40 °C, 1.26 V, at bcs). The logic's benches run no corner, so their figures stand in the tt column.
 
 .. list-table:: 
    :header-rows: 1
@@ -141,9 +141,9 @@ Every figure below comes from the clean-clone CI run of 44be2d9, which runs ``si
    * - band_overlap (%)
      - at least 30
      - vco bench, extracted core
-     - 154.1
-     - 137.5
-     - 166.3
+     - 153.0
+     - 136.2
+     - 165.4
    * - core_band_high (GHz)
      - at least 6.56
      - core bench, extracted layout (vco_core configuration)
@@ -153,13 +153,13 @@ Every figure below comes from the clean-clone CI run of 44be2d9, which runs ``si
    * - ref_spur (dBc)
      - at most -40
      - pd bench, extracted core
-     - -66.55
-     - -63.84
-     - -66.63
+     - -66.56
+     - -63.89
+     - **no figure, the search did not converge**
    * - ref_spur_mismatch, worst of 10 samples (dBc)
      - at most -40
      - pd bench, extracted core
-     - -65.10
+     - -65.11
      -
      -
    * - bandwidth (MHz)
@@ -182,16 +182,16 @@ Every figure below comes from the clean-clone CI run of 44be2d9, which runs ``si
      -
    * - lock_preset (us)
      - at most 2
-     - model bench
-     - 1.90
-     - **2.355, not met**
-     - 1.805
+     - model bench, 320 preset starts
+     - 1.79
+     - 1.85
+     - 1.635
    * - lock_cold (us)
      - at most 40
-     - model bench
-     - 22.97
-     - 18.53
-     - 23.65
+     - model bench, 24 cold starts
+     - 17.86
+     - 22.785
+     - 17.715
    * - ramp_slips
      - 0
      - model bench
@@ -207,27 +207,27 @@ Every figure below comes from the clean-clone CI run of 44be2d9, which runs ``si
    * - lock_acquire (ns)
      - at most 300
      - loop bench, settling run
-     - 114.8
-     - 124.7
-     - 144.8
+     - **not run in CI**
+     - **not run in CI**
+     - **not run in CI**
    * - lock_frequency (ppm)
      - at most 20
      - loop bench, settling run
-     - 1.89
-     - 2.22
-     - 1.68
+     - **not run in CI**
+     - **not run in CI**
+     - **not run in CI**
    * - power (mW)
      - at most 35, tt only
      - loop bench, transistor run
-     - 19.67
-     - 15.81
-     - 26.87
+     - 19.77
+     - 15.90
+     - 26.98
    * - model_agreement, step error (%)
      - at most 20
      - loop bench, model against transistor run
-     - 11.40
-     - 16.26
-     - 8.34
+     - 11.42
+     - 16.24
+     - 8.26
    * - logic_failures
      - 0
      - logic bench (RTL)
@@ -237,7 +237,7 @@ Every figure below comes from the clean-clone CI run of 44be2d9, which runs ``si
    * - logic_cases
      - at least 8
      - logic bench (RTL)
-     - 14
+     - 19
      -
      -
    * - logic_reset, unknown bits after reset
@@ -249,25 +249,25 @@ Every figure below comes from the clean-clone CI run of 44be2d9, which runs ``si
    * - flow_setup_slow, setup slack (ns)
      - at least 0
      - flow bench, routed logic, slow Liberty
-     - 1.746
+     - 1.794
      -
      -
    * - flow_hold_slow, hold slack (ns)
      - at least 0
      - flow bench, routed logic, slow Liberty
-     - 0.208
+     - 0.202
      -
      -
    * - flow_setup_fast, setup slack (ns)
      - at least 0
      - flow bench, routed logic, fast Liberty
-     - 2.949
+     - 2.970
      -
      -
    * - flow_hold_fast, hold slack (ns)
      - at least 0
      - flow bench, routed logic, fast Liberty
-     - 0.052
+     - 0.049
      -
      -
    * - flow_route, detailed-route violations
@@ -304,13 +304,13 @@ The stretch rows gate nothing. The area is reported and not bound.
    * - ref_spur_stretch (dBc)
      - at most -45
      - pd bench, extracted core
-     - -66.55
-     - -63.84
-     - -66.63
+     - -66.56
+     - -63.89
+     - no figure
    * - phase_offset, mean less and plus 3 sigma of 10 samples (ps)
      - -1 to 1
      - pd bench, extracted core, tt
-     - **-4.25 to 2.17, not met**
+     - **-4.28 to 2.13, not met**
      -
      -
    * - vco_area, core_area (um2)
@@ -389,7 +389,7 @@ Every row that is not met stands on the project's pending list (``signoff/pendin
      - tank amplitude ratio 1.07 to 1.16 at ss_m40C_1v14 against 0.9 to 1.1, outbuf swing 24 to 76 % of vdd at ss_125C_1v14 with passives at bcs against 20 to 80 %
      - None yet. The divider chain's miss at that crossing was mended (div2's free-running frequency).
    * - CPU budgets
-     - @CPU@
+     - vco bench 24.5 to 24.6, model bench 24.8 to 35.8 and pd bench 2.9 to 3.7 CPU-minutes a corner in the CI run of cb8a7a2, against 15, 15 and 2. The loop bench took 30.1 to 33.4 against 35, without its settling run
      - Merging the extracted core's parallel pieces brought the vco bench from 2.5 times the schematic's time to about the same.
 
 Changes from the published synthesizer

@@ -303,6 +303,9 @@ Model, helper charge interpolated across the zone edge
    The model's helper interpolates its charge linearly between the last fitted offset inside the zone (0 fC) and the first outside (about 1 pC), 25 ps apart. Inside that band it delivers up to half the minimum pulse while fll_active stays low, although in the circuit the pump and the flag come from the same gate. With the charge tied to fll_active, 31 of 32 preset starts at ff_m40C_1v26 did not lock, because the minimum kick moves div32 only about 39 ps and the helper and the detector then take turns at the zone's edge (R17 of the design review), and the worst cold start at ss_125C_1v14 rose to 32 us. The whole-deck run at ff, in which pd_en never rose, points the same way. So the model's lock rows at ff, and the lock points outside the zone that it reports, rested on behaviour inside a band that the fit did not resolve. Fix: a comparison gives charge only when it sets fll_active, the edges are fitted with 2 ps ladders at the corner's temperature, and the pumps are never on together (below, under hand-over).
 
 
+CI, a failed bench stopped the time table
+   In the clean-clone CI run of cb8a7a2 both configurations and the tests passed, yet ``make test`` failed, because ``bench/ci_times.py`` counted the pd bench's failed run at ff, which printed no cpu_min, as an unreadable log. Fix: a log that ends in the bench's own failure line is listed as a failed run, since signoff already judges its rows, and a log with neither line still fails the target.
+
 Phase-noise estimate
 --------------------
 

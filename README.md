@@ -47,58 +47,61 @@ A search that reaches code 0 or 63 with its error still pointing outward, or a w
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 44be2d9 (`.ci/run`, which runs `signoff run` whole on both configurations) unless the text names another run. The commits after it change documents and the pending list only. The VCO core is the extracted layout in every bench (Magic's capacitance-only extraction, parallel pieces merged), and every other block is its schematic. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (ss, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (ff, -40 °C, 1.26 V, bcs). "Model" figures come from the real-number model fitted to the block runs at that corner.
+Every figure below comes from the clean-clone CI run of cb8a7a2 (`.ci/run`, which runs `signoff run` whole on both configurations) unless the text names another run. The commit after it changes documents, the project's own pending rows and the CI time script. The VCO core is the extracted layout in every bench (Magic's capacitance-only extraction, parallel pieces merged), and every other block is its schematic. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (ss, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (ff, -40 °C, 1.26 V, bcs). "Model" figures come from the real-number model fitted to the block runs at that corner.
 
 | Row | Limit | Run | tt | ss_125C_1v14 | ff_m40C_1v26 |
 |---|---|---|---|---|---|
 | band_low, fmin (GHz) | at most 6.24 | vco bench, extracted core | 5.928 | 5.734 | 6.126 |
 | band_high, fmax (GHz) | at least 6.56 | vco bench, extracted core | 6.919 | 6.758 | 7.059 |
-| band_overlap (%) | at least 30 | vco bench, extracted core | 154.1 | 137.5 | 166.3 |
-| msb_overlap, codes 31 and 32 (%, the project's own row) | at least 30 | msb bench, extracted core, `signoff sim` at each corner | 154.9 | 138.4 | 164.8 |
+| band_overlap (%) | at least 30 | vco bench, extracted core | 153.0 | 136.2 | 165.4 |
+| msb_overlap, codes 31 and 32 (%, the project's own row) | at least 30 | msb bench, extracted core | 154.9 | 138.4 | 164.8 |
 | core_band_high (GHz) | at least 6.56 | core bench, vco_core configuration | 6.919 | 6.758 | 7.059 |
-| ref_spur (dBc) | at most -40 | pd bench, extracted core | -66.55 | -63.84 | -66.63 |
-| ref_spur_mismatch, worst of 10 samples (dBc) | at most -40 | pd bench, tt | -65.10 | | |
+| ref_spur (dBc) | at most -40 | pd bench, extracted core | -66.56 | -63.89 | **no figure, the search did not converge** |
+| ref_spur_mismatch, worst of 10 samples (dBc) | at most -40 | pd bench, tt | -65.11 | | |
 | bandwidth (MHz) | 8 to 16 | model bench | 12.49 | 8.54 | 15.33 |
 | peaking (dB) | at most 1.5 | model bench | 0.90 | 0.99 | 0.94 |
-| bw_short, peaking_short (MHz, dB, the project's own rows) | as bandwidth and peaking | bw bench, `signoff sim` at tt | 12.49, 0.90 | - | - |
+| bw_short, peaking_short (MHz, dB, the project's own rows) | as bandwidth and peaking | bw bench | 12.49, 0.90 | 8.54, 0.99 | 15.33, 0.94 |
 | jitter, rj_ps (ps rms, 10 kHz to 100 MHz; stretch 1.0) | at most 1.5, tt only | model bench, estimate from .noise and the ISF | 0.108 | | |
-| lock_preset (us) | at most 2 | model bench | 1.90 | **2.355, not met** | 1.805 |
-| lock_cold (us) | at most 40 | model bench | 22.97 | 18.53 | 23.65 |
+| lock_preset (us) | at most 2 | model bench, 320 preset starts | 1.79 | 1.85 | 1.635 |
+| lock_cold (us) | at most 40 | model bench, 24 cold starts | 17.86 | 22.785 | 17.715 |
+| frequency error at pd_en rising, worst (MHz), against Kpd·R·Kvco | (bench) | model bench, 344 lock runs | 5.83 (8.68) | 7.87 (6.17) | 7.09 (10.38) |
+| cycles with both pumps on, slips after pd_en rose | 0 (bench) | model bench, 344 lock runs | 0, 0 | 0, 0 | 0, 0 |
 | ramp_slips | 0 | model bench | 0 | 0 | 0 |
 | ramp_lock_drops | 0 | model bench | 0 | 0 | 0 |
-| lock_acquire (ns) | at most 300 | loop bench, settling run | 114.8 | 124.7 | 144.8 |
-| start_error_deg, first detector sample from the final phase | 30 to 90 (bench) | loop bench, settling run | 55.2 | 54.7 | 56.6 |
-| final phase drift over 20 cycles (degrees) | under 1 (bench) | loop bench, settling run | 0.23 | 0.46 | 0.16 |
-| lock_frequency (ppm) | at most 20 | loop bench, settling run | 1.89 | 2.22 | 1.68 |
-| STATUS.locked at the end | 1 (bench) | loop bench, settling run | 1 | 1 | 1 |
+| lock_acquire (ns) | at most 300 | loop bench, settling run | **not run in CI** | **not run in CI** | **not run in CI** |
+| lock_frequency (ppm) | at most 20 | loop bench, settling run | **not run in CI** | **not run in CI** | **not run in CI** |
 | VCO cycles a reference cycle, least and most | 32 (bench) | loop bench, transistor run | 32, 32 | 32, 32 | 32, 32 |
 | sign of the correction | +1 (bench) | loop bench, transistor run | +1 | +1 | +1 |
-| power (mW) | at most 35, tt only | loop bench, transistor run | 19.67 | 15.81 | 26.87 |
-| model_agreement, step error (%) | at most 20 | loop bench, model against transistor run | 11.40 | 16.26 | 8.34 |
+| power (mW) | at most 35, tt only | loop bench, transistor run | 19.77 | 15.90 | 26.98 |
+| model_agreement, step error (%) | at most 20 | loop bench, model against transistor run | 11.42 | 16.24 | 8.26 |
 | logic_failures | 0 | logic bench | 0 | | |
-| logic_cases | at least 8 | logic bench | 14 | | |
+| logic_cases | at least 8 | logic bench | 19 | | |
 | logic_reset, unknown bits after reset | 0 | logic bench, Icarus reset test | 0 | | |
-| phase_offset, mean less and plus 3 sigma (ps, stretch) | -1 to 1 | pd bench, 10 samples at tt | -4.25 to 2.17, not met | | |
+| phase_offset, mean less and plus 3 sigma (ps, stretch) | -1 to 1 | pd bench, 10 samples at tt | -4.28 to 2.13, not met | | |
 | core_area, vco_area (um2, reported) | | vco_core configuration, drawn core | 31339 | | |
-| flow_setup_slow, flow_hold_slow, setup and hold slack at the slow Liberty (ns) | at least 0 | flow bench, routed logic | 1.746, 0.208 | | |
-| flow_setup_fast, flow_hold_fast, setup and hold slack at the fast Liberty (ns) | at least 0 | flow bench, routed logic | 2.949, 0.052 | | |
+| flow_setup_slow, flow_hold_slow, setup and hold slack at the slow Liberty (ns) | at least 0 | flow bench, routed logic | 1.794, 0.202 | | |
+| flow_setup_fast, flow_hold_fast, setup and hold slack at the fast Liberty (ns) | at least 0 | flow bench, routed logic | 2.970, 0.049 | | |
 | flow_route, detailed-route violations | 0 | flow bench, routed logic | 0 | | |
 | flow_derate (%) | at least 5 | flow bench, read back from the timing session | 5 | | |
 
-The run took 103 minutes of CI wall time (`.ci/run`, from a clean clone with an empty HOME). `signoff/embrix.toml` ended SIGNOFF OPEN: 26 of the 27 rows were met at every corner they bind, and lock_preset, which misses at ss_125C_1v14, stands on the pending list. All three planted faults of that configuration were caught: filter_cap_half by peaking (1.82 dB at ss), search_edge_63 by logic_failures, and bank_msb_half, the MSB slice with half its units in both the schematic and the layout script, by band_overlap (-79 % at ss). `signoff/vco_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, core_band_high met at every corner, and bank_unit_missing, a bank unit left out of the layout script, caught by LVS. signoff's own table calls every row of the models configuration "met on the schematic", although each bench's netlist holds the merged extracted core. The logic and flow benches run no corner, so their figures stand in the tt column. The random jitter is an estimate from .noise and the oscillator's impulse sensitivity function, shaped by the model's fitted loop, and the datasheet gives it by source.
+The run took 62 minutes 10 seconds of CI wall time (`.ci/run`, from a clean clone of cb8a7a2 with an empty HOME). `signoff/embrix.toml` ended SIGNOFF OPEN, and `make test` then stopped because `bench/ci_times.py` counted the pd bench's failed run at ff as an unreadable log; the script now lists a failed bench run without failing, and that fix and the documents are all that the commit after the run changes. Every row that binds a corner was met there except the loop bench's four acquisition and frequency rows, whose settling run CI no longer makes, and ref_spur at ff_m40C_1v26, where the pd bench's search stopped; all five stand on the pending list. All four planted faults of that configuration were caught: filter_cap_half by peaking_short on the bw bench (1.68, 1.82 dB at tt and ss_125C_1v14), search_edge_63 by logic_failures (1 case), helper_left_on, the helper pump left on after the detector pump comes on, by logic_failures (17 of 19 cases), and bank_msb_half, the MSB slice with half its units in both the schematic and the layout script, by msb_overlap (-78.3, -79.3 and -77.5 %). `signoff/vco_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, core_band_high met at every corner, and bank_unit_missing, a bank unit left out of the layout script, caught by LVS. signoff's own table calls every row of the models configuration "met on the schematic", although each bench's netlist holds the merged extracted core. The logic and flow benches run no corner, so their figures stand in the tt column. The random jitter is an estimate from .noise and the oscillator's impulse sensitivity function, shaped by the model's fitted loop, and the datasheet gives it by source. The model bench's figures at ss_125C_1v14 and ff_m40C_1v26 match its `signoff sim` runs on 4196925 to every printed digit, and at tt lock_preset moved from 1.695 to 1.79 us and lock_cold from 17.755 to 17.86 us with the helper's pump enable fix merged after that run.
 
-| CPU minutes a corner, CI run (benches sharing eight cores) | budget | tt | ss_125C_1v14 | ff_m40C_1v26 |
+| CPU minutes a corner, CI run of cb8a7a2 (benches sharing eight cores) | budget | tt | ss_125C_1v14 | ff_m40C_1v26 |
 |---|---|---|---|---|
-| vco bench | 15 | 21.6 | 21.3 | 21.7 |
-| pd bench (mismatch samples 2.5 to 4.0) | 2 | 2.4 | 2.3 | 2.5 |
-| model bench (fits at three temperatures; the noise budget at tt) | 15 | 38.4 (21.7; 3.8) | 27.5 (15.2) | 26.2 (14.0) |
-| loop bench | 35 | 33.9 | 32.0 | 35.3 |
-| logic bench, once | 3 | 0.8 | | |
-| flow bench, once | 10 | 7.3 | | |
+| vco bench | 15 | 24.6 | 24.5 | 24.5 |
+| msb bench | | 2.0 | 1.7 | 1.7 |
+| pd bench (mismatch samples 2.9 to 3.7) | 2 | 3.3 | 3.1 | stopped |
+| model bench (fits at three temperatures; the noise budget at tt) | 15 | 35.8 | 24.8 | 25.3 |
+| bw bench | | 7.0 | 7.3 | 6.9 |
+| loop bench (fit; transistor run), without the settling run | 35 | 31.2 (14.8; 15.1) | 30.1 (15.1; 13.6) | 33.4 (16.3; 15.9) |
+| logic bench, once | 3 | 1.0 | | |
+| flow bench, once | 10 | 9.4 | | |
 
 The loop bench makes the specification's two runs in place of one whole transistor run. In CI it now makes only the transistor run and the model's step beside it, and the settling run runs under `make loop-settling`. Through the realigned Close the settling run has to simulate about 1 us of the settling deck, and no settling run on the new sequence has finished. Its first run at tt had covered 0.51 us of its logic timing run in 16 minutes of wall time when it was stopped, and a second, `signoff sim signoff/embrix.toml loop_settling --corner tt` on 7c2136f beside a CI run, stopped when that timing run passed its 20-minute ngspice time-out. acquire_ns and freq_error_ppm therefore have no figure in CI, and their four rows stand on the pending list with the figures of the sequence before the realignment. The settling run has the oscillator and dividers behavioural, fitted to the block runs at the corner (`tb/behavioural.sp`), every other block on transistors, and the RTL in ngspice through d_cosim and Icarus with bridges of 50 ps edges. The host writes PRESET and CTRL (start, use_preset, warm) through the register bus, and the loop starts warm from the fitted code and vtune. The bench prints how far the first detector sample lies from the final phase (start_error_deg) and stops with an error unless that is 30 to 90 degrees. At Close the behavioural divider is held and released as divtspc is, its first div32 edge coming the fitted release latency after the reference edge that took div_rst low, and the helper is on transistors. A first run of the reference buffer, logic, helper and behavioural oscillator, with vtune held at the preset, finds when pd_en rises, and the oscillator's start phase is set from it. The run goes on until STATUS.locked is set and the sampled phase has drifted under 1 degree over 20 reference cycles, which gives the final value. acquire_ns is the detector's acquisition, from pd_en rising to the edge after which the phase stays within 5 degrees of that value. acquire_from_close_ns counts the same from fll_en rising, so it also holds the divider hold and the close wait of 80 reference cycles, about 0.45 us. The bench fails unless vtune stays within 5 mV of the preset through Close, div32's first edge after every release lands inside the fitted acquisition zone (release_margin_ps), the helper pump conducts only while it is armed and fll_en is high, pd_en rises within 1 ns of fll_en falling, and the phase never comes half a VCO cycle or more from its final lock point after pd_en rises (slips). freq_error_ppm is the worse of clk_out_p and clk_out_n over the final stretch, measured only once both cross 20 % and 80 % of vdd in every cycle. The transistor run is the whole deck started in lock at the fitted code, vtune and lock phase, with the logic's lock-state levels on its controls: ten reference cycles, in which every reference cycle must hold 32 VCO cycles, then a reference step of one eighth of a VCO period and 25 more cycles. correction_sign is +1 when the detector's charge after the step lowers vtune, which brings the delayed phase back. power_mw is the supply power of every block over the locked cycles. step_error_pct is the largest difference between the model, started in the same state with the same step, and the transistor run, as a share of the step. Every fit, the preset and the model of the loop bench use its own 6 ps step, which reads the oscillator about 23 MHz (0.36 %) low against 3 ps.
 
 ![lock transient](doc/img/lock_tt.png)
+
+The lock transient above is the settling run at tt of the clean-clone CI run of 44be2d9, on the sequence before the divider's realignment, since no settling run on the new sequence has finished. The reference step is the transistor run at tt of that run.
 
 ![reference step](doc/img/step_tt.png)
 
@@ -180,7 +183,7 @@ The pd bench (`bench/pd.py`) runs the reference buffer, the detector and the fil
 | ripple_mv at 200 MHz | 1.56 | 1.85 | 1.75 |
 | lock code, Kpd in the loop (uA/rad) | 29, 29.9 | 18, 16.8 | 42, 51.2 |
 
-Over the 10 mismatch samples at tt the spur lies between -67.3 and -65.1 dBc and the offset between -3.62 and +0.09 ps (mean -1.04 ps, sigma 1.03 ps), so the phase_offset stretch row (within ±1 ps at 3 sigma) is not met. The 400 and 600 MHz ripple terms give sidebands of -82 dBc or less. The detector's NMOS mirrors were enlarged from 1/0.5 to 1.5/0.75 um for matching (R14); at 2/1 um they no longer settled in the pump's window at ss and Kpd fell 5 %. With paired seeds the offset's 3 sigma fell only from 5.1 to 4.3 ps (schematic core), because the PMOS pair and the sampler switches carry about two thirds of it. The systematic offset at ss_125C_1v14 (-7.9 ps) is a lock phase of about -18°. The output mirror's width sets Kpd, and it was cut to 0.81 of its first value so that the bandwidth, which rose with the repaired core's larger tank swing, centres between ss and ff.
+Over the 10 mismatch samples at tt the spur lies between -67.3 and -65.1 dBc and the offset between -3.65 and +0.06 ps (mean -1.07 ps, sigma 1.07 ps; CI run of cb8a7a2), so the phase_offset stretch row (within ±1 ps at 3 sigma) is not met. The 400 and 600 MHz ripple terms give sidebands of -82 dBc or less. The detector's NMOS mirrors were enlarged from 1/0.5 to 1.5/0.75 um for matching (R14); at 2/1 um they no longer settled in the pump's window at ss and Kpd fell 5 %. With paired seeds the offset's 3 sigma fell only from 5.1 to 4.3 ps (schematic core), because the PMOS pair and the sampler switches carry about two thirds of it. The systematic offset at ss_125C_1v14 (-7.9 ps) is a lock phase of about -18°. The output mirror's width sets Kpd, and it was cut to 0.81 of its first value so that the bandwidth, which rose with the repaired core's larger tank swing, centres between ss and ff.
 
 ## Crossings
 
@@ -233,18 +236,24 @@ The run stops 0.70 us after the start, and the bench then asks for less than 1 d
 
 The clean-clone CI run of 44be2d9 took 103 minutes, and the bar is 75 minutes. Its wall time is set by the spec stage's longest runs and by the faults, which start only after every other check and rerun their rows at every corner. signoff starts the spec stage's bench runs in the order of the specification's rows (the locked rows first, then the project's own), each row adding its bench at every corner the first time a row needs it, and runs up to eight at once. The order of the `[[bench]]` entries plays no part. The faults are then planted side by side, each in a run of its own with the cores shared out among them (two each for three faults).
 
-The table below takes the figures of the next CI run. `make test` prints them at its end with `bench/ci_times.py`, which reads every bench run under `build/signoff/embrix` and `build/signoff/vco_core`, the faults' runs included. A run's start is the time signoff wrote its `command.log.cmd` and its end the last write of its `command.log`, both in minutes from the run's `.signoff` mark, and its CPU minutes are the `cpu_min` that the bench printed. A run folder or a log that can't be read fails the target.
+`make test` prints the table below at its end with `bench/ci_times.py`, which reads every bench run under `build/signoff/embrix` and `build/signoff/vco_core`, the faults' runs included. A run's start is the time signoff wrote its `command.log.cmd` and its end the last write of its `command.log`, both in minutes from the run's `.signoff` mark, and its CPU minutes are the `cpu_min` that the bench printed. A run folder or a log that can't be read fails the target, and a bench that stopped with an error is listed as failed. The figures are those of the clean-clone CI run of cb8a7a2, which took 62 minutes 10 seconds in all, of which `signoff run signoff/embrix.toml` took 61.7 minutes beside pytest (9.7 minutes) and the vco_core configuration (1.5 minutes).
 
-| Bench | CPU minutes a corner | Start (minutes) | End (minutes) |
-|---|---|---|---|
-| vco | - | - | - |
-| msb | - | - | - |
-| model | - | - | - |
-| bw | - | - | - |
-| loop | - | - | - |
-| pd | - | - | - |
-| logic | - | - | - |
-| flow | - | - | - |
+| Bench | Runs | CPU minutes a run | Start (minutes) | End (minutes) |
+|---|---|---|---|---|
+| vco | 3 | 24.5 | 0.0 | 14.2 |
+| pd, with its 10 mismatch samples at tt (ff failed) | 13 | 3.5 | 0.0 | 22.6 |
+| model | 3 | 28.6 | 14.5 | 38.9 |
+| loop, without its settling run | 3 | 31.6 | 15.6 | 52.4 |
+| logic | 1 | 1.0 | 21.6 | 24.1 |
+| flow | 1 | 9.4 | 22.6 | 38.0 |
+| msb | 3 | 1.8 | 24.1 | 33.9 |
+| bw | 3 | 7.1 | 33.0 | 39.9 |
+| fault bank_msb_half, msb | 3 | 1.4 | 52.6 | 55.4 |
+| fault filter_cap_half, bw | 3 | 6.0 | 52.5 | 61.7 |
+| fault helper_left_on, logic | 1 | 0.9 | 52.5 | 53.4 |
+| fault search_edge_63, logic | 1 | 1.0 | 52.5 | 53.5 |
+
+The critical path is the loop bench: it starts only at 15.6 minutes, once the vco and pd runs free their slots, and its last corner ends at 52.4 minutes, after which the faults take 9 minutes more. Its settling run, when it is back in CI, will lengthen that path by its own run time.
 
 ## Set-up
 
