@@ -50,15 +50,16 @@ def bench_runs(folder):
         if start < 0 or end < start:
             raise TimesError(f"{log}: starts {start:.2f} and ends {end:.2f} minutes after the run's start")
         text = log.read_text(errors="replace")
+        failed = bool(FAILED_LINE.search(text)) and not CPU_LINE.search(text)
         cpu = None
-        if not (FAILED_LINE.search(text) and not CPU_LINE.search(text)):
+        if not failed:
             try:
                 cpu = cpu_minutes(text, log)
             except TimesError as error:
                 problems.append(str(error))
         runs.append({"fault": parts[1] if parts[0] == "faults" else "", "bench": parts[-3], "point": parts[-2],
                      "start": start, "end": end, "cpu": cpu,
-                     "failed": cpu is None and bool(FAILED_LINE.search(text))})
+                     "failed": failed})
     if not runs:
         raise TimesError(f"{folder} holds no bench run")
     return runs, problems

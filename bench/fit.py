@@ -1222,19 +1222,7 @@ def fit_corner(env, temps, step, folder, workers=None):
     if corner not in temps:
         raise ngspice.BenchError(f"the corner's temperature {corner:g} degC is not among {temps}")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-
-    workers = ngspice.workers(WORKERS) if workers is None else workers
-    context = multiprocessing.get_context("fork")
-    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers), mp_context=context) as pool:
-        try:
-            runs = _fit_runs(pool, env, sorted(set(temps)), step, folder)
-        except BaseException:
-            pool.shutdown(wait=True, cancel_futures=True)
-            raise
-
-    if not runs["oscillator"][corner]["inside"]:
-        raise ngspice.BenchError(f"code {runs['code']} does not reach {F_VCO / 1e9:g} GHz inside the fitted vtune points")
+    runs = _pooled_runs(env, sorted(set(temps)), step, folder, workers, ALL_PARTS)
     anchor = temps.index(corner)
     delays = divider_delays_at(temps, corner, runs["divider"])
     # The release run is made at the corner's temperature only, and the other temperatures keep its release
@@ -1302,19 +1290,25 @@ def fit_loop(env, step, folder, workers=None):
     """The oscillator, detector, divider, filter and bias runs of fit_corner at the corner's temperature alone:
     (their parameters with the temperature given three times, notes)."""
     corner = float(env["temp"])
+    runs = _pooled_runs(env, [corner], step, folder, workers, LOOP_PARTS)
+    return loop_entries(env, [corner] * 3, runs), _loop_notes(corner, runs)
+
+
+def _pooled_runs(env, distinct, step, folder, workers, parts):
+    """The fit's block runs in a worker pool, checked that the found code reaches F_VCO at the corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     workers = ngspice.workers(WORKERS) if workers is None else workers
     context = multiprocessing.get_context("fork")
     with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers), mp_context=context) as pool:
         try:
-            runs = _fit_runs(pool, env, [corner], step, folder, LOOP_PARTS)
+            runs = _fit_runs(pool, env, distinct, step, folder, parts)
         except BaseException:
             pool.shutdown(wait=True, cancel_futures=True)
             raise
-    if not runs["oscillator"][corner]["inside"]:
+    if not runs["oscillator"][float(env["temp"])]["inside"]:
         raise ngspice.BenchError(f"code {runs['code']} does not reach {F_VCO / 1e9:g} GHz inside the fitted vtune points")
-    return loop_entries(env, [corner] * 3, runs), _loop_notes(corner, runs)
+    return runs
 
 
 def _loop_notes(corner, runs):

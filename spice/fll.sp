@@ -31,8 +31,9 @@ XFarm armed armed_n div32 vdd arm_b vdd vss sg13g2_dfrbp_1
 
 * pump enables, each direction blocked at its end of the window
 * fll_en rises with div_hold at Close, and armed clears 0.2 to 0.4 ns later, so a down ramp left tripped
-* from before the hold pulled vtune down by about 50 mV at tt. The enable therefore also waits for a
-* delayed copy of fll_en (0.46 ns at tt), and still falls with fll_en itself.
+* from before the hold pulled vtune down (0.617 V against a 0.634 V preset one reference period into Close
+* at tt). The enable therefore also waits for a delayed copy of fll_en (0.46 ns at tt), and still falls with
+* fll_en itself.
 XDe1 fll_en_m fll_en vdd vss sg13g2_dlygate4sd3_1
 XDe2 fll_en_d fll_en_m vdd vss sg13g2_dlygate4sd1_1
 XGen en_n fll_en fll_en_d armed vdd vss sg13g2_nand3_1

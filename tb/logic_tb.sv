@@ -1386,6 +1386,15 @@ module logic_tb;
     landing = pll.fll.last_offset;
   endtask
 
+  // a warm preset start, up to the first comparison after the divider's release
+  task automatic warm_preset_landing(output real landing, output int waited);
+    power_up();
+    write_register(PRESET, 8'(preset_code));
+    status_seen = 0;
+    write_register(CTRL, START | USE_PRESET | WARM);
+    await_landing(landing, waited);
+  endtask
+
   // VCO offset (Hz) that moves div32 by drift (s) against ref_clk in the given reference cycles
   function automatic real drift_offset(real drift, real cycles);
     return -drift / cycles * N * ref_hz * ref_hz;
@@ -1407,12 +1416,8 @@ module logic_tb;
     int cycles_then;
 
     deadline = 30.0e-6;
-    power_up();
-    write_register(PRESET, 8'(preset_code));
-    status_seen = 0;
-    write_register(CTRL, START | USE_PRESET | WARM);
     // the hand-over comes about SYNC_CYCLES + CLOSE_CYCLES + 1 logic cycles after the release
-    await_landing(landing, waited);
+    warm_preset_landing(landing, waited);
     vco_offset_hz = drift_offset((basin_s + edge_s) / 2.0 - landing, 2.0 * (SYNC_CYCLES + CLOSE_CYCLES + 1) - waited);
     wait_status(LOCKED, start_time + 3.0e-6, at, status);
     check(at >= 0.0 && at - start_time <= 2.0e-6, $sformatf("lock %s after a warm preset start", elapsed(at, start_time)));
@@ -1450,11 +1455,7 @@ module logic_tb;
     int waited;
 
     deadline = 30.0e-6;
-    power_up();
-    write_register(PRESET, 8'(preset_code));
-    status_seen = 0;
-    write_register(CTRL, START | USE_PRESET | WARM);
-    await_landing(landing, waited);
+    warm_preset_landing(landing, waited);
     // the flag still shows the hold until the comparison has ended
     while (fll_active && now() < start_time + 1.0e-6) @(pll.cycle_done);
     error_hz = drift_offset(edge_s - landing, EDGE_CYCLES);

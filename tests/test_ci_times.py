@@ -58,30 +58,20 @@ def test_per_bench_mean_cpu_first_start_and_last_end(tmp_path):
     assert text.index("pd") < text.index("model")
 
 
-def test_a_failed_bench_is_listed_without_failing(tmp_path, capsys):
+@pytest.mark.parametrize("text, failed, status, message", [
+    ("bench failed: BenchError: no lock\n", True, 0, "loop at tt: the bench failed"),
+    ("pd_first: sampling offset 1 ps\n", False, 1, "0 cpu_min lines"),
+])
+def test_a_run_without_cpu_time_is_listed(tmp_path, capsys, text, failed, status, message):
     folder = run_folder(tmp_path)
-    bench_run(folder, "loop", "tt", 2.0, 9.0, "bench failed: BenchError: no lock\n")
+    bench_run(folder, "loop", "tt", 2.0, 9.0, text)
     bench_run(folder, "vco", "tt", 1.0, 12.0)
     runs, problems = ci_times.bench_runs(folder)
-    assert [run["cpu"] for run in runs if run["bench"] == "loop"] == [None]
-    assert [run["failed"] for run in runs if run["bench"] == "loop"] == [True]
-    assert problems == []
-    assert ci_times.main([str(folder)]) == 0
+    assert [(run["cpu"], run["failed"]) for run in runs if run["bench"] == "loop"] == [(None, failed)]
+    assert len(problems) == (0 if failed else 1)
+    assert ci_times.main([str(folder)]) == status
     out = capsys.readouterr().out
-    assert "vco" in out and "12.5" in out and "loop at tt: the bench failed" in out
-
-
-def test_a_run_without_cpu_time_is_listed_and_fails(tmp_path, capsys):
-    folder = run_folder(tmp_path)
-    bench_run(folder, "loop", "tt", 2.0, 9.0, "pd_first: sampling offset 1 ps\n")
-    bench_run(folder, "vco", "tt", 1.0, 12.0)
-    runs, problems = ci_times.bench_runs(folder)
-    assert [run["cpu"] for run in runs if run["bench"] == "loop"] == [None]
-    assert [run["failed"] for run in runs if run["bench"] == "loop"] == [False]
-    assert len(problems) == 1 and "0 cpu_min lines" in problems[0]
-    assert ci_times.main([str(folder)]) == 1
-    out = capsys.readouterr().out
-    assert "vco" in out and "12.5" in out and "0 cpu_min lines" in out
+    assert "vco" in out and "12.5" in out and message in out
 
 
 @pytest.mark.parametrize("text, why", [
