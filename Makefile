@@ -108,9 +108,10 @@ dev-corners: setup extract
 loop-settling: setup extract
 	for corner in $(CORNERS); do signoff sim $(CONFIG) loop_settling --corner $$corner; done
 
-# the whole transistor deck from a preset with the logic through d_cosim, outside CI
+# the whole transistor deck from a precharged preset with the logic through d_cosim, the three corners side
+# by side, outside CI
 loop-full: setup extract
-	for corner in $(CORNERS); do signoff sim $(CONFIG) loop_full --corner $$corner; done
+	signoff sim $(CONFIG) loop_full
 
 plots: setup
 	$(PYTHON) doc/plots.py

@@ -78,6 +78,16 @@ HANDOVER_SKEW_LIMIT = 1e-9
 # the helper's pump gates lag armed and fll_en by a few gate delays
 PUMP_LAG_LIMIT = 0.1e-9
 
+# whole deck: the logic's common time-out on Close and Lock, counted from Close, and the run beyond it
+FULL_TIMEOUT = 2.5e-6
+FULL_EXTRA = 0.3e-6
+FULL_PRECHARGE = 0.4e-6
+FULL_POLL_CYCLES = 40
+FULL_VECTORS = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.vtune)", "v(clk_out_p)", "v(clk_out_n)", "v(loop_en)",
+                "v(pd_en)", "v(fll_en)", "v(fll_active)", "v(fll_far)", "v(status_locked)", "i(vdd)",
+                "v(xpll.div32)", "v(xpll.div_rst)", "v(xpll.xfll.armed)", "v(xpll.xfll.gup)", "v(xpll.xfll.dn_en)",
+                "v(xpll.xfll.xdnt)"] + [f"v(code{bit})" for bit in range(6)]
+
 # register map
 CTRL, PRESET, STATUS = 0, 1, 4
 START, USE_PRESET, WARM = 1, 2, 4
@@ -138,6 +148,7 @@ def corner_params(env, params_path):
             "div128_delay": scalar(f"div128_delay_t{index}"),
             "div32_release": scalar(f"div32_release_t{index}"),
             "zone": (scalar(f"fll_active_low_t{index}"), scalar(f"fll_active_high_t{index}")),
+            "far_zone": (scalar(f"fll_far_low_t{index}"), scalar(f"fll_far_high_t{index}")),
             "pd_phase": series(f"pd_phase_t{index}"),
             "pd_charge": series(f"pd_charge_t{index}"),
         }
@@ -555,12 +566,12 @@ def osc_params(env, p, theta, div32):
     return "\n".join(lines)
 
 
-def bus_sources(env, first_rise, code):
+def bus_sources(env, first_rise, code, ctrl=START | USE_PRESET | WARM):
     """Host writes of PRESET then CTRL on consecutive logic cycles, changing between reference falling edges."""
     vdd = env["vdd"]
     falling = [first_rise + (k + 0.5) * T_REF for k in range(CTRL_WRITE + 3)]
     states = [(0.0, 0, STATUS, 0), (falling[PRESET_WRITE], 1, PRESET, code),
-              (falling[CTRL_WRITE], 1, CTRL, START | USE_PRESET | WARM), (falling[CTRL_WRITE + 2], 0, STATUS, 0)]
+              (falling[CTRL_WRITE], 1, CTRL, ctrl), (falling[CTRL_WRITE + 2], 0, STATUS, 0)]
     times = [state[0] for state in states]
 
     def source(name, levels):
@@ -645,11 +656,12 @@ def logic_lines(env, image):
 
 
 def settling_deck(env, p, first_rise, stop, osc, image, folder, full=False):
-    """The settling run's circuit, or the whole deck's with full, for a transient driven through run_until."""
+    """The settling run's circuit, or the whole deck's with full, for a transient driven through run_until.
+    The settling run starts warm (start, use_preset, warm), the whole deck precharged (start, use_preset)."""
     vdd = env["vdd"]
     ic = {"xpll.vtune": p["vtune"], "xpll.xlpf.zero": p["vtune"]}
     ic.update(refbuf_ic(refbuf_steady(env, folder), first_rise))
-    bus, _ = bus_sources(env, first_rise, p["code"])
+    bus, _ = bus_sources(env, first_rise, p["code"], START | USE_PRESET if full else START | USE_PRESET | WARM)
     if full:
         top, cell = f".include {TOP}", "embrix_pll"
     else:
@@ -841,12 +853,12 @@ def run_until(text, folder, name, vectors, last_stop, next_stop, timeout_s):
         (folder / f"{name}.log").write_text("".join(log))
 
 
-def settling_run(env, params_path, full=False):
+def settling_run(env, params_path):
     """Warm start from the preset code and voltage, through lock, with the logic in the loop."""
     cpu_start = ngspice.cpu_minutes()
     p = corner_params(env, params_path)
     require_node(env, "lpf", "zero")
-    folder = env["dir"] / ("full" if full else "settling")
+    folder = env["dir"] / "settling"
     image = compile_logic(folder)
     first_rise = 1e-9
 
@@ -874,7 +886,7 @@ def settling_run(env, params_path, full=False):
             at = timing["close"] + T_REF
             held = float(np.interp(at, raw.vector(data, "time"), raw.vector(data, "v(xpll.vtune)")))
             if abs(held - p["vtune"]) > HELD_TOL_V:
-                raise ngspice.BenchError(f"{'whole-deck' if full else 'settling'} run: vtune is {held:.4f} V after the "
+                raise ngspice.BenchError(f"settling run: vtune is {held:.4f} V after the "
                                          f"warm start against the preset {p['vtune']:.4f} V, so the filter did not keep "
                                          "its voltage while the logic was idle")
             return first_check
@@ -884,12 +896,11 @@ def settling_run(env, params_path, full=False):
                "v(pd_en)", "v(fll_en)", "v(fll_active)", "v(status_locked)", "i(vdd)", "v(xpll.div32)",
                "v(xpll.div_rst)", "v(xpll.xfll.armed)", "v(xpll.xfll.gup)", "v(xpll.xfll.dn_en)",
                "v(xpll.xfll.xdnt)"] + [f"v(code{bit})" for bit in range(6)]
-    text = settling_deck(env, p, first_rise, last_stop + T_REF, osc, image, folder, full)
-    data = run_until(text, folder, "full" if full else "settling", vectors, last_stop, next_stop,
-                     timeout_s=(230 if full else 60) * 60)
-    figures = settling_figures(env, p, data, full)
-    figures["settling_ns" if not full else "full_ns"] = raw.vector(data, "time")[-1] * 1e9
-    figures["cpu_min_full" if full else "cpu_min_settling"] = ngspice.cpu_minutes() - cpu_start
+    text = settling_deck(env, p, first_rise, last_stop + T_REF, osc, image, folder)
+    data = run_until(text, folder, "settling", vectors, last_stop, next_stop, timeout_s=60 * 60)
+    figures = settling_figures(env, p, data)
+    figures["settling_ns"] = raw.vector(data, "time")[-1] * 1e9
+    figures["cpu_min_settling"] = ngspice.cpu_minutes() - cpu_start
     return figures
 
 
@@ -1004,9 +1015,9 @@ def held_deviation(t, vtune, begin, end, preset):
     return float(np.max(np.abs(np.append(vtune[inside], np.interp([begin, end], t, vtune)) - preset)))
 
 
-def settling_figures(env, p, data, full=False):
+def settling_figures(env, p, data):
     vdd = env["vdd"]
-    run = "whole-deck" if full else "settling"
+    run = "settling"
     t = raw.vector(data, "time")
 
     def edges_of(name, edge):
@@ -1021,7 +1032,7 @@ def settling_figures(env, p, data, full=False):
 
     edges, phase, final, drift = settled_phase(env, data)
     final_phase = float(np.mean(phase[edges >= final[0]]))
-    table = Path(env["dir"]) / ("full" if full else "settling") / ("full_phase.csv" if full else "settling_phase.csv")
+    table = Path(env["dir"]) / "settling" / "settling_phase.csv"
     np.savetxt(table, np.column_stack([edges, phase]), delimiter=",", header="reference_edge_s,sampled_phase_deg",
                comments="")
     start_error = phase[edges <= pd_on[0]][-1] - final_phase
@@ -1069,10 +1080,10 @@ def settling_figures(env, p, data, full=False):
         detector, whole = acquisition(edges, phase, close[0], pd_on[0], final)
         figures["acquire_ns"] = detector * 1e9
         figures["acquire_from_close_ns"] = whole * 1e9
-    if not full and not START_ERROR_RANGE[0] <= abs(start_error) <= START_ERROR_RANGE[1]:
+    if not START_ERROR_RANGE[0] <= abs(start_error) <= START_ERROR_RANGE[1]:
         problems.append(f"it started {start_error:.1f} deg from lock, outside {START_ERROR_RANGE[0]:g} to "
                         f"{START_ERROR_RANGE[1]:g}")
-    if not full and figures["close_vtune_dev_mv"] > HELD_TOL_V * 1e3:
+    if figures["close_vtune_dev_mv"] > HELD_TOL_V * 1e3:
         problems.append(f"vtune moved {figures['close_vtune_dev_mv']:.2f} mV from the preset during Close")
     if figures["release_margin_ps"] <= 0:
         problems.append(f"div32's first edge after a release landed {figures['release_offset_ns']:.3f} ns from the "
@@ -1087,6 +1098,153 @@ def settling_figures(env, p, data, full=False):
         shown = ", ".join(f"{key} {value:.4g}" for key, value in figures.items())
         raise ngspice.BenchError(f"{run} run: {' and '.join(problems)} ({shown})")
     return figures
+
+
+# whole deck (make loop-full)
+
+def full_run(env, params_path):
+    """The whole transistor deck from a precharged preset start (start, use_preset), the dividers at whatever
+    phase the operating point gives, until STATUS.locked and a settled stretch, or until FULL_EXTRA past the
+    logic's time-out counted from Close."""
+    cpu_start = ngspice.cpu_minutes()
+    p = corner_params(env, params_path)
+    require_node(env, "lpf", "zero")
+    folder = env["dir"] / "full"
+    image = compile_logic(folder)
+    first_rise = 1e-9
+    launch = first_rise + (CTRL_WRITE + 0.5) * T_REF
+    last_stop = launch + FULL_PRECHARGE + FULL_TIMEOUT + FULL_EXTRA
+    vdd = env["vdd"]
+
+    # pauses every FULL_POLL_CYCLES until the detector's lock count can have run out, then every CHECK_CYCLES
+    def next_stop(data):
+        if data is None:
+            return launch + FULL_PRECHARGE
+        t = raw.vector(data, "time")
+        close = measure.crossings(t, raw.vector(data, "v(fll_en)"), vdd / 2, "rise")
+        if close.size == 0:
+            return None if t[-1] > launch + 2 * FULL_PRECHARGE else t[-1] + FULL_POLL_CYCLES * T_REF
+        deadline = close[0] + FULL_TIMEOUT + FULL_EXTRA
+        if t[-1] >= deadline * (1 - 1e-9):
+            return None
+        pd_on = measure.crossings(t, raw.vector(data, "v(pd_en)"), vdd / 2, "rise")
+        if pd_on.size == 0:
+            return min(t[-1] + FULL_POLL_CYCLES * T_REF, deadline)
+        first_check = pd_on[-1] + (LOCK_COUNT + 4) * T_REF
+        if t[-1] < first_check:
+            return min(first_check, deadline)
+        return None if settled(env, data) else min(t[-1] + CHECK_CYCLES * T_REF, deadline)
+
+    text = settling_deck(env, p, first_rise, last_stop + T_REF, None, image, folder, full=True)
+    data = run_until(text, folder, "full", FULL_VECTORS, last_stop, next_stop, timeout_s=330 * 60)
+    figures, problems = full_figures(env, p, data, launch)
+    figures["cpu_min_full"] = ngspice.cpu_minutes() - cpu_start
+    return figures, problems
+
+
+def overlap_cycles(t, first_on, second_on, edges, least):
+    """Reference cycles, between consecutive edges, in which first_on and second_on are both true for more
+    than least in all."""
+    t = _finite(t, "time")
+    edges = _finite(edges, "reference edges")
+    first_on, second_on = (np.asarray(wave, dtype=bool) for wave in (first_on, second_on))
+    if t.size < 2 or first_on.shape != t.shape or second_on.shape != t.shape or np.any(np.diff(t) <= 0):
+        raise ngspice.BenchError("overlap needs two gate waveforms on one increasing time axis")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ngspice.BenchError("overlap needs two or more increasing reference edges")
+    both = np.concatenate([[0.0], np.cumsum(np.diff(t) * (first_on & second_on)[:-1])])
+    return int(np.count_nonzero(np.diff(np.interp(edges, t, both)) > least))
+
+
+def high_at_edges(edges, t, wave, level, t_from):
+    """Reference edges from t_from on at which wave is above level."""
+    edges = _finite(edges, "reference edges")
+    t = _finite(t, "time")
+    wave = _finite(wave, "waveform")
+    if t.size != wave.size or t.size < 2:
+        raise ngspice.BenchError("the waveform and its time axis differ in length")
+    later = edges[edges >= t_from]
+    return int(np.count_nonzero(np.interp(later, t, wave) > level))
+
+
+def zone_margin(offset, zone):
+    """Margin of an offset to the nearer edge of a zone, negative outside it."""
+    low, high = (float(edge) for edge in zone)
+    if not low < high or not math.isfinite(offset):
+        raise ngspice.BenchError(f"zone {low:.4g} to {high:.4g} s or offset {offset} unusable")
+    return min(offset - low, high - offset)
+
+
+def full_figures(env, p, data, launch):
+    """Every figure of the whole-deck run that its waveforms give, and the checks it failed."""
+    vdd = env["vdd"]
+    t = raw.vector(data, "time")
+
+    def wave(name):
+        return raw.vector(data, f"v({name})")
+
+    def edges_of(name, edge):
+        return measure.crossings(t, wave(name), vdd / 2, edge)
+
+    close, pd_on = edges_of("fll_en", "rise"), edges_of("pd_en", "rise")
+    locked_rise = edges_of("status_locked", "rise")
+    figures = {
+        "full_ns": t[-1] * 1e9,
+        "close_count": close.size,
+        "pd_en_count": pd_on.size,
+        "locked": 1 if wave("status_locked")[-1] > vdd / 2 else 0,
+        "end_code": sum((wave(f"code{bit}")[-1] > vdd / 2) << bit for bit in range(6)),
+        "preset_code": p["code"],
+    }
+    problems = []
+    if close.size == 0:
+        return figures, ["Close never began (fll_en never rose)"]
+    figures["close_ns"] = (close[0] - launch) * 1e9
+    if pd_on.size == 0:
+        return figures, ["the detector pump was never enabled (pd_en never rose)"]
+    figures["pd_on_ns"] = (pd_on[0] - launch) * 1e9
+
+    tank_b = wave("xpll.tank_b")
+    level = measure.mean(t, tank_b, t[-1] - FINAL_CYCLES * T_REF, t[-1])
+    figures["handover_error_mhz"] = (measure.frequency(t, tank_b, level, pd_on[0] - 2 * T_REF, pd_on[0]) - F_VCO) / 1e6
+
+    edges, phase, final, drift = settled_phase(env, data)
+    np.savetxt(Path(env["dir"]) / "full" / "full_phase.csv", np.column_stack([edges, phase]), delimiter=",",
+               header="reference_edge_s,sampled_phase_deg", comments="")
+    figures["final_drift_deg"] = drift
+
+    helper_on = (wave("xpll.xfll.gup") < vdd / 2) | ((wave("xpll.xfll.dn_en") > vdd / 2) & (wave("xpll.xfll.xdnt") > vdd / 2))
+    figures["both_pump_cycles"] = overlap_cycles(t, helper_on, wave("pd_en") > vdd / 2, edges, PUMP_LAG_LIMIT)
+    figures["far_after_pd_en"] = high_at_edges(edges, t, wave("fll_far"), vdd / 2, pd_on[0])
+    figures["slips"] = cycle_slips(edges, phase, pd_on[-1])
+
+    div32 = edges_of("xpll.div32", "rise")
+    div32 = div32[div32 >= final[0]]
+    if div32.size:
+        offsets = [d - edges[np.argmin(np.abs(edges - d))] for d in div32]
+        figures["final_div32_offset_ns"] = float(np.mean(offsets)) * 1e9
+        figures["far_zone_margin_ps"] = zone_margin(float(np.mean(offsets)), p["far_zone"]) * 1e12
+    else:
+        problems.append("div32 did not rise in the final stretch")
+
+    if figures["locked"] and abs(drift) < DRIFT_LIMIT_DEG:
+        settled_at = launch + measure.acquire_time(edges, phase, launch, edges[-1], final, ACQUIRE_TOL_DEG)
+        figures["lock_ns"] = (max(settled_at, locked_rise[-1]) - launch) * 1e9
+        errors = {}
+        for name in ("clk_out_p", "clk_out_n"):
+            measure.swing_check(t, wave(name), vdd, *final, period=T_VCO)
+            errors[name] = abs(measure.ppm_error(measure.frequency(t, wave(name), vdd / 2, *final), F_VCO))
+        figures["freq_error_ppm"] = measure.worst(errors, "max")[1]
+    else:
+        problems.append(f"not locked and settled by {t[-1] * 1e9:.0f} ns (STATUS.locked {figures['locked']}, "
+                        f"drift {drift:.2f} deg over the last {FINAL_CYCLES} cycles)")
+    if figures["both_pump_cycles"]:
+        problems.append(f"both pumps were on in {figures['both_pump_cycles']} reference cycles")
+    if figures["far_after_pd_en"]:
+        problems.append(f"fll_far was high at {figures['far_after_pd_en']} reference edges after pd_en rose")
+    if figures["slips"]:
+        problems.append(f"the phase slipped {figures['slips']} VCO cycles after pd_en last rose")
+    return figures, problems
 
 
 def step_error(env, params_path, transistor, folder):
@@ -1123,8 +1281,15 @@ def body(full, settling):
     print_notes(notes)
     cpu_fit = ngspice.cpu_minutes() - cpu_start
     if full:
-        figures = settling_run(env, params_path, full=True)
-    elif settling:
+        figures, problems = full_run(env, params_path)
+        figures["cpu_min_fit"] = cpu_fit
+        figures["cpu_min"] = ngspice.cpu_minutes()
+        figures["wall_min"] = (time.monotonic() - wall_start) / 60
+        print_figures(figures)
+        if problems:
+            raise ngspice.BenchError("whole-deck run: " + "; ".join(problems))
+        return
+    if settling:
         # The settling and transistor runs share nothing, so they run side by side.
         context = multiprocessing.get_context("fork")
         with concurrent.futures.ProcessPoolExecutor(max_workers=ngspice.workers(2), mp_context=context) as pool:
@@ -1141,10 +1306,9 @@ def body(full, settling):
               "freq_error_ppm are not printed")
         figures = transistor_run(env, params_path)
         transistor = figures
-    if not full:
-        cpu_before = ngspice.cpu_minutes()
-        figures["step_error_pct"] = step_error(env, params_path, transistor, env["dir"] / "model")
-        figures["cpu_min_step"] = ngspice.cpu_minutes() - cpu_before
+    cpu_before = ngspice.cpu_minutes()
+    figures["step_error_pct"] = step_error(env, params_path, transistor, env["dir"] / "model")
+    figures["cpu_min_step"] = ngspice.cpu_minutes() - cpu_before
     figures["cpu_min_fit"] = cpu_fit
     figures["cpu_min"] = ngspice.cpu_minutes()
     figures["wall_min"] = (time.monotonic() - wall_start) / 60

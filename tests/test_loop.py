@@ -193,3 +193,39 @@ def test_acquisition_from_pd_en_and_from_fll_en():
     assert whole == pytest.approx(edges[86] - edges[10] - 1e-9)
     with pytest.raises(BenchError):
         loop.acquisition(edges, phase, edges[58] + 1e-9, edges[10] + 1e-9, final)
+
+
+def test_overlap_cycles_counts_each_cycle_once_above_the_least_time():
+    t = np.linspace(0.0, 50e-9, 50001)
+    edges = np.arange(0.0, 50.1e-9, 5e-9)
+    first = (t >= 7e-9) & (t < 9e-9) | (t >= 21e-9) & (t < 23e-9) | (t >= 40e-9) & (t < 40.05e-9)
+    second = t >= 8e-9
+    # 1 ns in the cycle from 5 ns, 2 ns in the cycle from 20 ns, 50 ps in the cycle from 40 ns
+    assert loop.overlap_cycles(t, first, second, edges, 0.1e-9) == 2
+    assert loop.overlap_cycles(t, second, first, edges, 1.5e-9) == 1
+    assert loop.overlap_cycles(t, first, ~second, edges, 0.1e-9) == 1
+    with pytest.raises(BenchError):
+        loop.overlap_cycles(t, first[:-1], second, edges, 0.1e-9)
+    with pytest.raises(BenchError):
+        loop.overlap_cycles(t, first, second, edges[::-1], 0.1e-9)
+
+
+def test_high_at_edges_counts_only_from_its_start():
+    t = np.linspace(0.0, 100e-9, 10001)
+    far = np.where((t > 12e-9) & (t < 28e-9) | (t > 68e-9) & (t < 72e-9), 1.2, 0.0)
+    edges = np.arange(0.0, 100e-9, 5e-9)
+    assert loop.high_at_edges(edges, t, far, 0.6, 0.0) == 4
+    assert loop.high_at_edges(edges, t, far, 0.6, 30e-9) == 1
+    assert loop.high_at_edges(edges, t, far, 0.6, 75e-9) == 0
+    with pytest.raises(BenchError):
+        loop.high_at_edges(edges, t[:-1], far, 0.6, 0.0)
+
+
+def test_zone_margin_nearer_edge_and_sign():
+    zone = (-0.3e-9, 1.2e-9)
+    assert loop.zone_margin(0.1e-9, zone) == pytest.approx(0.4e-9)
+    assert loop.zone_margin(1.0e-9, zone) == pytest.approx(0.2e-9)
+    assert loop.zone_margin(-0.5e-9, zone) == pytest.approx(-0.2e-9)
+    assert loop.zone_margin(1.5e-9, zone) == pytest.approx(-0.3e-9)
+    with pytest.raises(BenchError):
+        loop.zone_margin(0.0, (1e-9, -1e-9))
