@@ -362,19 +362,21 @@ def run_deck(text, folder, name, timeout_s):
     return raw.read(Path(folder) / f"{name}.raw")
 
 
-def align(env, p, folder):
-    """First rising ramp of the reference that puts a sampling edge at the lock phase with div32 at that edge."""
+def prefix(env, p, folder, name):
+    """Short run of the transistor deck with the detector pump off: the first rising ramp of the reference that
+    puts a sampling edge at the lock phase with div32 at that edge, that edge, and the oscillator's free-running
+    error in ppm."""
     vdd = env["vdd"]
     guess = 1e-9
     stop = WARM_UP + 0.6 * T_REF
     vectors = ["v(xpll.tank_b)", "v(xpll.div32)", "v(xpll.ref_clk)"]
     text = transistor_deck(env, p, guess, stop, stop, vectors)
-    data = run_deck(text, folder, "prefix", timeout_s=15 * 60)
+    data = run_deck(text, folder, name, timeout_s=15 * 60)
     t = raw.vector(data, "time")
 
     clock = measure.crossings(t, raw.vector(data, "v(xpll.ref_clk)"), vdd / 2, "rise")
     if clock.size == 0:
-        raise ngspice.BenchError("prefix run: ref_clk never rises")
+        raise ngspice.BenchError(f"{name} run: ref_clk never rises")
     anchor = clock[np.argmin(np.abs(clock - WARM_UP))]
 
     tank_b = raw.vector(data, "v(xpll.tank_b)")
@@ -382,38 +384,62 @@ def align(env, p, folder):
     rising = measure.crossings(t, tank_b, level, "rise")
     rising = rising[rising > WARM_UP - 5e-9]
     if rising.size < 20:
-        raise ngspice.BenchError(f"prefix run: tank_b crosses its mean only {rising.size} times near {WARM_UP * 1e9:g} ns")
+        raise ngspice.BenchError(f"{name} run: tank_b crosses its mean only {rising.size} times near "
+                                 f"{WARM_UP * 1e9:g} ns")
     period = float(np.median(np.diff(rising)))
     div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
     div32 = div32[np.abs(div32 - anchor) <= T_REF / 2]
     if div32.size == 0:
-        raise ngspice.BenchError("prefix run: div32 has no rising edge near the reference edge")
+        raise ngspice.BenchError(f"{name} run: div32 has no rising edge near the reference edge")
 
     samples = rising + p["lock_phase"] / 360 * period
     target = samples[np.argmin(np.abs(samples - div32[0]))]
     if not rising[0] < target < t[-1]:
-        raise ngspice.BenchError("prefix run: the aligned edge falls outside the prefix")
-    free_run = measure.ppm_error(1 / period, F_VCO)
-    return guess + target - anchor, target, free_run
+        raise ngspice.BenchError(f"{name} run: the aligned edge falls outside the prefix")
+    return guess + target - anchor, target, measure.ppm_error(1 / period, F_VCO)
+
+
+def trimmed_vtune(p, free_run_ppm):
+    """vtune at which an oscillator that runs free_run_ppm off F_VCO at the fitted vtune runs at F_VCO, along the
+    fitted tuning curve of the preset code scaled by that error."""
+    vtune = _finite(p["vco_vtune"], "fitted vtune")
+    frequency = 1 / np.sqrt(_finite(p["vco_invf2"], "fitted 1/f^2"))
+    if vtune.size < 2 or vtune.size != frequency.size or np.any(np.diff(vtune) <= 0) or np.any(np.diff(frequency) <= 0):
+        raise ngspice.BenchError("the fitted tuning curve must rise with vtune at increasing points")
+    error = float(free_run_ppm) * 1e-6
+    if not math.isfinite(error) or abs(error) > 0.01:
+        raise ngspice.BenchError(f"free-running error {free_run_ppm} ppm is no small offset")
+    wanted = float(np.interp(p["vtune"], vtune, frequency)) / (1 + error)
+    if not frequency[0] <= wanted <= frequency[-1]:
+        raise ngspice.BenchError(f"{wanted / 1e9:.4f} GHz lies outside the fitted tuning curve")
+    return float(np.interp(wanted, frequency, vtune))
 
 
 def transistor_run(env, params_path):
-    """Whole transistor deck started in lock: ten locked reference cycles, a step of T_VCO/8, then the response."""
+    """Whole transistor deck started in lock: ten locked reference cycles, a step of T_VCO/8, then the response.
+
+    The oscillator in the whole deck runs a few hundred ppm off the block fit at the fitted vtune, and from there
+    the loop would pull in through the locked cycles. So a first prefix reads that error, and the run and a
+    second prefix start at the vtune that the fitted tuning curve gives for it."""
     cpu_start = ngspice.cpu_minutes()
     p = corner_params(env, params_path)
     require_node(env, "lpf", "zero")
     folder = env["dir"] / "loop"
 
-    first_rise, first_edge, free_run_ppm = align(env, p, folder)
+    _, _, free_run_ppm = prefix(env, p, folder, "prefix")
+    trimmed = dict(p, vtune=trimmed_vtune(p, free_run_ppm))
+    first_rise, first_edge, trimmed_ppm = prefix(env, trimmed, folder, "prefix_trimmed")
     pd_on = first_edge - T_REF / 4
     step_from = first_edge + (LOCKED_CYCLES - 0.5) * T_REF
     stop = first_edge + (LOCKED_CYCLES + STEP_CYCLES + 0.5) * T_REF
     vectors = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.div32)", "v(xpll.vtune)", "v(xpll.xlpf.zero)",
                "v(clk_out_p)", "v(clk_out_n)", "i(vdd)"]
-    text = transistor_deck(env, p, first_rise, pd_on, stop, vectors, step_from)
+    text = transistor_deck(env, trimmed, first_rise, pd_on, stop, vectors, step_from)
     data = run_deck(text, folder, "transistor", timeout_s=60 * 60)
-    figures = transistor_figures(env, p, data, first_edge)
+    figures = transistor_figures(env, trimmed, data, first_edge)
     figures["free_run_error_ppm"] = free_run_ppm
+    figures["trimmed_free_run_ppm"] = trimmed_ppm
+    figures["trim_mv"] = (trimmed["vtune"] - p["vtune"]) * 1e3
     figures["transistor_ns"] = stop * 1e9
     figures["cpu_min_transistor"] = ngspice.cpu_minutes() - cpu_start
     return figures
@@ -433,6 +459,7 @@ def transistor_figures(env, p, data, first_edge):
     edges, phase = edges[keep], phase[keep]
     locked_phase = measure.circular_mean_deg(phase[:LOCKED_CYCLES])
     phase = locked_phase + measure.wrap_deg(phase - locked_phase)
+    start_drift = float(np.ptp(phase[:LOCKED_CYCLES]))
     if edges.size < LOCKED_CYCLES + STEP_CYCLES or abs(edges[0] - first_edge) > 20e-12:
         raise ngspice.BenchError(f"transistor run: {edges.size} reference edges, the first at {edges[0] * 1e9:.4f} ns "
                                  f"against {first_edge * 1e9:.4f} ns")
@@ -478,6 +505,7 @@ def transistor_figures(env, p, data, first_edge):
         "locked_freq_error_ppm": out_error,
         "step_charge_fc": (after - before) * 1e15,
         "step_phase_deg": moved,
+        "start_drift_deg": start_drift,
         "end_zero_v": float(zero[-5:].mean()),
         "start": {
             "code": p["code"],

@@ -229,3 +229,29 @@ def test_zone_margin_nearer_edge_and_sign():
     assert loop.zone_margin(1.5e-9, zone) == pytest.approx(-0.3e-9)
     with pytest.raises(BenchError):
         loop.zone_margin(0.0, (1e-9, -1e-9))
+
+
+def tuning(kvco=128e6):
+    vtune = np.linspace(0.2, 1.0, 9)
+    frequency = loop.F_VCO + kvco * (vtune - 0.6)
+    return {"vco_vtune": list(vtune), "vco_invf2": list(1 / frequency ** 2), "vtune": 0.6}
+
+
+@pytest.mark.parametrize("kvco", [128e6, 64e6])
+def test_trimmed_vtune_moves_against_the_error(kvco):
+    # 490 ppm slow is 3.136 MHz, so 24.5 mV up at 128 MHz/V and twice that at 64 MHz/V
+    slow = loop.trimmed_vtune(tuning(kvco), -490)
+    fast = loop.trimmed_vtune(tuning(kvco), 300)
+    assert slow - 0.6 == pytest.approx(490e-6 * loop.F_VCO / kvco, rel=2e-3)
+    assert fast - 0.6 == pytest.approx(-300e-6 * loop.F_VCO / kvco / (1 + 300e-6), rel=2e-3)
+
+
+def test_trimmed_vtune_bad_input_fails():
+    p = tuning()
+    with pytest.raises(BenchError):
+        loop.trimmed_vtune(p, float("nan"))
+    with pytest.raises(BenchError):
+        loop.trimmed_vtune(p, 2e5)
+    p["vco_invf2"] = p["vco_invf2"][::-1]
+    with pytest.raises(BenchError):
+        loop.trimmed_vtune(p, 100)
