@@ -14,7 +14,7 @@ TOOLS := ngspice signoff iverilog vvp verilator magic netgen klayout yosys openr
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup sign-off loop vco msb model bw logic pd flow pytest layout extract layout-png test corners crossings dev dev-corners loop-full loop-settling plots clean
+.PHONY: all setup sign-off loop vco msb model bw logic pd flow pytest layout extract layout-png test corners crossings dev dev-corners loop-full loop-settling handover plots clean
 
 # the main job: draw and extract the core, sign off both configurations, renew the plots
 all: sign-off plots
@@ -112,6 +112,10 @@ loop-settling: setup extract
 # by side, outside CI
 loop-full: setup extract
 	signoff sim $(CONFIG) loop_full
+
+# the settling run at eight divider delays 20 ps apart, the three corners side by side, outside CI
+handover: setup extract
+	signoff sim $(CONFIG) handover
 
 plots: setup
 	$(PYTHON) doc/plots.py

@@ -1,5 +1,6 @@
 """loop bench: the settling run and the transistor run that stand in for the whole closed loop, and the model
-on the transistor run's start and step. With --full, the whole transistor deck from a preset (make loop-full).
+on the transistor run's start and step. With --full, the whole transistor deck from a precharged preset
+(make loop-full), and with --handover the settling run at eight divider delays (make handover).
 
 acquire_ns is the detector's acquisition: from pd_en rising to the reference edge after which the sampled phase
 stays within 5 degrees of its final value. acquire_from_close_ns is the same from fll_en rising, so it also
@@ -83,6 +84,8 @@ FULL_TIMEOUT = 2.5e-6
 FULL_EXTRA = 0.3e-6
 FULL_PRECHARGE = 0.4e-6
 FULL_POLL_CYCLES = 40
+HANDOVER_OFFSETS = 8
+HANDOVER_STEP = 20e-12
 FULL_VECTORS = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.vtune)", "v(clk_out_p)", "v(clk_out_n)", "v(loop_en)",
                 "v(pd_en)", "v(fll_en)", "v(fll_active)", "v(fll_far)", "v(status_locked)", "i(vdd)",
                 "v(xpll.div32)", "v(xpll.div_rst)", "v(xpll.xfll.armed)", "v(xpll.xfll.gup)", "v(xpll.xfll.dn_en)",
@@ -1130,6 +1133,39 @@ def settling_figures(env, p, data):
 
 # whole deck (make loop-full)
 
+def lock_schedule(env, launch, held_vtune=None):
+    """Pauses of a run from a start write at launch: every FULL_POLL_CYCLES until pd_en has risen, then once the
+    detector's lock count can have run out, then every CHECK_CYCLES until STATUS.locked and a settled stretch,
+    ending FULL_EXTRA past the logic's time-out counted from Close. With held_vtune, the run fails unless vtune
+    is within HELD_TOL_V of it one reference period after Close began."""
+    vdd = env["vdd"]
+
+    def next_stop(data):
+        if data is None:
+            return launch + FULL_PRECHARGE
+        t = raw.vector(data, "time")
+        close = measure.crossings(t, raw.vector(data, "v(fll_en)"), vdd / 2, "rise")
+        if close.size == 0:
+            return None if t[-1] > launch + 2 * FULL_PRECHARGE else t[-1] + FULL_POLL_CYCLES * T_REF
+        if held_vtune is not None and t[-1] > close[0] + T_REF:
+            held = float(np.interp(close[0] + T_REF, t, raw.vector(data, "v(xpll.vtune)")))
+            if abs(held - held_vtune) > HELD_TOL_V:
+                raise ngspice.BenchError(f"vtune is {held:.4f} V one period into Close against the preset "
+                                         f"{held_vtune:.4f} V, so the filter did not keep its voltage")
+        deadline = close[0] + FULL_TIMEOUT + FULL_EXTRA
+        if t[-1] >= deadline * (1 - 1e-9):
+            return None
+        pd_on = measure.crossings(t, raw.vector(data, "v(pd_en)"), vdd / 2, "rise")
+        if pd_on.size == 0:
+            return min(t[-1] + FULL_POLL_CYCLES * T_REF, deadline)
+        first_check = pd_on[-1] + (LOCK_COUNT + 4) * T_REF
+        if t[-1] < first_check:
+            return min(first_check, deadline)
+        return None if settled(env, data) else min(t[-1] + CHECK_CYCLES * T_REF, deadline)
+
+    return next_stop
+
+
 def full_run(env, params_path):
     """The whole transistor deck from a precharged preset start (start, use_preset), the dividers at whatever
     phase the operating point gives, until STATUS.locked and a settled stretch, or until FULL_EXTRA past the
@@ -1142,31 +1178,43 @@ def full_run(env, params_path):
     first_rise = 1e-9
     launch = first_rise + (CTRL_WRITE + 0.5) * T_REF
     last_stop = launch + FULL_PRECHARGE + FULL_TIMEOUT + FULL_EXTRA
-    vdd = env["vdd"]
-
-    # pauses every FULL_POLL_CYCLES until the detector's lock count can have run out, then every CHECK_CYCLES
-    def next_stop(data):
-        if data is None:
-            return launch + FULL_PRECHARGE
-        t = raw.vector(data, "time")
-        close = measure.crossings(t, raw.vector(data, "v(fll_en)"), vdd / 2, "rise")
-        if close.size == 0:
-            return None if t[-1] > launch + 2 * FULL_PRECHARGE else t[-1] + FULL_POLL_CYCLES * T_REF
-        deadline = close[0] + FULL_TIMEOUT + FULL_EXTRA
-        if t[-1] >= deadline * (1 - 1e-9):
-            return None
-        pd_on = measure.crossings(t, raw.vector(data, "v(pd_en)"), vdd / 2, "rise")
-        if pd_on.size == 0:
-            return min(t[-1] + FULL_POLL_CYCLES * T_REF, deadline)
-        first_check = pd_on[-1] + (LOCK_COUNT + 4) * T_REF
-        if t[-1] < first_check:
-            return min(first_check, deadline)
-        return None if settled(env, data) else min(t[-1] + CHECK_CYCLES * T_REF, deadline)
-
     text = settling_deck(env, p, first_rise, last_stop + T_REF, None, image, folder, full=True)
-    data = run_until(text, folder, "full", FULL_VECTORS, last_stop, next_stop, timeout_s=330 * 60)
-    figures, problems = full_figures(env, p, data, launch)
+    data = run_until(text, folder, "full", FULL_VECTORS, last_stop, lock_schedule(env, launch), timeout_s=330 * 60)
+    figures, problems = full_figures(env, p, data, launch, folder / "full_phase.csv")
     figures["cpu_min_full"] = ngspice.cpu_minutes() - cpu_start
+    return figures, problems
+
+
+def handover_run(env, params_path, offset, name):
+    """The settling run from its warm start with the behavioural divider's delay moved by offset, and no timing
+    run, so that the oscillator's start phase is arbitrary, until lock and a settled stretch or past the
+    time-out. A landing outside the acquisition zone is what the hand-over has to survive, so it is reported
+    and not failed."""
+    cpu_start = ngspice.cpu_minutes()
+    p = corner_params(env, params_path)
+    moved = dict(p, div32_delay=p["div32_delay"] + offset, div128_delay=p["div128_delay"] + offset)
+    require_node(env, "lpf", "zero")
+    folder = env["dir"] / name
+    image = compile_logic(folder)
+    first_rise = 1e-9
+    launch = first_rise + (CTRL_WRITE + 0.5) * T_REF
+    last_stop = launch + FULL_PRECHARGE + FULL_TIMEOUT + FULL_EXTRA
+    osc = osc_params(env, moved, 0.0, moved["div32_delay"] * F_VCO)
+    text = settling_deck(env, moved, first_rise, last_stop + T_REF, osc, image, folder)
+    data = run_until(text, folder, name, FULL_VECTORS, last_stop, lock_schedule(env, launch, p["vtune"]),
+                     timeout_s=150 * 60)
+    figures, problems = full_figures(env, p, data, launch, folder / f"{name}_phase.csv")
+    t = raw.vector(data, "time")
+    edges = {name: measure.crossings(t, raw.vector(data, f"v({name})"), env["vdd"] / 2, edge)
+             for name, edge in (("xpll.ref_clk", "rise"), ("xpll.div32", "rise"), ("xpll.div_rst", "fall"))}
+    try:
+        offsets, margins = release_landings(edges["xpll.ref_clk"], edges["xpll.div32"], edges["xpll.div_rst"],
+                                            p["zone"])
+        figures["release_offset_ns"] = offsets[0] * 1e9
+        figures["release_margin_ps"] = margins[0] * 1e12
+    except ngspice.BenchError as error:
+        problems.append(str(error))
+    figures["cpu_min"] = ngspice.cpu_minutes() - cpu_start
     return figures, problems
 
 
@@ -1203,8 +1251,9 @@ def zone_margin(offset, zone):
     return min(offset - low, high - offset)
 
 
-def full_figures(env, p, data, launch):
-    """Every figure of the whole-deck run that its waveforms give, and the checks it failed."""
+def full_figures(env, p, data, launch, table):
+    """Every figure of a run from a start write at launch that its waveforms give, and the checks it failed.
+    The sampled phase goes to the CSV file table."""
     vdd = env["vdd"]
     t = raw.vector(data, "time")
 
@@ -1237,8 +1286,8 @@ def full_figures(env, p, data, launch):
     figures["handover_error_mhz"] = (measure.frequency(t, tank_b, level, pd_on[0] - 2 * T_REF, pd_on[0]) - F_VCO) / 1e6
 
     edges, phase, final, drift = settled_phase(env, data)
-    np.savetxt(Path(env["dir"]) / "full" / "full_phase.csv", np.column_stack([edges, phase]), delimiter=",",
-               header="reference_edge_s,sampled_phase_deg", comments="")
+    np.savetxt(table, np.column_stack([edges, phase]), delimiter=",", header="reference_edge_s,sampled_phase_deg",
+               comments="")
     figures["final_drift_deg"] = drift
 
     helper_on = (wave("xpll.xfll.gup") < vdd / 2) | ((wave("xpll.xfll.dn_en") > vdd / 2) & (wave("xpll.xfll.xdnt") > vdd / 2))
@@ -1300,7 +1349,27 @@ def print_figures(figures):
     ngspice.report({name: value for name, value in figures.items() if not isinstance(value, dict)})
 
 
-def body(full, settling):
+def handover(env, params_path):
+    """The hand-over runs at HANDOVER_OFFSETS divider delays HANDOVER_STEP apart, a VCO period in all: each run's
+    figures, the worst lock time, and the runs that failed a check."""
+    context = multiprocessing.get_context("fork")
+    offsets = [k * HANDOVER_STEP for k in range(HANDOVER_OFFSETS)]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=ngspice.workers(4), mp_context=context) as pool:
+        runs = list(pool.map(handover_run, [env] * len(offsets), [params_path] * len(offsets), offsets,
+                             [f"handover{k}" for k in range(len(offsets))]))
+    figures, failed = {}, []
+    for k, (run, problems) in enumerate(runs):
+        figures.update({f"handover{k}_{key}": value for key, value in run.items()})
+        if problems:
+            failed.append(f"delay +{offsets[k] * 1e12:.0f} ps: {'; '.join(problems)}")
+    locks = [run.get("lock_ns") for run, _ in runs]
+    figures["handover_unlocked"] = sum(1 for lock in locks if lock is None)
+    if any(lock is not None for lock in locks):
+        figures["handover_worst_lock_ns"] = max(lock for lock in locks if lock is not None)
+    return figures, failed
+
+
+def body(full, settling, handover_runs=False):
     env = ngspice.environment()
     from bench.fit import WORKERS, fit_corner, print_notes
     wall_start = time.monotonic()
@@ -1308,14 +1377,14 @@ def body(full, settling):
     params_path, notes = fit_corner(env, [env["temp"]] * 3, STEP, env["dir"] / "fit", workers=ngspice.workers(WORKERS))
     print_notes(notes)
     cpu_fit = ngspice.cpu_minutes() - cpu_start
-    if full:
-        figures, problems = full_run(env, params_path)
+    if full or handover_runs:
+        figures, problems = full_run(env, params_path) if full else handover(env, params_path)
         figures["cpu_min_fit"] = cpu_fit
         figures["cpu_min"] = ngspice.cpu_minutes()
         figures["wall_min"] = (time.monotonic() - wall_start) / 60
         print_figures(figures)
         if problems:
-            raise ngspice.BenchError("whole-deck run: " + "; ".join(problems))
+            raise ngspice.BenchError(("whole-deck run: " if full else "hand-over runs: ") + "; ".join(problems))
         return
     if settling:
         # The settling and transistor runs share nothing, so they run side by side.
@@ -1347,5 +1416,6 @@ if __name__ == "__main__":
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--full", action="store_true", help="the whole transistor deck with the logic, from a preset")
     parser.add_argument("--settling", action="store_true", help="the settling run beside the transistor run")
+    parser.add_argument("--handover", action="store_true", help="the settling run at eight divider delays")
     arguments = parser.parse_args()
-    ngspice.main(lambda: body(arguments.full, arguments.settling))
+    ngspice.main(lambda: body(arguments.full, arguments.settling, arguments.handover))
