@@ -55,9 +55,12 @@ ADC_DELAY = 10e-12
 OPTIONS = ".option method=trap rshunt=1e9 reltol=2e-3 abstol=1e-9 vntol=1e-5"
 
 # transistor run
-WARM_UP = 12e-9
+WARM_UP = 28e-9
+# the oscillator's slow nodes settle over about 20 ns after its kick, so its free-running error is read after it
+FREE_RUN_WINDOW = 8e-9
+KICK_TIME = 0.1e-9
 LOCKED_CYCLES = 10
-STEP_CYCLES = 25
+STEP_CYCLES = 20
 CHARGE_CYCLES = 3
 STEP_SIZE = T_VCO / 8
 
@@ -339,7 +342,7 @@ Rref ref_src ref_in {SOURCE_OHM}
 * The bias starts in its operating point and 0.2 pC into tank_a starts the oscillator at full
 * swing. From the bias alone the core takes about 13 ns to start, and its phase then depends
 * on the reference's small kicks, so the prefix run would not predict it.
-Ikick 0 xpll.tank_a pulse(0 2m 0.1n 20p 20p 100p 1)
+Ikick 0 xpll.tank_a pulse(0 2m {KICK_TIME:g} 20p 20p 100p 1)
 
 {LOADS}
 
@@ -365,40 +368,40 @@ def run_deck(text, folder, name, timeout_s):
     return raw.read(Path(folder) / f"{name}.raw")
 
 
-def prefix(env, p, folder, name):
+def prefix(env, p, folder):
     """Short run of the transistor deck with the detector pump off: the first rising ramp of the reference that
     puts a sampling edge at the lock phase with div32 at that edge, that edge, and the oscillator's free-running
-    error in ppm."""
+    error in ppm over the last FREE_RUN_WINDOW of the warm-up."""
     vdd = env["vdd"]
     guess = 1e-9
     stop = WARM_UP + 0.6 * T_REF
     vectors = ["v(xpll.tank_b)", "v(xpll.div32)", "v(xpll.ref_clk)"]
     text = transistor_deck(env, p, guess, stop, stop, vectors)
-    data = run_deck(text, folder, name, timeout_s=15 * 60)
+    data = run_deck(text, folder, "prefix", timeout_s=15 * 60)
     t = raw.vector(data, "time")
 
     clock = measure.crossings(t, raw.vector(data, "v(xpll.ref_clk)"), vdd / 2, "rise")
     if clock.size == 0:
-        raise ngspice.BenchError(f"{name} run: ref_clk never rises")
+        raise ngspice.BenchError("prefix run: ref_clk never rises")
     anchor = clock[np.argmin(np.abs(clock - WARM_UP))]
 
     tank_b = raw.vector(data, "v(xpll.tank_b)")
-    level = measure.mean(t, tank_b, WARM_UP - 5e-9, stop)
+    begin = WARM_UP - FREE_RUN_WINDOW
+    level = measure.mean(t, tank_b, begin, stop)
     rising = measure.crossings(t, tank_b, level, "rise")
-    rising = rising[rising > WARM_UP - 5e-9]
+    rising = rising[rising > begin]
     if rising.size < 20:
-        raise ngspice.BenchError(f"{name} run: tank_b crosses its mean only {rising.size} times near "
-                                 f"{WARM_UP * 1e9:g} ns")
-    period = float(np.median(np.diff(rising)))
+        raise ngspice.BenchError(f"prefix run: tank_b crosses its mean only {rising.size} times after {begin * 1e9:g} ns")
+    period = (rising[-1] - rising[0]) / (rising.size - 1)
     div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
     div32 = div32[np.abs(div32 - anchor) <= T_REF / 2]
     if div32.size == 0:
-        raise ngspice.BenchError(f"{name} run: div32 has no rising edge near the reference edge")
+        raise ngspice.BenchError("prefix run: div32 has no rising edge near the reference edge")
 
     samples = rising + p["lock_phase"] / 360 * period
     target = samples[np.argmin(np.abs(samples - div32[0]))]
     if not rising[0] < target < t[-1]:
-        raise ngspice.BenchError(f"{name} run: the aligned edge falls outside the prefix")
+        raise ngspice.BenchError("prefix run: the aligned edge falls outside the prefix")
     return guess + target - anchor, target, measure.ppm_error(1 / period, F_VCO)
 
 
@@ -418,20 +421,31 @@ def trimmed_vtune(p, free_run_ppm):
     return float(np.interp(wanted, frequency, vtune))
 
 
+def trimmed_edge(edge, free_run_ppm):
+    """Where a tank_b phase reached at edge with the oscillator free_run_ppm off F_VCO from its kick on is reached
+    once it runs at F_VCO from the kick: earlier for a slow oscillator, later for a fast one."""
+    error = float(free_run_ppm) * 1e-6
+    if not math.isfinite(error) or abs(error) > 0.01 or not edge > KICK_TIME:
+        raise ngspice.BenchError(f"cannot move an edge at {edge} s for a free-running error of {free_run_ppm} ppm")
+    return KICK_TIME + (edge - KICK_TIME) * (1 + error)
+
+
 def transistor_run(env, params_path):
     """Whole transistor deck started in lock: ten locked reference cycles, a step of T_VCO/8, then the response.
 
-    The oscillator in the whole deck runs a few hundred ppm off the block fit at the fitted vtune, and from there
-    the loop would pull in through the locked cycles. So a first prefix reads that error, and the run and a
-    second prefix start at the vtune that the fitted tuning curve gives for it."""
+    In the whole deck the oscillator runs a few hundred ppm off the block fit at the fitted vtune once its slow
+    nodes have settled, and from there the loop would pull in through the locked cycles. So the prefix reads
+    that error over the end of the warm-up, and the run starts at the vtune that the fitted tuning curve gives
+    for it, with the reference moved to where the retuned oscillator reaches the lock phase."""
     cpu_start = ngspice.cpu_minutes()
     p = corner_params(env, params_path)
     require_node(env, "lpf", "zero")
     folder = env["dir"] / "loop"
 
-    _, _, free_run_ppm = prefix(env, p, folder, "prefix")
+    first_rise, first_edge, free_run_ppm = prefix(env, p, folder)
     trimmed = dict(p, vtune=trimmed_vtune(p, free_run_ppm))
-    first_rise, first_edge, trimmed_ppm = prefix(env, trimmed, folder, "prefix_trimmed")
+    moved = trimmed_edge(first_edge, free_run_ppm) - first_edge
+    first_rise, first_edge = first_rise + moved, first_edge + moved
     pd_on = first_edge - T_REF / 4
     step_from = first_edge + (LOCKED_CYCLES - 0.5) * T_REF
     stop = first_edge + (LOCKED_CYCLES + STEP_CYCLES + 0.5) * T_REF
@@ -441,7 +455,6 @@ def transistor_run(env, params_path):
     data = run_deck(text, folder, "transistor", timeout_s=60 * 60)
     figures = transistor_figures(env, trimmed, data, first_edge)
     figures["free_run_error_ppm"] = free_run_ppm
-    figures["trimmed_free_run_ppm"] = trimmed_ppm
     figures["trim_mv"] = (trimmed["vtune"] - p["vtune"]) * 1e3
     figures["transistor_ns"] = stop * 1e9
     figures["cpu_min_transistor"] = ngspice.cpu_minutes() - cpu_start

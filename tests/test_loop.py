@@ -255,3 +255,13 @@ def test_trimmed_vtune_bad_input_fails():
     p["vco_invf2"] = p["vco_invf2"][::-1]
     with pytest.raises(BenchError):
         loop.trimmed_vtune(p, 100)
+
+
+def test_trimmed_edge_moves_with_the_error_from_the_kick():
+    kick = loop.KICK_TIME
+    assert loop.trimmed_edge(kick + 30e-9, -500) == pytest.approx(kick + 30e-9 - 15e-12, abs=1e-15)
+    assert loop.trimmed_edge(kick + 30e-9, 250) == pytest.approx(kick + 30e-9 + 7.5e-12, abs=1e-15)
+    with pytest.raises(BenchError):
+        loop.trimmed_edge(kick / 2, 100)
+    with pytest.raises(BenchError):
+        loop.trimmed_edge(30e-9, float("nan"))

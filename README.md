@@ -257,6 +257,11 @@ The critical path is the loop bench: it starts only at 15.6 minutes, once the vc
 
 ## Set-up
 
+```
+make
+make test
+```
+
 The project needs these tools, all present on the machine kind it is developed on:
 
 | Tool | Use |
@@ -272,11 +277,11 @@ The project needs these tools, all present on the machine kind it is developed o
 | OpenROAD flow scripts with the ihp-sg13g2 platform (`$FLOW_HOME`), Yosys, OpenROAD | the logic's synthesis, placement, clock tree and routing |
 | a Python with klayout.db (`$PYTHON_EXE`) | the layout script and its picture |
 
-On such a machine, `make` and `make test` are the whole set-up. Each first checks the machine's tools, the kit under `$PDK_ROOT`, ORFS under `$FLOW_HOME` and the Python with klayout.db named by `$PYTHON_EXE`, installs python3-venv if it is missing, and puts numpy, pytest and matplotlib into `build/venv`, which goes first on the path of every bench.
+On such a machine these two commands are the whole set-up. Each first checks the machine's tools, the kit under `$PDK_ROOT`, ORFS under `$FLOW_HOME` and the Python with klayout.db named by `$PYTHON_EXE`, installs python3-venv if it is missing, and puts numpy, pytest and matplotlib into `build/venv`, which goes first on the path of every bench.
 
 `make` is the main job. It draws the VCO core into `build/layout/vco_core.gds`, has Magic extract it (through `signoff extract`) and merges the parallel pieces of that netlist into `build/layout/vco_core.spice`, which the benches simulate. It then runs `signoff run` whole on `signoff/vco_core.toml` and `signoff/embrix.toml` side by side and renews the plots in `doc/img` from the tables the benches leave under `build/`. The two runs share no folder (each writes only `build/signoff/NAME`), so their verdicts are those of runs one after the other. `make test` is what CI runs: the layout and extraction, then the pytest suite and the same two sign-off runs side by side. Each of these jobs writes its own log in `build/logs`, which is printed whole when the job ends, and the target fails if any of them fails. `.ci/run` installs make, calls `make test` and prints its wall time.
 
-While working, `make loop`, `make vco`, `make msb`, `make model`, `make bw`, `make pd`, `make logic` and `make flow` run one bench at the typical corner (`CORNER=ss_125C_1v14` for another), and `make corners` runs the corner benches at the slow and fast corners. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a preset with the logic through d_cosim at the three corners, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI.
+While working, `make loop`, `make vco`, `make msb`, `make model`, `make bw`, `make pd`, `make logic` and `make flow` run one bench at the typical corner (`CORNER=ss_125C_1v14` for another), and `make corners` runs the corner benches at the slow and fast corners. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a precharged preset with the logic through d_cosim at the three corners side by side, `make handover` runs the settling run at eight divider delays at each corner, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI.
 
 Only SIGNOFF PASS is signed off. While any row of the specification stands on `signoff/pending`, the run ends SIGNOFF OPEN, which CI accepts; SIGNOFF FAIL or ERROR stops it.
 
