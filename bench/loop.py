@@ -55,9 +55,13 @@ ADC_DELAY = 10e-12
 OPTIONS = ".option method=trap rshunt=1e9 reltol=2e-3 abstol=1e-9 vntol=1e-5"
 
 # transistor run
-WARM_UP = 28e-9
-# the oscillator's slow nodes settle over about 20 ns after its kick, so its free-running error is read after it
+WARM_UP = 12e-9
+SETTLE_TIME = 40e-9
 FREE_RUN_WINDOW = 8e-9
+# the oscillator's self-biased pair gates, varactor gates and follower dummy, and its bias, each behind 10 to
+# 20 kohm
+SLOW_NODES = ["xpll.xcore.gate_p", "xpll.xcore.gate_n", "xpll.xcore.var_a", "xpll.xcore.var_b", "xpll.xcore.gate_d",
+              "xpll.vbn"]
 KICK_TIME = 0.1e-9
 LOCKED_CYCLES = 10
 STEP_CYCLES = 20
@@ -318,11 +322,14 @@ def control_sources(env, code, units, pd_on):
     return "\n".join(lines)
 
 
-def transistor_deck(env, p, first_rise, pd_on, stop, vectors, step_from=None):
+def transistor_deck(env, p, first_rise, pd_on, stop, vectors, step_from=None, settled=None):
+    """The whole deck with the logic's lock-state levels on its controls. settled gives .ic values of the
+    oscillator's slow nodes."""
     vdd = env["vdd"]
     points = reference(first_rise, stop, vdd, step_from, STEP_SIZE)
     ic = {"xpll.vtune": p["vtune"], "xpll.xlpf.zero": p["vtune"]}
     ic.update(refbuf_ic(refbuf_steady(env, env["dir"] / "loop"), first_rise))
+    ic.update(settled or {})
     return f"""* loop bench, transistor run at {env['corner']}
 .include {env['header']}
 .include {env['stdcells']}
@@ -368,41 +375,44 @@ def run_deck(text, folder, name, timeout_s):
     return raw.read(Path(folder) / f"{name}.raw")
 
 
-def prefix(env, p, folder):
-    """Short run of the transistor deck with the detector pump off: the first rising ramp of the reference that
-    puts a sampling edge at the lock phase with div32 at that edge, that edge, and the oscillator's free-running
-    error in ppm over the last FREE_RUN_WINDOW of the warm-up."""
+def prefix(env, p, folder, name, warm_up, settled=None):
+    """Run of the transistor deck with the detector pump off for warm_up and a little more: the first rising
+    ramp of the reference that puts a sampling edge at the lock phase with div32 at that edge, that edge, the
+    oscillator's free-running error in ppm over the last FREE_RUN_WINDOW of the warm-up, and the mean of each
+    slow node over that window."""
     vdd = env["vdd"]
     guess = 1e-9
-    stop = WARM_UP + 0.6 * T_REF
-    vectors = ["v(xpll.tank_b)", "v(xpll.div32)", "v(xpll.ref_clk)"]
-    text = transistor_deck(env, p, guess, stop, stop, vectors)
-    data = run_deck(text, folder, "prefix", timeout_s=15 * 60)
+    stop = warm_up + 0.6 * T_REF
+    vectors = ["v(xpll.tank_b)", "v(xpll.div32)", "v(xpll.ref_clk)"] + [f"v({node})" for node in SLOW_NODES]
+    text = transistor_deck(env, p, guess, stop, stop, vectors, settled=settled)
+    data = run_deck(text, folder, name, timeout_s=15 * 60)
     t = raw.vector(data, "time")
 
     clock = measure.crossings(t, raw.vector(data, "v(xpll.ref_clk)"), vdd / 2, "rise")
     if clock.size == 0:
-        raise ngspice.BenchError("prefix run: ref_clk never rises")
-    anchor = clock[np.argmin(np.abs(clock - WARM_UP))]
+        raise ngspice.BenchError(f"{name} run: ref_clk never rises")
+    anchor = clock[np.argmin(np.abs(clock - warm_up))]
 
     tank_b = raw.vector(data, "v(xpll.tank_b)")
-    begin = WARM_UP - FREE_RUN_WINDOW
+    begin = warm_up - FREE_RUN_WINDOW
     level = measure.mean(t, tank_b, begin, stop)
     rising = measure.crossings(t, tank_b, level, "rise")
     rising = rising[rising > begin]
     if rising.size < 20:
-        raise ngspice.BenchError(f"prefix run: tank_b crosses its mean only {rising.size} times after {begin * 1e9:g} ns")
+        raise ngspice.BenchError(f"{name} run: tank_b crosses its mean only {rising.size} times after "
+                                 f"{begin * 1e9:g} ns")
     period = (rising[-1] - rising[0]) / (rising.size - 1)
     div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
     div32 = div32[np.abs(div32 - anchor) <= T_REF / 2]
     if div32.size == 0:
-        raise ngspice.BenchError("prefix run: div32 has no rising edge near the reference edge")
+        raise ngspice.BenchError(f"{name} run: div32 has no rising edge near the reference edge")
 
     samples = rising + p["lock_phase"] / 360 * period
     target = samples[np.argmin(np.abs(samples - div32[0]))]
     if not rising[0] < target < t[-1]:
-        raise ngspice.BenchError("prefix run: the aligned edge falls outside the prefix")
-    return guess + target - anchor, target, measure.ppm_error(1 / period, F_VCO)
+        raise ngspice.BenchError(f"{name} run: the aligned edge falls outside it")
+    means = {node: measure.mean(t, raw.vector(data, f"v({node})"), begin, warm_up) for node in SLOW_NODES}
+    return guess + target - anchor, target, measure.ppm_error(1 / period, F_VCO), means
 
 
 def trimmed_vtune(p, free_run_ppm):
@@ -433,16 +443,19 @@ def trimmed_edge(edge, free_run_ppm):
 def transistor_run(env, params_path):
     """Whole transistor deck started in lock: ten locked reference cycles, a step of T_VCO/8, then the response.
 
-    In the whole deck the oscillator runs a few hundred ppm off the block fit at the fitted vtune once its slow
-    nodes have settled, and from there the loop would pull in through the locked cycles. So the prefix reads
-    that error over the end of the warm-up, and the run starts at the vtune that the fitted tuning curve gives
-    for it, with the reference moved to where the retuned oscillator reaches the lock phase."""
+    From its operating point the oscillator's self-biased gates and varactor bias settle over 30 ns and more
+    after the kick, moving its frequency by over 1000 ppm, and once settled it runs up to a few hundred ppm off
+    the block fit at the fitted vtune. From either the loop would pull in through the locked cycles. So a first
+    prefix gives the slow nodes' settled levels, a second started from them reads the free-running error and
+    places the reference, and the run starts from the same levels at the vtune that the fitted tuning curve
+    gives for that error, with the reference moved to where the retuned oscillator reaches the lock phase."""
     cpu_start = ngspice.cpu_minutes()
     p = corner_params(env, params_path)
     require_node(env, "lpf", "zero")
     folder = env["dir"] / "loop"
 
-    first_rise, first_edge, free_run_ppm = prefix(env, p, folder)
+    _, _, _, settled = prefix(env, p, folder, "settle", SETTLE_TIME)
+    first_rise, first_edge, free_run_ppm, _ = prefix(env, p, folder, "prefix", WARM_UP, settled)
     trimmed = dict(p, vtune=trimmed_vtune(p, free_run_ppm))
     moved = trimmed_edge(first_edge, free_run_ppm) - first_edge
     first_rise, first_edge = first_rise + moved, first_edge + moved
@@ -451,7 +464,7 @@ def transistor_run(env, params_path):
     stop = first_edge + (LOCKED_CYCLES + STEP_CYCLES + 0.5) * T_REF
     vectors = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.div32)", "v(xpll.vtune)", "v(xpll.xlpf.zero)",
                "v(clk_out_p)", "v(clk_out_n)", "i(vdd)"]
-    text = transistor_deck(env, trimmed, first_rise, pd_on, stop, vectors, step_from)
+    text = transistor_deck(env, trimmed, first_rise, pd_on, stop, vectors, step_from, settled)
     data = run_deck(text, folder, "transistor", timeout_s=60 * 60)
     figures = transistor_figures(env, trimmed, data, first_edge)
     figures["free_run_error_ppm"] = free_run_ppm
