@@ -379,7 +379,8 @@ def prefix(env, p, folder, name, warm_up, settled=None):
     """Run of the transistor deck with the detector pump off for warm_up and a little more: the first rising
     ramp of the reference that puts a sampling edge at the lock phase with div32 at that edge, that edge, the
     oscillator's free-running error in ppm over the last FREE_RUN_WINDOW of the warm-up, and the mean of each
-    slow node over that window."""
+    slow node over that window. Without settled levels for the slow nodes it is the settling run, and places
+    no reference."""
     vdd = env["vdd"]
     guess = 1e-9
     stop = warm_up + 0.6 * T_REF
@@ -402,6 +403,9 @@ def prefix(env, p, folder, name, warm_up, settled=None):
         raise ngspice.BenchError(f"{name} run: tank_b crosses its mean only {rising.size} times after "
                                  f"{begin * 1e9:g} ns")
     period = (rising[-1] - rising[0]) / (rising.size - 1)
+    means = {node: measure.mean(t, raw.vector(data, f"v({node})"), begin, warm_up) for node in SLOW_NODES}
+    if settled is None:
+        return None, None, measure.ppm_error(1 / period, F_VCO), means
     div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
     div32 = div32[np.abs(div32 - anchor) <= T_REF / 2]
     if div32.size == 0:
@@ -411,7 +415,6 @@ def prefix(env, p, folder, name, warm_up, settled=None):
     target = samples[np.argmin(np.abs(samples - div32[0]))]
     if not rising[0] < target < t[-1]:
         raise ngspice.BenchError(f"{name} run: the aligned edge falls outside it")
-    means = {node: measure.mean(t, raw.vector(data, f"v({node})"), begin, warm_up) for node in SLOW_NODES}
     return guess + target - anchor, target, measure.ppm_error(1 / period, F_VCO), means
 
 
