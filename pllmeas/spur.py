@@ -1,12 +1,22 @@
 import math
+from typing import NamedTuple
 
 import numpy as np
 
-from pllmeas.measure import MeasureError, _number, _waveform
+from pllmeas.measure import MeasureError, _array, _number, _waveform, _window_bounds, crossings
 
 # A record must hold at least this many points in every period of the frequency it is read at, or the
 # straight lines between its points no longer describe the waveform.
 POINTS_PER_PERIOD = 8
+
+# A cubic drift takes up much of a single modulation period, so the phase fit wants two at least. The window
+# may miss a whole number of periods by this share of one, as a window between two measured reference edges
+# does by a few femtoseconds.
+LEAST_PERIODS = 2
+PERIOD_SLACK = 1e-3
+# Neighbouring crossings further apart than this share of their mean spacing mean a missed carrier cycle
+# (or a spurious one), which would step the counted phase by 2 pi.
+SPACING_LIMIT = 0.5
 
 
 def _record(t, v, where):
@@ -107,3 +117,93 @@ def sampling_offsets(reference_edges, tank_edges):
     late = reference - tank[after - 1]
     early = reference - tank[after]
     return np.where(late <= -early, late, early)
+
+
+class PhaseModulation(NamedTuple):
+    """Sine phase modulation read from a carrier's crossings.
+
+    The phase is taken as leading when positive, and phase(t) is about Re(coefficient exp(j w t)) plus the
+    drift. residual_rad is the RMS of what the drift and the sine leave.
+    """
+    rad: float
+    dbc: float
+    coefficient: complex
+    residual_rad: float
+
+
+def phase_modulation(edges, frequency, t_start, t_stop, degree=3):
+    """Amplitude of the phase modulation at frequency of a carrier given by its rising crossings.
+
+    Each crossing inside the window is one more carrier cycle, so the phase there is 2 pi times its count
+    less the mean carrier frequency times the time. A polynomial of degree in time (the slow drift) and a
+    cosine and sine at frequency are fitted to it together over the window, which must hold whole
+    modulation periods. The sideband is the single sideband of narrow-band PM, 20 log10(beta / 2).
+    """
+    where = "phase_modulation"
+    if edges is None:
+        raise MeasureError(f"{where}: the crossings are missing")
+    edges = _array(np.atleast_1d(np.asarray(edges, dtype=float)), "edges", where)
+    steps = np.flatnonzero(np.diff(edges) <= 0)
+    if steps.size:
+        i = steps[0]
+        raise MeasureError(f"{where}: the crossings do not increase at index {i + 1} "
+                           f"({edges[i]:.6g} s then {edges[i + 1]:.6g} s)")
+    frequency = _number(frequency, "frequency", where)
+    if frequency <= 0:
+        raise MeasureError(f"{where}: frequency must be positive, got {frequency:.6g} Hz")
+    if isinstance(degree, bool) or not isinstance(degree, (int, np.integer)) or degree < 0:
+        raise MeasureError(f"{where}: degree must be a whole number of at least 0, got {degree!r}")
+    t_start = _number(t_start, "t_start", where)
+    t_stop = _number(t_stop, "t_stop", where)
+    if not t_start < t_stop:
+        raise MeasureError(f"{where}: empty window, t_start {t_start:.6g} s is not before t_stop {t_stop:.6g} s")
+    if t_start < edges[0] or t_stop > edges[-1]:
+        raise MeasureError(f"{where}: window {t_start:.6g} s to {t_stop:.6g} s runs outside the crossings "
+                           f"({edges[0]:.6g} s to {edges[-1]:.6g} s)")
+
+    periods = (t_stop - t_start) * frequency
+    whole = round(periods)
+    if abs(periods - whole) > PERIOD_SLACK or whole < LEAST_PERIODS:
+        raise MeasureError(f"{where}: the window spans {periods:.4f} periods of {frequency:.6g} Hz, a whole number "
+                           f"of at least {LEAST_PERIODS} is needed")
+
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    terms = degree + 3
+    least = max(POINTS_PER_PERIOD * whole, 2 * terms)
+    if inside.size < least:
+        raise MeasureError(f"{where}: {inside.size} crossings in the window, at least {least} are needed "
+                           f"for {whole} periods of {frequency:.6g} Hz")
+    spacing = np.diff(inside)
+    typical = (inside[-1] - inside[0]) / (inside.size - 1)
+    odd = np.flatnonzero(np.abs(spacing / typical - 1) > SPACING_LIMIT)
+    if odd.size:
+        i = odd[0]
+        raise MeasureError(f"{where}: crossings {inside[i]:.6g} s and {inside[i + 1]:.6g} s lie "
+                           f"{spacing[i] / typical:.2f} carrier periods apart, so a cycle was missed or split")
+
+    # phase against the mean carrier, fitted with the drift and the modulation together
+    count = np.arange(inside.size)
+    phase = 2 * math.pi * (count - (inside - inside[0]) / typical)
+    scaled = 2 * (inside - t_start) / (t_stop - t_start) - 1
+    angle = 2 * math.pi * frequency * inside
+    basis = np.column_stack([scaled ** power for power in range(degree + 1)] + [np.cos(angle), np.sin(angle)])
+    solution, _, rank, _ = np.linalg.lstsq(basis, phase, rcond=None)
+    if rank < terms:
+        raise MeasureError(f"{where}: the drift and the modulation cannot be told apart over this window")
+    coefficient = complex(solution[-2], -solution[-1])
+    beta = abs(coefficient)
+    if beta == 0:
+        raise MeasureError(f"{where}: no modulation at all at {frequency:.6g} Hz, so no sideband in dBc")
+    residual = float(np.sqrt(np.mean((phase - basis @ solution) ** 2)))
+    return PhaseModulation(beta, 20 * math.log10(beta / 2), coefficient, residual)
+
+
+def waveform_phase_modulation(t, v, level, frequency, t_start, t_stop, degree=3):
+    """phase_modulation of a waveform from its rising crossings of level, over a window inside the record."""
+    where = "waveform_phase_modulation"
+    t, v = _record(t, v, where)
+    t_start, t_stop = _window_bounds(t, t_start, t_stop, where)
+    edges = crossings(t, v, level, "rise")
+    if edges.size < 2:
+        raise MeasureError(f"{where}: v rises through {float(level):.6g} V only {edges.size} times")
+    return phase_modulation(edges, frequency, t_start, t_stop, degree)

@@ -173,3 +173,136 @@ def test_offsets_take_the_nearest_tank_edge():
 def test_offsets_bad_inputs(reference, tank, message):
     with pytest.raises(MeasureError, match=message):
         spur.sampling_offsets(reference, tank)
+
+
+# phase modulation from crossings
+
+F_VCO = 32 * F_REF
+START = 3.3e-9
+WINDOW = (START, START + 10 * T_REF)
+
+
+def modulated_phase(beta, f_mod=F_REF, offset=0.4, drift=None):
+    def phase(t):
+        value = beta * np.sin(2 * np.pi * f_mod * t + offset)
+        return value + (drift(t) if drift else 0.0)
+    return phase
+
+
+def exact_crossings(phase, t_stop=WINDOW[1] + 2e-9):
+    """Rising zero crossings of sin(2 pi F_VCO t + phase(t)), by Newton from the unmodulated ones."""
+    edges = np.arange(1, int(t_stop * F_VCO) + 1) / F_VCO
+    target = 2 * np.pi * np.arange(1, edges.size + 1)
+    for _ in range(6):
+        step = 1e-15
+        slope = 2 * np.pi * F_VCO + (phase(edges + step) - phase(edges - step)) / (2 * step)
+        edges = edges - (2 * np.pi * F_VCO * edges + phase(edges) - target) / slope
+    return edges
+
+
+def quadratic_drift(t):
+    # 0.2 rad over the window, some 11 degrees, as a loop still pulling in
+    return 0.2 * ((t - WINDOW[0]) / (WINDOW[1] - WINDOW[0])) ** 2
+
+
+@pytest.mark.parametrize("beta", [1e-3, 3e-3])
+def test_modulation_known_answer(beta):
+    result = spur.phase_modulation(exact_crossings(modulated_phase(beta)), F_REF, *WINDOW)
+    assert result.rad == pytest.approx(beta, rel=1e-3)
+    assert result.dbc == pytest.approx(20 * math.log10(beta / 2), abs=0.01)
+    assert result.residual_rad < 1e-6
+
+
+def test_modulation_sign_and_phase():
+    # phase(t) = beta sin(w t) = Re(-j beta exp(j w t)), and a leading phase is positive
+    result = spur.phase_modulation(exact_crossings(modulated_phase(2e-3, offset=0.0)), F_REF, *WINDOW)
+    assert result.coefficient.real == pytest.approx(0.0, abs=2e-6)
+    assert result.coefficient.imag == pytest.approx(-2e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("beta", [1e-3, 3e-3])
+def test_modulation_under_a_quadratic_drift(beta):
+    edges = exact_crossings(modulated_phase(beta, drift=quadratic_drift))
+    result = spur.phase_modulation(edges, F_REF, *WINDOW)
+    assert result.rad == pytest.approx(beta, rel=1e-3)
+    # a straight line leaves the drift in, and it leaks into the modulation
+    linear = spur.phase_modulation(edges, F_REF, *WINDOW, degree=1)
+    assert linear.residual_rad > 5e-3
+    assert abs(linear.coefficient - result.coefficient) > 1e-4
+
+
+def test_frequency_offset_of_the_carrier_is_drift():
+    def shifted(t):
+        return 2 * np.pi * 3e6 * t + 1e-3 * np.sin(2 * np.pi * F_REF * t)
+    assert spur.phase_modulation(exact_crossings(shifted), F_REF, *WINDOW).rad == pytest.approx(1e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("f_mod", [F_REF / 2, 2 * F_REF])
+def test_modulation_at_another_frequency(f_mod):
+    edges = exact_crossings(modulated_phase(3e-3, f_mod))
+    assert spur.phase_modulation(edges, F_REF, *WINDOW).rad < 0.05 * 3e-3
+    assert spur.phase_modulation(edges, f_mod, *WINDOW).rad == pytest.approx(3e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("beta", [1e-3, 3e-3])
+def test_modulation_of_a_waveform(beta):
+    t = np.arange(0.0, WINDOW[1] + 1e-9, 1e-12)
+    phase = modulated_phase(beta, drift=quadratic_drift)
+    v = 0.6 + 0.47 * np.sin(2 * np.pi * F_VCO * t + phase(t))
+    result = spur.waveform_phase_modulation(t, v, 0.6, F_REF, *WINDOW)
+    assert result.rad == pytest.approx(beta, rel=5e-3)
+
+
+@pytest.mark.parametrize("window, message", [
+    ((START, START + 9.5 * T_REF), r"9.5000 periods .* a whole number of at least 2"),
+    ((START, START + T_REF), r"1.0000 periods .* a whole number of at least 2"),
+    ((0.0, 2 * T_REF), r"runs outside the crossings"),
+    ((START, START + 20 * T_REF), r"runs outside the crossings"),
+    ((START + T_REF, START), r"empty window"),
+    ((math.nan, START), r"t_start is nan"),
+])
+def test_modulation_bad_windows(window, message):
+    with pytest.raises(MeasureError, match=message):
+        spur.phase_modulation(exact_crossings(modulated_phase(1e-3)), F_REF, *window)
+
+
+def test_modulation_bad_crossings():
+    edges = exact_crossings(modulated_phase(1e-3))
+    with pytest.raises(MeasureError, match=r"crossings are missing"):
+        spur.phase_modulation(None, F_REF, *WINDOW)
+    with pytest.raises(MeasureError, match=r"edges holds 1 NaN"):
+        spur.phase_modulation(np.where(np.arange(edges.size) == 100, math.nan, edges), F_REF, *WINDOW)
+    swapped = edges.copy()
+    swapped[[100, 101]] = swapped[[101, 100]]
+    with pytest.raises(MeasureError, match=r"do not increase at index 101"):
+        spur.phase_modulation(swapped, F_REF, *WINDOW)
+    with pytest.raises(MeasureError, match=r"1.99 carrier periods apart"):
+        spur.phase_modulation(np.delete(edges, 150), F_REF, *WINDOW)
+    with pytest.raises(MeasureError, match=r"must be a number"):
+        spur.phase_modulation(edges, "200 MHz", *WINDOW)
+    with pytest.raises(MeasureError, match=r"degree must be a whole number"):
+        spur.phase_modulation(edges, F_REF, *WINDOW, degree=2.5)
+    with pytest.raises(MeasureError, match=r"degree must be a whole number"):
+        spur.phase_modulation(edges, F_REF, *WINDOW, degree=None)
+
+
+def test_modulation_needs_enough_crossings():
+    # a 1 GHz carrier gives only 5 crossings a modulation period
+    edges = START - 1e-9 + np.arange(60) * 1e-9
+    with pytest.raises(MeasureError, match=r"50 crossings in the window, at least 80 are needed"):
+        spur.phase_modulation(edges, F_REF, *WINDOW)
+
+
+def test_modulation_of_a_bad_waveform():
+    t = np.arange(0.0, WINDOW[1] + 1e-9, 1e-12)
+    v = 0.6 + 0.47 * np.sin(2 * np.pi * F_VCO * t)
+    with pytest.raises(MeasureError, match=r"runs outside the data"):
+        spur.waveform_phase_modulation(t, v, 0.6, F_REF, WINDOW[0], WINDOW[1] + 2e-9)
+    with pytest.raises(MeasureError, match=r"only 0 times"):
+        spur.waveform_phase_modulation(t, v, 2.0, F_REF, *WINDOW)
+    with pytest.raises(MeasureError, match=r"signal vector is missing"):
+        spur.waveform_phase_modulation(t, None, 0.6, F_REF, *WINDOW)
+    garbled = v.copy()
+    garbled[5000] = math.nan
+    with pytest.raises(MeasureError, match=r"v holds 1 NaN"):
+        spur.waveform_phase_modulation(t, garbled, 0.6, F_REF, *WINDOW)
