@@ -142,7 +142,11 @@ def phase_modulation(edges, frequency, t_start, t_stop, degree=3):
     where = "phase_modulation"
     if edges is None:
         raise MeasureError(f"{where}: the crossings are missing")
-    edges = _array(np.atleast_1d(np.asarray(edges, dtype=float)), "edges", where)
+    try:
+        edges = np.atleast_1d(np.asarray(edges, dtype=float))
+    except (TypeError, ValueError):
+        raise MeasureError(f"{where}: the crossings must be numbers") from None
+    edges = _array(edges, "edges", where)
     steps = np.flatnonzero(np.diff(edges) <= 0)
     if steps.size:
         i = steps[0]

@@ -270,6 +270,8 @@ def test_modulation_bad_crossings():
     edges = exact_crossings(modulated_phase(1e-3))
     with pytest.raises(MeasureError, match=r"crossings are missing"):
         spur.phase_modulation(None, F_REF, *WINDOW)
+    with pytest.raises(MeasureError, match=r"crossings must be numbers"):
+        spur.phase_modulation(["1e-9", "x"], F_REF, *WINDOW)
     with pytest.raises(MeasureError, match=r"edges holds 1 NaN"):
         spur.phase_modulation(np.where(np.arange(edges.size) == 100, math.nan, edges), F_REF, *WINDOW)
     swapped = edges.copy()
