@@ -23,7 +23,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import ngspice  # noqa: E402
-from pllmeas import measure, raw, response  # noqa: E402
+from pllmeas import measure, raw, response, spur  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "embrix_pll.sp"
@@ -55,16 +55,11 @@ ADC_DELAY = 10e-12
 OPTIONS = ".option method=trap rshunt=1e9 reltol=2e-3 abstol=1e-9 vntol=1e-5"
 
 # transistor run
-WARM_UP = 12e-9
-SETTLE_TIME = 40e-9
+WARM_UP = 40e-9
 FREE_RUN_WINDOW = 8e-9
-# the oscillator's self-biased pair gates, varactor gates and follower dummy, and its bias, each behind 10 to
-# 20 kohm
-SLOW_NODES = ["xpll.xcore.gate_p", "xpll.xcore.gate_n", "xpll.xcore.var_a", "xpll.xcore.var_b", "xpll.xcore.gate_d",
-              "xpll.vbn"]
 KICK_TIME = 0.1e-9
 LOCKED_CYCLES = 10
-STEP_CYCLES = 20
+STEP_CYCLES = 16
 CHARGE_CYCLES = 3
 STEP_SIZE = T_VCO / 8
 
@@ -322,14 +317,11 @@ def control_sources(env, code, units, pd_on):
     return "\n".join(lines)
 
 
-def transistor_deck(env, p, first_rise, pd_on, stop, vectors, step_from=None, settled=None):
-    """The whole deck with the logic's lock-state levels on its controls. settled gives .ic values of the
-    oscillator's slow nodes."""
+def transistor_deck(env, p, first_rise, pd_on, stop, vectors, step_from=None):
     vdd = env["vdd"]
     points = reference(first_rise, stop, vdd, step_from, STEP_SIZE)
     ic = {"xpll.vtune": p["vtune"], "xpll.xlpf.zero": p["vtune"]}
     ic.update(refbuf_ic(refbuf_steady(env, env["dir"] / "loop"), first_rise))
-    ic.update(settled or {})
     return f"""* loop bench, transistor run at {env['corner']}
 .include {env['header']}
 .include {env['stdcells']}
@@ -375,47 +367,42 @@ def run_deck(text, folder, name, timeout_s):
     return raw.read(Path(folder) / f"{name}.raw")
 
 
-def prefix(env, p, folder, name, warm_up, settled=None):
-    """Run of the transistor deck with the detector pump off for warm_up and a little more: the first rising
-    ramp of the reference that puts a sampling edge at the lock phase with div32 at that edge, that edge, the
-    oscillator's free-running error in ppm over the last FREE_RUN_WINDOW of the warm-up, and the mean of each
-    slow node over that window. Without settled levels for the slow nodes it is the settling run, and places
-    no reference."""
+def prefix(env, p, folder):
+    """Run of the transistor deck with the detector pump off through the warm-up: the first rising ramp of the
+    reference that puts a sampling edge at the lock phase with div32 at that edge, that edge, and the
+    oscillator's free-running error in ppm over the last FREE_RUN_WINDOW of the warm-up."""
     vdd = env["vdd"]
     guess = 1e-9
-    stop = warm_up + 0.6 * T_REF
-    vectors = ["v(xpll.tank_b)", "v(xpll.div32)", "v(xpll.ref_clk)"] + [f"v({node})" for node in SLOW_NODES]
-    text = transistor_deck(env, p, guess, stop, stop, vectors, settled=settled)
-    data = run_deck(text, folder, name, timeout_s=15 * 60)
+    # a whole reference period past the edge nearest the warm-up's end, so that div32 rises near it
+    stop = WARM_UP + 1.1 * T_REF
+    vectors = ["v(xpll.tank_b)", "v(xpll.div32)", "v(xpll.ref_clk)"]
+    text = transistor_deck(env, p, guess, stop, stop, vectors)
+    data = run_deck(text, folder, "prefix", timeout_s=15 * 60)
     t = raw.vector(data, "time")
 
     clock = measure.crossings(t, raw.vector(data, "v(xpll.ref_clk)"), vdd / 2, "rise")
     if clock.size == 0:
-        raise ngspice.BenchError(f"{name} run: ref_clk never rises")
-    anchor = clock[np.argmin(np.abs(clock - warm_up))]
+        raise ngspice.BenchError("prefix run: ref_clk never rises")
+    anchor = clock[np.argmin(np.abs(clock - WARM_UP))]
 
     tank_b = raw.vector(data, "v(xpll.tank_b)")
-    begin = warm_up - FREE_RUN_WINDOW
+    begin = WARM_UP - FREE_RUN_WINDOW
     level = measure.mean(t, tank_b, begin, stop)
     rising = measure.crossings(t, tank_b, level, "rise")
     rising = rising[rising > begin]
     if rising.size < 20:
-        raise ngspice.BenchError(f"{name} run: tank_b crosses its mean only {rising.size} times after "
-                                 f"{begin * 1e9:g} ns")
+        raise ngspice.BenchError(f"prefix run: tank_b crosses its mean only {rising.size} times after {begin * 1e9:g} ns")
     period = (rising[-1] - rising[0]) / (rising.size - 1)
-    means = {node: measure.mean(t, raw.vector(data, f"v({node})"), begin, warm_up) for node in SLOW_NODES}
-    if settled is None:
-        return None, None, measure.ppm_error(1 / period, F_VCO), means
     div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
     div32 = div32[np.abs(div32 - anchor) <= T_REF / 2]
     if div32.size == 0:
-        raise ngspice.BenchError(f"{name} run: div32 has no rising edge near the reference edge")
+        raise ngspice.BenchError("prefix run: div32 has no rising edge near the reference edge")
 
     samples = rising + p["lock_phase"] / 360 * period
     target = samples[np.argmin(np.abs(samples - div32[0]))]
     if not rising[0] < target < t[-1]:
-        raise ngspice.BenchError(f"{name} run: the aligned edge falls outside it")
-    return guess + target - anchor, target, measure.ppm_error(1 / period, F_VCO), means
+        raise ngspice.BenchError("prefix run: the aligned edge falls outside the prefix")
+    return guess + target - anchor, target, measure.ppm_error(1 / period, F_VCO)
 
 
 def trimmed_vtune(p, free_run_ppm):
@@ -443,22 +430,30 @@ def trimmed_edge(edge, free_run_ppm):
     return KICK_TIME + (edge - KICK_TIME) * (1 + error)
 
 
+def reference_modulation(t, tank_b, level, begin, end):
+    """Phase modulation of tank_b at the reference frequency from its rising crossings between two reference
+    edges, with a cubic drift removed: the reference spur in the whole loop, sampler kickback included."""
+    try:
+        return spur.waveform_phase_modulation(t, tank_b, level, F_REF, begin, end)
+    except measure.MeasureError as error:
+        raise ngspice.BenchError(f"reference spur in the loop: {error}") from None
+
+
 def transistor_run(env, params_path):
     """Whole transistor deck started in lock: ten locked reference cycles, a step of T_VCO/8, then the response.
 
-    From its operating point the oscillator's self-biased gates and varactor bias settle over 30 ns and more
-    after the kick, moving its frequency by over 1000 ppm, and once settled it runs up to a few hundred ppm off
-    the block fit at the fitted vtune. From either the loop would pull in through the locked cycles. So a first
-    prefix gives the slow nodes' settled levels, a second started from them reads the free-running error and
-    places the reference, and the run starts from the same levels at the vtune that the fitted tuning curve
-    gives for that error, with the reference moved to where the retuned oscillator reaches the lock phase."""
+    From its operating point the oscillator's frequency rises by over 1000 ppm in the first 30 ns after the
+    kick, as the tank's common mode and the pair's self-biased gates settle, and once settled it runs up to a
+    few hundred ppm off the block fit at the fitted vtune. From either the loop would pull in through the
+    locked cycles. So the warm-up is long, the prefix reads the free-running error over its end, and the run
+    starts at the vtune that the fitted tuning curve gives for that error, with the reference moved to where
+    the retuned oscillator reaches the lock phase."""
     cpu_start = ngspice.cpu_minutes()
     p = corner_params(env, params_path)
     require_node(env, "lpf", "zero")
     folder = env["dir"] / "loop"
 
-    _, _, _, settled = prefix(env, p, folder, "settle", SETTLE_TIME)
-    first_rise, first_edge, free_run_ppm, _ = prefix(env, p, folder, "prefix", WARM_UP, settled)
+    first_rise, first_edge, free_run_ppm = prefix(env, p, folder)
     trimmed = dict(p, vtune=trimmed_vtune(p, free_run_ppm))
     moved = trimmed_edge(first_edge, free_run_ppm) - first_edge
     first_rise, first_edge = first_rise + moved, first_edge + moved
@@ -467,7 +462,7 @@ def transistor_run(env, params_path):
     stop = first_edge + (LOCKED_CYCLES + STEP_CYCLES + 0.5) * T_REF
     vectors = ["v(xpll.tank_b)", "v(xpll.ref_clk)", "v(xpll.div32)", "v(xpll.vtune)", "v(xpll.xlpf.zero)",
                "v(clk_out_p)", "v(clk_out_n)", "i(vdd)"]
-    text = transistor_deck(env, trimmed, first_rise, pd_on, stop, vectors, step_from, settled)
+    text = transistor_deck(env, trimmed, first_rise, pd_on, stop, vectors, step_from)
     data = run_deck(text, folder, "transistor", timeout_s=60 * 60)
     figures = transistor_figures(env, trimmed, data, first_edge)
     figures["free_run_error_ppm"] = free_run_ppm
@@ -527,6 +522,7 @@ def transistor_figures(env, p, data, first_edge):
 
     div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
     offset = div32[np.argmin(np.abs(div32 - edges[0]))] - edges[0]
+    modulation = reference_modulation(t, tank_b, level, edges[0], edges[LOCKED_CYCLES])
     np.savetxt(Path(env["dir"]) / "loop" / "transistor_phase.csv", np.column_stack([edges, phase]), delimiter=",",
                header="reference_edge_s,sampled_phase_deg", comments="")
     return {
@@ -538,6 +534,8 @@ def transistor_figures(env, p, data, first_edge):
         "step_charge_fc": (after - before) * 1e15,
         "step_phase_deg": moved,
         "start_drift_deg": start_drift,
+        "spur_loop_dbc": modulation.dbc,
+        "spur_loop_mrad": modulation.rad * 1e3,
         "end_zero_v": float(zero[-5:].mean()),
         "start": {
             "code": p["code"],
@@ -1341,6 +1339,9 @@ def full_figures(env, p, data, launch, table):
             measure.swing_check(t, wave(name), vdd, *final, period=T_VCO)
             errors[name] = abs(measure.ppm_error(measure.frequency(t, wave(name), vdd / 2, *final), F_VCO))
         figures["freq_error_ppm"] = measure.worst(errors, "max")[1]
+        modulation = reference_modulation(t, tank_b, level, *final)
+        figures["spur_loop_dbc"] = modulation.dbc
+        figures["spur_loop_mrad"] = modulation.rad * 1e3
     else:
         problems.append(f"not locked and settled by {t[-1] * 1e9:.0f} ns (STATUS.locked {figures['locked']}, "
                         f"drift {drift:.2f} deg over the last {FINAL_CYCLES} cycles)")

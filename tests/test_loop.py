@@ -265,3 +265,20 @@ def test_trimmed_edge_moves_with_the_error_from_the_kick():
         loop.trimmed_edge(kick / 2, 100)
     with pytest.raises(BenchError):
         loop.trimmed_edge(30e-9, float("nan"))
+
+
+@pytest.mark.parametrize("beta", [2e-3, 4e-3])
+def test_reference_modulation_reads_the_tank_sideband(beta):
+    t = np.arange(0.0, 62e-9, 2e-12)
+    drift = 0.3 * (t / 60e-9) ** 2
+    tank_b = 0.6 + 0.4 * np.sin(2 * np.pi * loop.F_VCO * t + beta * np.sin(2 * np.pi * loop.F_REF * t) + drift)
+    modulation = loop.reference_modulation(t, tank_b, 0.6, 5e-9, 55e-9)
+    assert modulation.rad == pytest.approx(beta, rel=0.03)
+    assert modulation.dbc == pytest.approx(20 * np.log10(beta / 2), abs=0.3)
+
+
+def test_reference_modulation_fails_on_a_short_record():
+    t = np.arange(0.0, 20e-9, 2e-12)
+    tank_b = 0.6 + 0.4 * np.sin(2 * np.pi * loop.F_VCO * t)
+    with pytest.raises(BenchError):
+        loop.reference_modulation(t, tank_b, 0.6, 5e-9, 55e-9)
