@@ -55,11 +55,11 @@ ADC_DELAY = 10e-12
 OPTIONS = ".option method=trap rshunt=1e9 reltol=2e-3 abstol=1e-9 vntol=1e-5"
 
 # transistor run
-WARM_UP = 40e-9
+WARM_UP = 56e-9
 FREE_RUN_WINDOW = 8e-9
 KICK_TIME = 0.1e-9
 LOCKED_CYCLES = 10
-STEP_CYCLES = 16
+STEP_CYCLES = 12
 CHARGE_CYCLES = 3
 STEP_SIZE = T_VCO / 8
 
@@ -522,7 +522,7 @@ def transistor_figures(env, p, data, first_edge):
 
     div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
     offset = div32[np.argmin(np.abs(div32 - edges[0]))] - edges[0]
-    modulation = reference_modulation(t, tank_b, level, edges[0], edges[LOCKED_CYCLES])
+    modulation = reference_modulation(t, tank_b, level, edges[0], edges[LOCKED_CYCLES - 1])
     np.savetxt(Path(env["dir"]) / "loop" / "transistor_phase.csv", np.column_stack([edges, phase]), delimiter=",",
                header="reference_edge_s,sampled_phase_deg", comments="")
     return {
