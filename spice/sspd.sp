@@ -32,6 +32,12 @@ XMrn fm clk_b hold_ref vss sg13_lv_nmos w=6u l=0.13u ng=2 ; replica so that inje
 XMdn hold clk_d hold vss sg13_lv_nmos w=3u l=0.13u ; half-size dummies, clocked after the switch opens
 XMqn hold_ref clk_d hold_ref vss sg13_lv_nmos w=3u l=0.13u
 
+* While the sampler holds, a copy of its switch parks fo on a load like the hold node's. Without it the
+* follower's input took 0.37 fF more from tank_b in track than in hold at tt, which swung the oscillator
+* by about 0.5 MHz every reference period (1.6 mrad of 200 MHz phase modulation with vtune held).
+XMpk fo clk_d park vss sg13_lv_nmos w=6u l=0.13u ng=2 ; same as the sampler, so its channel and junction match
+XCpk park vss cap_cmim w=2.9u l=2.9u ; 13 fF, sets the track and hold loads on tank_b equal within 0.04 fF at five corners
+
 * degenerated PMOS pair, the follower level is too low for an NMOS tail
 XMx pbias ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 ; 50 uA into the PMOS bias diode
 XMpb pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=2
