@@ -114,7 +114,7 @@ The loop then closes in order. The divider is held for two cycles so that div32 
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of cb8a7a2, which runs ``signoff run`` whole on both configurations, unless the text names another run. The commit after it changes documents, the project's own pending rows and the CI time script. The VCO core is the extracted layout (Magic's capacitance-only extraction, parallel pieces merged) in every bench, and every other block is its schematic. "Model" figures come from the real-number model fitted to block runs at that corner. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (slow devices, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (fast devices, -40 °C, 1.26 V, at bcs). The logic's benches run no corner, so their figures stand in the tt column.
+Every figure below comes from the clean-clone CI run of cb8a7a2, which runs ``signoff run`` whole on both configurations, unless the text names another run. The spur rows and the loop bench's figures in the lock table come from the clean-clone CI run of 559a679, which adds the detector's park switch (R37 of the design review) and the transistor run's longer warm-up. The commit after it changes documents, the project's own pending rows and the CI time script. The VCO core is the extracted layout (Magic's capacitance-only extraction, parallel pieces merged) in every bench, and every other block is its schematic. "Model" figures come from the real-number model fitted to block runs at that corner. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (slow devices, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (fast devices, -40 °C, 1.26 V, at bcs). The logic's benches run no corner, so their figures stand in the tt column.
 
 .. list-table:: 
    :header-rows: 1
@@ -153,13 +153,19 @@ Every figure below comes from the clean-clone CI run of cb8a7a2, which runs ``si
    * - ref_spur (dBc)
      - at most -40
      - pd bench, extracted core
-     - -66.56
-     - -63.89
-     - **no figure, the search did not converge**
+     - -66.53
+     - -63.90
+     - -66.62
+   * - spur_loop, the project's row (dBc)
+     - at most -40
+     - loop bench, transistor run, extracted core
+     - -70.11
+     - -66.41
+     - -70.09
    * - ref_spur_mismatch, worst of 10 samples (dBc)
      - at most -40
      - pd bench, extracted core
-     - -65.11
+     - -65.29
      -
      -
    * - bandwidth (MHz)
@@ -219,15 +225,21 @@ Every figure below comes from the clean-clone CI run of cb8a7a2, which runs ``si
    * - power (mW)
      - at most 35, tt only
      - loop bench, transistor run
-     - 19.77
-     - 15.90
-     - 26.98
+     - 19.76
+     - 15.88
+     - 26.97
    * - model_agreement, step error (%)
      - at most 20
      - loop bench, model against transistor run
-     - 11.42
-     - 16.24
-     - 8.26
+     - 11.17
+     - 7.81
+     - 9.48
+   * - start_drift, the project's row (degrees)
+     - at most 2
+     - loop bench, transistor run
+     - 1.58
+     - 0.30
+     - 0.57
    * - logic_failures
      - 0
      - logic bench (RTL)

@@ -179,6 +179,11 @@ The built loop was read again after the whole transistor deck failed to lock fro
      - the model's lock rows are not evidence
      - The charge is tied to fll_active, whose edges are fitted by ladders 2 ps apart at the corner's temperature (10 ps at -40 and 125 °C), and the helper is fitted against offset at five cp_out levels. The lock rows sweep the lattice offset over one VCO period in 19.5 ps steps and the frequency error at Close, and print the error at pd_en rising and the cycles with both pumps on.
      - Model bench at every corner (``signoff sim`` of the model bench at each corner on 98d2609 and 4196925, which differ in documents only; extracted core): lock_cold_us 17.755, 22.785 and 17.715 at tt, ss_125C_1v14 and ff_m40C_1v26 over 24 cold starts each, every start locked.
+   * - R25
+     - ``make loop-full`` stopped at a fixed time taken from a sequence that assumed no helper walk, about 0.66 us after Close, and the divider started wherever the operating point left it. tt was still drifting 1.05 degrees, ss_125C_1v14 had not locked and at ff_m40C_1v26 pd_en never rose, and a walk and a limit cycle looked the same in it.
+     - no transistor evidence of lock from the logic's sequence
+     - The whole-deck run starts precharged from the preset (start, use_preset), with the dividers where the operating point leaves them, and goes on until STATUS.locked and a drift under 1 degree over the last 20 reference cycles, or 0.3 us past the logic's 2.5 us time-out counted from Close. It prints the lock time, the cycles with both pumps on, fll_far after pd_en rose, the final div32 offset against the far zone's edge, the frequency error at pd_en rising and the final drift. ``make handover`` runs the settling run at eight divider delays 20 ps apart.
+     - ``make loop-full`` once at the three corners on ae81a76, extracted core, outside CI (the README's whole-deck table): tt and ss_125C_1v14 locked and settled with lock times of 1.113 and 1.173 us, no cycle of both pumps and no fll_far or slip after pd_en rose. The ff_m40C_1v26 run was stopped at 1.200 us, 7 ns after pd_en rose with 0.43 MHz left, before lock (``loop_full_record``). ``make handover`` is built and was not run (``handover_record`` on the pending list).
    * - R31
      - Clean-clone CI took 103 to 112.5 minutes against the 120-minute limit, because the faults reran the model bench (26 to 38 CPU-minutes a corner) and the vco bench (21) at every corner on top of the specification's runs.
      - risks every landing
@@ -199,3 +204,8 @@ The built loop was read again after the whole transistor deck failed to lock fro
      - risks every landing
      - The 32 divider start states are dropped, since the realignment removes them, and the model's cases run in a worker pool. The README keeps a table of each bench's CPU time and its start and end in the CI run.
      - Model bench CPU minutes 35.8, 24.8 and 25.3 in the clean-clone CI run of cb8a7a2 (36.1, 25.3 and 23.2 in the signoff sim runs) at tt, ss_125C_1v14 and ff_m40C_1v26, with 0.49 of them for the 320 preset and 0.10 for the 24 cold runs at tt (``signoff sim`` of the model bench at each corner on 98d2609 and 4196925, which differ in documents only; extracted core). The README's CI time table.
+   * - R37
+     - The pd bench drives tank_b from an ideal sine through 206 ohm and reads the spur from vtune's 200 MHz ripple, -66.6 dBc at tt, while the transistor run's locked cycles showed about 2.2 mrad of 200 MHz phase modulation on tank_b (about -59 dBc).
+     - the spur figure is about 7 dB optimistic; the row's -40 dBc still holds
+     - The loop bench reads spur_loop_dbc from tank_b's rising crossings over the transistor run's locked cycles, with a cubic drift fitted alongside, and the whole-deck run reads it over its final stretch. The path was the detector's follower, whose input loaded tank_b 0.37 fF more while the sampler tracked than while it held. A copy of the sampler switch now parks the follower on 13 fF while the sampler holds.
+     - Known-answer tests of the phase-modulation measurement and of the bench's reading of it. Loop bench spur_loop_dbc -70.11, -66.41 and -70.09 dBc at tt, ss_125C_1v14 and ff_m40C_1v26, against the pd bench's -66.53, -63.90 and -66.62 (clean-clone CI run of 559a679, extracted core), so the pd bench's figure is now the cautious one. On ae81a76, before the park switch, the whole-deck runs read -54.1 and -55.8 dBc over their final stretches at tt and ss_125C_1v14. ``sspd_load`` development deck at five corners: track and hold loads on tank_b equal within 0.032 fF and 0.53 uS.

@@ -143,6 +143,9 @@ Pd bench, detector runs from the operating point
 Pd bench, ripple read off lock
    The ripple on vtune changes by several mV for 20 fC of net charge a period, so a run slightly off lock misread it, and at ff the nominal slope guess put zero charge 2.9 ps outside the runs. The offset and the ripple are now read at zero net charge on the line through the last two runs, which are aimed with their own measured slope.
 
+Detector loading the tank in track only
+   The transistor run's locked cycles at tt showed 2.3 to 2.4 mrad of 200 MHz phase modulation on tank_b (about -58.5 dBc), against -66.6 dBc from the pd bench. With vtune held the modulation was still 1.63 mrad, and it fell to 0.06 mrad with the detector's reference input tied low, while holding the dividers and the helper's clock changed nothing. Cause: while the sampler tracks, the hold node loads the follower, and the follower's input then takes 0.37 fF and 15.5 uS more from tank_b than while it holds (AC at the operating point, tt), so the oscillator runs about 0.5 MHz slow in every track half. The pd bench drives tank_b from an ideal source, which cannot show it. Fix: a copy of the sampler switch parks the follower on 13 fF of MIM while the sampler holds, which brings the difference to at most 0.032 fF and 0.53 uS at five corners (``sspd_load`` development deck). The loop's spur at tt fell to -69.7 dBc with a fifth-order drift fit, below the pd bench's -66.5 dBc.
+
 Frequency helper and window comparator
 --------------------------------------
 

@@ -56,8 +56,8 @@ Every figure below comes from the clean-clone CI run of cb8a7a2 (`.ci/run`, whic
 | band_overlap (%) | at least 30 | vco bench, extracted core | 153.0 | 136.2 | 165.4 |
 | msb_overlap, codes 31 and 32 (%, the project's own row) | at least 30 | msb bench, extracted core | 154.9 | 138.4 | 164.8 |
 | core_band_high (GHz) | at least 6.56 | core bench, vco_core configuration | 6.919 | 6.758 | 7.059 |
-| ref_spur (dBc) | at most -40 | pd bench, extracted core | -66.56 | -63.89 | **no figure, the search did not converge** |
-| ref_spur_mismatch, worst of 10 samples (dBc) | at most -40 | pd bench, tt | -65.11 | | |
+| ref_spur (dBc) | at most -40 | pd bench, extracted core | -66.53 | -63.90 | -66.62 |
+| ref_spur_mismatch, worst of 10 samples (dBc) | at most -40 | pd bench, tt | -65.29 | | |
 | bandwidth (MHz) | 8 to 16 | model bench | 12.49 | 8.54 | 15.33 |
 | peaking (dB) | at most 1.5 | model bench | 0.90 | 0.99 | 0.94 |
 | bw_short, peaking_short (MHz, dB, the project's own rows) | as bandwidth and peaking | bw bench | 12.49, 0.90 | 8.54, 0.99 | 15.33, 0.94 |
@@ -72,8 +72,10 @@ Every figure below comes from the clean-clone CI run of cb8a7a2 (`.ci/run`, whic
 | lock_frequency (ppm) | at most 20 | loop bench, settling run | **not run in CI** | **not run in CI** | **not run in CI** |
 | VCO cycles a reference cycle, least and most | 32 (bench) | loop bench, transistor run | 32, 32 | 32, 32 | 32, 32 |
 | sign of the correction | +1 (bench) | loop bench, transistor run | +1 | +1 | +1 |
-| power (mW) | at most 35, tt only | loop bench, transistor run | 19.77 | 15.90 | 26.98 |
-| model_agreement, step error (%) | at most 20 | loop bench, model against transistor run | 11.42 | 16.24 | 8.26 |
+| power (mW) | at most 35, tt only | loop bench, transistor run | 19.76 | 15.88 | 26.97 |
+| model_agreement, step error (%) | at most 20 | loop bench, model against transistor run | 11.17 | 7.81 | 9.48 |
+| start_drift, the project's row (degrees) | at most 2 | loop bench, transistor run | 1.58 | 0.30 | 0.57 |
+| spur_loop, the project's row (dBc) | at most -40 | loop bench, transistor run | -70.11 | -66.41 | -70.09 |
 | logic_failures | 0 | logic bench | 0 | | |
 | logic_cases | at least 8 | logic bench | 19 | | |
 | logic_reset, unknown bits after reset | 0 | logic bench, Icarus reset test | 0 | | |
@@ -83,6 +85,8 @@ Every figure below comes from the clean-clone CI run of cb8a7a2 (`.ci/run`, whic
 | flow_setup_fast, flow_hold_fast, setup and hold slack at the fast Liberty (ns) | at least 0 | flow bench, routed logic | 2.970, 0.049 | | |
 | flow_route, detailed-route violations | 0 | flow bench, routed logic | 0 | | |
 | flow_derate (%) | at least 5 | flow bench, read back from the timing session | 5 | | |
+
+The rows ref_spur, ref_spur_mismatch, power, model_agreement, start_drift and spur_loop above come from a later clean-clone CI run, of 559a679 with an empty HOME, which added the detector's park switch and the transistor run's longer warm-up. It took 77 minutes 22 seconds of wall time, with two and then three whole-deck runs sharing the machine. pytest passed, `signoff/vco_core.toml` ended SIGNOFF PASS, and `signoff/embrix.toml` caught all four faults and met every row that binds a corner except the four settling-run rows on the pending list. It ended SIGNOFF FAIL for one item only: ref_spur was now met at ff_m40C_1v26 as well (-66.62 dBc, the detector search converging there again), so its pending row stood over nothing, and the commit after the run removes that row. That commit and the documents were not put through a second whole run. The figures of the other rows below come from the run of cb8a7a2.
 
 The run took 62 minutes 10 seconds of CI wall time (`.ci/run`, from a clean clone of cb8a7a2 with an empty HOME). `signoff/embrix.toml` ended SIGNOFF OPEN, and `make test` then stopped because `bench/ci_times.py` counted the pd bench's failed run at ff as an unreadable log; the script now lists a failed bench run without failing, and that fix and the documents are all that the commit after the run changes. Every row that binds a corner was met there except the loop bench's four acquisition and frequency rows, whose settling run CI no longer makes, and ref_spur at ff_m40C_1v26, where the pd bench's search stopped; all five stand on the pending list. All four planted faults of that configuration were caught: filter_cap_half by peaking_short on the bw bench (1.68, 1.82 dB at tt and ss_125C_1v14), search_edge_63 by logic_failures (1 case), helper_left_on, the helper pump left on after the detector pump comes on, by logic_failures (17 of 19 cases), and bank_msb_half, the MSB slice with half its units in both the schematic and the layout script, by msb_overlap (-78.3, -79.3 and -77.5 %). `signoff/vco_core.toml` ended SIGNOFF PASS: zero DRC errors, an LVS match, core_band_high met at every corner, and bank_unit_missing, a bank unit left out of the layout script, caught by LVS. signoff's own table calls every row of the models configuration "met on the schematic", although each bench's netlist holds the merged extracted core. The logic and flow benches run no corner, so their figures stand in the tt column. The random jitter is an estimate from .noise and the oscillator's impulse sensitivity function, shaped by the model's fitted loop, and the datasheet gives it by source. The model bench's figures at ss_125C_1v14 and ff_m40C_1v26 match its `signoff sim` runs on 4196925 to every printed digit, and at tt lock_preset moved from 1.695 to 1.79 us and lock_cold from 17.755 to 17.86 us with the helper's pump enable fix merged after that run.
 
@@ -207,15 +211,21 @@ The divider chain missed at two crossings, and div2 has been mended. At ss_125C_
 
 ## Whole transistor deck
 
-`make loop-full` runs the whole deck (every block on transistors, the extracted core, and the RTL through d_cosim) from a preset with a phase error, once at each corner, outside CI. It was run once on this revision at each corner, beside the CI run, and failed its own checks at all three:
+`make loop-full` runs the whole deck (every block on transistors, the extracted core, and the RTL through d_cosim) at the three corners side by side, outside CI. The host writes PRESET and then CTRL with start and use_preset, so the logic precharges vtune to vmid and then enters Close at the preset code, with the dividers wherever the operating point left them. The run pauses every 40 reference cycles until pd_en has risen, then once the lock count can have run out, then every 4 cycles. It ends once STATUS.locked is set and the sampled phase has drifted under 1 degree over the last 20 reference cycles, or 0.3 us past the logic's 2.5 us time-out counted from Close. The lock time counts from the write of CTRL to the later of STATUS.locked rising and the phase staying within 5 degrees of its final value. The deck simulates about 6 to 7 CPU-seconds a ns, so a corner takes two to four CPU-hours.
 
-| Corner | Result | STATUS.locked | frequency error (ppm) | drift over the last 20 cycles (degrees) |
-|---|---|---|---|---|
-| tt | settling check failed | 1 | 6.36 | -1.05 |
-| ss_125C_1v14 | settling check failed | 0 | 89.3 | -24.0 |
-| ff_m40C_1v26 | sequence check failed: within the run fll_en rose once and pd_en never, so the detector pump was not enabled | not read | | |
+It was run once on ae81a76 (`make loop-full`, beside the development runs and the clean-clone CI run of 559a679). That revision has the detector before the park switch of R37, and the bench code of the run printed no spur, so the spur below was read afterwards from the run's own record with the loop bench's code of 559a679.
 
-The run stops 0.70 us after the start, and the bench then asks for less than 1 degree of drift over the last 20 reference cycles. At tt the loop had locked (STATUS.locked 1, 6.4 ppm) and was still drifting 1.05 degrees. At ss_125C_1v14 it started 124 degrees from its final phase and had not locked at 0.70 us (89 ppm, the phase still moving 24 degrees over the last 20 cycles). The run needs to go on until the phase has settled, as the settling run does, before it can stand as a record of lock.
+| Corner | Result | lock (us) | pd_en rose (us) | error at pd_en (MHz) | cycles with both pumps | fll_far after pd_en | final div32 offset, margin to the far zone (ps) | drift, last 20 cycles (degrees) | frequency error (ppm) | spur over the last 20 cycles (dBc) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | locked and settled at 1.353 us | 1.113 | 0.753 | +8.43 | 0 | 0 | 26, 302 | -0.57 | 2.77 | -54.1 |
+| ss_125C_1v14 | locked and settled at 1.513 us | 1.173 | 0.753 | +8.63 | 0 | 0 | 283, 479 | -0.64 | 1.97 | -55.8 |
+| ff_m40C_1v26 | stopped at 1.200 us, just after pd_en rose, before lock | | 1.193 | +0.43 | 0 | | | | | |
+
+Times count from the write of CTRL. At tt and ss_125C_1v14 the loop locked from the logic's own sequence with no cycle of both pumps on, no fll_far and no slip after pd_en rose. Close began 0.303 us after the write, once the precharge was done, and pd_en rose 90 reference cycles later, so the helper gave no kick after the divider's release there. The frequency error handed to the detector was 8.4 to 8.6 MHz, more than the model bench's worst of 5.83 and 7.87 MHz and, at ss, more than the Kpd·R·Kvco of 6.17 MHz. Both pulled in without a slip, but the phase took 0.60 and 0.76 us after pd_en rose to settle under 1 degree over 20 cycles, and at ss its last degrees crept in over about 0.3 us with vtune still rising by a fraction of a millivolt. The close wait proves the frequency only from the zone's centre (R32), and these runs show that the precharged start hands over near the edge of what the detector can take.
+
+At ff_m40C_1v26 the precharge left the oscillator 12.5 MHz fast at the preset code (code 40, vtune 0.60 V). The phase then stayed inside the acquisition zone for about 0.22 us after the divider's release before the helper's first kick at 0.544 us, after which nine kicks of a few MHz each, some overshooting, brought the error to within 0.6 MHz by 0.74 us and vtune to 0.505 V, and the divider was realigned a second time at 0.768 us. No kick followed, and pd_en rose 85 reference cycles after that release, at 1.193 us, with 0.43 MHz left to the detector. The run was stopped at 1.200 us, because the time set aside for it ran out, so its lock is not shown. The long quiet stretch before the first kick is the slow part, since at 12.5 MHz the phase drifts only about 10 ps a reference cycle inside a zone about 0.5 ns wide.
+
+`make handover` runs the settling run from its warm start at eight divider delays 20 ps apart (one VCO period), each until lock and a settled stretch or past the time-out, four at a time at each corner, and prints each run's lock time and checks, the worst lock time and the runs that did not lock. It has not been run, and stands on the pending list (`handover_record`).
 
 ## Noticed and not yet fixed
 
