@@ -267,7 +267,7 @@ Settling run too long for CI
    With the realignment the settling run has 80 quiet reference cycles after the release before the detector starts, so it simulates about 1 us of the settling deck instead of about 0.3 us. Its logic timing run alone took 16 minutes of wall time for 0.51 us at tt, and in a second run at tt, beside a CI run, it passed its 20-minute ngspice time-out, so no settling run on the new sequence has finished. CI now runs the loop bench without it, its rows stand on the pending list, and ``make loop-settling`` runs it. Not fixed.
 
 Transistor run pulled in through its locked cycles
-   Over the ten locked cycles before its step the transistor run's sampled phase moved 5.6, 11 and 3.3 degrees peak to peak at tt, ss_125C_1v14 and ff_m40C_1v26 (clean-clone CI run of cb8a7a2), so the step rode on a pull-in. Cause: from its operating point the oscillator's frequency rose from about -1400 ppm at 2 ns to its settled value by 25 to 40 ns after the kick, as the tank's common mode and the pair's self-biased gates (10 kohm behind 360 and 450 fF) settled, and the settled oscillator ran tens to a few hundred ppm off the block fit at the fitted vtune (+150 ppm at ss_125C_1v14). The 12 ns warm-up covered neither. A trim read from a prefix over 7 to 12 ns of warm-up took the early frequency for the settled one and left 3.4 degrees at tt with a 28 ns warm-up. Starting the slow nodes from their mean levels over the end of a 40 ns run did not help: with gate_p held 80 mV above its operating point, the stack's bias moved and the next prefix ran 3400 ppm slow. Fix: a 40 ns warm-up, the free-running error read over its last 8 ns, the run started at the vtune that the fitted tuning curve gives for it, and the reference moved by the phase that the retuned oscillator gains from its kick on. The run has 16 cycles after the step in place of 25, which keeps its length.
+   Over the ten locked cycles before its step the transistor run's sampled phase moved 5.6, 11 and 3.3 degrees peak to peak at tt, ss_125C_1v14 and ff_m40C_1v26 (clean-clone CI run of cb8a7a2), so the step rode on a pull-in. Cause: from its operating point the oscillator's frequency rose from about -1400 ppm at 2 ns to its settled value 25 to 50 ns after the kick, as the tank's common mode and the pair's self-biased gates (10 kohm behind 360 and 450 fF) settled, and the settled oscillator ran tens to a few hundred ppm off the block fit at the fitted vtune (+150 ppm at ss_125C_1v14). The 12 ns warm-up covered neither. A trim read over the last 8 ns of a 28 ns warm-up still took a settling frequency for the settled one and left 3.4 degrees at tt. Starting the slow nodes from their mean levels over the end of a 40 ns run did not help: with gate_p held 80 mV above its operating point, the stack's bias moved and the next prefix ran 3400 ppm slow. Fix: a 56 ns warm-up, the free-running error read over its last 8 ns, the run started at the vtune that the fitted tuning curve gives for it, and the reference moved by the phase that the retuned oscillator gains from its kick on. With a 40 ns warm-up ss_125C_1v14 still drifted 2.17 degrees, since its oscillator settled past 40 ns. The run has 12 cycles after the step in place of 25, to pay for the warm-up. In the clean-clone CI run of 559a679 the drift was 1.58, 0.30 and 0.57 degrees.
 
 Detector search at ff after the helper's changes
    In the clean-clone CI run of 7c2136f the pd bench stopped at ff_m40C_1v26: its three runs landed at -47.4, 16.2 and 4.1 ps of sampling offset, and the line through the last two put zero net charge at 1.15 ps, more than the 1 ps it may lie outside them. The same bench passed there before the helper's reference delay cells and pump enable changed, and its ten mismatch samples at ff still pass. Two more final runs aimed along the line of charge against placement landed at 4.5 and 31.4 ps, so where a run settles does not follow where it is placed. Not fixed: ref_spur at ff stands on the pending list.

@@ -101,7 +101,7 @@ The run took 62 minutes 10 seconds of CI wall time (`.ci/run`, from a clean clon
 | logic bench, once | 3 | 1.0 | | |
 | flow bench, once | 10 | 9.4 | | |
 
-The loop bench makes the specification's two runs in place of one whole transistor run. In CI it now makes only the transistor run and the model's step beside it, and the settling run runs under `make loop-settling`. Through the realigned Close the settling run has to simulate about 1 us of the settling deck, and no settling run on the new sequence has finished. Its first run at tt had covered 0.51 us of its logic timing run in 16 minutes of wall time when it was stopped, and a second, `signoff sim signoff/embrix.toml loop_settling --corner tt` on 7c2136f beside a CI run, stopped when that timing run passed its 20-minute ngspice time-out. acquire_ns and freq_error_ppm therefore have no figure in CI, and their four rows stand on the pending list with the figures of the sequence before the realignment. The settling run has the oscillator and dividers behavioural, fitted to the block runs at the corner (`tb/behavioural.sp`), every other block on transistors, and the RTL in ngspice through d_cosim and Icarus with bridges of 50 ps edges. The host writes PRESET and CTRL (start, use_preset, warm) through the register bus, and the loop starts warm from the fitted code and vtune. The bench prints how far the first detector sample lies from the final phase (start_error_deg) and stops with an error unless that is 30 to 90 degrees. At Close the behavioural divider is held and released as divtspc is, its first div32 edge coming the fitted release latency after the reference edge that took div_rst low, and the helper is on transistors. A first run of the reference buffer, logic, helper and behavioural oscillator, with vtune held at the preset, finds when pd_en rises, and the oscillator's start phase is set from it. The run goes on until STATUS.locked is set and the sampled phase has drifted under 1 degree over 20 reference cycles, which gives the final value. acquire_ns is the detector's acquisition, from pd_en rising to the edge after which the phase stays within 5 degrees of that value. acquire_from_close_ns counts the same from fll_en rising, so it also holds the divider hold and the close wait of 80 reference cycles, about 0.45 us. The bench fails unless vtune stays within 5 mV of the preset through Close, div32's first edge after every release lands inside the fitted acquisition zone (release_margin_ps), the helper pump conducts only while it is armed and fll_en is high, pd_en rises within 1 ns of fll_en falling, and the phase never comes half a VCO cycle or more from its final lock point after pd_en rises (slips). freq_error_ppm is the worse of clk_out_p and clk_out_n over the final stretch, measured only once both cross 20 % and 80 % of vdd in every cycle. The transistor run is the whole deck started in lock at the fitted code and lock phase, with the logic's lock-state levels on its controls. From its operating point the oscillator's frequency rises by over 1000 ppm in the first 30 ns after its kick, as the tank's common mode and the pair's self-biased gates settle, and once settled it runs tens to a few hundred ppm off the block fit at the fitted vtune. So a prefix run with the detector pump off reads the free-running error over the last 8 ns of a 40 ns warm-up, the run starts at the vtune that the fitted tuning curve gives for that error, and its reference is moved to where the retuned oscillator reaches the lock phase. Then come ten reference cycles, in which every reference cycle must hold 32 VCO cycles, a reference step of one eighth of a VCO period and 16 more cycles. start_drift_deg is the peak-to-peak sampled phase over the ten locked cycles, which the project's row start_drift holds under 2 degrees, so that the step does not ride on a pull-in. spur_loop_dbc is the 200 MHz phase modulation of tank_b over the same cycles, read from its rising crossings with a cubic drift fitted alongside, as a single sideband (20·log10(beta/2)); unlike the detector bench's figure it carries the sampler's kickback into the real tank, and the project's row spur_loop holds it to the specification's -40 dBc. correction_sign is +1 when the detector's charge after the step lowers vtune, which brings the delayed phase back. power_mw is the supply power of every block over the locked cycles. step_error_pct is the largest difference between the model, started in the same state with the same step, and the transistor run, as a share of the step. Every fit, the preset and the model of the loop bench use its own 6 ps step, which reads the oscillator about 23 MHz (0.36 %) low against 3 ps.
+The loop bench makes the specification's two runs in place of one whole transistor run. In CI it now makes only the transistor run and the model's step beside it, and the settling run runs under `make loop-settling`. Through the realigned Close the settling run has to simulate about 1 us of the settling deck, and no settling run on the new sequence has finished. Its first run at tt had covered 0.51 us of its logic timing run in 16 minutes of wall time when it was stopped, and a second, `signoff sim signoff/embrix.toml loop_settling --corner tt` on 7c2136f beside a CI run, stopped when that timing run passed its 20-minute ngspice time-out. acquire_ns and freq_error_ppm therefore have no figure in CI, and their four rows stand on the pending list with the figures of the sequence before the realignment. The settling run has the oscillator and dividers behavioural, fitted to the block runs at the corner (`tb/behavioural.sp`), every other block on transistors, and the RTL in ngspice through d_cosim and Icarus with bridges of 50 ps edges. The host writes PRESET and CTRL (start, use_preset, warm) through the register bus, and the loop starts warm from the fitted code and vtune. The bench prints how far the first detector sample lies from the final phase (start_error_deg) and stops with an error unless that is 30 to 90 degrees. At Close the behavioural divider is held and released as divtspc is, its first div32 edge coming the fitted release latency after the reference edge that took div_rst low, and the helper is on transistors. A first run of the reference buffer, logic, helper and behavioural oscillator, with vtune held at the preset, finds when pd_en rises, and the oscillator's start phase is set from it. The run goes on until STATUS.locked is set and the sampled phase has drifted under 1 degree over 20 reference cycles, which gives the final value. acquire_ns is the detector's acquisition, from pd_en rising to the edge after which the phase stays within 5 degrees of that value. acquire_from_close_ns counts the same from fll_en rising, so it also holds the divider hold and the close wait of 80 reference cycles, about 0.45 us. The bench fails unless vtune stays within 5 mV of the preset through Close, div32's first edge after every release lands inside the fitted acquisition zone (release_margin_ps), the helper pump conducts only while it is armed and fll_en is high, pd_en rises within 1 ns of fll_en falling, and the phase never comes half a VCO cycle or more from its final lock point after pd_en rises (slips). freq_error_ppm is the worse of clk_out_p and clk_out_n over the final stretch, measured only once both cross 20 % and 80 % of vdd in every cycle. The transistor run is the whole deck started in lock at the fitted code and lock phase, with the logic's lock-state levels on its controls. From its operating point the oscillator's frequency rises by over 1000 ppm in the first 30 ns after its kick, as the tank's common mode and the pair's self-biased gates settle, and once settled it runs tens to a few hundred ppm off the block fit at the fitted vtune. So a prefix run with the detector pump off reads the free-running error over the last 8 ns of a 56 ns warm-up, the run starts at the vtune that the fitted tuning curve gives for that error, and its reference is moved to where the retuned oscillator reaches the lock phase. Then come ten reference cycles, in which every reference cycle must hold 32 VCO cycles, a reference step of one eighth of a VCO period and 12 more cycles. start_drift_deg is the peak-to-peak sampled phase over the ten locked cycles, which the project's row start_drift holds under 2 degrees, so that the step does not ride on a pull-in. spur_loop_dbc is the 200 MHz phase modulation of tank_b over the same cycles, read from its rising crossings with a cubic drift fitted alongside, as a single sideband (20·log10(beta/2)); unlike the detector bench's figure it carries the sampler's kickback into the real tank, and the project's row spur_loop holds it to the specification's -40 dBc. correction_sign is +1 when the detector's charge after the step lowers vtune, which brings the delayed phase back. power_mw is the supply power of every block over the locked cycles. step_error_pct is the largest difference between the model, started in the same state with the same step, and the transistor run, as a share of the step. Every fit, the preset and the model of the loop bench use its own 6 ps step, which reads the oscillator about 23 MHz (0.36 %) low against 3 ps.
 
 ![lock transient](doc/img/lock_tt.png)
 
