@@ -408,17 +408,17 @@ def prefix(env, p, folder):
 def trimmed_vtune(p, free_run_ppm):
     """vtune at which an oscillator that runs free_run_ppm off F_VCO at the fitted vtune runs at F_VCO, along the
     fitted tuning curve of the preset code scaled by that error."""
-    vtune = _finite(p["vco_vtune"], "fitted vtune")
-    frequency = 1 / np.sqrt(_finite(p["vco_invf2"], "fitted 1/f^2"))
-    if vtune.size < 2 or vtune.size != frequency.size or np.any(np.diff(vtune) <= 0) or np.any(np.diff(frequency) <= 0):
-        raise ngspice.BenchError("the fitted tuning curve must rise with vtune at increasing points")
+    from bench.fit import interp_invf2, lock_vtune
     error = float(free_run_ppm) * 1e-6
     if not math.isfinite(error) or abs(error) > 0.01:
         raise ngspice.BenchError(f"free-running error {free_run_ppm} ppm is no small offset")
-    wanted = float(np.interp(p["vtune"], vtune, frequency)) / (1 + error)
-    if not frequency[0] <= wanted <= frequency[-1]:
+    points = _finite(p["vco_vtune"], "fitted vtune")
+    invf2 = _finite(p["vco_invf2"], "fitted 1/f^2")
+    wanted = interp_invf2(p["vtune"], points, invf2) ** -0.5 / (1 + error)
+    vtune, inside = lock_vtune(points, invf2, wanted)
+    if not inside:
         raise ngspice.BenchError(f"{wanted / 1e9:.4f} GHz lies outside the fitted tuning curve")
-    return float(np.interp(wanted, frequency, vtune))
+    return vtune
 
 
 def trimmed_edge(edge, free_run_ppm):

@@ -232,18 +232,20 @@ def test_zone_margin_nearer_edge_and_sign():
 
 
 def tuning(kvco=128e6):
+    # 1/f^2 straight in vtune, as the fit interpolates it, with df/dvtune = kvco at 0.6 V
     vtune = np.linspace(0.2, 1.0, 9)
-    frequency = loop.F_VCO + kvco * (vtune - 0.6)
-    return {"vco_vtune": list(vtune), "vco_invf2": list(1 / frequency ** 2), "vtune": 0.6}
+    slope = 2 * kvco / loop.F_VCO
+    return {"vco_vtune": list(vtune), "vco_invf2": list((1 - slope * (vtune - 0.6)) / loop.F_VCO ** 2), "vtune": 0.6}
 
 
 @pytest.mark.parametrize("kvco", [128e6, 64e6])
 def test_trimmed_vtune_moves_against_the_error(kvco):
-    # 490 ppm slow is 3.136 MHz, so 24.5 mV up at 128 MHz/V and twice that at 64 MHz/V
-    slow = loop.trimmed_vtune(tuning(kvco), -490)
-    fast = loop.trimmed_vtune(tuning(kvco), 300)
-    assert slow - 0.6 == pytest.approx(490e-6 * loop.F_VCO / kvco, rel=2e-3)
-    assert fast - 0.6 == pytest.approx(-300e-6 * loop.F_VCO / kvco / (1 + 300e-6), rel=2e-3)
+    # 490 ppm slow is about 24.5 mV up at 128 MHz/V and twice that at 64 MHz/V
+    slope = 2 * kvco / loop.F_VCO
+    for ppm in (-490, 300):
+        expected = (1 - (1 + ppm * 1e-6) ** 2) / slope
+        assert loop.trimmed_vtune(tuning(kvco), ppm) - 0.6 == pytest.approx(expected, rel=1e-6)
+    assert loop.trimmed_vtune(tuning(kvco), -490) - 0.6 == pytest.approx(490e-6 * loop.F_VCO / kvco, rel=2e-3)
 
 
 def test_trimmed_vtune_bad_input_fails():
