@@ -1,19 +1,17 @@
 * bias: constant-gm reference, branch currents, VCO gate bias and tuning levels
 .subckt bias en ibias_sspd ibias_vcobuf ibias_div2 ibias_fll ibias_outbuf ibias_wincmp vbn vmid vlo vhi vdd vss
 
-* constant-gm core, 55 uA a branch at tt
+* constant-gm core, 52 uA a branch at tt, 37 to 82 uA over corners
 XMn1 gate_n gate_n vss vss sg13_lv_nmos w=4u l=1u ; long L for output resistance
 XMn2 gate_p gate_n deg vss sg13_lv_nmos w=16u l=1u ; K = 4
 XRb deg vss vss rppd w=1u l=12u ; sets gm; rppd tracks the pump's own resistors
-XMp1 gate_n gate_p vdd vdd sg13_lv_pmos w=8u l=1u
-XMp2 gate_p gate_p vdd vdd sg13_lv_pmos w=8u l=1u
+XMp1 gate_n gate_p vdd vdd sg13_lv_pmos w=16u l=1u ng=2 ; fingers of 8 um, as the kit's model scales them
+XMp2 gate_p gate_p vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 
 * start-up, pulls gate_p low while the core carries no current
 XMs1 gate_p kick vss vss sg13_lv_nmos w=2u l=0.13u
 XMs2 kick gate_n vss vss sg13_lv_nmos w=2u l=0.13u
-XMs3 kick en_b vdd vdd sg13_lv_pmos w=0.5u l=1u ; pull-up
-* Ms2 does not pull kick fully low. From -40 to 27 C kick sits at 0.3 to 0.65 V, Ms1 conducts and the
-* branches carry 52 to 84 uA over corners. It is left so because vbn and every branch were fitted with it.
+XMs3 kick en_b vdd vdd sg13_lv_pmos w=0.15u l=20u ; weak, so Ms2 holds kick low and Ms1 off once running
 
 * enable
 XMe1 en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -23,17 +21,39 @@ XMe4 gate_n en_b vss vss sg13_lv_nmos w=1u l=0.13u
 XMe5 kick en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * branch currents into the blocks' NMOS diodes
-XMo1 ibias_sspd gate_p vdd vdd sg13_lv_pmos w=8u l=1u
-XMo2 ibias_vcobuf gate_p vdd vdd sg13_lv_pmos w=8u l=1u
-XMo3 ibias_div2 gate_p vdd vdd sg13_lv_pmos w=8u l=1u
-XMo4 ibias_fll gate_p vdd vdd sg13_lv_pmos w=8u l=1u
-XMo5 ibias_outbuf gate_p vdd vdd sg13_lv_pmos w=8u l=1u
-XMo6 ibias_wincmp gate_p vdd vdd sg13_lv_pmos w=8u l=1u
+XMo1 ibias_sspd gate_p vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMo2 ibias_vcobuf gate_p vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMo3 ibias_div2 gate_p vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMo4 ibias_fll gate_p vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMo5 ibias_outbuf gate_p vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XMo6 ibias_wincmp gate_p vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 
-* VCO gate bias from a 1/40 replica of the core NMOS and its Rs2
-XMo7 vbn gate_p vdd vdd sg13_lv_pmos w=31u l=1u ; 100 uA at tt, plus 15 uA from the varactor bias, and the core rests at 41x that
-XMrep vbn vbn rep_src vss sg13_lv_nmos w=1u l=0.13u ; core NMOS 40 um / 40
-XRrep rep_src vss vss rppd w=1u l=1u ; Rs2 x 40
+* VCO gate bias from a 1/40 replica of the core NMOS and its Rs2. Its own low-overdrive mirror keeps Mo7's Vsd
+* 0.13 V or more above its Vdsat at every corner, so vbn does not follow vdd.
+XMo8 vbn_pd gate_n vss vss sg13_lv_nmos w=4u l=1u ; one branch current
+XMo9 vbn_pd vbn_pd vdd vdd sg13_lv_pmos w=64u l=1u ng=8
+XMo7 vbn_raw vbn_pd vdd vdd sg13_lv_pmos w=144u l=1u ng=18
+XMrep vbn_raw vbn_raw rep_src vss sg13_lv_nmos w=2u l=0.13u ; core NMOS 80 um / 40
+XRrep rep_src vss vss rppd w=1.4u l=1u ; Rs2 x 40
+
+* vbn filter, 100 kohm and 10 pF
+XRf vbn_raw vbn vss rppd w=0.5u l=190u
+XCf vbn vss cap_cmim w=81.6u l=81.6u
+XMe6 vbn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; vbn at vss while disabled
+
+* filter bypass for the first 200 ns after en rises
+XRw en en_slow vss rppd w=0.5u l=276u
+XCw en_slow vss cap_cmim w=36.5u l=36.5u
+XMw1 en_late en_slow vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMw2 en_late en_slow vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMw3 fast_b en w_mid vss sg13_lv_nmos w=1u l=0.13u
+XMw4 w_mid en_late vss vss sg13_lv_nmos w=1u l=0.13u
+XMw5 fast_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMw6 fast_b en_late vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMw7 fast fast_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMw8 fast fast_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMf1 vbn_raw fast vbn vss sg13_lv_nmos w=4u l=0.13u
+XMf2 vbn_raw fast_b vbn vdd sg13_lv_pmos w=8u l=0.13u
 
 * level reference
 * vlo, vmid and vhi are fixed fractions of ref, which is 1.26 times the source-gate voltage of Mr2 less the
@@ -59,13 +79,13 @@ XMr3 vdd ref_p ref vss sg13_lv_nmos w=0.5u l=2u ; follower at 0.2 uA
 XMr4 ref ref_n vss vss sg13_lv_nmos w=2u l=12u
 
 * ladder driver
-XMa1 a_tail gate_p vdd vdd sg13_lv_pmos w=0.75u l=1u ; 6 uA
+XMa1 a_tail gate_p vdd vdd sg13_lv_pmos w=1.5u l=1u ; 6 uA
 XMa2 a_d1 ladder_fb a_tail a_tail sg13_lv_pmos w=4u l=1u
 XMa3 a_d2 ref a_tail a_tail sg13_lv_pmos w=4u l=1u
 XMa4 a_d1 a_d1 vss vss sg13_lv_nmos w=1u l=2u
 XMa5 a_d2 a_d1 vss vss sg13_lv_nmos w=1u l=2u
 XMa6 vhi a_d2 vss vss sg13_lv_nmos w=2.4u l=2u ; near the load's density, 1.3 mV input offset at tt
-XMa7 vhi gate_p vdd vdd sg13_lv_pmos w=1.45u l=1u ; 10 uA, 4 uA of it into the ladder
+XMa7 vhi gate_p vdd vdd sg13_lv_pmos w=2.9u l=1u ; 10 uA, 4 uA of it into the ladder
 XCa a_comp vhi cap_cmim w=25.8u l=25.8u ; 1 pF Miller
 XRa a_d2 a_comp vss rppd w=0.5u l=38u ; 20 kohm nulling resistor
 
