@@ -22,6 +22,10 @@ Xdiv2 cml_p cml_n ibias_div2 clk_div2 vdd vss div2
 Xdivtspc clk_div2 div_rst div32 div128 vdd vss divtspc
 Xoutbuf cml_p cml_n ibias_outbuf clk_out_p clk_out_n vdd vss outbuf
 
+* supply decoupling, 203 pF of thin-oxide NMOS capacitance in 0.016 mm2 (12.7 fF/um2 at 1.2 V, about 6 uA of
+* gate leakage at tt); with a 1 nH bond wire the supply resonates near 350 MHz
+Xdecap vss vdd vss vss sg13_lv_nmos w=10u l=10u m=160
+
 * wires between blocks
 Cwtank_a tank_a vss 8f ; wire, est. 80 um from the core to buffer and detector
 Cwtank_b tank_b vss 8f
