@@ -20,21 +20,23 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 # device sizes in um, as in spice/vco_core.sp
 PMOS_PAIR = dict(w=150, l=0.13, ng=30)
-NMOS_PAIR = dict(w=40, l=0.13, ng=10)
+NMOS_PAIR = dict(w=80, l=0.13, ng=20)
 RS1 = dict(w=50, l=1)
-RS2 = dict(w=40, l=1)
+RS2 = dict(w=56, l=1)
 CCP = dict(w=17.3, l=17.3)
 CCN = dict(w=15.5, l=15.5)
 RBP = dict(w=0.5, l=19)
 RBN = dict(w=0.5, l=19)
-CFIX = dict(w=6.3, l=20)
+CFIX = dict(w=5.65, l=20)
 CD = dict(w=8.2, l=8.2)
 RD = dict(w=0.5, l=40)
 MD = dict(w=16, l=0.13, ng=8)
 CBAL = dict(w=6.6, l=6.6)
-CVAR = dict(w=10, l=10)
+CVAR = dict(w=12.65, l=12.65)
 RVAR = dict(w=0.5, l=40)
-MVAR = dict(w=7.5, l=0.5, ng=3)
+MVAR = dict(w=12, l=0.5, ng=5)
+ML1 = dict(w=1, l=0.5, ng=1)
+ML2 = dict(w=0.5, l=10, ng=1)
 
 # bank slices: name, port, units, plate width, plate length, driver width
 MSB_UNITS = 32
@@ -63,6 +65,7 @@ BUS_X = CAP_X + 1.25
 BUS_WIDTH = 3.7
 DRIVER_X = BUS_X + BUS_WIDTH / 2 + 2.0
 RAIL_X = DRIVER_X + 14.0
+LANES = 6
 LANE = 0.5
 TRUNK = 0.8
 
@@ -220,9 +223,9 @@ def unit(y, tapped):
 
 def driver(side, y, drive, port):
     """Two inverters at the outer edge: control to control_b to the switch gate. Returns the trunk levels."""
-    lanes = [y + 0.3 + k * LANE for k in range(5)]
-    vss_y, vdd_y, control_y, control_b_y, gate_y = lanes
-    base = y + 0.3 + 5 * LANE + 0.6
+    lanes = [y + 0.3 + k * LANE for k in range(LANES)]
+    vss_y, vdd_y, control_y, control_b_y, gate_y, gate_off_y = lanes
+    base = y + 0.3 + LANES * LANE + 0.6
     nmos = dict(w=drive, l=0.13, ng=1)
     pmos = dict(w=2 * drive, l=0.13, ng=1)
     x = side * DRIVER_X
@@ -243,7 +246,7 @@ def driver(side, y, drive, port):
     ptap = tap("ptap1", min(place[0], place[1]) + 0.95, base + drive + 1.6)
 
     stub("vss", n1["s"], vss_y)
-    stub("vss", n2["s"], vss_y)
+    stub("gate_off", n2["s"], gate_off_y)
     stub("vss", ptap, vss_y)
     stub("vdd", p1["s"], vdd_y)
     stub("vdd", p2["s"], vdd_y)
@@ -261,9 +264,9 @@ def driver(side, y, drive, port):
     inner = side * DRIVER_X
     wire("Metal4", inner, vss_y, outer, vss_y)
     wire("Metal4", inner, vdd_y, outer, vdd_y)
-    for rail, level in (("vss", vss_y), ("vdd", vdd_y)):
-        rail_x = outer if rail == "vss" else outer - side * 1.0
-        via(rail_x, level, "Metal3", "Metal4")
+    wire("Metal4", inner, gate_off_y, outer + side * 1.0, gate_off_y)
+    for level, offset in ((vss_y, 0.0), (vdd_y, -1.0), (gate_off_y, 1.0)):
+        via(outer + side * offset, level, "Metal3", "Metal4")
     edge = side * (RAIL_X + 2.0)
     wire("Metal4", inner, control_y, edge, control_y)
     label("Metal4", port, edge - side * 0.3, control_y, 0.2)
@@ -272,7 +275,7 @@ def driver(side, y, drive, port):
 
 def bank_slice(y, port, units, wcap, lcap, drive, side):
     plate_y = y + 0.3
-    vss_y, vdd_y, control_y, control_b_y, gate_y = driver(side, y, drive, port)
+    vss_y, vdd_y, control_y, control_b_y, gate_y, gate_off_y = driver(side, y, drive, port)
     first = y + 1.0
     levels = [unit(first + k * STRIP, k % 4 == 0) for k in range(units)]
     top_y = first + (units - 1) * STRIP + 0.66
@@ -302,7 +305,7 @@ def bank_slice(y, port, units, wcap, lcap, drive, side):
         rect("Metal5", sign * (CAP_X - 1.65), plate_y - 0.4, sign * (CAP_X - 0.3), cap_bottom + 1.5)
         via(tab_x, plate_y, "Metal4", "Metal5", 2, 1)
         wire("Metal4", sign * PLATE_X, plate_y, tab_x, plate_y)
-    height = max(first - y + units * STRIP, 1.4 + wcap + 0.6 + 0.6, 0.3 + 5 * LANE + 0.6 + 2 * drive + 3.2)
+    height = max(first - y + units * STRIP, 1.4 + wcap + 0.6 + 0.6, 0.3 + LANES * LANE + 0.6 + 2 * drive + 3.2)
     return y + height
 
 
@@ -313,10 +316,11 @@ def build():
         y = bank_slice(y, port, units, wcap, lcap, drive, -1 if index % 2 == 0 else 1)
     bank_top = y + 1.0
 
-    # supply rails at both outer edges
+    # vdd, vss and gate_off rails at both outer edges
     for side in (-1, 1):
-        wire("Metal3", side * RAIL_X, 0, side * RAIL_X, bank_top + 40, 0.6)
-        wire("Metal3", side * (RAIL_X - 1.0), 0, side * (RAIL_X - 1.0), bank_top + 40, 0.6)
+        for offset in (-1.0, 0.0, 1.0):
+            x = side * (RAIL_X + offset)
+            wire("Metal3", x, 0, x, bank_top + 40, 0.6)
 
     core(bank_top)
 
@@ -326,7 +330,8 @@ def core(y0):
     strap_y = y0 + 1.0
     cap_y = strap_y + 3.5
     trunk_y = cap_y + 23.0
-    nets = ["tank_b", "tank_a", "gate_p", "gate_n", "vbn", "gate_d", "var_a", "var_b", "vtune", "vdd", "vss"]
+    nets = ["tank_b", "tank_a", "gate_p", "gate_n", "vbn", "gate_d", "var_a", "var_b", "vtune", "vdd", "vss",
+            "gate_off"]
     trunk = {net: trunk_y + k * TRUNK for k, net in enumerate(nets)}
     device_y = trunk_y + len(nets) * TRUNK + 2.0
     bus_top = trunk["tank_a"] + 1.5
@@ -343,10 +348,10 @@ def core(y0):
     rect("TopMetal1", 1.2, strap_y, BUS_X + BUS_WIDTH / 2, cap_y + 20.01)
 
     # caps row: tank_a plates on the left, tank_b plates on the right
-    row = [("Cva", CVAR, "tank_a", "var_a", -61.0), ("Cbal", CBAL, "tank_a", "vss", -49.0),
-           ("Cd", CD, "tank_a", "gate_d", -39.0), ("Ccn", CCN, "tank_a", "gate_n", -28.8),
-           ("Cfix", CFIX, "tank_a", "tank_b", -11.3),
-           ("Ccp", CCP, "tank_b", "gate_p", 3.0), ("Cvb", CVAR, "tank_b", "var_b", 25.0)]
+    row = [("Cva", CVAR, "tank_a", "var_a", -61.0), ("Cd", CD, "tank_a", "gate_d", -46.35),
+           ("Cbal", CBAL, "tank_a", "vss", -36.0), ("Ccn", CCN, "tank_a", "gate_n", -27.4),
+           ("Cfix", CFIX, "tank_a", "tank_b", -9.9),
+           ("Ccp", CCP, "tank_b", "gate_p", 3.0), ("Cvb", CVAR, "tank_b", "var_b", 24.0)]
     for _, size, _, lower, x in row:
         plate = cmim(size, x, cap_y)["top"]
         tab_x = plate.left + 0.7
@@ -359,12 +364,12 @@ def core(y0):
     pins["Mp"] = mos("pmos", PMOS_PAIR, db.DTrans(-17.6, device_y), bar=1.2)
     pins["Mn"] = mos("nmos", NMOS_PAIR, db.DTrans(2.4, device_y), bar=1.2)
     pins["Md"] = mos("nmos", MD, db.DTrans(-29.0, device_y))
-    pins["Mva"] = mos("nmos", MVAR, db.DTrans(-36.0, device_y))
+    pins["Mva"] = mos("nmos", MVAR, db.DTrans(-38.0, device_y))
     pins["Mvb"] = mos("nmos", MVAR, db.DTrans(28.0, device_y))
     finger_p = PMOS_PAIR["w"] / PMOS_PAIR["ng"]
     finger_n = NMOS_PAIR["w"] / NMOS_PAIR["ng"]
     rs1 = rppd(RS1, db.DTrans(pins["Mp"]["s"].right - RS1["w"], device_y + finger_p + 1.5))
-    rs2 = rppd(RS2, db.DTrans(pins["Mn"]["s"].left, device_y + finger_n + 1.5))
+    rs2 = rppd(RS2, db.DTrans(pins["Mn"]["s"].left - 2.0, device_y + finger_n + 1.5))
 
     nwell = pins["Mp"]["box"].enlarged(1.2, 1.0)
     rect("NWell", nwell.left - 2.0, nwell.bottom, nwell.right, nwell.top)
@@ -373,6 +378,15 @@ def core(y0):
     ptap_v = tap("ptap1", pins["Mvb"]["box"].right + 1.2, device_y + 1.0)
     ptap_d = tap("ptap1", -32.0, device_y + 1.0)
 
+    # gate_off level beside the varactor on the right: diode-connected NMOS and the long PMOS pull-up
+    pins["Ml1"] = mos("nmos", ML1, db.DTrans(ptap_v.right + 2.2, device_y))
+    pins["Ml2"] = mos("pmos", ML2, db.DTrans(pins["Ml1"]["box"].right + 3.2, device_y))
+    well = pins["Ml2"]["box"].enlarged(1.0, 1.0)
+    source = pins["Ml2"]["s"]
+    ntap_l = tap("ntap1", source.center().x - 0.5, source.top + 0.6)
+    rect("Metal1", source.left, source.top - 0.1, source.right, ntap_l.bottom + 0.1)
+    rect("NWell", well.left, well.bottom, well.right, ntap_l.top + 0.5)
+
     # bias resistors in lanes above
     lane = device_y + finger_p + 5.0
     rbp = rppd(RBP, db.DTrans(db.DTrans.R270, -22.5, lane))
@@ -380,12 +394,10 @@ def core(y0):
     rva = rppd(RVAR, db.DTrans(db.DTrans.R270, -52.0, lane + 2.0))
     rvb = rppd(RVAR, db.DTrans(db.DTrans.R270, 8.0, lane + 2.0))
     rd = rppd(RD, db.DTrans(db.DTrans.R270, -47.5, lane + 4.0))
-    rva_top = rppd(RVAR, db.DTrans(db.DTrans.R270, -56.0, lane + 6.0))
-    rvb_top = rppd(RVAR, db.DTrans(db.DTrans.R270, 11.0, lane + 6.0))
 
     connections = [
         ("tank_a", pins["Mp"]["d"], None), ("tank_a", rbp["b"], None),
-        ("tank_b", pins["Mn"]["d"], None),
+        ("tank_b", pins["Mn"]["d"], pins["Mn"]["d"].center().x + 1.5),
         ("gate_p", pins["Mp"]["g"], None), ("gate_p", rbp["a"], None),
         ("gate_n", pins["Mn"]["g"], None), ("gate_n", rbn["a"], None),
         ("vbn", rbn["b"], None),
@@ -393,12 +405,13 @@ def core(y0):
         ("vdd", pins["Md"]["s"], None), ("vdd", pins["Md"]["d"], None), ("vdd", rd["b"], None),
         ("vdd", rs1["b"], rs1["b"].left + 3.0), ("vdd", ntap, None),
         ("vbn", rva["b"], None), ("vbn", rvb["b"], None),
-        ("vdd", rva_top["b"], None), ("vdd", rvb_top["b"], None),
-        ("var_a", pins["Mva"]["g"], None), ("var_a", rva["a"], None), ("var_a", rva_top["a"], None),
-        ("var_b", pins["Mvb"]["g"], None), ("var_b", rvb["a"], None), ("var_b", rvb_top["a"], None),
+        ("var_a", pins["Mva"]["g"], None), ("var_a", rva["a"], None),
+        ("var_b", pins["Mvb"]["g"], None), ("var_b", rvb["a"], None),
         ("vtune", pins["Mva"]["s"], None), ("vtune", pins["Mva"]["d"], None),
         ("vtune", pins["Mvb"]["s"], None), ("vtune", pins["Mvb"]["d"], None),
-        ("vss", rs2["b"], rs2["b"].right - 1.0), ("vss", ptap_n, None), ("vss", ptap_v, None), ("vss", ptap_d, None),
+        ("vss", rs2["b"], RAIL_X), ("vss", ptap_n, None), ("vss", ptap_v, None), ("vss", ptap_d, None),
+        ("gate_off", pins["Ml1"]["g"], None), ("gate_off", pins["Ml1"]["d"], None), ("vss", pins["Ml1"]["s"], None),
+        ("gate_off", pins["Ml2"]["d"], None), ("vss", pins["Ml2"]["g"], None), ("vdd", ntap_l, None),
     ]
     for net, pin, x in connections:
         stub(net, pin, trunk[net], x)
@@ -412,6 +425,7 @@ def core(y0):
     spans["tank_b"] = (spans["tank_b"][0], BUS_X)
     spans["vdd"] = (-(RAIL_X - 1.0), RAIL_X - 1.0)
     spans["vss"] = (-RAIL_X, RAIL_X)
+    spans["gate_off"] = (-(RAIL_X + 1.0), RAIL_X + 1.0)
     for net, level in trunk.items():
         if net in spans:
             low, high = spans[net]
@@ -421,6 +435,7 @@ def core(y0):
         via(side * (TIE_X + 0.39), trunk["vss"], "Metal3", "Metal4")
         via(side * RAIL_X, trunk["vss"], "Metal3", "Metal4")
         via(side * (RAIL_X - 1.0), trunk["vdd"], "Metal3", "Metal4")
+        via(side * (RAIL_X + 1.0), trunk["gate_off"], "Metal3", "Metal4")
     edge = RAIL_X + 2.0
     for net in ("vbn", "vtune", "vdd", "vss"):
         wire("Metal4", spans[net][1], trunk[net], edge, trunk[net])
