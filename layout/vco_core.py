@@ -347,7 +347,8 @@ def core(y0):
     rect("TopMetal1", -61.6, strap_y, -1.2, cap_y + 20.01)
     rect("TopMetal1", 1.2, strap_y, BUS_X + BUS_WIDTH / 2, cap_y + 20.01)
 
-    # caps row: tank_a plates on the left, tank_b plates on the right
+    # caps row: tank_a plates on the left, tank_b plates on the right. Cd sits left of Cbal because a tab at
+    # Cbal's place would cross the Metal5 pad of the tank_a bus via.
     row = [("Cva", CVAR, "tank_a", "var_a", -61.0), ("Cd", CD, "tank_a", "gate_d", -46.35),
            ("Cbal", CBAL, "tank_a", "vss", -36.0), ("Ccn", CCN, "tank_a", "gate_n", -27.4),
            ("Cfix", CFIX, "tank_a", "tank_b", -9.9),
@@ -378,14 +379,14 @@ def core(y0):
     ptap_v = tap("ptap1", pins["Mvb"]["box"].right + 1.2, device_y + 1.0)
     ptap_d = tap("ptap1", -32.0, device_y + 1.0)
 
-    # gate_off level beside the varactor on the right: diode-connected NMOS and the long PMOS pull-up
+    # gate_off level: diode NMOS and long PMOS pull-up
     pins["Ml1"] = mos("nmos", ML1, db.DTrans(ptap_v.right + 2.2, device_y))
     pins["Ml2"] = mos("pmos", ML2, db.DTrans(pins["Ml1"]["box"].right + 3.2, device_y))
     well = pins["Ml2"]["box"].enlarged(1.0, 1.0)
     source = pins["Ml2"]["s"]
-    ntap_l = tap("ntap1", source.center().x - 0.5, source.top + 0.6)
-    rect("Metal1", source.left, source.top - 0.1, source.right, ntap_l.bottom + 0.1)
-    rect("NWell", well.left, well.bottom, well.right, ntap_l.top + 0.5)
+    ntap_pullup = tap("ntap1", source.center().x - 0.5, source.top + 0.6)
+    rect("Metal1", source.left, source.top - 0.1, source.right, ntap_pullup.bottom + 0.1)
+    rect("NWell", well.left, well.bottom, well.right, ntap_pullup.top + 0.5)
 
     # bias resistors in lanes above
     lane = device_y + finger_p + 5.0
@@ -395,6 +396,8 @@ def core(y0):
     rvb = rppd(RVAR, db.DTrans(db.DTrans.R270, 8.0, lane + 2.0))
     rd = rppd(RD, db.DTrans(db.DTrans.R270, -47.5, lane + 4.0))
 
+    # Mn's drain stub sits off the bar's centre, clear of Rvb's var_b stub that comes down across Mn.
+    # Rs2's vss stub runs down on the vss rail.
     connections = [
         ("tank_a", pins["Mp"]["d"], None), ("tank_a", rbp["b"], None),
         ("tank_b", pins["Mn"]["d"], pins["Mn"]["d"].center().x + 1.5),
@@ -411,7 +414,7 @@ def core(y0):
         ("vtune", pins["Mvb"]["s"], None), ("vtune", pins["Mvb"]["d"], None),
         ("vss", rs2["b"], RAIL_X), ("vss", ptap_n, None), ("vss", ptap_v, None), ("vss", ptap_d, None),
         ("gate_off", pins["Ml1"]["g"], None), ("gate_off", pins["Ml1"]["d"], None), ("vss", pins["Ml1"]["s"], None),
-        ("gate_off", pins["Ml2"]["d"], None), ("vss", pins["Ml2"]["g"], None), ("vdd", ntap_l, None),
+        ("gate_off", pins["Ml2"]["d"], None), ("vss", pins["Ml2"]["g"], None), ("vdd", ntap_pullup, None),
     ]
     for net, pin, x in connections:
         stub(net, pin, trunk[net], x)
