@@ -23,8 +23,8 @@ XCbal tank_a vss cap_cmim w=6.6u l=6.6u ; 65 fF, evens the tank amplitudes of th
 * varactors, gates AC-coupled and biased at vbn, so that their C-V step follows the NMOS threshold
 XCva tank_a var_a cap_cmim w=12.65u l=12.65u ; 240 fF, about 4x the varactor
 XCvb tank_b var_b cap_cmim w=12.65u l=12.65u
-XRva var_a vbn vss rppd w=0.5u l=40u
-XRvb var_b vbn vss rppd w=0.5u l=40u
+XRva var_a vbn vss rppd w=1u l=40u ; 10.5 kohm, settles the gates within a few ns of a start
+XRvb var_b vbn vss rppd w=1u l=40u
 XMva vtune var_a vtune vss sg13_lv_nmos w=12u l=0.5u ng=5 rfmode=1 ; sized for the Kvco at 0.6 V that the loop was fitted with
 XMvb vtune var_b vtune vss sg13_lv_nmos w=12u l=0.5u ng=5 rfmode=1
 
