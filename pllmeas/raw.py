@@ -1,4 +1,5 @@
 import re
+from typing import NamedTuple
 
 import numpy as np
 
@@ -10,8 +11,29 @@ class RawError(Exception):
 _NEXT_HEADER = re.compile(rb"^[A-Za-z]", re.M)
 
 
+class Table(NamedTuple):
+    """One real plot with its vectors in file order: names may repeat, values hold one row a vector."""
+    plotname: str
+    names: list
+    values: np.ndarray
+
+
 def read(path, plot=None):
     """Return the vectors of one real plot of an ngspice raw file, keyed by lower-case name."""
+    chosen = table(path, plot)
+    twice = sorted({name for name in chosen.names if chosen.names.count(name) > 1})
+    if twice:
+        raise RawError(f"{path}, plot '{chosen.plotname}': garbled header, vector '{twice[0]}' appears twice "
+                       "(table() keeps every vector of a noise plot)")
+    return {name: np.ascontiguousarray(row) for name, row in zip(chosen.names, chosen.values)}
+
+
+def table(path, plot=None):
+    """One real plot of a raw file as a Table.
+
+    A .noise run can name two generators of one device alike (the kit's PSP devices have two called
+    flicker), so a name may come more than once here, where read() refuses it.
+    """
     plots = _parse(path)
 
     if plot is None:
@@ -34,12 +56,11 @@ def read(path, plot=None):
 
     where = f"{path}, plot '{chosen['plotname']}'"
     if chosen["complex"]:
-        raise RawError(f"{where}: complex data (flags '{chosen['flags']}') is not supported, only real transient or dc data")
+        raise RawError(f"{where}: complex data (flags '{chosen['flags']}') is not supported, only real plots")
     if chosen["points"] == 0:
         raise RawError(f"{where}: the plot has no points")
 
-    values = chosen["values"]
-    return {name: np.ascontiguousarray(values[:, i], dtype=float) for i, name in enumerate(chosen["names"])}
+    return Table(chosen["plotname"], list(chosen["names"]), np.array(chosen["values"], dtype=float).T)
 
 
 def vector(data, name):
@@ -155,11 +176,14 @@ def _header(blob, pos, where, first):
                 line, pos = next(lines)
                 entries.append(line)
             for index, entry in enumerate(entries):
-                words = entry.split()
-                if len(words) < 3 or words[0] != str(index):
-                    raise RawError(f"{where}: garbled header, variable {index} reads '{entry.strip()}'")
-                names.append(words[1])
-                kinds.append(words[2].lower())
+                # ngspice separates the fields by tabs, and a noise generator's name can hold spaces
+                # ('body thermal noise'), so the fields are split at tabs where there are any.
+                text = entry.strip()
+                words = text.split("\t") if "\t" in text else text.split()
+                if len(words) < 3 or words[0].strip() != str(index) or not words[1].strip() or not words[2].split():
+                    raise RawError(f"{where}: garbled header, variable {index} reads '{text}'")
+                names.append(words[1].strip())
+                kinds.append(words[2].split()[0].lower())
             continue
         fields[key] = rest.strip()
 
@@ -177,9 +201,6 @@ def _header(blob, pos, where, first):
         raise RawError(f"{where}: garbled header, flags '{fields['flags']}' say neither real nor complex")
 
     normal = [_normal_name(name, kind) for name, kind in zip(names, kinds)]
-    for name in normal:
-        if normal.count(name) > 1:
-            raise RawError(f"{where}: garbled header, vector '{name}' appears twice")
 
     return {
         "plotname": fields["plotname"],

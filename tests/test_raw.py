@@ -11,15 +11,15 @@ CASES = Path(__file__).parent / "cases"
 
 
 def written_by_ngspice():
-    """sine.cir run through ngspice into a fresh folder; waveforms are never committed."""
+    """sine.cir and noise_names.cir run through ngspice into a fresh folder; waveforms are never committed."""
     folder = Path(tempfile.mkdtemp(prefix="embrix-raw-"))
     done = subprocess.run(["bash", str(CASES / "make_raw.sh"), str(folder)], capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"make_raw.sh failed:\n{done.stdout}{done.stderr}")
-    return folder / "sine_binary.raw", folder / "sine_ascii.raw"
+    return folder / "sine_binary.raw", folder / "sine_ascii.raw", folder / "noise_names.raw"
 
 
-BINARY, ASCII = written_by_ngspice()
+BINARY, ASCII, NOISE = written_by_ngspice()
 
 # sine.cir sources
 F_TANK = 6.4e9
@@ -212,3 +212,67 @@ def test_plot_with_no_points(tmp_path):
     path.write_bytes(header.replace(b"No. Points: 208", b"No. Points: 0"))
     with pytest.raises(raw.RawError, match=r"'Transient Analysis': the plot has no points"):
         raw.read(path)
+
+
+# noise plots with repeated names, from the kit's PSP device and rppd in noise_names.cir
+
+FLICKER = "onoise_n.xm1.nsg13_lv_nmos_flicker"
+
+
+def test_noise_table_keeps_a_repeated_generator():
+    table = raw.table(NOISE, "noise spectral")
+
+    assert table.plotname == "Noise Spectral Density Curves - (V^2 or A^2)/Hz"
+    assert table.values.shape == (30, 3)
+    assert table.values[0] == pytest.approx([1e4, 1e5, 1e6], rel=1e-12)
+    rows = [row for name, row in zip(table.names, table.values) if name == FLICKER]
+    assert len(rows) == 2
+    assert rows[0] == pytest.approx([0, 0, 0], abs=0)
+    assert rows[1] == pytest.approx([1.99640371e-13, 1.99640371e-14, 1.99640370e-15], rel=1e-8)
+
+
+def test_noise_names_with_spaces_are_whole():
+    table = raw.table(NOISE, "noise spectral")
+    row = table.values[table.names.index("onoise_n.xr1.nr1_body thermal noise")]
+
+    assert "onoise_n.xr1.nr1_end 2 resistance thermal noise" in table.names
+    assert row == pytest.approx([6.26562260e-17, 6.26562260e-17, 6.26562257e-17], rel=1e-8)
+
+
+def test_noise_device_is_the_sum_of_its_generators():
+    table = raw.table(NOISE, "noise spectral")
+    device = table.values[table.names.index("onoise_n.xm1.nsg13_lv_nmos")]
+    generators = sum(row for name, row in zip(table.names, table.values)
+                     if name.startswith("onoise_n.xm1.nsg13_lv_nmos_"))
+
+    assert generators == pytest.approx(device, rel=1e-6)
+
+
+def test_integrated_noise_plot():
+    table = raw.table(NOISE, "integrated")
+
+    assert table.values.shape == (56, 1)
+    assert table.names.count("onoise_total_n.xm1.nsg13_lv_nmos_flicker") == 2
+    assert table.values[table.names.index("onoise_total")][0] == pytest.approx(9.404122181519184e-09, rel=1e-9)
+
+
+def test_read_refuses_a_repeated_name():
+    with pytest.raises(raw.RawError, match=r"vector 'onoise_n.xm1.nsg13_lv_nmos_flicker' appears twice"):
+        raw.read(NOISE, plot="noise spectral")
+
+
+def test_table_needs_a_plot_choice():
+    with pytest.raises(raw.RawError, match=r"holds 2 plots"):
+        raw.table(NOISE)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (b"\t3\tonoise_n.xm1.nsg13_lv_nmos_flicker\t", b"\t3\t\t", r"variable 3 reads"),
+    (b"\t21\tonoise_n.xr1.nr1_body thermal noise\tvoltage^2-density", b"\t21\tonoise_n.xr1.nr1_body thermal noise",
+     r"variable 21 reads"),
+    (b"No. Points: 3", b"No. Points: 4", r"truncated, 4 points declared but only 3"),
+])
+def test_garbled_noise_plot(tmp_path, old, new, message):
+    path = copy_with(tmp_path, NOISE, old, new)
+    with pytest.raises(raw.RawError, match=message):
+        raw.table(path, "noise spectral")
