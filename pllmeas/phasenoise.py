@@ -10,8 +10,15 @@ OFFSETS_HZ = np.logspace(4, 8, 41)
 F_LOW = 1e4
 F_HIGH = 1e8
 F_REF = 200e6
-F_CARRIER = 32 * F_REF
+N = 32
+F_CARRIER = N * F_REF
 KINDS = ("vco", "input", "vtune")
+BOLTZMANN = 1.380649e-23
+
+# the system figure's stated sources: a 200 MHz reference (offset in Hz, dBc/Hz, flat beyond the last
+# point) and white noise on vdd
+REFERENCE_MASK = ((1e4, -130.0), (1e5, -150.0), (1e6, -160.0))
+SUPPLY_NOISE_V = 30e-9
 
 # steps for the slopes at the lock point
 PHASE_STEP_DEG = 0.25
@@ -261,3 +268,55 @@ def budget(sources, loop, f=OFFSETS_HZ, f_low=F_LOW, f_high=F_HIGH, f_carrier=F_
             "rj_s": {name: math.sqrt(value) * to_seconds for name, value in variance.items()},
             "rj_total_s": math.sqrt(whole) * to_seconds,
             "share": {name: value / whole for name, value in variance.items()}}
+
+
+# textbook and stated sources
+
+def leeson(offsets, f0, q, power, temp_c):
+    """One-sided S_phi (rad^2/Hz) of Leeson's formula with F = 1, in its 1/f^2 region.
+
+    L(f) = (2kT / P) (f0 / (2 Q f))^2, where P is the power that the tank's loss resistance takes at the
+    oscillator's amplitude.
+    """
+    where = "leeson"
+    offsets = _array(np.atleast_1d(offsets), "offsets", where)
+    values = {name: _number(value, name, where) for name, value in
+              (("f0", f0), ("q", q), ("power", power), ("temp_c", temp_c))}
+    kelvin = values["temp_c"] + 273.15
+    if np.any(offsets <= 0) or values["f0"] <= 0 or values["q"] <= 0 or values["power"] <= 0 or kelvin <= 0:
+        raise MeasureError(f"{where}: offsets, f0, Q, power and the absolute temperature must be positive")
+    return 2 * (2 * BOLTZMANN * kelvin / values["power"]) * (values["f0"] / (2 * values["q"] * offsets)) ** 2
+
+
+def reference_dbc(offsets, mask=REFERENCE_MASK):
+    """L(f) of the reference in dBc/Hz: straight in dB against log f between the mask's points, flat outside."""
+    offsets = _array(np.atleast_1d(offsets), "offsets", "reference_dbc")
+    points = np.asarray(mask, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or points.shape[0] < 1 or np.any(points[:, 0] <= 0) \
+            or np.any(np.diff(points[:, 0]) <= 0):
+        raise MeasureError("reference_dbc: the mask must be (offset, dBc/Hz) pairs at rising offsets")
+    if np.any(offsets <= 0):
+        raise MeasureError("reference_dbc: offsets must be positive")
+    return np.interp(np.log10(offsets), np.log10(points[:, 0]), points[:, 1])
+
+
+def reference_phase(offsets, n=N, mask=REFERENCE_MASK):
+    """One-sided S_phi (rad^2/Hz) of the reference's phase noise at the detector's input, in VCO phase."""
+    return n ** 2 * 2 * 10 ** (reference_dbc(offsets, mask) / 10)
+
+
+def system_sources(offsets, supply_gain, supply_noise=SUPPLY_NOISE_V, n=N, mask=REFERENCE_MASK):
+    """The stated reference and supply as budget sources.
+
+    The reference enters at the detector's input, N^2 times its own phase noise. The supply's white noise
+    (V/sqrt(Hz)) moves the oscillator through its complex pushing supply_gain (Hz/V) at each offset.
+    """
+    offsets = _array(np.atleast_1d(offsets), "offsets", "system_sources")
+    gain = np.asarray(supply_gain)
+    if gain.shape != offsets.shape or not np.all(np.isfinite(gain)):
+        raise MeasureError(f"system_sources: the pushing needs one finite value at each of {offsets.size} offsets")
+    noise = _number(supply_noise, "supply_noise", "system_sources")
+    if noise < 0:
+        raise MeasureError("system_sources: a negative supply noise")
+    return {"reference": ("input", reference_phase(offsets, n, mask)),
+            "supply": ("vco", np.abs(gain) ** 2 * noise ** 2 / offsets ** 2)}

@@ -220,3 +220,72 @@ def test_budget_sums_parts_of_one_source():
 def test_bad_budget_fails(sources):
     with pytest.raises(MeasureError):
         budget(sources, FirstOrder(1e6))
+
+
+# Leeson's formula
+
+def test_leeson_of_a_known_tank():
+    # 2kT/P (f0 / 2Qf)^2 at 300.15 K, 1 mW, Q 10, 6.4 GHz and 1 MHz: 8.2898e-18 * 1.024e5 = -120.72 dBc/Hz
+    s_phi = phasenoise.leeson([1e6], 6.4e9, 10.0, 1e-3, 27.0)
+    assert s_phi[0] / 2 == pytest.approx(2 * 1.380649e-23 * 300.15 / 1e-3 * (6.4e9 / 2e7) ** 2, rel=1e-12)
+    assert 10 * math.log10(s_phi[0] / 2) == pytest.approx(-120.72, abs=0.01)
+
+
+def test_leeson_scales_as_the_textbook_says():
+    base = phasenoise.leeson(OFFSETS_HZ, 6.4e9, 10.0, 1e-3, 27.0)
+    assert phasenoise.leeson(OFFSETS_HZ, 6.4e9, 20.0, 1e-3, 27.0) == pytest.approx(base / 4)
+    assert phasenoise.leeson(OFFSETS_HZ, 6.4e9, 10.0, 2e-3, 27.0) == pytest.approx(base / 2)
+    assert base[:-1] / base[1:] == pytest.approx(np.full(40, 10 ** 0.2))
+
+
+@pytest.mark.parametrize("args", [([1e6], 6.4e9, 0.0, 1e-3, 27.0), ([1e6], 6.4e9, 10.0, -1e-3, 27.0),
+                                  ([0.0], 6.4e9, 10.0, 1e-3, 27.0), ([1e6], 6.4e9, 10.0, 1e-3, -300.0),
+                                  ([1e6], math.nan, 10.0, 1e-3, 27.0)])
+def test_leeson_refuses_bad_input(args):
+    with pytest.raises(MeasureError):
+        phasenoise.leeson(*args)
+
+
+# the stated reference and supply of the system figure
+
+def test_reference_mask_points_and_between():
+    offsets = [1e3, 1e4, math.sqrt(1e4 * 1e5), 1e5, math.sqrt(1e5 * 1e6), 1e6, 1e7, 1e8]
+    assert phasenoise.reference_dbc(offsets) == pytest.approx([-130, -130, -140, -150, -155, -160, -160, -160])
+
+
+def test_reference_at_the_output_is_n_squared():
+    assert phasenoise.reference_phase([1e6]) == pytest.approx([32 ** 2 * 2e-16])
+    assert phasenoise.reference_phase([1e5], n=64) == pytest.approx([64 ** 2 * 2e-15])
+
+
+def test_reference_mask_integrates_to_its_known_jitter():
+    # 2e-13 (1e4 / f)^2 to 100 kHz, 2e-15 (1e5 / f) to 1 MHz, 2e-16 to 100 MHz: 2.20605e-8 rad^2 at 200 MHz
+    variance = 2e-13 * 1e4 * 0.9 + 2e-15 * 1e5 * math.log(10) + 2e-16 * (1e8 - 1e6)
+    jitter = math.sqrt(variance) / (2 * math.pi * 200e6)
+    wide = FirstOrder(1e13)
+    result = budget(phasenoise.system_sources(OFFSETS_HZ, np.zeros(41), supply_noise=0.0), wide)
+    assert result["rj_s"]["reference"] == pytest.approx(jitter, rel=1e-5)
+    assert jitter == pytest.approx(0.11820e-12, rel=1e-4)
+
+
+def test_reference_is_low_passed_and_supply_high_passed():
+    loop = FirstOrder(1e6)
+    sources = phasenoise.system_sources(OFFSETS_HZ, np.full(41, 100e6), supply_noise=30e-9)
+    result = budget(sources, loop)
+    closed = 1 / (1 + (OFFSETS_HZ / 1e6) ** 2)
+    assert result["output"]["reference"] == pytest.approx(phasenoise.reference_phase(OFFSETS_HZ) * closed)
+    assert result["output"]["supply"] == pytest.approx(1e16 * 9e-16 / OFFSETS_HZ ** 2 * (1 - closed))
+
+
+def test_supply_through_a_flat_pushing():
+    # 30 nV/rtHz through 100 MHz/V is 9 / f^2 rad^2/Hz: 8.9991e-4 rad^2 from 10 kHz to 100 MHz
+    result = budget(phasenoise.system_sources(OFFSETS_HZ, np.full(41, -100e6 + 0j)), FirstOrder(1e-6))
+    assert result["rj_s"]["supply"] == pytest.approx(math.sqrt(9 * (1e-4 - 1e-8)) * TO_SECONDS, rel=1e-6)
+    assert result["rj_s"]["supply"] == pytest.approx(0.74597e-12, rel=1e-4)
+
+
+@pytest.mark.parametrize("gain, noise", [(np.full(40, 1e8), 30e-9), (np.full(41, np.nan), 30e-9),
+                                         (np.full(41, 1e8), -30e-9)])
+def test_system_sources_refuse_bad_input(gain, noise):
+    with pytest.raises(MeasureError):
+        phasenoise.system_sources(OFFSETS_HZ, gain, supply_noise=noise)
