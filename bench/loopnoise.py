@@ -52,6 +52,21 @@ REFBUF_STAGES = (
 )
 IDLE_BRANCHES = ("vcobuf", "div2", "fll", "outbuf", "wincmp")
 
+# The detector's own clock stage, the inverter whose falling clk_b opens the sampling switches
+CLOCK_STAGE = ("xpd.xmi1", "xpd.xmi2")
+CLOCK_NODE = "xpd.clk_b"
+CLOCK_STEP = 0.5e-12
+CLOCK_STOP = 1e-9
+CLOCK_RAMP_AT = 0.3e-9
+
+# Pulsed pump: the held difference steps by +/-PULSE_OFFSET_V while the pump is off, and the charge of
+# each reference period is read over the last PULSE_READ periods.
+PULSE_STEP = 2e-12
+PULSE_EDGE = 30e-12
+PULSE_OFFSET_V = 5e-3
+PULSE_SIGNS = (1, 1, 1, -1, 1, -1)
+PULSE_READ = 4
+
 
 # measurements
 
@@ -171,54 +186,15 @@ def on_grid(f, s, grid):
     return np.exp(np.interp(np.log(grid), np.log(f), np.log(s)))
 
 
-def read_noise(path):
-    """One plot of an ASCII ngspice raw file: (plot name, names, values with one row a variable).
-
-    A .noise run names one generator twice in some devices, so the names are kept as a list.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise ngspice.BenchError(f"{path}: no noise output")
-    lines = path.read_text(errors="replace").split("\n")
-    header = {}
-    for number, line in enumerate(lines):
-        if line == "Variables:":
-            start = number + 1
-            break
-        key, _, value = line.partition(":")
-        header[key.strip()] = value.strip()
-    else:
-        raise ngspice.BenchError(f"{path}: no variable list")
+def noise_table(path, plot):
+    """One plot of an ngspice raw file whose values must all be finite, as a raw.Table."""
     try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise ngspice.BenchError(f"{path}: the header gives no counts") from None
-    if header.get("Flags") != "real" or count < 1 or points < 1:
-        raise ngspice.BenchError(f"{path}: expected a real plot with variables and points")
-
-    names = []
-    for number, line in enumerate(lines[start:start + count]):
-        fields = line.split("\t")
-        if len(fields) != 4 or fields[0] or fields[1] != str(number) or not fields[2]:
-            raise ngspice.BenchError(f"{path}: garbled variable line {line!r}")
-        names.append(fields[2])
-    if len(names) != count or lines[start + count] != "Values:":
-        raise ngspice.BenchError(f"{path}: {len(names)} variables listed, {count} announced")
-
-    tokens = " ".join(lines[start + count + 1:]).split()
-    if len(tokens) != points * (count + 1):
-        raise ngspice.BenchError(f"{path}: {len(tokens)} values for {points} points of {count} variables")
-    table = np.array(tokens).reshape(points, count + 1)
-    if list(table[:, 0]) != [str(k) for k in range(points)]:
-        raise ngspice.BenchError(f"{path}: the points are not numbered in order")
-    try:
-        values = table[:, 1:].astype(float).T
-    except ValueError:
-        raise ngspice.BenchError(f"{path}: a value is not a number") from None
-    if not np.all(np.isfinite(values)):
-        raise ngspice.BenchError(f"{path}: a value is not finite")
-    return header.get("Plotname", ""), names, values
+        table = raw.table(path, plot)
+    except raw.RawError as error:
+        raise ngspice.BenchError(str(error)) from None
+    if not np.all(np.isfinite(table.values)):
+        raise ngspice.BenchError(f"{path}: a value in plot '{table.plotname}' is not finite")
+    return table
 
 
 def instance(leaf):
@@ -278,6 +254,48 @@ def detector_gain(params, temp):
     return lock, kpd
 
 
+def held_slope(kpd, charge_per_volt):
+    """Held volts a radian of VCO phase (V/rad) that the loop sees: Kpd (A/rad) over the pump's charge a
+    reference period for a held volt (C/V)."""
+    if not (kpd > 0 and math.isfinite(kpd)):
+        raise ngspice.BenchError(f"a detector gain of {kpd!r} A/rad is not usable")
+    if not (charge_per_volt != 0 and math.isfinite(charge_per_volt)):
+        raise ngspice.BenchError(f"the pump makes {charge_per_volt!r} C a held volt")
+    return kpd / (abs(charge_per_volt) * F_REF)
+
+
+DETECTOR_PARTS = ("sampled", "pump_thermal", "pump_flicker", "clock")
+
+
+def detector_parts(kpd, slope, sampled, thermal, flicker, clock):
+    """The detector's noise at its input (rad^2/Hz of VCO phase), in its four parts.
+
+    sampled is the held difference's (white variance in V^2, flicker density in V^2/Hz), taken once a
+    reference period and referred through slope (V/rad). thermal and flicker are the pump's gated output
+    current densities (A^2/Hz), referred through kpd (A/rad). clock is the sampler's clock stage as
+    (white timing variance in s^2, flicker timing density in s^2/Hz).
+    """
+    if not (slope > 0 and math.isfinite(slope)):
+        raise ngspice.BenchError(f"a held slope of {slope!r} V/rad is not usable")
+    if not (kpd > 0 and math.isfinite(kpd)):
+        raise ngspice.BenchError(f"a detector gain of {kpd!r} A/rad is not usable")
+    white, slow = sampled
+    clock_white, clock_slow = clock
+    parts = {
+        "sampled": (aliased_white(white, F_REF) + np.asarray(slow, dtype=float)) / slope ** 2,
+        "pump_thermal": np.asarray(thermal, dtype=float) / kpd ** 2,
+        "pump_flicker": np.asarray(flicker, dtype=float) / kpd ** 2,
+        "clock": (2 * math.pi * F_VCO) ** 2 * (aliased_white(clock_white, F_REF) + np.asarray(clock_slow, dtype=float)),
+    }
+    sizes = {np.shape(density) for density in parts.values()}
+    if len(sizes) != 1:
+        raise ngspice.BenchError(f"the detector's parts come on different grids: {sorted(sizes)}")
+    for name, density in parts.items():
+        if not (np.all(np.isfinite(density)) and np.all(density >= 0)):
+            raise ngspice.BenchError(f"the detector's {name} part is negative or not finite")
+    return parts
+
+
 # decks
 
 def sweep(span):
@@ -296,12 +314,16 @@ def supplies(env):
     return f"{pd.supplies(env)}\n{loads}"
 
 
-def detector(env, setting, ref_level):
-    """The detector with its static controls, tank_b held by the tank's resistance at resonance."""
+def detector(env, setting, ref_level, ref_clock=None):
+    """The detector with its static controls, tank_b held by the tank's resistance at resonance.
+
+    ref_clock, where given, replaces the static ref_clk and its driver by the caller's lines.
+    """
     vdd = env["vdd"]
+    clock = ref_clock or f"""Vref_clk ref_clk_drive 0 {ref_level:g}
+Rref_clk ref_clk_drive ref_clk {pd.DRIVE_OHM:g}"""
     return f"""* static controls through their drivers' resistance
-Vref_clk ref_clk_drive 0 {ref_level:g}
-Rref_clk ref_clk_drive ref_clk {pd.DRIVE_OHM:g}
+{clock}
 Vpd_en pd_en_drive 0 {vdd}
 Rpd_en pd_en_drive pd_en {pd.DRIVE_OHM:g}
 
@@ -394,6 +416,95 @@ echo "fig pump_gm $&gm"
 echo "fig hold_c $&chold"
 set sqrnoise
 {noise_control("v(sense)", SPECTRUM_SWEEP, "pump")}
+.endc
+.end
+"""
+
+
+def clock_deck(env, setting):
+    """The detector with ref_clk servoed to where the sampler's clock inverter switches, clk_b at vdd/2.
+
+    The stage inverts, so the servo senses clk_b against the target the other way round from servo().
+    """
+    vdd = env["vdd"]
+    clock = f"""Vhalf half 0 {vdd / 2:g}
+Gclock_error 0 clock_servo {CLOCK_NODE} half 1u
+Gclock_leak clock_servo 0 clock_servo 0 1n
+Cclock_servo clock_servo 0 1
+Eclock ref_clk_drive 0 clock_servo 0 1
+Rref_clk ref_clk_drive ref_clk {pd.DRIVE_OHM:g}"""
+    return f"""* sampler clock stage at its switching point, {env['corner']}
+{includes(env)}
+
+{supplies(env)}
+{detector(env, setting, None, clock)}
+Vfilter cp_out 0 {setting['vtune']:.6g}
+
+.option sparse
+.control
+op
+let level = v({CLOCK_NODE})
+let input = v(ref_clk)
+echo "fig clock_level $&level"
+echo "fig clock_input $&input"
+set sqrnoise
+{noise_control(f"v({CLOCK_NODE})", WIDE_SWEEP, "clock", "vtank")}
+.endc
+.end
+"""
+
+
+def clock_edge_deck(env, setting, ref_slope):
+    """The detector's clock stage driven by a ramp on ref_clk at the reference buffer's own slew rate."""
+    vdd = env["vdd"]
+    ramp = f"Vref_clk ref_clk 0 pwl(0 0 {CLOCK_RAMP_AT:.6g} 0 {CLOCK_RAMP_AT + vdd / ref_slope:.6g} {vdd:g})"
+    return f"""* sampler clock stage edge, {env['corner']}
+{includes(env)}
+
+{supplies(env)}
+{detector(env, setting, None, ramp)}
+Vfilter cp_out 0 {setting['vtune']:.6g}
+{pd.OPTIONS}
+.control
+save v(ref_clk) v({CLOCK_NODE})
+tran {CLOCK_STEP:g} {CLOCK_STOP:.6g} 0 {CLOCK_STEP:g}
+set filetype=binary
+write clock_edge.raw v(ref_clk) v({CLOCK_NODE})
+.endc
+.end
+"""
+
+
+def pulse_deck(env, setting, duty):
+    """The pump pulsed by a reference square of the given duty, with the held difference stepped each period.
+
+    Both held nodes are driven from the bench as in pump_deck, and each step comes half-way through the
+    pump's off time.
+    """
+    vdd = env["vdd"]
+    square = f"pulse(0 {vdd:g} {T_REF / 2:.6g} {PULSE_EDGE:g} {PULSE_EDGE:g} {duty * T_REF - PULSE_EDGE:.6g} {T_REF:.6g})"
+    clock = f"""Vref_clk ref_clk_drive 0 {square}
+Rref_clk ref_clk_drive ref_clk {pd.REF_OHM:g}"""
+    points = [(0.0, setting["follower_v"] + PULSE_SIGNS[0] * PULSE_OFFSET_V)]
+    for index, sign in enumerate(PULSE_SIGNS[1:], 1):
+        level = setting["follower_v"] + sign * PULSE_OFFSET_V
+        at = T_REF / 2 + (index - 1) * T_REF + (1 + duty) * T_REF / 2
+        points += [(at, points[-1][1]), (at + PULSE_EDGE, level)]
+    stop = T_REF / 2 + len(PULSE_SIGNS) * T_REF
+    return f"""* gm pump pulsed at {env['corner']}
+{includes(env)}
+
+{supplies(env)}
+{detector(env, setting, None, clock)}
+Vfilter cp_out 0 {setting['vtune']:.6g}
+Vhold xpd.hold 0 {ngspice.pwl(points)}
+Vhold_ref xpd.hold_ref 0 dc {setting['mean_v']:.6g}
+{pd.OPTIONS}
+.control
+save i(vcharge) v(ref_clk)
+tran {PULSE_STEP:g} {stop:.6g} 0 {PULSE_STEP:g}
+set filetype=binary
+write pulse.raw i(vcharge) v(ref_clk)
 .endc
 .end
 """
@@ -507,13 +618,14 @@ def run_noise(deck, folder, name, runs):
     results = {}
     for run, span in runs.items():
         _, points = sweep(span)
-        plot, names, values = read_noise(folder / f"{run}_spectrum.raw")
-        if not plot.startswith("Noise Spectral Density") or names[:1] != ["frequency"] or values.shape[1] != points:
-            raise ngspice.BenchError(f"{name}: {run}_spectrum.raw is not a {points}-point noise spectrum ({plot!r})")
-        plot, total_names, totals = read_noise(folder / f"{run}_total.raw")
-        if not plot.startswith("Integrated Noise") or totals.shape[1] != 1:
-            raise ngspice.BenchError(f"{name}: {run}_total.raw holds no integrated noise ({plot!r})")
-        results[run] = {"frequency": values[0], "spectrum": (names, values), "totals": (total_names, totals)}
+        spectrum = noise_table(folder / f"{run}_spectrum.raw", "Noise Spectral Density")
+        if spectrum.names[:1] != ["frequency"] or spectrum.values.shape[1] != points:
+            raise ngspice.BenchError(f"{name}: {run}_spectrum.raw is not a {points}-point noise spectrum")
+        totals = noise_table(folder / f"{run}_total.raw", "Integrated Noise")
+        if totals.values.shape[1] != 1:
+            raise ngspice.BenchError(f"{name}: {run}_total.raw holds {totals.values.shape[1]} points, not one")
+        results[run] = {"frequency": spectrum.values[0], "spectrum": (spectrum.names, spectrum.values),
+                        "totals": (totals.names, totals.values)}
     return log, results
 
 
@@ -531,14 +643,64 @@ def sampling(env, folder, setting, grid):
 
 
 def pump(env, folder, setting, grid, duty):
-    """Each group's pump noise current (A^2/Hz) on the grid, after the gating at the given duty."""
+    """Pump noise currents (A^2/Hz) on the grid after the gating at the given duty: the detector's own
+    thermal and flicker parts, and the bias block's whole share."""
     log, results = run_noise(pump_deck(env, setting), folder / "pump", "pump", {"pump": SPECTRUM_SWEEP})
     figures = fit.parse_figures(log, ("pump_dc_a", "pump_gm", "hold_c"))
     frequency = results["pump"]["frequency"]
-    parts, _ = noise_groups(*results["pump"]["spectrum"], "onoise_spectrum", (DETECTOR, BIAS))
-    currents = {group: gated_spectrum(on_grid(frequency, density, grid), frequency, density, duty, F_REF)
-                for group, density in parts.items()}
+    spectrum = results["pump"]["spectrum"]
+    thermal, _ = noise_groups(*spectrum, "onoise_spectrum", (DETECTOR,), flicker=False)
+    slow, _ = noise_groups(*spectrum, "onoise_spectrum", (DETECTOR,), flicker=True)
+    bias, _ = noise_groups(*spectrum, "onoise_spectrum", (BIAS,))
+    parts = {"thermal": thermal[DETECTOR], "flicker": slow[DETECTOR], "bias": bias[BIAS]}
+    currents = {name: gated_spectrum(on_grid(frequency, density, grid), frequency, density, duty, F_REF)
+                for name, density in parts.items()}
     return figures, currents
+
+
+def pulse_charge(t, current, duty, signs=PULSE_SIGNS, read=PULSE_READ):
+    """Pump charge a reference period per volt of held difference (C/V) from the pulsed run.
+
+    Each period is integrated from the step before its pulse to the step after it, and the last `read`
+    periods, which alternate in sign, give the slope.
+    """
+    try:
+        charges = []
+        for index in range(len(signs)):
+            start = T_REF / 2 + index * T_REF - (1 - duty) * T_REF / 2
+            charges.append(measure.mean(t, current, start, start + T_REF) * T_REF)
+    except measure.MeasureError as error:
+        raise ngspice.BenchError(f"pulsed pump: {error}") from None
+    charges = np.array(charges[-read:])
+    levels = np.array(signs[-read:], dtype=float) * PULSE_OFFSET_V
+    if np.ptp(levels) == 0:
+        raise ngspice.BenchError("the pulsed pump's read periods hold one level only")
+    slope, _ = np.polyfit(levels, charges, 1)
+    return float(slope)
+
+
+def pump_charge(env, folder, setting, duty):
+    """(charge per held volt in C/V, with its sign) of the pump pulsed at the reference's duty."""
+    ngspice.run(pulse_deck(env, setting, duty), folder / "pulse", "pulse", TIMEOUT_S)
+    data = raw.read(folder / "pulse" / "pulse.raw")
+    return pulse_charge(raw.vector(data, "time"), raw.vector(data, "i(vcharge)"), duty)
+
+
+def clock_stage(env, folder, setting, grid, ref_slope):
+    """The sampler's clock inverter: (white timing variance, flicker timing density on the grid, slope, level)."""
+    group = CLOCK_STAGE
+    log, results = run_noise(clock_deck(env, setting), folder / "clock", "clock", {"clock": WIDE_SWEEP})
+    figures = fit.parse_figures(log, ("clock_level", "clock_input"))
+    level = figures["clock_level"]
+    if abs(level - env["vdd"] / 2) > 0.01:
+        raise ngspice.BenchError(f"the servo left clk_b at {level:.4f} V")
+    white, slow = white_and_flicker(results["clock"], (group,), grid)[group]
+
+    ngspice.run(clock_edge_deck(env, setting, ref_slope), folder / "clock_edge", "clock_edge", TIMEOUT_S)
+    data = raw.read(folder / "clock_edge" / "clock_edge.raw")
+    t = raw.vector(data, "time")
+    _, slope = edge_slope(t, raw.vector(data, f"v({CLOCK_NODE})"), level, "fall", t[-1])
+    return float(timing_noise([white], [slope])), timing_noise([slow], [slope]), slope, level
 
 
 def refbuf(env, folder, grid):
@@ -608,21 +770,19 @@ def loop_sources(env, folder, params):
     track, sampled = sampling(env, folder, setting, grid)
     setting.update(follower_v=track["follower_v"], mean_v=track["mean_v"])
     figures, currents = pump(env, folder, setting, grid, duty)
+    charge_per_volt = pump_charge(env, folder, setting, duty)
+    clock_white, clock_slow, clock_slope, clock_level = clock_stage(env, folder, setting, grid, stages[-1]["slope"])
     vtune_density, lpf_share = filter_noise(env, folder, setting, grid)
 
-    # At lock the pump balances, so the sample lands near the middle of the held swing, where its slope is
-    # the held amplitude. The pump's static gm leaves out its settling within the pulse. We keep the smaller
-    # of the two slopes, which errs on the noisy side.
+    # The loop sees the fitted Kpd, and the pulsed run gives the charge that a held volt makes with the
+    # pump's settling inside its pulse, so their ratio is the held volts a radian that the loop works with.
+    slope = held_slope(kpd, charge_per_volt)
     slope_swing = amplitude * track["hold_gain"]
     slope_pump = kpd / (duty * figures["pump_gm"])
-    slope = min(slope_swing, slope_pump)
-
-    def input_referred(group):
-        white, slow = sampled[group]
-        return currents[group] / kpd ** 2 + (aliased_white(white, F_REF) + slow) / slope ** 2
-
-    detector_s = input_referred(DETECTOR)
-    bias_s = input_referred(BIAS)
+    parts = detector_parts(kpd, slope, sampled[DETECTOR], currents["thermal"], currents["flicker"],
+                           (clock_white, clock_slow))
+    detector_s = sum(parts.values())
+    bias_s = currents["bias"] / kpd ** 2 + (aliased_white(sampled[BIAS][0], F_REF) + sampled[BIAS][1]) / slope ** 2
     refbuf_s = (2 * math.pi * F_VCO) ** 2 * (aliased_white(white_jitter, F_REF) + slow_jitter)
 
     at_1mhz = int(np.argmin(np.abs(grid - 1e6)))
@@ -631,10 +791,12 @@ def loop_sources(env, folder, params):
         "hold_gain": track["hold_gain"], "hold_c_ff": figures["hold_c"] * 1e15,
         "ktc_hold_uv": math.sqrt(ktc_variance(figures["hold_c"], temp)) * 1e6,
         "sampled_uv": math.sqrt(sampled[DETECTOR][0]) * 1e6, "sampled_bias_uv": math.sqrt(sampled[BIAS][0]) * 1e6,
-        "slope_swing_v_per_rad": slope_swing, "slope_pump_v_per_rad": slope_pump,
+        "slope_loop_v_per_rad": slope, "slope_swing_v_per_rad": slope_swing, "slope_pump_v_per_rad": slope_pump,
+        "pump_fc_per_v": charge_per_volt * 1e15, "pump_static_fc_per_v": duty * figures["pump_gm"] * T_REF * 1e15,
         "pump_gm_us": figures["pump_gm"] * 1e6, "pump_dc_ua": figures["pump_dc_a"] * 1e6, "pump_duty": duty,
-        "sampled_dbc": dbc(aliased_white(sampled[DETECTOR][0], F_REF) / slope ** 2),
-        "pump_pa_per_rthz_1mhz": math.sqrt(currents[DETECTOR][at_1mhz]) * 1e12,
+        "pump_pa_per_rthz_1mhz": math.sqrt(currents["thermal"][at_1mhz] + currents["flicker"][at_1mhz]) * 1e12,
+        "clock_level_v": clock_level, "clock_v_per_ns": abs(clock_slope) * 1e-9,
+        "clock_jitter_fs": math.sqrt(clock_white) * 1e15,
         "detector_dbc_10khz": dbc(detector_s[0]), "detector_dbc_1mhz": dbc(detector_s[at_1mhz]),
         "bias_pump_dbc_10khz": dbc(bias_s[0]), "bias_pump_dbc_1mhz": dbc(bias_s[at_1mhz]),
         "refbuf_jitter_fs": math.sqrt(white_jitter) * 1e15,
@@ -642,6 +804,9 @@ def loop_sources(env, folder, params):
         "filter_nv_per_rthz_1mhz": math.sqrt(vtune_density[at_1mhz]) * 1e9,
         "filter_lpf_share_1mhz": lpf_share[at_1mhz], "vtune_load_ff": vtune_load * 1e15,
     }
+    for name, density in parts.items():
+        notes[f"{name}_dbc_10khz"] = dbc(density[0])
+        notes[f"{name}_dbc_1mhz"] = dbc(density[at_1mhz])
     for index, stage in enumerate(stages, 1):
         notes[f"refbuf_stage{index}_uv"] = math.sqrt(stage["white"]) * 1e6
         notes[f"refbuf_stage{index}_v_per_ns"] = abs(stage["slope"]) * 1e-9
@@ -649,7 +814,8 @@ def loop_sources(env, folder, params):
         print(f"noise {name}: {value:.6g}")
 
     return {"detector": ("input", detector_s), "refbuf": ("input", refbuf_s), "filter": ("vtune", vtune_density),
-            "bias_pump": ("input", bias_s), "cpu_min": ngspice.cpu_minutes() - cpu}
+            "bias_pump": ("input", bias_s), "cpu_min": ngspice.cpu_minutes() - cpu,
+            "detector_parts": {name: ("input", density) for name, density in parts.items()}}
 
 
 def main():

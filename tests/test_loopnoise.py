@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -224,28 +225,28 @@ TOTALS = ["onoise_total", "onoise_total_n.xpd.xm1.nsg13_lv_pmos", "onoise_total_
 VALUES = [10.0, 6.0, 1.0, 0.5, 4.5, 2.0, 2.0, 0.25, 0.25, 1.5, 0.5, 1.0, 0.25, 0.25, 99.0]
 
 
-def test_read_noise_keeps_every_variable(tmp_path):
+def test_noise_table_keeps_every_variable(tmp_path):
     path = tmp_path / "total.raw"
     path.write_text(raw_text(TOTALS, [VALUES]))
-    plot, names, values = loopnoise.read_noise(path)
-    assert plot.startswith("Integrated Noise")
-    assert names == TOTALS
-    assert values[:, 0] == pytest.approx(VALUES)
+    table = loopnoise.noise_table(path, "Integrated Noise")
+    assert table.plotname.startswith("Integrated Noise")
+    assert table.names == TOTALS
+    assert table.values[:, 0] == pytest.approx(VALUES)
 
 
-def test_read_noise_of_a_spectrum(tmp_path):
+def test_noise_table_of_a_spectrum(tmp_path):
     path = tmp_path / "spectrum.raw"
     names = ["frequency", "onoise_spectrum", "onoise_rref", "onoise_rref_thermal"]
     path.write_text(raw_text(names, [[1e3, 2e-16, 2e-16, 2e-16], [1e4, 1e-16, 1e-16, 1e-16]],
                              plot="Noise Spectral Density Curves - (V^2 or A^2)/Hz"))
-    _, read_names, values = loopnoise.read_noise(path)
-    assert read_names == names
-    assert values[0] == pytest.approx([1e3, 1e4])
-    assert values[1] == pytest.approx([2e-16, 1e-16])
+    table = loopnoise.noise_table(path, "Noise Spectral Density")
+    assert table.names == names
+    assert table.values[0] == pytest.approx([1e3, 1e4])
+    assert table.values[1] == pytest.approx([2e-16, 1e-16])
 
 
-@pytest.mark.parametrize("garble", ["count", "points", "number", "order", "missing", "empty", "name"])
-def test_read_noise_refuses_a_garbled_file(tmp_path, garble):
+@pytest.mark.parametrize("garble", ["count", "points", "number", "order", "missing", "empty", "name", "nan", "plot"])
+def test_noise_table_refuses_a_garbled_file(tmp_path, garble):
     names = ["frequency", "onoise_spectrum"]
     rows = [[1e3, 2e-16], [1e4, 1e-16]]
     text = raw_text(names, rows)
@@ -257,16 +258,34 @@ def test_read_noise_refuses_a_garbled_file(tmp_path, garble):
         "missing": text.rsplit("\n", 2)[0] + "\n",
         "empty": "",
         "name": text.replace("\t1\tonoise_spectrum", "\t1\t"),
+        "nan": text.replace("1e-16", "nan"),
+        "plot": raw_text(names, rows, plot="Transient Analysis"),
     }[garble]
     path = tmp_path / "garbled.raw"
     path.write_text(text)
     with pytest.raises(BenchError):
-        loopnoise.read_noise(path)
+        loopnoise.noise_table(path, "Integrated Noise")
 
 
-def test_read_noise_needs_its_file(tmp_path):
+def test_noise_table_needs_its_file(tmp_path):
     with pytest.raises(BenchError):
-        loopnoise.read_noise(tmp_path / "absent.raw")
+        loopnoise.noise_table(tmp_path / "absent.raw", "Integrated Noise")
+
+
+def test_groups_of_the_kit_with_a_repeated_generator(tmp_path):
+    # Both flicker generators of the PSP device count, and the rppd's generators with spaces in their names.
+    done = subprocess.run(["bash", str(CASES / "make_raw.sh"), str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    table = loopnoise.noise_table(tmp_path / "noise_names.raw", "Noise Spectral Density")
+    sums, total = loopnoise.noise_groups(table.names, table.values, "onoise_spectrum",
+                                         (("xm1",), ("xr1",), ("rload",)))
+    assert sums[("xm1",)] == pytest.approx([1.99777133e-13, 2.01007988e-14, 2.13316541e-15], rel=1e-7)
+    assert sums[("xr1",)] == pytest.approx([2.34117032e-16, 8.15021618e-17, 6.61100979e-17], rel=1e-7)
+    assert sum(sums.values()) == pytest.approx(total, rel=1e-6)
+    slow, _ = loopnoise.noise_groups(table.names, table.values, "onoise_spectrum", (("xm1",), ("xr1",)),
+                                     flicker=True)
+    assert slow[("xm1",)] == pytest.approx([1.99640371e-13, 1.99640371e-14, 1.99640370e-15], rel=1e-7)
+    assert slow[("xr1",)] == pytest.approx([1.69733437e-16, 1.71185669e-17, 1.72650326e-18], rel=1e-7)
 
 
 @pytest.mark.parametrize("leaf, path", [("n.xpd.xm1.nsg13_lv_pmos_idid", "xpd.xm1"),
@@ -349,3 +368,145 @@ def test_detector_gain_refuses_a_flat_detector():
     missing = {name: value for name, value in params.items() if not name.startswith("pd_charge")}
     with pytest.raises(BenchError):
         loopnoise.detector_gain(missing, 27.0)
+
+
+# the detector's parts
+
+BOLTZMANN_T = 1.380649e-23 * 300.15
+T_REF = 1 / F_REF
+TO_PHASE = (2 * math.pi * 32 * F_REF) ** 2
+
+
+def test_held_slope_is_kpd_over_the_charge_a_volt():
+    # 30 uA/rad against 1.25 pC a volt each 5 ns period: 0.12 V/rad
+    assert loopnoise.held_slope(30e-6, 1.25e-12) == pytest.approx(0.12)
+    assert loopnoise.held_slope(30e-6, -1.25e-12) == pytest.approx(0.12)
+    assert loopnoise.held_slope(60e-6, 2.5e-12) == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("kpd, charge", [(0.0, 1e-12), (-1e-6, 1e-12), (1e-6, 0.0), (1e-6, math.nan)])
+def test_held_slope_refuses_bad_input(kpd, charge):
+    with pytest.raises(BenchError):
+        loopnoise.held_slope(kpd, charge)
+
+
+def test_detector_parts_of_known_sources():
+    kpd, slope = 30e-6, 0.12
+    parts = loopnoise.detector_parts(kpd, slope, (1e-8, np.array([1e-16, 2e-17])), np.array([4e-24, 4e-24]),
+                                     np.array([9e-22, 9e-24]), (1e-28, np.array([1e-40, 1e-41])))
+    assert list(parts) == list(loopnoise.DETECTOR_PARTS)
+    assert parts["sampled"] == pytest.approx((2 * 1e-8 / F_REF + np.array([1e-16, 2e-17])) / 0.0144)
+    assert parts["pump_thermal"] == pytest.approx([4e-24 / 9e-10] * 2)
+    assert parts["pump_flicker"] == pytest.approx([1.0e-12, 1.0e-14])
+    assert parts["clock"] == pytest.approx(TO_PHASE * (2 * 1e-28 / F_REF + np.array([1e-40, 1e-41])))
+
+
+@pytest.mark.parametrize("change", ["slope", "kpd", "grid", "negative"])
+def test_detector_parts_refuse_bad_input(change):
+    args = dict(kpd=30e-6, slope=0.12, sampled=(1e-8, np.zeros(2)), thermal=np.ones(2) * 1e-24,
+                flicker=np.zeros(2), clock=(1e-28, np.zeros(2)))
+    args.update({"slope": {"slope": 0.0}, "kpd": {"kpd": math.inf}, "grid": {"flicker": np.zeros(3)},
+                 "negative": {"thermal": -np.ones(2)}}[change])
+    with pytest.raises(BenchError):
+        loopnoise.detector_parts(**args)
+
+
+def pulsed_current(charges, duty=0.5, step=1e-12):
+    """A pump current that carries each charge in a pulse of duty T_REF, pulses starting at T_REF / 2."""
+    t = np.arange(0.0, T_REF / 2 + len(charges) * T_REF, step)
+    current = np.zeros(t.size)
+    for index, charge in enumerate(charges):
+        start = T_REF / 2 + index * T_REF
+        current[(t >= start) & (t < start + duty * T_REF)] = charge / (duty * T_REF)
+    return t, current
+
+
+@pytest.mark.parametrize("per_volt", [-1.25e-12, 2e-12])
+def test_pulse_charge_of_known_charges(per_volt):
+    signs = loopnoise.PULSE_SIGNS
+    charges = [3e-15 + per_volt * sign * loopnoise.PULSE_OFFSET_V for sign in signs]
+    charges[0] = 40e-15  # the first period settles and is not read
+    t, current = pulsed_current(charges)
+    assert loopnoise.pulse_charge(t, current, 0.5) == pytest.approx(per_volt, rel=2e-3)
+
+
+def test_pulse_charge_needs_every_period():
+    t, current = pulsed_current([1e-15] * (len(loopnoise.PULSE_SIGNS) - 1))
+    with pytest.raises(BenchError):
+        loopnoise.pulse_charge(t, current, 0.5)
+
+
+# the detector's decks on a behavioural detector: 20 fF behind 10 kohm on each held node, a 500 uS pump
+# with 100 kohm on its output, and a clock stage of 5 kohm on 10 fF (tests/cases/behavioural.sp)
+
+def behavioural_env(folder):
+    (folder / "header.sp").write_text("* no kit\n")
+    (folder / "cells.sp").write_text("* no cells\n")
+    return {"header": str(folder / "header.sp"), "stdcells": str(folder / "cells.sp"),
+            "netlist": str(CASES / "behavioural.sp"), "corner": "behavioural", "vdd": 1.2, "temp": 27.0}
+
+
+def band_share(ohm, farad, span=loopnoise.WIDE_SWEEP):
+    """Share of an RC's kT/C inside the sweep."""
+    corner = 1 / (2 * math.pi * ohm * farad)
+    return 2 / math.pi * (math.atan(span[1] / corner) - math.atan(span[0] / corner))
+
+
+@pytest.fixture(scope="module")
+def behavioural_detector(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("detector")
+    env = behavioural_env(folder)
+    setting = {"tank_ohm": 200.0, "vtune": 0.6, "vtune_load": 100e-15}
+    grid = np.logspace(4, 8, 41)
+    track, sampled = loopnoise.sampling(env, folder, setting, grid)
+    setting.update(follower_v=track["follower_v"], mean_v=track["mean_v"])
+    figures, currents = loopnoise.pump(env, folder, setting, grid, 0.5)
+    charge = loopnoise.pump_charge(env, folder, setting, 0.5)
+    clock = loopnoise.clock_stage(env, folder, setting, grid, 50e9)
+    return {"track": track, "sampled": sampled, "figures": figures, "currents": currents, "charge": charge,
+            "clock": clock}
+
+
+def test_sampled_noise_is_ktc_of_both_held_nodes(behavioural_detector):
+    white, slow = behavioural_detector["sampled"][loopnoise.DETECTOR]
+    assert white == pytest.approx(2 * BOLTZMANN_T / 20e-15 * band_share(10e3, 20e-15), rel=5e-3)
+    assert slow == pytest.approx(np.zeros(41), abs=1e-30)
+    assert behavioural_detector["sampled"][loopnoise.BIAS][0] == 0
+    assert behavioural_detector["track"]["follower_v"] == pytest.approx(0.6)
+    assert behavioural_detector["track"]["mean_v"] == pytest.approx(0.48)
+
+
+def test_pump_reads_its_gm_and_its_output_noise(behavioural_detector):
+    figures, currents = behavioural_detector["figures"], behavioural_detector["currents"]
+    assert figures["pump_gm"] == pytest.approx(500e-6, rel=1e-3)
+    assert figures["hold_c"] == pytest.approx(20e-15, rel=0.01)
+    # 100 kohm on the output for half of every period
+    assert currents["thermal"] == pytest.approx(np.full(41, 0.5 * 4 * BOLTZMANN_T / 100e3), rel=1e-3)
+    assert currents["flicker"] == pytest.approx(np.zeros(41), abs=1e-35)
+
+
+def test_pulsed_pump_charge_a_volt(behavioural_detector):
+    # 500 uS for half of a 5 ns period, sinking as the held node rises
+    assert behavioural_detector["charge"] == pytest.approx(-500e-6 * 0.5 * T_REF, rel=0.01)
+
+
+def test_clock_stage_is_its_own_ktc_over_its_slope(behavioural_detector):
+    white, slow, slope, level = behavioural_detector["clock"]
+    assert level == pytest.approx(0.6, abs=0.01)
+    assert slope < 0
+    assert white * slope ** 2 == pytest.approx(BOLTZMANN_T / 10e-15 * band_share(5e3, 10e-15), rel=5e-3)
+    assert slow == pytest.approx(np.zeros(41), abs=1e-50)
+
+
+def test_detector_parts_of_the_behavioural_detector(behavioural_detector):
+    kpd = 30e-6
+    slope = loopnoise.held_slope(kpd, behavioural_detector["charge"])
+    currents = behavioural_detector["currents"]
+    white, slow, *_ = behavioural_detector["clock"]
+    parts = loopnoise.detector_parts(kpd, slope, behavioural_detector["sampled"][loopnoise.DETECTOR],
+                                     currents["thermal"], currents["flicker"], (white, slow))
+    sampled = 2 * BOLTZMANN_T / 20e-15 * band_share(10e3, 20e-15)
+    expected_slope = kpd / (500e-6 * 0.5)
+    assert slope == pytest.approx(expected_slope, rel=0.01)
+    assert parts["sampled"] == pytest.approx(np.full(41, 2 * sampled / F_REF / expected_slope ** 2), rel=0.02)
+    assert parts["pump_thermal"] == pytest.approx(np.full(41, 2 * BOLTZMANN_T / 100e3 / kpd ** 2), rel=1e-3)
