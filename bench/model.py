@@ -460,17 +460,34 @@ def noise_budget(env, params_path, folder, bw_mhz):
 
     vco = vco_sources(env, folder / "vco", code, units, vtune)
     other = loop_sources(env, folder / "loop", params)
-    missing = [name for name in ("vco", "bias") if name not in vco.get("sources", {})]
-    if missing:
-        raise ngspice.BenchError(f"vco_sources gave no {', '.join(missing)} source")
-    bias = [("vco", vco["sources"]["bias"])]
+    missing = [name for name in ("vco", "bias", "vbn") if name not in vco.get("sources", {})]
+    if missing or "fm" not in vco:
+        raise ngspice.BenchError(f"vco_sources gave no {', '.join(missing) or 'slow FM paths'}")
+    # The bias block reaches the phase three ways: through the buffer's and detector's branch currents
+    # into the tank (ISF), through vbn's FM gain, and through the detector's pump.
+    bias_parts = {"bias_branches": ("vco", vco["sources"]["bias"]), "bias_vbn": ("vco", vco["sources"]["vbn"])}
     if "bias_pump" in other:
-        bias.append(loop_source(other, "bias_pump"))
+        bias_parts["bias_pump"] = loop_source(other, "bias_pump")
     sources = {"vco": [("vco", vco["sources"]["vco"])], "detector": [loop_source(other, "detector")],
-               "refbuf": [loop_source(other, "refbuf")], "filter": [loop_source(other, "filter")], "bias": bias}
+               "refbuf": [loop_source(other, "refbuf")], "filter": [loop_source(other, "filter")],
+               "bias": list(bias_parts.values())}
     result = phasenoise.budget(sources, loop)
     print(f"VCO at {vco['f_osc_hz'] / 1e9:.4f} GHz: q_max {vco['q_max_c'] * 1e15:.1f} fC, "
           f"Gamma rms {vco['gamma_rms']:.3f}, Gamma dc {vco['gamma_dc']:.4f}")
+    tank = vco["tank"]
+    print(f"tank for Leeson's formula: Q {tank['q']:.2f}, R {tank['r']:.1f} ohm, L {tank['l'] * 1e9:.3f} nH, "
+          f"C {tank['c'] * 1e15:.1f} fF, amplitude {tank['amplitude']:.3f} V; the coil's ISF share is "
+          f"{vco['leeson_db']:+.2f} dB from it")
+
+    # the datasheet's system figure, with the stated reference and supply noise
+    fm = vco["fm"]
+    extra = phasenoise.system_sources(phasenoise.OFFSETS_HZ, fm["supply_gain"])
+    system = phasenoise.budget({**sources, **extra}, loop)
+    detector_parts = other.get("detector_parts")
+    if not detector_parts:
+        raise ngspice.BenchError("loop_sources gave no parts of the detector")
+    parts = phasenoise.budget({**{f"detector_{name}": entry for name, entry in detector_parts.items()},
+                               **bias_parts}, loop)
 
     figures = {"rj_ps": result["rj_total_s"] * 1e12}
     print("rj_ps and the per-source figures are estimates from .noise and the impulse sensitivity function (ISF), "
@@ -481,12 +498,39 @@ def noise_budget(env, params_path, folder, bw_mhz):
         figures[f"rj_share_{name}_pct"] = result["share"][name] * 100
         print(f"{name:10}{result['rj_s'][name] * 1e12:10.3f}{result['share'][name] * 100:12.1f}"
               f"{ALLOCATION_PS[name]:18.2f}")
+    print("parts of the detector and the bias (rj in ps, each through the loop on its own)")
+    for name, value in parts["rj_s"].items():
+        figures[f"rj_{name}_ps"] = value * 1e12
+        print(f"  {name:24}{value * 1e12:10.4f}")
+
+    figures["rj_system_ps"] = system["rj_total_s"] * 1e12
+    figures["rj_reference_ps"] = system["rj_s"]["reference"] * 1e12
+    figures["rj_supply_ps"] = system["rj_s"]["supply"] * 1e12
+    masks = ", ".join(f"{level:g} dBc/Hz at {offset / 1e6:g} MHz" for offset, level in phasenoise.REFERENCE_MASK)
+    print(f"system figure (datasheet, no row): rj_system_ps {figures['rj_system_ps']:.3f} ps with a "
+          f"{F_REF / 1e6:g} MHz reference at {masks} and flat beyond, times N^2 = {N ** 2}, and "
+          f"{phasenoise.SUPPLY_NOISE_V * 1e9:g} nV/rtHz on vdd through the pushing: reference "
+          f"{figures['rj_reference_ps']:.3f} ps, supply {figures['rj_supply_ps']:.3f} ps")
+    index = {label: int(np.argmin(np.abs(phasenoise.OFFSETS_HZ - offset)))
+             for offset, label in ((1e6, "1m"), (3e7, "30m"))}
+    figures["k_vbn_mhz_per_v"] = fm["vbn"]["k0"] / 1e6
+    figures["k_vdd_mhz_per_v"] = fm["supply_gain"][0].real / 1e6
+    for label, at in index.items():
+        figures[f"k_vbn_{label}_mhz_per_v"] = abs(fm["vbn"]["k"][at]) / 1e6
+        figures[f"k_vdd_{label}_mhz_per_v"] = abs(fm["supply_gain"][at]) / 1e6
+    figures["coil_from_leeson_db"] = vco["leeson_db"]
+    print(f"slow FM: vbn {figures['k_vbn_mhz_per_v']:.1f} MHz/V settled ({figures['k_vbn_30m_mhz_per_v']:.1f} in "
+          f"magnitude at 30 MHz), supply {figures['k_vdd_mhz_per_v']:.1f} MHz/V at 10 kHz "
+          f"({figures['k_vdd_30m_mhz_per_v']:.1f} at 30 MHz), of it {fm['direct']['k0'] / 1e6:.1f} settled "
+          f"with vbn held")
     figures["loop_bw_mhz"] = loop_bw_mhz
     figures["cpu_min_noise"] = float(vco["cpu_min"]) + float(other["cpu_min"])
 
-    columns = [phasenoise.OFFSETS_HZ] + [result["output"][name] for name in NOISE_SOURCES] + [result["total"]]
+    names = NOISE_SOURCES + ("total", "reference", "supply", "system")
+    columns = [phasenoise.OFFSETS_HZ] + [result["output"][name] for name in NOISE_SOURCES] + [
+        result["total"], system["output"]["reference"], system["output"]["supply"], system["total"]]
     np.savetxt(Path(env["dir"]) / "phase_noise_budget.csv", np.column_stack(columns), delimiter=",",
-               header=",".join(("offset_hz",) + NOISE_SOURCES + ("total",)), comments="")
+               header=",".join(("offset_hz",) + names), comments="")
     return figures
 
 
