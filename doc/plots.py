@@ -79,18 +79,27 @@ def phase_noise(corner="tt"):
                           names=True)
     offsets = table["offset_hz"]
     rj_ps = phasenoise.integrate_jitter(offsets, table["total"]) * 1e12
-    fig, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for name in table.dtype.names[1:]:
-        # single-sideband L(f) is half of the one-sided S_phi
-        axis.semilogx(offsets, 10 * np.log10(table[name] / 2), "k-" if name == "total" else "-",
-                      linewidth=2 if name == "total" else 1, label=name)
+    rj_system_ps = phasenoise.integrate_jitter(offsets, table["system"]) * 1e12
+    fig, axis = plt.subplots(figsize=(6, 3.8), dpi=100)
+
+    # single-sideband L(f) is half of the one-sided S_phi
+    def draw(name, style, width=1.0, label=None):
+        axis.semilogx(offsets, 10 * np.log10(table[name] / 2), style, linewidth=width, label=label or name)
+
+    for name in ("vco", "detector", "refbuf", "filter", "bias"):
+        draw(name, "-")
+    draw("total", "k-", 2, f"IP total, {rj_ps:.3f} ps")
+    draw("reference", "--", label="reference (stated)")
+    draw("supply", "--", label="supply (stated)")
+    draw("system", "k--", 2, f"system total, {rj_system_ps:.3f} ps")
     axis.set_xlim(1e4, 1e8)
     axis.set_xlabel("offset from 6.4 GHz, Hz")
     axis.set_ylabel("phase noise, dBc/Hz")
     axis.grid(True, which="both", alpha=0.3)
-    axis.set_title(f"Phase noise by source, an estimate from .noise and the ISF (model bench, {corner})\n"
-                   f"rj {rj_ps:.3f} ps rms from 10 kHz to 100 MHz", fontsize=9)
-    axis.legend(fontsize=7, loc="lower left")
+    axis.set_title(f"Phase noise by source, an estimate from .noise, the ISF and step runs (model bench, {corner})\n"
+                   f"rms jitter from 10 kHz to 100 MHz: IP {rj_ps:.3f} ps, with the stated reference and supply "
+                   f"{rj_system_ps:.3f} ps", fontsize=8)
+    axis.legend(fontsize=6, loc="lower left", ncol=2)
     fig.tight_layout()
     fig.savefig(OUT / f"phase_noise_{corner}.png")
 
