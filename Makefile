@@ -14,7 +14,7 @@ TOOLS := ngspice signoff iverilog vvp verilator magic netgen klayout yosys openr
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT FLOW_HOME
 
-.PHONY: all setup sign-off loop vco msb model bw logic pd flow pytest layout extract layout-png test corners crossings dev dev-corners loop-full loop-settling handover plots clean
+.PHONY: all setup sign-off loop vco msb model bw logic pd supply flow pytest layout extract layout-png test corners crossings dev dev-corners loop-full loop-settling handover plots clean
 
 # the main job: draw and extract the core, sign off both configurations, renew the plots
 all: sign-off plots
@@ -60,7 +60,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.txt
 	touch $@
 
-loop vco msb model bw pd: setup extract
+loop vco msb model bw pd supply: setup extract
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # the logic's benches run no corner and need no layout
