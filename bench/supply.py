@@ -15,12 +15,16 @@ WORKERS = 3
 BAND = (5e9, 8e9)
 
 # DC pushing: two runs, each from its own operating point at its supply, so vbn and its filter start
-# settled. After the quick start the frequency still rises with a time constant of about 7 ns at tt, so
-# the window starts at 33 ns.
+# settled. After the quick start the frequency still rises with a time constant of about 7 ns at tt and
+# more at ss, so the window starts at 35 ns. Its halves are whole reference periods, because the sampler
+# switches the tank's load at 200 MHz: means over 2 ns scattered by 0.07 MHz at ss_125C_1v14. Each run's
+# frequency must be flat across its halves, and the two runs must drift alike, since their difference is
+# the figure (0.04 MHz is 1 MHz/V).
 SUPPLY_STEP = 20e-3
 DC_STOP = 45e-9
-DC_WINDOW = 12e-9
-DC_FLAT_HZ = 0.1e6
+DC_WINDOW = 10e-9
+DC_FLAT_HZ = 0.2e6
+DC_DRIFT_APART_HZ = 0.04e6
 
 # 50 MHz ripple on every block's vdd, from t = 0. Fits that began at 10 and 20 ns still read the quick
 # start's drift (521 and 661 kHz against 626 kHz from 30 ns at tt).
@@ -31,13 +35,13 @@ TONE_PERIODS = 2
 
 # enable transient
 # vbn carries the tank's ripple (44 mV peak to peak at tt) through the gate bias resistor, so it is read
-# as its mean over eight VCO cycles. Over the first 80 ns that mean at 10 ps steps agreed with 6 ps within
-# 0.3 mV at tt, for two thirds of the CPU time.
+# as its mean over eight VCO cycles. The run keeps the loop bench's 6 ps steps: at 10 ps it stopped on a
+# time step too small at ff_m40C_1v26.
 EN_AT = 2e-9
 EN_EDGE = 50e-12
 START_KICK = 3e-9
 START_STOP = 0.4e-6
-START_STEP = 10e-12
+START_STEP = 6e-12
 START_BAND = 0.01
 START_FINAL = 60e-9
 START_CYCLES = 8
@@ -321,6 +325,9 @@ def body():
     for name, drift in (("dc_low", drift_low), ("dc_high", drift_high)):
         if abs(drift) > DC_FLAT_HZ:
             raise ngspice.BenchError(f"{name}: the frequency still moves {drift / 1e6:.3f} MHz across its window")
+    if abs(drift_high - drift_low) > DC_DRIFT_APART_HZ:
+        raise ngspice.BenchError(f"the two supplies' runs drift apart by {(drift_high - drift_low) / 1e6:.3f} MHz "
+                                 f"across their windows")
     push = supply.pushing(f_low, f_high, vdd - SUPPLY_STEP, vdd + SUPPLY_STEP)
 
     print(f"stress: worst pair {pair} of {device}, at code {stress_code} and {stress_vtune:g} V")
