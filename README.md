@@ -189,6 +189,23 @@ The pd bench (`bench/pd.py`) runs the reference buffer, the detector and the fil
 
 Over the 10 mismatch samples at tt the spur lies between -67.3 and -65.1 dBc and the offset between -3.65 and +0.06 ps (mean -1.07 ps, sigma 1.07 ps; CI run of cb8a7a2), so the phase_offset stretch row (within ±1 ps at 3 sigma) is not met. The 400 and 600 MHz ripple terms give sidebands of -82 dBc or less. The detector's NMOS mirrors were enlarged from 1/0.5 to 1.5/0.75 um for matching (R14); at 2/1 um they no longer settled in the pump's window at ss and Kpd fell 5 %. With paired seeds the offset's 3 sigma fell only from 5.1 to 4.3 ps (schematic core), because the PMOS pair and the sampler switches carry about two thirds of it. The systematic offset at ss_125C_1v14 (-7.9 ps) is a lock phase of about -18°. The output mirror's width sets Kpd, and it was cut to 0.81 of its first value so that the bandwidth, which rose with the repaired core's larger tank swing, centres between ss and ff.
 
+## Supply bench
+
+The supply bench (`bench/supply.py`, with its measurements in `pllmeas/supply.py`) holds the oscillator to five rows of the project's own, beyond the specification, because a link clock must neither follow its supply nor overstress its devices. Each run is a short transient of the extracted core with the vco bench's loads, where the bias, vcobuf and sspd share one vdd and the core's own current is read through a 0 V source in its supply. The lock code and vtune come from the pd bench's search (3 ps, trapezoidal). pushing_dc is the frequency difference between two runs at nominal vdd less and plus 20 mV, each started from its own operating point and read between 35 and 45 ns, whose two halves must agree within 0.2 MHz. pushing_ripple puts a 5 mV tone at 50 MHz on vdd and fits the cycle-by-cycle frequency of tank_a - tank_b over the two tone periods after 30 ns with the tone, its harmonics up to 200 MHz and a quadratic drift. The bench also prints the first sideband of that tone, 20·log10(Δf/(2·fm)). start_us runs 0.4 us at 6 ps from en rising, with a kick that starts the tank, and counts until vbn (its mean over eight VCO cycles, since the tank couples 44 mV peak to peak onto it at tt) stays within 1 % of its final value. off_current is the core's own current over the last 4 ns of a 20 ns run with en low that starts with a kick on the tank. stress_v is the largest |Vgs|, |Vgd| or |Vds| of every lv device of the netlist that the bench simulates, over the settled part of codes 0 and 63 at 0.35 and 0.85 V. The enable, en-low and stress runs need no lock point, so they run beside the search, three ngspice at a time. The core as it stands misses four of the rows, as the design review found in R26 to R28:
+
+| supply bench, extracted core, `signoff sim` of 2dad36c | tt | ss_125C_1v14 | ff_m40C_1v26 |
+|---|---|---|---|
+| pushing_dc_mhz_v (row pushing_dc, at most 40) | 96.5 | 144.6 | 164.7 |
+| pushing_ripple_mhz_v (row pushing_ripple, at most 40) | 124.8 | 135.8 | 176.3 |
+| start_us (row start_time, at most 0.3) | 0.020 | 0.012 | 0.008 |
+| off_current_ua (row off_current, at most 10) | 1969 | 1118 | 2399 |
+| stress_v (row stress, at most 1.5), MSB slice's switch gate to plate at code 0 | 1.511 | 1.384 | 1.598 |
+| differential tank swing with en low (V) | 0.79 | 0.004 | 1.02 |
+| sideband of the 5 mV tone (dBc) | -44.1 | -43.4 | -41.1 |
+| CPU minutes | 6.3 | 6.3 | 7.0 |
+
+With en low the core oscillates at tt and ff and draws its current without oscillating at ss. The DC pushing is negative at every corner. The bench takes 6.3 to 7.0 CPU-minutes against the 4 of the architecture's budget, and the enable transient alone took 3.3 of them at tt (run by itself), because it must run well past the 0.3 us of its row once vbn has its filter.
+
 ## Crossings
 
 `make crossings` (`tb/crossings.py`) runs each block's shortest bench once, outside CI, at four crossings that the specification's ranges allow: ss_m40C_1v14 (slow and cold at low supply), ff_125C_1v14 (fast and hot at low supply), ss_125C_1v14_passive_bcs (slow devices with resistors and MIM at bcs) and ff_m40C_1v26_passive_wcs (fast devices with resistors and MIM at wcs). The vco and pd benches run on the extracted core, and the development decks of the other blocks on their schematics. The run of this revision (`make crossings` on the committed tree, with two runs at a time beside the CI run) gave:
@@ -290,7 +307,7 @@ On such a machine these two commands are the whole set-up. Each first checks the
 
 `make` is the main job. It draws the VCO core into `build/layout/vco_core.gds`, has Magic extract it (through `signoff extract`) and merges the parallel pieces of that netlist into `build/layout/vco_core.spice`, which the benches simulate. It then runs `signoff run` whole on `signoff/vco_core.toml` and `signoff/embrix.toml` side by side and renews the plots in `doc/img` from the tables the benches leave under `build/`. The two runs share no folder (each writes only `build/signoff/NAME`), so their verdicts are those of runs one after the other. `make test` is what CI runs: the layout and extraction, then the pytest suite and the same two sign-off runs side by side. Each of these jobs writes its own log in `build/logs`, which is printed whole when the job ends, and the target fails if any of them fails. `.ci/run` installs make, calls `make test` and prints its wall time.
 
-While working, `make loop`, `make vco`, `make msb`, `make model`, `make bw`, `make pd`, `make logic` and `make flow` run one bench at the typical corner (`CORNER=ss_125C_1v14` for another), and `make corners` runs the corner benches at the slow and fast corners. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a precharged preset with the logic through d_cosim at the three corners side by side, `make handover` runs the settling run at eight divider delays at each corner, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI.
+While working, `make loop`, `make vco`, `make msb`, `make model`, `make bw`, `make pd`, `make supply`, `make logic` and `make flow` run one bench at the typical corner (`CORNER=ss_125C_1v14` for another), and `make corners` runs the corner benches at the slow and fast corners. `make layout-png` renews the layout picture. `make crossings` runs every block's shortest bench once at the four crossings, `make loop-full` runs the whole transistor deck from a precharged preset with the logic through d_cosim at the three corners side by side, `make handover` runs the settling run at eight divider delays at each corner, and `make dev DECK=fll CORNER=tt` runs one development deck, all outside CI.
 
 Only SIGNOFF PASS is signed off. While any row of the specification stands on `signoff/pending`, the run ends SIGNOFF OPEN, which CI accepts; SIGNOFF FAIL or ERROR stops it.
 
