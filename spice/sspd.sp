@@ -52,8 +52,8 @@ XMl2 d2 d2 vss vss sg13_lv_nmos w=1.5u l=0.75u ; W/L kept, so the currents stay 
 * output mirrors
 XMm1 p3 d1 vss vss sg13_lv_nmos w=1.5u l=0.75u
 XMp3 p3 p3 vdd vdd sg13_lv_pmos w=3u l=0.35u ; shorter than the NMOS side to settle within the pump window
-XMop cp_out p3 sp vdd sg13_lv_pmos w=2.43u l=0.35u m=4 ; sources on the sample side, 3.24x sets Kpd, which centres the bandwidth between ss and ff
-XMon cp_out d2 sn vss sg13_lv_nmos w=1.215u l=0.75u m=4 ; sinks on the mean side, same ratio
+XMop cp_out p3 sp vdd sg13_lv_pmos w=1.9u l=0.35u m=4 ; sources on the sample side, 2.53x sets Kpd, which centres the bandwidth between ss and ff
+XMon cp_out d2 sn vss sg13_lv_nmos w=0.95u l=0.75u m=4 ; sinks on the mean side, same ratio
 
 * output switches at the sources to keep injection off cp_out
 XMwp sp en_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2
