@@ -99,8 +99,8 @@ XRl4 ladder_fb vss vss rppd w=0.5u l=113.88u
 * vmid buffer, class A
 * 10 x 40 uA sinks or sources 400 uA, enough to move the 64 pF filter by 0.6 V and settle within 10 mV in
 * 0.23 us at the slowest corner.
-XMb1 b_tail gate_n vss vss sg13_lv_nmos w=3.2u l=1u ; 40 uA at tt
-XMb2 b_p1 vmid_tap b_s1 vss sg13_lv_nmos w=24u l=0.5u ; wide, keeps the pair saturated with 0.6 V in at 1.14 V
+XMb1 b_tail gate_n vss vss sg13_lv_nmos w=3.2u l=1u ; 38 uA at tt, in triode at ss_125C_1v14 (Vds 0.31 V, Vdsat 0.34 V)
+XMb2 b_p1 vmid_tap b_s1 vss sg13_lv_nmos w=24u l=0.5u ; wide for headroom, 0.18 V of Vds against 0.16 V of Vdsat at ss_125C_1v14
 XMb3 b_p2 vmid b_s2 vss sg13_lv_nmos w=24u l=0.5u
 XRb1 b_s1 b_tail vss rppd w=1u l=3.6u ; 1 kohm, lowers the loop gain for stability with the switches open
 XRb2 b_s2 b_tail vss rppd w=1u l=3.6u
