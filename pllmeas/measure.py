@@ -310,3 +310,126 @@ def worst(values, key="max"):
     score = {"max": numbers, "min": -numbers, "absmax": np.abs(numbers)}[key]
     i = int(np.argmax(score))
     return labels[i], float(numbers[i])
+
+
+# clock shape
+
+def settled_levels(t, v, t_start, t_stop):
+    """Return (low, high), the levels where v rests longest below and above its mid-range, from a time-weighted histogram."""
+    where = "settled_levels"
+    t, v = _waveform(t, v, where)
+    t_start, t_stop = _window_bounds(t, t_start, t_stop, where)
+    tw, vw = _clip(t, v, t_start, t_stop)
+    bottom, top = vw.min(), vw.max()
+    if not top > bottom:
+        raise MeasureError(f"{where}: v is flat at {bottom:.6g} V between {t_start:.6g} s and {t_stop:.6g} s")
+
+    # Each step between samples counts with its duration at its mean value, so the short steps that the
+    # simulator takes on the edges do not weigh more than the long ones on the flat parts.
+    value = (vw[:-1] + vw[1:]) / 2
+    weight = np.diff(tw)
+    # bins of 1 % of the swing
+    counts, bounds = np.histogram(value, bins=100, range=(bottom, top), weights=weight)
+    half = 50
+    levels = []
+    for k in (int(np.argmax(counts[:half])), half + int(np.argmax(counts[half:]))):
+        # time-weighted median of the modal bin, which is exact where the waveform rests on a flat level
+        inside = (value >= bounds[k]) & (value <= bounds[k + 1])
+        order = np.argsort(value[inside])
+        held = np.cumsum(weight[inside][order])
+        levels.append(float(value[inside][order][np.searchsorted(held, held[-1] / 2)]))
+    return levels[0], levels[1]
+
+
+def duty_cycle_pct(t, v, t_start, t_stop, level=None):
+    """Return the share of time v spends above level, in percent, over the whole periods inside the window.
+
+    The periods run from rising crossing to rising crossing. Without a level the mid level between the
+    settled low and high is used."""
+    where = "duty_cycle_pct"
+    t, v = _waveform(t, v, where)
+    t_start, t_stop = _window_bounds(t, t_start, t_stop, where)
+    if level is None:
+        low, high = settled_levels(t, v, t_start, t_stop)
+        level = (low + high) / 2
+    level = _number(level, "level", where)
+
+    rises = crossings(t, v, level, "rise")
+    rises = rises[(rises >= t_start) & (rises <= t_stop)]
+    if rises.size < 2:
+        raise MeasureError(f"{where}: {rises.size} rising crossings of {level:.6g} V between {t_start:.6g} s and {t_stop:.6g} s, at least 2 are needed for a whole period")
+    falls = crossings(t, v, level, "fall")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise MeasureError(f"{where}: {falls.size} falling crossings of {level:.6g} V in {rises.size - 1} whole periods from {rises[0]:.6g} s, one a period expected")
+    high_time = np.sum(falls - rises[:-1])
+    return float(100.0 * high_time / (rises[-1] - rises[0]))
+
+
+def _rising_edges(t, v, low, middle, high, t_start, t_stop, where, name):
+    """Durations from low to high of the edges that rise through middle inside the window and lie wholly in it."""
+    into_middle = crossings(t, v, middle, "rise")
+    out_of_middle = crossings(t, v, middle, "fall")
+    from_low = crossings(t, v, low, "rise")
+    to_high = crossings(t, v, high, "rise")
+    durations = []
+    for m in into_middle[(into_middle >= t_start) & (into_middle <= t_stop)]:
+        before = from_low[from_low <= m]
+        after = to_high[to_high >= m]
+        previous = out_of_middle[out_of_middle < m]
+        following = out_of_middle[out_of_middle > m]
+        if before.size == 0 or after.size == 0:
+            continue
+        start, stop = before[-1], after[0]
+        if start < t_start or stop > t_stop:
+            continue
+        if previous.size and start < previous[-1]:
+            raise MeasureError(f"{where}: the {name} edge through {abs(middle):.6g} V at {m:.6g} s starts above {abs(low):.6g} V")
+        if following.size and stop > following[0]:
+            raise MeasureError(f"{where}: the {name} edge through {abs(middle):.6g} V at {m:.6g} s turns back before {abs(high):.6g} V")
+        durations.append(stop - start)
+    if not durations:
+        raise MeasureError(f"{where}: no whole {name} edge between {t_start:.6g} s and {t_stop:.6g} s")
+    return np.array(durations)
+
+
+def edge_times(t, v, t_start, t_stop, low=0.2, high=0.8):
+    """Return (rise, fall), the mean low-to-high and high-to-low times of the whole edges inside the window.
+
+    low and high are shares of the way from the settled low to the settled high, 20 and 80 % by default."""
+    where = "edge_times"
+    t, v = _waveform(t, v, where)
+    t_start, t_stop = _window_bounds(t, t_start, t_stop, where)
+    low = _number(low, "low", where)
+    high = _number(high, "high", where)
+    if not 0 < low < 0.5 < high < 1:
+        raise MeasureError(f"{where}: low {low:g} and high {high:g} must lie either side of 0.5, inside 0 to 1")
+    bottom, top = settled_levels(t, v, t_start, t_stop)
+    span = top - bottom
+    levels = bottom + span * np.array([low, 0.5, high])
+
+    # A fall of v is a rise of -v through the same levels in the reverse order.
+    rise = _rising_edges(t, v, *levels, t_start, t_stop, where, "rising")
+    fall = _rising_edges(t, -v, *(-levels[::-1]), t_start, t_stop, where, "falling")
+    return float(rise.mean()), float(fall.mean())
+
+
+def clock_shape(t, waves, t_start, t_stop, level=None):
+    """Return the duty cycle farthest from 50 % and the slowest 20 to 80 % edge of several clocks over the window.
+
+    waves maps each clock's name to its samples on t. The result holds duty_pct and duty_name, edge_s and
+    edge_name (the clock and edge, such as 'clk_out_n fall'), and each clock's own figures under clocks."""
+    where = "clock_shape"
+    if not isinstance(waves, dict) or not waves:
+        raise MeasureError(f"{where}: waves must be a non-empty dict of name to samples, got {type(waves).__name__}")
+    each, duties, edges = {}, {}, {}
+    for name, v in waves.items():
+        duty = duty_cycle_pct(t, v, t_start, t_stop, level)
+        rise, fall = edge_times(t, v, t_start, t_stop)
+        each[name] = {"duty_pct": duty, "rise_s": rise, "fall_s": fall}
+        duties[name] = duty - 50.0
+        edges[f"{name} rise"] = rise
+        edges[f"{name} fall"] = fall
+    duty_name, offset = worst(duties, "absmax")
+    edge_name, edge = worst(edges, "max")
+    return {"duty_pct": 50.0 + offset, "duty_name": duty_name, "edge_s": edge, "edge_name": edge_name, "clocks": each}

@@ -1,4 +1,6 @@
 import math
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -383,3 +385,234 @@ def test_worst():
         measure.worst([1.0], "mean")
     with pytest.raises(MeasureError, match=r"worst: values is empty"):
         measure.worst([])
+
+
+# clock shape
+
+PERIOD = 1 / F_VCO
+
+
+def trapezoid(t, duty=0.5, rise=30e-12, fall=50e-12, low=0.05, high=1.15, period=PERIOD, first=20e-12):
+    """Clock whose rising mid-level crossings fall at first + k period and falling ones duty periods later.
+
+    rise and fall are the full ramps, so the 20 to 80 % times are 0.6 of them."""
+    count = int(np.ceil((t[-1] - first) / period)) + 2
+    corners, levels = [], []
+    for k in range(-1, count):
+        up = first + k * period
+        down = up + duty * period
+        corners += [up - rise / 2, up + rise / 2, down - fall / 2, down + fall / 2]
+        levels += [low, high, high, low]
+    return np.interp(t, corners, levels)
+
+
+def test_settled_levels_of_trapezoid_with_overshoot():
+    t = grid(5e-9)
+    v = trapezoid(t)
+    # A 0.12 V spike just after each rising edge and a dip after each fall.
+    phase = np.mod(t - 20e-12, PERIOD)
+    ringing = 0.12 * ((phase > 16e-12) & (phase < 24e-12)) - 0.12 * ((phase > 0.5 * PERIOD + 26e-12) & (phase < 0.5 * PERIOD + 34e-12))
+
+    assert measure.settled_levels(t, v, 1e-9, 4e-9) == (pytest.approx(0.05, abs=1e-9), pytest.approx(1.15, abs=1e-9))
+    low, high = measure.settled_levels(t, v + ringing, 1e-9, 4e-9)
+    assert low == pytest.approx(0.05, abs=1e-9)
+    assert high == pytest.approx(1.15, abs=1e-9)
+    assert measure.amplitude(t, v + ringing, 1e-9, 4e-9) == pytest.approx(0.67, abs=1e-3)
+
+
+def test_settled_levels_ignore_fine_steps_on_edges():
+    # Steps of 0.01 ps on both edges and 2 ps on the flat parts, so that most samples lie on the edges.
+    coarse = np.arange(0, 5e-9, 2e-12)
+    fine = np.concatenate([np.arange(k * PERIOD + start, k * PERIOD + start + 60e-12, 0.01e-12)
+                           for k in range(32) for start in (0, 78e-12)])
+    t = np.unique(np.concatenate([coarse, fine]))
+    t = t[t < 5e-9]
+    v = trapezoid(t, rise=60e-12, fall=60e-12, first=30e-12, low=0.1, high=1.0)
+
+    low, high = measure.settled_levels(t, v, 0.5e-9, 4.5e-9)
+    assert low == pytest.approx(0.1, abs=1e-9)
+    assert high == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.5, 0.55])
+def test_duty_cycle_of_trapezoid(duty):
+    t = grid(5e-9)
+    v = trapezoid(t, duty=duty)
+
+    assert measure.duty_cycle_pct(t, v, 0.5e-9, 4.9e-9) == pytest.approx(100 * duty, abs=0.01)
+    assert measure.duty_cycle_pct(t, v, 0.5e-9, 4.9e-9, level=0.6) == pytest.approx(100 * duty, abs=0.01)
+
+
+def test_duty_cycle_at_a_given_level():
+    t = grid(5e-9)
+    v = trapezoid(t, duty=0.4, rise=30e-12, fall=50e-12, low=0.0, high=1.0)
+    # At 80 % the high time loses 0.3 of each ramp: 62.5 - 9 - 15 ps of 156.25 ps.
+    expected = 100 * (0.4 * PERIOD - 0.3 * 30e-12 - 0.3 * 50e-12) / PERIOD
+
+    assert measure.duty_cycle_pct(t, v, 0.5e-9, 4.9e-9, level=0.8) == pytest.approx(expected, abs=0.01)
+    assert measure.duty_cycle_pct(t, 1.0 - v, 0.5e-9, 4.9e-9) == pytest.approx(60.0, abs=0.01)
+
+
+def test_duty_cycle_uses_whole_periods_only():
+    t = grid(5e-9)
+    v = np.where(t < 2.5e-9, trapezoid(t, duty=0.4), trapezoid(t, duty=0.6))
+    # The window holds 8 periods of each, whatever part periods lie at its ends.
+    begin = 20e-12 + 8 * PERIOD - 50e-12
+    stop = 20e-12 + 24 * PERIOD + 70e-12
+
+    assert measure.duty_cycle_pct(t, v, begin, stop) == pytest.approx(50.0, abs=0.01)
+    assert measure.duty_cycle_pct(t, v, begin, 20e-12 + 16 * PERIOD - 1e-12) == pytest.approx(40.0, abs=0.01)
+
+
+def test_edge_times_of_trapezoid():
+    t = grid(5e-9)
+    v = trapezoid(t, rise=30e-12, fall=50e-12)
+
+    rise, fall = measure.edge_times(t, v, 0.5e-9, 4.9e-9)
+    assert rise == pytest.approx(18e-12, abs=0.05e-12)
+    assert fall == pytest.approx(30e-12, abs=0.05e-12)
+    rise, fall = measure.edge_times(t, 1.2 - v, 0.5e-9, 4.9e-9)
+    assert rise == pytest.approx(30e-12, abs=0.05e-12)
+    assert fall == pytest.approx(18e-12, abs=0.05e-12)
+    rise, fall = measure.edge_times(t, v, 0.5e-9, 4.9e-9, low=0.1, high=0.9)
+    assert rise == pytest.approx(24e-12, abs=0.05e-12)
+    assert fall == pytest.approx(40e-12, abs=0.05e-12)
+
+
+def test_edge_times_are_the_mean_over_edges():
+    t = grid(5e-9)
+    v = np.where(t < 2.5e-9, trapezoid(t, rise=20e-12), trapezoid(t, rise=40e-12))
+    begin = 20e-12 + 8 * PERIOD - 60e-12
+    stop = 20e-12 + 23 * PERIOD + 60e-12
+
+    rise, _ = measure.edge_times(t, v, begin, stop)
+    # 8 rises of 12 ps and 8 of 24 ps.
+    assert rise == pytest.approx(18e-12, abs=0.05e-12)
+
+
+def test_edge_times_levels_from_settled_not_peaks():
+    t = grid(5e-9)
+    v = trapezoid(t, rise=30e-12, fall=30e-12, low=0.0, high=1.0)
+    phase = np.mod(t - 20e-12, PERIOD)
+    spiked = v + 0.3 * ((phase > 20e-12) & (phase < 24e-12))
+
+    rise, fall = measure.edge_times(t, spiked, 0.5e-9, 4.9e-9)
+    assert rise == pytest.approx(18e-12, abs=0.05e-12)
+    assert fall == pytest.approx(18e-12, abs=0.05e-12)
+
+
+def test_clock_shape_picks_farthest_duty_and_slowest_edge_in_either_order():
+    t = grid(5e-9)
+    p = trapezoid(t, duty=0.47, rise=20e-12, fall=25e-12)
+    n = trapezoid(t, duty=0.54, rise=30e-12, fall=22e-12, first=20e-12 + 0.47 * PERIOD)
+
+    for waves in ({"clk_out_p": p, "clk_out_n": n}, {"clk_out_n": n, "clk_out_p": p}):
+        shape = measure.clock_shape(t, waves, 0.5e-9, 4.9e-9)
+        assert shape["duty_name"] == "clk_out_n"
+        assert shape["duty_pct"] == pytest.approx(54.0, abs=0.01)
+        assert shape["edge_name"] == "clk_out_n rise"
+        assert shape["edge_s"] == pytest.approx(18e-12, abs=0.05e-12)
+        assert shape["clocks"]["clk_out_p"]["duty_pct"] == pytest.approx(47.0, abs=0.01)
+        assert shape["clocks"]["clk_out_p"]["fall_s"] == pytest.approx(15e-12, abs=0.05e-12)
+
+    low = trapezoid(t, duty=0.46)
+    high = trapezoid(t, duty=0.53)
+    for waves in ({"a": low, "b": high}, {"b": high, "a": low}):
+        shape = measure.clock_shape(t, waves, 0.5e-9, 4.9e-9)
+        assert (shape["duty_name"], shape["duty_pct"]) == ("a", pytest.approx(46.0, abs=0.01))
+
+
+def test_clock_shape_of_an_ngspice_record(tmp_path):
+    from pllmeas import raw
+    (tmp_path / "clock.cir").write_bytes((Path(__file__).parent / "cases" / "clock.cir").read_bytes())
+    done = subprocess.run(["ngspice", "-b", "clock.cir"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    data = raw.read(tmp_path / "clock.raw")
+    t = raw.vector(data, "time")
+    waves = {name: raw.vector(data, f"v({name})") for name in ("clk_p", "clk_n")}
+
+    shape = measure.clock_shape(t, waves, 0.3e-9, 3.1e-9)
+    # clk_p is high from 25 to 105 ps of each 156.25 ps, clk_n from 112 ps to 30 ps of the next.
+    assert shape["clocks"]["clk_p"]["duty_pct"] == pytest.approx(100 * 80 / 156.25, abs=0.01)
+    assert shape["clocks"]["clk_n"]["duty_pct"] == pytest.approx(100 * 74.25 / 156.25, abs=0.01)
+    assert shape["duty_name"] == "clk_n"
+    assert shape["clocks"]["clk_n"]["rise_s"] == pytest.approx(14.4e-12, abs=0.05e-12)
+    assert shape["clocks"]["clk_n"]["fall_s"] == pytest.approx(24e-12, abs=0.05e-12)
+    assert (shape["edge_name"], shape["edge_s"]) == ("clk_p fall", pytest.approx(30e-12, abs=0.05e-12))
+
+
+# clock shape on bad input
+
+def test_clock_functions_check_their_input():
+    t = [0.0, 1.0, 1.0, 2.0]
+    v = [0.0, 1.0, 0.0, 1.0]
+    calls = {
+        "settled_levels": lambda: measure.settled_levels(t, v, 0, 2),
+        "duty_cycle_pct": lambda: measure.duty_cycle_pct(t, v, 0, 2),
+        "edge_times": lambda: measure.edge_times(t, v, 0, 2),
+        "clock_shape": lambda: measure.clock_shape(t, {"clk_out_p": v}, 0, 2),
+    }
+    for name, call in calls.items():
+        with pytest.raises(MeasureError, match=r"time does not increase at index 2"):
+            call()
+    t = grid(2e-9)
+    v = trapezoid(t)
+    v[700] = math.nan
+    with pytest.raises(MeasureError, match=r"duty_cycle_pct: v holds 1 NaN"):
+        measure.duty_cycle_pct(t, v, 0.1e-9, 1.9e-9)
+    with pytest.raises(MeasureError, match=r"edge_times: t has 1461 points but v has 1460"):
+        measure.edge_times(t, trapezoid(t)[1:], 0.1e-9, 1.9e-9)
+    with pytest.raises(MeasureError, match=r"duty_cycle_pct: window .* runs outside the data"):
+        measure.duty_cycle_pct(t, trapezoid(t), 0.1e-9, 3e-9)
+
+
+def test_clock_functions_refuse_a_flat_or_short_record():
+    t = grid(2e-9)
+    with pytest.raises(MeasureError, match=r"settled_levels: v is flat at 1.2 V"):
+        measure.edge_times(t, np.full(t.size, 1.2), 0.1e-9, 1.9e-9)
+    with pytest.raises(MeasureError, match=r"duty_cycle_pct: 1 rising crossings of 0.6 V .* at least 2"):
+        measure.duty_cycle_pct(t, trapezoid(t), 0.1e-9, 0.25e-9)
+    with pytest.raises(MeasureError, match=r"duty_cycle_pct: 0 rising crossings of 1.5 V"):
+        measure.duty_cycle_pct(t, trapezoid(t), 0.1e-9, 1.9e-9, level=1.5)
+    with pytest.raises(MeasureError, match=r"edge_times: no whole rising edge"):
+        measure.edge_times(t, trapezoid(t, rise=30e-12), 0.03e-9, 0.16e-9)
+    with pytest.raises(MeasureError, match=r"duty_cycle_pct: level must be a number, got 'mid'"):
+        measure.duty_cycle_pct(t, trapezoid(t), 0.1e-9, 1.9e-9, level="mid")
+
+
+def test_edge_times_refuse_a_runt():
+    t = grid(3e-9)
+    v = trapezoid(t, low=0.0, high=1.0)
+    phase = np.mod(t - 20e-12, PERIOD)
+    cycle = np.floor((t - 20e-12) / PERIOD)
+    # In cycle 8 the high part is cut to 0.7 V, so that rise turns back before 80 %.
+    short_high = np.where(cycle == 8, np.minimum(v, 0.7), v)
+    # In cycle 12 the low part before the rise stops at 0.3 V, so that rise starts above 20 %.
+    short_low = np.where((cycle == 11) & (phase > 0.5 * PERIOD), np.maximum(v, 0.3), v)
+
+    with pytest.raises(MeasureError, match=r"edge_times: the rising edge through 0.5 V at .* turns back before 0.8 V"):
+        measure.edge_times(t, short_high, 0.1e-9, 2.9e-9)
+    with pytest.raises(MeasureError, match=r"edge_times: the rising edge through 0.5 V at .* starts above 0.2 V"):
+        measure.edge_times(t, short_low, 0.1e-9, 2.9e-9)
+
+
+@pytest.mark.parametrize("low, high", [(0.8, 0.2), (0.5, 0.8), (0.2, 1.0), (0.0, 0.8)])
+def test_edge_times_refuse_bad_shares(low, high):
+    t = grid(2e-9)
+    with pytest.raises(MeasureError, match=r"edge_times: low .* and high .* must lie either side of 0.5"):
+        measure.edge_times(t, trapezoid(t), 0.1e-9, 1.9e-9, low=low, high=high)
+
+
+@pytest.mark.parametrize("waves, message", [
+    ({}, r"clock_shape: waves must be a non-empty dict"),
+    ([1.0, 2.0], r"clock_shape: waves must be a non-empty dict of name to samples, got list"),
+])
+def test_clock_shape_refuses_no_clocks(waves, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.clock_shape(grid(1e-9), waves, 0, 1e-9)
+
+
+def test_clock_shape_fails_when_one_clock_is_stuck():
+    t = grid(2e-9)
+    with pytest.raises(MeasureError, match=r"settled_levels: v is flat at 0 V"):
+        measure.clock_shape(t, {"clk_out_p": trapezoid(t), "clk_out_n": np.zeros(t.size)}, 0.1e-9, 1.9e-9)
