@@ -513,12 +513,14 @@ def transistor_figures(env, p, data, first_edge):
     # power and output clocks over the locked cycles
     window = (edges[0], edges[LOCKED_CYCLES])
     power = measure.supply_power(t, -raw.vector(data, "i(vdd)"), vdd, *window)
-    errors = {}
+    errors, clocks = {}, {}
     for name in ("clk_out_p", "clk_out_n"):
         wave = raw.vector(data, f"v({name})")
         measure.swing_check(t, wave, vdd, *window, period=T_VCO)
         errors[name] = abs(measure.ppm_error(measure.frequency(t, wave, vdd / 2, *window), F_VCO))
+        clocks[name] = wave
     _, out_error = measure.worst(errors, "max")
+    shape = measure.clock_shape(t, clocks, *window, level=vdd / 2)
 
     div32 = measure.crossings(t, raw.vector(data, "v(xpll.div32)"), vdd / 2, "rise")
     offset = div32[np.argmin(np.abs(div32 - edges[0]))] - edges[0]
@@ -531,6 +533,8 @@ def transistor_figures(env, p, data, first_edge):
         "correction_sign": correction,
         "power_mw": power * 1e3,
         "locked_freq_error_ppm": out_error,
+        "duty_pct": shape["duty_pct"],
+        "edge_ps": shape["edge_s"] * 1e12,
         "step_charge_fc": (after - before) * 1e15,
         "step_phase_deg": moved,
         "start_drift_deg": start_drift,
