@@ -3,7 +3,7 @@
 .include cells.spice
 * 1 Gohm shunts hold the TSPC stages' floating nodes, without which the ss_m40C_1v14 operating point fails
 .option method=trap rshunt=1e9
-.param amp=0.30 fin=6.4e9
+.param amp=0.30 fin=6.4e9 ibias_out=50u
 
 * supplies, one a cell
 vdd vdd 0 {vdd}
@@ -13,7 +13,7 @@ vtspc vdd_tspc 0 {vdd}
 vout vdd_out 0 {vdd}
 Ibias_buf vdd ibias_buf 50u
 Ibias_div vdd ibias_div 50u
-Ibias_out vdd ibias_out 50u
+Ibias_out vdd ibias_out {ibias_out}
 
 * tank stimulus, anti-phase through 100 ohm
 Va source_a 0 dc 0.6 sin(0.6 {amp} {fin} 0 0 0)
@@ -35,6 +35,31 @@ C32 div32 0 10f
 C128 div128 0 10f
 
 .control
+* outbuf amplifiers at rest, at the design current and at the 84 uA that the bias start-up leak gives
+foreach current 50u 84u
+  alterparam ibias_out = $current
+  reset
+  op
+  echo "RESULT outbuf at rest, ibias $current"
+  let vds_amp1 = @n.xout.xamp1_p.nsg13_lv_nmos[vds]
+  let vdsat_amp1 = @n.xout.xamp1_p.nsg13_lv_nmos[vdss]
+  let ma_amp1 = 1000 * @n.xout.xamp1_p.nsg13_lv_nmos[ids]
+  let vds_amp2 = @n.xout.xamp2_p.nsg13_lv_nmos[vds]
+  let vdsat_amp2 = @n.xout.xamp2_p.nsg13_lv_nmos[vdss]
+  let ma_amp2 = 1000 * @n.xout.xamp2_p.nsg13_lv_nmos[ids]
+  let vds_amp3 = @n.xout.xamp3_p.nsg13_lv_nmos[vds]
+  let vdsat_amp3 = @n.xout.xamp3_p.nsg13_lv_nmos[vdss]
+  let ma_amp3 = 1000 * @n.xout.xamp3_p.nsg13_lv_nmos[ids]
+  let margin_amp1 = vds_amp1 - vdsat_amp1
+  let margin_amp2 = vds_amp2 - vdsat_amp2
+  let margin_amp3 = vds_amp3 - vdsat_amp3
+  print vds_amp1 vdsat_amp1 margin_amp1 ma_amp1
+  print vds_amp2 vdsat_amp2 margin_amp2 ma_amp2
+  print vds_amp3 vdsat_amp3 margin_amp3 ma_amp3
+end
+alterparam ibias_out = 50u
+setplot const
+
 set amps = ( 0.30 0.30 0.22 0.45 0.30 0.30 )
 set freqs = ( 6.4e9 6.56e9 6.4e9 6.4e9 5.8e9 7.0e9 )
 let tstop = 84n
@@ -78,6 +103,14 @@ while case <= 6
   meas tran duty_fall when v(clk_div2)=$&mid fall=last to=$&duty_rise2
   meas tran duty_rise1 when v(clk_div2)=$&mid rise=last to=$&duty_fall
   let duty = (duty_fall - duty_rise1) / (duty_rise2 - duty_rise1)
+
+* clk_out duty over its last period, and both outputs kept for a closer look
+  meas tran out_rise2 when v(clk_out_p)=$&mid rise=last
+  meas tran out_fall when v(clk_out_p)=$&mid fall=last to=$&out_rise2
+  meas tran out_rise1 when v(clk_out_p)=$&mid rise=last to=$&out_fall
+  let out_duty_pct = 100 * (out_fall - out_rise1) / (out_rise2 - out_rise1)
+  set outfile = "clk_out_$&case"
+  write {$outfile}.raw v(clk_out_p) v(clk_out_n)
 
 * tank_a to div32, walked back one stage at a time
   meas tran walk32 when v(div32)=$&mid rise=last
@@ -124,7 +157,7 @@ while case <= 6
   echo "RESULT amp $amp fin $fin"
   print ma_vcobuf ma_div2 ma_divtspc ma_outbuf
   print n32 ratio32 n128 ratio128 duty_pct delay_ps
-  print low_p high_p low_n high_n low_pct high_pct
+  print low_p high_p low_n high_n low_pct high_pct out_duty_pct
   let case = case + 1
 end
 .endc
