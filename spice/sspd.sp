@@ -3,11 +3,11 @@
 
 * bias
 XMb ibias ibias vss vss sg13_lv_nmos w=0.5u l=0.13u m=4 ; 12.5 uA a unit
-XMs fo ibias vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; 600 uA, short to keep the follower load small
+XMs fo ibias vss vss sg13_lv_nmos w=24u l=0.13u ng=8 ; 750 uA at tt from 50 uA, short to keep the follower load small
 
 * tank follower
 XCc tank_b fg cap_cmim w=8.2u l=8.2u ; 100 fF, tank load 13 fF with the follower input
-XRb fg vdd vss rppd w=0.5u l=40u ; 20 kohm gate bias, corner far below 200 MHz
+XRb fg vdd vss rppd w=0.5u l=40u ; 20 kohm gate bias, high-pass corner 67 MHz at tt (55 to 82 MHz over corners)
 XMf vdd fg fo vss sg13_lv_nmos w=16u l=0.13u ng=8 ; wider only loads the tank more
 
 * follower mean
@@ -44,7 +44,7 @@ XMpb pbias pbias vdd vdd sg13_lv_pmos w=8u l=0.5u m=2
 XMt1 s1 pbias vdd vdd sg13_lv_pmos w=8u l=0.5u ; 25 uA, wide for headroom under the pair
 XMt2 s2 pbias vdd vdd sg13_lv_pmos w=8u l=0.5u
 XRs s1 s2 vss rppd w=0.5u l=8u ; 4.2 kohm, degeneration steadies gm over corners
-XM1 d1 hold s1 s1 sg13_lv_pmos w=8u l=0.13u ng=4 ; own well, weak inversion
+XM1 d1 hold s1 s1 sg13_lv_pmos w=8u l=0.13u ng=4 ; own well, moderate inversion (gm/Id 15.5 per volt at tt)
 XM2 d2 hold_ref s2 s2 sg13_lv_pmos w=8u l=0.13u ng=4
 XMl1 d1 d1 vss vss sg13_lv_nmos w=1.5u l=0.75u ; 2.25x the area of 1/0.5 um for matching, 2/1 um lost 5 % of Kpd at ss
 XMl2 d2 d2 vss vss sg13_lv_nmos w=1.5u l=0.75u ; W/L kept, so the currents stay put

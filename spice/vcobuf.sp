@@ -11,8 +11,8 @@ Xcin_a tank_a gate_a cap_cmim w=4.1u l=4.1u ; 25 fF, keeps the tank load near 14
 Xcin_b tank_b gate_b cap_cmim w=4.1u l=4.1u
 
 * The pair has no tail. At ss and 1.14 V a tail leaves no headroom for the
-* pair, so each side mirrors the reference (16x, 0.8 mA) and the loads set the swing.
-Xpair_a cml_n gate_a vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; 0.8 mA at rest
+* pair, so each side mirrors the reference (16x) and the loads set the swing.
+Xpair_a cml_n gate_a vss vss sg13_lv_nmos w=16u l=0.13u ng=8 ; 0.93 mA at rest at tt from 50 uA, 0.89 to 0.96 mA over corners
 Xpair_b cml_p gate_b vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 
 * loads
