@@ -12,6 +12,7 @@ STEP = pd.VCO_STEP
 OPTIONS = f"method=trap {vco.QUICK_OPTIONS}"
 TIMEOUT_S = 15 * 60
 WORKERS = 3
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 BAND = (5e9, 8e9)
 
 # DC pushing: two runs, each from its own operating point at its supply, so vbn and its filter start
@@ -265,8 +266,24 @@ def start_run(env, code, vtune):
     end = (START_STOP - START_FINAL, START_STOP)
     frequency = oscillating("start", t, diff, *end)
     smooth_t, smooth_vbn = supply.moving_mean(t, raw.vector(data, "v(vbn)"), START_CYCLES / frequency)
-    settle = supply.settling_time(smooth_t, smooth_vbn, rise[0], START_BAND, START_FINAL, START_HORIZON)
+    settle = supply.settling_time(smooth_t, smooth_vbn, rise[0], START_BAND, START_FINAL, START_HORIZON,
+                                  final=rest_vbn(env, code, vtune))
     return settle, measure.amplitude(t, diff, *end)
+
+
+def rest_vbn(env, code, vtune):
+    """vbn in the operating point with en high, which is its final value: nothing draws DC through the filter."""
+    vdd = env["vdd"]
+    text = deck(env, "vbn at rest", f"{vdd:.6g}", f"{vdd:.6g}", bits(code), f"{vtune:.6g}", START_STOP, ["v(vbn)"])
+    control = re.search(r"^\.control\n.*^\.endc$", text, flags=re.M | re.S)
+    if control is None:
+        raise ngspice.BenchError("vbn at rest: the deck has no control block")
+    text = text[:control.start()] + ".control\nop\necho \"rest_vbn $&v(vbn)\"\n.endc" + text[control.end():]
+    log = ngspice.run(text, env["dir"] / "rest", "supply", TIMEOUT_S)
+    found = re.findall(rf"^rest_vbn\s+({NUMBER})\s*$", log, flags=re.M)
+    if len(found) != 1:
+        raise ngspice.BenchError(f"vbn at rest: {len(found)} readings of vbn in the operating point, one expected")
+    return float(found[0])
 
 
 def stress_run(env):

@@ -103,12 +103,13 @@ def sideband_dbc(deviation, tone):
 
 # settling
 
-def settling_time(t, v, t_from, band, final_window, horizon):
+def settling_time(t, v, t_from, band, final_window, horizon, final=None):
     """Time from t_from until v enters, for the last time, the band (a share) around its final value.
 
-    The final value is the mean over the record's last final_window. The record counts as settled when
-    the slope of a line fitted over that window, carried on for the horizon, moves v by less than a
-    quarter of the band.
+    Without a final value given, it is the mean over the record's last final_window, and the record counts
+    as settled when the slope of a line fitted over that window, carried on for the horizon, moves v by
+    less than a quarter of the band. A given final value (an operating point, say) needs no slope: the
+    record counts as settled when its last final_window lies within a quarter of the band of it.
     """
     where = "settling_time"
     t, v = _record(t, v, where)
@@ -127,14 +128,24 @@ def settling_time(t, v, t_from, band, final_window, horizon):
     tail = t >= t[-1] - final_window
     if np.count_nonzero(tail) < 3:
         raise MeasureError(f"{where}: the final window holds {np.count_nonzero(tail)} points, at least 3 are needed")
-    slope = np.polyfit(t[tail] - t[-1], v[tail], 1)[0]
-    final = float(np.mean(v[tail]))
-    half = band * abs(final)
-    if half == 0:
-        raise MeasureError(f"{where}: the final value is zero, so a relative band has no width")
-    if abs(slope) * horizon > half / 4:
-        raise MeasureError(f"{where}: not settled, the final value {final:.6g} still moves {slope * 1e-6:.3g} a us "
-                           f"over the last {final_window:.3g} s")
+    if final is None:
+        slope = np.polyfit(t[tail] - t[-1], v[tail], 1)[0]
+        final = float(np.mean(v[tail]))
+        half = band * abs(final)
+        if half == 0:
+            raise MeasureError(f"{where}: the final value is zero, so a relative band has no width")
+        if abs(slope) * horizon > half / 4:
+            raise MeasureError(f"{where}: not settled, the final value {final:.6g} still moves {slope * 1e-6:.3g} "
+                               f"a us over the last {final_window:.3g} s")
+    else:
+        final = _number(final, "final", where)
+        half = band * abs(final)
+        if half == 0:
+            raise MeasureError(f"{where}: the final value is zero, so a relative band has no width")
+        worst = float(np.max(np.abs(v[tail] - final)))
+        if worst > half / 4:
+            raise MeasureError(f"{where}: not settled, the last {final_window:.3g} s come within {worst:.3g} of "
+                               f"the final value {final:.6g}, more than a quarter of the band")
 
     error = np.abs(v - final)
     outside = np.flatnonzero((error > half) & (t >= t_from))

@@ -161,6 +161,27 @@ def test_a_record_ending_outside_the_band_never_settles():
         supply.settling_time(t, v, 2e-9, 0.01, 60e-9, 1e-6)
 
 
+def test_settling_to_a_given_final_value():
+    # fast to 0.7 % short of 0.9 V, then a creep with tau 0.3 us: 1.7 mV short at the end, a quarter band
+    # being 2.25 mV, but still rising 5.5 mV a us
+    t = np.arange(0.0, 0.4e-6, 0.2e-9)
+    v = 0.9 * (1 - 0.007 * np.exp(-t / 0.3e-6)) * (1 - np.exp(-t / 20e-9))
+    expected = 0.0
+    for _ in range(4):
+        expected = 20e-9 * math.log(1 / (1 - 0.99 / (1 - 0.007 * math.exp(-expected / 0.3e-6))))
+    assert supply.settling_time(t, v, 0.0, 0.01, 60e-9, 1e-6, final=0.9) == pytest.approx(expected, abs=0.3e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        supply.settling_time(t, v, 0.0, 0.01, 60e-9, 1e-6)
+
+
+def test_settling_to_a_given_final_value_it_never_reaches():
+    t, v = exponential(0.9, 0.0, 20e-9)
+    with pytest.raises(MeasureError, match="not settled"):
+        supply.settling_time(t, v, 2e-9, 0.01, 60e-9, 1e-6, final=0.92)
+    with pytest.raises(MeasureError, match="final"):
+        supply.settling_time(t, v, 2e-9, 0.01, 60e-9, 1e-6, final="garbled")
+
+
 def test_settling_refuses_bad_input():
     t, v = exponential(0.9, 0.0, 20e-9)
     with pytest.raises(MeasureError, match="t_from"):
@@ -280,10 +301,11 @@ def test_lv_devices_refuses_a_wrong_netlist():
 
 
 def test_core_schematic_devices():
-    # every lv MOS of the schematic core: 5 of its own, 5 in each of the 10 slices
+    # every lv MOS of the schematic core: 7 of its own, 5 in each of the 10 slices
     text = (Path(__file__).resolve().parent.parent / "spice" / "vco_core.sp").read_text()
     devices = bench.lv_devices(text, "xcore", bench.core_nets(bench.bits(29)))
-    assert len(devices) == 55
+    assert len(devices) == 57
+    assert devices["xcore.xbit3.xmi2n"] == ("xcore.xbit3.gate", "xcore.xbit3.control_b", "xcore.gate_off")
     assert devices["xcore.xmp"] == ("tank_a", "xcore.gate_p", "xcore.src_p")
     assert devices["xcore.xbit5.xmsw"] == ("xcore.xbit5.plate_a", "xcore.xbit5.gate", "xcore.xbit5.plate_b")
     assert devices["xcore.xbit4.xmi1p"] == ("xcore.xbit4.control_b", "vdd", "vdd_core")
