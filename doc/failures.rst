@@ -93,6 +93,9 @@ Outbuf with cross-coupled keepers between the two inverter paths
 Outbuf with a resistor-loaded NMOS output stage (no PMOS)
    The output swung only 0.2 to 0.4 V into 50 fF because the AC-coupled gate swing was too small. Dropped.
 
+Outbuf first stage in triode, and short of swing at ss with passives at bcs
+   The bias start-up leak let the outbuf branch carry up to 84 uA, and the first amplifier (16 um, 16x mirror, 820 ohm load) then dropped so much across its load that it sat in triode: Vds 0.19 to 0.26 V against Vdsat 0.27 to 0.31 V at tt, ss_125C_1v14 and ss_m40C_1v14 (operating point with 84 uA into ibias). Two amplifiers also could not swing clk_out past 20 and 80 % of vdd at ss_125C_1v14 with the passives at bcs (24 to 76 % at 6.4 GHz, 28 to 72 % at 7.0 GHz). Each stage was held back by the next stage's input capacitance, and the 60 fF input coupling lost about a third of the CML swing. Shorter loads alone cost swing, and a wider second stage or a larger output inverter stopped near 20 to 80 % at 7 GHz for 1.5 mA more. Fix: three tail-less amplifiers (12, 12 and 16 um, loads of 660, 660 and 490 ohm) behind 290 fF couplings. At every corner and crossing each amplifier keeps Vds at least 0.12 V above Vdsat with 84 uA and 0.39 V with 50 uA, and at that crossing clk_out swings 12 to 88 % at 6.4 GHz and 18 to 83 % at 7.0 GHz (clock-path development deck). outbuf draws about 2 mA more, 7.2 mA at tt.
+
 Clock chain operating point
    The chain operating point at tt and ff did not converge (gmin and source stepping both failed) once div2 drove divtspc with a clk_div2 that rests at mid-rail, because all six TSPC stages then sit in their high-gain analog state. The second inverter of the div2 output chain now has a slightly narrower NMOS, so clk_div2 rests low at DC and the operating point converges at all three corners. The duty cost is about 2 % at ss.
 
@@ -209,8 +212,25 @@ Bias, vmid buffer ringing
    With the filter switches open the buffer overshot by 46 to 72 %. Fix: 1 kohm degeneration on the input pair and 20 pF on vmid, which leave 5 to 16 %.
 
 Bias, main core start-up left on
-   Not fixed. The main core's start-up device (XMs3) pulls too hard, so from -40 to 27 C the branches carry 52 to 84 uA instead of 50 uA. The helper's zone shrinks to about 0.25 ns at ff and -40 C because of it. Fixing it moves vbn and every branch, so it was left for a VCO revision.
+   The main core's start-up pull-up (XMs3, 0.5/1 um) pulled its kick node up to 0.3 to 0.65 V from -40 to 27 C, so XMs1 stayed on (2.9 uA at tt, 21 uA at -40 C) and the branches carried 55 to 84 uA instead of 50 uA. It was first left because vbn and every branch were fitted with it. Fix: XMs3 is now 0.15/20 um, like the level reference's own pull-up, which leaves XMs1 under 10 nA at every corner, and the branches carry 52 uA at tt, 37 uA at ss_m40C_1v14 and 50 uA at ff_m40C_1v26 (vbn_dev deck, operating point).
 
+Bias, vbn following vdd
+   The core moved by -130 MHz/V of vdd at tt and -216 MHz/V at ff_m40C_1v26, mostly through vbn, which followed vdd at about 0.3 V/V. Three things let it: vbn's mirror output sat near triode, nothing filtered vbn, and the varactor bias resistors tied it to vdd. Fix: vbn_raw from the replica goes through 100 kohm and 10 pF to vbn, the varactor gates are biased from vbn alone, and the replica is fed by its own low-overdrive mirror (XMo8, XMo9, XMo7 at about 6.5 uA a finger), which keeps XMo7's Vsd 0.13 V or more above its Vdsat at every corner. The filter's 1 us would start the core too late for the first count window's watchdog, so a one-shot closes a transmission gate across the 100 kohm for 0.17 to 0.26 us after en rises. vbn is within 1 % of its final value 0.13 to 0.22 us after en (vbn_dev deck at ff_m40C_1v26, tt and ss_125C_1v14).
+
+Bias, wide single-finger devices
+   The replica's mirror output (XMo7) was drawn as one 31 um finger, and it carried 100 uA where the 31/8 ratio gave 213 uA, which was read as a device near triode. The kit's model scales a single finger wider than about 16 um wrongly: at the same bias a 38/1 um PMOS gave 37 uA against 56 uA for 16/1 um, and 38 um in five fingers gave 138 uA, the expected 4.75 times 8/1 um. A 16/1 um NMOS in one finger gives 5.1 times a 4/1 um one instead of 4. Every mirror device that was widened here is in fingers of 8 um or less. The constant-gm core's XMn2 (16/1 um in one finger) was left, because its K only sets the branch current, which the benches measure.
+
+Core running with the bias disabled
+   With en low the varactor bias resistors fed about 27 uA from vdd into the replica, which held vbn at 0.65 V, so the core drew 1.4 mA and oscillated. Fix: no resistor ties the core to vdd any more, and an NMOS pulls vbn to vss while en is low. The core then draws 1.5 to 2.5 uA, mostly the off-level generator and leakage (vbn_dev deck, operating point).
+
+Bank switches and varactors overstressed
+   An off slice pulls its plates to vdd, and the tank swings them to 1.55 V at tt and about 1.66 V at ff_m40C_1v26, against a switch gate at 0 V. The kit's lv model states 1.5 V as its maximum. Thick-oxide switches would need a wider device for the same on resistance and cost range, and lower plates would need a new low-impedance level. The off switch gates now rest at gate_off instead of vss, a diode-connected NMOS fed by a 0.5/10 um PMOS at 0.21 to 0.42 V over corners, which costs no range. The varactor gates at vbn (0.72 to 0.80 V) swing less high than at (vdd + vbn)/2.
+
+Core NMOS without headroom at ss and cold
+   At rest at ss_m40C_1v14 the NMOS had 0.26 V of Vds against 0.31 V of Vdsat, because the diode-connected PMOS took 0.79 V. With the branches at their design current and the NMOS twice as wide (80 um), the PMOS takes 0.75 V and the NMOS has 0.34 V against 0.21 V there. The wider NMOS also brings vbn down by about 0.13 V, which leaves room for XMo7. Rs2 was cut from 8.2 to 5.9 ohm for the NMOS's larger gm, so gm1·Rs1 and gm2·Rs2 stay within 3 % of each other at tt, ss_m40C_1v14 and ff_m40C_1v26 (vbn_dev deck).
+
+Varactor gates at vbn and the bandwidth
+   With the gates at vbn (0.73 to 0.80 V) instead of 1.02 to 1.10 V, the varactor's C-V step moved down to about 0.3 V of vtune and the tuning range at code 32 fell from 56 to 36 MHz (schematic core at tt). The varactor and its coupling cap were made 1.6 times larger, which gives back the Kvco near 0.6 V. The step now tracks the NMOS threshold, so Kvco at the lock point rose at ff_m40C_1v26 and the bandwidth went to 18.4 MHz there. The detector's output mirrors were cut from 3.24 to 2.53 times, which gives 9.23, 12.57 and 14.39 MHz at ss_125C_1v14, tt and ff_m40C_1v26 (bw bench, extracted core). With 21 kohm gate resistors against 240 fF the varactor gates settled slowly after a quick start, and the fit's lock run at ss_125C_1v14 swept the sampled phase with a gap of 40.8 degrees against its bound of 40 (about 6 MHz off the fitted frequency). With 10.5 kohm the fit runs.
 
 Logic
 -----

@@ -52,8 +52,8 @@ XMw5 fast_b en vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMw6 fast_b en_late vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMw7 fast fast_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMw8 fast fast_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMf1 vbn_raw fast vbn vss sg13_lv_nmos w=4u l=0.13u
-XMf2 vbn_raw fast_b vbn vdd sg13_lv_pmos w=8u l=0.13u
+XMf1 vbn_raw fast vbn vss sg13_lv_nmos w=8u l=0.13u ; sized with Mf2 for a fast settle and little charge into vbn as it opens
+XMf2 vbn_raw fast_b vbn vdd sg13_lv_pmos w=16u l=0.13u ng=2
 
 * level reference
 * vlo, vmid and vhi are fixed fractions of ref, which is 1.26 times the source-gate voltage of Mr2 less the
