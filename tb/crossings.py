@@ -37,6 +37,14 @@ LIMITS = {
     # a missed input cycle reads 32 + 1/n32 or 128 + 1/n128
     ("clockpath", "ratio32"): (31.98, 32.02),
     ("clockpath", "ratio128"): (127.9, 128.1),
+    # clk_out must pass 20 and 80 % of vdd in every cycle, with its duty inside the loop bench's row
+    ("clockpath", "low_pct"): (None, 20),
+    ("clockpath", "high_pct"): (80, None),
+    ("clockpath", "out_duty_pct"): (45, 55),
+    # outbuf's amplifiers keep Vds above Vdsat by at least 50 mV at rest
+    ("clockpath", "margin_amp1"): (0.05, None),
+    ("clockpath", "margin_amp2"): (0.05, None),
+    ("clockpath", "margin_amp3"): (0.05, None),
     # the first div32 edge after a divider hold must land inside the helper's acquisition zone
     ("realign", "zone_margin_ps"): (50, None),
 }
@@ -47,7 +55,7 @@ SCALARS = {
     "vcobuf": "v(ibias) v(xbuffer.gate_a) cml_high cml_low supply",
     "sspd": "famp ipd_ua phase0 ibal_ua qon_fc qoff_fc qtail_fc qcycle_fc",
     "clockpath": "ma_vcobuf ma_div2 ma_divtspc ma_outbuf n32 ratio32 n128 ratio128 duty_pct delay_ps "
-                 "low_p high_p low_n high_n low_pct high_pct",
+                 "low_p high_p low_n high_n low_pct high_pct out_duty_pct margin_amp1 margin_amp2 margin_amp3",
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
