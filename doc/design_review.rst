@@ -184,6 +184,31 @@ The built loop was read again after the whole transistor deck failed to lock fro
      - no transistor evidence of lock from the logic's sequence
      - The whole-deck run starts precharged from the preset (start, use_preset), with the dividers where the operating point leaves them, and goes on until STATUS.locked and a drift under 1 degree over the last 20 reference cycles, or 0.3 us past the logic's 2.5 us time-out counted from Close. It prints the lock time, the cycles with both pumps on, fll_far after pd_en rose, the final div32 offset against the far zone's edge, the frequency error at pd_en rising and the final drift. ``make handover`` runs the settling run at eight divider delays 20 ps apart.
      - ``make loop-full`` once at the three corners on ae81a76, extracted core, outside CI (the README's whole-deck table): tt and ss_125C_1v14 locked and settled with lock times of 1.113 and 1.173 us, no cycle of both pumps and no fll_far or slip after pd_en rose. The ff_m40C_1v26 run was stopped at 1.200 us, 7 ns after pd_en rose with 0.43 MHz left, before lock (``loop_full_record``). ``make handover`` is built and was not run (``handover_record`` on the pending list).
+   * - R26
+     - The oscillator follows its supply as much as its tuning voltage: -130 MHz/V at tt and -216 MHz/V at ff_m40C_1v26 against a Kvco of 110 to 134 MHz/V, almost all of it through vbn, which followed vdd at about 0.3 V/V from DC to 1 GHz.
+     - a link clock that follows its supply
+     - vbn's replica gets its own low-overdrive mirror, which keeps its output 0.13 V or more out of triode, and vbn is filtered by 100 kohm and 10 pF. The varactor gates are biased from vbn alone, with no resistor to vdd. The top level carries 203 pF of MOS decoupling.
+     - Supply bench (``signoff sim`` of the supply bench at each corner on 6fbe8ae, extracted core): pushing_dc 10.4, 17.3 and 57.3 MHz/V at tt, ss_125C_1v14 and ff_m40C_1v26 against 40, and pushing_ripple 214, 218 and 233 MHz/V, so pushing_ripple and pushing_dc at ff stand on the pending list. vbn now carries 0.02 V/V of a 50 MHz tone, and the tone reaches the tank through its common mode instead: the common mode follows vdd at about 0.57 V/V at 50 MHz, and the NMOS gate and the varactor gates pick it up through their coupling caps above their bias networks' corners. At DC vbn still moves 0.1 V/V, because the constant-gm core's current rises about 36 % a volt with vdd. The planted fault vbn_filter_cap_missing is aimed at pushing_ripple.
+   * - R27
+     - With the bias disabled the varactor bias resistors fed about 27 uA into the replica and held vbn at 0.65 V, so the core drew 1.36 mA and oscillated.
+     - a free-running aggressor in reset
+     - An NMOS pulls vbn to vss while en is low, and no resistor ties the core to vdd. The logic holds en low in reset and raises it at reset's release.
+     - Supply bench off_current 1.74, 1.16 and 2.51 uA at tt, ss_125C_1v14 and ff_m40C_1v26 against 10 uA, with under 1 mV of tank swing left after the kick (``signoff sim`` of the supply bench at each corner on 6fbe8ae, extracted core).
+   * - R28
+     - An off slice's plates swung to 1.55 V at tt and about 1.66 V at 1.26 V against a switch gate at 0 V, and the varactor's node to 1.44 to 1.50 V, above the 1.5 V of the kit's lv model.
+     - reliability
+     - The off switch gates rest at gate_off (0.21 to 0.42 V over corners), a diode-connected NMOS fed by a weak PMOS, instead of at vss. This costs no range, where thick-oxide switches would. The varactor gates at vbn (0.72 to 0.80 V) swing lower than before.
+     - Supply bench stress_v 1.231, 1.172 and 1.296 V at tt, ss_125C_1v14 and ff_m40C_1v26 against 1.5 V, largest |Vgs|, |Vgd| or |Vds| of every lv device of the extracted core at codes 0 and 63 and vtune 0.35 and 0.85 V (``signoff sim`` of the supply bench at each corner on 6fbe8ae).
+   * - R29
+     - The bias start-up leaked 2.9 uA at tt and 21 uA at -40 °C, so the branches carried 55 to 84 uA instead of 50 uA, and the core's NMOS had 0.26 V of Vds against 0.31 V of Vdsat at rest at ss_m40C_1v14.
+     - cuts margin at slow and cold
+     - The start-up pull-up is 0.15/20 um, which leaves the start-up device under 10 nA. The core's NMOS is twice as wide (80 um) with Rs2 cut to 5.9 ohm, and the PMOS takes 0.75 V instead of 0.79 V at ss_m40C_1v14.
+     - vbn_dev deck (operating point, schematic): branches 52, 37 and 50 uA at tt, ss_m40C_1v14 and ff_m40C_1v26. The NMOS has 0.34 V against 0.21 V at ss_m40C_1v14, and gm1·Rs1 and gm2·Rs2 agree within 3 % at those corners. outbuf's amplifiers keep Vds 0.12 V or more above Vdsat at every corner and crossing with 84 uA (clock-path development deck). The crossings of this revision are in the README.
+   * - R30
+     - The jitter estimate took the reference and every supply as ideal, read the slow FM paths of vbn and vdd from a static bias point 6 to 8 dB low, and no test ran the bench's own source code end to end.
+     - the datasheet's jitter is the IP's best case only
+     - vbn and vdd are taken as S_phi = (K/f)^2·S_x, with K from transient steps and S_x from .noise, and their ISF part is held out of the ISF sum. The coil's share is checked against Leeson's formula within 1 dB. rj_ps stays the IP's figure, and rj_system_ps adds the stated reference mask and 30 nV/√Hz on vdd.
+     - Model bench at tt (``signoff sim`` on 6fbe8ae, extracted core): rj_ps 0.103 ps, rj_system_ps 0.124 ps (reference 0.057, supply 0.039), coil within 0.15 dB of Leeson, K_vbn -735 MHz/V settled. Tests that run the bench's code on a behavioural tank and a behavioural detector, with a planted kick into one node and a doubled sense gain that both make it raise.
    * - R31
      - Clean-clone CI took 103 to 112.5 minutes against the 120-minute limit, because the faults reran the model bench (26 to 38 CPU-minutes a corner) and the vco bench (21) at every corner on top of the specification's runs.
      - risks every landing
@@ -204,6 +229,11 @@ The built loop was read again after the whole transistor deck failed to lock fro
      - risks every landing
      - The 32 divider start states are dropped, since the realignment removes them, and the model's cases run in a worker pool. The README keeps a table of each bench's CPU time and its start and end in the CI run.
      - Model bench CPU minutes 35.8, 24.8 and 25.3 in the clean-clone CI run of cb8a7a2 (36.1, 25.3 and 23.2 in the signoff sim runs) at tt, ss_125C_1v14 and ff_m40C_1v26, with 0.49 of them for the 320 preset and 0.10 for the 24 cold runs at tt (``signoff sim`` of the model bench at each corner on 98d2609 and 4196925, which differ in documents only; extracted core). The README's CI time table.
+   * - R36
+     - vbn's 100 kohm and 10 pF (1 us) would start the core about 1 us after en, past the first count window's 1 us watchdog.
+     - blocks start-up
+     - A one-shot (2 pF and 145 kohm into an inverter and a NAND) closes a transmission gate across the 100 kohm for 0.17 to 0.26 us after en rises, and the logic raises en at reset's release.
+     - Supply bench start_us 0.166, 0.208 and 0.130 us at tt, ss_125C_1v14 and ff_m40C_1v26 against 0.3 us, from en's 50 % crossing until vbn stays within 1 % of its operating point (``signoff sim`` of the supply bench at each corner on 6fbe8ae, extracted core). No run of the whole deck has started from reset on this revision.
    * - R37
      - The pd bench drives tank_b from an ideal sine through 206 ohm and reads the spur from vtune's 200 MHz ripple, -66.6 dBc at tt, while the transistor run's locked cycles showed about 2.2 mrad of 200 MHz phase modulation on tank_b (about -59 dBc).
      - the spur figure is about 7 dB optimistic; the row's -40 dBc still holds

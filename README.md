@@ -172,7 +172,9 @@ The core is drawn by `layout/vco_core.py`, one klayout.db script that places the
 
 `signoff/vco_core.toml` (kind analog) checks the drawn core alone: the kit's KLayout DRC deck, LVS by Magic and Netgen, capacitance-only extraction, and the `core` bench, which runs the extracted core with the coil model, its bias and its loads (vcobuf and sspd as schematics) at code 0 and 0.85 V and holds the top band edge to 6.56 GHz at every corner. Magic extracts every finger and every bank unit as a device of its own (371 pieces), which made the extracted core about 2.5 times slower to simulate than the schematic. `make extract` therefore has `layout/merge.py` merge pieces with the same nets and size into one instance with `m`, keeping every extracted capacitor, and both configurations simulate that netlist (`extracted` in the configuration; signoff checks that it matches the schematic). In `signoff/embrix.toml` the core carries its layout, so the vco, pd, model and loop benches all run the extracted core, and the schematic has lost its estimated wire loads.
 
-Two review findings were closed on the core before and while it was drawn. The tank loads were unequal (R11 of the design review): tank_b carried the PMOS gate through a 600 fF coupling cap and the detector's follower, and tank_a swung 1.23 to 1.33 times tank_b. tank_a now carries a dummy of the follower's input (same coupling cap, bias resistor and device, with its source at vdd so that it draws no current) and a 65 fF balance MIM, Ccp is cut to 450 fF and Ccn raised to 360 fF, and Rs2 is 8.2 ohm so that gm2·Rs2 equals gm1·Rs1. The band top at ss had no room for layout capacitance (R10): Cfix was cut first on the schematic with 20 fF a node of estimated bus wiring, and then again once the extraction showed the drawn buses and plate wiring to be heavier than that estimate. Last, the varactor gates were moved from vdd to halfway between vdd and vbn. With the gates at vdd the C-V step sat near 0.85 V and the oscillator could tune only about 11 MHz below vmid at ff, less than one LSB, so a band search that ended one code fast could not lock (see the record of design failures).
+Two review findings were closed on the core before and while it was drawn. The tank loads were unequal (R11 of the design review): tank_b carried the PMOS gate through a 600 fF coupling cap and the detector's follower, and tank_a swung 1.23 to 1.33 times tank_b. tank_a now carries a MOS load against the follower's (a coupling cap, bias resistor and NMOS with its source at vdd so that it draws no current) and a 65 fF balance MIM, Ccp is cut to 450 fF and Ccn raised to 360 fF, and Rs2 is 8.2 ohm so that gm2·Rs2 equals gm1·Rs1. The band top at ss had no room for layout capacitance (R10): Cfix was cut first on the schematic with 20 fF a node of estimated bus wiring, and then again once the extraction showed the drawn buses and plate wiring to be heavier than that estimate. Last, the varactor gates were moved from vdd to halfway between vdd and vbn. With the gates at vdd the C-V step sat near 0.85 V and the oscillator could tune only about 11 MHz below vmid at ff, less than one LSB, so a band search that ended one code fast could not lock (see the record of design failures).
+
+The review of the built loop (R26 to R29 and R36) then repaired the bias and the core. vbn comes from a 1/40 replica of the core's NMOS, fed by its own low-overdrive mirror, through a 100 kohm and 10 pF filter, whose resistor a one-shot bypasses for about 0.2 us after en rises, and an NMOS holds vbn at vss while en is low. The varactor gates are biased from vbn alone through 10.5 kohm, so their C-V step follows the NMOS threshold, and the varactors and their coupling caps are 1.6 times larger to keep the Kvco near 0.6 V. The off bank switches rest their gates at gate_off (about 0.3 V) instead of vss, which keeps every lv device within 1.5 V. The bias start-up's pull-up is now weak and long, so the branches carry 52 uA at tt, 37 uA at ss_m40C_1v14 and 50 uA at ff_m40C_1v26 (vbn_dev deck), and the core's NMOS is twice as wide (80 um, Rs2 5.9 ohm), which lowers vbn to 0.72 to 0.80 V and gives the NMOS 0.34 V of Vds against 0.21 V of Vdsat at rest at ss_m40C_1v14. The detector's output mirrors were cut from 3.24 to 2.53 times, because the varactor step moved with the threshold and raised Kvco at the lock point at ff_m40C_1v26 (bandwidth 18.4 MHz there before the cut). The top level carries 203 pF of MOS decoupling in 0.016 mm2.
 
 ## Detector bench
 
@@ -191,20 +193,22 @@ Over the 10 mismatch samples at tt the spur lies between -67.3 and -65.1 dBc and
 
 ## Supply bench
 
-The supply bench (`bench/supply.py`, with its measurements in `pllmeas/supply.py`) holds the oscillator to five rows of the project's own, beyond the specification, because a link clock must neither follow its supply nor overstress its devices. Each run is a short transient of the extracted core with the vco bench's loads, where the bias, vcobuf and sspd share one vdd and the core's own current is read through a 0 V source in its supply. The lock code and vtune come from the pd bench's search (3 ps, trapezoidal). pushing_dc is the frequency difference between two runs at nominal vdd less and plus 20 mV, each started from its own operating point and read between 35 and 45 ns, whose two halves must agree within 0.2 MHz. pushing_ripple puts a 5 mV tone at 50 MHz on vdd and fits the cycle-by-cycle frequency of tank_a - tank_b over the two tone periods after 30 ns with the tone, its harmonics up to 200 MHz and a quadratic drift. The bench also prints the first sideband of that tone, 20·log10(Δf/(2·fm)). start_us runs 0.4 us at 6 ps from en rising, with a kick that starts the tank, and counts until vbn (its mean over eight VCO cycles, since the tank couples 44 mV peak to peak onto it at tt) stays within 1 % of its final value. off_current is the core's own current over the last 4 ns of a 20 ns run with en low that starts with a kick on the tank. stress_v is the largest |Vgs|, |Vgd| or |Vds| of every lv device of the netlist that the bench simulates, over the settled part of codes 0 and 63 at 0.35 and 0.85 V. The enable, en-low and stress runs need no lock point, so they run beside the search, three ngspice at a time. The core as it stands misses four of the rows, as the design review found in R26 to R28:
+The supply bench (`bench/supply.py`, with its measurements in `pllmeas/supply.py`) holds the oscillator to five rows of the project's own, beyond the specification, because a link clock must neither follow its supply nor overstress its devices. Each run is a short transient of the extracted core with the vco bench's loads, where the bias, vcobuf and sspd share one vdd and the core's own current is read through a 0 V source in its supply. The lock code and vtune come from the pd bench's search (3 ps, trapezoidal). pushing_dc is the frequency difference between two runs at nominal vdd less and plus 20 mV, each started from its own operating point and read between 35 and 45 ns, whose two halves must agree within 0.2 MHz. pushing_ripple puts a 5 mV tone at 50 MHz on vdd and fits the cycle-by-cycle frequency of tank_a - tank_b over the two tone periods after 30 ns with the tone, its harmonics up to 200 MHz and a quadratic drift. The bench also prints the first sideband of that tone, 20·log10(Δf/(2·fm)). start_us runs 0.4 us at 6 ps from en rising, with a kick that starts the tank, and counts until vbn (its mean over eight VCO cycles) stays within 1 % of its final value. The final value is vbn's operating point with en high, because nothing draws DC through the filter, and the run's last 60 ns must lie within a quarter of the band of it. off_current is the core's own current over the last 4 ns of a 20 ns run with en low that starts with a kick on the tank. stress_v is the largest |Vgs|, |Vgd| or |Vds| of every lv device of the netlist that the bench simulates, over the settled part of codes 0 and 63 at 0.35 and 0.85 V. The enable, en-low and stress runs need no lock point, so they run beside the search, three ngspice at a time. Before the repair of the bias (R26 to R28 of the design review) the core missed four of the rows: pushing_dc 96.5 to 164.7 MHz/V, pushing_ripple 124.8 to 176.3 MHz/V, off_current 1.1 to 2.4 mA and stress_v up to 1.598 V (`signoff sim` of 2dad36c). On the repaired core:
 
-| supply bench, extracted core, `signoff sim` of 2dad36c | tt | ss_125C_1v14 | ff_m40C_1v26 |
+| supply bench, extracted core, `signoff sim` of 6fbe8ae | tt | ss_125C_1v14 | ff_m40C_1v26 |
 |---|---|---|---|
-| pushing_dc_mhz_v (row pushing_dc, at most 40) | 96.5 | 144.6 | 164.7 |
-| pushing_ripple_mhz_v (row pushing_ripple, at most 40) | 124.8 | 135.8 | 176.3 |
-| start_us (row start_time, at most 0.3) | 0.020 | 0.012 | 0.008 |
-| off_current_ua (row off_current, at most 10) | 1969 | 1118 | 2399 |
-| stress_v (row stress, at most 1.5), MSB slice's switch gate to plate at code 0 | 1.511 | 1.384 | 1.598 |
-| differential tank swing with en low (V) | 0.79 | 0.004 | 1.02 |
-| sideband of the 5 mV tone (dBc) | -44.1 | -43.4 | -41.1 |
-| CPU minutes | 6.3 | 6.3 | 7.0 |
+| pushing_dc_mhz_v (row pushing_dc, at most 40) | 10.4 | 17.3 | **57.3** |
+| pushing_ripple_mhz_v (row pushing_ripple, at most 40) | **213.8** | **217.6** | **233.2** |
+| start_us (row start_time, at most 0.3) | 0.166 | 0.208 | 0.130 |
+| off_current_ua (row off_current, at most 10) | 1.74 | 1.16 | 2.51 |
+| stress_v (row stress, at most 1.5) | 1.231 | 1.172 | 1.296 |
+| sideband of the 5 mV tone (dBc) | -39.4 | -39.3 | -38.7 |
+| lock code, vtune (V) | 26, 0.602 | 14, 0.574 | 41, 0.649 |
+| CPU minutes | 6.5 | 6.3 | 6.8 |
 
-With en low the core oscillates at tt and ff and draws its current without oscillating at ss. The DC pushing is negative at every corner. The bench takes 6.3 to 7.0 CPU-minutes against the 4 of the architecture's budget, and the enable transient alone took 3.3 of them at tt (run by itself), because it must run well past the 0.3 us of its row once vbn has its filter.
+The DC pushing is negative at every corner. vbn still moves about 0.1 V/V at DC, because the constant-gm core's current rises about 36 % a volt with vdd, and at ff_m40C_1v26 that outweighs the positive push of the junctions. A 50 MHz tone no longer reaches vbn (0.02 V/V), but the tank's common mode follows vdd at about 0.57 V/V at 50 MHz, and the NMOS gate and the varactor gates pick it up through their coupling caps, so the ripple pushing is larger than before the repair. Both misses stand on the pending list with the development runs that separate the paths. The bench takes 6.3 to 6.8 CPU-minutes against the 4 of the architecture's budget (`supply_cpu_budget`).
+
+The planted fault vbn_filter_cap_missing leaves the filter's 10 pF out and is aimed at pushing_ripple. While the repaired core misses that row anyway, its catch shows nothing about the filter. In a `signoff sim` of the supply bench at tt on a patched copy of 6fbe8ae the bench stopped at the enable run, because vbn without its capacitor did not settle within a quarter of the band, so it printed no figure.
 
 ## Crossings
 
@@ -246,17 +250,17 @@ At ff_m40C_1v26 the precharge left the oscillator 12.5 MHz fast at the preset co
 
 ## Noticed and not yet fixed
 
-- The main constant-gm core's start-up stays partly on from -40 to 27 °C, so the bias branches carry 52 to 84 uA instead of 50 uA. The helper's zone shrinks to about ±0.26 ns at ff and -40 °C because of it, and the oscillator drifts 0.45 MHz/°C below 27 °C at tt against -0.04 above. It is left because a fix moves vbn and every branch.
-- The bandwidth spans 8.54 to 15.33 MHz over the three corners, so the 8 to 16 MHz row holds with 4 to 7 % to spare at each end. Much of the spread is the tank swing (0.34 V at ss against 0.54 V at ff). The crossings have not been run through the model.
-- The varactor bias resistors to vdd feed 15 uA into vbn beside the 100 uA of its mirror, so the stack runs 4.7 mA at rest at tt instead of 4.2 mA.
+- The constant-gm core's XMn2 (16/1 um in one finger) gives 5.1 times the current of XMn1 at equal bias in the kit's model instead of the 4 that its width says, because the model scales single fingers wider than about 16 um wrongly. Only the branch current depends on it, and the benches measure that.
+- The vmid buffer's tail is in triode at ss_125C_1v14 (Vds 0.31 V against Vdsat 0.34 V, operating point); the filter's precharge still settles in time at the crossings.
+- The bw bench gives 9.23, 12.57 and 14.39 MHz at ss_125C_1v14, tt and ff_m40C_1v26 on b55d1de, so the 8 to 16 MHz row holds with 10 to 15 % to spare at each end. The crossings have not been run through the model.
 - The extracted core holds 141 small metal pieces with no device on them (two on each bank strip and a few by the bias resistors), which signoff ties to ground through 1e15 ohm. They have not been traced in the layout script.
 - The tank buses run about 225 um beside the 180 um bank instead of the 100 um of the floor plan's estimate, which is why Cfix had to be cut a second time. A bank drawn two units to a strip could shorten them.
 - Right at the low edge of the acquisition zone the helper gives a small pulse: at tt, 137 fC at 0.6 V on the first 2 ps past the edge and 600 to 1000 fC from 4 ps on, against 900 fC at once at the high edge. The slowest preset start at tt (precharged, 10 MHz fast at Close) kicks at that edge for 0.83 us; with the low edge's least pulse raised to the high edge's in the parameter file, the worst of the 320 preset starts at tt fell from 2.255 to 1.855 us (model runs outside CI).
 - A step of cp_out from 0.6 to 0.3 V in 0.1 ns left the helper's up pump on for about 7 ns at tt (helper fit deck). In the loop a kick moves vtune by a few hundred mV in about a nanosecond.
-- vbn reaches the pair's gate with no filter, and the bias block's flicker (mostly the replica and the start-up device) is the largest of the oscillator's own sources below about 3 MHz. A static bias point reads its path into the tank 6 to 8 dB low, so the bias share of the jitter estimate is optimistic.
+- No whole-deck run has started from reset on the repaired bias, so the 0.2 us bypass of the vbn filter has been checked only by the supply bench's enable run and the vbn_dev deck, not against the first count window of a cold start.
+- outbuf now draws about 7.2 mA at tt, 2 mA more than before its headroom repair.
 - The fitted Kpd is about 58 % of what the pump's static gm and the held swing predict, which suggests that the pump does not settle within its window.
 - The clock-path development deck tries low drive only at 6.4 GHz, while the divider's weak points are at 5.8 and 7.1 GHz, and its top case is 7.0 GHz against a band that reaches 7.14 GHz at a crossing. `tb/crossings.py` needs `make extract` before it starts, but checks for the netlist only at the end.
-- The loop-side noise bench reads ngspice's .noise output with its own reader, because `pllmeas/raw.py` refuses plots in which the kit's models name a noise generator twice.
 
 ## CI time
 
