@@ -47,6 +47,11 @@ LIMITS = {
     ("clockpath", "margin_amp3"): (0.05, None),
     # the first div32 edge after a divider hold must land inside the helper's acquisition zone
     ("realign", "zone_margin_ps"): (50, None),
+    # the core's bias: mirror and NMOS out of triode, vbn's start, the disabled core
+    ("vbn", "mo7_margin"): (0.05, None),
+    ("vbn", "mn_margin"): (0.0, None),
+    ("vbn", "start_us"): (None, 0.3),
+    ("vbn", "off_core_ua"): (None, 10),
 }
 
 # scalars that a deck prints as "name = value", by print or by meas
@@ -54,6 +59,7 @@ SCALARS = {
     "refbuf": "isup pwr_mw trise tfall thigh tperiod duty_pct tdelay tlogic flogic_mhz",
     "vcobuf": "v(ibias) v(xbuffer.gate_a) cml_high cml_low supply",
     "sspd": "famp ipd_ua phase0 ibal_ua qon_fc qoff_fc qtail_fc qcycle_fc",
+    "sspd_load": "c_track_ff c_hold_ff dc_ff dg_us",
     "clockpath": "ma_vcobuf ma_div2 ma_divtspc ma_outbuf n32 ratio32 n128 ratio128 duty_pct delay_ps "
                  "low_p high_p low_n high_n low_pct high_pct out_duty_pct margin_amp1 margin_amp2 margin_amp3",
 }

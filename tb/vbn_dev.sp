@@ -27,18 +27,28 @@ xcoil ta tb 0 coil
 * at rest with en high
 alter ven dc=1.2
 op
-echo "fig vbn $&v(vbn) vbn_raw $&v(xbias.vbn_raw) gate_off $&v(xcore.gate_off)"
-echo "fig mo7_vsd $&@n.xbias.xmo7.nsg13_lv_pmos[vds] mo7_vdsat $&@n.xbias.xmo7.nsg13_lv_pmos[vdss]"
-echo "fig branch $&@n.xbias.xmo1.nsg13_lv_pmos[ids] ms1 $&@n.xbias.xms1.nsg13_lv_nmos[ids]"
-echo "fig mn_vds $&@n.xcore.xmn.nsg13_lv_nmos[vds] mn_vdsat $&@n.xcore.xmn.nsg13_lv_nmos[vdss] mp_vsg $&@n.xcore.xmp.nsg13_lv_pmos[vgs]"
+echo "fig vbn $&v(vbn)"
+echo "fig gate_off $&v(xcore.gate_off)"
+let mo7_margin = @n.xbias.xmo7.nsg13_lv_pmos[vds] - @n.xbias.xmo7.nsg13_lv_pmos[vdss]
+echo "fig mo7_margin $&mo7_margin"
+let branch_ua = 1e6 * @n.xbias.xmo1.nsg13_lv_pmos[ids]
+echo "fig branch_ua $&branch_ua"
+let mn_margin = @n.xcore.xmn.nsg13_lv_nmos[vds] - @n.xcore.xmn.nsg13_lv_nmos[vdss]
+echo "fig mn_margin $&mn_margin"
+echo "fig mp_vsg $&@n.xcore.xmp.nsg13_lv_pmos[vgs]"
 let gmrs1 = @n.xcore.xmp.nsg13_lv_pmos[gm] * (v(vdd_core) - v(xcore.src_p)) / (-i(vcore))
 let gmrs2 = @n.xcore.xmn.nsg13_lv_nmos[gm] * v(xcore.src_n) / (-i(vcore))
-echo "fig core_ma $&i(vcore) gm1_rs1 $&gmrs1 gm2_rs2 $&gmrs2"
+let core_ma = -1000 * i(vcore)
+echo "fig core_ma $&core_ma"
+echo "fig gm1_rs1 $&gmrs1"
+echo "fig gm2_rs2 $&gmrs2"
 
 * disabled
 alter ven dc=0
 op
-echo "fig disabled: vbn $&v(vbn) core_ua $&i(vcore)"
+let off_ua = -1e6 * i(vcore)
+echo "fig off_vbn $&v(vbn)"
+echo "fig off_core_ua $&off_ua"
 
 * start from en rising at 10 ns
 reset
@@ -47,6 +57,10 @@ meas tran vfinal avg v(vbn) from=480n to=510n
 let band = 0.01 * vfinal
 meas tran settled when v(vbn)=vfinal-band cross=last
 meas tran bypass_end when v(xbias.fast)=0.6 fall=1
-echo "fig start: vbn $&vfinal within 1 % at $&settled, bypass opens at $&bypass_end"
+let start_us = 1e6 * (settled - 10.05e-9)
+let bypass_us = 1e6 * (bypass_end - 10.05e-9)
+echo "fig start_vbn $&vfinal"
+echo "fig start_us $&start_us"
+echo "fig bypass_us $&bypass_us"
 .endc
 .end
