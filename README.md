@@ -212,23 +212,26 @@ The planted fault vbn_filter_cap_missing leaves the filter's 10 pF out and is ai
 
 ## Crossings
 
-`make crossings` (`tb/crossings.py`) runs each block's shortest bench once, outside CI, at four crossings that the specification's ranges allow: ss_m40C_1v14 (slow and cold at low supply), ff_125C_1v14 (fast and hot at low supply), ss_125C_1v14_passive_bcs (slow devices with resistors and MIM at bcs) and ff_m40C_1v26_passive_wcs (fast devices with resistors and MIM at wcs). The vco and pd benches run on the extracted core, and the development decks of the other blocks on their schematics. The run of this revision (`make crossings` on the committed tree, with two runs at a time beside the CI run) gave:
+`make crossings` (`tb/crossings.py`) runs each block's shortest bench once, outside CI, at four crossings that the specification's ranges allow: ss_m40C_1v14 (slow and cold at low supply), ff_125C_1v14 (fast and hot at low supply), ss_125C_1v14_passive_bcs (slow devices with resistors and MIM at bcs) and ff_m40C_1v26_passive_wcs (fast devices with resistors and MIM at wcs). The vco and pd benches run on the extracted core, and the development decks of the other blocks on their schematics. The run of this revision (`make crossings` on 2aa6977, four runs at a time, with `tb/crossings.py --benches vbn sspd_load` on d611def beside the CI run after the vbn and sspd_load decks' figures were made readable) gave:
 
 | Bench and figure | ss_m40C_1v14 | ff_125C_1v14 | ss_125C_1v14_passive_bcs | ff_m40C_1v26_passive_wcs |
 |---|---|---|---|---|
-| vco fmin, fmax (GHz; at most 6.24, at least 6.56) | 5.707, 6.722 | 6.162, 7.110 | 6.186, 7.140 | 5.681, 6.683 |
-| vco least overlap (%) | 155.3 | 176.9 | 191.5 | 114.8 |
-| vco amp_ratio at code 32 (over all settings) | **1.120 (1.068 to 1.162)** | 1.052 (1.022 to 1.078) | 1.065 (1.028 to 1.096) | 1.061 (1.023 to 1.093) |
-| vco gm1_rs1, gm2_rs2 | 0.217, 0.188 | 0.185, 0.155 | 0.147, 0.124 | 0.285, 0.261 |
-| vco tank_b amplitude (V) | 0.367 | 0.416 | 0.348 | 0.519 |
-| pd spur_dbc, offset_ps | -64.08, -10.73 | -63.31, -1.37 | -62.54, -8.79 | -66.81, +1.08 |
-| bias vlo, vhi (V; 0.35 and 0.85 within 20 mV) | 0.345, 0.837 | 0.345, 0.837 | 0.346, 0.840 | 0.350, 0.849 |
-| clock path, div32 and div128 counts at 0.3 V of tank drive | 32, 128 | 32, 128 | 32, 128 (before the div2 fix: no div128 edge) | 32, 128 |
-| clock path at 0.22 V and at 0.45 V | 32 and 32 | 32 and 32 (before: 31.2 and 32) | 32 and 32 (before: fails and 32) | 32 and 32 |
+| vco fmin, fmax (GHz; at most 6.24, at least 6.56) | 5.702, 6.700 | 6.078, 7.000 | 6.087, 7.003 | 5.686, 6.697 |
+| vco least overlap (%) | 58.4 | 241.7 | 222.9 | 107.3 |
+| vco amp_ratio at code 32 (over all settings) | 1.011 (0.972 to 1.035) | 1.086 (1.061 to 1.100) | **1.162 (1.130 to 1.180)** | 0.928 (**0.897** to 0.951) |
+| vco gm1_rs1, gm2_rs2 | 0.182, 0.176 | 0.201, 0.181 | 0.166, 0.147 | 0.218, 0.211 |
+| vco tank_b amplitude (V), stack (mA) | 0.429, 2.75 | 0.445, 4.87 | 0.356, 4.22 | 0.587, 3.69 |
+| pd spur_dbc, offset_ps | run failed | -61.52, -0.91 | -61.60, -10.07 | run failed |
+| bias vlo, vhi (V; 0.35 and 0.85 within 20 mV) | 0.343, 0.833 | 0.346, 0.841 | 0.347, 0.844 | 0.348, 0.845 |
+| clk_out low and high at 6.4 GHz, 0.3 V (% of vdd) | 0, 98.0 | 2.7, 98.2 | 12.4, 88.1 | 0, 100 |
+| clk_out at 7.0 GHz and at 0.22 V (% of vdd) | 3.2 to 93.4, 0.0 to 96.8 | 5.3 to 96.0, 6.1 to 95.4 | 17.9 to 82.9, 19.3 to 81.6 | 0 to 100, 0 to 100 |
+| clk_out duty (%) | 52.0 | 51.8 | 50.9 | 52.5 |
+| core bias at rest: Mo7 and NMOS margins over Vdsat (V) | 0.241, 0.126 | 0.179, 0.036 | 0.084, **-0.041** | 0.439, 0.307 |
+| vbn start (us), core with en low (uA) | 0.218, 1.53 | 0.126, 2.55 | 0.154, 1.12 | 0.165, 2.47 |
 
-All 44 runs ran once on the revision before the div2 fix below. The only failed run was the clock path at ss_125C_1v14_passive_bcs, and four figures lay outside their limits, all in the rows marked above. After the fix the clock path alone was run again at the four crossings (`tb/crossings.py --benches clockpath`), with no failed run and no figure outside its limits, and the clock-path rows above give that run. The refbuf, sspd, lpf, fll, wincmp, vcobuf and coil decks meet their own figures at every crossing: the filter precharges within 0.3 us, the window comparator trips within 20 mV of vlo and vhi, the reference buffer's duty lies within 45 to 55 %, and the helper's least charge outside its zone stays above 400 fC. The whole table is written to `build/crossings/summary.md`, which is generated and not committed.
+outbuf's swing, which missed at ss_125C_1v14 with the passives at bcs (24 to 76 % at 6.4 GHz), is mended, and every amplifier keeps at least 0.16 V over its Vdsat at every crossing. The amplitude ratio is mended at ss_m40C_1v14 (1.07 to 1.16 before) but now misses at both passive crossings, and the core's NMOS is 41 mV inside triode at rest at the bcs crossing, where the hot constant-gm branches carry 74 uA. The pd bench failed at two crossings on its own consistency checks and the realign deck at one on its operating point. All of these stand on the pending list (`crossing_amp_ratio`, `crossing_core_nmos_headroom`, `crossing_runs`). The refbuf, sspd, lpf, fll, wincmp, vcobuf, sspd_load and coil decks meet their own figures at every crossing, and div32 and div128 count exactly in every clock-path case. The whole table is written to `build/crossings/summary.md`, which is generated and not committed.
 
-The divider chain missed at two crossings, and div2 has been mended. At ss_125C_1v14 with the passives at bcs it gave no div128 edge with 0.3 V of tank drive, and at ff_125C_1v14 it miscounted at 0.22 V, because the tail-less latch pair ran free at 5 to 6 GHz and a weak clock could not pull it down to 3.2 GHz. 60 fF of MIM on each master output brings its free-running frequency to 3.2 to 4.1 GHz, and the chain now counts at 0.20 V of drive at that crossing and at 0.15 V elsewhere (clock-path development deck). Two misses stand on the pending list. At ss_m40C_1v14 tank_a swings 1.07 to 1.16 times tank_b, beyond the 0.9 to 1.1 that the balance aims at, because gm1·Rs1 rises to 0.217 against 0.188 when cold. At ss_125C_1v14 with the passives at bcs, outbuf swings clk_out only from 24 to 76 % of vdd at 6.4 GHz, inside the 20 and 80 % that the loop bench asks for.
+The divider chain was mended on an earlier revision: at ss_125C_1v14 with the passives at bcs it gave no div128 edge with 0.3 V of tank drive, and at ff_125C_1v14 it miscounted at 0.22 V, because the tail-less latch pair ran free at 5 to 6 GHz. 60 fF of MIM on each master output brings its free-running frequency to 3.2 to 4.1 GHz.
 
 ## Whole transistor deck
 
