@@ -421,8 +421,18 @@ def model_figures(params_path, folder, temp, close_wait=None, workers=None):
             figures["helper_charge_fc"] = charge * 1e15
     figures.update(report_handover(presets + colds, params, temp))
 
-    figures["ramp_slips"], figures["ramp_lock_drops"] = part("ramp", lambda: ramp(binary, params_path, params,
-                                                                                   folder / "ramp"))
+    # A ramp that cannot start leaves its two rows without a figure, so that they fail on their own while the
+    # lock rows keep theirs.
+    def ramp_or_none():
+        try:
+            return ramp(binary, params_path, params, folder / "ramp")
+        except ngspice.BenchError as error:
+            print(f"the ramp stopped, so ramp_slips and ramp_lock_drops are not printed: {error}")
+            return None
+
+    ramped = part("ramp", ramp_or_none)
+    if ramped is not None:
+        figures["ramp_slips"], figures["ramp_lock_drops"] = ramped
     for name in cpu:
         figures[f"cpu_min_model_{name}"] = cpu[name]
         figures[f"wall_min_model_{name}"] = wall[name]

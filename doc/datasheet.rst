@@ -23,19 +23,21 @@ Blocks
    * - lpf
      - second-order loop filter (R, C1, C2) with the precharge switch to vmid
    * - vco_core
-     - current-reuse pair, varactors, 6-bit bank and tracking bank (drawn and extracted)
+     - current-reuse pair, varactors biased from vbn, 6-bit bank and tracking bank with the switches' off level gate_off (drawn and extracted)
    * - coil
      - pi model of the tank inductor, outside the drawn cell
    * - vcobuf, outbuf
-     - CML buffer on both tank nodes, and CML-to-CMOS output drivers for clk_out_p and clk_out_n
+     - CML buffer on both tank nodes, and the output driver: three tail-less CML amplifiers, then a self-biased inverter for each of clk_out_p and clk_out_n
    * - div2, divtspc
      - CML divide-by-2 at 3.2 GHz, then TSPC stages to div32 (200 MHz) and div128 (50 MHz)
    * - wincmp
      - window comparator on vtune against vlo (0.35 V) and vhi (0.85 V)
    * - bias
-     - constant-gm branch currents, the VCO's vbn from a replica, buffered vmid, vlo and vhi
+     - constant-gm branch currents, the VCO's vbn from a replica through a filter with a start-up bypass, buffered vmid, vlo and vhi
    * - embrix_logic
      - band search, presets, close and lock sequence, loss of lock, tracking and registers (SystemVerilog)
+
+The core's NMOS gate and the varactor gates take their DC bias from vbn. The bias block makes it from a 1/40 replica of the core's NMOS and Rs2, fed by a low-overdrive mirror of its own, and filters it with 100 kohm and 10 pF so that supply noise stays off vbn. The filter alone would take about 1 us to settle, so a one-shot closes a transmission gate across its resistor for about 0.2 us after en rises. While en is low an NMOS holds vbn at vss and the core draws no bias current. The logic holds en (bias_en in the RTL) low in reset and raises it on the first clk_logic edge after rst_n is released. The varactor gates are AC-coupled to the tank and tied to vbn through 10.5 kohm, so the varactor's C-V step follows the NMOS threshold over the corners. The off switches of both banks rest their gates at gate_off, about 0.3 V above vss and made inside the core, which keeps every lv device within the 1.5 V of the kit's model while the plates swing. The bias branches carry 52 uA at tt, 37 uA at ss_m40C_1v14 and 50 uA at ff_m40C_1v26, and vbn sits at 0.72 to 0.80 V (vbn_dev development deck, operating point, schematic).
 
 Ports
 -----
@@ -52,10 +54,10 @@ Ports
      - 200 MHz reference, AC-coupled inside refbuf
    * - clk_out_p, clk_out_n
      - output
-     - 6.4 GHz differential CMOS clock, rail to rail into 50 fF each
+     - 6.4 GHz differential CMOS clock into 50 fF each, beyond 20 and 80 % of vdd at every corner and crossing (12 to 88 % at ss_125C_1v14 with the passives at bcs, clock-path development deck)
    * - vdd, vss
      - supply
-     - 1.2 V (1.14 to 1.26 V) and ground
+     - 1.2 V (1.14 to 1.26 V) and ground, decoupled on chip by 203 pF of thin-oxide MOS capacitance in 0.016 mm2
    * - rst_n
      - input
      - asynchronous reset of the logic, active low
@@ -114,7 +116,7 @@ The loop then closes in order. The divider is held for two cycles so that div32 
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of cb8a7a2, which runs ``signoff run`` whole on both configurations, unless the text names another run. The spur rows and the loop bench's figures in the lock table come from the clean-clone CI run of 559a679, which adds the detector's park switch (R37 of the design review) and the transistor run's longer warm-up. The commit after it changes documents, the project's own pending rows and the CI time script. The VCO core is the extracted layout (Magic's capacitance-only extraction, parallel pieces merged) in every bench, and every other block is its schematic. "Model" figures come from the real-number model fitted to block runs at that corner. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (slow devices, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (fast devices, -40 °C, 1.26 V, at bcs). The logic's benches run no corner, so their figures stand in the tt column.
+Every figure below comes from the clean-clone CI run of cb8a7a2, which runs ``signoff run`` whole on both configurations, unless the text names another run. The spur rows and the loop bench's figures in the lock table come from the clean-clone CI run of 559a679, which adds the detector's park switch (R37 of the design review) and the transistor run's longer warm-up. The commit after it changes documents, the project's own pending rows and the CI time script. The VCO core is the extracted layout (Magic's capacitance-only extraction, parallel pieces merged) in every bench, and every other block is its schematic. "Model" figures come from the real-number model fitted to block runs at that corner. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (slow devices, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (fast devices, -40 °C, 1.26 V, at bcs). The logic's benches run no corner, so their figures stand in the tt column. Both CI runs came before the repair of the bias and core (R26 to R29 and R36 of the design review) and before the three-amplifier outbuf, so the tables below give the earlier revision's figures until the next CI run. The supply and phase-noise sections give figures of the repaired revision.
 
 .. list-table:: 
    :header-rows: 1
@@ -295,7 +297,7 @@ Every figure below comes from the clean-clone CI run of cb8a7a2, which runs ``si
      -
      -
 
-The stretch rows gate nothing. The area is reported and not bound.
+The project's row out_duty holds the duty of clk_out_p and clk_out_n at vdd/2 to 45 to 55 % over the loop bench's transistor run. It was added after both CI runs, so it has no figure here. The stretch rows gate nothing. The area is reported and not bound.
 
 .. list-table:: 
    :header-rows: 1
@@ -332,77 +334,186 @@ The stretch rows gate nothing. The area is reported and not bound.
      -
      -
 
+Supply
+------
+
+The project holds the oscillator to five rows of its own on the supply bench, beyond the specification, because a link clock must neither follow its supply nor overstress its devices. The bench runs the extracted core with the coil model, the bias, vcobuf and sspd on one vdd, at the lock code and vtune that the pd bench's search finds. pushing_dc compares two runs at vdd less and plus 20 mV, and pushing_ripple puts a 5 mV tone at 50 MHz on vdd and reads the oscillator's peak FM. start_us (row start_time) counts from en's 50 % crossing until vbn stays within 1 % of its operating point with en high. off_current is the core's own current with en low after a kick on the tank, and stress_v (row stress) the largest terminal voltage of any lv device at codes 0 and 63 with vtune at 0.35 and 0.85 V.
+
+.. list-table:: Supply bench, extracted core, ``signoff sim`` of the supply bench at each corner on 6fbe8ae
+   :header-rows: 1
+   :widths: 36 14 9 9 9
+
+   * - Row, figure
+     - Limit
+     - tt
+     - ss_125C_1v14
+     - ff_m40C_1v26
+   * - pushing_dc, magnitude of df/dvdd (MHz/V)
+     - at most 40
+     - 10.4
+     - 17.3
+     - **57.3**
+   * - pushing_ripple, FM at 50 MHz (MHz/V)
+     - at most 40
+     - **213.8**
+     - **217.6**
+     - **233.2**
+   * - start_time, start_us (us)
+     - at most 0.3
+     - 0.166
+     - 0.208
+     - 0.130
+   * - off_current (uA)
+     - at most 10
+     - 1.74
+     - 1.16
+     - 2.51
+   * - stress, largest \|Vgs\|, \|Vgd\| or \|Vds\| (V)
+     - at most 1.5
+     - 1.231
+     - 1.172
+     - 1.296
+   * - first sideband of the 5 mV tone, oscillator alone (dBc)
+     -
+     - -39.4
+     - -39.3
+     - -38.7
+
+pushing_ripple is not met at any corner and pushing_dc is not met at ff_m40C_1v26, and both stand on the pending list. The filter keeps the 50 MHz tone off vbn (0.02 V/V), but the tank's common mode follows vdd at about 0.57 V/V at 50 MHz, and the NMOS gate and the varactor gates pick it up through their coupling caps, above the corners of their bias resistors. In development runs of the bench's ripple deck at tt the NMOS gate's path was the larger of the two, and a smaller gate resistor alone would load the tank. At DC vbn still moves about 0.1 V/V, because the constant-gm core's current rises about 36 % a volt with vdd. At ff_m40C_1v26 that outweighs the opposite push of the junctions. Longer mirror devices in the core and the replica did not lower it, and a cascoded constant-gm core is the next step.
+
 Phase noise
 -----------
 
-The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench builds it at tt from three parts. The oscillator's impulse sensitivity function comes from 30 charge kicks of 12 fC (2 % of q_max) in one transient of the extracted core at 200 steps a cycle. .noise at 12 bias points over the cycle, with the tank and the core's internal nets held at their transient values, gives every device's noise current into the tank, which the ISF turns into free-running phase noise (white through the ISF's rms, flicker through its mean). The loop-side sources come from .noise of the sampler in track (its kT/C, aliased into 0 to 100 MHz), the gm pump at its lock bias (gated by its duty), the reference buffer at each stage's switching point over its slew rate, and the filter with the pump open. Each source is shaped by the loop of the model's fit at tt (Kpd, Kvco, R, C1 and C2 at the lock point) and integrated from 10 kHz to 100 MHz. The reference itself is taken as noiseless.
+The random jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in a transient. The model bench builds it at tt at the fitted lock point from the oscillator's own noise, the slow FM paths through vbn and vdd, and the loop's sources, shapes each by the model's loop and integrates from 10 kHz to 100 MHz.
 
-.. list-table:: Random jitter at tt by source (model bench, CI run, estimate)
+The oscillator's impulse sensitivity function (ISF) comes from 30 charge kicks of 12 fC (2 % of q_max) in one transient of the extracted core at 200 steps a cycle. .noise at 12 bias points over the cycle, with the tank and the core's internal nets held at their transient values, gives every device's noise current into the tank, which the ISF turns into phase noise (white through the ISF's rms, flicker through its mean). vbn is held at AC in these runs, so that its noise is not counted twice. The paths through vbn and vdd are slow FM instead, taken as S_phi = (K/f)^2 S_x. K(f) comes from transient steps of 10 mV on vbn at the core and of 20 mV on every supply with vbn held, read cycle by cycle from the oscillator's crossings, and the supply's K adds the path through vbn by vbn's AC response to vdd. S_x is vbn's noise from .noise of the bias block at rest, and for vdd the stated supply noise below. As a check, the coil's share must agree with Leeson's formula for the same tank within 1 dB, and it came within 0.15 dB (Q 10.3, 416 ohm).
+
+The loop's sources come from .noise of the detector, the reference buffer and the filter. The detector is given in four parts: the sampled kT/C, aliased into 0 to 100 MHz and referred through the held volts a radian that the loop sees (the fitted Kpd over the pulsed pump's charge a held volt), the pump's thermal and flicker noise gated by its duty and referred through Kpd, and the timing noise of the sampler's own clock stage. The reference buffer's noise is each stage's noise at its switching point over its slew rate, and the filter's is taken with the pump open. The bias block's share has three parts: vbn's noise through K_vbn, its branch currents into the buffer and the detector (in the ISF sum), and its noise in the pump's bias and on the sampled node.
+
+rj_ps is the IP's figure and takes the reference and vdd as noiseless. rj_system_ps adds a 200 MHz reference at -130 dBc/Hz at 10 kHz, -150 dBc/Hz at 100 kHz and -160 dBc/Hz from 1 MHz on, times N^2 (1024) at the detector's input, and 30 nV/√Hz of white noise on vdd through the supply's K(f).
+
+.. list-table:: Random jitter at tt by source (model bench, ``signoff sim`` at tt on 6fbe8ae, extracted core, estimate)
    :header-rows: 1
-   :widths: 30 14 14 16
+   :widths: 34 12 16 16
 
    * - Source
      - rj (ps)
-     - share of the variance (%)
+     - share of rj_ps (%)
      - allocation (ps)
    * - VCO (core, coil, tank loads)
-     - 0.041
-     - 14.6
+     - 0.051
+     - 24.5
      - 0.25
-   * - detector (sampler kT/C and gm pump)
-     - 0.078
-     - 52.8
+   * - detector
+     - 0.071
+     - 46.6
      - 0.5
+   * - detector, sampled kT/C
+     - 0.056
+     -
+     -
+   * - detector, pump thermal
+     - 0.026
+     -
+     -
+   * - detector, pump flicker
+     - 0.028
+     -
+     -
+   * - detector, sampler clock stage
+     - 0.019
+     -
+     -
    * - reference buffer
      - 0.044
-     - 16.4
+     - 17.9
      - 0.5
-   * - filter resistor
-     - 0.008
-     - 0.6
+   * - filter
+     - 0.009
+     - 0.8
      - 0.3
    * - bias
-     - 0.043
-     - 15.6
+     - 0.033
+     - 10.2
      - 0.3
-   * - total
-     - 0.108
+   * - bias, vbn path
+     - 0.022
+     -
+     -
+   * - bias, branch currents
+     - 0.001
+     -
+     -
+   * - bias, through the pump
+     - 0.025
+     -
+     -
+   * - IP total, rj_ps
+     - 0.103
      - 100
      - about 0.9
+   * - stated reference
+     - 0.057
+     -
+     -
+   * - stated supply, 30 nV/√Hz
+     - 0.039
+     -
+     -
+   * - system, rj_system_ps
+     - 0.124
+     -
+     -
 
-The loop that shapes the sources has Kpd 29.35 uA/rad, Kvco 134.0 MHz/V, R 2.207 kohm, C1 62.19 pF and C2 1.425 pF at code 28, 2 tracking units and 0.634 V. As a continuous-time loop its bandwidth is 11.33 MHz, against the model's 12.49 MHz. The continuous-time loop leaves out the sampling, and the difference has not been traced further. In a development run of the same estimate at tt (``bench/vconoise.py`` at that setting, on the extracted core) the free-running oscillator came out at -111.4 dBc/Hz at 1 MHz from the core, the coil and the tank loads, and the bias block's flicker lifted it to -105.8 dBc/Hz there. The total stays far inside the 1.5 ps of the specification and its 1.0 ps stretch, so the allocation leaves room for the estimate's known low reading of the bias share.
+Each part runs through the loop on its own, and the parts of a source add as variances. The loop is the model's fit at tt in the same run: code 24, 2 tracking units and 0.547 V, Kpd 26.92 uA/rad, Kvco 146.9 MHz/V, R 2.207 kohm, C1 62.19 pF and C2 1.425 pF. As a continuous-time loop its bandwidth is 11.40 MHz, against the model's 12.57 MHz. The continuous-time loop leaves out the sampling, and the difference has not been traced further. Both totals stay far inside the 1.5 ps of the specification and its 1.0 ps stretch.
+
+In the same run the oscillator moves by -735 MHz/V of vbn once settled (469 MHz/V in magnitude at 30 MHz), about five times its Kvco at the lock point. K_vdd is -20.6 MHz/V at 10 kHz, the sum of a direct path of +60.4 MHz/V (settled, with vbn held) and a larger path of the opposite sign through vbn. At 30 MHz it is about 185 MHz/V in magnitude, where the tank's common mode carries the supply (see Supply). The supply bench measures the DC pushing from two separate runs instead and reads 10.4 MHz/V in magnitude at tt.
 
 .. image:: img/phase_noise_tt.png
 
-The vco share counts the core, the coil and the loads on the tank, and the bias share the bias block, both through the oscillator. Below about 3 MHz the bias block's flicker on vbn (mostly the replica and the start-up device) is the largest of the oscillator's own sources, where the loop suppresses it. A static bias point cannot see noise on vbn that reaches the tank through the pair's slow gate self-bias or by moving a capacitance: in a development transient of the extracted core at tt (code 30, 1 ps steps) a 20 mV step on vbn moved the oscillator by -248 MHz/V through the pair's gates, where the bias points predict -120 MHz/V, so the bias share may read 6 to 8 dB low at low offsets. The detector's share uses the smaller of two slopes, the fit's Kpd and the pump's static gm times the held swing, so it errs on the noisy side.
+The plot comes from an earlier ``signoff sim`` of the model bench at tt on 29e9150, which has the same noise code but the bias and core before their repair, and it has not yet been renewed from the run of 6fbe8ae. Its totals are 0.131 ps for the IP and 0.148 ps with the stated reference and supply.
 
 Pending rows
 ------------
 
-Every row that is not met stands on the project's pending list (``signoff/pending``), which CI prints, with its best figure and the attempts made on it. Of the specification's rows, the loop bench's acquisition and frequency rows have no figure on the realigned sequence, because its settling run is not made in CI. The phase_offset stretch row is not met either, but stretch rows gate nothing and are not listed there.
+Every item that is not met stands on the project's pending list (``signoff/pending``), which CI prints, with its best figure and the attempts made on it. While a row of the specification stands there, signoff ends SIGNOFF OPEN. The list holds these items.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 40 38
 
-   * - Row
+   * - Item
      - Best figure
      - Attempts and reason
-   * - lock_acquire, lock_frequency
+   * - lock_acquire_typical, lock_acquire_corners, lock_frequency_typical, lock_frequency_corners
      - 114.8, 124.7 and 144.8 ns and 1.89, 2.22 and 1.68 ppm at tt, ss_125C_1v14 and ff_m40C_1v26 on the sequence before the realignment (loop bench, settling run, clean-clone CI run of 44be2d9)
-     - None on the new sequence. Through the realigned Close the settling run simulates about 1 us of the settling deck, more than CI holds at three corners, so it runs under ``make loop-settling``.
-   * - phase_offset (stretch)
-     - -4.25 to 2.17 ps at 3 sigma against ±1 ps (pd bench, 10 samples)
-     - None with a trim, which the specification excludes. The PMOS pair and the sampler switches carry about two thirds of the spread.
-   * - whole-deck record (make loop-full)
-     - tt locked but still drifting 1.05 degrees at 0.70 us, ss not locked at 0.70 us, ff detector pump never enabled, all on the sequence before the realignment
-     - One run at each corner. The run stops at a fixed time instead of running until the phase settles.
-   * - crossings
-     - tank amplitude ratio 1.07 to 1.16 at ss_m40C_1v14 against 0.9 to 1.1, outbuf swing 24 to 76 % of vdd at ss_125C_1v14 with passives at bcs against 20 to 80 %
-     - None yet. The divider chain's miss at that crossing was mended (div2's free-running frequency).
-   * - CPU budgets
-     - vco bench 24.5 to 24.6, model bench 24.8 to 35.8 and pd bench 2.9 to 3.7 CPU-minutes a corner in the CI run of cb8a7a2, against 15, 15 and 2. The loop bench took 30.1 to 33.4 against 35, without its settling run
-     - Merging the extracted core's parallel pieces brought the vco bench from 2.5 times the schematic's time to about the same.
+     - None on the new sequence. Through the realigned Close the settling run simulates about 1 us of the settling deck, and none has finished, so it runs under ``make loop-settling`` and not in CI.
+   * - pushing_ripple
+     - 214, 218 and 233 MHz/V at tt, ss_125C_1v14 and ff_m40C_1v26 against 40 (supply bench, extracted core, ``signoff sim`` on 6fbe8ae)
+     - One, the filtered vbn with the varactors biased from it. The tone now reaches the tank through its common mode. In development runs at tt a 1 kohm NMOS gate resistor gave 74 MHz/V, the varactor gates held at vbn 191 MHz/V and held at 1.0 V 208 MHz/V.
+   * - pushing_dc
+     - 57.3 MHz/V at ff_m40C_1v26 against 40 (same runs)
+     - One, longer mirror devices (2 and 3 um) in the core and the replica, which left vbn's 0.1 V/V unchanged. A cascoded core is the next step.
+   * - crossing_amp_ratio
+     - tank_a 1.13 to 1.18 times tank_b at ss_125C_1v14 with the passives at bcs and 0.897 to 0.951 at ff_m40C_1v26 with them at wcs, against 0.9 to 1.1 (``make crossings`` on 2aa6977, vco bench, extracted core)
+     - One, the bias and headroom repair, which brought ss_m40C_1v14 from 1.07 to 1.16 down to 0.97 to 1.04.
+   * - crossing_core_nmos_headroom
+     - the core's NMOS 41 mV inside triode at rest at ss_125C_1v14 with the passives at bcs (vbn_dev deck on d611def, schematic)
+     - One, the wider NMOS, which gave ss_m40C_1v14 0.126 V to spare. The hot constant-gm branches carry 74 to 79 uA.
+   * - crossing_runs
+     - the pd bench failed its own consistency checks at ss_m40C_1v14 and at ff_m40C_1v26 with the passives at wcs, and the realign deck stopped in its operating point at ss_125C_1v14 with the passives at bcs (``make crossings`` on 2aa6977)
+     - None yet.
+   * - loop_full_record
+     - ``make loop-full`` on ae81a76, before the detector's park switch: tt and ss_125C_1v14 locked and settled 1.113 and 1.173 us after the start write, and ff_m40C_1v26 stopped at 1.200 us, just after pd_en rose with 0.43 MHz left
+     - Two runs. The whole deck simulates 6 to 7 CPU-seconds a ns, so ff_m40C_1v26 needs about four CPU-hours to show its lock.
+   * - handover_record
+     - ``make handover`` is built and has not been run
+     - Its 24 settling runs come to well over 10 CPU-hours.
+   * - vco_cpu_budget, model_cpu_budget, pd_cpu_budget, loop_cpu_budget, supply_cpu_budget
+     - CPU-minutes a corner: vco bench 24.5 to 24.6 against 15, model bench 24.8 to 35.8 against 15 and pd bench 2.9 to 3.7 against 2 (clean-clone CI run of cb8a7a2), loop bench 35.4 to 38.3 against 35 (clean-clone CI run of 559a679), supply bench 6.3 to 6.8 against 4 (``signoff sim`` on 6fbe8ae)
+     - Merging the extracted core's parallel pieces brought the vco bench from 2.5 times the schematic's time to about the same. No attempt yet on the others.
+
+The phase_offset stretch row is not met either (-4.28 to 2.13 ps at 3 sigma against ±1 ps, pd bench, 10 samples at tt, clean-clone CI run of cb8a7a2), but stretch rows gate nothing and are not listed. No trim is used, because the specification excludes one. The PMOS pair and the sampler switches carry about two thirds of the spread.
 
 Changes from the published synthesizer
 --------------------------------------
@@ -424,25 +535,25 @@ Embrix started from the current-reuse VCO synthesizer paper, a 2.35 to 2.55 GHz 
      - The transmitter modulates data after the clock, so no modulation port, DAC or path calibration is needed.
    * - Symmetric charge pump with a rail-to-rail amplifier (III B)
      - gm pump of the sub-sampling detector, on only while ref_clk is high, and the helper's separate pump
-     - The sampled tank voltage drives a transconductor directly. There are no up and down switches to match, so the reference spur comes from the pump's charge ripple alone (about -64 dBc at the worst corner).
+     - The sampled tank voltage drives a transconductor directly. There are no up and down switches to match, so the reference spur comes from the pump's charge ripple alone (-63.90 dBc at the worst corner, pd bench, clean-clone CI run of cb8a7a2).
    * - Band pre-tuning of three MSBs with the loop open, codes stored in external memory over a serial interface (III A, III C)
      - All six bits searched on chip, the result read from FOUND and written back to PRESET, with use_preset and warm starts
-     - The search is the logic's own and its code stays in PRESET while the logic is powered, so a restart needs neither a search nor an external memory. A preset start locks in about 2 us instead of the cold start's 18.5 to 24 us.
+     - The search is the logic's own and its code stays in PRESET while the logic is powered, so a restart needs neither a search nor an external memory. A preset start locks in under 2 us against 17.7 to 22.8 us for a cold start (model bench, clean-clone CI run of cb8a7a2).
    * - No temperature tracking
      - Tracking bank of four quarter-LSB units stepped by a window comparator on vtune
-     - The link must hold lock while the die warms from -40 to 125 °C in 1 ms. A whole bank LSB (12 to 17 MHz) switched in lock would slip cycles, while a quarter-LSB unit stays within the loop's lock-in range.
+     - The link must hold lock while the die warms from -40 to 125 °C in 1 ms. A whole bank LSB (11.9 to 16.9 MHz in the model bench's fit, clean-clone CI run of cb8a7a2) switched in lock would slip cycles, while a quarter-LSB unit stays within the loop's lock-in range.
    * - Single-ended use of the two tank nodes, one to the loop and one to the mixer (III A)
      - Both nodes used, with equal loads: tank_b drives the detector, tank_a a dummy of its input and a balance MIM, and the CML buffer takes both
-     - The output must be differential. Balancing the loads keeps the two swings within 0.98 to 1.09 of each other at the three corners.
+     - The output must be differential. Balancing the loads kept the two swings within 0.98 to 1.09 of each other at the three corners (vco bench, extracted core, clean-clone CI run of cb8a7a2, before the repair of the bias and core).
    * - Transistors and source resistors in one DC path, with gm1·Rs1 = gm2·Rs2 (II, III A)
-     - Gates AC-coupled through MIM capacitors, the NMOS gate biased from a replica and the PMOS gate tied to its drain in DC, and gm1·Rs1 = gm2·Rs2 kept through Rs2
-     - A stack of two diode-connected devices needs more than 1.14 V at the slow and cold corner. The coupling lets each gate sit at its own bias.
+     - Gates AC-coupled through MIM capacitors, the NMOS gate biased from a filtered replica and the PMOS gate tied to its drain in DC, and gm1·Rs1 = gm2·Rs2 kept through Rs2
+     - A stack of two diode-connected devices needs more than 1.14 V at the slow and cold corner. The coupling lets each gate sit at its own bias, and a wide NMOS (80 um) keeps its Vds 0.13 V above Vdsat at rest at ss_m40C_1v14 (vbn_dev development deck, schematic).
    * - PMOS varactor blocks, binary weighted, for the coarse bits (III A)
-     - Switched MIM bank with NMOS switches and inverter drivers, and NMOS varactors (rfmode) whose gates sit halfway between vdd and vbn
-     - The kit's varicap stops a transient above 50 °C in ngspice, so the varactor is an NMOS in its RF mode. The gate bias centres the varactor's step on vmid, so the oscillator tunes both ways from a preset.
+     - Switched MIM bank with NMOS switches and inverter drivers, the off switches' gates at gate_off, and NMOS varactors (rfmode) whose gates are AC-coupled and biased at vbn
+     - The kit's varicap stops a transient above 50 °C in ngspice, so the varactor is an NMOS in its RF mode. With its gates at vbn its C-V step follows the core NMOS's threshold, and the varactors and their coupling caps are sized for the Kvco near vmid that the loop is fitted with. gate_off keeps the off switches within the kit's 1.5 V while the plates swing.
    * - Frequency comparator and FSM outside the loop (III C)
      - Dead-zone frequency helper in the loop, then the detector
-     - A sub-sampling detector locks on any harmonic of the reference. The helper holds div32 inside a zone of about ±0.4 ns, so the loop settles on the 32nd.
+     - A sub-sampling detector locks on any harmonic of the reference. The helper holds div32 inside a zone of ±0.26 to ±0.46 ns over the corners (model bench fit, clean-clone CI run of cb8a7a2), so the loop settles on the 32nd.
    * - No lock detection
      - Lock, loss of lock and relock in the logic, with a 2.5 us time-out and a second search
      - The link needs a status bit and a recovery without software.
