@@ -168,17 +168,7 @@ Rwincmp ib_wincmp 0 10k
 * oscillator and its loads
 Xcore {' '.join(core_nets(code_nodes))} vco_core
 Xcoil tank_a tank_b 0 coil
-Cwire_a tank_a 0 8f
-Cwire_b tank_b 0 8f
-Xbuf tank_a tank_b ib_vcobuf cml_p cml_n vdd 0 vcobuf
-Cnext_p cml_p 0 30f
-Cnext_n cml_n 0 30f
-Xpd tank_b ref_clk 0 ib_sspd cp_out vdd 0 sspd
-Vfilter filter 0 0.6
-Rfilter filter cp_out 2.6k
-Cfilter cp_out 0 1.2p
-Vref ref_src 0 pulse(0 {vdd} 1n 30p 30p 2.47n 5n)
-Rref ref_src ref_clk 200
+{vco.tank_loads(vdd)}
 
 * tuning voltage through 200 ohm
 Vtune vtune_src 0 {vtune_source}

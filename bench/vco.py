@@ -67,6 +67,22 @@ Routbuf ib_outbuf 0 10k
 Rwincmp ib_wincmp 0 10k"""
 
 
+def tank_loads(vdd):
+    """Wires, vcobuf with the next stage's load, and sspd on its filter and reference: the core's loads in a
+    bench. The supply bench shares them."""
+    return f"""Cwire_a tank_a 0 8f
+Cwire_b tank_b 0 8f
+Xbuf tank_a tank_b ib_vcobuf cml_p cml_n vdd 0 vcobuf
+Cnext_p cml_p 0 30f
+Cnext_n cml_n 0 30f
+Xpd tank_b ref_clk 0 ib_sspd cp_out vdd 0 sspd
+Vfilter filter 0 0.6
+Rfilter filter cp_out 2.6k
+Cfilter cp_out 0 1.2p
+Vref ref_src 0 pulse(0 {vdd} 1n 30p 30p 2.47n 5n)
+Rref ref_src ref_clk 200"""
+
+
 def deck(env, table, stop, step=STEP, name="vco", temp=None, quick_start=False):
     """Deck for a table of (code, vtune, start) slots, or (code, vtune, start, units) to step the tracking bank too.
 
@@ -110,17 +126,7 @@ def deck(env, table, stop, step=STEP, name="vco", temp=None, quick_start=False):
 * oscillator and its loads
 Xcore tank_a tank_b vtune code5 code4 code3 code2 code1 code0 {track_nodes} vbn vdd_vco 0 vco_core
 Xcoil tank_a tank_b 0 coil{kick}
-Cwire_a tank_a 0 8f
-Cwire_b tank_b 0 8f
-Xbuf tank_a tank_b ib_vcobuf cml_p cml_n vdd 0 vcobuf
-Cnext_p cml_p 0 30f
-Cnext_n cml_n 0 30f
-Xpd tank_b ref_clk 0 ib_sspd cp_out vdd 0 sspd
-Vfilter filter 0 0.6
-Rfilter filter cp_out 2.6k
-Cfilter cp_out 0 1.2p
-Vref ref_src 0 pulse(0 {vdd} 1n 30p 30p 2.47n 5n)
-Rref ref_src ref_clk 200
+{tank_loads(vdd)}
 
 * stimulus: tuning voltage through 200 ohm, code bits into the drivers
 Vtune vtune_src 0 {vtune}
