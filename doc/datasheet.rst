@@ -51,7 +51,7 @@ Ports
      - Description
    * - ref_in
      - input
-     - 200 MHz reference, AC-coupled inside refbuf
+     - 200 MHz reference, AC-coupled inside refbuf; the jitter figures assume a square from 0 to vdd with 100 ps edges through 50 ohm
    * - clk_out_p, clk_out_n
      - output
      - 6.4 GHz differential CMOS clock into 50 fF each, beyond 20 and 80 % of vdd at every corner and crossing (12 to 88 % at ss_125C_1v14 with the passives at bcs, clock-path development deck)
@@ -63,7 +63,7 @@ Ports
      - asynchronous reset of the logic, active low
    * - reg_write, reg_addr[2:0], reg_wdata[7:0]
      - input
-     - register write, taken on the rising edge of clk_logic while reg_write is high
+     - register write, taken on the rising edge of clk_logic while reg_write is high. Writes are taken from the third rising edge of clk_logic after rst_n rises, and clk_logic runs only while ref_in is driven.
    * - reg_rdata[15:0]
      - output
      - combinational read of reg_addr
@@ -116,9 +116,9 @@ The loop then closes in order. The divider is held for two cycles so that div32 
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of cb8a7a2, which runs ``signoff run`` whole on both configurations, unless the text names another run. The spur rows and the loop bench's figures in the lock table come from the clean-clone CI run of 559a679, which adds the detector's park switch (R37 of the design review) and the transistor run's longer warm-up. The commit after it changes documents, the project's own pending rows and the CI time script. The VCO core is the extracted layout (Magic's capacitance-only extraction, parallel pieces merged) in every bench, and every other block is its schematic. "Model" figures come from the real-number model fitted to block runs at that corner. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (slow devices, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (fast devices, -40 °C, 1.26 V, at bcs). The logic's benches run no corner, so their figures stand in the tt column. Both CI runs came before the repair of the bias and core (R26 to R29 and R36 of the design review) and before the three-amplifier outbuf, so the tables below give the earlier revision's figures until the next CI run. The supply and phase-noise sections give figures of the repaired revision.
+Every figure below comes from the clean-clone CI run of 041016b (``.ci/run`` with an empty HOME, which runs ``signoff run`` whole on both configurations) unless the text names another run. The commits after it change only documents and the plot script, no netlist, bench or limit. The VCO core is the extracted layout (Magic's capacitance-only extraction, parallel pieces merged) in every bench, and every other block is its schematic. "Model" figures come from the real-number model fitted to block runs at that corner. The corners are tt (27 °C, 1.2 V), ss_125C_1v14 (slow devices, 125 °C, 1.14 V, resistors and MIM at wcs) and ff_m40C_1v26 (fast devices, -40 °C, 1.26 V, at bcs). The logic's benches run no corner, so their figures stand in the tt column. A row marked not met stands on the pending list below.
 
-.. list-table:: 
+.. list-table::
    :header-rows: 1
    :widths: 30 14 30 9 9 9
 
@@ -131,117 +131,135 @@ Every figure below comes from the clean-clone CI run of cb8a7a2, which runs ``si
    * - band_low, fmin (GHz)
      - at most 6.24
      - vco bench, extracted core
-     - 5.928
-     - 5.734
-     - 6.126
+     - 5.883
+     - 5.679
+     - 6.100
    * - band_high, fmax (GHz)
      - at least 6.56
      - vco bench, extracted core
-     - 6.919
-     - 6.758
-     - 7.059
+     - 6.849
+     - 6.673
+     - 7.030
    * - band_overlap (%)
      - at least 30
      - vco bench, extracted core
-     - 153.0
-     - 136.2
-     - 165.4
+     - 135.0
+     - 130.7
+     - 180.1
+   * - msb_overlap, codes 31 and 32, the project's row (%)
+     - at least 30
+     - msb bench, extracted core
+     - 137.6
+     - 135.1
+     - 180.7
    * - core_band_high (GHz)
      - at least 6.56
      - core bench, extracted layout (vco_core configuration)
-     - 6.919
-     - 6.758
-     - 7.059
+     - 6.849
+     - 6.673
+     - 7.030
    * - ref_spur (dBc)
      - at most -40
      - pd bench, extracted core
-     - -66.53
-     - -63.90
-     - -66.62
+     - -60.21
+     - -64.37
+     - -67.28
    * - spur_loop, the project's row (dBc)
      - at most -40
      - loop bench, transistor run, extracted core
-     - -70.11
-     - -66.41
-     - -70.09
+     - -67.03
+     - -64.85
+     - -67.17
    * - ref_spur_mismatch, worst of 10 samples (dBc)
      - at most -40
      - pd bench, extracted core
-     - -65.29
+     - -66.65
      -
      -
    * - bandwidth (MHz)
      - 8 to 16
      - model bench
-     - 12.49
-     - 8.54
-     - 15.33
+     - 12.57
+     - 9.23
+     - 14.39
    * - peaking (dB)
      - at most 1.5
      - model bench
-     - 0.90
-     - 0.99
-     - 0.94
+     - 0.89
+     - 0.93
+     - 0.97
+   * - bw_short, peaking_short, the project's rows (MHz, dB)
+     - as bandwidth and peaking
+     - bw bench
+     - 12.57, 0.89
+     - 9.23, 0.93
+     - 14.39, 0.97
    * - jitter, rj_ps (ps rms, 10 kHz to 100 MHz)
      - at most 1.5, tt only
      - model bench, estimate from .noise and the ISF
-     - 0.108
+     - 0.103
      -
      -
    * - lock_preset (us)
      - at most 2
      - model bench, 320 preset starts
-     - 1.79
-     - 1.85
-     - 1.635
+     - 1.86
+     - **8, not met** (32 starts did not lock)
+     - 1.625
    * - lock_cold (us)
      - at most 40
      - model bench, 24 cold starts
-     - 17.86
-     - 22.785
-     - 17.715
+     - 31.605
+     - 22.75
+     - 19.885
    * - ramp_slips
      - 0
      - model bench
      - 0
-     - 0
-     - 0
+     - **no figure, not met** (the ramp did not start)
+     - **no figure, not met** (the ramp did not start)
    * - ramp_lock_drops
      - 0
      - model bench
      - 0
-     - 0
-     - 0
+     - **no figure, not met**
+     - **no figure, not met**
    * - lock_acquire (ns)
      - at most 300
      - loop bench, settling run
-     - **not run in CI**
-     - **not run in CI**
-     - **not run in CI**
+     - **not run in CI, not met**
+     - **not run in CI, not met**
+     - **not run in CI, not met**
    * - lock_frequency (ppm)
      - at most 20
      - loop bench, settling run
-     - **not run in CI**
-     - **not run in CI**
-     - **not run in CI**
+     - **not run in CI, not met**
+     - **not run in CI, not met**
+     - **not run in CI, not met**
    * - power (mW)
      - at most 35, tt only
      - loop bench, transistor run
-     - 19.76
-     - 15.88
-     - 26.97
+     - 22.52
+     - 19.50
+     - 26.41
    * - model_agreement, step error (%)
      - at most 20
      - loop bench, model against transistor run
-     - 11.17
-     - 7.81
-     - 9.48
+     - 3.07
+     - 7.79
+     - 10.18
    * - start_drift, the project's row (degrees)
      - at most 2
      - loop bench, transistor run
-     - 1.58
-     - 0.30
-     - 0.57
+     - 0.99
+     - **4.08, not met**
+     - **2.14, not met**
+   * - out_duty, the project's row (%)
+     - 45 to 55
+     - loop bench, transistor run
+     - 51.81
+     - 51.52
+     - 52.09
    * - logic_failures
      - 0
      - logic bench (RTL)
@@ -297,9 +315,9 @@ Every figure below comes from the clean-clone CI run of cb8a7a2, which runs ``si
      -
      -
 
-The project's row out_duty holds the duty of clk_out_p and clk_out_n at vdd/2 to 45 to 55 % over the loop bench's transistor run. It was added after both CI runs, so it has no figure here. The stretch rows gate nothing. The area is reported and not bound.
+At ss_125C_1v14 the 32 preset starts that did not lock are the precharged ones with the frequency error at Close at minus half an LSB, and the bench counts them at the run's full 8 us. Warm starts there lock within 1.42 us. At ss_125C_1v14 and ff_m40C_1v26 the ramp's first start had not locked when the ramp was due at 3 us, so neither ramp row has a figure there. The acquisition and frequency rows need the loop bench's settling run, which CI does not make. The stretch rows gate nothing. The area is reported and not bound.
 
-.. list-table:: 
+.. list-table::
    :header-rows: 1
    :widths: 30 14 30 9 9 9
 
@@ -312,25 +330,25 @@ The project's row out_duty holds the duty of clk_out_p and clk_out_n at vdd/2 to
    * - jitter_stretch (ps)
      - at most 1.0, tt only
      - model bench, estimate
-     - 0.108
+     - 0.103
      -
      -
    * - ref_spur_stretch (dBc)
      - at most -45
      - pd bench, extracted core
-     - -66.56
-     - -63.89
-     - no figure
+     - -60.21
+     - -64.37
+     - -67.28
    * - phase_offset, mean less and plus 3 sigma of 10 samples (ps)
      - -1 to 1
      - pd bench, extracted core, tt
-     - **-4.28 to 2.13, not met**
+     - **-6.98 to 10.42, not met**
      -
      -
    * - vco_area, core_area (um2)
      - reported
      - drawn core (vco_core configuration)
-     - 31339
+     - 31546
      -
      -
 
@@ -339,7 +357,7 @@ Supply
 
 The project holds the oscillator to five rows of its own on the supply bench, beyond the specification, because a link clock must neither follow its supply nor overstress its devices. The bench runs the extracted core with the coil model, the bias, vcobuf and sspd on one vdd, at the lock code and vtune that the pd bench's search finds. pushing_dc compares two runs at vdd less and plus 20 mV, and pushing_ripple puts a 5 mV tone at 50 MHz on vdd and reads the oscillator's peak FM. start_us (row start_time) counts from en's 50 % crossing until vbn stays within 1 % of its operating point with en high. off_current is the core's own current with en low after a kick on the tank, and stress_v (row stress) the largest terminal voltage of any lv device at codes 0 and 63 with vtune at 0.35 and 0.85 V.
 
-.. list-table:: Supply bench, extracted core, ``signoff sim`` of the supply bench at each corner on 6fbe8ae
+.. list-table:: Supply bench, extracted core, clean-clone CI run of 041016b
    :header-rows: 1
    :widths: 36 14 9 9 9
 
@@ -352,12 +370,12 @@ The project holds the oscillator to five rows of its own on the supply bench, be
      - at most 40
      - 10.4
      - 17.3
-     - **57.3**
+     - **57.3, not met**
    * - pushing_ripple, FM at 50 MHz (MHz/V)
      - at most 40
-     - **213.8**
-     - **217.6**
-     - **233.2**
+     - **213.8, not met**
+     - **217.6, not met**
+     - **233.2, not met**
    * - start_time, start_us (us)
      - at most 0.3
      - 0.166
@@ -388,11 +406,11 @@ The random jitter is an estimate, because ngspice has no periodic noise analysis
 
 The oscillator's impulse sensitivity function (ISF) comes from 30 charge kicks of 12 fC (2 % of q_max) in one transient of the extracted core at 200 steps a cycle. .noise at 12 bias points over the cycle, with the tank and the core's internal nets held at their transient values, gives every device's noise current into the tank, which the ISF turns into phase noise (white through the ISF's rms, flicker through its mean). vbn is held at AC in these runs, so that its noise is not counted twice. The paths through vbn and vdd are slow FM instead, taken as S_phi = (K/f)^2 S_x. K(f) comes from transient steps of 10 mV on vbn at the core and of 20 mV on every supply with vbn held, read cycle by cycle from the oscillator's crossings, and the supply's K adds the path through vbn by vbn's AC response to vdd. S_x is vbn's noise from .noise of the bias block at rest, and for vdd the stated supply noise below. As a check, the coil's share must agree with Leeson's formula for the same tank within 1 dB, and it came within 0.15 dB (Q 10.3, 416 ohm).
 
-The loop's sources come from .noise of the detector, the reference buffer and the filter. The detector is given in four parts: the sampled kT/C, aliased into 0 to 100 MHz and referred through the held volts a radian that the loop sees (the fitted Kpd over the pulsed pump's charge a held volt), the pump's thermal and flicker noise gated by its duty and referred through Kpd, and the timing noise of the sampler's own clock stage. The reference buffer's noise is each stage's noise at its switching point over its slew rate, and the filter's is taken with the pump open. The bias block's share has three parts: vbn's noise through K_vbn, its branch currents into the buffer and the detector (in the ISF sum), and its noise in the pump's bias and on the sampled node.
+The loop's sources come from .noise of the detector, the reference buffer and the filter. The detector is given in four parts: the sampled kT/C, aliased into 0 to 100 MHz and referred through the held volts a radian that the loop sees (the fitted Kpd over the pulsed pump's charge a held volt), the pump's thermal and flicker noise gated by its duty and referred through Kpd, and the timing noise of the sampler's own clock stage. The reference buffer's noise is each stage's noise at its switching point over its slew rate, with ref_in driven by a square from 0 to vdd with 100 ps edges through 50 ohm, and the filter's is taken with the pump open. The bias block's share has three parts: vbn's noise through K_vbn, its branch currents into the buffer and the detector (in the ISF sum), and its noise in the pump's bias and on the sampled node.
 
 rj_ps is the IP's figure and takes the reference and vdd as noiseless. rj_system_ps adds a 200 MHz reference at -130 dBc/Hz at 10 kHz, -150 dBc/Hz at 100 kHz and -160 dBc/Hz from 1 MHz on, times N^2 (1024) at the detector's input, and 30 nV/√Hz of white noise on vdd through the supply's K(f).
 
-.. list-table:: Random jitter at tt by source (model bench, ``signoff sim`` at tt on 6fbe8ae, extracted core, estimate)
+.. list-table:: Random jitter at tt by source (model bench, clean-clone CI run of 041016b, extracted core, estimate)
    :header-rows: 1
    :widths: 34 12 16 16
 
@@ -465,13 +483,15 @@ rj_ps is the IP's figure and takes the reference and vdd as noiseless. rj_system
      -
      -
 
+The reference buffer's share grows as the slope of ref_in at its switching point falls, so a sine reference gives more than the table.
+
 Each part runs through the loop on its own, and the parts of a source add as variances. The loop is the model's fit at tt in the same run: code 24, 2 tracking units and 0.547 V, Kpd 26.92 uA/rad, Kvco 146.9 MHz/V, R 2.207 kohm, C1 62.19 pF and C2 1.425 pF. As a continuous-time loop its bandwidth is 11.40 MHz, against the model's 12.57 MHz. The continuous-time loop leaves out the sampling, and the difference has not been traced further. Both totals stay far inside the 1.5 ps of the specification and its 1.0 ps stretch.
 
 In the same run the oscillator moves by -735 MHz/V of vbn once settled (469 MHz/V in magnitude at 30 MHz), about five times its Kvco at the lock point. K_vdd is -20.6 MHz/V at 10 kHz, the sum of a direct path of +60.4 MHz/V (settled, with vbn held) and a larger path of the opposite sign through vbn. At 30 MHz it is about 185 MHz/V in magnitude, where the tank's common mode carries the supply (see Supply). The supply bench measures the DC pushing from two separate runs instead and reads 10.4 MHz/V in magnitude at tt.
 
 .. image:: img/phase_noise_tt.png
 
-The plot comes from an earlier ``signoff sim`` of the model bench at tt on 29e9150, which has the same noise code but the bias and core before their repair, and it has not yet been renewed from the run of 6fbe8ae. Its totals are 0.131 ps for the IP and 0.148 ps with the stated reference and supply.
+The plot is drawn by ``make plots`` from the noise table of the same run. Its own integration of that table gives 0.103 ps for the IP and 0.125 ps with the stated reference and supply.
 
 Pending rows
 ------------
@@ -485,15 +505,27 @@ Every item that is not met stands on the project's pending list (``signoff/pendi
    * - Item
      - Best figure
      - Attempts and reason
+   * - lock_preset
+     - 1.86 and 1.625 us at tt and ff_m40C_1v26; at ss_125C_1v14 32 of the 320 preset starts did not lock (model bench, CI run of 041016b)
+     - None yet. The precharge to vmid leaves the oscillator 16.5 MHz off at that corner's lock code, because the varactor's C-V step sits near 0.3 V of vtune with its gates at vbn, and the loop must pull across the flat upper part of the tuning curve.
+   * - ramp_slips, ramp_lock_drops
+     - 0 and 0 at tt; no figure at ss_125C_1v14 and ff_m40C_1v26, where the ramp's start had not locked at 3 us (model bench, CI run of 041016b)
+     - None yet. With the C-V step near 0.3 V, Kvco falls toward 0.85 V and an acquisition from the upper half of the window overshoots it.
    * - lock_acquire_typical, lock_acquire_corners, lock_frequency_typical, lock_frequency_corners
-     - 114.8, 124.7 and 144.8 ns and 1.89, 2.22 and 1.68 ppm at tt, ss_125C_1v14 and ff_m40C_1v26 on the sequence before the realignment (loop bench, settling run, clean-clone CI run of 44be2d9)
-     - None on the new sequence. Through the realigned Close the settling run simulates about 1 us of the settling deck, and none has finished, so it runs under ``make loop-settling`` and not in CI.
+     - no figure on the realigned sequence; 114.8, 124.7 and 144.8 ns and 1.89, 2.22 and 1.68 ppm at tt, ss_125C_1v14 and ff_m40C_1v26 on the sequence before it (loop bench, settling run, clean-clone CI run of 44be2d9)
+     - None on the new sequence's run time. Through the realigned Close the settling run simulates about 1 us of the settling deck, and none has finished, so it runs under ``make loop-settling`` and not in CI.
+   * - start_drift
+     - 0.99, 4.08 and 2.14 degrees at tt, ss_125C_1v14 and ff_m40C_1v26 against 2 (loop bench, transistor run, CI run of 041016b)
+     - None yet. The transistor run's warm-up and prefix were tuned on the earlier core, and on the repaired core it no longer starts in lock at ss_125C_1v14 and ff_m40C_1v26.
    * - pushing_ripple
-     - 214, 218 and 233 MHz/V at tt, ss_125C_1v14 and ff_m40C_1v26 against 40 (supply bench, extracted core, ``signoff sim`` on 6fbe8ae)
+     - 213.8, 217.6 and 233.2 MHz/V at tt, ss_125C_1v14 and ff_m40C_1v26 against 40 (supply bench, CI run of 041016b)
      - One, the filtered vbn with the varactors biased from it. The tone now reaches the tank through its common mode. In development runs at tt a 1 kohm NMOS gate resistor gave 74 MHz/V, the varactor gates held at vbn 191 MHz/V and held at 1.0 V 208 MHz/V.
    * - pushing_dc
-     - 57.3 MHz/V at ff_m40C_1v26 against 40 (same runs)
+     - 57.3 MHz/V at ff_m40C_1v26 against 40 (10.4 and 17.3 at tt and ss_125C_1v14; same run)
      - One, longer mirror devices (2 and 3 um) in the core and the replica, which left vbn's 0.1 V/V unchanged. A cascoded core is the next step.
+   * - vbn_filter_cap_missing (planted fault)
+     - catches nothing while pushing_ripple misses without it; in the CI run of 041016b the patched copy's supply bench stopped at every corner without a figure
+     - Waits on pushing_ripple.
    * - crossing_amp_ratio
      - tank_a 1.13 to 1.18 times tank_b at ss_125C_1v14 with the passives at bcs and 0.897 to 0.951 at ff_m40C_1v26 with them at wcs, against 0.9 to 1.1 (``make crossings`` on 2aa6977, vco bench, extracted core)
      - One, the bias and headroom repair, which brought ss_m40C_1v14 from 1.07 to 1.16 down to 0.97 to 1.04.
@@ -509,11 +541,11 @@ Every item that is not met stands on the project's pending list (``signoff/pendi
    * - handover_record
      - ``make handover`` is built and has not been run
      - Its 24 settling runs come to well over 10 CPU-hours.
-   * - vco_cpu_budget, model_cpu_budget, pd_cpu_budget, loop_cpu_budget, supply_cpu_budget
-     - CPU-minutes a corner: vco bench 24.5 to 24.6 against 15, model bench 24.8 to 35.8 against 15 and pd bench 2.9 to 3.7 against 2 (clean-clone CI run of cb8a7a2), loop bench 35.4 to 38.3 against 35 (clean-clone CI run of 559a679), supply bench 6.3 to 6.8 against 4 (``signoff sim`` on 6fbe8ae)
-     - Merging the extracted core's parallel pieces brought the vco bench from 2.5 times the schematic's time to about the same. No attempt yet on the others.
+   * - model_cpu_budget, pd_cpu_budget, supply_cpu_budget
+     - CPU-minutes a corner at tt, ss_125C_1v14 and ff_m40C_1v26: model bench 26.0, 15.4 and 15.7 against 15, pd bench 2.01, 1.80 and 1.89 against 2, supply bench 8.0, 7.9 and 8.4 against 4 (CI run of 041016b)
+     - None yet. The supply bench's enable run took about 3.3 of its CPU-minutes in the clean-clone CI run of d611def, because it simulates 0.4 us at a 6 ps step, and at 10 ps ngspice stopped on a time step too small at ff_m40C_1v26.
 
-The phase_offset stretch row is not met either (-4.28 to 2.13 ps at 3 sigma against ±1 ps, pd bench, 10 samples at tt, clean-clone CI run of cb8a7a2), but stretch rows gate nothing and are not listed. No trim is used, because the specification excludes one. The PMOS pair and the sampler switches carry about two thirds of the spread.
+The phase_offset stretch row is not met either (-6.98 to 10.42 ps at 3 sigma against ±1 ps, pd bench, 10 samples at tt, CI run of 041016b), but stretch rows gate nothing and are not listed. No trim is used, because the specification excludes one. The PMOS pair and the sampler switches carry about two thirds of the spread.
 
 Changes from the published synthesizer
 --------------------------------------
@@ -535,16 +567,16 @@ Embrix started from the current-reuse VCO synthesizer paper, a 2.35 to 2.55 GHz 
      - The transmitter modulates data after the clock, so no modulation port, DAC or path calibration is needed.
    * - Symmetric charge pump with a rail-to-rail amplifier (III B)
      - gm pump of the sub-sampling detector, on only while ref_clk is high, and the helper's separate pump
-     - The sampled tank voltage drives a transconductor directly. There are no up and down switches to match, so the reference spur comes from the pump's charge ripple alone (-63.90 dBc at the worst corner, pd bench, clean-clone CI run of cb8a7a2).
+     - The sampled tank voltage drives a transconductor directly. There are no up and down switches to match, so the reference spur comes from the pump's charge ripple alone (-60.21 dBc at the worst corner, pd bench, clean-clone CI run of 041016b).
    * - Band pre-tuning of three MSBs with the loop open, codes stored in external memory over a serial interface (III A, III C)
      - All six bits searched on chip, the result read from FOUND and written back to PRESET, with use_preset and warm starts
-     - The search is the logic's own and its code stays in PRESET while the logic is powered, so a restart needs neither a search nor an external memory. A preset start locks in under 2 us against 17.7 to 22.8 us for a cold start (model bench, clean-clone CI run of cb8a7a2).
+     - The search is the logic's own and its code stays in PRESET while the logic is powered, so a restart needs neither a search nor an external memory. A preset start locked within 1.86 us at tt and ff_m40C_1v26, against 19.9 to 31.6 us for a cold start (model bench, clean-clone CI run of 041016b). At ss_125C_1v14 some precharged preset starts do not lock, and that row stands on the pending list.
    * - No temperature tracking
      - Tracking bank of four quarter-LSB units stepped by a window comparator on vtune
-     - The link must hold lock while the die warms from -40 to 125 °C in 1 ms. A whole bank LSB (11.9 to 16.9 MHz in the model bench's fit, clean-clone CI run of cb8a7a2) switched in lock would slip cycles, while a quarter-LSB unit stays within the loop's lock-in range.
+     - The link must hold lock while the die warms from -40 to 125 °C in 1 ms. A whole bank LSB (12.4 to 17.7 MHz in the model bench's fit, clean-clone CI run of 041016b) switched in lock would slip cycles, while a quarter-LSB unit stays within the loop's lock-in range.
    * - Single-ended use of the two tank nodes, one to the loop and one to the mixer (III A)
      - Both nodes used, with equal loads: tank_b drives the detector, tank_a a dummy of its input and a balance MIM, and the CML buffer takes both
-     - The output must be differential. Balancing the loads kept the two swings within 0.98 to 1.09 of each other at the three corners (vco bench, extracted core, clean-clone CI run of cb8a7a2, before the repair of the bias and core).
+     - The output must be differential. Balancing the loads kept the two swings within 0.95 to 1.10 of each other at the three corners (vco bench, extracted core, clean-clone CI run of 041016b).
    * - Transistors and source resistors in one DC path, with gm1·Rs1 = gm2·Rs2 (II, III A)
      - Gates AC-coupled through MIM capacitors, the NMOS gate biased from a filtered replica and the PMOS gate tied to its drain in DC, and gm1·Rs1 = gm2·Rs2 kept through Rs2
      - A stack of two diode-connected devices needs more than 1.14 V at the slow and cold corner. The coupling lets each gate sit at its own bias, and a wide NMOS (80 um) keeps its Vds 0.13 V above Vdsat at rest at ss_m40C_1v14 (vbn_dev development deck, schematic).
@@ -553,7 +585,7 @@ Embrix started from the current-reuse VCO synthesizer paper, a 2.35 to 2.55 GHz 
      - The kit's varicap stops a transient above 50 °C in ngspice, so the varactor is an NMOS in its RF mode. With its gates at vbn its C-V step follows the core NMOS's threshold, and the varactors and their coupling caps are sized for the Kvco near vmid that the loop is fitted with. gate_off keeps the off switches within the kit's 1.5 V while the plates swing.
    * - Frequency comparator and FSM outside the loop (III C)
      - Dead-zone frequency helper in the loop, then the detector
-     - A sub-sampling detector locks on any harmonic of the reference. The helper holds div32 inside a zone of ±0.26 to ±0.46 ns over the corners (model bench fit, clean-clone CI run of cb8a7a2), so the loop settles on the 32nd.
+     - A sub-sampling detector locks on any harmonic of the reference. The helper holds div32 inside a zone of ±0.35 to ±0.43 ns over the corners (model bench fit, clean-clone CI run of 041016b), so the loop settles on the 32nd.
    * - No lock detection
      - Lock, loss of lock and relock in the logic, with a 2.5 us time-out and a second search
      - The link needs a status bit and a recovery without software.
