@@ -64,7 +64,7 @@ def step(corner="tt"):
     folder = f"build/signoff/*/spec/loop/{corner}"
     table = np.loadtxt(found(f"{folder}/loop/transistor_phase.csv"), delimiter=",", skiprows=1)
     transistors = np.degrees(np.unwrap(np.radians(table[:, 1])))
-    model = np.genfromtxt(found(f"{folder}/model/**/step.csv"), delimiter=",", names=True)["error_deg"]
+    model = np.genfromtxt(found(f"{folder}/model/model/step.csv"), delimiter=",", names=True)["error_deg"]
     fig, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     axis.plot(transistors - transistors[0], ".-", markersize=3, label="transistor run")
     axis.plot(model - model[0], ".-", markersize=3, label="model")

@@ -113,7 +113,7 @@ The lock transient above is the settling run at tt of the clean-clone CI run of 
 
 The model bench fits every block at -40 °C, the corner's temperature and 125 °C, then runs the model around the RTL. bw_mhz and peaking_db come from a 5 degree reference phase step in lock. The lock rows move the detector's sampling instant over one VCO period in eight steps of 19.5 ps, which moves the lattice of lock points against div32 and the helper's zone while the divider's latency stays put. lock_preset_us is the worst over those eight lattice offsets, five frequency errors at Close spread over plus and minus the search's half LSB and the precharge's offset (set with the VCO offset hook), four start phases, and warm and precharged starts, 320 runs in all. lock_cold_us is the worst over the eight lattice offsets, each with three pairs of start phase and VCO offset (-2/3, 0 and 2/3 of half an LSB), 24 runs. Both count from the write of start to the later of STATUS.locked and the phase staying within 5 degrees of its final value, in runs that go on 5 us past lock. Over every lock run the bench prints the worst frequency error at pd_en rising against the detector's lock-in range (Kpd·R·Kvco at the fit's lock point), the most cycles with both pumps enabled and the most cycle slips after pd_en rose, and it lists the level changes of the slowest preset and cold runs with the phase, vtune and div32 offset at each. The runs go through a pool of worker processes, one folder a run. The ramp runs from -40 to 125 °C in 1 ms and back, with tracking on, from the two outermost lock points inside the acquisition zone; it starts in lock, so the testbench keeps the Close's divider hold from the model there, and slips are counted from the model's phase. The bench prints its CPU and wall minutes by part (fit, model build, bandwidth, preset and cold sweeps, ramp, and the noise budget at tt).
 
-The bw bench repeats the bandwidth and peaking of the model bench with a much shorter fit. A step in lock with the helper pump off needs only the oscillator, detector, dividers, filter and bias, so it fits those at the corner's temperature alone, by the same code as the model bench, and runs the same step through `closed_loop` in `bench/model.py`. The model still reads the helper, its release and the window comparators at start, so the bench writes those as idle stand-ins: zones over the reference's high half, zero helper charge and window thresholds at the rails. It then checks from the record that fll_active, fll_far, the helper charge and both window flags stayed low and that the code, units and enables never moved. Its rows bw_short and peaking_short hold the specification's bounds for bandwidth and peaking, and the planted fault on the filter (C1 at half its multiplier) is aimed at peaking_short, so the fault reruns about 3.5 CPU-minutes a corner instead of the model bench's 15 to 26. In the CI run the bw bench gave the model bench's bandwidth and peaking to every printed digit at each corner (12.568 MHz and 0.892816 dB at tt) in 3.8 to 4.1 CPU-minutes. With the fault applied to a copy, peaking_short read 1.67, 1.72 and 1.81 dB and the bandwidth 13.40, 9.94 and 15.44 MHz at tt, ss_125C_1v14 and ff_m40C_1v26. The divider delays must come from a fit, because with a div32 delay of exactly zero the model's step run timed out after the phase step.
+The bw bench repeats the bandwidth and peaking of the model bench with a much shorter fit. A step in lock with the helper pump off needs only the oscillator, detector, dividers, filter and bias, so it fits those at the corner's temperature alone, by the same code as the model bench, and runs the same step through `closed_loop` in `bench/model.py`. The model still reads the helper, its release and the window comparators at start, so the bench writes those as idle stand-ins: zones over the reference's high half, zero helper charge and window thresholds at the rails. It then checks from the record that fll_active, fll_far, the helper charge and both window flags stayed low and that the code, units and enables never moved. Its rows bw_short and peaking_short hold the specification's bounds for bandwidth and peaking, and the planted fault on the filter (C1 at half its multiplier) is aimed at peaking_short, so the fault reruns about 3.5 CPU-minutes a corner instead of the model bench's 15 to 26. In the CI run the bw bench gave the model bench's bandwidth and peaking to every printed digit at each corner. The divider delays must come from a fit, because with a div32 delay of exactly zero the model's step run timed out after the phase step.
 
 The model's helper follows its circuit. A comparison sets fll_active and fll_far from the fitted zone edges, with no band between, and only a comparison that sets fll_active gives a pulse. The pulse's charge comes from tables against div32 offset beyond each edge at five held cp_out levels from 0.3 to 0.9 V, and the current follows vtune through them as the kick swings it, falling to zero at the rail beyond the last level. The up current is blocked while win_hi is high and the down current while win_lo is high, and each window comparator answers vtune through a single pole fitted from a step, so a kick of a nanosecond barely reaches it (at tt, 1.1 ns for win_lo and 2.4 ns for win_hi). div_hold is retimed on the reference edge into div_rst, which holds the PFD in reset with fll_active high; div_hold disarms the pump at once, and the first div32 edge after the release arms it. While div_rst is high the TSPC stages stand and div2 runs on, and after the release the first div32 edge is started by the first crossing of div2's active phase that comes the fitted release time or later after the releasing edge, one divider delay before the edge. The helper's flags reach the logic just after the edge that ends a comparison.
 
@@ -161,7 +161,7 @@ gm1·Rs1 and gm2·Rs2 differ by 0.1 % at tt, 7.6 % at ss_125C_1v14 and 2.3 % at 
 
 The vco bench runs its 128 settings as four transients of 16 codes side by side, each in its own folder with its own quick start. The core takes tens of ns to settle from a quick start (the first setting of a run read up to 2.3 MHz low at tt), so a run that starts inside the sweep first repeats the settings of the two codes before its own and discards them. Every setting is then reached by the same step as in one long transient. At tt the four runs agreed with the single transient within 0.16 MHz at every setting (0.03 MHz rms), which moved band_overlap from 154.1 to 153.0 % and Kvco from 97.34 to 97.26 MHz/V; fmax, fmin, the LSB and the amplitudes kept their values to within 0.02 % (`signoff sim` at tt on the extracted core, the split bench against the single transient of c67d49e). stack_ma moved 2.3 %, because its 2 ns window holds no whole number of oscillation cycles, so the mean current of one setting scatters by up to 4 % with the oscillation's phase at the window's edges. `BENCH_WORKERS` sets a smaller pool while working.
 
-The msb bench runs codes 28 to 32 the same way and measures only codes 31 and 32, the carry at which every bank slice switches. It holds their overlap to the 30 % of band_overlap in a row of the project's own (msb_overlap), and the planted fault on the MSB slice is aimed at that row, so the fault reruns 10 settings at each corner instead of 128. In the CI run it read 137.6 % at tt, 135.1 % at ss_125C_1v14 and 180.7 % at ff_m40C_1v26 (extracted core), and -74.9, -75.0 and -72.1 % with the fault.
+The msb bench runs codes 28 to 32 the same way and measures only codes 31 and 32, the carry at which every bank slice switches. It holds their overlap to the 30 % of band_overlap in a row of the project's own (msb_overlap), and the planted fault on the MSB slice is aimed at that row, so the fault reruns 10 settings at each corner instead of 128.
 
 The tuning curves are in `doc/img/tuning.png`, and the phase noise by source at tt in `doc/img/phase_noise_tt.png` (see the datasheet). `make plots` (`doc/plots.py`, which needs matplotlib) draws the plots from the tables that the benches leave under `build/`, the lock transient last, and it stops there with an error unless a settling run has left its table. The tuning curves, the reference step and the phase noise were drawn from the tables of the CI run of 041016b.
 
@@ -190,7 +190,6 @@ The pd bench (`bench/pd.py`) runs the reference buffer, the detector and the fil
 | ripple_mv at 200 MHz | 3.08 | 1.66 | 1.48 |
 | lock code, vtune (V) | 26, 0.602 | 14, 0.574 | 41, 0.649 |
 | Kpd in the loop (uA/rad) | 22.3 | 15.8 | 35.9 |
-| CPU minutes | 2.01 | 1.80 | 1.89 |
 
 Over the 10 mismatch samples at tt the spur lies between -68.2 and -66.6 dBc and the offset between -2.49 and +5.82 ps (mean 1.72 ps, sigma 2.90 ps), so the phase_offset stretch row (within ±1 ps at 3 sigma) is not met. The 400 and 600 MHz ripple terms give sidebands of -74.9 dBc or less. The detector's NMOS mirrors were enlarged from 1/0.5 to 1.5/0.75 um for matching (R14); at 2/1 um they no longer settled in the pump's window at ss and Kpd fell 5 %. With paired seeds the offset's 3 sigma fell only from 5.1 to 4.3 ps (schematic core), because the PMOS pair and the sampler switches carry about two thirds of it. The systematic offset at ss_125C_1v14 (-6.5 ps) is a lock phase of about -15°. The output mirror's width sets Kpd, and it was cut to 0.81 of its first value so that the bandwidth, which rose with the repaired core's larger tank swing, centres between ss and ff.
 
@@ -207,9 +206,8 @@ The supply bench (`bench/supply.py`, with its measurements in `pllmeas/supply.py
 | stress_v (row stress, at most 1.5) | 1.231 | 1.172 | 1.296 |
 | sideband of the 5 mV tone (dBc) | -39.4 | -39.3 | -38.7 |
 | lock code, vtune (V) | 26, 0.602 | 14, 0.574 | 41, 0.649 |
-| CPU minutes | 8.0 | 7.9 | 8.4 |
 
-The DC pushing is negative at every corner. vbn still moves about 0.1 V/V at DC, because the constant-gm core's current rises about 36 % a volt with vdd, and at ff_m40C_1v26 that outweighs the positive push of the junctions. A 50 MHz tone no longer reaches vbn (0.02 V/V), but the tank's common mode follows vdd at about 0.57 V/V at 50 MHz, and the NMOS gate and the varactor gates pick it up through their coupling caps, so the ripple pushing is larger than before the repair. Both misses stand on the pending list with the development runs that separate the paths. The bench took 7.9 to 8.4 CPU-minutes in the CI run against the 4 of the architecture's budget (`supply_cpu_budget`).
+The DC pushing is negative at every corner. vbn still moves about 0.1 V/V at DC, because the constant-gm core's current rises about 36 % a volt with vdd, and at ff_m40C_1v26 that outweighs the positive push of the junctions. A 50 MHz tone no longer reaches vbn (0.02 V/V), but the tank's common mode follows vdd at about 0.57 V/V at 50 MHz, and the NMOS gate and the varactor gates pick it up through their coupling caps, so the ripple pushing is larger than before the repair. Both misses stand on the pending list with the development runs that separate the paths. The bench's CPU time is over the 4 minutes of the architecture's budget (`supply_cpu_budget`, figures in the CPU table under Results).
 
 The planted fault vbn_filter_cap_missing leaves the filter's 10 pF out and is aimed at pushing_ripple. While the repaired core misses that row anyway, its catch shows nothing about the filter. In the CI run the patched copy's supply bench stopped at every corner without a figure: at tt and ff_m40C_1v26 at its enable run, because vbn without its capacitor did not settle within a quarter of the band, and at ss_125C_1v14 at its lower DC run, whose frequency still moved 0.47 MHz across its window.
 
