@@ -541,6 +541,9 @@ Every item that is not met stands on the project's pending list (``signoff/pendi
    * - handover_record
      - ``make handover`` is built and has not been run
      - Its 24 settling runs come to well over 10 CPU-hours.
+   * - sspd_drawn, sspd_kpd_ratio, vcobuf_drawn, vcobuf_swing
+     - not built: the detector and the CML buffer are not drawn, so the rows of their own configurations (Kpd of the extracted detector within 0.9 to 1.1 of its schematic, and the extracted buffer's swing of at least 0.6 V at 7.1 GHz) have no bench yet
+     - None yet.
    * - model_cpu_budget, pd_cpu_budget, supply_cpu_budget
      - CPU-minutes a corner at tt, ss_125C_1v14 and ff_m40C_1v26: model bench 26.0, 15.4 and 15.7 against 15, pd bench 2.01, 1.80 and 1.89 against 2, supply bench 8.0, 7.9 and 8.4 against 4 (CI run of 041016b)
      - None yet. The supply bench's enable run took about 3.3 of its CPU-minutes in the clean-clone CI run of d611def, because it simulates 0.4 us at a 6 ps step, and at 10 ps ngspice stopped on a time step too small at ff_m40C_1v26.

@@ -173,6 +173,8 @@ The core is drawn by `layout/vco_core.py`, one klayout.db script that places the
 
 `signoff/vco_core.toml` (kind analog) checks the drawn core alone: the kit's KLayout DRC deck, LVS by Magic and Netgen, capacitance-only extraction, and the `core` bench, which runs the extracted core with the coil model, its bias and its loads (vcobuf and sspd as schematics) at code 0 and 0.85 V and holds the top band edge to 6.56 GHz at every corner. Magic extracts every finger and every bank unit as a device of its own (371 pieces), which made the extracted core about 2.5 times slower to simulate than the schematic. `make extract` therefore has `layout/merge.py` merge pieces with the same nets and size into one instance with `m`, keeping every extracted capacitor, and both configurations simulate that netlist (`extracted` in the configuration; signoff checks that it matches the schematic). In `signoff/embrix.toml` the core carries its layout, so the vco, pd, model and loop benches all run the extracted core, and the schematic has lost its estimated wire loads.
 
+The detector and the CML buffer each have limits of their own (`signoff/sspd.limits.toml` and `signoff/vcobuf.limits.toml`) for when they are drawn: Kpd of the extracted detector within 0.9 to 1.1 of its schematic's, and at least 0.6 V of differential swing from the extracted buffer at 7.1 GHz. Neither is drawn yet, so neither has a configuration, and both stand on the pending list (`sspd_drawn`, `vcobuf_drawn`).
+
 Two review findings were closed on the core before and while it was drawn. The tank loads were unequal (R11 of the design review): tank_b carried the PMOS gate through a 600 fF coupling cap and the detector's follower, and tank_a swung 1.23 to 1.33 times tank_b. tank_a now carries a MOS load against the follower's (a coupling cap, bias resistor and NMOS with its source at vdd so that it draws no current) and a 65 fF balance MIM, Ccp is cut to 450 fF and Ccn raised to 360 fF, and Rs2 is 8.2 ohm so that gm2·Rs2 equals gm1·Rs1. The band top at ss had no room for layout capacitance (R10): Cfix was cut first on the schematic with 20 fF a node of estimated bus wiring, and then again once the extraction showed the drawn buses and plate wiring to be heavier than that estimate. Last, the varactor gates were moved from vdd to halfway between vdd and vbn. With the gates at vdd the C-V step sat near 0.85 V and the oscillator could tune only about 11 MHz below vmid at ff, less than one LSB, so a band search that ended one code fast could not lock (see the record of design failures).
 
 The review of the built loop (R26 to R29 and R36) then repaired the bias and the core. vbn comes from a 1/40 replica of the core's NMOS, fed by its own low-overdrive mirror, through a 100 kohm and 10 pF filter, whose resistor a one-shot bypasses for about 0.2 us after en rises, and an NMOS holds vbn at vss while en is low. The varactor gates are biased from vbn alone through 10.5 kohm, so their C-V step follows the NMOS threshold, and the varactors and their coupling caps are 1.6 times larger to keep the Kvco near 0.6 V. The off bank switches rest their gates at gate_off (about 0.3 V) instead of vss, which keeps every lv device within 1.5 V. The bias start-up's pull-up is now weak and long, so the branches carry 52 uA at tt, 37 uA at ss_m40C_1v14 and 50 uA at ff_m40C_1v26 (vbn_dev deck), and the core's NMOS is twice as wide (80 um, Rs2 5.9 ohm), which lowers vbn to 0.72 to 0.80 V and gives the NMOS 0.34 V of Vds against 0.21 V of Vdsat at rest at ss_m40C_1v14. The detector's output mirrors were cut from 3.24 to 2.53 times, because the varactor step moved with the threshold and raised Kvco at the lock point at ff_m40C_1v26 (bandwidth 18.4 MHz there before the cut). The top level carries 203 pF of MOS decoupling in 0.016 mm2.
